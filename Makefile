@@ -1,0 +1,37 @@
+# isospan make targets
+
+CORNER ?= tt
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check test logic-test signoff pending loop clean
+
+check: test logic-test signoff pending
+
+# Unit tests of the measurement code, benches and logic
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic-test:
+	$(MAKE) -C rtl test
+
+# Sign-off on every configuration
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS); \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Whole transistor loop at one corner
+loop:
+	signoff sim signoff/isospan.toml loop --corner $(CORNER)
+	@mkdir -p doc/plots
+	cp build/signoff/isospan.sim.loop/spec/loop/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# Bias start-up bench
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from calsettle import read_wrdata, run_deck  # noqa: E402
+
+RAMP = 1e-6
+STOP = 20e-6
+
+
+def deck_text(header, netlist, vdd, mode):
+    # Ramp vdd from zero, or hold vdd and start the cell in its zero-current state
+    if mode == "ramp":
+        supply = f"vddb vddb 0 pwl(0 0 {RAMP} {vdd})"
+        initial, tran = "", f".tran 1n {STOP}"
+    else:
+        supply = f"vddb vddb 0 {vdd}"
+        initial = f".ic v(xbias.nbias)=0 v(xbias.pbias)={vdd} v(xbias.sx)={vdd}"
+        tran = f".tran 1n {STOP} uic"
+    lines = [
+        f"* biasstart {mode}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        supply,
+        f"vddm vddm 0 {vdd}",
+        "vsl sel_lo 0 0",
+        "vsh sel_hi 0 0",
+        "xbias vddb 0 sel_lo sel_hi nbias pbias vref vcal bias",
+        "",
+        "* Mirror loads of the bias sizes, read through zero-volt sources",
+        "xln nd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "vmn vddm nd 0",
+        "xlp pd pbias vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "vmp pd 0 0",
+        initial,
+        "",
+        ".options method=trap",
+        ".save i(vmn) i(vmp) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]",
+        tran,
+        ".control",
+        "run",
+        f"wrdata {mode}.dat i(vmn) i(vmp) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settle_time(time, wave, fraction):
+    # First time after which the wave stays within fraction of its final value
+    final = wave[-1]
+    outside = np.nonzero(np.abs(wave - final) > fraction * abs(final))[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] + 1 >= time.size:
+        raise ValueError("wave never settles")
+    return float(time[outside[-1] + 1])
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    results = {}
+    for mode in ("ramp", "zero"):
+        if not run_deck(run_dir, f"biasstart_{mode}", deck_text(header, netlist, vdd, mode)):
+            return 1
+        time, (n_current, p_current, core) = read_wrdata(os.path.join(run_dir, f"{mode}.dat"), 3)
+        n_final, p_final, core_final = float(n_current[-1]), float(p_current[-1]), float(core[-1])
+        print(f"{mode}: core {core_final * 1e6:.3f} uA, nfet mirror {n_final * 1e6:.3f} uA, "
+              f"pfet mirror {p_final * 1e6:.3f} uA")
+        if min(n_final, p_final, core_final) < 1e-6:
+            print(f"{mode}: the bias stayed in its zero-current state")
+            return 1
+        results[mode] = (settle_time(time, core, 0.02), core_final, n_final, p_final)
+
+    ramp_start, core_final, n_final, p_final = results["ramp"]
+    print(f"bias_ua = {core_final * 1e6:.4f}")
+    print(f"nbias_mirror_ua = {n_final * 1e6:.4f}")
+    print(f"pbias_mirror_ua = {p_final * 1e6:.4f}")
+    print(f"start_us = {ramp_start * 1e6:.4f}")
+    print(f"zero_exit_us = {results['zero'][0] * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+# Calibration settling bench
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HOLD = 32e-6
+RAMP = 1e-6
+EDGE = 100e-12
+TAPS = [("mid", 0.85), ("low", 0.70), ("high", 1.00)]
+TRIM_CODE = 12
+STEP = 10e-9
+
+
+def tap_voltage(vdd, nominal):
+    return vdd * nominal / 1.8
+
+
+def deck_text(header, netlist, cells, vdd):
+    # Build the select waveforms, sel_lo in the second hold and sel_hi in the third
+    def inverted(start, stop):
+        return (f"pwl(0 {vdd} {start} {vdd} {start + EDGE} 0 "
+                f"{stop} 0 {stop + EDGE} {vdd})")
+
+    bits = [(TRIM_CODE >> i) & 1 for i in range(5)]
+    lines = [
+        "* calsettle",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        "",
+        "* Supplies, ramped from zero so vctrl starts discharged",
+        f"vddb vddb 0 pwl(0 0 {RAMP} {vdd})",
+        f"vddp vddp 0 pwl(0 0 {RAMP} {vdd})",
+        f"vddl vddl 0 pwl(0 0 {RAMP} {vdd})",
+        "",
+        "* Logic inputs through kit inverters",
+        f"vnsl nsl 0 {inverted(HOLD, 2 * HOLD)}",
+        f"vnsh nsh 0 {inverted(2 * HOLD, 4 * HOLD)}",
+        "xisl nsl 0 0 vddl vddl sel_lo sky130_fd_sc_hd__inv_1",
+        "xish nsh 0 0 vddl vddl sel_hi sky130_fd_sc_hd__inv_1",
+        "vhigh high 0 {vdd}",
+        "xical 0 0 0 vddl vddl cal sky130_fd_sc_hd__inv_1",
+        "xiup high 0 0 vddl vddl up sky130_fd_sc_hd__inv_1",
+        "xiupb 0 0 0 vddl vddl upb sky130_fd_sc_hd__inv_1",
+        "xidn high 0 0 vddl vddl dn sky130_fd_sc_hd__inv_1",
+        "xidnb 0 0 0 vddl vddl dnb sky130_fd_sc_hd__inv_1",
+    ]
+    for i, bit in enumerate(bits):
+        source = "0" if bit else "high"
+        lines.append(f"xit{i} {source} 0 0 vddl vddl t{i} sky130_fd_sc_hd__inv_1")
+    lines += [
+        "",
+        "* Blocks",
+        "xbias vddb 0 sel_lo sel_hi nbias pbias vref vcal bias",
+        "xcp vddp 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp",
+        "xlpf vctrl 0 lpf",
+        "",
+        "* Bias loads, one nfet and one pfet mirror fed from the logic supply",
+        "xln vddl nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xlp 0 pbias vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "",
+        ".options reltol=1e-5 method=trap",
+        f".tran {STEP} {3 * HOLD + 1e-6}",
+        ".control",
+        "run",
+        "let pbias_w = -i(vddb) * v(vddb)",
+        "let pcp_w = -i(vddp) * v(vddp)",
+        "wrdata calsettle.dat v(vctrl) v(vcal) pbias_w pcp_w",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path, columns):
+    # wrdata writes a time column before every vector
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 10:
+        raise ValueError(f"{path}: expected {2 * columns} columns, got {data.shape}")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not increasing")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def value_at(time, wave, when):
+    if when < time[0] or when > time[-1]:
+        raise ValueError(f"sample time {when} outside the run")
+    return float(np.interp(when, time, wave))
+
+
+def settle_tau(time, wave, start, stop, final):
+    # Fit the tail of the error, from 30 % down to 1 % of the step, as one exponential
+    sel = (time >= start) & (time <= stop)
+    t = time[sel]
+    error = np.abs(wave[sel] - final)
+    if t.size < 10:
+        raise ValueError("too few points in the step")
+    step = np.max(error[: max(3, t.size // 50)])
+    if step <= 0:
+        raise ValueError("no step to fit")
+    band = (error <= 0.30 * step) & (error >= 0.01 * step)
+    first = np.argmax(error <= 0.30 * step)
+    band[:first] = False
+    if np.count_nonzero(band) < 5:
+        raise ValueError("too few points in the fitting band")
+    slope, _ = np.polyfit(t[band], np.log(error[band]), 1)
+    if slope >= 0:
+        raise ValueError("error does not decay")
+    return -1.0 / slope
+
+
+def crossing_63(time, wave, start, stop, initial, final):
+    sel = (time >= start) & (time <= stop)
+    t = time[sel]
+    progress = (wave[sel] - initial) / (final - initial)
+    hit = np.nonzero(progress >= 1 - math.exp(-1))[0]
+    if hit.size == 0:
+        raise ValueError("63 % point not reached")
+    return t[hit[0]] - start
+
+
+def run_deck(run_dir, name, text):
+    # Write a deck into the run folder and run it, returning False on any failure
+    with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    deck = os.path.join(run_dir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    print(f"running ngspice on {deck}", flush=True)
+    log = os.path.join(run_dir, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log).read().lower()
+    if result.returncode != 0 or "fatal" in text or "error" in text:
+        print(f"ngspice failed, exit code {result.returncode}, see {log}")
+        return False
+    return True
+
+
+def standard_cells():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cells = standard_cells()
+    for path in (header, netlist, cells):
+        if not os.path.isfile(path):
+            print(f"missing input {path}")
+            return 1
+
+    # Run the deck
+    if not run_deck(run_dir, "calsettle", deck_text(header, netlist, cells, vdd)):
+        return 1
+
+    # Sample vctrl where the counter would start
+    time, (vctrl, vcal, pbias, pcp) = read_wrdata(os.path.join(run_dir, "calsettle.dat"), 4)
+    errors = []
+    for k, (name, nominal) in enumerate(TAPS):
+        when = (k + 1) * HOLD
+        target = tap_voltage(vdd, nominal)
+        sample = value_at(time, vctrl, when)
+        errors.append(abs(sample - target))
+        print(f"tap {name}: vctrl {sample:.6f} V, tap {target:.6f} V, vcal {value_at(time, vcal, when):.6f} V")
+
+    # Fit the settling of the low and high steps
+    taus = []
+    for k in (1, 2):
+        start, stop = k * HOLD, (k + 1) * HOLD
+        initial = tap_voltage(vdd, TAPS[k - 1][1])
+        final = value_at(time, vctrl, stop)
+        tau = settle_tau(time, vctrl, start, stop, final)
+        t63 = crossing_63(time, vctrl, start, stop, initial, final)
+        print(f"step to {TAPS[k][0]}: fitted tau {tau * 1e6:.3f} us, 63 % point {t63 * 1e6:.3f} us")
+        taus.append(tau)
+
+    # Average the supply power over the last 4 us
+    window = time >= 3 * HOLD - 4e-6
+    bias_power = float(np.mean(pbias[window]))
+    cp_power = float(np.mean(pcp[window]))
+    if not (bias_power > 0 and cp_power > 0):
+        print("supply power not positive")
+        return 1
+
+    print(f"cal_error_mv = {max(errors) * 1e3:.4f}")
+    print(f"settle_tau_us = {max(taus) * 1e6:.4f}")
+    print(f"bias_power_mw = {bias_power * 1e3:.4f}")
+    print(f"cp_power_mw = {cp_power * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+# Pump current and match bench
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from calsettle import read_wrdata, run_deck, standard_cells  # noqa: E402
+
+CODES = (0, 12, 31)
+WINDOW = (0.5, 1.2)
+LOCK_POINT = 0.85
+STATES = {
+    # inverter inputs for up, upb, dn, dnb
+    "up": (0, 1, 1, 0),
+    "dn": (1, 0, 0, 1),
+    "idle": (1, 0, 1, 0),
+}
+
+
+def deck_text(header, netlist, cells, vdd):
+    lines = [
+        "* cpdc",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "vsl sel_lo 0 0",
+        "vsh sel_hi 0 0",
+        "xbias vdd 0 sel_lo sel_hi nbias pbias vref vcal bias",
+        "xcp vdd 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp",
+        f"vc vctrl 0 {LOCK_POINT}",
+        "",
+        "* Logic inputs through kit inverters",
+        "vical ical 0 {vdd}",
+        "xical ical 0 0 vdd vdd cal sky130_fd_sc_hd__inv_1",
+    ]
+    for name in ("up", "upb", "dn", "dnb", "t0", "t1", "t2", "t3", "t4"):
+        lines.append(f"vi{name} i{name} 0 0")
+        lines.append(f"xi{name} i{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_1")
+    lines += ["", ".control"]
+    for code in CODES:
+        for bit in range(5):
+            level = 0 if (code >> bit) & 1 else vdd
+            lines.append(f"alter vit{bit} dc = {level}")
+        for state, levels in STATES.items():
+            for name, level in zip(("up", "upb", "dn", "dnb"), levels):
+                lines.append(f"alter vi{name} dc = {level * vdd}")
+            lines.append(f"dc vc {WINDOW[0]} {WINDOW[1] + 1e-6} 0.05")
+            lines.append(f"wrdata {state}_{code}.dat i(vc) v(xcp.dummy)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def match_percent(up, down):
+    # Largest up/down difference as a share of their mean
+    up, down = np.asarray(up, float), np.asarray(down, float)
+    if up.shape != down.shape or up.size == 0:
+        raise ValueError("up and down sweeps differ")
+    mean = 0.5 * (up + down)
+    if np.any(mean <= 0):
+        raise ValueError("pump current not positive")
+    return float(np.max(np.abs(up - down) / mean) * 100)
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not run_deck(run_dir, "cpdc", deck_text(header, netlist, standard_cells(), vdd)):
+        return 1
+
+    figures = {}
+    worst_match, worst_dummy = 0.0, 0.0
+    for code in CODES:
+        sweeps = {}
+        for state in STATES:
+            vctrl, (current, dummy) = read_wrdata(os.path.join(run_dir, f"{state}_{code}.dat"), 2)
+            sweeps[state] = (vctrl, current, dummy)
+        vctrl = sweeps["up"][0]
+        up = sweeps["up"][1]
+        down = -sweeps["dn"][1]
+        match = match_percent(up, down)
+        icp = 0.5 * (np.interp(LOCK_POINT, vctrl, up) + np.interp(LOCK_POINT, vctrl, down))
+        dummy_error = np.max(np.abs(sweeps["idle"][2] - sweeps["idle"][0]))
+        print(f"code {code}: up {up.min() * 1e6:.2f} to {up.max() * 1e6:.2f} uA, "
+              f"down {down.min() * 1e6:.2f} to {down.max() * 1e6:.2f} uA, match {match:.2f} %, "
+              f"dummy within {dummy_error * 1e3:.2f} mV")
+        figures[f"icp{code}_ua"] = icp * 1e6
+        worst_match = max(worst_match, match)
+        worst_dummy = max(worst_dummy, dummy_error)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"match_pct = {worst_match:.4f}")
+    print(f"dummy_error_mv = {worst_dummy * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

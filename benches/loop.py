@@ -1,0 +1,385 @@
+"""Whole isospan loop on transistors"""
+
+import os
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logic_build
+import measure
+import ringsim
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FREF = 25e6
+K_MEAN = 0.72
+TARGET_HZ = FREF * (30 - K_MEAN / 10)
+GAIN_CURRENT = 12.5e3
+UNIT_CURRENT = 2.5e-6
+TRIM_CODES = range(32)
+PHASE_LOAD = "30f"
+
+INITIAL_ERROR = 5e-9
+RESET_LOW = 1e-9
+RESET_RELEASE = 5e-9
+EDGE = 100e-12
+PROBE_EDGE = 65e-9
+PRE_STOP = 70e-9
+EARLIEST_REF = 0.5e-9
+RUN_STOP = 6e-6
+POWER_SPAN = 2e-6
+STEP = 25e-12
+MAX_STEP = 26e-12
+
+PHASES = ["p%d" % i for i in range(10)]
+SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)", "i(vtop)"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Presets
+
+def tap(vdd, level):
+    """Ladder tap of the calibration divider, level given at 1.8 V."""
+    return vdd * level / 1.8
+
+
+def chord_gain(vctrl_low, f_low, vctrl_high, f_high):
+    """Oscillator gain in Hz/V as the trim measures it, between two control voltages."""
+    values = np.array([vctrl_low, f_low, vctrl_high, f_high], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the chord needs two finite points")
+    if not vctrl_high > vctrl_low:
+        raise ValueError("the high tap must lie above the low tap")
+    gain = (f_high - f_low) / (vctrl_high - vctrl_low)
+    if not gain > 0:
+        raise ValueError("oscillator gain %g Hz/V is not positive" % gain)
+    return gain
+
+
+def trim_code(kvco_hz_per_v):
+    """Trim code whose pump current puts Kvco x Icp closest to 12.5 A kHz/V."""
+    kvco = float(kvco_hz_per_v)
+    if not (np.isfinite(kvco) and kvco > 0):
+        raise ValueError("oscillator gain %r is not a positive number" % kvco_hz_per_v)
+    errors = [abs(kvco * (8 + code) * UNIT_CURRENT - GAIN_CURRENT) for code in TRIM_CODES]
+    return int(np.argmin(errors))
+
+
+def bits(code, width):
+    """Bits of code, least significant first."""
+    if not 0 <= code < 1 << width:
+        raise ValueError("code %d does not fit %d bits" % (code, width))
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def control_grid(vdd):
+    """Control voltages for the tuning curve, the trim's taps among them."""
+    levels = [0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
+    return [tap(vdd, level) for level in levels]
+
+
+def presets(band, vctrl, frequency, vdd):
+    """Preset vctrl for TARGET_HZ and the chord gain on the picked band's curve."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = tap(vdd, 0.70), tap(vdd, 1.00)
+    index = {round(v, 9): n for n, v in enumerate(vctrl)}
+    if round(low, 9) not in index or round(high, 9) not in index:
+        raise ValueError("the curve does not hold the trim taps")
+    kvco = chord_gain(low, frequency[index[round(low, 9)]], high, frequency[index[round(high, 9)]])
+    finite = np.isfinite(frequency)
+    preset = measure.solve_vctrl(vctrl[finite], frequency[finite], TARGET_HZ)
+    if not np.isfinite(preset):
+        raise ValueError("band %d does not reach %.1f MHz between %.3f and %.3f V"
+                         % (band, TARGET_HZ / 1e6, vctrl[finite][0], vctrl[finite][-1]))
+    return {"preset_band": band, "trim_code": trim_code(kvco),
+            "preset_vctrl": preset, "kvco_hz_per_v": kvco}
+
+
+# Loop deck
+
+def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, stop,
+              data_file, ring_ic):
+    """Text of the whole-loop deck."""
+    band_bits = bits(band, 3)
+    trim_bits = bits(code, 5)
+    level = {0: "tie_lo", 1: "tie_hi"}
+    statics = ([level[b] for b in band_bits] + [level[b] for b in trim_bits]
+               + ["tie_lo", "tie_lo", "tie_lo"])
+    release = RESET_RELEASE
+    lines = [
+        "* isospan loop on transistors",
+        ".include %s" % header,
+        ".include %s" % netlist,
+        ".include %s" % os.path.join(ROOT, "cells", "isospan.spice"),
+    ]
+    lines += logic_lines
+    lines += [
+        ".option method=trap",
+        "",
+        "* Supplies, the top's own for its power",
+        "vtop vdd_top 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "",
+        "* Band, trim, cal and selects from a kit tie cell",
+        "xtie 0 0 vdd_bench vdd_bench tie_hi tie_lo sky130_fd_sc_hd__conb_1",
+        "",
+        "* Reset through a kit buffer",
+        "* rstb opens high and falls at once, since the logic resets in Icarus only",
+        "* on a falling rst_n or on a tick during reset, and tick is held in reset.",
+        "vrst rst_src 0 pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd})"
+        % (RESET_LOW, RESET_LOW + EDGE, release, release + EDGE),
+        "xrstbuf rst_src 0 0 vdd_bench vdd_bench rstb sky130_fd_sc_hd__buf_2",
+        "",
+        "* Reference through a kit buffer",
+        "vref ref_src 0 pulse(0 {vdd} %g %g %g %g %g)"
+        % (ref_delay, EDGE, EDGE, 0.5 / FREF - EDGE, 1 / FREF),
+        "xrefbuf ref_src 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__buf_4",
+        "",
+        "* Loop, each phase loaded with 30 fF",
+        "xdut vdd_top 0 ref rstb %s se0 se1 se2 so0 so1 so2 odd_req %s tick strobe fb vctrl isospan"
+        % (" ".join(statics), " ".join(PHASES)),
+    ]
+    lines += ["cl%s %s 0 %s" % (p, p, PHASE_LOAD) for p in PHASES]
+    lines += [
+        "",
+        "* Step logic on tick and rstb",
+        "xlogic vdd_bench 0 tick rstb se0 se1 se2 so0 so1 so2 odd_req logic_cosim",
+        "",
+        "* Preset filter and a travelling edge in the ring",
+        ".ic v(vctrl)=%.6f v(xdut.xlpf.mid)=%.6f v(xdut.xlpf.top)=%.6f" % (vctrl, vctrl, vctrl),
+        ring_ic,
+        "",
+        ".save %s" % " ".join(SAVED),
+        ".control",
+        "set wr_singlescale",
+        "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
+        "rusage time",
+        "linearize %s" % " ".join(SAVED),
+        "wrdata %s %s" % (data_file, " ".join(SAVED)),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# Waveforms
+
+def read_run(path, vdd):
+    """Reference, feedback and p0 rising edges, vctrl and supply current of one run."""
+    t, values = measure.read_wrdata(path, len(SAVED))
+    ref, fb, vctrl, p0, current = values
+    return {
+        "t": t,
+        "ref": measure.crossings(t, ref, vdd / 2, "rise"),
+        "fb": measure.crossings(t, fb, vdd / 2, "rise"),
+        "vco": measure.crossings(t, p0, vdd / 2, "rise"),
+        "vctrl": vctrl,
+        "current": current,
+    }
+
+
+def reference_delay(ref_edges, fb_edges, probe_edge=PROBE_EDGE, edge=EDGE,
+                    lead=INITIAL_ERROR, earliest=EARLIEST_REF):
+    """Source delay that puts the reference `lead` ahead of the first usable fb edge.
+
+    The pre-run's reference rises once, at probe_edge, to measure the buffer
+    delay. Feedback edges after it are disturbed and are not used.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    probe = ref_edges[ref_edges > probe_edge]
+    if len(probe) == 0:
+        raise ValueError("the pre-run shows no reference edge after %.1f ns" % (probe_edge * 1e9))
+    buffer_delay = probe[0] - (probe_edge + edge / 2)
+    if not 0 <= buffer_delay < 2e-9:
+        raise ValueError("reference buffer delay %.3f ns is implausible" % (buffer_delay * 1e9))
+
+    # Take the first fb edge that leaves room for the reference
+    usable = fb_edges[(fb_edges < probe_edge) & (fb_edges - lead - buffer_delay - edge / 2 >= earliest)]
+    if len(usable) == 0:
+        raise ValueError("the pre-run shows no usable fb edge before %.1f ns" % (probe_edge * 1e9))
+    return usable[0] - lead - buffer_delay - edge / 2, usable[0], buffer_delay
+
+
+def lock_figures(ref_edges, fb_edges, vco_edges, t_end):
+    """Phase errors, lock time from the first reference edge and final frequency.
+
+    lock_us is None when the loop did not lock, and reason says why.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if len(ref) < 2:
+        raise ValueError("fewer than two reference edges")
+    errors = measure.phase_errors(ref, fb_edges)
+    vco = np.asarray(vco_edges, dtype=float)
+    last = vco[vco >= t_end - POWER_SPAN]
+    final_hz = (len(last) - 1) / (last[-1] - last[0]) if len(last) >= 3 else np.nan
+
+    locked = measure.lock_time(ref, fb_edges, vco, t_end)
+    figures = {"errors": errors, "final_hz": final_hz, "lock_us": None, "reason": ""}
+    if locked is not None:
+        figures["lock_us"] = (locked - ref[0]) * 1e6
+        return figures
+
+    # Say why there is no lock
+    if not np.isfinite(final_hz):
+        figures["reason"] = "p0 has fewer than three edges in the last %.0f us" % (POWER_SPAN * 1e6)
+    elif abs(final_hz / TARGET_HZ - 1) > 100e-6:
+        figures["reason"] = ("final frequency %.4f MHz is %.0f ppm from %.4f MHz"
+                             % (final_hz / 1e6, (final_hz / TARGET_HZ - 1) * 1e6, TARGET_HZ / 1e6))
+    else:
+        figures["reason"] = ("phase error leaves the 0.5 ns band less than 3 us before the end"
+                             " or misses fb edges")
+    return figures
+
+
+def plot_lock(path, ref_edges, errors, t, vctrl, corner):
+    """Phase error and vctrl against time, a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
+    top.plot(np.asarray(ref_edges) * 1e6, np.asarray(errors) * 1e9, ".", markersize=2)
+    top.axhline(0.5, color="grey", linewidth=0.5)
+    top.axhline(-0.5, color="grey", linewidth=0.5)
+    top.set_ylabel("phase error (ns)")
+    top.set_title("isospan lock, transistor loop at %s" % corner)
+    keep = slice(None, None, max(1, len(t) // 4000))
+    bottom.plot(np.asarray(t)[keep] * 1e6, np.asarray(vctrl)[keep], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# Runs
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(path, text):
+    """Write and run one deck, raising SimulationError when it or the logic fails."""
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = path[:-3] + ".log"
+    try:
+        ringsim.run_ngspice(path, log)
+        logic_build.check_log(open(log).read())
+    except (ringsim.SimulationError, RuntimeError) as error:
+        raise SimulationError(str(error)) from None
+    return log
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("environment lacks %s" % ", ".join(missing))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.path.abspath(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def main():
+    env = environment()
+    folder, vdd = env["dir"], env["vdd"]
+    os.makedirs(folder, exist_ok=True)
+    start = cpu_seconds()
+
+    # Pick the band at the mid tap
+    print("ring: searching bands at %.4f V" % tap(vdd, 0.85), flush=True)
+    try:
+        band, table = ringsim.pick_band(env["header"], env["netlist"], folder, env["temp"], vdd)
+        for code in sorted(table):
+            print("ring: band %d at the mid tap %.1f MHz" % (code, table[code] / 1e6), flush=True)
+
+        # Measure the picked band around the lock point
+        grid = control_grid(vdd)
+        curve = ringsim.curves(env["header"], env["netlist"], folder, env["temp"], vdd,
+                               [band], grid)[band]
+    except (ringsim.SimulationError, ValueError) as error:
+        raise SimulationError("ring runs: %s" % error) from None
+    for v, f in zip(grid, curve):
+        print("ring: band %d at %.4f V %.1f MHz" % (band, v, f / 1e6), flush=True)
+    chosen = presets(band, grid, curve, vdd)
+    print("preset_band = %d" % chosen["preset_band"])
+    print("trim_code = %d" % chosen["trim_code"])
+    print("preset_vctrl = %.4f" % chosen["preset_vctrl"])
+    print("kvco_mhz_per_v = %.1f" % (chosen["kvco_hz_per_v"] / 1e6), flush=True)
+    print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
+
+    # Compile the logic with k = 0.72
+    vvp = logic_build.compile_logic(folder)
+    logic_lines = logic_build.deck_lines(vvp, run_folder=folder)
+    ring_ic = ringsim.start_ic("xdut.xring", vdd)
+
+    def deck(ref_delay, stop, data):
+        return loop_deck(env["header"], env["netlist"], logic_lines, vdd, band,
+                         chosen["trim_code"], chosen["preset_vctrl"], ref_delay, stop, data, ring_ic)
+
+    # Find the first fb edge with the reference held back
+    print("loop: pre-run of %.0f ns" % (PRE_STOP * 1e9), flush=True)
+    pre_data = os.path.join(folder, "loop_pre.txt")
+    run_deck(os.path.join(folder, "loop_pre.sp"), deck(PROBE_EDGE, PRE_STOP, pre_data))
+    pre = read_run(pre_data, vdd)
+    try:
+        ref_delay, fb_first, buffer_delay = reference_delay(pre["ref"], pre["fb"])
+    except ValueError as error:
+        raise SimulationError("pre-run: %s" % error) from None
+    print("loop: first fb edge at %.3f ns, reference buffer %.0f ps, source delay %.3f ns"
+          % (fb_first * 1e9, buffer_delay * 1e12, ref_delay * 1e9), flush=True)
+
+    # Run the whole loop
+    print("loop: main run of %.1f us" % (RUN_STOP * 1e6), flush=True)
+    before = cpu_seconds()
+    data = os.path.join(folder, "loop_main.txt")
+    run_deck(os.path.join(folder, "loop_main.sp"), deck(ref_delay, RUN_STOP, data))
+    loop_minutes = (cpu_seconds() - before) / 60
+    run = read_run(data, vdd)
+    print("loop: 1 us of simulated time took %.1f CPU minutes"
+          % (loop_minutes / (RUN_STOP * 1e6)), flush=True)
+
+    # Judge lock
+    t_end = run["t"][-1]
+    figures = lock_figures(run["ref"], run["fb"], run["vco"], t_end)
+    errors = figures["errors"]
+    print("loop: first phase error %.3f ns" % (errors[0] * 1e9), flush=True)
+    power = measure.supply_power(run["t"], run["current"], vdd, t_end - POWER_SPAN, t_end,
+                                 spice_sign=True)
+    plot_lock(os.path.join(folder, "lock_%s.png" % env["corner"]), run["ref"], errors,
+              run["t"], run["vctrl"], env["corner"])
+
+    if figures["lock_us"] is not None:
+        print("lock_us = %.3f" % figures["lock_us"])
+    else:
+        print("loop: no lock, %s" % figures["reason"])
+    print("power_mw = %.3f" % (power * 1e3))
+    if np.isfinite(figures["final_hz"]):
+        print("final_freq_mhz = %.4f" % (figures["final_hz"] / 1e6))
+    print("sim_minutes = %.2f" % loop_minutes)
+    print("loop: bench took %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print("loop: simulation failed, %s" % error, flush=True)
+        sys.exit(1)

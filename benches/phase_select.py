@@ -1,0 +1,238 @@
+"""Phase-selection bench parts"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+from measure import crossings  # noqa: E402
+
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BUFFER = "sky130_fd_sc_hd__buf_2"
+PHASE_LOAD = 30e-15
+EDGE = 60e-12
+
+
+# Run environment
+
+def environment():
+    """The signoff variables a command bench needs, as a dict."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not set: %s" % " ".join(missing))
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set")
+    library = os.path.join(pdk, CELL_LIBRARY)
+    if not os.path.isfile(library):
+        raise RuntimeError("no standard-cell netlist at %s" % library)
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "library": library,
+    }
+
+
+def run_deck(path, log_path, outputs=()):
+    """Run one ngspice deck in batch mode; raise on any sign of failure."""
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(path))
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise RuntimeError("ngspice exit %d on %s" % (result.returncode, path))
+    for pattern in (r"^\s*Error", r"singular matrix", r"[Tt]imestep too small", r"simulation\(s\) aborted",
+                    r"no such vector", r"solution failed", r"op failed"):
+        match = re.search(pattern, text, re.MULTILINE)
+        if match:
+            raise RuntimeError("%s: '%s' in %s" % (path, match.group(0).strip(), log_path))
+    for output in outputs:
+        if not os.path.isfile(output) or os.path.getsize(output) == 0:
+            raise RuntimeError("%s wrote no %s" % (path, output))
+    return text
+
+
+# Deck parts
+
+def save_names(vectors):
+    """ngspice save names of wrdata vectors, i(v) as v#branch."""
+    names = []
+    for vector in vectors:
+        if vector.startswith("i(") and vector.endswith(")"):
+            names.append(vector[2:-1] + "#branch")
+        else:
+            names.append(vector)
+    return " ".join(names)
+
+
+def deck_head(title, env, supplies=("vdd",)):
+    """Title, includes and one {vdd} source for each named supply node."""
+    lines = [title, ".include %s" % env["header"], ".include %s" % env["library"],
+             ".include %s" % env["netlist"], ""]
+    for node in supplies:
+        lines.append("v%s %s 0 {vdd}" % (node, node))
+    lines.append("")
+    return lines
+
+
+def phase_sources(frequency, vdd_node="vdd", prefix="p", shape="pulse"):
+    """Ten phases through kit buffers, phase i lagging by i T/10, each loaded with 30 fF.
+
+    shape "sine" replaces the pulses by sines, which the buffers square. A
+    pulse edge is a simulator breakpoint, and forty of them a period cut the
+    time step, so long runs take the sines.
+    """
+    period = 1.0 / frequency
+    high = period / 2 - EDGE
+    lines = ["* Phases, %.4g MHz" % (frequency / 1e6)]
+    for i in range(10):
+        delay = i * period / 10
+        if shape == "pulse":
+            lines.append("vs%s%d %s%d_s 0 pulse(0 {vdd} %.6e %.3e %.3e %.6e %.6e)"
+                         % (prefix, i, prefix, i, delay, EDGE, EDGE, high, period))
+        elif shape == "sine":
+            lines.append("vs%s%d %s%d_s 0 sin({vdd/2} {vdd/2} %.6e 0 0 %.4f)"
+                         % (prefix, i, prefix, i, frequency, -36.0 * i))
+        else:
+            raise ValueError("shape must be pulse or sine")
+        lines.append("xbs%s%d %s%d_s 0 0 %s %s %s%d %s" % (prefix, i, prefix, i, vdd_node, vdd_node, prefix, i, BUFFER))
+        lines.append("cs%s%d %s%d 0 %.3e" % (prefix, i, prefix, i, PHASE_LOAD))
+    lines.append("")
+    return lines
+
+
+def buffered_pwl(node, points, vdd_node="vdd", edge=EDGE):
+    """A logic level through a kit buffer; points are (time, level) with level 0 or 1."""
+    if not points or points[0][0] != 0:
+        raise ValueError("a level list starts at time 0")
+    text = ["0 %s" % ("{vdd}" if points[0][1] else "0")]
+    level = points[0][1]
+    last = 0.0
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        if time <= last + edge:
+            raise ValueError("%s changes at %.4g s, too soon after %.4g s" % (node, time, last))
+        text.append("%.6e %s %.6e %s" % (time - edge / 2, "{vdd}" if level else "0",
+                                         time + edge / 2, "{vdd}" if new else "0"))
+        level, last = new, time + edge / 2
+    source = "v%s %s_s 0 pwl(%s)" % (node, node, " ".join(text))
+    buffer = "xb%s %s_s 0 0 %s %s %s %s" % (node, node, vdd_node, vdd_node, node, BUFFER)
+    return [source, buffer]
+
+
+def code_levels(times, codes, width=3):
+    """Per-bit (time, level) lists of a code sequence; codes[0] holds from time 0."""
+    if len(times) != len(codes) or times[0] != 0:
+        raise ValueError("one code for each time, the first at 0")
+    bits = []
+    for bit in range(width):
+        bits.append([(t, (c >> bit) & 1) for t, c in zip(times, codes)])
+    return bits
+
+
+# Select codes
+
+def phase_code(phase, alias=False):
+    """Select code and parity that pick phase 0..9; alias takes codes 5..7 where they exist."""
+    if not 0 <= phase <= 9:
+        raise ValueError("phase %r out of range" % phase)
+    code = phase // 2
+    if alias and code <= 2:
+        code += 5
+    return code, phase % 2
+
+
+def code_phase(code, parity):
+    """Phase picked by a 3-bit code on the even (0) or odd (1) mux."""
+    if not 0 <= code <= 7 or parity not in (0, 1):
+        raise ValueError("code %r parity %r out of range" % (code, parity))
+    return 2 * (code % 5 if code < 5 else code - 5) + parity
+
+
+# Counting
+
+def edges_per_period(clock_rises, divided_rises):
+    """Clock rises inside each period of a divided clock, (d[k], d[k+1]]."""
+    clock = np.asarray(clock_rises, dtype=float)
+    divided = np.asarray(divided_rises, dtype=float)
+    if len(divided) < 2:
+        raise ValueError("two divided edges are needed, %d found" % len(divided))
+    if np.any(np.diff(clock) <= 0) or np.any(np.diff(divided) <= 0):
+        raise ValueError("edges are not strictly increasing")
+    index = np.searchsorted(clock, divided, side="right")
+    return np.diff(index)
+
+
+def division_errors(clock_rises, divided_rises, ratio, least_periods):
+    """Periods of a divided clock that are not exactly `ratio` clock periods."""
+    counts = edges_per_period(clock_rises, divided_rises)
+    if len(counts) < least_periods:
+        raise ValueError("%d divided periods, %d needed" % (len(counts), least_periods))
+    return int(np.count_nonzero(counts != ratio)), counts
+
+
+def pulse_extremes(t, v, level):
+    """Least high time and least low time between the first and last crossing."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if len(rises) < 2 or len(falls) < 2:
+        raise ValueError("too few edges for pulse widths")
+    edges = np.concatenate((rises, falls))
+    kinds = np.concatenate((np.ones(len(rises)), np.zeros(len(falls))))
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("rises and falls do not alternate")
+    widths = np.diff(edges)
+    high = widths[kinds[:-1] == 1]
+    low = widths[kinds[:-1] == 0]
+    return float(high.min()), float(low.min())
+
+
+def classify_steps(rises, period, expected, windows):
+    """Check one step of the expected sign inside each window of clk_div rises.
+
+    expected[i] is -1 for a forward step (period T - T/10), +1 for a backward
+    step (T + T/10), 0 for none; windows[i] = (start, stop) in seconds, the
+    period taken by its ending rise. Returns (faults, worst error in seconds,
+    stepped periods found). A window holding a wrong count of steps, a step of
+    the wrong sign, or a period that is neither T nor T +- T/10 is a fault.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if len(rises) < 3:
+        raise ValueError("too few clk_div edges")
+    if len(expected) != len(windows):
+        raise ValueError("one window for each expected step")
+    periods = np.diff(rises)
+    ends = rises[1:]
+    tolerance = period / 20
+    faults, worst, found = 0, 0.0, 0
+    for sign, (start, stop) in zip(expected, windows):
+        inside = periods[(ends > start) & (ends <= stop)]
+        if len(inside) == 0:
+            faults += 1
+            continue
+        kind = np.zeros(len(inside), dtype=int)
+        kind[np.abs(inside - 0.9 * period) < tolerance] = -1
+        kind[np.abs(inside - 1.1 * period) < tolerance] = 1
+        odd = np.abs(inside - period) >= tolerance
+        odd &= kind == 0
+        stepped = kind != 0
+        found += int(np.count_nonzero(stepped))
+        wrong = np.any(stepped & (kind != sign))
+        if np.any(odd) or wrong or np.count_nonzero(stepped) != (1 if sign else 0):
+            faults += 1
+        if sign and np.any(kind == sign):
+            error = np.abs(inside[kind == sign] - (1 + 0.1 * sign) * period)
+            worst = max(worst, float(error.max()))
+    return faults, worst, found

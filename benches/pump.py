@@ -1,0 +1,332 @@
+"""Pump bench"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import measure  # noqa: E402
+import ringsim  # noqa: E402
+
+FREF = 25e6
+DIVIDE = 30
+LOCK_HZ = 750e6
+GAIN_SPAN_HZ = (745e6, 755e6)
+GAIN_CURRENT = 12.5e3  # Kvco x Icp target, A Hz/V
+UNIT_CURRENT = 2.5e-6
+TRIM_CODES = range(32)
+WINDOW = (0.5, 1.2)
+RING_GRID = np.round(np.arange(0.50, 1.2001, 0.05), 3)
+SPUR_PERIODS = 20
+LOOP_PERIODS = 120
+RESET_PERIODS = 6
+SETTLE_V = 50e-6
+RIPPLE_FLOOR_V = 1e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Figures from waveforms and sweeps
+
+def trim_code(kvco_hz_per_v):
+    """Trim code whose nominal Icp = (8 + code) x 2.5 uA brings Kvco x Icp closest to 12.5 A kHz/V."""
+    if not (np.isfinite(kvco_hz_per_v) and kvco_hz_per_v > 0):
+        raise ValueError("oscillator gain must be positive, got %r" % kvco_hz_per_v)
+    errors = [abs(kvco_hz_per_v * (8 + code) * UNIT_CURRENT - GAIN_CURRENT) for code in TRIM_CODES]
+    return int(np.argmin(errors))
+
+
+def ring_gain(vctrl, frequency):
+    """Gain between the 745 and 755 MHz points of a tuning curve, and the 750 MHz lock point.
+
+    Returns (kvco in Hz/V, lock vctrl in V). Raises when the curve does not
+    reach either end of the span.
+    """
+    low = measure.solve_vctrl(vctrl, frequency, GAIN_SPAN_HZ[0])
+    high = measure.solve_vctrl(vctrl, frequency, GAIN_SPAN_HZ[1])
+    lock = measure.solve_vctrl(vctrl, frequency, LOCK_HZ)
+    if not (np.isfinite(low) and np.isfinite(high) and np.isfinite(lock)):
+        raise ValueError("tuning curve does not span %g to %g Hz" % GAIN_SPAN_HZ)
+    return (GAIN_SPAN_HZ[1] - GAIN_SPAN_HZ[0]) / (high - low), lock
+
+
+def pump_currents(up_path, down_path):
+    """Up and down currents over a vctrl sweep from two wrdata files of i(vout).
+
+    The up file holds the sweep with only up on, the down file with only dn
+    on. Returns (vctrl, up current, down current), both currents positive for
+    the right direction (up into vctrl, down out of it).
+    """
+    vctrl, (up,) = measure.read_wrdata(up_path, 1)
+    vctrl_down, (down,) = measure.read_wrdata(down_path, 1)
+    if vctrl.shape != vctrl_down.shape or not np.allclose(vctrl, vctrl_down):
+        raise ValueError("up and down sweeps use different vctrl points")
+
+    # Turn the source's branch current into the pump's output current
+    up, down = up, -down
+    if not (np.all(up > 0) and np.all(down > 0)):
+        raise ValueError("pump current has the wrong sign somewhere in the sweep")
+    return vctrl, up, down
+
+
+def mismatch_pct(vctrl, up, down, window=WINDOW):
+    """Largest abs(up - down) over their mean, in percent, over the window."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    inside = (vctrl >= window[0] - 1e-9) & (vctrl <= window[1] + 1e-9)
+    if vctrl[inside].min() > window[0] + 1e-6 or vctrl[inside].max() < window[1] - 1e-6:
+        raise ValueError("sweep does not cover %g to %g V" % window)
+    up, down = np.asarray(up)[inside], np.asarray(down)[inside]
+    return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
+
+
+def reset_width(t, up, down, level, count=3):
+    """Largest up or dn high time over the last `count` pulses of each."""
+    widths = []
+    for name, v in (("up", up), ("dn", down)):
+        pulses = measure.pulse_widths(t, v, level)
+        if len(pulses) < count:
+            raise ValueError("%s has %d whole pulses, %d needed" % (name, len(pulses), count))
+        widths.append(pulses[-count:].max())
+    return float(max(widths))
+
+
+def drift_per_period(t, v, periods, frequency=FREF):
+    """Change of the mean of v from one period to the next, over the last `periods` periods."""
+    cycle = 1.0 / frequency
+    start = t[-1] - periods * cycle
+    if start < t[0]:
+        raise ValueError("trace is shorter than %d periods" % periods)
+    grid = start + (np.arange(periods * 64) + 0.5) * cycle / 64
+    means = np.interp(grid, t, v).reshape(periods, 64).mean(axis=1)
+    return float(np.polyfit(np.arange(periods), means, 1)[0])
+
+
+def ripple_spur(t, v, kvco_hz_per_v, periods=SPUR_PERIODS, settle_v=SETTLE_V):
+    """Reference tone of vctrl over the last `periods` periods and its spur in dBc.
+
+    Raises when the mean of vctrl still moves by more than `settle_v` over
+    those periods, or when the tone is below the simulator's resolution,
+    which points at a vctrl held by a source. Returns (tone amplitude in V,
+    spur in dBc).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    drift = drift_per_period(t, v, periods)
+    if not abs(drift) * periods <= settle_v:
+        raise ValueError("vctrl moves %.3g V over the last %d periods, not settled" % (drift * periods, periods))
+    ripple = measure.tone_amplitude(t, v, FREF, periods)
+    if not ripple >= RIPPLE_FLOOR_V:
+        raise ValueError("vctrl tone of %.3g V is below the %.3g V floor" % (ripple, RIPPLE_FLOOR_V))
+    return ripple, measure.ref_spur_dbc(ripple, kvco_hz_per_v, FREF)
+
+
+# Decks
+
+def header_lines(title, env):
+    return ["* " + title,
+            ".include %s" % env["header"],
+            ".include %s" % env["netlist"],
+            ".option method=trap",
+            ""]
+
+
+def bias_and_trim(code, vdd):
+    lines = ["vsup vdd 0 {vdd}",
+             "xbias vdd 0 0 0 nbias pbias vref vcal bias"]
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append("vt%d t%d 0 dc %g" % (bit, bit, level))
+    lines.append("vcal cal 0 dc 0")
+    return lines
+
+
+def current_deck(env, code):
+    vdd = env["vdd"]
+    lines = header_lines("pump currents", env) + bias_and_trim(code, vdd)
+    lines += ["vup up 0 dc 0",
+              "vupb upb 0 dc %g" % vdd,
+              "vdn dn 0 dc 0",
+              "vdnb dnb 0 dc %g" % vdd,
+              "xcp vdd 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp",
+              "vout vctrl 0 dc 0.85",
+              "",
+              ".control",
+              "set num_threads=1",
+              "alter vup dc = %g" % vdd,
+              "alter vupb dc = 0",
+              "dc vout %g %g 0.05" % WINDOW,
+              "wrdata %s i(vout)" % os.path.join(env["dir"], "icp_up.txt"),
+              "alter vup dc = 0",
+              "alter vupb dc = %g" % vdd,
+              "alter vdn dc = %g" % vdd,
+              "alter vdnb dc = 0",
+              "dc vout %g %g 0.05" % WINDOW,
+              "wrdata %s i(vout)" % os.path.join(env["dir"], "icp_down.txt"),
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return lines
+
+
+def clock_lines(vdd):
+    """25 MHz reference through a kit buffer."""
+    return ["vclk clk 0 pulse(0 %g 1n 100p 100p 19.9n 40n)" % vdd,
+            "xrefbuf clk 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"]
+
+
+def core_lines(code, vdd):
+    return bias_and_trim(code, vdd) + [
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xcp vdd 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp",
+        "xlpf vctrl 0 lpf"]
+
+
+def reset_deck(env, code, lock_v):
+    vdd = env["vdd"]
+    lines = header_lines("pfd reset pulse", env)
+    lines.insert(3, ".include %s" % env["std_cells"])
+    lines += core_lines(code, vdd) + clock_lines(vdd)
+    lines += ["* fb from the same clock through its own buffer, so the edges are aligned",
+              "xfbbuf clk 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
+              ".ic v(vctrl)=%g v(xlpf.top)=%g" % (lock_v, lock_v),
+              "",
+              ".control",
+              "set num_threads=1",
+              "tran 5p %gn 0 10p" % (RESET_PERIODS * 40),
+              "wrdata %s v(up) v(dn)" % os.path.join(env["dir"], "reset.txt"),
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return lines
+
+
+def loop_deck(env, code, lock_v, kvco):
+    vdd = env["vdd"]
+    lines = header_lines("pump loop", env)
+    lines.insert(3, ".include %s" % env["std_cells"])
+    lines[4] = ".option method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13"
+    lines += core_lines(code, vdd) + clock_lines(vdd)
+
+    # The oscillator and divide-by-30 are a phase integrator in reference cycles,
+    # counted against an ideal 25 MHz so the node stays small and keeps its precision.
+    lines += [".param kvco=%g vlock=%g offset=%g" % (kvco, lock_v, FREF * 1.05e-9),
+              "bphase 0 theta i = kvco * (v(vctrl) - vlock) / %d" % DIVIDE,
+              "cphase theta 0 1",
+              "rphase theta 0 1e12",
+              "bsquare fbs 0 v = %g * (1 + tanh(175 * sin(2 * pi * (%g * time + v(theta) - offset))))"
+              % (vdd / 2, FREF),
+              "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
+              ".ic v(vctrl)=%g v(xlpf.top)=%g v(theta)=0" % (lock_v, lock_v),
+              "",
+              ".control",
+              "set num_threads=1",
+              "tran 10p %gn 0 200p" % (LOOP_PERIODS * 40),
+              "wrdata %s v(vctrl) v(ref) v(fb)" % os.path.join(env["dir"], "loop.txt"),
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return lines
+
+
+def run_deck(env, name, lines):
+    deck = os.path.join(env["dir"], name + ".sp")
+    log = os.path.join(env["dir"], name + ".log")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=env["dir"], env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = open(log).read()
+    if result.returncode != 0:
+        raise BenchError("ngspice exit %d on %s" % (result.returncode, deck))
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "no convergence"):
+        if marker in text:
+            raise BenchError("ngspice reported '%s' on %s" % (marker, deck))
+
+
+# Bench
+
+def environment():
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"],
+               "netlist": os.environ["SIGNOFF_NETLIST"],
+               "dir": os.environ["SIGNOFF_DIR"],
+               "corner": os.environ["SIGNOFF_CORNER"],
+               "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "temp": float(os.environ["SIGNOFF_TEMP"]),
+               "std_cells": os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref",
+                                         "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")}
+    except KeyError as missing:
+        raise BenchError("environment variable %s is not set" % missing) from None
+    for key in ("header", "netlist", "std_cells"):
+        if not os.path.isfile(env[key]):
+            raise BenchError("missing %s file %s" % (key, env[key]))
+    os.makedirs(env["dir"], exist_ok=True)
+    return env
+
+
+def measure_ring(env):
+    """Band by the search rule, then the gain and lock point on that band."""
+    print("ring: band search at the mid tap", flush=True)
+    ring_dir = os.path.join(env["dir"], "ring")
+    band, table = ringsim.pick_band(env["header"], env["netlist"], ring_dir, env["temp"], env["vdd"])
+    print("ring: band %d, %.1f MHz at the mid tap" % (band, table[band] / 1e6), flush=True)
+
+    curve = ringsim.curves(env["header"], env["netlist"], ring_dir, env["temp"], env["vdd"],
+                           [band], RING_GRID)[band]
+    kvco, lock_v = ring_gain(RING_GRID, curve)
+    print("ring: lock at %.4f V" % lock_v, flush=True)
+    return band, kvco, lock_v
+
+
+def main():
+    env = environment()
+    vdd = env["vdd"]
+    print("pump bench at %s, %g V, %g C" % (env["corner"], vdd, env["temp"]), flush=True)
+
+    band, kvco, lock_v = measure_ring(env)
+    code = trim_code(kvco)
+    print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
+    print("trim_code = %d" % code, flush=True)
+
+    # Pump currents at the chosen code
+    print("pump: current sweep", flush=True)
+    run_deck(env, "currents", current_deck(env, code))
+    vctrl, up, down = pump_currents(os.path.join(env["dir"], "icp_up.txt"),
+                                    os.path.join(env["dir"], "icp_down.txt"))
+    icp = (np.interp(lock_v, vctrl, up) + np.interp(lock_v, vctrl, down)) / 2
+    print("icp_ua = %.3f" % (icp * 1e6))
+    print("icp_mismatch_pct = %.3f" % mismatch_pct(vctrl, up, down), flush=True)
+
+    # Reset pulse with aligned inputs
+    print("pfd: aligned reference and feedback", flush=True)
+    run_deck(env, "reset", reset_deck(env, code, lock_v))
+    t, (up_v, down_v) = measure.read_wrdata(os.path.join(env["dir"], "reset.txt"), 2)
+    print("reset_ps = %.1f" % (reset_width(t, up_v, down_v, vdd / 2) * 1e12), flush=True)
+
+    # Closed loop ripple
+    print("loop: %d reference periods" % LOOP_PERIODS, flush=True)
+    run_deck(env, "loop", loop_deck(env, code, lock_v, kvco))
+    t, (vc, ref, fb) = measure.read_wrdata(os.path.join(env["dir"], "loop.txt"), 3)
+    errors = measure.phase_errors(measure.crossings(t, ref, vdd / 2, "rise"),
+                                  measure.crossings(t, fb, vdd / 2, "rise"))[-SPUR_PERIODS:]
+    print("loop: vctrl %.5f V, static phase offset %.2f ps (fb after ref)"
+          % (vc[-1], np.mean(errors) * 1e12), flush=True)
+    ripple, spur = ripple_spur(t, vc, kvco)
+    print("loop: ripple %.4g mV at 25 MHz" % (ripple * 1e3), flush=True)
+    print("ref_spur_dbc = %.2f" % spur)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ringsim.SimulationError, ValueError) as error:
+        print("pump bench failed: %s" % error)
+        sys.exit(1)

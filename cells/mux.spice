@@ -1,0 +1,160 @@
+* Phase selection mux
+.subckt mux vdd vss rstb p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 se0 se1 se2 so0 so1 so2 odd_req strobe clk_div
+
+* Even and odd 5:1 muxes, outputs inverted
+xeven vdd vss p0 p2 p4 p6 p8 se0 se1 se2 evenb mux_five
+xodd vdd vss p1 p3 p5 p7 p9 so0 so1 so2 oddb mux_five
+
+* Retiming clock, NOR(even, odd)
+xg1 evenb oddb nb vdd vss mux_nand2 wn=1.0 wp=0.84
+xg2 nb nclk vdd vss mux_inv wn=0.84 wp=1.26
+
+* Capture odd_req at the clk_div rise marked by strobe
+xg3 strobe strobeb vdd vss mux_inv
+xg4 strobe odd_req strobeb q1 db vdd vss mux_aoi22
+xg5 db d1 vdd vss mux_inv
+xf1 vdd vss d1 clk_div rstb q1 q1b mux_dff
+
+* Retime on NOR(even, odd), so sel moves only while both inputs are low
+xf2 vdd vss q1 nclk rstb sel selb mux_dff
+
+* 2:1 mux and clk_div driver
+xg6 evenb sel oddb selb cb vdd vss mux_oai22
+xg7 cb cc vdd vss mux_inv wn=0.65 wp=1.0
+xg8 cc clk_div vdd vss mux_inv wn=2.0 wp=3.0
+
+* Wire loads (estimates)
+cw1 evenb vss 2f
+cw2 oddb vss 2f
+cw3 nclk vss 1f
+cw4 sel vss 1f
+cw5 selb vss 1f
+cw6 q1 vss 1f
+cw7 cb vss 1f
+cw8 clk_div vss 4f
+.ends mux
+
+* One 5:1 mux with its code decoder
+* Codes 0 to 4 pick a to e, codes 5, 6 and 7 pick a, b and c.
+.subckt mux_five vdd vss a b c d e s0 s1 s2 yb
+
+* Decode
+xi0 s0 s0b vdd vss mux_inv
+xi1 s1 s1b vdd vss mux_inv
+xi2 s2 s2b vdd vss mux_inv
+xm0 s2b s1b s0b m0b vdd vss mux_nand3
+xm1 s2b s1b s0 m1b vdd vss mux_nand3
+xm2 s2b s1 s0b m2b vdd vss mux_nand3
+xm3 s2b s1 s0 m3b vdd vss mux_nand3
+xm4 s2 s1b s0b m4b vdd vss mux_nand3
+xm5 s2 s1b s0 m5b vdd vss mux_nand3
+xm6 s2 s1 s0b m6b vdd vss mux_nand3
+xm7 s2 s1 s0 m7b vdd vss mux_nand3
+xk0 m0b m5b k0 vdd vss mux_nand2
+xk1 m1b m6b k1 vdd vss mux_nand2
+xk2 m2b m7b k2 vdd vss mux_nand2
+xk3 m3b k3 vdd vss mux_inv
+xk4 m4b k4 vdd vss mux_inv
+
+* Gate the phases, phase on the device next to the output
+xa a k0 ab vdd vss mux_nand2 wn=0.84 wp=0.64
+xb b k1 bb vdd vss mux_nand2 wn=0.84 wp=0.64
+xc c k2 cb vdd vss mux_nand2 wn=0.84 wp=0.64
+xd d k3 db vdd vss mux_nand2 wn=0.84 wp=0.64
+xe e k4 eb vdd vss mux_nand2 wn=0.84 wp=0.64
+
+* Combine, yb = NOR(NAND3, NAND2)
+xx ab bb cb x vdd vss mux_nand3 wn=1.26 wp=0.84
+xy db eb y vdd vss mux_nand2 wn=1.0 wp=0.84
+xo x y yb vdd vss mux_nor2 wn=0.84 wp=2.0
+
+* Wire loads (estimates)
+cw1 ab vss 0.5f
+cw2 bb vss 0.5f
+cw3 cb vss 0.5f
+cw4 db vss 0.5f
+cw5 eb vss 0.5f
+cw6 x vss 0.5f
+cw7 y vss 0.5f
+cw8 yb vss 0.5f
+.ends mux_five
+
+* TSPC flip-flop, rising edge, asynchronous reset to q = 0
+* The stage-2 precharge is gated by x, so y stays low while d holds 0 and the
+* output node sees no pull-down race at the clock edge (no hold-zero glitch).
+.subckt mux_dff vdd vss d clk rstb q qb
+xm1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack, charges x in half a period at ss
+xm2 x clk s1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
+xm3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device, small load on d
+xm4 s2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of y within a short low phase
+xm5 y x s2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm4
+xm6 y x s3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast discharge of y sets clock-to-output
+xm7 s3 clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm6
+xm8 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives qb, the 2:1 mux and the output inverter
+xm9 qb clk s4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high stack, matched to xm8
+xm10 s4 y s5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm9
+xm11 s5 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opens the pull-down in reset, as xm9
+xm12 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset pull-up, no contention with xm11 open
+xm13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output inverter, about 5 fF of fanout
+xm14 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as xm13
+cw1 x vss 0.3f
+cw2 y vss 0.3f
+cw3 qb vss 0.5f
+.ends mux_dff
+
+* Inverter
+.subckt mux_inv a y vdd vss wn=0.42 wp=0.64
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ set per instance by fanout
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 1.5 times wn for equal edges
+.ends mux_inv
+
+* Two-input NAND, a next to the output
+.subckt mux_nand2 a b y vdd vss wn=0.64 wp=0.64
+xm1 y a s vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ two-high stack, set per instance
+xm2 s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm1
+xm3 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ single device pulls up
+xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm3
+.ends mux_nand2
+
+* Three-input NAND
+.subckt mux_nand3 a b c y vdd vss wn=0.64 wp=0.42
+xm1 y a s1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ three-high stack, set per instance
+xm2 s1 b s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm1
+xm3 s2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm1
+xm4 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ single device pulls up
+xm5 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm4
+xm6 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm4
+.ends mux_nand3
+
+* Two-input NOR
+.subckt mux_nor2 a b y vdd vss wn=0.42 wp=1.26
+xm1 s a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ two-high stack, set per instance
+xm2 y b s vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm1
+xm3 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ single device pulls down
+xm4 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm3
+.ends mux_nor2
+
+* AND-OR-invert, y = !(a b + c d)
+.subckt mux_aoi22 a b c d y vdd vss
+xm1 y a s1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two-high stack, one inverter of fanout
+xm2 s1 b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as xm1
+xm3 y c s2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as xm1
+xm4 s2 d vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as xm1
+xm5 s3 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack, not timing critical
+xm6 s3 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm5
+xm7 y c s3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm5
+xm8 y d s3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm5
+.ends mux_aoi22
+
+* OR-AND-invert, y = !((a + b) (c + d))
+* The 2:1 mux: with both phase inputs high (both phases low) y is low whatever b and d do.
+.subckt mux_oai22 a b c d y vdd vss
+xm1 y a s1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack, drives one inverter at 1.6 GHz
+xm2 y b s1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
+xm3 s1 c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
+xm4 s1 d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
+xm5 s2 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two-high stack, rise matched to the fall
+xm6 y b s2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm5
+xm7 s3 c vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm5
+xm8 y d s3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm5
+.ends mux_oai22

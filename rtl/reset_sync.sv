@@ -1,0 +1,22 @@
+// Reset synchroniser
+`timescale 1ns / 1ps
+
+module reset_sync (
+    input  logic clock,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+
+    logic [1:0] stages;
+
+    // Assert at once, release on the second clock edge
+    always_ff @(posedge clock or negedge rst_n) begin
+        if (!rst_n)
+            stages <= 2'b00;
+        else
+            stages <= {stages[0], 1'b1};
+    end
+
+    assign rst_sync_n = stages[1];
+
+endmodule

@@ -1,0 +1,247 @@
+"""Pump bench measurement tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import pump  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+
+
+def pulses(rises, widths, stop, edge=60 * PS, step=5 * PS):
+    """0 to 1 V pulses with linear edges, crossing 0.5 V at each rise and its width later."""
+    corners, levels = [], []
+    for rise, width in zip(rises, widths):
+        fall = rise + width
+        corners += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, corners, levels)
+
+
+def write_sweep(path, vctrl, current):
+    with open(path, "w") as handle:
+        for v, i in zip(vctrl, current):
+            handle.write(" %.8e  %.8e \n" % (v, i))
+    return str(path)
+
+
+# Trim code
+
+@pytest.mark.parametrize("kvco, code", [
+    (250e6, 12),
+    (450e6, 3),
+    (500e6, 2),
+    (125e6, 31),
+    (200e6, 17),
+])
+def test_trim_code_known_answers(kvco, code):
+    print("Kvco %.0f MHz/V gives code %d" % (kvco / 1e6, code))
+    assert pump.trim_code(kvco) == code
+
+
+@pytest.mark.parametrize("kvco", [0.0, -250e6, np.nan, np.inf])
+def test_trim_code_rejects_bad_gain(kvco):
+    with pytest.raises(ValueError):
+        pump.trim_code(kvco)
+
+
+# Ring gain
+
+def test_ring_gain_of_a_line():
+    vctrl = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+    frequency = 750e6 + 300e6 * (vctrl - 0.8)
+    kvco, lock = pump.ring_gain(vctrl, frequency)
+    assert kvco == pytest.approx(300e6, rel=1e-9)
+    assert lock == pytest.approx(0.8, abs=1e-9)
+
+
+def test_ring_gain_takes_the_chord_at_the_lock_point():
+    vctrl = np.round(np.arange(0.5, 1.2001, 0.01), 3)
+    frequency = 600e6 + 200e6 * vctrl + 100e6 * vctrl ** 2
+    kvco, lock = pump.ring_gain(vctrl, frequency)
+
+    # The local slope 200 + 200 v MHz/V at the 750 MHz point
+    expected = np.roots([100e6, 200e6, 600e6 - 750e6]).max()
+    assert lock == pytest.approx(expected, abs=1e-4)
+    assert kvco == pytest.approx(200e6 + 200e6 * expected, rel=2e-3)
+
+
+def test_ring_gain_fails_off_the_curve():
+    vctrl = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+    with pytest.raises(ValueError):
+        pump.ring_gain(vctrl, 600e6 + 100e6 * vctrl)
+
+
+def test_ring_gain_fails_on_a_falling_curve():
+    vctrl = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+    with pytest.raises(ValueError):
+        pump.ring_gain(vctrl, 1000e6 - 300e6 * vctrl)
+
+
+# Pump currents
+
+VCTRL = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+
+
+def test_pump_currents_signs_and_values(tmp_path):
+    up = write_sweep(tmp_path / "up.txt", VCTRL, 50e-6 + 1e-6 * (VCTRL - 0.85))
+    down = write_sweep(tmp_path / "down.txt", VCTRL, -49e-6 * np.ones_like(VCTRL))
+    vctrl, up_current, down_current = pump.pump_currents(up, down)
+
+    np.testing.assert_allclose(vctrl, VCTRL)
+    assert np.interp(0.85, vctrl, up_current) == pytest.approx(50e-6, rel=1e-6)
+    np.testing.assert_allclose(down_current, 49e-6)
+
+
+def test_pump_currents_reject_swapped_files(tmp_path):
+    up = write_sweep(tmp_path / "up.txt", VCTRL, 50e-6 * np.ones_like(VCTRL))
+    down = write_sweep(tmp_path / "down.txt", VCTRL, -50e-6 * np.ones_like(VCTRL))
+    with pytest.raises(ValueError):
+        pump.pump_currents(down, up)
+
+
+def test_pump_currents_reject_a_sign_flip_inside_the_sweep(tmp_path):
+    current = 50e-6 * np.ones_like(VCTRL)
+    current[-1] = -1e-6
+    up = write_sweep(tmp_path / "up.txt", VCTRL, current)
+    down = write_sweep(tmp_path / "down.txt", VCTRL, -current)
+    with pytest.raises(ValueError):
+        pump.pump_currents(up, down)
+
+
+def test_pump_currents_reject_different_sweeps(tmp_path):
+    up = write_sweep(tmp_path / "up.txt", VCTRL, 50e-6 * np.ones_like(VCTRL))
+    down = write_sweep(tmp_path / "down.txt", VCTRL + 0.01, -50e-6 * np.ones_like(VCTRL))
+    with pytest.raises(ValueError):
+        pump.pump_currents(up, down)
+
+
+def test_pump_currents_reject_missing_and_garbled_files(tmp_path):
+    up = write_sweep(tmp_path / "up.txt", VCTRL, 50e-6 * np.ones_like(VCTRL))
+    with pytest.raises(ValueError):
+        pump.pump_currents(up, str(tmp_path / "absent.txt"))
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 5.0e-01  -5.0e-05 \n 5.5e-01  nan-ish \n")
+    with pytest.raises(ValueError):
+        pump.pump_currents(up, str(garbled))
+
+
+# Mismatch
+
+def test_mismatch_known_answer_both_orders():
+    up = np.full(len(VCTRL), 50e-6)
+    down = np.full(len(VCTRL), 50e-6)
+    down[3] = 49e-6
+    assert pump.mismatch_pct(VCTRL, up, down) == pytest.approx(100 / 49.5, rel=1e-9)
+    assert pump.mismatch_pct(VCTRL, down, up) == pytest.approx(100 / 49.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("worst, lesser", [(2, 9), (9, 2)])
+def test_mismatch_takes_the_worst_point_in_either_order(worst, lesser):
+    up = np.full(len(VCTRL), 50e-6)
+    down = np.full(len(VCTRL), 50e-6)
+    down[lesser] = 49e-6
+    up[worst] = 48e-6
+    assert pump.mismatch_pct(VCTRL, up, down) == pytest.approx(200 / 49, rel=1e-9)
+    assert pump.mismatch_pct(VCTRL, down, up) == pytest.approx(200 / 49, rel=1e-9)
+
+
+def test_mismatch_ignores_points_outside_the_window():
+    vctrl = np.round(np.arange(0.3, 1.4001, 0.05), 3)
+    up = np.full(len(vctrl), 50e-6)
+    down = np.full(len(vctrl), 50e-6)
+    down[0] = 10e-6
+    down[-1] = 10e-6
+    assert pump.mismatch_pct(vctrl, up, down) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_mismatch_fails_on_a_short_sweep():
+    vctrl = np.round(np.arange(0.5, 1.0001, 0.05), 3)
+    ones = np.full(len(vctrl), 50e-6)
+    with pytest.raises(ValueError):
+        pump.mismatch_pct(vctrl, ones, ones)
+
+
+# Reset pulse
+
+def test_reset_width_takes_the_wider_output_either_way():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS)
+    _, down = pulses(rises, [300 * PS] * 4, 160 * NS)
+    assert pump.reset_width(t, up, down, 0.5) == pytest.approx(300 * PS, abs=0.5 * PS)
+    assert pump.reset_width(t, down, up, 0.5) == pytest.approx(300 * PS, abs=0.5 * PS)
+
+
+def test_reset_width_uses_the_last_pulses():
+    rises = 2 * NS + 40 * NS * np.arange(5)
+    t, up = pulses(rises, [900 * PS, 700 * PS, 200 * PS, 200 * PS, 200 * PS], 200 * NS)
+    assert pump.reset_width(t, up, up, 0.5) == pytest.approx(200 * PS, abs=0.5 * PS)
+
+
+def test_reset_width_fails_without_enough_pulses():
+    t, up = pulses([2 * NS, 42 * NS], [250 * PS] * 2, 80 * NS)
+    with pytest.raises(ValueError):
+        pump.reset_width(t, up, up, 0.5)
+    with pytest.raises(ValueError):
+        pump.reset_width(t, up, np.zeros_like(t), 0.5)
+
+
+# Ripple and spur
+
+def ripple_trace(amplitude, drift=0.0, periods=40, base=0.85):
+    t = np.arange(0.0, periods * 40 * NS, 0.2 * NS)
+    v = base + drift * t / (40 * NS) + amplitude * np.sin(2 * np.pi * 25e6 * t + 0.3)
+    # A narrow kick each period stands in for the pump pulse
+    v += 1e-4 * (np.mod(t, 40 * NS) < 0.4 * NS)
+    return t, v
+
+
+def test_ripple_spur_known_answer():
+    t, v = ripple_trace(1e-3)
+    kick = 2 * 1e-4 * np.sin(np.pi * 0.4 / 40) / np.pi
+    ripple, spur = pump.ripple_spur(t, v, 450e6)
+    print("ripple %.4g mV, spur %.2f dBc" % (ripple * 1e3, spur))
+    assert ripple == pytest.approx(1e-3, abs=1.2 * kick)
+    assert spur == pytest.approx(20 * np.log10(450e6 * 1e-3 / 50e6), abs=0.05)
+
+
+def test_ripple_spur_catches_a_factor_of_two():
+    t, v = ripple_trace(1e-3)
+    _, spur_one = pump.ripple_spur(t, v, 450e6)
+    _, spur_two = pump.ripple_spur(*ripple_trace(2e-3), 450e6)
+    _, spur_gain = pump.ripple_spur(t, v, 225e6)
+    assert spur_two - spur_one == pytest.approx(6.02, abs=0.1)
+    assert spur_one - spur_gain == pytest.approx(6.02, abs=0.01)
+
+
+def test_ripple_spur_refuses_an_unsettled_trace():
+    t, v = ripple_trace(1e-4, drift=10e-6)
+    with pytest.raises(ValueError):
+        pump.ripple_spur(t, v, 450e6)
+
+
+def test_ripple_spur_accepts_a_slow_drift():
+    t, v = ripple_trace(1e-4, drift=0.5e-6)
+    ripple, _ = pump.ripple_spur(t, v, 450e6)
+    assert ripple == pytest.approx(1e-4, rel=0.05)
+
+
+def test_ripple_spur_fails_on_a_short_or_garbled_trace():
+    t, v = ripple_trace(1e-3, periods=10)
+    with pytest.raises(ValueError):
+        pump.ripple_spur(t, v, 450e6)
+
+    t, v = ripple_trace(1e-3)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        pump.ripple_spur(t, v, 450e6)
+
+    with pytest.raises(ValueError):
+        pump.ripple_spur(t, np.full_like(t, 0.85), 450e6)
