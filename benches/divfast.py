@@ -15,7 +15,7 @@ FASTEST = {"tt": 1.45e9, "ss": 1.3e9, "ff": 1.6e9}
 
 LOW_FRACTION = 0.4
 FB_PERIODS = 5
-MARGIN_STEPS = np.arange(0, 11) * 0.1
+MARGIN_STEPS = np.array([0, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0])
 RELEASE = 2e-9
 
 

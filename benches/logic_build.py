@@ -8,10 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name
            for name in ("reset_sync.sv", "mash2.sv", "step_ctrl.sv", "loop_logic.sv")]
+SOURCES.append(ROOT / "benches" / "logic_cosim_top.sv")
+TOP = "logic_cosim_top"
 INTERFACE = ROOT / "benches" / "logic_cosim.spice"
 MODEL_NAME = "logic_rtl"
 
-# d_cosim puts this delay on every output event; its default is 1 ns
+# Output event delay of d_cosim, whose default is 1 ns
 OUTPUT_DELAY = "10p"
 
 LOOP_FRACTION = 47186
@@ -20,7 +22,7 @@ LOOP_INTEGER_PART = 0
 
 def compile_logic(folder, fraction=LOOP_FRACTION, integer_part=LOOP_INTEGER_PART,
                   ssc_enable=1):
-    """Compile loop_logic with its k into folder and return the vvp path."""
+    """Compile loop_logic under its d_cosim top into folder and return the vvp path."""
     if not 0 <= fraction < 1 << 16:
         raise ValueError(f"fraction {fraction} is not a 16-bit word")
     if integer_part not in (0, 1) or ssc_enable not in (0, 1):
@@ -38,10 +40,10 @@ def compile_logic(folder, fraction=LOOP_FRACTION, integer_part=LOOP_INTEGER_PART
         vvp.unlink()
 
     # Set k by parameter override on the top
-    command = ["iverilog", "-g2012", "-Wall", "-s", "loop_logic", "-o", str(vvp),
-               f"-Ploop_logic.FRACTION={fraction}",
-               f"-Ploop_logic.INTEGER_PART={integer_part}",
-               f"-Ploop_logic.SSC_ENABLE={ssc_enable}"]
+    command = ["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(vvp),
+               f"-P{TOP}.FRACTION={fraction}",
+               f"-P{TOP}.INTEGER_PART={integer_part}",
+               f"-P{TOP}.SSC_ENABLE={ssc_enable}"]
     result = subprocess.run(command + [str(source) for source in SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0 or not vvp.is_file():

@@ -1,7 +1,7 @@
 * Step logic interface for the transistor loop
 
-* The deck supplies the model card logic_rtl (d_cosim on the compiled
-* loop_logic), because its vvp path belongs to the run folder.
+* The deck supplies the model card logic_rtl (d_cosim on loop_logic under
+* logic_cosim_top), because its vvp path belongs to the run folder.
 
 .subckt logic_cosim vdd vss tick rstb se0 se1 se2 so0 so1 so2 odd_req
 
@@ -12,7 +12,7 @@ ainputs [%vd(tick vss) %vd(rstb vss)] [tick_d rstb_d] logic_sense
 .model logic_sense adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p
 
-* Run loop_logic in Icarus
+* Run the logic in Icarus
 * Ports in order: inputs tick rst_n, then se[2:0] so[2:0] odd_req, each
 * vector most significant bit first.
 alogic [tick_d rstb_d] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d] logic_rtl

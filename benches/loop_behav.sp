@@ -88,6 +88,7 @@ xlpf vctrl 0 lpf
 
 .ic v(vctrl)={vpreset} v(xlpf.mid)={vpreset} v(xlpf.top)={vpreset}
 
+.save v(ref) v(fb) v(vctrl) v(p0)
 .control
 set wr_singlescale
 shell python3 -c "import sys; sys.path.insert(0, '$ROOT/benches'); import logic_build; logic_build.compile_logic('.')"

@@ -8,11 +8,11 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 import phase_select as ps  # noqa: E402
-from measure import crossings, read_wrdata, supply_power  # noqa: E402
+from measure import crossings, duty_cycle, read_wrdata, supply_power  # noqa: E402
 
 FREQUENCY = 750e6
 ARRIVALS = np.arange(57) * 25e-12
-DUTY_ALLOWANCE = 0.05
+DUTY_MAX = 0.55
 RESET_CYCLES = 3
 SETTLE_TICKS = 2
 
@@ -219,7 +219,12 @@ def main():
         clock_to_output.append(change - launch_edge)
         settled = sel_edges[(sel_edges >= launch_edge) & (sel_edges < launch_edge + period / 2)].max()
         slack.append(input_falls[input_falls > launch_edge][0] - settled)
-    retime_slack = min(slack) - DUTY_ALLOWANCE * period
+
+    # Shrink the window to the duty of the worst ring
+    before = (t > begin) & (t < stepped[0][0])
+    duty = duty_cycle(t[before], v[0][before], level)
+    retime_slack = min(slack) - max(0.0, DUTY_MAX - duty) * period
+    print("clk_div duty %.3f, window slack %.1f ps before the duty allowance" % (duty, min(slack) * 1e12))
 
     # Mux delay before the first step
     p0_rise = crossings(t, v[4], level, "rise")

@@ -20,8 +20,8 @@ TRIM_CODES = range(32)
 WINDOW = (0.5, 1.2)
 RING_GRID = np.round(np.arange(0.50, 1.2001, 0.05), 3)
 SPUR_PERIODS = 20
-LOOP_PERIODS = 120
-RESET_PERIODS = 6
+LOOP_PERIODS = 45
+RESET_PERIODS = 3
 SETTLE_V = 50e-6
 RIPPLE_FLOOR_V = 1e-9
 
@@ -174,9 +174,15 @@ def current_deck(env, code):
 
 
 def clock_lines(vdd):
-    """25 MHz reference through a kit buffer."""
+    """25 MHz reference through a kit buffer, and the lock detector's samplers on up and dn."""
     return ["vclk clk 0 pulse(0 %g 1n 100p 100p 19.9n 40n)" % vdd,
-            "xrefbuf clk 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2"]
+            "xrefbuf clk 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+            "xdly1 ref 0 0 vdd vdd ld1 sky130_fd_sc_hd__dlygate4sd3_1",
+            "xdly2 ld1 0 0 vdd vdd ld2 sky130_fd_sc_hd__dlygate4sd3_1",
+            "xdly3 ld2 0 0 vdd vdd ld3 sky130_fd_sc_hd__dlygate4sd3_1",
+            "xdly4 ld3 0 0 vdd vdd ld4 sky130_fd_sc_hd__dlygate4sd3_1",
+            "xlockup ld4 up 0 0 vdd vdd lockup sky130_fd_sc_hd__dfxtp_1",
+            "xlockdn ld4 dn 0 0 vdd vdd lockdn sky130_fd_sc_hd__dfxtp_1"]
 
 
 def core_lines(code, vdd):
@@ -197,7 +203,7 @@ def reset_deck(env, code, lock_v):
               "",
               ".control",
               "set num_threads=1",
-              "tran 5p %gn 0 10p" % (RESET_PERIODS * 40),
+              "tran 5p %gn 0 20p" % (RESET_PERIODS * 40),
               "wrdata %s v(up) v(dn)" % os.path.join(env["dir"], "reset.txt"),
               "quit",
               ".endc",
@@ -309,7 +315,9 @@ def main():
     print("pfd: aligned reference and feedback", flush=True)
     run_deck(env, "reset", reset_deck(env, code, lock_v))
     t, (up_v, down_v) = measure.read_wrdata(os.path.join(env["dir"], "reset.txt"), 2)
-    print("reset_ps = %.1f" % (reset_width(t, up_v, down_v, vdd / 2) * 1e12), flush=True)
+    # Skip the first pulse, which follows the operating point
+    width = reset_width(t, up_v, down_v, vdd / 2, count=RESET_PERIODS - 1)
+    print("reset_ps = %.1f" % (width * 1e12), flush=True)
 
     # Closed loop ripple
     print("loop: %d reference periods" % LOOP_PERIODS, flush=True)

@@ -1,2 +1,98 @@
-import os, shutil
-shutil.copy(os.environ["SIGNOFF_HEADER"], "build/ring_work/header_%s.spice" % os.environ["SIGNOFF_CORNER"])
+"""Ring phase bench"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+import measure
+import ringsim
+
+SECANT_STEPS = 3
+TOLERANCE_HZ = 0.5e6
+GUESS_GAIN = 250e6
+STEPS_PER_PERIOD = 200
+SETTLE = 6e-9
+PERIODS = 8
+
+
+def secant(frequency_at, v0, f0, target, steps):
+    """Secant search for frequency_at(v) = target from (v0, f0), a fixed number of steps at most."""
+    v1 = v0 + (target - f0) / GUESS_GAIN
+    f1 = frequency_at(v1)
+    for _ in range(steps - 1):
+        if not np.isfinite(f1) or abs(f1 - target) < TOLERANCE_HZ or f1 == f0:
+            break
+        v0, f0, v1 = v1, f1, v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        f1 = frequency_at(v1)
+    return v1, f1
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # Pick the band
+    band, table = ringsim.pick_band(header, netlist, run_dir, temp, vdd)
+    mid = ringsim.mid_tap(vdd)
+    print("ring: search keeps band %d (%.1f MHz at %.3f V)" % (band, table[band] / 1e6, mid), flush=True)
+
+    # Find 750 MHz
+    count = [0]
+
+    def frequency_at(v):
+        count[0] += 1
+        f = ringsim.sweep(header, netlist, run_dir, temp, vdd, [(band, v)], tag="secant%d" % count[0])[0]
+        print("ring: secant step %d, %.4f V gives %.2f MHz" % (count[0], v, f / 1e6), flush=True)
+        return f
+
+    vctrl, frequency = secant(frequency_at, mid, table[band], ringsim.TARGET_HZ, SECANT_STEPS)
+    if not np.isfinite(frequency):
+        print("ring: no oscillation near 750 MHz", flush=True)
+        return 1
+
+    # Run long at 750 MHz
+    period = 1 / frequency
+    step = period / STEPS_PER_PERIOD
+    tstop = SETTLE + (PERIODS + 1.5) * period
+    t, waves, current = ringsim.phases(header, netlist, run_dir, temp, vdd, band, vctrl, tstop, step)
+    late = t >= SETTLE
+    t, waves, current = t[late], waves[:, late], current[late]
+    level = vdd / 2
+
+    # Period, spacing and duty
+    rises = [measure.crossings(t, wave, level, "rise") for wave in waves]
+    falls = [measure.crossings(t, wave, level, "fall") for wave in waves]
+    if min(len(edges) for edges in rises) < 3:
+        print("ring: too few edges in the long run", flush=True)
+        return 1
+    period = (rises[0][-1] - rises[0][0]) / (len(rises[0]) - 1)
+    rise_error, rise_spacing = measure.spacing_error(rises, period)
+    fall_error, fall_spacing = measure.spacing_error(falls, period)
+    duty = max(measure.duty_cycle(t, wave, level) for wave in waves)
+    print("ring: rising spacings (ps) %s" % " ".join("%.2f" % (s * 1e12) for s in rise_spacing), flush=True)
+    print("ring: falling spacings (ps) %s" % " ".join("%.2f" % (s * 1e12) for s in fall_spacing), flush=True)
+
+    # Power over whole periods
+    start, stop = rises[0][0], rises[0][-1]
+    power = measure.supply_power(t, current, vdd, start, stop)
+
+    print("freq_mhz = %.3f" % (1e-6 / period))
+    print("spacing_error_ps = %.3f" % (1e12 * max(rise_error, fall_error)))
+    print("duty = %.4f" % duty)
+    print("ring_power_mw = %.3f" % (1e3 * power))
+    print("vctrl_v = %.4f" % vctrl)
+    print("band = %d" % band)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ringsim.SimulationError, ValueError) as error:
+        print("ring: failed: %s" % error, flush=True)
+        sys.exit(1)

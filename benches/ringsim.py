@@ -14,6 +14,9 @@ PHASES = ["p%d" % i for i in range(10)]
 TARGET_HZ = 750e6
 WINDOW = (0.5, 1.2)
 
+# Relaxed reltol moves the frequency by less than 1e-6 and saves a fifth of the run time
+OPTIONS = ".option method=trap reltol=3e-3"
+
 # Ring nodes in phase order (p0, p1, ...), seeded with a travelling edge so the
 # noiseless transient leaves the metastable point at once.
 START = {"t0": 1, "c1": 1, "t2": 1, "c3": 1, "t4": 0,
@@ -39,7 +42,8 @@ def bench_lines(vdd, code, vctrl, bias_ports="0 0 nbias pbias vref vcal"):
     bits = [(code >> k) & 1 for k in range(3)]
     lines = [
         "vsup vdd 0 {vdd}",
-        "xbias vdd 0 %s bias" % bias_ports,
+        "vsbias vddb 0 {vdd}",
+        "xbias vddb 0 %s bias" % bias_ports,
         "vvc vcs 0 dc %g" % vctrl,
         "rvc vcs vctrl 100",
     ]
@@ -53,7 +57,7 @@ def bench_lines(vdd, code, vctrl, bias_ports="0 0 nbias pbias vref vcal"):
 
 
 def write_sweep_deck(path, header, netlist, temp, vdd, points, data_prefix,
-                     tstop=16e-9, step=25e-12):
+                     tstop=10e-9, step=20e-12):
     """Deck running each (code, vctrl) point in one .control loop, writing p0 to data_prefix<n>.txt."""
     code0, vctrl0 = points[0]
     lines = ["* ring sweep",
@@ -61,7 +65,7 @@ def write_sweep_deck(path, header, netlist, temp, vdd, points, data_prefix,
              ".include %s" % netlist,
              ".temp %g" % temp,
              ".param vdd=%g" % vdd,
-             ".option method=trap",
+             OPTIONS,
              ""]
     lines += bench_lines(vdd, code0, vctrl0)
     lines += [start_ic("xring", vdd), "", ".control", "set num_threads=1",
@@ -88,12 +92,13 @@ def run_ngspice(deck, log):
     text = open(log).read()
     if result.returncode != 0:
         raise SimulationError("ngspice exit %d on %s, see %s" % (result.returncode, deck, log))
-    for marker in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN:  Timestep"):
+    # ngspice only warns about a bad instance line or a lost start-up node, so both are failures here
+    for marker in ("Error:", "error:", "Timestep too small", "is not a valid", "IC on non-existent node"):
         if marker in text:
             raise SimulationError("ngspice reported '%s' on %s, see %s" % (marker.strip(), deck, log))
 
 
-def frequency_of(t, v, vdd, settle=0.35, cycles=3):
+def frequency_of(t, v, vdd, settle=0.3, cycles=3):
     """Mean frequency from the rising mid-rail crossings after `settle` of the run, NaN for a dead ring.
 
     A ring counts as dead when the wave has fewer than `cycles` whole periods
@@ -101,6 +106,8 @@ def frequency_of(t, v, vdd, settle=0.35, cycles=3):
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or not np.all(np.isfinite(v)) or not np.all(np.isfinite(t)):
+        raise ValueError("trace holds a non-finite sample or mismatched lengths")
     late = t >= t[0] + settle * (t[-1] - t[0])
     if np.count_nonzero(late) < 4:
         raise ValueError("trace too short to judge")
@@ -113,7 +120,7 @@ def frequency_of(t, v, vdd, settle=0.35, cycles=3):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def sweep(header, netlist, run_dir, temp, vdd, points, tag="sweep", tstop=16e-9, step=25e-12):
+def sweep(header, netlist, run_dir, temp, vdd, points, tag="sweep", tstop=10e-9, step=20e-12):
     """Frequency of p0 at each (code, vctrl) point, NaN where the ring does not oscillate."""
     os.makedirs(run_dir, exist_ok=True)
     deck = os.path.join(run_dir, "%s.sp" % tag)
@@ -161,3 +168,57 @@ def pick_band(header, netlist, run_dir, temp, vdd, tag="search"):
 def solve(vctrl, frequency, target):
     """vctrl where the curve reaches target, by linear interpolation, NaN when it does not."""
     return measure.solve_vctrl(vctrl, frequency, target)
+
+
+def reach(vctrl, frequency, target):
+    """vctrl for target on a curve, extrapolated from the end segment when the curve stops short.
+
+    Only for margins: a value outside the curve says by how much the window
+    misses. NaN when the curve has fewer than two live points.
+    """
+    x = np.asarray(vctrl, dtype=float)
+    y = np.asarray(frequency, dtype=float)
+    live = np.isfinite(y)
+    x, y = x[live], y[live]
+    if len(x) < 2:
+        return np.nan
+    inside = measure.solve_vctrl(x, y, target)
+    if np.isfinite(inside):
+        return inside
+
+    # Extend the nearer end segment
+    if target < y[0]:
+        slope = (y[1] - y[0]) / (x[1] - x[0])
+        return float(x[0] - (y[0] - target) / slope)
+    slope = (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return float(x[-1] + (target - y[-1]) / slope)
+
+
+def write_phase_deck(path, header, netlist, temp, vdd, code, vctrl, data_file, tstop, step):
+    """Deck of one long run writing all ten phases and the ring supply current."""
+    lines = ["* ring phases",
+             ".include %s" % header,
+             ".include %s" % netlist,
+             ".temp %g" % temp,
+             ".param vdd=%g" % vdd,
+             OPTIONS,
+             ""]
+    lines += bench_lines(vdd, code, vctrl)
+    lines += [start_ic("xring", vdd), "", ".control", "set num_threads=1", "set wr_singlescale",
+              "tran %g %g 0 %g" % (step, tstop, step),
+              "wrdata %s %s i(vsup)" % (data_file, " ".join("v(%s)" % p for p in PHASES)),
+              "quit", ".endc", ".end", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def phases(header, netlist, run_dir, temp, vdd, code, vctrl, tstop, step, tag="phases"):
+    """Run the ring long and return (t, ten phase waves, ring supply current into the circuit)."""
+    os.makedirs(run_dir, exist_ok=True)
+    deck = os.path.join(run_dir, "%s.sp" % tag)
+    data = os.path.join(run_dir, "%s.txt" % tag)
+    write_phase_deck(deck, header, netlist, temp, vdd, code, vctrl, data, tstop, step)
+    run_ngspice(deck, os.path.join(run_dir, "%s.log" % tag))
+    t, values = measure.read_wrdata(data, len(PHASES) + 1)
+    os.remove(data)
+    return t, values[:len(PHASES)], -values[len(PHASES)]

@@ -18,10 +18,13 @@ xf1 vdd vss d1 clk_div rstb q1 q1b mux_dff
 * Retime on NOR(even, odd), so sel moves only while both inputs are low
 xf2 vdd vss q1 nclk rstb sel selb mux_dff
 
-* 2:1 mux and clk_div driver
-xg6 evenb sel oddb selb cb vdd vss mux_oai22
-xg7 cb cc vdd vss mux_inv wn=0.65 wp=1.0
-xg8 cc clk_div vdd vss mux_inv wn=2.0 wp=3.0
+* 2:1 mux of two equal tristate inverters, then the clk_div driver
+* With both phases low both inputs are high, so either tristate pulls c low
+* and a change of sel in that window cannot reach clk_div.
+xt1 evenb selb sel c vdd vss mux_tinv wn=1.0 wp=1.5
+xt2 oddb sel selb c vdd vss mux_tinv wn=1.0 wp=1.5
+xg6 c cc vdd vss mux_inv wn=0.84 wp=1.26
+xg7 cc clk_div vdd vss mux_inv wn=2.0 wp=3.0
 
 * Wire loads (estimates)
 cw1 evenb vss 2f
@@ -30,11 +33,11 @@ cw3 nclk vss 1f
 cw4 sel vss 1f
 cw5 selb vss 1f
 cw6 q1 vss 1f
-cw7 cb vss 1f
+cw7 c vss 1f
 cw8 clk_div vss 4f
 .ends mux
 
-* One 5:1 mux with its code decoder
+* One 5:1 mux with its code decoder, five equal tristate inverters on one node
 * Codes 0 to 4 pick a to e, codes 5, 6 and 7 pick a, b and c.
 .subckt mux_five vdd vss a b c d e s0 s1 s2 yb
 
@@ -55,29 +58,33 @@ xk1 m1b m6b k1 vdd vss mux_nand2
 xk2 m2b m7b k2 vdd vss mux_nand2
 xk3 m3b k3 vdd vss mux_inv
 xk4 m4b k4 vdd vss mux_inv
+xj0 k0 k0b vdd vss mux_inv
+xj1 k1 k1b vdd vss mux_inv
+xj2 k2 k2b vdd vss mux_inv
 
-* Gate the phases, phase on the device next to the output
-xa a k0 ab vdd vss mux_nand2 wn=0.84 wp=0.64
-xb b k1 bb vdd vss mux_nand2 wn=0.84 wp=0.64
-xc c k2 cb vdd vss mux_nand2 wn=0.84 wp=0.64
-xd d k3 db vdd vss mux_nand2 wn=0.84 wp=0.64
-xe e k4 eb vdd vss mux_nand2 wn=0.84 wp=0.64
-
-* Combine, yb = NOR(NAND3, NAND2)
-xx ab bb cb x vdd vss mux_nand3 wn=1.26 wp=0.84
-xy db eb y vdd vss mux_nand2 wn=1.0 wp=0.84
-xo x y yb vdd vss mux_nor2 wn=0.84 wp=2.0
+* Select
+xa a k0 k0b yb vdd vss mux_tinv
+xb b k1 k1b yb vdd vss mux_tinv
+xc c k2 k2b yb vdd vss mux_tinv
+xd d k3 m3b yb vdd vss mux_tinv
+xe e k4 m4b yb vdd vss mux_tinv
 
 * Wire loads (estimates)
-cw1 ab vss 0.5f
-cw2 bb vss 0.5f
-cw3 cb vss 0.5f
-cw4 db vss 0.5f
-cw5 eb vss 0.5f
-cw6 x vss 0.5f
-cw7 y vss 0.5f
-cw8 yb vss 0.5f
+cw1 yb vss 1.5f
+cw2 k0 vss 0.5f
+cw3 k1 vss 0.5f
+cw4 k2 vss 0.5f
+cw5 k3 vss 0.5f
+cw6 k4 vss 0.5f
 .ends mux_five
+
+* Tristate inverter, input on the devices at the rails, enable next to the output
+.subckt mux_tinv a en enb y vdd vss wn=0.64 wp=1.0
+xm1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ two-high stack; phase load of about 3 fF at the default size
+xm2 y enb s1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm1
+xm3 y en s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ two-high stack, edges matched to xm1
+xm4 s2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm3
+.ends mux_tinv
 
 * TSPC flip-flop, rising edge, asynchronous reset to q = 0
 * The stage-2 precharge is gated by x, so y stays low while d holds 0 and the
@@ -126,14 +133,6 @@ xm5 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xm6 y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm4
 .ends mux_nand3
 
-* Two-input NOR
-.subckt mux_nor2 a b y vdd vss wn=0.42 wp=1.26
-xm1 s a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ two-high stack, set per instance
-xm2 y b s vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm1
-xm3 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ single device pulls down
-xm4 y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm3
-.ends mux_nor2
-
 * AND-OR-invert, y = !(a b + c d)
 .subckt mux_aoi22 a b c d y vdd vss
 xm1 y a s1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two-high stack, one inverter of fanout
@@ -145,16 +144,3 @@ xm6 s3 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xm7 y c s3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm5
 xm8 y d s3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm5
 .ends mux_aoi22
-
-* OR-AND-invert, y = !((a + b) (c + d))
-* The 2:1 mux: with both phase inputs high (both phases low) y is low whatever b and d do.
-.subckt mux_oai22 a b c d y vdd vss
-xm1 y a s1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack, drives one inverter at 1.6 GHz
-xm2 y b s1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
-xm3 s1 c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
-xm4 s1 d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
-xm5 s2 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two-high stack, rise matched to the fall
-xm6 y b s2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm5
-xm7 s3 c vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm5
-xm8 y d s3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm5
-.ends mux_oai22

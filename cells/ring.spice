@@ -2,49 +2,55 @@
 .subckt ring vdd vss nbias vctrl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 
 * control voltage to current
-xmvi pg vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low threshold keeps it conducting at 0.5 V
-xrdeg src vss vss sky130_fd_pr__res_high_po_1p41 l=20 $ sets the gain, degeneration makes it linear
-xmoff src nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset current mirrored from nbias
-xrsup pg vss vss sky130_fd_pr__res_high_po_1p41 l=40 $ current that follows vdd
+xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ wide and low threshold, so it still conducts at 0.5 V
+xrdeg src vss vss sky130_fd_pr__res_high_po_0p35 l=54 $ sets the gain, and the degeneration makes it linear
 
-* starving bias
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode for the pmos starving sources
-xmpm ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror into the nmos diode
-xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ diode for the nmos starving sinks
+* offset and supply currents
+xmoff sum nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmmir sum nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain mirror of nbias, rises with temperature
+xminj sum nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ takes current out of the sum as vdd rises, against the faster ring
+
+* summing diode and mirrors
+xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold leaves the V-to-I drain headroom at 1.71 V
+xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=1 ad=52.2 as=52.2 pd=360.6 ps=360.6 $ mirror gain into the starving references
+xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference for the nmos starving sinks, an eighth of each sink
+xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies the reference into the pmos diode
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ reference for the pmos starving sources, an eighth of each source
 
 * five stages
-xs0 vdd vss pg ng a4 b4 a0 b0 ring_stage
-xs1 vdd vss pg ng a0 b0 a1 b1 ring_stage
-xs2 vdd vss pg ng a1 b1 a2 b2 ring_stage
-xs3 vdd vss pg ng a2 b2 a3 b3 ring_stage
-xs4 vdd vss pg ng a3 b3 a4 b4 ring_stage
+xs0 vdd vss pg ng t4 c4 t0 c0 ring_stage
+xs1 vdd vss pg ng t0 c0 t1 c1 ring_stage
+xs2 vdd vss pg ng t1 c1 t2 c2 ring_stage
+xs3 vdd vss pg ng t2 c2 t3 c3 ring_stage
+xs4 vdd vss pg ng t3 c3 t4 c4 ring_stage
 
 * band bank on every node
-xka0 a0 vss b0 b1 b2 ring_bank
-xkb0 b0 vss b0 b1 b2 ring_bank
-xka1 a1 vss b0 b1 b2 ring_bank
-xkb1 b1 vss b0 b1 b2 ring_bank
-xka2 a2 vss b0 b1 b2 ring_bank
-xkb2 b2 vss b0 b1 b2 ring_bank
-xka3 a3 vss b0 b1 b2 ring_bank
-xkb3 b3 vss b0 b1 b2 ring_bank
-xka4 a4 vss b0 b1 b2 ring_bank
-xkb4 b4 vss b0 b1 b2 ring_bank
+xkt0 t0 vss b0 b1 b2 ring_bank
+xkc0 c0 vss b0 b1 b2 ring_bank
+xkt1 t1 vss b0 b1 b2 ring_bank
+xkc1 c1 vss b0 b1 b2 ring_bank
+xkt2 t2 vss b0 b1 b2 ring_bank
+xkc2 c2 vss b0 b1 b2 ring_bank
+xkt3 t3 vss b0 b1 b2 ring_bank
+xkc3 c3 vss b0 b1 b2 ring_bank
+xkt4 t4 vss b0 b1 b2 ring_bank
+xkc4 c4 vss b0 b1 b2 ring_bank
 
 * phase buffers
-xp0 vdd vss a0 p0 phase_buffer
-xp1 vdd vss b1 p1 phase_buffer
-xp2 vdd vss a2 p2 phase_buffer
-xp3 vdd vss b3 p3 phase_buffer
-xp4 vdd vss a4 p4 phase_buffer
-xp5 vdd vss b0 p5 phase_buffer
-xp6 vdd vss a1 p6 phase_buffer
-xp7 vdd vss b2 p7 phase_buffer
-xp8 vdd vss a3 p8 phase_buffer
-xp9 vdd vss b4 p9 phase_buffer
+xp0 vdd vss t0 p0 phase_buffer
+xp1 vdd vss c1 p1 phase_buffer
+xp2 vdd vss t2 p2 phase_buffer
+xp3 vdd vss c3 p3 phase_buffer
+xp4 vdd vss t4 p4 phase_buffer
+xp5 vdd vss c0 p5 phase_buffer
+xp6 vdd vss t1 p6 phase_buffer
+xp7 vdd vss c2 p7 phase_buffer
+xp8 vdd vss t3 p8 phase_buffer
+xp9 vdd vss c4 p9 phase_buffer
 
 * wire loads (estimates)
 cwpg pg vss 5f
 cwng ng vss 5f
+cwsum sum vss 2f
 cwsrc src vss 2f
 .ends ring

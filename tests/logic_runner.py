@@ -18,7 +18,7 @@ def rtl_sources(directory=RTL):
 
 
 def run_cocotb(toplevel, test_module, expected_tests, name=None, sources=None,
-               parameters=None, testcase=None):
+               parameters=None, testcase=None, environment=None):
     """Run one cocotb module and return (tests, failures) from its results file."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -46,6 +46,7 @@ def run_cocotb(toplevel, test_module, expected_tests, name=None, sources=None,
             testcase=testcase,
             seed=1,
             results_xml=str(results),
+            extra_env=environment or {},
         )
     except SystemExit:
         pass

@@ -92,7 +92,7 @@ def test_selects_follow_logic(waves):
     release, edges = tick_edges_after_reset(waves)
     print(f"rstb released at {release * 1e9:.2f} ns, {len(edges)} tick edges after it")
 
-    # Hold the reset state until the synchroniser lets go on the second edge
+    # Check the reset state up to the synchroniser's release
     for edge in edges[:2]:
         assert state_at(waves, edge + SETTLE_NS * 1e-9) == (0, 0, 0), \
             f"selects left reset before the synchroniser released, {edge * 1e9:.2f} ns"

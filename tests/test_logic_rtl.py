@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from logic_reference import k_word  # noqa: E402
 from logic_runner import BUILD, TESTS, rtl_sources, run_cocotb  # noqa: E402
 
 CASES = TESTS / "cases"
@@ -28,6 +29,19 @@ def test_mash2():
 def test_step_ctrl():
     tests, failures = run_cocotb("step_ctrl", "cocotb_step_ctrl", expected_tests=1)
     assert failures == 0, f"{failures} of {tests} step_ctrl tests failed"
+
+
+@pytest.mark.parametrize("k, ssc_enable", [(0.72, 1), (1.44, 1), (0.72, 0)])
+def test_loop_logic(k, ssc_enable):
+    integer_part, fraction = k_word(k)
+    parameters = {"FRACTION": fraction, "INTEGER_PART": integer_part, "SSC_ENABLE": ssc_enable}
+    tests, failures = run_cocotb("loop_logic", "cocotb_loop_logic", expected_tests=1,
+                                 name=f"loop_logic_{fraction}_{integer_part}_{ssc_enable}",
+                                 parameters=parameters,
+                                 environment={"LOGIC_FRACTION": str(fraction),
+                                              "LOGIC_INTEGER_PART": str(integer_part),
+                                              "LOGIC_SSC_ENABLE": str(ssc_enable)})
+    assert failures == 0, f"loop_logic with k = {k}, SSC {ssc_enable} failed"
 
 
 RESET_TESTS = ("power_up_tick_low", "power_up_tick_high", "reset_after_stop")

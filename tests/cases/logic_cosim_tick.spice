@@ -6,7 +6,7 @@ Step logic on a 75 MHz tick through d_cosim
 vdd vdd 0 {vdd}
 
 * Drive tick and rstb through kit buffers
-vtick tick_source 0 pulse(0 {vdd} 5n 80p 80p 6.587n 13.333n)
+vtick tick_source 0 pulse(0 {vdd} 30n 80p 80p 6.587n 13.333n)
 xtick tick_source 0 0 vdd vdd tick sky130_fd_sc_hd__buf_2
 vreset reset_source 0 pwl(0 0 20n 0 20.08n {vdd})
 xreset reset_source 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2

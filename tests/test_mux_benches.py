@@ -1,0 +1,273 @@
+"""Phase-selection bench measurements"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import divfast  # noqa: E402
+import muxstart  # noqa: E402
+import phase_select as ps  # noqa: E402
+
+PERIOD = 1 / 750e6
+VDD = 1.8
+
+
+def square(edges_up, edges_down, stop, step=2e-12, slew=40e-12):
+    """A sampled logic waveform with linear edges at the given 50 % times."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for up in edges_up:
+        v += np.clip((t - up) / slew + 0.5, 0, 1)
+    for down in edges_down:
+        v -= np.clip((t - down) / slew + 0.5, 0, 1)
+    return t, VDD * v
+
+
+def divided(clock_rises, ratio, delay, high_count=None):
+    """Rises and falls of a clock divided by ratio, launched by every ratio-th clock rise."""
+    launch = clock_rises[::ratio]
+    high_count = ratio // 2 if high_count is None else high_count
+    falls = clock_rises[high_count::ratio][:len(launch)]
+    return launch + delay, falls + delay
+
+
+# Select codes
+
+def test_code_phase_every_code_picks_one_phase():
+    print("checking the code map")
+    assert [ps.code_phase(c, 0) for c in range(8)] == [0, 2, 4, 6, 8, 0, 2, 4]
+    assert [ps.code_phase(c, 1) for c in range(8)] == [1, 3, 5, 7, 9, 1, 3, 5]
+
+
+def test_phase_code_round_trip_and_alias():
+    for phase in range(10):
+        code, parity = ps.phase_code(phase)
+        assert ps.code_phase(code, parity) == phase
+        alias, _ = ps.phase_code(phase, alias=True)
+        assert ps.code_phase(alias, parity) == phase
+    assert ps.phase_code(2, alias=True) == (6, 0)
+    assert ps.phase_code(9, alias=True) == (4, 1)
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(ValueError):
+        ps.phase_code(10)
+    with pytest.raises(ValueError):
+        ps.code_phase(8, 0)
+    with pytest.raises(ValueError):
+        ps.code_phase(1, 2)
+
+
+# Deck parts
+
+def test_buffered_pwl_edges_and_levels():
+    source, buffer = ps.buffered_pwl("odd_req", [(0, 0), (10e-9, 1), (20e-9, 1), (30e-9, 0)])
+    numbers = source.split("pwl(")[1].rstrip(")").split()
+    assert numbers[:2] == ["0", "0"]
+    assert float(numbers[2]) == pytest.approx(10e-9 - 30e-12)
+    assert numbers[3] == "0" and numbers[5] == "{vdd}"
+    assert float(numbers[6]) == pytest.approx(30e-9 - 30e-12)
+    assert numbers[9] == "0"
+    assert len(numbers) == 10
+    assert buffer.split()[-1] == ps.BUFFER
+
+
+def test_buffered_pwl_rejects_bad_lists():
+    with pytest.raises(ValueError):
+        ps.buffered_pwl("x", [])
+    with pytest.raises(ValueError):
+        ps.buffered_pwl("x", [(1e-9, 0)])
+    with pytest.raises(ValueError):
+        ps.buffered_pwl("x", [(0, 0), (1e-9, 1), (1.01e-9, 0)])
+
+
+def test_code_levels_split_bits():
+    bits = ps.code_levels([0, 5e-9], [6, 1])
+    assert bits[0] == [(0, 0), (5e-9, 1)]
+    assert bits[1] == [(0, 1), (5e-9, 0)]
+    assert bits[2] == [(0, 1), (5e-9, 0)]
+    with pytest.raises(ValueError):
+        ps.code_levels([1e-9], [3])
+
+
+def test_phase_sources_stagger_by_tenth_period():
+    lines = ps.phase_sources(750e6)
+    pulses = [line for line in lines if " pulse(" in line]
+    assert len(pulses) == 10
+    delays = [float(line.split("pulse(")[1].split()[2]) for line in pulses]
+    assert np.allclose(np.diff(delays), PERIOD / 10)
+    sines = [line for line in ps.phase_sources(750e6, shape="sine") if " sin(" in line]
+    phases = [float(line.rstrip(")").split()[-1]) for line in sines]
+    assert phases[3] == pytest.approx(-108.0)
+    with pytest.raises(ValueError):
+        ps.phase_sources(750e6, shape="square")
+
+
+def test_save_names():
+    assert ps.save_names(["v(a)", "i(vvdd)", "v(x.y)"]) == "v(a) vvdd#branch v(x.y)"
+
+
+# Counting
+
+def test_edges_per_period_known_counts():
+    clock = np.arange(100) * PERIOD
+    fb = clock[[3, 33, 63, 92]] + 0.4 * PERIOD
+    assert list(ps.edges_per_period(clock, fb)) == [30, 30, 29]
+
+
+def test_edges_per_period_garbled_input_fails():
+    clock = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        ps.edges_per_period(clock, [1e-9])
+    with pytest.raises(ValueError):
+        ps.edges_per_period(clock[::-1], [1e-9, 5e-9])
+
+
+def test_division_errors_counts_and_minimum():
+    clock = np.arange(200) * PERIOD
+    tick = clock[5::10] + 0.3 * PERIOD
+    errors, counts = ps.division_errors(clock, tick, 10, 5)
+    assert errors == 0 and len(counts) == 19
+    bad = np.delete(tick, 4)
+    errors, _ = ps.division_errors(clock, bad, 10, 5)
+    assert errors == 1
+    with pytest.raises(ValueError):
+        ps.division_errors(clock, tick[:3], 10, 5)
+
+
+def test_pulse_extremes_finds_short_high_and_low():
+    rises = np.array([1, 2, 3, 4]) * PERIOD
+    falls = rises + np.array([0.5, 0.3, 0.5, 0.5]) * PERIOD
+    t, v = square(rises, falls, 5 * PERIOD)
+    high, low = ps.pulse_extremes(t, v, VDD / 2)
+    assert high == pytest.approx(0.3 * PERIOD, abs=2e-12)
+    assert low == pytest.approx(0.5 * PERIOD, abs=2e-12)
+    falls = rises + np.array([0.5, 0.5, 0.8, 0.5]) * PERIOD
+    t, v = square(rises, falls, 5 * PERIOD)
+    high, low = ps.pulse_extremes(t, v, VDD / 2)
+    assert high == pytest.approx(0.5 * PERIOD, abs=2e-12)
+    assert low == pytest.approx(0.2 * PERIOD, abs=2e-12)
+
+
+def test_pulse_extremes_flat_trace_fails():
+    t = np.linspace(0, 10e-9, 100)
+    with pytest.raises(ValueError):
+        ps.pulse_extremes(t, np.zeros_like(t), VDD / 2)
+
+
+def stepped_clock(steps, cycles=60):
+    """clk_div rises with a step of sign s moving rise k by s T/10, for each (k, s)."""
+    rises = np.arange(cycles) * PERIOD
+    for index, sign in steps:
+        rises[index:] += sign * PERIOD / 10
+    return rises
+
+
+def test_classify_steps_forward_and_backward():
+    rises = stepped_clock([(15, -1), (35, 1)])
+    windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD), (40 * PERIOD, 60 * PERIOD)]
+    faults, worst, found = ps.classify_steps(rises, PERIOD, [-1, 1, 0], windows)
+    assert (faults, found) == (0, 2)
+    assert worst == pytest.approx(0, abs=1e-15)
+
+
+def test_classify_steps_wrong_sign_lost_and_error():
+    rises = stepped_clock([(15, -1), (35, 1)])
+    windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD)]
+    faults, _, _ = ps.classify_steps(rises, PERIOD, [1, -1], windows)
+    assert faults == 2
+    faults, _, _ = ps.classify_steps(stepped_clock([]), PERIOD, [-1, 0], windows)
+    assert faults == 1
+    rises = stepped_clock([(15, -1)])
+    rises[15:] += 5e-12
+    faults, worst, _ = ps.classify_steps(rises, PERIOD, [-1, 0], windows)
+    assert faults == 0
+    assert worst == pytest.approx(5e-12, rel=1e-6)
+
+
+def test_classify_steps_runt_is_a_fault():
+    rises = np.sort(np.append(stepped_clock([]), 25.5 * PERIOD))
+    windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD)]
+    faults, _, _ = ps.classify_steps(rises, PERIOD, [0, 0], windows)
+    assert faults == 1
+
+
+# Bench judges
+
+def test_divfast_check_counts_a_clean_divider():
+    frequency = 1.6e9
+    period = 1 / frequency
+    clock = divfast.RELEASE + (np.arange(260) + 1) * period
+    tick_up, tick_down = divided(clock, 10, 0.4 * period)
+    fb_up, fb_down = divided(clock, 30, 0.7 * period, high_count=10)
+    strobe_up = clock[3::10] + 0.3 * period
+    strobe_down = clock[4::10] + 0.3 * period
+    stop = clock[-1] + period
+    waves = []
+    for up, down in ((clock, clock + period / 2), (tick_up, tick_down), (fb_up, fb_down), (strobe_up, strobe_down)):
+        t, v = square(up, down, stop)
+        waves.append(v)
+    assert divfast.check(t, np.array(waves), VDD) == (0, 0)
+
+    # Drop one tick edge and move one strobe
+    t, v = square(np.delete(tick_up, 12), np.delete(tick_down, 12), stop)
+    waves[1] = v
+    t, v = square(strobe_up, np.where(np.arange(len(strobe_down)) == 14, strobe_down + period, strobe_down), stop)
+    waves[3] = v
+    errors, misplaced = divfast.check(t, np.array(waves), VDD)
+    assert (errors, misplaced) == (1, 1)
+
+
+def test_divfast_check_stopped_divider():
+    t = np.linspace(0, 100e-9, 1000)
+    assert divfast.check(t, np.zeros((4, len(t))), VDD) is None
+
+
+def test_muxstart_judge_live_and_dead():
+    period = PERIOD
+    release = 4e-9
+    clock = release + 0.25 * period + np.arange(140) * period
+    request = clock[70] + 1e-9
+    clock[75:] -= period / 10
+    tick_up, tick_down = divided(clock, 10, 0.3 * period)
+    fb_up, fb_down = divided(clock, 30, 0.5 * period, high_count=10)
+    stop = clock[-1] + 0.6 * period
+    waves = []
+    for up, down in ((clock, clock + period / 2), (tick_up, tick_down), (fb_up, fb_down)):
+        t, v = square(up, down, stop)
+        waves.append(v)
+    waves += [np.zeros_like(t), np.zeros_like(t)]
+    dead, edges, errors, _ = muxstart.judge(t, np.array(waves), VDD, release, request)
+    assert (dead, errors) == (False, 0)
+    assert edges == 4
+
+    # Lose the request
+    clock_lost = clock.copy()
+    clock_lost[75:] += period / 10
+    t, v = square(clock_lost, clock_lost + period / 2, stop)
+    waves[0] = v
+    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, request)
+    assert dead
+
+    # Stop the clock halfway
+    t, v = square(clock[:60], clock[:60] + period / 2, stop)
+    waves[0] = v
+    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, request)
+    assert dead
+
+
+def test_run_deck_missing_output_fails(tmp_path):
+    deck = tmp_path / "empty.sp"
+    deck.write_text("* empty\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        ps.run_deck(str(deck), str(tmp_path / "empty.log"), [str(tmp_path / "missing.txt")])
+
+
+def test_run_deck_error_in_log_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        ps.run_deck(str(deck), str(tmp_path / "bad.log"))

@@ -1,0 +1,244 @@
+"""Ring simulation helpers"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import ringsim
+import ring
+import vco
+
+VDD = 1.8
+
+# A stand-in ring for the deck tests: p0 follows vctrl through a divider, so it never toggles
+DEAD_RING = """* dead ring
+.subckt bias vdd vss sel_lo sel_hi nbias pbias vref vcal
+rb vdd nbias 100k
+.ends bias
+.subckt ring vdd vss nbias vctrl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
+r0 vctrl p0 1k
+r1 p0 vss 1k
+rt t0 vss 1k
+rc c0 vss 1k
+rt1 t1 vss 1k
+rc1 c1 vss 1k
+rt2 t2 vss 1k
+rc2 c2 vss 1k
+rt3 t3 vss 1k
+rc3 c3 vss 1k
+rt4 t4 vss 1k
+rc4 c4 vss 1k
+.ends ring
+"""
+
+def square(frequency, duration=12e-9, step=5e-12, high=VDD, delay=0.0):
+    t = np.arange(0, duration, step)
+    v = np.where(((t - delay) * frequency) % 1 < 0.5, high, 0.0)
+    return t, v
+
+
+# Frequency from a wave
+
+def test_frequency_of_square_wave():
+    print("checking the frequency of a 750 MHz square wave")
+    t, v = square(750e6)
+    assert ringsim.frequency_of(t, v, VDD) == pytest.approx(750e6, rel=2e-3)
+
+
+def test_frequency_of_sine_catches_factor_two():
+    print("checking a 375 MHz sine against 750 MHz")
+    t = np.arange(0, 20e-9, 5e-12)
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * 375e6 * t))
+    f = ringsim.frequency_of(t, v, VDD)
+    assert f == pytest.approx(375e6, rel=2e-3)
+    assert abs(f - 750e6) > 100e6
+
+
+def test_frequency_of_dead_ring_is_nan():
+    print("checking a flat wave and a small ripple give NaN")
+    t = np.arange(0, 12e-9, 5e-12)
+    assert np.isnan(ringsim.frequency_of(t, np.full(len(t), 0.9), VDD))
+    ripple = 0.9 + 0.05 * np.sin(2 * np.pi * 750e6 * t)
+    assert np.isnan(ringsim.frequency_of(t, ripple, VDD))
+
+
+def test_frequency_of_start_up_only_is_nan():
+    print("checking a ring that stops after its start-up gives NaN")
+    t, v = square(750e6)
+    v[t > 3e-9] = 0.0
+    assert np.isnan(ringsim.frequency_of(t, v, VDD))
+
+
+def test_frequency_of_rejects_garbage():
+    print("checking a garbled trace fails")
+    t, v = square(750e6)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        ringsim.frequency_of(t, v, VDD)
+    with pytest.raises(ValueError):
+        ringsim.frequency_of(t[:3], v[:3], VDD)
+
+
+# Band search
+
+def test_search_band_picks_closest_in_both_orders():
+    print("checking the search keeps the band closest to 750 MHz")
+    assert ringsim.search_band({0: 800e6, 1: 760e6, 2: 745e6, 3: 700e6}) == 2
+    assert ringsim.search_band({0: 800e6, 1: 753e6, 2: 740e6, 3: 700e6}) == 1
+
+
+def test_search_band_skips_dead_bands():
+    print("checking a dead band is never kept")
+    assert ringsim.search_band({0: np.nan, 1: 700e6}) == 1
+    with pytest.raises(ValueError):
+        ringsim.search_band({0: np.nan, 1: np.nan})
+
+
+def test_mid_tap_follows_vdd():
+    print("checking the mid tap scales with vdd")
+    assert ringsim.mid_tap(1.8) == pytest.approx(0.85)
+    assert ringsim.mid_tap(1.71) == pytest.approx(0.8075)
+
+
+# Solving a curve
+
+def test_solve_and_reach_inside():
+    print("checking interpolation on a rising curve")
+    v = np.array([0.5, 0.7, 0.9, 1.1])
+    f = np.array([650e6, 700e6, 760e6, 820e6])
+    assert ringsim.solve(v, f, 730e6) == pytest.approx(0.8)
+    assert ringsim.reach(v, f, 730e6) == pytest.approx(0.8)
+
+
+def test_reach_extrapolates_both_ends():
+    print("checking extrapolation below and above a curve")
+    v = np.array([0.5, 0.7, 0.9, 1.1])
+    f = np.array([650e6, 700e6, 760e6, 820e6])
+    assert np.isnan(ringsim.solve(v, f, 600e6))
+    assert ringsim.reach(v, f, 600e6) == pytest.approx(0.3)
+    assert ringsim.reach(v, f, 850e6) == pytest.approx(1.2)
+
+
+def test_reach_needs_two_live_points():
+    print("checking a dead curve gives NaN")
+    v = np.array([0.5, 0.7, 0.9])
+    assert np.isnan(ringsim.reach(v, np.array([np.nan, 700e6, np.nan]), 700e6))
+
+
+def test_secant_finds_target_by_count():
+    print("checking the secant search on a curved gain")
+    calls = []
+
+    def curve(v):
+        calls.append(v)
+        return 500e6 + 300e6 * v + 40e6 * v * v
+
+    v, f = ring.secant(curve, 0.85, curve(0.85), 750e6, 3)
+    assert f == pytest.approx(750e6, abs=0.5e6)
+    assert len(calls) <= 4
+
+
+def test_secant_stops_at_its_count():
+    print("checking the secant search never passes its step count")
+    calls = []
+
+    def flat(v):
+        calls.append(v)
+        return 700e6 + 10e6 * np.tanh(v)
+
+    ring.secant(flat, 0.85, flat(0.85), 750e6, 3)
+    assert len(calls) == 1 + 3
+
+
+# VCO figures
+
+def test_band_steps_against_slower_band():
+    print("checking band steps in both orders")
+    steps = vco.band_steps({0: 800e6, 1: 750e6, 2: 720e6})
+    assert steps == pytest.approx([800 / 750 - 1, 750 / 720 - 1])
+    assert max(vco.band_steps({0: 780e6, 1: 760e6, 2: 700e6})) == pytest.approx(760 / 700 - 1)
+
+
+def test_hold_margin_known_answer():
+    print("checking the hold margin on a straight curve")
+    v = np.linspace(0.5, 1.2, 8)
+    f = 750e6 + 250e6 * (v - 0.85)
+    # 746.4 MHz on the curve raised by 10 MHz sits at 0.7956 V, the nearest to an edge
+    margin = vco.hold_margin([(v, f)], 10e6)
+    assert margin == pytest.approx(0.7956 - 0.5, abs=1e-6)
+    shifted = vco.hold_margin([(v, f), (v, f + 80e6)], 10e6)
+    assert shifted == pytest.approx(0.4756 - 0.5, abs=1e-6)
+
+
+def test_hold_margin_negative_outside():
+    print("checking the hold margin goes negative when the curve misses the window")
+    v = np.linspace(0.5, 1.2, 8)
+    f = 850e6 + 250e6 * (v - 0.85)
+    assert vco.hold_margin([(v, f)], 0.0) < 0
+
+
+def test_grid_holds_mid_tap():
+    print("checking the sweep grid holds the mid tap and the window edges")
+    points = vco.grid(1.71)
+    assert points[0] == pytest.approx(0.5) and points[-1] == pytest.approx(1.2)
+    assert np.any(np.isclose(points, 0.8075))
+    assert np.all(np.diff(points) > 0)
+
+
+# Decks and ngspice
+
+def test_sweep_deck_sets_every_point(tmp_path):
+    print("checking the sweep deck alters the code and vctrl for each point")
+    deck = tmp_path / "sweep.sp"
+    ringsim.write_sweep_deck(str(deck), "h.spice", "n.spice", 125, 1.71, [(5, 0.6), (2, 1.1)], "out_")
+    text = deck.read_text()
+    assert ".temp 125" in text and ".param vdd=1.71" in text
+    assert text.index(".include h.spice") < text.index(".temp 125")
+    assert "alter vb0 dc = 1.71" in text and "alter vb2 dc = 1.71" in text
+    assert "alter vvc dc = 1.1" in text
+    assert text.count("tran ") == 2 and "wrdata out_1.txt v(p0)" in text
+    assert "v(xring.t0)=1.71" in text and "v(xring.t4)=0" in text
+
+
+def test_sweep_dead_ring_returns_nan(tmp_path):
+    print("running ngspice on a ring that cannot oscillate")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DEAD_RING)
+    result = ringsim.sweep(str(header), str(netlist), str(tmp_path / "run"), 25, VDD,
+                           [(0, 0.6), (7, 1.0)], tstop=2e-9, step=20e-12)
+    assert len(result) == 2 and np.all(np.isnan(result))
+
+
+def test_garbled_netlist_fails(tmp_path):
+    print("running ngspice on a garbled netlist")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DEAD_RING.replace("r1 p0 vss 1k", "r1 p0 vss"))
+    with pytest.raises(ringsim.SimulationError):
+        ringsim.sweep(str(header), str(netlist), str(tmp_path / "run"), 25, VDD, [(0, 0.6)],
+                      tstop=2e-9, step=20e-12)
+
+
+def test_missing_start_node_fails(tmp_path):
+    print("running ngspice on a ring without the start-up nodes")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DEAD_RING.replace("rt2 t2 vss 1k", ""))
+    with pytest.raises(ringsim.SimulationError):
+        ringsim.sweep(str(header), str(netlist), str(tmp_path / "run"), 25, VDD, [(0, 0.6)],
+                      tstop=2e-9, step=20e-12)
+
+
+def test_garbled_wrdata_fails(tmp_path):
+    print("checking a garbled data file fails")
+    path = tmp_path / "p0.txt"
+    path.write_text("0 0.1\n1e-12 garbage\n")
+    with pytest.raises(ValueError):
+        ringsim.measure.read_wrdata(str(path), 1)

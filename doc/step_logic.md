@@ -7,13 +7,14 @@ The step logic turns a mean k into single phase steps of clk_div. It runs on `ti
 | `rtl/mash2.sv` | mash2 | MASH 1-1, 16 fractional bits |
 | `rtl/step_ctrl.sv` | step_ctrl | tick counter, step spacing, idle select and parity request |
 | `rtl/reset_sync.sv` | reset_sync | two-flop reset synchroniser on tick |
-| `rtl/loop_logic.sv` | loop_logic | top for d_cosim, with k set by parameters |
+| `rtl/loop_logic.sv` | loop_logic | top of the step logic, with k set by parameters |
+| `benches/logic_cosim_top.sv` | logic_cosim_top | d_cosim top around loop_logic, with a reset edge at 1 ps |
 | `benches/logic_cosim.spice` | logic_cosim | bridges, d_cosim instance and kit output buffers |
 | `benches/logic_build.py` | | compiles loop_logic and gives the deck lines |
 
 ## Divider cycle
 
-The cycle boundary comes from a mod-3 counter of tick edges inside step_ctrl, not from fb sampled on tick. The logic then needs no input besides tick and rst_n, and no sample is taken of a divider output whose edges follow tick edges by a few gate delays. In d_cosim such a sample also races, because tick and fb can cross their thresholds within one time step. The counter's phase against fb is fixed by reset, since div30 and the synchroniser both start from rstb, so every run places its steps the same way. The model must count divider cycles from the release of reset in the same way.
+The cycle boundary comes from a mod-3 counter of tick edges inside step_ctrl, not from fb sampled on tick. The logic then needs no input besides tick and rst_n. fb and tick come from the same divider, so an fb edge lies close to a tick edge and a sample of fb on tick has little margin. In d_cosim both inputs can also change within one time step, and the sampled value would then depend on event order. The counter's phase against fb is set by the release of rstb, which also starts div30, so every run places its steps the same way. The model must count divider cycles from the release of reset in the same way.
 
 `advance` is high on the last tick of each divider cycle (count 2). On that edge mash2 computes its next k_out, and step_ctrl takes the k_out computed one divider cycle earlier and makes its first step.
 
@@ -41,7 +42,7 @@ When `ssc_enable` is low, both accumulators, the carry history and k_out are cle
 
 ## step_ctrl
 
-A single step always changes parity, so each step loads the idle 5:1 mux with the target phase and toggles `odd_req` on the same tick edge. The active mux keeps its code. The idle code settles within about 200 ps of the tick edge in the co-simulation, while the mux captures `odd_req` at strobe, four VCO cycles after tick. The next step changes the other mux's code ten VCO cycles after the previous tick, well clear of that parity change.
+A single step always changes parity, so each step loads the idle 5:1 mux with the target phase and toggles `odd_req` on the same tick edge. The active mux keeps its code. The idle code settles within 170 ps of the tick edge in the co-simulation, while the mux captures `odd_req` at strobe, four VCO cycles after tick. The next step changes the other mux's code ten VCO cycles after the previous tick, well clear of that parity change.
 
 | Active phase | Step | Idle code written | odd_req after |
 |---|---|---|---|
@@ -82,11 +83,13 @@ rst_n clears every flop at once, with no tick edge needed, and puts se = 0 (p0),
 | so | out | 3 |
 | odd_req | out | 1 |
 
-The parameters are set at compile time (`iverilog -P`), which keeps the top free of initial blocks. Plusargs would need an initial block with `$value$plusargs` in the top.
+The parameters are set at compile time (`iverilog -P` on the d_cosim top, which passes them down). Plusargs would need an initial block with `$value$plusargs` in the logic.
 
 ## Co-simulation in ngspice
 
 `logic_cosim` has the ports `vdd vss tick rstb se0 se1 se2 so0 so1 so2 odd_req`. Its inputs are sensed by an adc_bridge, loop_logic runs in d_cosim on Icarus, and a dac_bridge feeds one kit buffer (`sky130_fd_sc_hd__buf_2`) for each output. The buffers, not the bridges, drive the mux inputs.
+
+The d_cosim top is `logic_cosim_top`, which has the ports and parameters of loop_logic and holds its rst_n high for the first picosecond. The Icarus shim sets its inputs before any flop waits for an edge and then passes only changes, so a rstb held low from time zero would give the flops no falling edge. In the loop the divider holds tick still during reset, so no clock edge would reset them either. The edge at 1 ps resets every flop as the low level does in silicon, and the RTL keeps no initial block.
 
 | Element | Model | Settings |
 |---|---|---|
@@ -112,23 +115,27 @@ Note the following when you use d_cosim with Icarus:
 
 - ngspice lowercases the vvp path in the model card. A path with capitals is not found, ngspice only warns, runs on with every select held low and exits with status 0. `deck_lines` refuses such a path and writes the path relative to `run_folder` when you give it, and `check_log` raises on the messages of a co-simulation that did not start. Run ngspice from the run folder.
 - d_cosim numbers its inputs and outputs in the module's port order, inputs first, with each vector's most significant bit first. The instance is `[tick rst_n] [se2 se1 se0 so2 so1 so0 odd_req]`.
-- The shim takes the first top-level module in the vvp file, so loop_logic is compiled with `-s loop_logic` and nothing else at the root. The top needs a `timescale`, and the time precision (1 ps) sets the resolution of the output events.
+- The shim takes the first top-level module in the vvp file, so the logic is compiled with `-s logic_cosim_top` and nothing else at the root. The top needs a `timescale`, and the time precision (1 ps) sets the resolution of the output events.
 - d_cosim's `delay` and the adc_bridge delays default to 1 ns and must be set.
 - An adc_bridge with in_low below in_high gives an unknown while the input is between them. Verilog counts 0 to X and X to 1 each as a rising edge, so tick would clock the logic twice. Both thresholds are at vdd/2.
-- The shim drives every input to 0 at the start, so rst_n starts asserted. Hold rstb low at the start of a deck anyway.
+- The shim reports an output only when it changes, so an output that is unknown from the start shows as a low in the analog domain. A logic that was never reset looks like one held in reset.
 - The dac_bridge output is an ideal source referred to ground. It only drives the buffer inputs.
+- Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which adds time points wherever the truncation error sets the step. `set xtrtol=7` in the control section keeps the usual value. The deck of the co-simulation test gave the same selects with it.
 
 ## Tests
 
 | Command | Toplevel | Checks |
 |---|---|---|
 | `python3 -m pytest -q tests/test_logic_rtl.py` | mash2 | mean of 20,000 k_out equals k within 2/20,000 for k = 0, 0.72 and 1.44, bit match with `tests/logic_reference.py`, k_out within −1 to 3 (also at the extreme inputs), k_out held between advances, no step in 10,000 cycles after disable with both accumulators cleared, same sequence as from reset after a new enable |
-| | step_ctrl | 3,071 divider cycles of k from −1 to 3 (wrapping both ways round the ten phases, then seeded random): abs(k) steps each cycle, one at most a tick, direction by sign, a parity toggle with every step and none without, the idle code set to the target on the toggle edge with the active code unchanged, se and so within 0 to 4 |
+| | step_ctrl | 3,072 divider cycles of k from −1 to 3 (wrapping both ways round the ten phases, then seeded random): abs(k) steps each cycle, one at most a tick, direction by sign, a parity toggle with every step and none without, the idle code set to the target on the toggle edge with the active code unchanged, se and so within 0 to 4 |
+| | loop_logic | 6,000 ticks each at k = 0.72, k = 1.44 and with SSC off, built with those parameters: se, so and odd_req equal the reference on every tick edge and the net forward steps give k |
 | | loop_logic, step_ctrl, mash2 | reset with tick held low and held high from unknown flops, and reset after tick stops: outputs at their reset values with no X, release on the second tick edge; each case in its own simulation |
 | | loop_logic | the same reset test on a copy patched with `tests/cases/planted_sync_reset.patch` must fail with unknown outputs |
-| `python3 -m pytest -q tests/test_logic_cosim.py` | logic_cosim | `tests/cases/logic_cosim_tick.spice` with k = 1.44: a 75 MHz PULSE through a kit buffer as tick, every select and odd_req after each tick edge equals the reference logic, each change within 1 ns of its tick edge, outputs at the rails |
+| `python3 -m pytest -q tests/test_logic_lint.py` | loop_logic | Verilator lint with every warning on, Yosys synthesis (read_slang) with no latch, no initial block or delay in the RTL |
+| `python3 -m pytest -q tests/test_logic_cosim.py` | logic_cosim | `tests/cases/logic_cosim_tick.spice` with k = 1.44: rstb low from time zero to 20 ns with tick held low until 30 ns, then a 75 MHz PULSE through a kit buffer as tick, every select and odd_req after each tick edge equals the reference logic, each change within 1 ns of its tick edge, outputs at the rails |
+| `python3 -m pytest -q tests/test_logic_build.py` | | k range checks, deck lines, refusal of a vvp path with capitals, `check_log` on the messages of a failed start |
 
-The RTL tests take about 35 s and the co-simulation test about 25 s. Each check was shown to fail on a temporary edit of the RTL, the bridge deck or `logic_build.py`.
+The RTL tests take about 30 s, the lint checks 2 s and the co-simulation test about 25 s. Each check was shown to fail on a temporary edit of the RTL, the bridge deck or `logic_build.py`.
 
 | Temporary edit | Check that failed |
 |---|---|
@@ -148,16 +155,23 @@ The RTL tests take about 35 s and the co-simulation test about 25 s. Each check 
 | wrap code 5 in place of 4 | codes within 0 to 4 |
 | reset value of so set to 1 | reset values |
 | synchroniser cut to one flop | release on the second tick edge |
+| step_ctrl fed a zero k in loop_logic | loop_logic equals the reference |
+| a latch on the step flag | no latch after synthesis |
+| an initial block in mash2 | no initial block |
+| reset edge removed from logic_cosim_top | selects equal the reference logic (all stuck low) |
 | d_cosim output vector in the wrong order | selects equal the reference logic |
 | d_cosim delay left at 1 ns | change within 1 ns of tick |
 
 ## Co-simulation cost
 
-The cost was measured on a 1 µs transient with the tick source, the seven output buffers and their inverter loads, once with logic_cosim and once with the buffer inputs tied low.
+The cost was measured on a 1 µs transient of the tick source, the seven output buffers and their inverter loads, once with logic_cosim and once with the buffer inputs tied low. The machine was shared during the runs, so each case was run more than once, alternating with the other, and the analysis times are given as a range.
 
-| Maximum step | Without logic | With logic_cosim | Added |
+| Maximum step | Case | Time points | Analysis time |
 |---|---|---|---|
-| 10 ps | 47.8 s | 64.4 s | 16.6 s |
-| 5 ps | 104.8 s | 147.7 s | 42.8 s |
+| 10 ps | without logic | 100,966 | 56.5 to 61.5 s (3 runs) |
+| 10 ps | with logic_cosim | 101,030 | 56.6 to 65.5 s (3 runs) |
+| 1 ns | without logic | 2,870 | 1.7 s (2 runs) |
+| 1 ns | with logic_cosim | 3,784 | 3.6 to 4.2 s (2 runs) |
+| 1 ns | with logic_cosim and `set xtrtol=7` | 3,059 | 3.9 to 4.2 s (2 runs) |
 
-The added time grows with the number of time points, about 0.17 to 0.21 ms a point on this machine.
+At the fine step of a loop deck the logic adds no time points and about 2 to 4 s for each simulated microsecond, within the spread of the runs. With a coarse step the lower trtol adds about a third more time points.
