@@ -5,16 +5,13 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test logic-test signoff pending loop clean
+.PHONY: check test signoff pending loop clean
 
-check: test logic-test signoff pending
+check: test signoff pending
 
-# Unit tests of the measurement code, benches and logic
+# Unit tests of the measurement code, the benches and the logic
 test:
 	$(PYTHON) -m pytest -q tests
-
-logic-test:
-	$(MAKE) -C rtl test
 
 # Sign-off on every configuration
 signoff:

@@ -35,6 +35,7 @@ MAX_STEP = 26e-12
 
 PHASES = ["p%d" % i for i in range(10)]
 SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)", "i(vtop)"]
+EDGES = SAVED[:4]
 
 
 class SimulationError(RuntimeError):
@@ -105,7 +106,12 @@ def presets(band, vctrl, frequency, vdd):
 
 def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, stop,
               data_file, ring_ic):
-    """Text of the whole-loop deck."""
+    """Text of the whole-loop deck.
+
+    The supply current goes to data_file with a _power suffix on the
+    simulator's own time points, and the edges and vctrl to data_file on a
+    uniform grid.
+    """
     band_bits = bits(band, 3)
     trim_bits = bits(code, 5)
     level = {0: "tie_lo", 1: "tie_hi"}
@@ -120,7 +126,7 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
     ]
     lines += logic_lines
     lines += [
-        ".option method=trap",
+        ".option method=trap bypass=1",
         "",
         "* Supplies, the top's own for its power",
         "vtop vdd_top 0 {vdd}",
@@ -157,11 +163,16 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
         "",
         ".save %s" % " ".join(SAVED),
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
+        "* Keep the usual trtol of 7, which the XSPICE bridges of the logic would",
+        "* otherwise lower to 1 and so triple the time points.",
+        "set xtrtol=7",
         "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
         "rusage time",
-        "linearize %s" % " ".join(SAVED),
-        "wrdata %s %s" % (data_file, " ".join(SAVED)),
+        "wrdata %s i(vtop)" % power_file(data_file),
+        "linearize %s" % " ".join(EDGES),
+        "wrdata %s %s" % (data_file, " ".join(EDGES)),
         "quit",
         ".endc",
         ".end",
@@ -172,17 +183,24 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
 
 # Waveforms
 
+def power_file(data_file):
+    root, extension = os.path.splitext(data_file)
+    return root + "_power" + extension
+
+
 def read_run(path, vdd):
     """Reference, feedback and p0 rising edges, vctrl and supply current of one run."""
-    t, values = measure.read_wrdata(path, len(SAVED))
-    ref, fb, vctrl, p0, current = values
+    t, values = measure.read_wrdata(path, len(EDGES))
+    ref, fb, vctrl, p0 = values
+    t_power, current = measure.read_wrdata(power_file(path), 1)
     return {
         "t": t,
         "ref": measure.crossings(t, ref, vdd / 2, "rise"),
         "fb": measure.crossings(t, fb, vdd / 2, "rise"),
         "vco": measure.crossings(t, p0, vdd / 2, "rise"),
         "vctrl": vctrl,
-        "current": current,
+        "t_power": t_power,
+        "current": current[0],
     }
 
 
@@ -361,7 +379,7 @@ def main():
     figures = lock_figures(run["ref"], run["fb"], run["vco"], t_end)
     errors = figures["errors"]
     print("loop: first phase error %.3f ns" % (errors[0] * 1e9), flush=True)
-    power = measure.supply_power(run["t"], run["current"], vdd, t_end - POWER_SPAN, t_end,
+    power = measure.supply_power(run["t_power"], run["current"], vdd, t_end - POWER_SPAN, t_end,
                                  spice_sign=True)
     plot_lock(os.path.join(folder, "lock_%s.png" % env["corner"]), run["ref"], errors,
               run["t"], run["vctrl"], env["corner"])

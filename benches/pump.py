@@ -94,6 +94,33 @@ def reset_width(t, up, down, level, count=3):
     return float(max(widths))
 
 
+def edge_skew(t, up, upb, down, downb, level, count=3):
+    """Largest distance of an upb, dn or dnb edge from the matching up edge, over the last `count` up pulses.
+
+    upb and dnb are matched with inverted sense, so a rising up edge pairs
+    with a falling upb and dnb edge and a rising dn edge.
+    """
+    rises = measure.crossings(t, up, level, "rise")
+    falls = measure.crossings(t, up, level, "fall")
+    if len(rises):
+        falls = falls[falls > rises[0]]
+    pulses = min(len(rises), len(falls))
+    if pulses < count:
+        raise ValueError("up has %d whole pulses, %d needed" % (pulses, count))
+    rises, falls = rises[:pulses][-count:], falls[:pulses][-count:]
+
+    worst = 0.0
+    for name, v, sense in (("upb", upb, -1), ("dn", down, 1), ("dnb", downb, -1)):
+        starts = measure.crossings(t, v, level, "rise" if sense > 0 else "fall")
+        ends = measure.crossings(t, v, level, "fall" if sense > 0 else "rise")
+        for reference, edges in ((rises, starts), (falls, ends)):
+            if len(edges) == 0:
+                raise ValueError("%s has no edges" % name)
+            nearest = edges[np.argmin(np.abs(edges[None, :] - reference[:, None]), axis=1)]
+            worst = max(worst, float(np.max(np.abs(nearest - reference))))
+    return worst
+
+
 def drift_per_period(t, v, periods, frequency=FREF):
     """Change of the mean of v from one period to the next, over the last `periods` periods."""
     cycle = 1.0 / frequency
@@ -204,7 +231,7 @@ def reset_deck(env, code, lock_v):
               ".control",
               "set num_threads=1",
               "tran 5p %gn 0 20p" % (RESET_PERIODS * 40),
-              "wrdata %s v(up) v(dn)" % os.path.join(env["dir"], "reset.txt"),
+              "wrdata %s v(up) v(upb) v(dn) v(dnb)" % os.path.join(env["dir"], "reset.txt"),
               "quit",
               ".endc",
               ".end",
@@ -314,10 +341,13 @@ def main():
     # Reset pulse with aligned inputs
     print("pfd: aligned reference and feedback", flush=True)
     run_deck(env, "reset", reset_deck(env, code, lock_v))
-    t, (up_v, down_v) = measure.read_wrdata(os.path.join(env["dir"], "reset.txt"), 2)
+    t, (up_v, upb_v, down_v, downb_v) = measure.read_wrdata(os.path.join(env["dir"], "reset.txt"), 4)
+
     # Skip the first pulse, which follows the operating point
     width = reset_width(t, up_v, down_v, vdd / 2, count=RESET_PERIODS - 1)
-    print("reset_ps = %.1f" % (width * 1e12), flush=True)
+    skew = edge_skew(t, up_v, upb_v, down_v, downb_v, vdd / 2, count=RESET_PERIODS - 1)
+    print("reset_ps = %.1f" % (width * 1e12))
+    print("edge_skew_ps = %.1f" % (skew * 1e12), flush=True)
 
     # Closed loop ripple
     print("loop: %d reference periods" % LOOP_PERIODS, flush=True)

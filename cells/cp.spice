@@ -19,7 +19,7 @@ xrr7 rr6 rr7 vss sky130_fd_pr__res_high_po_1p41 l=22.70
 xrr8 rr7 rr8 vss sky130_fd_pr__res_high_po_1p41 l=22.70
 xrr9 rr8 rr9 vss sky130_fd_pr__res_high_po_1p41 l=22.70
 xrr10 rr9 vss vss sky130_fd_pr__res_high_po_1p41 l=22.70
-* Two-stage regulator, sref on the inverting path through xmo
+* Two-stage regulator, the second stage inverts so sref goes to the first stage's non-inverting input
 xmr1 rt vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 5 uA
 xmr2 ra sref rt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr3 ro1 vref rt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,7 +29,7 @@ xmr6 rg ro1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xmr7 rg vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrz ro1 rz vss sky130_fd_pr__res_high_po_0p35 l=19.11 $ about 20 kOhm, moves the Miller zero into the left half plane
 xcc rz rg sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF Miller
-xm0 vbp rg sref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower onto Rref
+xm0 vbp rg sref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower onto Rref
 
 * Cascode gate bias, 0.27 V across each source device
 xmb1 vcp vna vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -148,11 +148,11 @@ xmsd1 vctrl sd pdn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 xmsd2 dummy sdb pdn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Dummy follower, complementary pairs for the 0.5 to 1.2 V window
-xmfn1 fnt vna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 8 uA, sets the dummy error per uA of up/down mismatch
-xmfn2 fna vctrl fnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfn3 dummy dummy fnt vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfn4 fna fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfn5 dummy fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfn1 fnt vna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 8 uA, sets the dummy offset per uA of mismatch
+xmfn2 fna vctrl fnt vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfn3 dummy dummy fnt vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfn4 fna fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfn5 dummy fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfp1 fpt vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, about 8 uA
 xmfp2 fpa vctrl fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfp3 dummy dummy fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -6,25 +6,29 @@ xeven vdd vss p0 p2 p4 p6 p8 se0 se1 se2 evenb mux_five
 xodd vdd vss p1 p3 p5 p7 p9 so0 so1 so2 oddb mux_five
 
 * Retiming clock, NOR(even, odd)
-xg1 evenb oddb nb vdd vss mux_nand2 wn=1.0 wp=0.84
-xg2 nb nclk vdd vss mux_inv wn=0.84 wp=1.26
+* Two NANDs with swapped inputs load evenb and oddb alike, which keeps even
+* and odd steps equal.
+xg1 evenb oddb nb vdd vss mux_nand2 wn=0.84 wp=0.84
+xg2 oddb evenb nb vdd vss mux_nand2 wn=0.84 wp=0.84
+xg3 nb nclk vdd vss mux_inv wn=0.84 wp=2.0
 
 * Capture odd_req at the clk_div rise marked by strobe
-xg3 strobe strobeb vdd vss mux_inv
-xg4 strobe odd_req strobeb q1 db vdd vss mux_aoi22
-xg5 db d1 vdd vss mux_inv
-xf1 vdd vss d1 clk_div rstb q1 q1b mux_dff
+xg4 strobe strobeb vdd vss mux_inv
+xg5 strobe odd_req strobeb q1 db vdd vss mux_aoi22
+xg6 db d1 vdd vss mux_inv
+xg7 rstb rst vdd vss mux_inv wn=0.64 wp=1.0
+xf1 vdd vss d1 clk_div rst q1 q1b mux_dff
 
 * Retime on NOR(even, odd), so sel moves only while both inputs are low
-xf2 vdd vss q1 nclk rstb sel selb mux_dff
+xf2 vdd vss q1 nclk rst sel selb mux_dff
 
 * 2:1 mux of two equal tristate inverters, then the clk_div driver
 * With both phases low both inputs are high, so either tristate pulls c low
 * and a change of sel in that window cannot reach clk_div.
-xt1 evenb selb sel c vdd vss mux_tinv wn=1.0 wp=1.5
-xt2 oddb sel selb c vdd vss mux_tinv wn=1.0 wp=1.5
-xg6 c cc vdd vss mux_inv wn=0.84 wp=1.26
-xg7 cc clk_div vdd vss mux_inv wn=2.0 wp=3.0
+xt1 evenb selb sel c vdd vss mux_tinv wn=1.0 wp=2.5
+xt2 oddb sel selb c vdd vss mux_tinv wn=1.0 wp=2.5
+xg8 c cc vdd vss mux_inv wn=0.84 wp=2.0
+xg9 cc clk_div vdd vss mux_inv wn=2.0 wp=4.5
 
 * Wire loads (estimates)
 cw1 evenb vss 2f
@@ -79,31 +83,33 @@ cw6 k4 vss 0.5f
 .ends mux_five
 
 * Tristate inverter, input on the devices at the rails, enable next to the output
-.subckt mux_tinv a en enb y vdd vss wn=0.64 wp=1.0
-xm1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ two-high stack; phase load of about 3 fF at the default size
+.subckt mux_tinv a en enb y vdd vss wn=0.5 wp=1.3
+xm1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 2.6 times wn for equal edges, which keeps the duty
 xm2 y enb s1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm1
 xm3 y en s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ two-high stack, edges matched to xm1
 xm4 s2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm3
 .ends mux_tinv
 
-* TSPC flip-flop, rising edge, asynchronous reset to q = 0
+* TSPC flip-flop, rising edge, asynchronous reset to q = 0 by rst high
 * The stage-2 precharge is gated by x, so y stays low while d holds 0 and the
 * output node sees no pull-down race at the clock edge (no hold-zero glitch).
-.subckt mux_dff vdd vss d clk rstb q qb
+* Reset holds y low, which sets qb high through xm9 without a clock and keeps
+* the stage-3 stack at two devices.
+.subckt mux_dff vdd vss d clk rst q qb
 xm1 s1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two-high stack, charges x in half a period at ss
 xm2 x clk s1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm1
 xm3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ single device, small load on d
-xm4 s2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge of y within a short low phase
-xm5 y x s2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm4
-xm6 y x s3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast discharge of y sets clock-to-output
-xm7 s3 clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm6
-xm8 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives qb, the 2:1 mux and the output inverter
-xm9 qb clk s4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high stack, matched to xm8
-xm10 s4 y s5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm9
-xm11 s5 rstb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ opens the pull-down in reset, as xm9
-xm12 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset pull-up, no contention with xm11 open
-xm13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output inverter, about 5 fF of fanout
-xm14 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as xm13
+xm4 s2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high precharge of y, done within 0.2 ns at ss
+xm5 s3 x s2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm4
+xm6 y rst s3 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm4, opens the precharge in reset
+xm7 y x s4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast discharge of y sets clock-to-output
+xm8 s4 clk vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xm7
+xm9 qb y vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 2:1 enables and the output inverter, about 8 fF
+xm10 qb clk s5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two-high stack, fall matched to the xm9 rise
+xm11 s5 y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm10
+xm12 y rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reset pull-down of y, no contention with xm6 open
+xm13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output inverter, 2:1 enables of about 6 fF
+xm14 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xm13
 cw1 x vss 0.3f
 cw2 y vss 0.3f
 cw3 qb vss 0.5f

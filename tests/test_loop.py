@@ -199,3 +199,13 @@ def test_behav_post_fails_without_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(ValueError):
         loop_behav_post.main()
+
+
+def test_read_run_needs_power_file(tmp_path):
+    edges = tmp_path / "run.txt"
+    edges.write_text("".join(" %g 0 0 0.84 0\n" % (n * 25e-12) for n in range(8)))
+    with pytest.raises(ValueError):
+        loop.read_run(str(edges), 1.8)
+    (tmp_path / "run_power.txt").write_text("".join(" %g -0.01\n" % (n * 25e-12) for n in range(8)))
+    run = loop.read_run(str(edges), 1.8)
+    assert len(run["current"]) == 8 and run["current"][0] == pytest.approx(-0.01)

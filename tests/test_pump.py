@@ -245,3 +245,42 @@ def test_ripple_spur_fails_on_a_short_or_garbled_trace():
 
     with pytest.raises(ValueError):
         pump.ripple_spur(t, np.full_like(t, 0.85), 450e6)
+
+
+# Output edge alignment
+
+def shifted(t, v, delay):
+    return np.interp(t - delay, t, v, left=v[0])
+
+
+def test_edge_skew_known_answer():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS, step=1 * PS)
+    upb = 1 - shifted(t, up, 7 * PS)
+    down = shifted(t, up, -4 * PS)
+    downb = 1 - shifted(t, up, 12 * PS)
+    print("skew %.2f ps" % (pump.edge_skew(t, up, upb, down, downb, 0.5) / PS))
+    assert pump.edge_skew(t, up, upb, down, downb, 0.5) == pytest.approx(12 * PS, abs=0.2 * PS)
+
+
+def test_edge_skew_sees_a_late_fall_in_either_output():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS, step=1 * PS)
+    _, wide = pulses(rises, [280 * PS] * 4, 160 * NS, step=1 * PS)
+    assert pump.edge_skew(t, up, 1 - up, wide, 1 - up, 0.5) == pytest.approx(30 * PS, abs=0.2 * PS)
+    assert pump.edge_skew(t, wide, 1 - wide, up, 1 - wide, 0.5) == pytest.approx(30 * PS, abs=0.2 * PS)
+
+
+def test_edge_skew_catches_an_uninverted_complement():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS, step=1 * PS)
+    assert pump.edge_skew(t, up, up, up, 1 - up, 0.5) == pytest.approx(250 * PS, abs=0.5 * PS)
+
+
+def test_edge_skew_fails_on_a_flat_output():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS, step=1 * PS)
+    with pytest.raises(ValueError):
+        pump.edge_skew(t, up, np.ones_like(t), up, 1 - up, 0.5)
+    with pytest.raises(ValueError):
+        pump.edge_skew(t, np.zeros_like(t), 1 - up, up, 1 - up, 0.5)
