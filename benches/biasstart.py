@@ -10,6 +10,8 @@ from calsettle import read_wrdata, run_deck  # noqa: E402
 
 RAMP = 1e-6
 STOP = 20e-6
+SELECTIONS = {"low": (1, 0), "mid": (0, 0), "high": (0, 1)}
+TAPS = {"low": 0.70, "mid": 0.85, "high": 1.00}
 
 
 def deck_text(header, netlist, vdd, mode):
@@ -51,15 +53,49 @@ def deck_text(header, netlist, vdd, mode):
     return "\n".join(lines) + "\n"
 
 
+def ladder_deck(header, netlist, vdd):
+    # Pull 1 uA from vcal at each selection to read the source resistance of tap and selector
+    lines = [
+        "* biasstart ladder",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vddb vddb 0 {vdd}",
+        "vsl sel_lo 0 0",
+        "vsh sel_hi 0 0",
+        "itest vcal 0 0",
+        "xbias vddb 0 sel_lo sel_hi nbias pbias vref vcal bias",
+        ".control",
+    ]
+    for name, (low, high) in SELECTIONS.items():
+        lines += [f"alter vsl dc = {low * vdd}", f"alter vsh dc = {high * vdd}"]
+        for current in (0, 1e-6):
+            lines += [f"alter itest dc = {current}", "op",
+                      f"echo vcal_{name}_{int(current * 1e6)} $&v(vcal)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_echoes(path):
+    values = {}
+    for line in open(path):
+        parts = line.split()
+        if len(parts) == 2 and parts[0].startswith("vcal_"):
+            values[parts[0]] = float(parts[1])
+    return values
+
+
 def settle_time(time, wave, fraction):
     # First time after which the wave stays within fraction of its final value
+    # A wave still moving in the last tenth of the run has not settled.
     final = wave[-1]
     outside = np.nonzero(np.abs(wave - final) > fraction * abs(final))[0]
     if outside.size == 0:
         return float(time[0])
-    if outside[-1] + 1 >= time.size:
+    settled = float(time[outside[-1] + 1])
+    if settled > time[0] + 0.9 * (time[-1] - time[0]):
         raise ValueError("wave never settles")
-    return float(time[outside[-1] + 1])
+    return settled
 
 
 def main():
@@ -81,7 +117,30 @@ def main():
             return 1
         results[mode] = (settle_time(time, core, 0.02), core_final, n_final, p_final)
 
+    # Read the ladder taps and their source resistance
+    if not run_deck(run_dir, "biasstart_ladder", ladder_deck(header, netlist, vdd)):
+        return 1
+    echoes = read_echoes(os.path.join(run_dir, "biasstart_ladder.log"))
+    worst_resistance, worst_tap = 0.0, 0.0
+    for name in SELECTIONS:
+        try:
+            unloaded, loaded = echoes[f"vcal_{name}_0"], echoes[f"vcal_{name}_1"]
+        except KeyError:
+            print(f"no vcal reading for the {name} tap")
+            return 1
+        resistance = (unloaded - loaded) / 1e-6
+        tap_error = unloaded - vdd * TAPS[name] / 1.8
+        print(f"{name} tap: {unloaded:.6f} V, {tap_error * 1e3:+.3f} mV from vdd x {TAPS[name]:.2f} / 1.8, "
+              f"{resistance / 1e3:.3f} kOhm with the selector")
+        if not resistance > 0:
+            print(f"{name} tap does not load")
+            return 1
+        worst_resistance = max(worst_resistance, resistance)
+        worst_tap = max(worst_tap, abs(tap_error))
+
     ramp_start, core_final, n_final, p_final = results["ramp"]
+    print(f"vcal_rth_kohm = {worst_resistance / 1e3:.4f}")
+    print(f"tap_error_mv = {worst_tap * 1e3:.4f}")
     print(f"bias_ua = {core_final * 1e6:.4f}")
     print(f"nbias_mirror_ua = {n_final * 1e6:.4f}")
     print(f"pbias_mirror_ua = {p_final * 1e6:.4f}")

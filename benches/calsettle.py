@@ -114,6 +114,16 @@ def settle_tau(time, wave, start, stop, final):
     return -1.0 / slope
 
 
+def cal_error(samples, targets):
+    # Largest distance of vctrl from its tap over the holds
+    samples, targets = np.asarray(samples, float), np.asarray(targets, float)
+    if samples.shape != targets.shape or samples.size == 0:
+        raise ValueError("samples and taps differ")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("sample not finite")
+    return float(np.max(np.abs(samples - targets)))
+
+
 def crossing_63(time, wave, start, stop, initial, final):
     sel = (time >= start) & (time <= stop)
     t = time[sel]
@@ -165,12 +175,13 @@ def main():
 
     # Sample vctrl where the counter would start
     time, (vctrl, vcal, pbias, pcp) = read_wrdata(os.path.join(run_dir, "calsettle.dat"), 4)
-    errors = []
+    samples, targets = [], []
     for k, (name, nominal) in enumerate(TAPS):
         when = (k + 1) * HOLD
         target = tap_voltage(vdd, nominal)
         sample = value_at(time, vctrl, when)
-        errors.append(abs(sample - target))
+        samples.append(sample)
+        targets.append(target)
         print(f"tap {name}: vctrl {sample:.6f} V, tap {target:.6f} V, vcal {value_at(time, vcal, when):.6f} V")
 
     # Fit the settling of the low and high steps
@@ -192,7 +203,7 @@ def main():
         print("supply power not positive")
         return 1
 
-    print(f"cal_error_mv = {max(errors) * 1e3:.4f}")
+    print(f"cal_error_mv = {cal_error(samples, targets) * 1e3:.4f}")
     print(f"settle_tau_us = {max(taus) * 1e6:.4f}")
     print(f"bias_power_mw = {bias_power * 1e3:.4f}")
     print(f"cp_power_mw = {cp_power * 1e3:.4f}")

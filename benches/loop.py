@@ -126,7 +126,10 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
     ]
     lines += logic_lines
     lines += [
-        ".option method=trap bypass=1",
+        "* Loosen reltol to 3e-3 and let devices bypass, which together run the",
+        "* loop about three times faster. The ring alone moves by 0.15 % for it,",
+        "* which the loop takes up in vctrl.",
+        ".option method=trap bypass=1 reltol=3e-3",
         "",
         "* Supplies, the top's own for its power",
         "vtop vdd_top 0 {vdd}",
@@ -398,6 +401,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
-        print("loop: simulation failed, %s" % error, flush=True)
+    except (SimulationError, ValueError, RuntimeError, OSError) as error:
+        print("loop: failed, %s" % error, flush=True)
         sys.exit(1)

@@ -18,9 +18,10 @@ GAIN_CURRENT = 12.5e3  # Kvco x Icp target, A Hz/V
 UNIT_CURRENT = 2.5e-6
 TRIM_CODES = range(32)
 WINDOW = (0.5, 1.2)
-RING_GRID = np.round(np.arange(0.50, 1.2001, 0.05), 3)
+RING_SPAN_V = 0.25
+RING_STEP_V = 0.05
 SPUR_PERIODS = 20
-LOOP_PERIODS = 45
+LOOP_PERIODS = 32
 RESET_PERIODS = 3
 SETTLE_V = 50e-6
 RIPPLE_FLOOR_V = 1e-9
@@ -66,8 +67,8 @@ def pump_currents(up_path, down_path):
     if vctrl.shape != vctrl_down.shape or not np.allclose(vctrl, vctrl_down):
         raise ValueError("up and down sweeps use different vctrl points")
 
-    # Turn the source's branch current into the pump's output current
-    up, down = up, -down
+    # ngspice gives the current into the source's + terminal, so the down current reads negative
+    down = -down
     if not (np.all(up > 0) and np.all(down > 0)):
         raise ValueError("pump current has the wrong sign somewhere in the sweep")
     return vctrl, up, down
@@ -122,13 +123,30 @@ def edge_skew(t, up, upb, down, downb, level, count=3):
 
 
 def drift_per_period(t, v, periods, frequency=FREF):
-    """Change of the mean of v from one period to the next, over the last `periods` periods."""
+    """Slope of the per-period mean of v, in V a period, over the last `periods` periods.
+
+    Each mean is the trapezoidal integral of the trace over its period, so a
+    narrow pump spike counts in full wherever it falls between samples.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("trace must be two finite arrays of one length")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not strictly increasing")
     cycle = 1.0 / frequency
     start = t[-1] - periods * cycle
     if start < t[0]:
         raise ValueError("trace is shorter than %d periods" % periods)
-    grid = start + (np.arange(periods * 64) + 0.5) * cycle / 64
-    means = np.interp(grid, t, v).reshape(periods, 64).mean(axis=1)
+
+    # Integrate once, then difference at the period boundaries
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    bounds = start + cycle * np.arange(periods + 1)
+    inside = np.searchsorted(t, bounds, side="right") - 1
+    inside = np.clip(inside, 0, len(t) - 2)
+    level = v[inside] + (bounds - t[inside]) * (v[inside + 1] - v[inside]) / (t[inside + 1] - t[inside])
+    at_bounds = area[inside] + (bounds - t[inside]) * (v[inside] + level) / 2
+    means = np.diff(at_bounds) / cycle
     return float(np.polyfit(np.arange(periods), means, 1)[0])
 
 
@@ -312,9 +330,13 @@ def measure_ring(env):
     band, table = ringsim.pick_band(env["header"], env["netlist"], ring_dir, env["temp"], env["vdd"])
     print("ring: band %d, %.1f MHz at the mid tap" % (band, table[band] / 1e6), flush=True)
 
+    # Sweep only near the mid tap, where the search rule puts the lock point
+    mid = ringsim.mid_tap(env["vdd"])
+    grid = np.round(np.arange(mid - RING_SPAN_V, mid + RING_SPAN_V + 1e-6, RING_STEP_V), 4)
+    grid = grid[(grid >= WINDOW[0] - 1e-6) & (grid <= WINDOW[1] + 1e-6)]
     curve = ringsim.curves(env["header"], env["netlist"], ring_dir, env["temp"], env["vdd"],
-                           [band], RING_GRID)[band]
-    kvco, lock_v = ring_gain(RING_GRID, curve)
+                           [band], grid)[band]
+    kvco, lock_v = ring_gain(grid, curve)
     print("ring: lock at %.4f V" % lock_v, flush=True)
     return band, kvco, lock_v
 

@@ -24,9 +24,15 @@ xf2 vdd vss q1 nclk rst sel selb mux_dff
 
 * 2:1 mux of two equal tristate inverters, then the clk_div driver
 * With both phases low both inputs are high, so either tristate pulls c low
-* and a change of sel in that window cannot reach clk_div.
+* and a change of sel in that window cannot reach clk_div. The retiming clock
+* can switch the tristates while c is still falling, so xm1 to xm4 keep
+* pulling c low through the change.
 xt1 evenb selb sel c vdd vss mux_tinv wn=1.0 wp=2.5
 xt2 oddb sel selb c vdd vss mux_tinv wn=1.0 wp=2.5
+xm1 c evenb s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds c low while both phases are low; half of a tristate pull-down
+xm2 s1 oddb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm1
+xm3 c oddb s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of xm1 and xm2, equal load on evenb and oddb
+xm4 s2 evenb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm3
 xg8 c cc vdd vss mux_inv wn=0.84 wp=2.0
 xg9 cc clk_div vdd vss mux_inv wn=2.0 wp=4.5
 

@@ -33,7 +33,7 @@ cs state vss 2f
 .subckt pfd_driver vdd vss state out outb
 xmp1 mid state vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ first inverter of the true path
 xmn1 mid state vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ half of xmp1
-xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives a pump switch gate and wire, about 15 fF
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the pump steering gates, lock detector and wire, up to 15 fF
 xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of xmp2
 
 * pass gate matches the first inverter delay

@@ -3,10 +3,10 @@
 
 * control voltage to current
 xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ wide and low threshold, so it still conducts at 0.5 V
-xrdeg src vss vss sky130_fd_pr__res_high_po_0p35 l=54 $ sets the gain, and the degeneration makes it linear
+xrdeg src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ sets the gain, and the degeneration makes it linear
 
 * offset and supply currents
-xmoff sum nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmoff sum nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=3.9 l=4 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ offset from nbias, the long low-threshold device falls slightly with temperature
 xmmir sum nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain mirror of nbias, rises with temperature
 xminj sum nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ takes current out of the sum as vdd rises, against the faster ring
 

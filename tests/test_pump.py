@@ -284,3 +284,25 @@ def test_edge_skew_fails_on_a_flat_output():
         pump.edge_skew(t, up, np.ones_like(t), up, 1 - up, 0.5)
     with pytest.raises(ValueError):
         pump.edge_skew(t, np.zeros_like(t), 1 - up, up, 1 - up, 0.5)
+
+
+# Drift of the period means
+
+def test_drift_known_slope_with_narrow_spikes():
+    t, v = ripple_trace(2e-4, drift=3e-6)
+    drift = pump.drift_per_period(t, v, 20)
+    print("drift %.4g V a period" % drift)
+    assert drift == pytest.approx(3e-6, rel=1e-3)
+    assert pump.drift_per_period(t, 2 * 0.85 - v, 20) == pytest.approx(-3e-6, rel=1e-3)
+
+
+def test_drift_fails_on_a_short_or_garbled_trace():
+    t, v = ripple_trace(2e-4, periods=10)
+    with pytest.raises(ValueError):
+        pump.drift_per_period(t, v, 20)
+    t, v = ripple_trace(2e-4)
+    with pytest.raises(ValueError):
+        pump.drift_per_period(t[::-1], v, 20)
+    v[5] = np.inf
+    with pytest.raises(ValueError):
+        pump.drift_per_period(t, v, 20)

@@ -1,0 +1,114 @@
+"""Calibration, pump-current and bias start-up measurement tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import biasstart  # noqa: E402
+import calsettle  # noqa: E402
+import cpdc  # noqa: E402
+
+US = 1e-6
+
+
+def settling(tau, step=0.3, start=32 * US, stop=64 * US, initial=0.85):
+    t = np.linspace(start, stop, 4001)
+    return t, initial - step * (1 - np.exp(-(t - start) / tau))
+
+
+def write_columns(path, columns):
+    with open(path, "w") as handle:
+        for row in zip(*columns):
+            handle.write(" ".join("%.10e" % value for value in row) + "\n")
+
+
+def test_fitted_tau_known_exponential():
+    print("fitting 4 us and 2 us settling")
+    for tau in (4 * US, 2 * US):
+        t, v = settling(tau)
+        fitted = calsettle.settle_tau(t, v, t[0], t[-1], 0.85 - 0.3)
+        assert fitted == pytest.approx(tau, rel=0.01)
+
+
+def test_fitted_tau_rising_step():
+    t, v = settling(3 * US, step=-0.3)
+    assert calsettle.settle_tau(t, v, t[0], t[-1], 0.85 + 0.3) == pytest.approx(3 * US, rel=0.01)
+
+
+def test_fitted_tau_rejects_flat_wave():
+    t = np.linspace(0, 32 * US, 100)
+    with pytest.raises(ValueError):
+        calsettle.settle_tau(t, np.full_like(t, 0.85), 0, 32 * US, 0.85)
+
+
+def test_63_percent_point():
+    t, v = settling(4 * US)
+    assert calsettle.crossing_63(t, v, t[0], t[-1], 0.85, 0.55) == pytest.approx(4 * US, rel=0.01)
+    with pytest.raises(ValueError):
+        calsettle.crossing_63(t, v, t[0], t[-1], 0.85, 0.0)
+
+
+def test_cal_error_takes_worst_in_either_order():
+    print("worst tap error, both orders")
+    targets = [0.85, 0.70, 1.00]
+    assert calsettle.cal_error([0.8502, 0.7009, 1.0], targets) == pytest.approx(0.9e-3)
+    assert calsettle.cal_error([0.8509, 0.7002, 1.0], targets) == pytest.approx(0.9e-3)
+    assert calsettle.cal_error([0.85, 0.70, 0.9990], targets) == pytest.approx(1.0e-3)
+    with pytest.raises(ValueError):
+        calsettle.cal_error([0.85, 0.70], targets)
+    with pytest.raises(ValueError):
+        calsettle.cal_error([0.85, np.nan, 1.0], targets)
+
+
+def test_tap_voltage_scales_with_supply():
+    assert calsettle.tap_voltage(1.71, 0.85) == pytest.approx(0.8075)
+    assert calsettle.tap_voltage(1.89, 0.70) == pytest.approx(0.735)
+
+
+def test_value_at_outside_run_fails():
+    t = np.linspace(0, 1, 11)
+    assert calsettle.value_at(t, 2 * t, 0.55) == pytest.approx(1.1)
+    with pytest.raises(ValueError):
+        calsettle.value_at(t, t, 1.5)
+
+
+def test_read_wrdata_pairs_and_garbage(tmp_path):
+    print("reading wrdata files, good and garbled")
+    t = np.linspace(0, 1e-6, 20)
+    good = tmp_path / "good.dat"
+    write_columns(good, [t, t * 2, t, t * 3])
+    time, (a, b) = calsettle.read_wrdata(str(good), 2)
+    assert np.allclose(a, 2 * time) and np.allclose(b, 3 * time)
+    with pytest.raises(ValueError):
+        calsettle.read_wrdata(str(good), 3)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time value\n1 2\n")
+    with pytest.raises(ValueError):
+        calsettle.read_wrdata(str(garbled), 1)
+    with pytest.raises(OSError):
+        calsettle.read_wrdata(str(tmp_path / "missing.dat"), 1)
+
+
+def test_match_percent_both_orders():
+    print("up/down match, both orders")
+    up = np.array([50.0, 50.0, 51.0]) * 1e-6
+    down = np.array([50.0, 49.0, 50.0]) * 1e-6
+    assert cpdc.match_percent(up, down) == pytest.approx(100 / 49.5, rel=1e-6)
+    assert cpdc.match_percent(down, up) == pytest.approx(100 / 49.5, rel=1e-6)
+    with pytest.raises(ValueError):
+        cpdc.match_percent(up, down[:2])
+    with pytest.raises(ValueError):
+        cpdc.match_percent(up, -up)
+
+
+def test_settle_time_of_a_start_up():
+    t = np.linspace(0, 20 * US, 2001)
+    current = 10e-6 * (1 - np.exp(-np.maximum(t - 1 * US, 0) / (0.5 * US)))
+    expected = 1 * US + 0.5 * US * np.log(50)
+    assert biasstart.settle_time(t, current, 0.02) == pytest.approx(expected, abs=0.02 * US)
+    late = np.where(t < 19 * US, 1e-6, 10e-6)
+    with pytest.raises(ValueError):
+        biasstart.settle_time(t, late, 0.02)

@@ -10,4 +10,4 @@ The pfet_01v8 threshold is near 1 V, so the diode needed about 1.3 V of source-g
 
 ## Fix
 
-The sum is taken in a wide, long pfet_01v8_lvt diode (W = 40, L = 1), which sits about 0.7 V below vdd and leaves the V-to-I drain 0.2 V or more at 1.71 V. That diode feeds the nmos starving reference, which feeds the pmos reference, so the 1.3 V pfet drop appears only where an nmos drain takes it. The V-to-I carries only its own current (no offset through it), so it stays in weak inversion and conducts from 0.5 V at every corner. The gain at 0.5 V is still the lowest of the window, and at ss it falls below 200 MHz/V (see the ring notes in the pending list).
+The sum is taken in a wide, long pfet_01v8_lvt diode (W = 40, L = 1), which sits about 0.7 V below vdd and leaves the V-to-I drain 0.2 V or more at 1.71 V. That diode feeds the nmos starving reference, which feeds the pmos reference, so the 1.3 V pfet drop appears only where an nmos drain takes it. The V-to-I carries only its own current (no offset through it), so it stays in weak inversion and conducts from 0.5 V at every corner. The gain at 0.5 V is still the lowest of the window, and at ss it stays below 200 MHz/V there.

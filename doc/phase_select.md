@@ -1,0 +1,52 @@
+# Phase selection and divider
+
+The mux picks one of the ten ring phases onto `clk_div`, and div30 divides `clk_div` by 30 for the PFD. A step moves `clk_div` to the adjacent phase and changes one `clk_div` period by T/10 (133 ps at 750 MHz). Both blocks are hand-written schematics in `cells/mux.spice` and `cells/div30.spice`, built of own static gates and own TSPC flip-flops.
+
+## mux
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V |
+| rstb | in | asynchronous reset, low selects the even mux |
+| p0 to p9 | in | ring phases |
+| se0, se1, se2 | in | even select code |
+| so0, so1, so2 | in | odd select code |
+| odd_req | in | parity request from the step logic |
+| strobe | in | capture enable from div30 |
+| clk_div | out | selected phase |
+
+Each 5:1 mux decodes its code into five enables and drives one node from five equal tristate inverters, so every phase reaches `clk_div` through the same devices. Code c selects p(2c) on the even side and p(2c+1) on the odd side for c = 0 to 4, and codes 5, 6 and 7 select the phases of codes 0, 1 and 2.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| even (se) | p0 | p2 | p4 | p6 | p8 | p0 | p2 | p4 |
+| odd (so) | p1 | p3 | p5 | p7 | p9 | p1 | p3 | p5 |
+
+The 2:1 mux is a pair of equal tristate inverters driven by the inverted 5:1 outputs, followed by two inverters. Its select `sel` passes two flip-flops. The first is clocked by `clk_div` and loads `odd_req` when `strobe` is high, which is the `clk_div` rise four cycles after the rise that launches `tick`. The second is clocked by NOR(even, odd), which rises when the later of the two selected phases falls, so `sel` changes only while both 2:1 inputs are low. In that window both tristates pull their output low whatever `sel` is, and a pair of series nfets on the two inputs keeps it low while the tristates change over. The step logic must load the idle code at least three VCO cycles away from a parity change, and the idle code must select a phase adjacent to the active one when `odd_req` changes. `rstb` low clears both flip-flops (even selected) through their second stage, without a clock.
+
+The retiming path (NOR, clock-to-output and the tristate enables) must fit in (0.9 − Dmax)T less 100 ps at ss, with Dmax = 0.55 the largest ring duty. The `muxsweep` bench prints the remaining margin as `retime_slack_ps`, taken from the run at the duty of its own phases and reduced by (0.55 − duty)T.
+
+## div30
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V |
+| clk_div | in | from the mux |
+| rstb | in | asynchronous reset, low clears every flip-flop |
+| tick | out | clk_div / 10, to the logic through a kit buffer |
+| strobe | out | capture enable for the mux, also to the logic |
+| fb | out | clk_div / 30, to the PFD |
+
+A three-flop counter on `clk_div` divides by 5 through the states 000, 100, 110, 011, 001, with the first flop's input NOR(q2, q3). Every other state leads into this cycle within three clocks. A toggle flop on the rise of q1 gives `tick`, and a two-flop counter on `tick` (states 00, 10, 01) gives `fb` with a third of a period high. `strobe` is high in state 001 while `tick` is high, from the third to the fourth `clk_div` rise after the rise that launches `tick`. Only one of its inputs changes at any clock edge, so it has no glitch. After `rstb` rises, the first `clk_div` rise starts `tick` and `fb`.
+
+The TSPC flip-flop gates the precharge of its second stage with the first stage's output. Its output node then sees no pull-down race at a clock edge while the input holds 0, and the counters stay free of the output glitch of the plain nine-device flop.
+
+## Benches
+
+| Bench | Run | Figures |
+|---|---|---|
+| `muxstart` | mux and div30 from the invalid codes 5, 6 and 7 and from a complementary pair with the retiming flops forced odd, then a forward step | `dead_starts`, `start_edges_min` (fb rises in the first 150 ns after reset), `start_count_errors` |
+| `muxsweep` | mux and div30, 57 forward and 57 backward steps with the `odd_req` arrival swept from 0 to 1.4 ns after the `clk_div` rise that launches `tick` | `pulse_min_t`, `edges_per_fb_min`, `edges_per_fb_max`, `step_error_ps`, `step_faults`, `mux_delay_ps`, `retime_cq_ps`, `retime_slack_ps`, `mux_power_mw`, `div_power_mw`, `phase_load_ff` |
+| `divfast` | div30 alone at the fastest band, clk_div low for 0.4 T, then up to twice that frequency | `div_errors`, `strobe_errors`, `div_fmax_margin_pct` |
+
+The phases of `muxstart` and `muxsweep` are sines squared by kit buffers (`sky130_fd_sc_hd__buf_2`) and loaded with 30 fF each. A PULSE source puts four breakpoints in each period, and ten of them made a 20 ns run of the sweep about six times slower (46.8 s against 7.2 s at tt). `divfast` has a single clock and uses a PULSE source with 60 ps edges. `step_error_ps` is the largest difference of a stepped period from T ∓ T/10. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`.
