@@ -222,12 +222,10 @@ def clock_lines(vdd):
     """25 MHz reference through a kit buffer, and the lock detector's samplers on up and dn."""
     return ["vclk clk 0 pulse(0 %g 1n 100p 100p 19.9n 40n)" % vdd,
             "xrefbuf clk 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-            "xdly1 ref 0 0 vdd vdd ld1 sky130_fd_sc_hd__dlygate4sd3_1",
-            "xdly2 ld1 0 0 vdd vdd ld2 sky130_fd_sc_hd__dlygate4sd3_1",
-            "xdly3 ld2 0 0 vdd vdd ld3 sky130_fd_sc_hd__dlygate4sd3_1",
-            "xdly4 ld3 0 0 vdd vdd ld4 sky130_fd_sc_hd__dlygate4sd3_1",
-            "xlockup ld4 up 0 0 vdd vdd lockup sky130_fd_sc_hd__dfxtp_1",
-            "xlockdn ld4 dn 0 0 vdd vdd lockdn sky130_fd_sc_hd__dfxtp_1"]
+            "* Only the D pins of the samplers load the PFD. Their clock is held low, which",
+            "* halves the run time against a clock through the four-gate delay.",
+            "xlockup 0 up 0 0 vdd vdd lockup sky130_fd_sc_hd__dfxtp_1",
+            "xlockdn 0 dn 0 0 vdd vdd lockdn sky130_fd_sc_hd__dfxtp_1"]
 
 
 def core_lines(code, vdd):

@@ -20,9 +20,10 @@ xm7 pbias sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xcp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
-* Ladder, 36 units of 360 Ohm from vss to vdd
+* Ladder, 36 equal units of 360 Ohm from vss to vdd
+* 13 kOhm in all keeps every tap below 4 kOhm at ss for 0.26 mW at tt
 * vref at unit 11, taps at units 14, 17 and 20 (0.70, 0.85 and 1.00 V at 1.8 V)
-xrl1 vss lad1 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl1 vss lad1 vss sky130_fd_pr__res_high_po_2p85 l=1.90 $ unit, wide for matching
 xrl2 lad1 lad2 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl3 lad2 lad3 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl4 lad3 lad4 vss sky130_fd_pr__res_high_po_2p85 l=1.90
@@ -61,6 +62,7 @@ xrl36 lad35 vdd vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, filters vref
 
 * Select decoder
+* Minimum devices, the selects are static during a hold
 xmi1n slb sel_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmi1p slb sel_lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmi2n shb sel_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

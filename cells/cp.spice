@@ -1,7 +1,7 @@
 * Charge pump
 .subckt cp vdd vss vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl
 
-* Auxiliary bias for amplifier tails and cascode gates, about 5 uA
+* Auxiliary bias for amplifier tails and cascode gates, about 4 uA
 xma1 vpa vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail reference, set by xra1
 xra1 vpa vss vss sky130_fd_pr__res_high_po_0p35 l=229.9 $ about 230 kOhm
 xma2 vna vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,7 +20,7 @@ xrr8 rr7 rr8 vss sky130_fd_pr__res_high_po_1p41 l=22.70
 xrr9 rr8 rr9 vss sky130_fd_pr__res_high_po_1p41 l=22.70
 xrr10 rr9 vss vss sky130_fd_pr__res_high_po_1p41 l=22.70
 * Two-stage regulator, the second stage inverts so sref goes to the first stage's non-inverting input
-xmr1 rt vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 5 uA
+xmr1 rt vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 4 uA
 xmr2 ra sref rt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr3 ro1 vref rt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr4 ra ra vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,10 +33,10 @@ xm0 vbp rg sref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 
 * Cascode gate bias, 0.27 V across each source device
 xmb1 vcp vna vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb2 vcp vcp pcb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the up cascode density at 5 uA
+xmb2 vcp vcp pcb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two up cascode units at about 4 uA
 xrbp vdd pcb vss sky130_fd_pr__res_high_po_0p35 l=64.27 $ about 65 kOhm
 xmb3 vcn vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4 vcn vcn ncb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the down cascode density at 5 uA
+xmb4 vcn vcn ncb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two down cascode units at about 4 uA
 xrbn ncb vss vss sky130_fd_pr__res_high_po_0p35 l=64.27 $ about 65 kOhm
 
 * Mirror masters, four units each
@@ -75,7 +75,7 @@ xmds3 ds3 gn3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xmdc4 pdn gd4 ds4 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xmds4 ds4 gn4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 
-* Trim bits
+* Trim bits, minimum devices since the code is static
 * A cleared bit parks both its source and cascode gates at the rail. Parking the lvt cascode alone
 * leaks several uA through 31 units at 125 C.
 xmti0n tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -154,39 +154,39 @@ xmci_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmci_p calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * su = nor(upb, cal) and sub = nand(up, calb)
 * The up gates fall fast and rise slowly, so the pfet pair makes before it breaks
-xmgu1n1 su upb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgu1n2 su cal vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgu1p1 gu1x upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgu1p2 su cal gu1x vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgu2n1 sub up gu2x vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgu2n2 gu2x calb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgu1n1 su upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgu1n2 su cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgu1p1 gu1x upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgu1p2 su cal gu1x vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgu2n1 sub up gu2x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgu2n2 gu2x calb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgu2p1 sub up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgu2p2 sub calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sd = nor(dnb, cal) and sdb = nand(dn, calb)
 * The down gates rise fast and fall slowly, so the nfet pair makes before it breaks
 xmgd1n1 sd dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgd1n2 sd cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmgd1p1 gd1x dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmgd1p2 sd cal gd1x vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgd1p1 gd1x dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmgd1p2 sd cal gd1x vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmgd2n1 sdb dn gd2x vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmgd2n2 gd2x calb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmgd2p1 sdb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgd2p2 sdb calb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgd2p1 sdb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgd2p2 sdb calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Steering switches
-xmsu1 vctrl sub pup vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 70 mV at 97.5 uA and vctrl 1.2 V
+xmsu1 vctrl sub pup vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, 80 mV drop at 97.5 uA and vctrl 1.2 V
 xmsu2 dummy su pup vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsd1 vctrl sd pdn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 80 mV at 97.5 uA and vctrl 1.2 V
+xmsd1 vctrl sd pdn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, 30 mV drop at 97.5 uA and vctrl 0.5 V
 xmsd2 dummy sdb pdn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Dummy follower, complementary pairs for the 0.5 to 1.2 V window
-xmfn1 fnt vna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 8 uA, sets the dummy offset per uA of mismatch
-xmfn2 fna vctrl fnt vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfn3 dummy dummy fnt vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfn4 fna fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfn5 dummy fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfn1 fnt vna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 8 uA, sets the dummy offset per uA of up/down mismatch
+xmfn2 fna vctrl fnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nfet pair covers the top of the window
+xmfn3 dummy dummy fnt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfn4 fna fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfn5 dummy fna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfp1 fpt vpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, about 8 uA
-xmfp2 fpa vctrl fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfp2 fpa vctrl fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet pair covers the bottom of the window
 xmfp3 dummy dummy fpt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfp4 fpa fpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfp5 dummy fpa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,16 +2,16 @@
 .subckt ring_stage vdd vss pstarve nstarve ina inb outa outb
 
 * true inverter
-xmpsa hpa pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ starving source, twice minimum length for flicker noise and matching
+xmpsa hpa pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.5 ad=19.34 as=19.34 pd=134 ps=134 $ starving source, long channel for flicker noise and matching
 xmpwa outa ina hpa vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch, sized so the starving device sets the current
 xmnwa outa ina hna vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch, sized so the starving device sets the current
-xmnsa hna nstarve vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ starving sink, twice minimum length for flicker noise and matching
+xmnsa hna nstarve vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.5 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ starving sink, long channel for flicker noise and matching
 
 * complement inverter
-xmpsb hpb pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xmpsa
+xmpsb hpb pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.5 ad=19.34 as=19.34 pd=134 ps=134 $ matches xmpsa
 xmpwb outb inb hpb vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmpwa
 xmnwb outb inb hnb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmnwa
-xmnsb hnb nstarve vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmnsa
+xmnsb hnb nstarve vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.5 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ matches xmnsa
 
 * cross-coupled latch
 xmpla outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, holds the pair complementary without stalling the edge
