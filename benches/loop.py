@@ -28,7 +28,9 @@ EDGE = 100e-12
 PROBE_EDGE = 65e-9
 PRE_STOP = 70e-9
 EARLIEST_REF = 0.5e-9
-RUN_STOP = 6e-6
+# The lock rule needs 3 us after the lock edge. A 4 us run leaves 1 us for
+# locking, and a longer one overruns the bench's hour on transistors.
+RUN_STOP = 4e-6
 POWER_SPAN = 2e-6
 STEP = 25e-12
 MAX_STEP = 26e-12
@@ -104,8 +106,8 @@ def presets(band, vctrl, frequency, vdd):
 
 # Loop deck
 
-def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, stop,
-              data_file, ring_ic):
+def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, data_file,
+              ring_ic):
     """Text of the whole-loop deck.
 
     The supply current goes to data_file with a _power suffix on the
@@ -117,7 +119,6 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
     level = {0: "tie_lo", 1: "tie_hi"}
     statics = ([level[b] for b in band_bits] + [level[b] for b in trim_bits]
                + ["tie_lo", "tie_lo", "tie_lo"])
-    release = RESET_RELEASE
     lines = [
         "* isospan loop on transistors",
         ".include %s" % header,
@@ -126,9 +127,8 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
     ]
     lines += logic_lines
     lines += [
-        "* Loosen reltol to 3e-3 and let devices bypass, which together run the",
-        "* loop about three times faster. The ring alone moves by 0.15 % for it,",
-        "* which the loop takes up in vctrl.",
+        "* Loosen reltol to 3e-3 and let devices bypass, which halves the run time.",
+        "* The ring alone runs 0.15 % slower for it, which the loop takes up in vctrl.",
         ".option method=trap bypass=1 reltol=3e-3",
         "",
         "* Supplies, the top's own for its power",
@@ -142,7 +142,7 @@ def loop_deck(header, netlist, logic_lines, vdd, band, code, vctrl, ref_delay, s
         "* rstb opens high and falls at once, since the logic resets in Icarus only",
         "* on a falling rst_n or on a tick during reset, and tick is held in reset.",
         "vrst rst_src 0 pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd})"
-        % (RESET_LOW, RESET_LOW + EDGE, release, release + EDGE),
+        % (RESET_LOW, RESET_LOW + EDGE, RESET_RELEASE, RESET_RELEASE + EDGE),
         "xrstbuf rst_src 0 0 vdd_bench vdd_bench rstb sky130_fd_sc_hd__buf_2",
         "",
         "* Reference through a kit buffer",
@@ -323,6 +323,8 @@ def main():
     folder, vdd = env["dir"], env["vdd"]
     os.makedirs(folder, exist_ok=True)
     start = cpu_seconds()
+    print("loop: schematic netlists at %s, %.2f V, %g C" % (env["corner"], vdd, env["temp"]),
+          flush=True)
 
     # Pick the band at the mid tap
     print("ring: searching bands at %.4f V" % tap(vdd, 0.85), flush=True)
@@ -352,8 +354,8 @@ def main():
     ring_ic = ringsim.start_ic("xdut.xring", vdd)
 
     def deck(ref_delay, stop, data):
-        return loop_deck(env["header"], env["netlist"], logic_lines, vdd, band,
-                         chosen["trim_code"], chosen["preset_vctrl"], ref_delay, stop, data, ring_ic)
+        return loop_deck(env["header"], env["netlist"], logic_lines, band, chosen["trim_code"],
+                         chosen["preset_vctrl"], ref_delay, stop, data, ring_ic)
 
     # Find the first fb edge with the reference held back
     print("loop: pre-run of %.0f ns" % (PRE_STOP * 1e9), flush=True)

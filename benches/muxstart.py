@@ -67,18 +67,7 @@ def run_deck(env, name, even_code, odd_code, forced):
         lines += [".ic v(xmux.q1)=%g v(xmux.xf1.qb)=%g v(xmux.sel)=%g v(xmux.selb)=%g"
                   % (q1 * vdd, (1 - q1) * vdd, sel * vdd, (1 - sel) * vdd)]
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(xmux.sel)"]
-    lines += [
-        ".options method=trap bypass=1",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "save %s" % ps.save_names(vectors),
-        "tran %.4e %.6e 0 %.4e" % (period / 50, STOP, period / 50),
-        "wrdata %s %s" % (data, " ".join(vectors)),
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += ps.transient_control(STOP, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxstart_%s.log" % name), [data])

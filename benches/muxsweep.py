@@ -34,22 +34,7 @@ def mux_netlist():
     ]
 
 
-def control(tstop, tmax, vectors, data):
-    return [
-        ".options method=trap bypass=1",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "save %s" % ps.save_names(vectors),
-        "tran %.4e %.6e 0 %.4e" % (tmax, tstop, tmax),
-        "wrdata %s %s" % (data, " ".join(vectors)),
-        "quit",
-        ".endc",
-        ".end",
-    ]
-
-
-# Pilot: mux delay and buffer delays
+# Pilot run for the delays
 
 def pilot(env, period):
     folder = env["dir"]
@@ -65,7 +50,7 @@ def pilot(env, period):
         for bit, levels in enumerate(ps.code_levels([0], [code])):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)"]
-    lines += control(40e-9, period / 50, vectors, data)
+    lines += ps.transient_control(40e-9, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxsweep_pilot.log"), [data])
@@ -101,9 +86,9 @@ def schedule(period, clock_phase):
     return ticks
 
 
-def stimulus(ticks, period, buffer_delay):
-    """odd_req and the six code bits: each step sets the idle code to its target and toggles odd_req."""
-    active, idle = 0, 1
+def stimulus(ticks, buffer_delay):
+    """odd_req and the six code bits; each step sets the idle code to its target and toggles odd_req."""
+    active = 0
     request = 0
     times, even_codes, odd_codes, request_levels = [0.0], [0], [0], [(0, 0)]
     for g, (start, sign, arrival) in enumerate(ticks):
@@ -117,7 +102,7 @@ def stimulus(ticks, period, buffer_delay):
         odd_codes.append(code if parity == 1 else odd_codes[-1])
         request ^= 1
         request_levels.append((at - buffer_delay[0 if request else 1], request))
-        active, idle = target, active
+        active = target
     return times, even_codes, odd_codes, request_levels
 
 
@@ -133,7 +118,7 @@ def main():
 
     # Write the sweep deck
     ticks = schedule(period, clock_phase)
-    times, even_codes, odd_codes, request_levels = stimulus(ticks, period, buffer_delay)
+    times, even_codes, odd_codes, request_levels = stimulus(ticks, buffer_delay)
     release = ticks[0][0] - period / 4
     tstop = ticks[-1][0] + 10 * period
     folder = env["dir"]
@@ -148,9 +133,9 @@ def main():
         for bit, levels in enumerate(ps.code_levels(times, codes)):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(p0)",
-               "v(xmux.evenb)", "v(xmux.oddb)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
+               "v(xmux.even)", "v(xmux.odd)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
                "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)"]
-    lines += control(tstop, period / 50, vectors, data)
+    lines += ps.transient_control(tstop, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print("sweep deck: %d ticks, %.3g us" % (len(ticks), tstop * 1e6))
@@ -209,8 +194,9 @@ def main():
     # Time the retiming path
     nclk = crossings(t, v[7], level, "rise")
     sel_edges = np.sort(np.concatenate((crossings(t, v[8], level, "both"), crossings(t, v[9], level, "both"))))
-    input_falls = np.sort(np.concatenate((crossings(t, v[5], level, "fall"), crossings(t, v[6], level, "fall"))))
+    input_rises = np.sort(np.concatenate((crossings(t, v[5], level, "rise"), crossings(t, v[6], level, "rise"))))
     sel_changes = crossings(t, v[8], level, "both")
+    sel_changes = sel_changes[sel_changes > begin]
     if len(sel_changes) != len(stepped):
         raise RuntimeError("%d select changes for %d steps" % (len(sel_changes), len(stepped)))
     clock_to_output, slack = [], []
@@ -218,7 +204,7 @@ def main():
         launch_edge = nclk[nclk < change][-1]
         clock_to_output.append(change - launch_edge)
         settled = sel_edges[(sel_edges >= launch_edge) & (sel_edges < launch_edge + period / 2)].max()
-        slack.append(input_falls[input_falls > launch_edge][0] - settled)
+        slack.append(input_rises[input_rises > launch_edge][0] - settled)
 
     # Shrink the window to the duty of the worst ring
     before = (t > begin) & (t < stepped[0][0])

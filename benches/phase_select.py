@@ -84,6 +84,22 @@ def deck_head(title, env, supplies=("vdd",)):
     return lines
 
 
+def transient_control(tstop, tmax, vectors, data):
+    """Control block: one trap transient, then the vectors to a wrdata file."""
+    return [
+        ".options method=trap bypass=1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "save %s" % save_names(vectors),
+        "tran %.4e %.6e 0 %.4e" % (tmax, tstop, tmax),
+        "wrdata %s %s" % (data, " ".join(vectors)),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
 def phase_sources(frequency, vdd_node="vdd", prefix="p", shape="pulse"):
     """Ten phases through kit buffers, phase i lagging by i T/10, each loaded with 30 fF.
 

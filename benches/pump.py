@@ -171,12 +171,13 @@ def ripple_spur(t, v, kvco_hz_per_v, periods=SPUR_PERIODS, settle_v=SETTLE_V):
 
 # Decks
 
-def header_lines(title, env):
-    return ["* " + title,
-            ".include %s" % env["header"],
-            ".include %s" % env["netlist"],
-            ".option method=trap",
-            ""]
+def header_lines(title, env, std_cells=False, options=""):
+    lines = ["* " + title,
+             ".include %s" % env["header"],
+             ".include %s" % env["netlist"]]
+    if std_cells:
+        lines.append(".include %s" % env["std_cells"])
+    return lines + [(".option method=trap " + options).strip(), ""]
 
 
 def bias_and_trim(code, vdd):
@@ -237,8 +238,7 @@ def core_lines(code, vdd):
 
 def reset_deck(env, code, lock_v):
     vdd = env["vdd"]
-    lines = header_lines("pfd reset pulse", env)
-    lines.insert(3, ".include %s" % env["std_cells"])
+    lines = header_lines("pfd reset pulse", env, std_cells=True)
     lines += core_lines(code, vdd) + clock_lines(vdd)
     lines += ["* fb from the same clock through its own buffer, so the edges are aligned",
               "xfbbuf clk 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
@@ -257,9 +257,8 @@ def reset_deck(env, code, lock_v):
 
 def loop_deck(env, code, lock_v, kvco):
     vdd = env["vdd"]
-    lines = header_lines("pump loop", env)
-    lines.insert(3, ".include %s" % env["std_cells"])
-    lines[4] = ".option method=trap reltol=1e-4 vntol=1e-7 abstol=1e-13"
+    # Tighten the tolerances, since the ripple sought is microvolts on 0.8 V
+    lines = header_lines("pump loop", env, std_cells=True, options="reltol=1e-4 vntol=1e-7 abstol=1e-13")
     lines += core_lines(code, vdd) + clock_lines(vdd)
 
     # The oscillator and divide-by-30 are a phase integrator in reference cycles,

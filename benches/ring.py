@@ -16,6 +16,9 @@ STEPS_PER_PERIOD = 200
 SETTLE = 6e-9
 PERIODS = 8
 
+# Secant points use a finer step than the sweeps so that they agree with the long run within 0.5 MHz
+SECANT_STEP = 10e-12
+
 
 def secant(frequency_at, v0, f0, target, steps):
     """Secant search for frequency_at(v) = target from (v0, f0), a fixed number of steps at most."""
@@ -46,7 +49,8 @@ def main():
 
     def frequency_at(v):
         count[0] += 1
-        f = ringsim.sweep(header, netlist, run_dir, temp, vdd, [(band, v)], tag="secant%d" % count[0])[0]
+        f = ringsim.sweep(header, netlist, run_dir, temp, vdd, [(band, v)], tag="secant%d" % count[0],
+                          step=SECANT_STEP)[0]
         print("ring: secant step %d, %.4f V gives %.2f MHz" % (count[0], v, f / 1e6), flush=True)
         return f
 

@@ -4,47 +4,52 @@
 * Even and odd 5:1 muxes, outputs inverted
 xeven vdd vss p0 p2 p4 p6 p8 se0 se1 se2 evenb mux_five
 xodd vdd vss p1 p3 p5 p7 p9 so0 so1 so2 oddb mux_five
+xg1 evenb even vdd vss mux_inv wn=0.84 wp=2.0
+xg2 oddb odd vdd vss mux_inv wn=0.84 wp=2.0
 
 * Retiming clock, NOR(even, odd)
-* Two NANDs with swapped inputs load evenb and oddb alike, which keeps even
-* and odd steps equal.
-xg1 evenb oddb nb vdd vss mux_nand2 wn=0.84 wp=0.84
-xg2 oddb evenb nb vdd vss mux_nand2 wn=0.84 wp=0.84
-xg3 nb nclk vdd vss mux_inv wn=0.84 wp=2.0
+* The NOR is fed from its own inverters, and its two NANDs have swapped
+* inputs, so even and odd see a load that does not depend on the other phase.
+xg3 even evenc vdd vss mux_inv wn=0.42 wp=1.0
+xg4 odd oddc vdd vss mux_inv wn=0.42 wp=1.0
+xg5 evenc oddc nb vdd vss mux_nand2 wn=0.84 wp=0.84
+xg6 oddc evenc nb vdd vss mux_nand2 wn=0.84 wp=0.84
+xg7 nb nclk vdd vss mux_inv wn=0.84 wp=2.0
 
 * Capture odd_req at the clk_div rise marked by strobe
-xg4 strobe strobeb vdd vss mux_inv
-xg5 strobe odd_req strobeb q1 db vdd vss mux_aoi22
-xg6 db d1 vdd vss mux_inv
-xg7 rstb rst vdd vss mux_inv wn=0.64 wp=1.0
+xg8 strobe strobeb vdd vss mux_inv
+xg9 strobe odd_req strobeb q1 db vdd vss mux_aoi22
+xg10 db d1 vdd vss mux_inv
+xg11 rstb rst vdd vss mux_inv wn=0.64 wp=1.0
 xf1 vdd vss d1 clk_div rst q1 q1b mux_dff
 
 * Retime on NOR(even, odd), so sel moves only while both inputs are low
 xf2 vdd vss q1 nclk rst sel selb mux_dff
 
-* 2:1 mux of two equal tristate inverters, then the clk_div driver
-* With both phases low both inputs are high, so either tristate pulls c low
-* and a change of sel in that window cannot reach clk_div. The retiming clock
-* can switch the tristates while c is still falling, so xm1 to xm4 keep
-* pulling c low through the change.
-xt1 evenb selb sel c vdd vss mux_tinv wn=1.0 wp=2.5
-xt2 oddb sel selb c vdd vss mux_tinv wn=1.0 wp=2.5
-xm1 c evenb s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds c low while both phases are low; half of a tristate pull-down
-xm2 s1 oddb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm1
-xm3 c oddb s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ mirror of xm1 and xm2, equal load on evenb and oddb
-xm4 s2 evenb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm3
-xg8 c cc vdd vss mux_inv wn=0.84 wp=2.0
-xg9 cc clk_div vdd vss mux_inv wn=2.0 wp=4.5
+* 2:1 mux, AND-OR of two equal NAND2 with the select next to the output
+* With both phases low, ge and go are high whatever sel does, and each is
+* pulled up by its own phase input, so a change of sel in that window cannot
+* reach clk_div. The idle phase only moves the inner node of its gate.
+xg12 selb even ge vdd vss mux_nand2 wn=1.0 wp=1.26
+xg13 sel odd go vdd vss mux_nand2 wn=1.0 wp=1.26
+xg14 ge go cs vdd vss mux_nand2 wn=0.64 wp=0.84
+xg15 go ge cs vdd vss mux_nand2 wn=0.64 wp=0.84
+xg16 cs cc vdd vss mux_inv wn=0.84 wp=2.0
+xg17 cc clk_div vdd vss mux_inv wn=2.0 wp=4.5
 
 * Wire loads (estimates)
-cw1 evenb vss 2f
-cw2 oddb vss 2f
-cw3 nclk vss 1f
-cw4 sel vss 1f
-cw5 selb vss 1f
-cw6 q1 vss 1f
-cw7 c vss 1f
-cw8 clk_div vss 4f
+cw1 evenb vss 1f
+cw2 oddb vss 1f
+cw3 even vss 1.5f
+cw4 odd vss 1.5f
+cw5 nclk vss 1f
+cw6 sel vss 1f
+cw7 selb vss 1f
+cw8 q1 vss 1f
+cw9 ge vss 0.5f
+cw10 go vss 0.5f
+cw11 cs vss 1f
+cw12 clk_div vss 4f
 .ends mux
 
 * One 5:1 mux with its code decoder, five equal tristate inverters on one node
@@ -89,8 +94,8 @@ cw6 k4 vss 0.5f
 .ends mux_five
 
 * Tristate inverter, input on the devices at the rails, enable next to the output
-.subckt mux_tinv a en enb y vdd vss wn=0.5 wp=1.3
-xm1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ 2.6 times wn for equal edges, which keeps the duty
+.subckt mux_tinv a en enb y vdd vss wn=0.6 wp=1.3
+xm1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ about 2.2 times wn for equal edges at ss and tt, which keeps the duty
 xm2 y enb s1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm1
 xm3 y en s2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ two-high stack, edges matched to xm1
 xm4 s2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm3

@@ -92,7 +92,7 @@ def test_presets_fail_without_trim_taps():
 # Deck
 
 def test_deck_ties_band_and_trim_bits():
-    text = loop.loop_deck("h.spice", "n.spice", [".include logic.spice"], 1.8, 5, 12, 0.8428,
+    text = loop.loop_deck("h.spice", "n.spice", [".include logic.spice"], 5, 12, 0.8428,
                           40e-9, 6e-6, "out.txt", ".ic v(xdut.xring.a0)=1.8")
     line = [l for l in text.splitlines() if l.startswith("xdut ")][0]
     ports = line.split()[1:-1]
@@ -110,9 +110,9 @@ def test_deck_ties_band_and_trim_bits():
 
 def test_deck_rejects_codes_out_of_range():
     with pytest.raises(ValueError):
-        loop.loop_deck("h", "n", [], 1.8, 8, 12, 0.84, 40e-9, 6e-6, "o", "")
+        loop.loop_deck("h", "n", [], 8, 12, 0.84, 40e-9, 6e-6, "o", "")
     with pytest.raises(ValueError):
-        loop.loop_deck("h", "n", [], 1.8, 0, 32, 0.84, 40e-9, 6e-6, "o", "")
+        loop.loop_deck("h", "n", [], 0, 32, 0.84, 40e-9, 6e-6, "o", "")
 
 
 # Reference placement

@@ -22,9 +22,9 @@ Each 5:1 mux decodes its code into five enables and drives one node from five eq
 | even (se) | p0 | p2 | p4 | p6 | p8 | p0 | p2 | p4 |
 | odd (so) | p1 | p3 | p5 | p7 | p9 | p1 | p3 | p5 |
 
-The 2:1 mux is a pair of equal tristate inverters driven by the inverted 5:1 outputs, followed by two inverters. Its select `sel` passes two flip-flops. The first is clocked by `clk_div` and loads `odd_req` when `strobe` is high, which is the `clk_div` rise four cycles after the rise that launches `tick`. The second is clocked by NOR(even, odd), which rises when the later of the two selected phases falls, so `sel` changes only while both 2:1 inputs are low. In that window both tristates pull their output low whatever `sel` is, and a pair of series nfets on the two inputs keeps it low while the tristates change over. The step logic must load the idle code at least three VCO cycles away from a parity change, and the idle code must select a phase adjacent to the active one when `odd_req` changes. `rstb` low clears both flip-flops (even selected) through their second stage, without a clock.
+Each 5:1 output is inverted once and feeds a 2:1 mux made of two equal NAND2 gates, each with its select device next to the output and its phase device next to ground, and two NAND2 with swapped inputs that join them. The select `sel` passes two flip-flops. The first is clocked by `clk_div` and loads `odd_req` when `strobe` is high, which is the `clk_div` rise four cycles after the rise that launches `tick`. The second is clocked by NOR(even, odd), which rises when the later of the two selected phases falls, so `sel` changes only while both 2:1 inputs are low. In that window both NAND2 outputs are held high by their own phase inputs whatever `sel` does, and the idle phase only moves the inner node of its gate. The NOR is fed from its own inverters, so that neither 2:1 input sees a load that depends on the other phase. The step logic must load the idle code at least three VCO cycles away from a parity change, and the idle code must select a phase adjacent to the active one when `odd_req` changes. `rstb` low clears both flip-flops (even selected) through their second stage, without a clock.
 
-The retiming path (NOR, clock-to-output and the tristate enables) must fit in (0.9 − Dmax)T less 100 ps at ss, with Dmax = 0.55 the largest ring duty. The `muxsweep` bench prints the remaining margin as `retime_slack_ps`, taken from the run at the duty of its own phases and reduced by (0.55 − duty)T.
+The retiming path (NOR, clock-to-output and the select inputs of the 2:1 mux) must fit in (0.9 − Dmax)T less 100 ps at ss, with Dmax = 0.55 the largest ring duty. The `muxsweep` bench prints the remaining margin as `retime_slack_ps`, taken from the run at the duty of its own phases and reduced by (0.55 − duty)T.
 
 ## div30
 

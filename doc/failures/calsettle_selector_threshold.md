@@ -10,4 +10,4 @@ The taps sit at 0.67 to 1.05 V. At the high tap the nfet has under 0.8 V of gate
 
 ## Fix
 
-Both switches are now low-threshold pairs (nfet_01v8_lvt and pfet_01v8_lvt), widened so that the selector adds under 1 kΩ. The source resistance seen at vcal is at most 4.55 kΩ over the corners and temperature ends. The calsettle bench gives 5.0 µs and 0.40 mV at ss.
+Both switches are now low-threshold pairs (nfet_01v8_lvt and pfet_01v8_lvt), widened so that the selector adds under 1 kΩ. The source resistance seen at vcal, tap and selector together, is at most 4.55 kΩ over the corners, the temperature ends and the slow-cold crossing (`benches/biasstart.py`). The calsettle bench gives 4.9 µs and 0.33 mV at ss, 3.6 µs and 0.03 mV at tt.

@@ -10,4 +10,4 @@ The steering node of each side carried the drains of 39 cascode units of 6 µm b
 
 ## Fix
 
-The cascode units are now 3 µm by 0.5 µm (up) and 2 µm by 0.5 µm (down), which halves the node capacitance. The gate drivers are skewed so that each pair makes before it breaks: the up gates fall fast and rise slowly, the down gates rise fast and fall slowly. The same run now gives 16.4 fC for both. With equal pulses, the net charge per cycle is within 0.7 fC at 0.85 V at every corner, but reaches +2.6 fC at vctrl = 0.5 V and −1.4 fC at 1.2 V. The remaining error follows the dummy follower's offset (up to 30 mV at the window edges).
+The cascode units are now 3 µm by 0.5 µm (up) and 2 µm by 0.5 µm (down), which halves the node capacitance. The gate drivers are skewed so that each pair makes before it breaks: the up gates fall fast and rise slowly, the down gates rise fast and fall slowly. The same run now gives 16.4 fC for both. With equal pulses, the net charge per cycle is within 0.4 fC at 0.85 V at every corner (−0.08 fC at tt), but reaches +2.1 fC at vctrl = 0.5 V and −1.5 fC at 1.2 V (ss), about 50 ps and 40 ps of static phase offset at 40 µA. Part of the remaining error follows the dummy follower's offset, up to 30 mV at the window edges, and the rest the steering pairs' thresholds near the rails.

@@ -10,4 +10,4 @@ The paths from the ten phases to clk_div were not alike. p0, p2 and p4 passed a 
 
 ## Fix
 
-Each 5:1 mux is now five equal tristate inverters on one node, and the 2:1 mux is two equal tristate inverters driven by the inverted 5:1 outputs, with the input on the devices at the rails and the enable next to the output. An idle input sees only a disabled device at the shared node. The tristates were sized 2.6:1 (pfet to nfet) so that the duty of clk_div follows the phases, and NOR(even, odd) is built of two NAND2 with swapped inputs so that even and odd see the same load. The retiming flop now resets through its second stage, which leaves two devices in the output stack and shortens its clock-to-output. The figures after the fix are in the `muxsweep` rows.
+Each 5:1 mux is now five equal tristate inverters on one node, so every phase passes the same devices. The 2:1 mux took two more attempts, described in `mux_select_race.md`. With the final 2:1 mux the same bench gave a largest step error of 1.7 ps at tt and 2.4 ps at ss on five arrivals, and the periods without a step stayed within 3.6 ps.
