@@ -134,7 +134,7 @@ def main():
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(p0)",
                "v(xmux.even)", "v(xmux.odd)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
-               "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)"]
+               "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)", "v(p5)"]
     lines += ps.transient_control(tstop, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -222,12 +222,16 @@ def main():
     mux_power = supply_power(t, v[10], env["vdd"], *span, spice_sign=True)
     div_power = supply_power(t, v[11], env["vdd"], *span, spice_sign=True)
     loads = []
-    for column in (12, 13):
-        current = v[column]
-        window = (t > span[0]) & (t < span[1])
-        charge = np.trapezoid(np.clip(current[window], 0, None), t[window])
-        cycles = (span[1] - span[0]) / period
-        loads.append(charge / cycles / env["vdd"])
+    for node, ammeter in ((4, 12), (14, 13)):
+        rises = crossings(t, v[node], level, "rise")
+        rises = rises[(rises > span[0] + period) & (rises < span[1] - period)]
+        charges = []
+        for rise in rises:
+            window = (t > rise - period / 4) & (t < rise + period / 4)
+            charges.append(np.trapezoid(v[ammeter][window], t[window]))
+        if len(charges) < 5:
+            raise RuntimeError("too few phase edges for the input load")
+        loads.append(np.mean(charges) / env["vdd"])
 
     print("pulse_min_t = %.4f" % pulse_min)
     print("edges_per_fb_min = %d" % counts.min())

@@ -246,7 +246,7 @@ def reset_deck(env, code, lock_v):
               "",
               ".control",
               "set num_threads=1",
-              "tran 5p %gn 0 20p" % (RESET_PERIODS * 40),
+              "tran 5p %gn 0 50p" % (RESET_PERIODS * 40),
               "wrdata %s v(up) v(upb) v(dn) v(dnb)" % os.path.join(env["dir"], "reset.txt"),
               "quit",
               ".endc",

@@ -16,8 +16,8 @@ STEPS_PER_PERIOD = 200
 SETTLE = 6e-9
 PERIODS = 8
 
-# Secant points use a finer step than the sweeps so that they agree with the long run within 0.5 MHz
-SECANT_STEP = 10e-12
+# Secant points use the long run's step, since the 20 ps sweep step reads about 0.5 % fast
+SECANT_STEP = 1 / (750e6 * STEPS_PER_PERIOD)
 
 
 def secant(frequency_at, v0, f0, target, steps):

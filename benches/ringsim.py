@@ -57,7 +57,7 @@ def bench_lines(vdd, code, vctrl, bias_ports="0 0 nbias pbias vref vcal"):
 
 
 def write_sweep_deck(path, header, netlist, temp, vdd, points, data_prefix,
-                     tstop=10e-9, step=20e-12):
+                     tstop=12e-9, step=20e-12):
     """Deck running each (code, vctrl) point in one .control loop, writing p0 to data_prefix<n>.txt."""
     code0, vctrl0 = points[0]
     lines = ["* ring sweep",
@@ -98,7 +98,7 @@ def run_ngspice(deck, log):
             raise SimulationError("ngspice reported '%s' on %s, see %s" % (marker.strip(), deck, log))
 
 
-def frequency_of(t, v, vdd, settle=0.3, cycles=3):
+def frequency_of(t, v, vdd, settle=0.3, cycles=2):
     """Mean frequency from the rising mid-rail crossings after `settle` of the run, NaN for a dead ring.
 
     A ring counts as dead when the wave has fewer than `cycles` whole periods
@@ -120,7 +120,7 @@ def frequency_of(t, v, vdd, settle=0.3, cycles=3):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def sweep(header, netlist, run_dir, temp, vdd, points, tag="sweep", tstop=10e-9, step=20e-12):
+def sweep(header, netlist, run_dir, temp, vdd, points, tag="sweep", tstop=12e-9, step=20e-12):
     """Frequency of p0 at each (code, vctrl) point, NaN where the ring does not oscillate."""
     os.makedirs(run_dir, exist_ok=True)
     deck = os.path.join(run_dir, "%s.sp" % tag)

@@ -6,13 +6,13 @@ xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=1
 xrdeg src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ about 40 kOhm, sets the gain, and the degeneration makes it linear
 
 * offset and supply currents
-xmoff sum nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4.45 l=4 ad=1.29 as=1.29 pd=9.48 ps=9.48 $ offset from nbias, the long low-threshold device falls slightly with temperature
-xmmir sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ plain mirror of nbias, rises with temperature
+xmoff sum nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=4 ad=1.52 as=1.52 pd=11.06 ps=11.06 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmmir sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ plain mirror of nbias, rises with temperature
 xminj sum nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ takes current out of the sum as vdd rises, against the faster ring
 
 * summing diode and mirrors
 xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold leaves the V-to-I drain headroom at 1.71 V
-xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 4:1 into the starving references
+xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=1 ad=40.6 as=40.6 pd=280.6 ps=280.6 $ 3.5:1 into the starving references
 xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 $ reference for the nmos starving sinks, an eighth of each sink
 xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 $ copies the reference into the pmos diode
 xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 $ reference for the pmos starving sources, an eighth of each source

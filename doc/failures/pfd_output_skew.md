@@ -10,4 +10,4 @@ upb is taken through a pass gate and one inverter, up through two inverters, and
 
 ## Fix
 
-The pass gate's nfet was made 0.42/0.3 and its pfet kept at 1/0.15. With the pump and samplers as load the skew between up and the upb and dn edges came to within 6.2 ps at tt 125 °C, ss and ff in runs of the PFD, pump and bias. The pump bench prints the largest such distance as `edge_skew_ps`.
+The pass gate was resized to a 1.5/0.15 pfet, which carries the rising edge of its output, and a 0.42/0.3 nfet, which carries the falling edge. A first resize with a 1/0.15 pfet brought the skew within 6.2 ps at tt 125 °C, ss and ff, but upb then fell 19.4 ps after up rose at ss, 1.71 V and −40 °C, so the pfet was widened again. Both sizes were checked with the pump, bias and sampler flops as load before the pump bench was rerun. The pump bench prints the largest distance of an upb, dn or dnb edge from its up edge as `edge_skew_ps`.

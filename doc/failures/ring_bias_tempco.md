@@ -10,4 +10,4 @@ The beta-multiplier current rises by about 52 % from −40 to 125 °C at tt (8.2
 
 ## Fix
 
-Most of the offset now comes from a long nfet_01v8_lvt (W = 4.45, L = 4) with its gate at nbias. At that gate voltage its current falls by about 6 % from −40 to 125 °C. A plain mirror of nbias (0.8:1, rising with temperature) and the supply injection device (also rising, and subtracted) set the balance against the V-to-I, whose current rises as its threshold falls. The vco bench gives 3.5 % drift at tt from 125 to −40 °C.
+Most of the offset now comes from a long nfet_01v8_lvt (W = 5.24, L = 4) with its gate at nbias. At that gate voltage its current falls by about 6 % from −40 to 125 °C. A plain mirror of nbias (0.575:1, rising with temperature) and the supply injection device (also rising, and subtracted) set the balance against the V-to-I, whose current rises as its threshold falls.
