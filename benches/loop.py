@@ -1,7 +1,9 @@
 """Whole isospan loop on transistors"""
 
 import os
+import re
 import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -34,6 +36,13 @@ RUN_STOP = 4e-6
 POWER_SPAN = 2e-6
 STEP = 25e-12
 MAX_STEP = 26e-12
+
+# The Icarus shim reports a backward step when ngspice rejects a time step
+# after tick reached the logic. Steps of a few ps are harmless to a logic
+# that acts a divider cycle later, so they are counted and bounded.
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!")
+MAX_REVERSAL = 20e-12
+FAILURE_MARKERS = ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN:  Timestep")
 
 PHASES = ["p%d" % i for i in range(10)]
 SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)", "i(vtop)"]
@@ -289,17 +298,46 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cosim_reversals(text):
+    """Backward steps of the Icarus co-simulation in an ngspice log, in seconds."""
+    return [float(before) - float(after) for before, after in REVERSAL.findall(text)]
+
+
+def check_run_log(text):
+    """Raise SimulationError on a failed run; return the co-simulation's backward steps."""
+    reversals = cosim_reversals(text)
+    if reversals and max(reversals) > MAX_REVERSAL:
+        raise SimulationError("the logic co-simulation stepped back %.1f ps"
+                              % (max(reversals) * 1e12))
+    rest = REVERSAL.sub("", text)
+    for marker in FAILURE_MARKERS:
+        if marker in rest:
+            raise SimulationError("ngspice reported '%s'" % marker.strip())
+    try:
+        logic_build.check_log(rest)
+    except RuntimeError as error:
+        raise SimulationError(str(error)) from None
+    return reversals
+
+
 def run_deck(path, text):
     """Write and run one deck, raising SimulationError when it or the logic fails."""
     with open(path, "w") as handle:
         handle.write(text)
     log = path[:-3] + ".log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=os.path.dirname(path), env=env)
+    if result.returncode != 0:
+        raise SimulationError("ngspice exit %d on %s" % (result.returncode, path))
     try:
-        ringsim.run_ngspice(path, log)
-        logic_build.check_log(open(log).read())
-    except (ringsim.SimulationError, RuntimeError) as error:
-        raise SimulationError(str(error)) from None
-    return log
+        reversals = check_run_log(open(log, errors="replace").read())
+    except SimulationError as error:
+        raise SimulationError("%s, see %s" % (error, log)) from None
+    if reversals:
+        print("loop: %d backward steps of the logic co-simulation, largest %.1f ps"
+              % (len(reversals), max(reversals) * 1e12), flush=True)
 
 
 def environment():

@@ -18,8 +18,7 @@ GAIN_CURRENT = 12.5e3  # Kvco x Icp target, A Hz/V
 UNIT_CURRENT = 2.5e-6
 TRIM_CODES = range(32)
 WINDOW = (0.5, 1.2)
-RING_SPAN_V = 0.25
-RING_STEP_V = 0.05
+RING_GRID = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-6, 0.05), 3)
 SPUR_PERIODS = 20
 LOOP_PERIODS = 32
 RESET_PERIODS = 3
@@ -327,13 +326,9 @@ def measure_ring(env):
     band, table = ringsim.pick_band(env["header"], env["netlist"], ring_dir, env["temp"], env["vdd"])
     print("ring: band %d, %.1f MHz at the mid tap" % (band, table[band] / 1e6), flush=True)
 
-    # Sweep only near the mid tap, where the search rule puts the lock point
-    mid = ringsim.mid_tap(env["vdd"])
-    grid = np.round(np.arange(mid - RING_SPAN_V, mid + RING_SPAN_V + 1e-6, RING_STEP_V), 4)
-    grid = grid[(grid >= WINDOW[0] - 1e-6) & (grid <= WINDOW[1] + 1e-6)]
     curve = ringsim.curves(env["header"], env["netlist"], ring_dir, env["temp"], env["vdd"],
-                           [band], grid)[band]
-    kvco, lock_v = ring_gain(grid, curve)
+                           [band], RING_GRID)[band]
+    kvco, lock_v = ring_gain(RING_GRID, curve)
     print("ring: lock at %.4f V" % lock_v, flush=True)
     return band, kvco, lock_v
 

@@ -209,3 +209,31 @@ def test_read_run_needs_power_file(tmp_path):
     (tmp_path / "run_power.txt").write_text("".join(" %g -0.01\n" % (n * 25e-12) for n in range(8)))
     run = loop.read_run(str(edges), 1.8)
     assert len(run["current"]) == 8 and run["current"][0] == pytest.approx(-0.01)
+
+
+# Run logs
+
+def test_log_small_reversals_pass_and_are_counted():
+    text = ("Reference value :  1.14128e-07Error: time reversal (1.14294e-07->1.142874035e-07)"
+            " in Icarus Shim VPI!\nReference value : 2e-07\n"
+            "Error: time reversal (1.89354e-07->1.893503786e-07) in Icarus Shim VPI!\n")
+    reversals = loop.check_run_log(text)
+    assert len(reversals) == 2
+    assert max(reversals) == pytest.approx(6.5965e-12, rel=1e-3)
+
+
+def test_log_large_reversal_fails():
+    with pytest.raises(loop.SimulationError):
+        loop.check_run_log("Error: time reversal (1.2e-06->1.1e-06) in Icarus Shim VPI!\n")
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: isospan",
+                                  "doAnalyses: TRAN:  Timestep too small",
+                                  "Unable to open input file loop_logic.vvp"])
+def test_log_failures_fail(line):
+    with pytest.raises(loop.SimulationError):
+        loop.check_run_log("Circuit: isospan\n%s\n" % line)
+
+
+def test_clean_log_passes():
+    assert loop.check_run_log("Circuit: isospan\nNo. of Data Rows : 160001\n") == []

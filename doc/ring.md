@@ -29,7 +29,7 @@ The starving current is summed in a pfet_01v8_lvt diode (`sum`) from four parts:
 
 The V-to-I carries no offset current, so it stays in weak inversion and conducts from 0.5 V at every corner. The nbias voltage moves by less than 20 mV across corners and temperature, so the long low-threshold device gives an offset whose temperature coefficient is small and slightly negative. The share of the plain mirror sets the overall temperature coefficient. The injection device cancels most of the ring's own rise with vdd, and because the fast corner also runs at the high supply it narrows the spread between ss and ff.
 
-The sum (about 23 µA at tt and 0.85 V) is mirrored 3.5:1 into an nmos reference (`ng`), which drives the pmos reference (`pg`). Each stage's starving sources and sinks are eight times their reference. All of them use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
+The sum (about 23 µA at tt and 0.85 V) is mirrored 3.35:1 into an nmos reference (`ng`), which drives the pmos reference (`pg`). Each stage's starving sources and sinks are eight times their reference. All of them use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
 
 ## Band bank
 

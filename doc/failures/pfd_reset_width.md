@@ -10,4 +10,4 @@ The reset loop already holds five stages without any added delay: the NAND, the 
 
 ## Fix
 
-The added delay was removed, leaving the NAND and one inverter that drives the reset gates of both flops. The loop's own stages set the width. The same PFD run gave 256 ps at tt, 340 ps at ss and 206 ps at ff, and stayed within 201 to 340 ps across the temperature ends, the supply ends and the slow-cold and fast-hot crossings. The pump bench prints the width as `reset_ps` at every corner.
+The added delay was removed, leaving the NAND and one inverter that drives the reset gates of both flops, so the loop's own stages set the width. The PFD alone then gave 256 ps at tt, 340 ps at ss and 206 ps at ff. With the output drivers resized and the pump as load, the pump bench (schematic) printed `reset_ps` of 260 ps at tt, 344 ps at ss and 219 ps at ff, 255 and 271 ps at tt at −40 and 125 °C, and 341 ps at ss at −40 °C. A transient of the PFD driving the pump at ff, 1.71 V and 125 °C gave 257 ps.

@@ -10,4 +10,4 @@ A stage's delay follows the current of its starving source and sink. At a fixed 
 
 ## Fix
 
-The starving devices and their references went to L = 0.5 with W scaled to keep W/L (nmos 13.3 µm, pmos 66.7 µm), which cuts their threshold mismatch by about 0.6. The buffer's first inverter went to 6 µm and 3 µm. The longer channel also lowers flicker noise. The mirror gain from the sum was cut from 4.5 to 4 to hold the tt frequency (and later to 3.5, see `ring_ff_fast.md`).
+The starving devices and their references went to L = 0.5 with W scaled to keep W/L (nmos 13.3 µm, pmos 66.7 µm), which cuts their threshold mismatch by about 0.6. The buffer's first inverter went to 6 µm and 3 µm. The longer channel also lowers flicker noise. The mirror gain from the sum was cut from 4.5 to 4 to hold the tt frequency (and later to 3.35, see `ring_ff_fast.md`).
