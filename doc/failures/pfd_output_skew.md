@@ -10,4 +10,4 @@ upb is taken through a pass gate and one inverter, up through two inverters, and
 
 ## Fix
 
-The pass gate was resized to a 1.5/0.15 pfet, which carries the rising edge of its output, and a 0.42/0.3 nfet, which carries the falling edge. A first resize with a 1/0.15 pfet brought the skew within 6.2 ps at tt 125 °C, ss and ff, but upb then fell 19.4 ps after up rose at ss, 1.71 V and −40 °C, so the pfet was widened again. Both sizes were checked with the pump, bias and sampler flops as load before the pump bench was rerun. The pump bench prints the largest distance of an upb, dn or dnb edge from its up edge as `edge_skew_ps`. After the second resize it gave 6.3 ps at tt, 11.6 ps at ss and 13.2 ps at ff, and at most 10.3 ps at the other temperature end of each corner it was run at. The largest part left is upb leading up by 11 to 13 ps at ff, where the pass gate is faster than an inverter.
+The pass gate was resized to a 1.5/0.15 pfet, which carries the rising edge of its output, and a 0.42/0.3 nfet, which carries the falling edge. A first resize with a 1/0.15 pfet brought the skew within 6.2 ps at tt 125 °C, ss and ff, but upb then fell 19.4 ps after up rose at ss, 1.71 V and −40 °C, so the pfet was widened again. Both sizes were checked with the pump, bias and sampler flops as load before the pump bench was rerun. The pump bench prints the largest distance of an upb, dn or dnb edge from its up edge as `edge_skew_ps`. After the second resize it gave 6.3 ps at tt, 11.6 ps at ss and 13.2 ps at ff, and 3.4 to 15.8 ps at the other temperature end of each corner. The largest part left is upb leading up by 11 to 16 ps at ff, where the pass gate is faster than an inverter.
