@@ -30,9 +30,8 @@ EDGE = 100e-12
 PROBE_EDGE = 65e-9
 PRE_STOP = 70e-9
 EARLIEST_REF = 0.5e-9
-# The lock rule needs 3 us after the lock edge. A 4 us run leaves 1 us for
-# locking, and a longer one overruns the bench's hour on transistors.
-RUN_STOP = 4e-6
+# The lock rule needs 3 us after the lock edge, so 6 us leaves 3 us to lock
+RUN_STOP = 6e-6
 POWER_SPAN = 2e-6
 STEP = 25e-12
 MAX_STEP = 26e-12
@@ -136,9 +135,11 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
     ]
     lines += logic_lines
     lines += [
-        "* Loosen reltol to 3e-3 and let devices bypass, which halves the run time.",
-        "* The ring alone runs 0.15 % slower for it, which the loop takes up in vctrl.",
-        ".option method=trap bypass=1 reltol=3e-3",
+        "* Loosen reltol to 3e-3, which cuts the Newton iterations by a third. The",
+        "* ring alone runs 0.15 % slower for it, which the loop takes up in vctrl.",
+        "* Device bypass is left off, since with it the operating point of this",
+        "* deck came out with the kit buffers at mid-rail.",
+        ".option method=trap reltol=3e-3",
         "",
         "* Supplies, the top's own for its power",
         "vtop vdd_top 0 {vdd}",
@@ -147,12 +148,16 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
         "* Band, trim, cal and selects from a kit tie cell",
         "xtie 0 0 vdd_bench vdd_bench tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         "",
-        "* Reset through a kit buffer",
-        "* rstb opens high and falls at once, since the logic resets in Icarus only",
-        "* on a falling rst_n or on a tick during reset, and tick is held in reset.",
-        "vrst rst_src 0 pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd})"
-        % (RESET_LOW, RESET_LOW + EDGE, RESET_RELEASE, RESET_RELEASE + EDGE),
+        "* Resets through kit buffers",
+        "* The logic gets its own reset net that opens high and falls at once,",
+        "* since it resets in Icarus only on a falling rst_n or on a tick during",
+        "* reset, and tick is held in reset. The top's rstb is low from the start,",
+        "* so the divider gives no fb edge before the release.",
+        "vrst rst_src 0 pwl(0 0 %g 0 %g {vdd})" % (RESET_RELEASE, RESET_RELEASE + EDGE),
         "xrstbuf rst_src 0 0 vdd_bench vdd_bench rstb sky130_fd_sc_hd__buf_2",
+        "vrstlogic rst_logic_src 0 pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd})"
+        % (RESET_LOW, RESET_LOW + EDGE, RESET_RELEASE, RESET_RELEASE + EDGE),
+        "xrstlogic rst_logic_src 0 0 vdd_bench vdd_bench rstb_logic sky130_fd_sc_hd__buf_2",
         "",
         "* Reference through a kit buffer",
         "vref ref_src 0 pulse(0 {vdd} %g %g %g %g %g)"
@@ -167,7 +172,7 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
     lines += [
         "",
         "* Step logic on tick and rstb",
-        "xlogic vdd_bench 0 tick rstb se0 se1 se2 so0 so1 so2 odd_req logic_cosim",
+        "xlogic vdd_bench 0 tick rstb_logic se0 se1 se2 so0 so1 so2 odd_req logic_cosim",
         "",
         "* Preset filter and a travelling edge in the ring",
         ".ic v(vctrl)=%.6f v(xdut.xlpf.mid)=%.6f v(xdut.xlpf.top)=%.6f" % (vctrl, vctrl, vctrl),

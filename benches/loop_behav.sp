@@ -10,7 +10,8 @@ isospan loop on behavioural blocks
 
 * Reset and reference
 * rstb opens high so the logic sees a falling edge, which its asynchronous
-* reset needs in Icarus.
+* reset needs in Icarus. The first fb edge comes at 18.79 ns, so tref puts
+* the reference's mid-rail crossing 5 ns ahead of it.
 vrstb rstb 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
 vref ref 0 pulse(0 {vdd} {tref} 50p 50p 19.95n 40n)
 

@@ -35,8 +35,33 @@ The sum (about 23 µA at tt and 0.85 V) is mirrored 3.35:1 into an nmos referenc
 
 Each node carries three binary MIM capacitors (one, two and four units of 1 × 2.1 µm) switched to vss by nfets driven by b0, b1 and b2. A set bit adds its capacitor, so code 7 is the slowest band. The unit is about 6 % of the node capacitance at code 0, which keeps the largest step (code 0 to 1) within 7 % at ss, where the MIM capacitance is highest. The range from code 0 to code 7 is about 1.42 at tt.
 
-At tt the search keeps band 5, so two slower and five faster bands remain. The fastest band runs about 1.4 times the slowest, which leaves little room for a slower extracted ring.
+At a fixed starving current the ring runs about 1.5 times faster at ff than at ss, which uses the whole bank. The search keeps band 3 or 4 at tt, band 0 or 1 at ss and band 7 at ff, so no band is spare at the slow and fast corners, and 750 MHz is not in the slower half of the bands at tt. The fastest band runs about 1.4 times the slowest, which leaves no room for an extracted ring that runs slower than the schematic.
 
 ## Simulation
 
 `benches/ringsim.py` runs the ring for the vco, ring, pump and loop benches. Each point is a 12 ns transient with a 20 ps step, started from a travelling edge set by `.ic` on the ring nodes, and the frequency is the mean over the rising mid-rail crossings of p0 after the first 3.6 ns. A point whose p0 does not reach within 20 % of both rails there, or gives fewer than two whole periods, returns NaN. The 20 ps step reads about 0.5 % fast against the 200-steps-a-period run of the ring bench, so the ring bench runs its secant points at the finer step.
+
+## Results
+
+Schematic runs of the vco bench (`signoff sim signoff/isospan.toml vco --corner C --at temp=T`) with the bias cell, at each corner's supply:
+
+| Corner, temperature | Band | cover_margin_mhz | overlap_mhz | hold_margin_v | kvco_mhz_per_v | kvco min to max | drift_pct | band_step_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 4 | 64.8 | 172.3 | 0.111 | 325 | 258 to 417 | 1.9 | 6.6 |
+| tt, 125 °C | 3 | 64.9 | 141.6 | 0.178 | 286 | 201 to 350 | 2.2 | 6.1 |
+| ss, −40 °C | 1 | 49.9 | 95.6 | 0.117 | 247 | 144 to 276 | 2.5 | 8.2 |
+| ss, 125 °C | 0 | 22.9 | 91.5 | 0.002 | 258 | 130 to 272 | 3.1 | 7.7 |
+| ff, −40 °C | 7 | 109.1 | 277.9 | 0.098 | 439 | 407 to 595 | 5.1 | 5.5 |
+| ff, 125 °C | 7 | 42.1 | 179.2 | 0.042 | 302 | 252 to 415 | 4.8 | 5.0 |
+
+`slope_to_chord` stayed within 0.91 to 1.08 in these runs. Each run took 8 to 10 minutes on a loaded machine.
+
+Ring bench (`signoff sim signoff/isospan.toml ring --corner C --samples 0`), schematic:
+
+| Corner | Band | vctrl (V) | freq_mhz | spacing_error_ps | duty | ring_power_mw |
+|---|---|---|---|---|---|---|
+| tt | 3 | 0.827 | 747.3 | 0.82 | 0.507 | 4.25 |
+| ss | 0 | 0.695 | 747.1 | 1.95 | 0.510 | 3.62 |
+| ff | 7 | 0.868 | 746.6 | 0.06 | 0.505 | 5.03 |
+
+The long run reads about 0.4 % below the secant's short runs, so freq_mhz sits near 747 MHz. The 20-sample mismatch run at tt was made with the mirror gain at 4 and the same stage and buffer devices: spacing_error_ps 2.5 to 7.3 ps, with a standard deviation of 2.6 ps over the 200 adjacent pairs. Phase noise was not simulated.
