@@ -26,9 +26,9 @@ pending:
 
 # Whole transistor loop at one corner
 loop:
-	signoff sim signoff/isospan.toml loop --corner $(CORNER)
+	signoff sim signoff/isospan.toml loop_full --corner $(CORNER)
 	@mkdir -p doc/plots
-	cp build/signoff/isospan.sim.loop/spec/loop/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
 
 clean:
 	rm -rf build

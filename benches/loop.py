@@ -1,5 +1,6 @@
 """Whole isospan loop on transistors"""
 
+import argparse
 import os
 import re
 import resource
@@ -139,7 +140,7 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
         "* ring alone runs 0.15 % slower for it, which the loop takes up in vctrl.",
         "* Device bypass is left off, since with it the operating point of this",
         "* deck came out with the kit buffers at mid-rail.",
-        ".option method=trap reltol=3e-3",
+        ".option method=trap reltol=3e-3 klu",
         "",
         "* Supplies, the top's own for its power",
         "vtop vdd_top 0 {vdd}",
@@ -361,7 +362,18 @@ def environment():
     }
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="whole isospan loop on transistors")
+    parser.add_argument("--stop-us", type=float, default=RUN_STOP * 1e6,
+                        help="length of the main run in us")
+    args = parser.parse_args()
+    if not 0.1 <= args.stop_us <= 20:
+        parser.error("--stop-us must lie in 0.1 to 20")
+    return args
+
+
 def main():
+    run_stop = arguments().stop_us * 1e-6
     env = environment()
     folder, vdd = env["dir"], env["vdd"]
     os.makedirs(folder, exist_ok=True)
@@ -413,30 +425,41 @@ def main():
           % (fb_first * 1e9, buffer_delay * 1e12, ref_delay * 1e9), flush=True)
 
     # Run the whole loop
-    print("loop: main run of %.1f us" % (RUN_STOP * 1e6), flush=True)
+    print("loop: main run of %.2f us" % (run_stop * 1e6), flush=True)
     before = cpu_seconds()
     data = os.path.join(folder, "loop_main.txt")
-    run_deck(os.path.join(folder, "loop_main.sp"), deck(ref_delay, RUN_STOP, data))
+    run_deck(os.path.join(folder, "loop_main.sp"), deck(ref_delay, run_stop, data))
     loop_minutes = (cpu_seconds() - before) / 60
     run = read_run(data, vdd)
     print("loop: 1 us of simulated time took %.1f CPU minutes"
-          % (loop_minutes / (RUN_STOP * 1e6)), flush=True)
+          % (loop_minutes / (run_stop * 1e6)), flush=True)
 
     # Judge lock
     t_end = run["t"][-1]
     figures = lock_figures(run["ref"], run["fb"], run["vco"], t_end)
     errors = figures["errors"]
     print("loop: first phase error %.3f ns" % (errors[0] * 1e9), flush=True)
-    power = measure.supply_power(run["t_power"], run["current"], vdd, t_end - POWER_SPAN, t_end,
+    span = min(POWER_SPAN, t_end / 2)
+    power = measure.supply_power(run["t_power"], run["current"], vdd, t_end - span, t_end,
                                  spice_sign=True)
     plot_lock(os.path.join(folder, "lock_%s.png" % env["corner"]), run["ref"], errors,
               run["t"], run["vctrl"], env["corner"])
 
+    # Report the correction over the run
+    valid = errors[np.isfinite(errors)]
+    if len(valid) >= 2:
+        print("phase_error_first_ns = %.3f" % (valid[0] * 1e9))
+        print("phase_error_last_ns = %.3f" % (valid[-1] * 1e9))
+    print("vctrl_change_mv = %.2f" % ((run["vctrl"][-1] - run["vctrl"][0]) * 1e3))
+
+    # Power counts only for a locked loop
     if figures["lock_us"] is not None:
         print("lock_us = %.3f" % figures["lock_us"])
+        print("power_mw = %.3f" % (power * 1e3))
     else:
         print("loop: no lock, %s" % figures["reason"])
-    print("power_mw = %.3f" % (power * 1e3))
+        print("loop: supply power over the last %.2f us %.3f mW, not a locked figure"
+              % (span * 1e6, power * 1e3))
     if np.isfinite(figures["final_hz"]):
         print("final_freq_mhz = %.4f" % (figures["final_hz"] / 1e6))
     print("sim_minutes = %.2f" % loop_minutes)
