@@ -45,6 +45,7 @@ MAX_REVERSAL = 20e-12
 FAILURE_MARKERS = ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN:  Timestep")
 
 PHASES = ["p%d" % i for i in range(10)]
+PFD_IDLE_IC = ".ic v(xdut.xpfd.stateup)=0 v(xdut.xpfd.statedn)=0"
 SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)", "i(vtop)"]
 EDGES = SAVED[:4]
 
@@ -178,6 +179,12 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
         "* Preset filter and a travelling edge in the ring",
         ".ic v(vctrl)=%.6f v(xdut.xlpf.mid)=%.6f v(xdut.xlpf.top)=%.6f" % (vctrl, vctrl, vctrl),
         ring_ic,
+        "",
+        "* Start the PFD idle. Left free, the operating point holds both of its",
+        "* flops at their metastable mid-rail point with up and dn high, the first",
+        "* reference edge is spent in resolving it, and the PFD then pairs each fb",
+        "* edge with the following reference edge and pumps down for most of a cycle.",
+        PFD_IDLE_IC,
         "",
         ".save %s" % " ".join(SAVED),
         ".control",

@@ -22,8 +22,9 @@ def main():
 
     # Check that the logic ran
     log = os.path.join(folder, "run.log")
-    if os.path.isfile(log):
-        logic_build.check_log(open(log, errors="replace").read())
+    if not os.path.isfile(log):
+        raise ValueError("no ngspice log in %s" % folder)
+    logic_build.check_log(open(log, errors="replace").read())
 
     # Read ref, fb, vctrl and p0
     print("behav: reading %s" % DATA, flush=True)

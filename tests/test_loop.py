@@ -108,6 +108,17 @@ def test_deck_ties_band_and_trim_bits():
     assert text.count(" 30f") == 10
 
 
+def test_deck_starts_pfd_idle():
+    text = loop.loop_deck("h.spice", "n.spice", [], 5, 12, 0.8428, 40e-9, 6e-6, "out.txt",
+                          ".ic v(xdut.xring.a0)=1.8")
+    lines = [l for l in text.splitlines() if l.startswith(".ic ") and "xpfd" in l]
+    print(lines)
+    assert len(lines) == 1
+    assert set(lines[0].split()[1:]) == {"v(xdut.xpfd.stateup)=0", "v(xdut.xpfd.statedn)=0"}
+    # The initial conditions come before the control block that runs the transient
+    assert text.index(lines[0]) < text.index(".control")
+
+
 def test_deck_rejects_codes_out_of_range():
     with pytest.raises(ValueError):
         loop.loop_deck("h", "n", [], 8, 12, 0.84, 40e-9, 6e-6, "o", "")
