@@ -8,7 +8,7 @@ The whole transistor loop at tt (every block as transistors, the step logic in d
 
 The flattened deck holds about 4,500 circuit equations and some 750 MOSFETs on the kit's models. At a maximum step of T/50 the run needs about 40 time points a nanosecond and takes about five Newton iterations for each, and device evaluation is three quarters of the time. A trial of 30 ns showed that the logic co-simulation adds no time points. Doubling the maximum step did not shorten the run. Device bypass gave a false operating point (see the note on bypass). The KLU solver cut the analysis time of a 100 ns trial by about a quarter.
 
-The lock itself was slowed by the presets. The ring alone, as the preset search measures it, and the ring inside the loop differ by 0.5 to 1.6 % in frequency, which puts the preset vctrl 12 to 36 mV off, and the filter carries that error off with R·C1 of about 2.6 µs.
+The lock itself was slowed by a lost first reference edge (see the note on the fall of vctrl at the start of the loop) and by the presets. The ring alone, as the preset search measures it, and the ring inside the loop differ by 0.5 to 1.6 % in frequency, which puts the preset vctrl 12 to 36 mV off, and the filter carries that error off with R·C1 of about 2.6 µs.
 
 ## Fix
 
