@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each reviewer received only the requirements and the plan, worked concrete cases through it at the worst corner, and reported faults that could be shown with a failing case. Every finding below was fixed in the plan before design started, and no limit was eased. The table gives, for each finding, the test or run that covers it and whether that test exists in the project now.
+The plan was reviewed before any circuit existed, from the requirements and the plan alone. Concrete cases were worked through it at the worst corner, and only faults that could be shown with a failing case were reported. Every finding below was fixed in the plan before design started, and no limit was eased. The table gives, for each finding, the test or run that covers it and whether that test exists in the project now.
 
 A second reading of the plan later added three cases (R1 to R3 below). Nothing was simulated for that reading; each case was then checked against the design as it stands.
 
