@@ -36,7 +36,7 @@ The figures below come from the last whole `signoff run` of `signoff/isospan.tom
 | Model against transistors on a phase step | ≤ 20 % | not measured | | loop bench | open, no model yet |
 | Logic bench, reset test, flow slack and violations | see the specification | not measured | | logic and flow benches | open, not built yet |
 
-In the last whole run the ten-cycle transistor loop (bench `loop`, schematic, every block as transistors and the step logic acting) took the phase error from 5.00 ns to 2.20 ns at tt, to 2.43 ns at ss and to 2.14 ns at ff, with vctrl rising by 24, 35 and 17 mV, so the loop corrects in the right direction at every corner. It drew 5.4 mW at tt, 4.6 mW at ss and 6.4 mW at ff over its last 0.2 µs, and one simulated microsecond cost 19 to 22 CPU minutes. It had not locked, so that power is not the locked figure of the row. The behavioural loop (bench `behav`) locks in 0.32 to 1.48 µs at the three corners. The reference spur of the pump bench has no mismatch in it and sits near the numerical floor of the simulation, so it shows that the spur is far below −40 dBc rather than where it lies.
+In the last whole run the ten-cycle transistor loop (bench `loop`, schematic, every block as transistors and the step logic acting) took the phase error from 5.00 ns to 2.20 ns at tt, to 2.43 ns at ss and to 2.14 ns at ff, with vctrl rising by 24, 35 and 17 mV, so the loop corrects in the right direction at every corner. It drew 5.4 mW at tt, 4.6 mW at ss and 6.3 mW at ff over its last 0.2 µs, and one simulated microsecond cost 19 to 24 CPU minutes. It had not locked, so that power is not the locked figure of the row. The behavioural loop (bench `behav`) locks in 0.32 to 1.48 µs at the three corners. The reference spur of the pump bench has no mismatch in it and sits near the numerical floor of the simulation, so it shows that the spur is far below −40 dBc rather than where it lies.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
