@@ -40,9 +40,9 @@ In the last whole run the ten-cycle transistor loop (bench `loop`, schematic, ev
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves above are the vco bench's plot at tt, with 125 °C solid and −40 °C dashed, from the last whole run (schematic). The grey band is 720 to 780 MHz. The plot below is the lock-transient plot that `benches/loop.py` wrote in a `signoff sim` run of `loop` at tt (schematic, ten reference cycles). Both are copied unchanged from the bench run folders.
+The tuning curves above are the vco bench's plot at tt, with 125 °C solid and −40 °C dashed, from the last whole run (schematic). The grey band is 720 to 780 MHz. The plot below is the lock-transient plot that `benches/loop.py` wrote for a 2 µs run of the whole transistor loop at tt (schematic, `--stop-us 2`, run outside sign-off on the header and netlists of a `signoff sim` run of `loop`). The phase error fell from 5.00 ns to 0.59 ns and vctrl settled near 0.842 V, 17 mV above the preset, at 17 CPU minutes a simulated microsecond. The lock rule needs 3 µs of run after the lock edge, so this run gives no lock time. Both plots are copied unchanged from the bench run folders.
 
-![Start of the transistor loop at tt](doc/plots/loop_start_tt.png)
+![Transistor loop at tt over 2 µs](doc/plots/lock_tt_2us.png)
 
 The project's own rows add block figures: the calibration tap is reached within 0.33 mV (ss, 125 °C) 32 µs after each tap change, the PFD reset pulse lies within 220 to 349 ps, pump up and down currents match within 2.0 %, the ring draws 4.25 mW at tt, and the mux and divider pass the odd_req sweep with a least clk_div pulse of 0.351 T (limit 0.35 T) and exactly 30 edges per fb period. Four oscillator rows are missed and open: least band gain 130 MHz/V at ss (limit 200), largest band gain 594.5 MHz/V at ff (limit 450), drift 5.09 % at ff (limit 4 %) and band step 8.20 % at ss (limit 7 %).
 
