@@ -74,21 +74,21 @@ This is the test command that CI runs.
 
 The project needs `signoff`, the sign-off command of this machine. It runs the benches of `signoff/isospan.toml` at the typical, slow and fast corners (ss at 1.71 V and 125 °C, ff at 1.89 V and −40 °C), at both temperature ends where a row asks, and with fixed-seed mismatch where a row has samples, and compares every figure with the specification's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of figures not yet met and parts not yet built, which `make check` prints.
 
-Each run of a bench takes one core. In the last whole run on 8 cores the specification check took 46 minutes, and the runs added up to about 330 core-minutes, so a machine with 2 cores needs close to three hours. The times below are wall times of single runs under that load.
+Each run of a bench takes one core. In the last whole run on 8 cores the specification check took 48 minutes, and the runs added up to about 350 core-minutes, so a machine with 2 cores needs close to three hours. The times below are wall times of single runs under that load.
 
 | Bench | Blocks | Figures | Longest run, and runs, in the last whole run |
 |---|---|---|---|
-| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, slope_to_chord, drift_pct, band_step_pct | 7.4 min a run, 6 runs |
-| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 1.4 min a run, 23 runs |
-| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_ps, icp_ua | 2.9 min a run, 9 runs |
+| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, slope_to_chord, drift_pct, band_step_pct | 5.8 min a run, 6 runs |
+| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 1.1 min a run, 23 runs |
+| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_ps, icp_ua | 3.4 min a run, 9 runs |
 | calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 0.5 min a run, 7 runs |
 | cpdc | bias, cp | match_pct, icp0_ua, icp12_ua, icp31_ua | 0.4 min a run, 6 runs |
 | biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 0.3 min a run, 6 runs |
-| muxstart | mux, div30 | dead_starts, start_count_errors | 9.4 min a run, 9 runs |
-| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps | 20.2 min a run, 6 runs |
-| divfast | div30 | div_errors | 4.0 min a run, 6 runs |
+| muxstart | mux, div30 | dead_starts, start_count_errors | 11.0 min a run, 9 runs |
+| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps | 20.6 min a run, 6 runs |
+| divfast | div30 | div_errors | 3.6 min a run, 6 runs |
 | behav | behavioural loop, lpf | lock_us, final_freq_mhz | 0.2 min a run, 3 runs |
-| loop | all seven blocks, step logic | preset_band, trim_code, preset_vctrl, phase_error_first_ns, phase_error_last_ns, vctrl_change_mv (lock_us and power_mw when locked) | 11.2 min a run, 3 runs |
+| loop | all seven blocks, step logic | preset_band, trim_code, preset_vctrl, phase_error_first_ns, phase_error_last_ns, vctrl_change_mv (lock_us and power_mw when locked) | 14.3 min a run, 3 runs |
 | loop_full | all seven blocks, step logic | as loop, over 6 µs (`make loop`) | about 2 h, not in the sign-off run |
 
 ## Repository
