@@ -1,0 +1,1 @@
+"""isospan edge-by-edge loop model"""
