@@ -1,0 +1,261 @@
+// Start-up sequencer
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int COUNT_BITS    = 14,
+    parameter int BIAS_CYCLES   = 10000,
+    parameter int TAP_CYCLES    = 800,
+    parameter int BAND_CYCLES   = 16
+) (
+    input  logic                  clock,
+    input  logic                  rst_n,
+    input  logic                  restart,
+    input  logic                  band_override_enable,
+    input  logic [2:0]            band_override,
+    input  logic                  trim_override_enable,
+    input  logic [4:0]            trim_override,
+
+    output logic                  count_start,
+    output logic                  count_long,
+    input  logic                  count_done,
+    input  logic [COUNT_BITS-1:0] count,
+
+    output logic                  search_clear,
+    output logic                  search_load,
+    input  logic [2:0]            best_band,
+    input  logic                  band_found,
+
+    output logic                  trim_start,
+    input  logic                  trim_done,
+    input  logic [4:0]            trim_code,
+    input  logic                  trim_fail,
+
+    output logic [2:0]            band,
+    output logic [4:0]            trim,
+    output logic                  cal,
+    output logic                  sel_lo,
+    output logic                  sel_hi,
+    output logic                  running,
+    output logic                  cal_done,
+    output logic                  cal_fail,
+    output logic [3:0]            state_code,
+    output logic [COUNT_BITS-1:0] count_low,
+    output logic [COUNT_BITS-1:0] count_high,
+    output logic                  lock_count_valid
+);
+
+    typedef enum logic [3:0] {
+        BIAS_SETTLE  = 4'd0,
+        SEARCH_TAP   = 4'd1,
+        SEARCH_BAND  = 4'd2,
+        SEARCH_COUNT = 4'd3,
+        SEARCH_PICK  = 4'd4,
+        LOW_TAP      = 4'd5,
+        LOW_COUNT    = 4'd6,
+        HIGH_TAP     = 4'd7,
+        HIGH_COUNT   = 4'd8,
+        TRIM_PICK    = 4'd9,
+        CLOSE_TAP    = 4'd10,
+        RUN          = 4'd11,
+        FAIL         = 4'd12
+    } state_t;
+
+    state_t      state;
+    logic [13:0] wait_left;
+
+    assign state_code = state;
+
+    // Step through calibration
+    always_ff @(posedge clock or negedge rst_n) begin
+        if (!rst_n) begin
+            state            <= BIAS_SETTLE;
+            wait_left        <= 14'(BIAS_CYCLES);
+            count_start      <= 1'b0;
+            count_long       <= 1'b0;
+            search_clear     <= 1'b0;
+            search_load      <= 1'b0;
+            trim_start       <= 1'b0;
+            band             <= 3'd3;
+            trim             <= 5'd12;
+            cal              <= 1'b1;
+            sel_lo           <= 1'b0;
+            sel_hi           <= 1'b0;
+            running          <= 1'b0;
+            cal_done         <= 1'b0;
+            cal_fail         <= 1'b0;
+            count_low        <= '0;
+            count_high       <= '0;
+            lock_count_valid <= 1'b0;
+        end else begin
+            count_start      <= 1'b0;
+            search_clear     <= 1'b0;
+            search_load      <= 1'b0;
+            trim_start       <= 1'b0;
+            lock_count_valid <= 1'b0;
+
+            if (restart) begin
+                state     <= SEARCH_TAP;
+                wait_left <= 14'(TAP_CYCLES);
+                cal       <= 1'b1;
+                sel_lo    <= 1'b0;
+                sel_hi    <= 1'b0;
+                running   <= 1'b0;
+                cal_done  <= 1'b0;
+                cal_fail  <= 1'b0;
+            end else begin
+                unique case (state)
+                    // Wait for the bias, with vctrl held at the mid tap
+                    BIAS_SETTLE: begin
+                        if (wait_left != '0)
+                            wait_left <= wait_left - 14'd1;
+                        else begin
+                            state     <= SEARCH_TAP;
+                            wait_left <= 14'(TAP_CYCLES);
+                        end
+                    end
+
+                    // Settle on the mid tap, then try every band
+                    SEARCH_TAP: begin
+                        if (wait_left != '0)
+                            wait_left <= wait_left - 14'd1;
+                        else if (band_override_enable) begin
+                            band      <= band_override;
+                            sel_lo    <= 1'b1;
+                            state     <= LOW_TAP;
+                            wait_left <= 14'(TAP_CYCLES);
+                        end else begin
+                            band         <= 3'd0;
+                            search_clear <= 1'b1;
+                            state        <= SEARCH_BAND;
+                            wait_left    <= 14'(BAND_CYCLES);
+                        end
+                    end
+
+                    SEARCH_BAND: begin
+                        if (wait_left != '0)
+                            wait_left <= wait_left - 14'd1;
+                        else begin
+                            count_start <= 1'b1;
+                            count_long  <= 1'b0;
+                            state       <= SEARCH_COUNT;
+                        end
+                    end
+
+                    SEARCH_COUNT: begin
+                        if (count_done) begin
+                            search_load <= 1'b1;
+                            if (band == 3'd7)
+                                state <= SEARCH_PICK;
+                            else begin
+                                band      <= band + 3'd1;
+                                state     <= SEARCH_BAND;
+                                wait_left <= 14'(BAND_CYCLES);
+                            end
+                        end
+                    end
+
+                    SEARCH_PICK: begin
+                        band <= best_band;
+                        if (!band_found) begin
+                            cal_fail <= 1'b1;
+                            state    <= FAIL;
+                        end else begin
+                            sel_lo    <= 1'b1;
+                            state     <= LOW_TAP;
+                            wait_left <= 14'(TAP_CYCLES);
+                        end
+                    end
+
+                    // Count at the low tap, then at the high tap
+                    LOW_TAP: begin
+                        if (trim_override_enable) begin
+                            trim      <= trim_override;
+                            sel_lo    <= 1'b0;
+                            state     <= CLOSE_TAP;
+                            wait_left <= 14'(TAP_CYCLES);
+                        end else if (wait_left != '0)
+                            wait_left <= wait_left - 14'd1;
+                        else begin
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                            state       <= LOW_COUNT;
+                        end
+                    end
+
+                    LOW_COUNT: begin
+                        if (count_done) begin
+                            count_low <= count;
+                            sel_lo    <= 1'b0;
+                            sel_hi    <= 1'b1;
+                            state     <= HIGH_TAP;
+                            wait_left <= 14'(TAP_CYCLES);
+                        end
+                    end
+
+                    HIGH_TAP: begin
+                        if (wait_left != '0)
+                            wait_left <= wait_left - 14'd1;
+                        else begin
+                            count_start <= 1'b1;
+                            count_long  <= 1'b1;
+                            state       <= HIGH_COUNT;
+                        end
+                    end
+
+                    HIGH_COUNT: begin
+                        if (count_done) begin
+                            count_high <= count;
+                            trim_start <= 1'b1;
+                            state      <= TRIM_PICK;
+                        end
+                    end
+
+                    TRIM_PICK: begin
+                        if (trim_done) begin
+                            if (trim_fail) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end else begin
+                                trim      <= trim_code;
+                                sel_hi    <= 1'b0;
+                                state     <= CLOSE_TAP;
+                                wait_left <= 14'(TAP_CYCLES);
+                            end
+                        end
+                    end
+
+                    // Return to the mid tap before the loop is closed
+                    CLOSE_TAP: begin
+                        if (wait_left != '0)
+                            wait_left <= wait_left - 14'd1;
+                        else begin
+                            cal         <= 1'b0;
+                            running     <= 1'b1;
+                            cal_done    <= 1'b1;
+                            count_start <= 1'b1;
+                            count_long  <= 1'b0;
+                            state       <= RUN;
+                        end
+                    end
+
+                    // Keep counting for the lock detector
+                    RUN: begin
+                        if (count_done) begin
+                            lock_count_valid <= 1'b1;
+                            count_start      <= 1'b1;
+                        end
+                    end
+
+                    // Hold vctrl on the tap with the loop open
+                    FAIL: begin
+                        sel_lo <= 1'b0;
+                        sel_hi <= 1'b0;
+                    end
+
+                    default: state <= FAIL;
+                endcase
+            end
+        end
+    end
+
+endmodule
