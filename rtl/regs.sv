@@ -64,7 +64,7 @@ module regs #(
             if (loss)
                 loss_seen <= 1'b1;
             if (write) begin
-                unique case (address)
+                case (address)
                     3'd0: begin
                         ssc_enable <= write_data[0];
                         restart    <= write_data[1];
@@ -87,7 +87,7 @@ module regs #(
 
     // Read back settings and status
     always_comb begin
-        unique case (address)
+        case (address)
             3'd0:    read_data = {15'd0, ssc_enable};
             3'd1:    read_data = {6'd0, trim_override_enable, trim_override,
                                   band_override_enable, band_override};

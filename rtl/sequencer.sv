@@ -63,7 +63,8 @@ module sequencer #(
     state_t      state;
     logic [13:0] wait_left;
 
-    assign state_code = state;
+    assign state_code  = state;
+    assign search_load = (state == SEARCH_COUNT) && count_done;
 
     // Step through calibration
     always_ff @(posedge clock or negedge rst_n) begin
@@ -73,7 +74,6 @@ module sequencer #(
             count_start      <= 1'b0;
             count_long       <= 1'b0;
             search_clear     <= 1'b0;
-            search_load      <= 1'b0;
             trim_start       <= 1'b0;
             band             <= 3'd3;
             trim             <= 5'd12;
@@ -89,7 +89,6 @@ module sequencer #(
         end else begin
             count_start      <= 1'b0;
             search_clear     <= 1'b0;
-            search_load      <= 1'b0;
             trim_start       <= 1'b0;
             lock_count_valid <= 1'b0;
 
@@ -103,7 +102,7 @@ module sequencer #(
                 cal_done  <= 1'b0;
                 cal_fail  <= 1'b0;
             end else begin
-                unique case (state)
+                case (state)
                     // Wait for the bias, with vctrl held at the mid tap
                     BIAS_SETTLE: begin
                         if (wait_left != '0)
@@ -143,7 +142,6 @@ module sequencer #(
 
                     SEARCH_COUNT: begin
                         if (count_done) begin
-                            search_load <= 1'b1;
                             if (band == 3'd7)
                                 state <= SEARCH_PICK;
                             else begin

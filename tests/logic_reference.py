@@ -86,3 +86,105 @@ class LoopLogic:
         elif advance:
             self.k = self.mash.advance(self.fraction, self.integer_part)
         return self.se, self.so, self.odd_req
+
+
+# Loop around the whole logic
+
+REF_PERIOD_PS = 40000
+VDD_NOMINAL = 1.8
+TAPS = {"mid": 0.85, "low": 0.70, "high": 1.00}
+PUMP_UNIT = 2.5e-6
+FILTER_R = 11e3
+FILTER_C1 = 240e-12
+
+
+def geometric_bands(first_hz, ratio):
+    """Mid-tap frequencies of the eight bands, code 0 fastest."""
+    return [first_hz / ratio ** band for band in range(8)]
+
+
+# Plan figures for each corner until the fitted model takes their place
+CORNERS = {
+    "tt": {"vdd": 1.80, "kvco": 250e6, "bands": geometric_bands(874.6e6, 1.045),
+           "reset_s": 250e-12, "dlygate_ps": 600},
+    "ss": {"vdd": 1.71, "kvco": 210e6, "bands": geometric_bands(777e6, 1.05),
+           "reset_s": 450e-12, "dlygate_ps": 975},
+    "ff": {"vdd": 1.89, "kvco": 420e6, "bands": geometric_bands(1000e6, 1.045),
+           "reset_s": 200e-12, "dlygate_ps": 350},
+}
+
+
+class Oscillator:
+    """Ring, pump and filter of one corner as the logic sees them."""
+
+    def __init__(self, vdd, kvco, bands, reset_s, dlygate_ps, held_hz=None):
+        self.vdd = vdd
+        self.kvco = kvco
+        self.bands = list(bands)
+        self.reset_s = reset_s
+        self.dlygate_ps = dlygate_ps
+        self.held_hz = held_hz
+
+    @classmethod
+    def corner(cls, name, **changes):
+        settings = dict(CORNERS[name])
+        settings.update(changes)
+        return cls(**settings)
+
+    def tap(self, name):
+        """Calibration tap voltage, which follows vdd."""
+        return TAPS[name] * self.vdd / VDD_NOMINAL
+
+    def frequency(self, band, vctrl):
+        if self.held_hz is not None:
+            return self.held_hz
+        return self.bands[band] + self.kvco * (vctrl - self.tap("mid"))
+
+    def pump_current(self, code):
+        """Pump current of a trim code, whose unit follows vref and so vdd."""
+        return (8 + code) * PUMP_UNIT * self.vdd / VDD_NOMINAL
+
+    def tick_period_ps(self, band, vctrl):
+        return 10e12 / self.frequency(band, vctrl)
+
+
+def complementary(se, so):
+    """True where the two muxes hold opposite phases, which stops clk_div."""
+    return (2 * so + 1 - 2 * se) % PHASES == PHASES // 2
+
+
+def valid_select(se, so):
+    return 0 <= se <= 4 and 0 <= so <= 4 and not complementary(se, so)
+
+
+class PhaseDetector:
+    """Tristate PFD pairing ref and fb edges, with its reset pulse."""
+
+    def __init__(self, reset_ps):
+        self.reset_ps = reset_ps
+        self.ref_time = None
+        self.fb_time = None
+        self.reset_time = None
+
+    def ref_edge(self, time):
+        """Return the phase error in ps once both edges are in, else None."""
+        if self.reset_time is not None or self.ref_time is not None:
+            return None
+        self.ref_time = time
+        return self._pair(time)
+
+    def fb_edge(self, time):
+        if self.reset_time is not None or self.fb_time is not None:
+            return None
+        self.fb_time = time
+        return self._pair(time)
+
+    def _pair(self, time):
+        if self.ref_time is None or self.fb_time is None:
+            return None
+        error = self.fb_time - self.ref_time
+        self.reset_time = time + self.reset_ps
+        return error
+
+    def reset(self):
+        self.ref_time = self.fb_time = self.reset_time = None
