@@ -114,9 +114,6 @@ class Bench:
 
     def update_mux(self):
         dut = self.dut
-        if resolved(dut.rstb) == 0:
-            self.mux = (0, 0)
-            return
         se, so = resolved(dut.se), resolved(dut.so)
         if se is not None and so is not None:
             self.mux = (se, so)
@@ -227,7 +224,6 @@ class Bench:
         target = 10.0 - self.random.random() * 10.0
         tick_index = 0
         fall_time = None
-        phase = active_phase(*self.mux, 0)
         self.update_mux()
         parity = resolved(dut.odd_req) or 0
         phase = active_phase(self.mux[0], self.mux[1], parity)
@@ -237,6 +233,8 @@ class Bench:
         up_stretch_end = None
         self.up_pulses, self.dn_pulses = [], []
         up_rise = dn_rise = None
+        completed = 0.0
+        self.ref_vco_cycles = []
 
         def next_rise():
             return anchor_time + (target - anchor_cycles) / frequency * 1e12
@@ -272,6 +270,8 @@ class Bench:
             if kind == "ref":
                 cycle = self.ref_cycle(round(time))
                 next_ref += REF_PERIOD_PS
+                self.ref_vco_cycles.append(
+                    (cycle, completed + anchor_cycles + (time - anchor_time) * frequency * 1e-12))
                 if up_rise is None:
                     dut.up.value = 1
                     up_rise = time
@@ -283,6 +283,7 @@ class Bench:
                         up_stretch_end = pulse_end + 5000
             elif kind == "rise":
                 tick_index += 1
+                completed += target
                 retune(time, frequency)
                 anchor_cycles = 0.0
                 target = 10.0
@@ -442,3 +443,267 @@ async def cold_start_ss(dut):
 async def cold_start_ff(dut):
     """Cold start through search, trim and lock at ff."""
     await cold_start(dut, "ff")
+
+
+# Quick start with the band and trim set by the override register
+
+def overrides(band, code):
+    return band | 1 << 3 | code << 4 | 1 << 9
+
+
+async def locked_start(dut, oscillator, band=3, code=12):
+    bench = Bench(dut, oscillator)
+    await bench.start(overrides=overrides(band, code))
+    await bench.calibrate()
+    await bench.wait_state(lambda: resolved(dut.lock) == 1, 40_000_000, "lock")
+    return bench
+
+
+def moving_average(values, length):
+    sums = [0]
+    for value in values:
+        sums.append(sums[-1] + value)
+    return [(sums[i + length] - sums[i]) / length for i in range(len(values) - length + 1)]
+
+
+def spread_ppm(bench, start_cycle):
+    """Down-spread from the oscillator's frequency averaged over ten reference cycles."""
+    cycles = [(c, n) for c, n in bench.ref_vco_cycles if c >= start_cycle]
+    frequencies = [(cycles[i + 10][1] - cycles[i][1]) / (10 * REF_PERIOD_PS * 1e-12)
+                   for i in range(len(cycles) - 10)]
+    return (1 - min(frequencies) / max(frequencies)) * 1e6, max(frequencies)
+
+
+def profile_peaks(steps, period):
+    """Positions and values of the peaks of the averaged step count, one each period."""
+    average = moving_average(steps, 50)
+    peaks = []
+    for start in range(0, len(average) - period + 1, period):
+        window = average[start:start + period]
+        index = max(range(len(window)), key=window.__getitem__)
+        peaks.append((start + index, window[index]))
+    return peaks
+
+
+async def run_spread(dut, bench, depth_word, profiles):
+    await bench.write(DEPTH, depth_word)
+    await bench.write(CONTROL, 1)
+    enabled_cycle = bench.ref_cycle(now_ps())
+    first_step = len(bench.steps)
+    await bench.run_cycles(int(profiles * 825) + 40)
+    return enabled_cycle, bench.steps[first_step:]
+
+
+@cocotb.test()
+async def ssc_depth_period(dut):
+    """SSC at the default depth and period: the spread's depth and period."""
+    bench = await locked_start(dut, Oscillator.corner("tt"))
+    enabled_cycle, steps = await run_spread(dut, bench, 23593, 3.2)
+    depth = 23593 / 16384
+
+    # Skip the first profile's start, then read whole periods
+    steps = steps[60:]
+    peaks = profile_peaks(steps, 825)
+    spacings = [b[0] - a[0] for a, b in zip(peaks, peaks[1:])]
+    ppm, top = spread_ppm(bench, enabled_cycle + 100)
+    sums = [sum(steps[i:i + 825]) for i in range(0, len(steps) - 825, 97)]
+    dut._log.info("peaks %s, spacing %s, spread %.0f ppm below %.3f MHz, sums %s",
+                  [(p, round(v, 3)) for p, v in peaks], spacings, ppm, top / 1e6, sums)
+    expected_sum = depth * 825 / 2
+    assert all(abs(total - expected_sum) <= 3 for total in sums), f"steps per period {sums}"
+    assert all(abs(spacing - 825) <= 12 for spacing in spacings), f"peak spacing {spacings}"
+    assert all(abs(value - depth) <= 0.1 for _, value in peaks), f"peaks {peaks}"
+    assert 4400 <= ppm <= 5000, f"spread {ppm:.0f} ppm"
+    assert not bench.losses, f"loss of lock at cycles {bench.losses}"
+    assert not bench.faults, bench.faults
+
+
+@cocotb.test()
+async def lock_rules(dut):
+    """Three failed cycles keep lock, four lose it, and lock returns after 64 clean ones."""
+    bench = await locked_start(dut, Oscillator.corner("tt"))
+    await bench.run_cycles(100)
+    start = bench.ref_cycle(now_ps()) + 5
+    bench.stretch_cycles = set(range(start, start + 3))
+    await bench.run_cycles(100)
+    assert not bench.losses, f"loss after three failed cycles at {bench.losses}"
+    start = bench.ref_cycle(now_ps()) + 5
+    bench.stretch_cycles = set(range(start, start + LOSS_CYCLES))
+    await bench.run_cycles(30)
+    assert len(bench.losses) == 1, f"losses {bench.losses} after four failed cycles from {start}"
+    dut._log.info("loss at cycle %d after failed cycles %d to %d", bench.losses[0], start,
+                  start + LOSS_CYCLES - 1)
+    assert bench.losses[0] == start + LOSS_CYCLES + 1, "loss not on the fourth failed cycle"
+    assert (await bench.read(STATUS)) & 2, "loss flag not set"
+    await bench.run_cycles(100)
+    assert len(bench.lock_rises) == 2, f"lock rises {bench.lock_rises}"
+    bench.check_lock_timing()
+    await bench.write(CONTROL, 4)
+    assert not (await bench.read(STATUS)) & 2, "loss flag not cleared"
+    assert not bench.faults, bench.faults
+
+
+async def start_from_dead_mux(dut, mux):
+    bench = Bench(dut, Oscillator.corner("tt"))
+    await bench.start(mux=mux)
+    await bench.calibrate()
+    counts = bench.check_search()
+    assert resolved(dut.cal_fail) == 0 and resolved(dut.sequence_control.cal_done) == 1
+    dut._log.info("search from mux %s finished with counts %s, band %d", mux, counts,
+                  int(dut.band.value))
+
+
+@cocotb.test()
+async def start_invalid_select(dut):
+    """Selects that are invalid at power-up: the search still finishes."""
+    await start_from_dead_mux(dut, (7, 6))
+
+
+@cocotb.test()
+async def start_complementary_pair(dut):
+    """The idle mux holding the complement of the active phase: the search still finishes."""
+    await start_from_dead_mux(dut, (0, 2))
+
+
+@cocotb.test()
+async def ssc_off_no_step(dut):
+    """SSC on for 1.5 profiles, then off: no step in 10,000 reference cycles."""
+    bench = await locked_start(dut, Oscillator.corner("tt"))
+    await run_spread(dut, bench, 23593, 1.5)
+    assert any(bench.steps), "no step while SSC was on"
+    await bench.write(CONTROL, 0)
+    off_at = len(bench.steps)
+
+    # The profile ends at its next zero, at most one period later
+    await bench.run_cycles(825 + 40)
+    last = max([i for i, s in enumerate(bench.steps) if s] or [0])
+    quiet_from = len(bench.steps)
+    dut._log.info("last step %d cycles after the write", last - off_at)
+    await bench.run_cycles(10_000)
+    late = [s for s in bench.steps[quiet_from:] if s]
+    dut._log.info("%d steps in %d cycles after the profile ended", len(late),
+                  len(bench.steps) - quiet_from)
+    assert len(bench.steps) - quiet_from >= 10_000
+    assert not late, f"{len(late)} steps after SSC was off"
+    assert last - off_at <= 825, "steps went on past the end of the profile"
+    assert not bench.losses, f"loss of lock at cycles {bench.losses}"
+
+
+@cocotb.test()
+async def depth_clamp_period_change(dut):
+    """Depth of all ones is clamped below 2.0, and a period change waits for k = 0."""
+    bench = await locked_start(dut, Oscillator.corner("tt"))
+    profile = dut.spread
+    await bench.write(DEPTH, 0xFFFF)
+    await bench.write(CONTROL, 1)
+
+    # Watch the profile and the modulator on every advance
+    wraps, largest_k, steps = [], 0, set()
+    period_written = False
+    count = 0
+    while len(wraps) < 4 and count < 4000:
+        await RisingEdge(dut.tick)
+        if not int(profile.advance.value):
+            continue
+        count += 1
+        await Timer(1, unit="ps")
+        k_value = int(profile.k.value)
+        largest_k = max(largest_k, k_value)
+        steps.add(dut.modulator.k_out.value.to_signed())
+        if int(profile.active.value) and int(profile.phase.value) == 0:
+            wraps.append(count)
+        if not period_written and wraps and count - wraps[0] == 400:
+            cocotb.start_soon(bench.write(PERIOD, 600))
+            period_written = count
+    lengths = [b - a for a, b in zip(wraps, wraps[1:])]
+    dut._log.info("largest k %.5f, modulator outputs %s, profile lengths %s, period written at %d",
+                  largest_k / 65536, sorted(steps), lengths, period_written - wraps[0])
+    assert largest_k < 2 * 65536, f"k reached {largest_k / 65536}"
+    assert largest_k >= 65536 * 1.99, f"depth clamped to {largest_k / 65536}, not just below 2.0"
+    assert min(steps) >= -1 and max(steps) <= 3, f"modulator output {sorted(steps)}"
+    assert lengths[:3] == [825, 600, 600], f"profile lengths {lengths}"
+
+
+async def calibration_fails(dut, oscillator, what):
+    bench = Bench(dut, oscillator)
+    await bench.start()
+    await bench.calibrate()
+    await bench.run_cycles(200)
+    assert resolved(dut.cal_fail) == 1, f"no cal_fail {what}"
+    assert resolved(dut.cal) == 1 and resolved(dut.sequence_control.running) == 0, "loop closed"
+    assert resolved(dut.lock) == 0 and not bench.closed, "lock or closed loop after cal_fail"
+    return bench
+
+
+@cocotb.test()
+async def gain_too_low(dut):
+    """A gain of 110 MHz/V gives cal_fail."""
+    bench = await calibration_fails(dut, Oscillator.corner("tt", kvco=110e6), "at 110 MHz/V")
+    result = await bench.check_trim()
+    assert result[4] and result[5], f"trim result {result}"
+
+
+@cocotb.test()
+async def gain_too_high(dut):
+    """A gain of 640 MHz/V gives cal_fail."""
+    bench = await calibration_fails(dut, Oscillator.corner("tt", kvco=640e6), "at 640 MHz/V")
+    result = await bench.check_trim()
+    assert result[4] and result[5], f"trim result {result}"
+
+
+@cocotb.test()
+async def no_band_in_reach(dut):
+    """Every band more than 6 % fast: cal_fail with the loop open, band 0 counted at 130 MHz."""
+    oscillator = Oscillator.corner("ff", bands=[1300e6 / 1.05 ** band for band in range(8)])
+    bench = await calibration_fails(dut, oscillator, "with no band within 6 %")
+    counts = bench.check_search()
+    dut._log.info("search counts %s", counts)
+    assert counts[0] == trim.tick_count(1300e6, 256) or abs(counts[0] - 1331) <= 1
+
+
+@cocotb.test()
+async def trim_at_supply_low(dut):
+    """Trim at 450 MHz/V and 1.71 V gives the rule's code."""
+    oscillator = Oscillator.corner("ss", kvco=450e6)
+    bench = Bench(dut, oscillator)
+    await bench.start()
+    await bench.calibrate()
+    band = int(dut.band.value)
+    result = await bench.check_trim()
+    low = oscillator.frequency(band, oscillator.tap("low"))
+    high = oscillator.frequency(band, oscillator.tap("high"))
+    ideal_code, _ = trim.trim_code_from_frequencies(low, high)
+    dut._log.info("counts %d and %d, code %d, rule %d, rule from frequencies %d",
+                  result[0], result[1], result[2], result[3], ideal_code)
+    assert result[2] == result[3] == ideal_code and not result[5]
+
+
+@cocotb.test()
+async def fast_vco_no_lock(dut):
+    """VCO held 0.9 % fast: fb leads ref without bound and lock is never read."""
+    oscillator = Oscillator.corner("tt", held_hz=750e6 * 1.009)
+    bench = Bench(dut, oscillator)
+    await bench.start(overrides=overrides(3, 12))
+    await bench.calibrate()
+    await bench.wait_state(lambda: bench.closed, 2_000_000, "closed loop")
+    await bench.run_cycles(3000)
+    first = bench.ref_cycle(bench.closed_time) + 2
+    last = bench.ref_cycle(now_ps()) - 2
+    run = longest = 0
+    for cycle in range(first, last):
+        run = run + 1 if bench.clean(cycle) else 0
+        longest = max(longest, run)
+    dut._log.info("longest clean run %d cycles in %d, lock rises %s", longest, last - first,
+                  bench.lock_rises)
+    assert not bench.lock_rises, f"lock read at cycles {bench.lock_rises}"
+
+
+@cocotb.test()
+async def full_depth_ff(dut):
+    """Full depth for three profiles with ff pulse widths: no loss of lock."""
+    bench = await locked_start(dut, Oscillator.corner("ff"), band=7, code=3)
+    await run_spread(dut, bench, 23593, 3.0)
+    errors = [end - start for start, end in bench.up_pulses + bench.dn_pulses]
+    dut._log.info("longest pump pulse %.0f ps, chain delay %d ps", max(errors), bench.delay_ps)
+    assert not bench.losses, f"loss of lock at cycles {bench.losses}"
+    assert resolved(dut.lock) == 1
