@@ -84,7 +84,10 @@ class Bench:
         await FallingEdge(dut.ref_clock)
         dut.rst_n.value = 1
         if overrides is not None:
+            for _ in range(4):
+                await RisingEdge(dut.ref_clock)
             await self.write(OVERRIDES, overrides)
+            assert await self.read(OVERRIDES) == overrides, "override register not written"
         cocotb.start_soon(self.watch_taps())
         cocotb.start_soon(self.watch_counter())
         cocotb.start_soon(self.watch_lock())
@@ -455,6 +458,7 @@ async def locked_start(dut, oscillator, band=3, code=12):
     bench = Bench(dut, oscillator)
     await bench.start(overrides=overrides(band, code))
     await bench.calibrate()
+    assert not bench.windows, "calibration counted with both overrides set"
     await bench.wait_state(lambda: resolved(dut.lock) == 1, 40_000_000, "lock")
     return bench
 
