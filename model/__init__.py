@@ -1,1 +1,1 @@
-"""isospan edge-by-edge loop model"""
+"""isospan loop model"""

@@ -1,0 +1,115 @@
+"""Fitted loop parameters"""
+
+import dataclasses
+import json
+from typing import List, Optional
+
+import numpy as np
+
+from . import trim
+
+BANDS = 8
+
+
+@dataclasses.dataclass
+class LoopParams:
+    """Loop parameters of one corner and sample, in SI units."""
+
+    corner: str
+    temp: float
+    vdd: float
+    vctrl: List[float]
+    frequency: List[List[float]]
+    icp_up: float
+    icp_down: float
+    trim_code: int
+    band: int
+    reset_up: float
+    reset_down: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    spacing_error: List[float] = dataclasses.field(default_factory=lambda: [0.0] * 10)
+    mux_step_error: float = 0.0
+    ladder_ohm: float = 5e3
+    other_temp: Optional[float] = None
+    other_frequency: Optional[List[List[float]]] = None
+    fref: float = trim.FREF
+    divide: int = 30
+    runs: dict = dataclasses.field(default_factory=dict)
+    note: str = ""
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        grid = np.asarray(self.vctrl, dtype=float)
+        table = np.asarray(self.frequency, dtype=float)
+        if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+            raise ValueError("vctrl grid must rise strictly and hold two points or more")
+        if table.shape != (BANDS, len(grid)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ValueError("frequency table must be eight finite positive curves on the vctrl grid")
+        if self.other_frequency is not None:
+            other = np.asarray(self.other_frequency, dtype=float)
+            if other.shape != table.shape or not np.all(np.isfinite(other)) or np.any(other <= 0):
+                raise ValueError("other-end frequency table must match the corner's")
+        scalars = [self.icp_up, self.icp_down, self.r_ohm, self.c1_f, self.c2_f,
+                   self.reset_up, self.reset_down, self.ladder_ohm, self.fref]
+        if not all(np.isfinite(x) and x > 0 for x in scalars):
+            raise ValueError("currents, widths and passives must be finite and positive")
+        if len(self.spacing_error) != 10 or not np.all(np.isfinite(self.spacing_error)):
+            raise ValueError("spacing_error needs ten finite values")
+        if not np.isfinite(self.mux_step_error):
+            raise ValueError("mux_step_error must be finite")
+        if not 0 <= self.band < BANDS or not 0 <= self.trim_code < trim.CODES:
+            raise ValueError("band or trim code out of range")
+
+    def icp(self, code=None):
+        """Up and down pump currents at a trim code, scaled from the measured code."""
+        code = self.trim_code if code is None else int(code)
+        scale = (trim.BASE_UNITS + code) / (trim.BASE_UNITS + self.trim_code)
+        return self.icp_up * scale, self.icp_down * scale
+
+    def curve(self, band=None, other_end=False):
+        table = self.other_frequency if other_end else self.frequency
+        if table is None:
+            raise ValueError("no other-end curves in these parameters")
+        return np.asarray(self.vctrl), np.asarray(table[self.band if band is None else band])
+
+    def lock_vctrl(self, target=None, band=None, other_end=False):
+        """Control voltage of the band at the target frequency (750 MHz by default)."""
+        target = self.fref * self.divide if target is None else target
+        v, f = self.curve(band, other_end)
+        if not f[0] < target < f[-1]:
+            raise ValueError("band does not reach %.1f MHz" % (target / 1e6))
+        return float(np.interp(target, f, v))
+
+    def local_gain(self, vctrl, band=None, other_end=False):
+        v, f = self.curve(band, other_end)
+        k = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
+        return float((f[k + 1] - f[k]) / (v[k + 1] - v[k]))
+
+    def to_json(self, path):
+        with open(path, "w") as handle:
+            json.dump(dataclasses.asdict(self), handle, indent=1)
+            handle.write("\n")
+
+    @classmethod
+    def from_json(cls, path):
+        with open(path) as handle:
+            data = json.load(handle)
+        names = {field.name for field in dataclasses.fields(cls)}
+        unknown = set(data) - names
+        if unknown:
+            raise ValueError("unknown parameter keys %s in %s" % (sorted(unknown), path))
+        return cls(**data)
+
+
+def nominal(corner="tt"):
+    """Plan values with a straight 250 MHz/V band curve, for tests and first runs."""
+    grid = np.linspace(0.4, 1.3, 10)
+    frequency = [list(750e6 * (1 - 0.035 * (band - 3)) + 250e6 * (grid - 0.85)) for band in range(BANDS)]
+    return LoopParams(corner=corner, temp=25.0, vdd=1.8, vctrl=list(grid), frequency=frequency,
+                      icp_up=50e-6, icp_down=50e-6, trim_code=12, band=3,
+                      reset_up=250e-12, reset_down=250e-12,
+                      r_ohm=11e3, c1_f=240e-12, c2_f=6e-12, note="plan values")
