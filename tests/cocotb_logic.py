@@ -13,9 +13,8 @@ from cocotb.utils import get_sim_time
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
-from logic_reference import (PHASES, REF_PERIOD_PS, FILTER_C1, FILTER_R,  # noqa: E402
-                             Oscillator, PhaseDetector, active_phase, valid_select)
-from model import trim  # noqa: E402
+from logic_reference import PHASES, REF_PERIOD_PS, Oscillator, valid_select  # noqa: E402
+from model import rules, trim  # noqa: E402
 
 TAP_WAIT_PS = 32_000_000
 LOCK_CYCLES = 64
@@ -57,7 +56,7 @@ class Bench:
         self.steps = []
         self.cycle_clean = {}
         self.faults = []
-        self.vctrl = None
+        self.loop = None
         self.stretch_cycles = set()
         self.stop_loop = False
 
@@ -208,133 +207,104 @@ class Bench:
     # Closed loop
 
     async def closed_loop(self):
-        """Step the oscillator edge by edge under the selects, with the pump on vctrl."""
+        """Step the loop model edge by edge under the logic's band, trim and selects."""
         dut = self.dut
-        oscillator = self.oscillator
         band = int(dut.band.value)
         code = int(dut.trim.value)
-        current = oscillator.pump_current(code)
-        detector = PhaseDetector(oscillator.reset_s * 1e12)
         self.closed = True
         self.closed_time = now_ps()
-        self.vctrl = oscillator.tap("mid")
-        frequency = oscillator.frequency(band, self.vctrl)
-
-        # Start the divider at a random phase against ref
-        start = now_ps()
-        anchor_time = float(start)
-        anchor_cycles = 0.0
-        target = 10.0 - self.random.random() * 10.0
-        tick_index = 0
-        fall_time = None
         self.update_mux()
         parity = resolved(dut.odd_req) or 0
-        phase = active_phase(self.mux[0], self.mux[1], parity)
+        phase = rules.active_phase(self.mux[0], self.mux[1], parity)
+
+        # Start from the mid tap with the divider at a random phase against ref
+        first_ref = self.ref_origin + (self.ref_cycle(self.closed_time) + 1) * REF_PERIOD_PS
+        loop = self.oscillator.model(band, code, time=self.closed_time * 1e-12)
+        loop.ref_start = first_ref * 1e-12
+        loop.start_at((first_ref + self.random.uniform(-20000, 20000)) * 1e-12)
+        loop.select = (self.mux[0], self.mux[1], parity)
+        self.loop = loop
+
         cycle_steps = 0
-        next_ref = self.ref_origin + (self.ref_cycle(start) + 1) * REF_PERIOD_PS
-        pulse_end = None
-        up_stretch_end = None
-        self.up_pulses, self.dn_pulses = [], []
+        fall_time = None
         up_rise = dn_rise = None
-        completed = 0.0
+        up_hold = None
+        self.up_pulses, self.dn_pulses = [], []
         self.ref_vco_cycles = []
 
-        def next_rise():
-            return anchor_time + (target - anchor_cycles) / frequency * 1e12
-
-        def retune(time, new_frequency, kick=0.0):
-            nonlocal anchor_time, anchor_cycles, frequency
-            anchor_cycles += (time - anchor_time) * frequency * 1e-12 + kick
-            anchor_time = time
-            frequency = new_frequency
-
-        def charge(error_ps, time):
-            error = error_ps * 1e-12
-            self.vctrl = min(max(self.vctrl + current * error / FILTER_C1, 0.0), oscillator.vdd)
-            kick = oscillator.kvco * current * FILTER_R * error
-            if oscillator.held_hz is not None:
-                kick = 0.0
-            retune(time, oscillator.frequency(band, self.vctrl), kick)
-
-        while not self.stop_loop:
-            rise = next_rise()
-            events = [(rise, "rise"), (next_ref, "ref")]
-            if fall_time is not None:
-                events.append((fall_time, "fall"))
-            if pulse_end is not None:
-                events.append((pulse_end, "reset"))
-            if up_stretch_end is not None:
-                events.append((up_stretch_end, "stretch"))
-            time, kind = min(events)
-            wait = round(time) - now_ps()
+        async def wait_until(time_ps):
+            wait = round(time_ps) - now_ps()
             if wait > 0:
                 await Timer(wait, unit="ps")
 
-            if kind == "ref":
+        def drive_pump(time_ps):
+            nonlocal up_rise, dn_rise
+            if loop.up and up_rise is None:
+                up_rise = time_ps
+                dut.up.value = 1
+            elif not loop.up and up_rise is not None and up_hold is None:
+                self.up_pulses.append((up_rise, time_ps))
+                up_rise = None
+                dut.up.value = 0
+            if loop.down and dn_rise is None:
+                dn_rise = time_ps
+                dut.dn.value = 1
+            elif not loop.down and dn_rise is not None:
+                self.dn_pulses.append((dn_rise, time_ps))
+                dn_rise = None
+                dut.dn.value = 0
+
+        while not self.stop_loop:
+            event = loop.next_event()
+            time = event.time * 1e12
+
+            # Let tick fall, or end a held up pulse, before the event
+            for pending in sorted(t for t in (fall_time, up_hold) if t is not None and t < time):
+                await wait_until(pending)
+                if pending == fall_time:
+                    dut.tick.value = 0
+                    fall_time = None
+                else:
+                    up_hold = None
+                    if not loop.up:
+                        self.up_pulses.append((up_rise, pending))
+                        up_rise = None
+                        dut.up.value = 0
+            await wait_until(time)
+
+            if event.kind == "ref":
                 cycle = self.ref_cycle(round(time))
-                next_ref += REF_PERIOD_PS
-                self.ref_vco_cycles.append(
-                    (cycle, completed + anchor_cycles + (time - anchor_time) * frequency * 1e-12))
-                if up_rise is None:
-                    dut.up.value = 1
-                    up_rise = time
-                error = detector.ref_edge(time)
-                if error is not None:
-                    pulse_end = detector.reset_time
-                    charge(error, time)
-                    if cycle in self.stretch_cycles:
-                        up_stretch_end = pulse_end + 5000
-            elif kind == "rise":
-                tick_index += 1
-                completed += target
-                retune(time, frequency)
-                anchor_cycles = 0.0
-                target = 10.0
+                self.ref_vco_cycles.append((cycle, loop.theta))
+                drive_pump(time)
+                if cycle in self.stretch_cycles:
+                    up_hold = time + 5000
+            elif event.kind == "tick":
                 dut.tick.value = 1
-                fall_time = time + 5.0 / frequency * 1e12
-                if tick_index % 3 == 0:
+                fall_time = time + 5e12 / loop.frequency()
+                if event.fb:
                     self.steps.append(cycle_steps)
                     cycle_steps = 0
-                    if dn_rise is None:
-                        dut.dn.value = 1
-                        dn_rise = time
-                    error = detector.fb_edge(time)
-                    if error is not None:
-                        pulse_end = detector.reset_time
-                        charge(error, time)
-            elif kind == "fall":
-                dut.tick.value = 0
-                fall_time = None
+                    drive_pump(time)
+
+                # Hand the new selects to the model
+                await Timer(100, unit="ps")
                 se, so, odd = resolved(dut.se), resolved(dut.so), resolved(dut.odd_req)
                 if None in (se, so, odd):
                     self.faults.append("unknown select in the closed loop")
                     continue
-                new_phase = active_phase(se, so, odd)
+                loop.set_select(se, so, odd)
+                new_phase = rules.active_phase(se, so, odd)
                 move = (new_phase - phase) % PHASES
                 if move == PHASES - 1:
-                    target -= 0.1
                     cycle_steps += 1
                 elif move == 1:
-                    target += 0.1
                     cycle_steps -= 1
                 elif move != 0:
                     self.faults.append(f"phase jumped by {move}")
                 phase = new_phase
                 self.mux = (se, so)
-            elif kind == "reset":
-                pulse_end = None
-                dut.dn.value = 0
-                if up_rise is not None:
-                    self.up_pulses.append((up_rise, time if up_stretch_end is None else up_stretch_end))
-                if dn_rise is not None:
-                    self.dn_pulses.append((dn_rise, time))
-                if up_stretch_end is None:
-                    dut.up.value = 0
-                up_rise = dn_rise = None
-                detector.reset()
-            elif kind == "stretch":
-                up_stretch_end = None
-                dut.up.value = 0
+            else:
+                drive_pump(time)
 
     def clean(self, cycle):
         """Whether the lock detector should read this reference cycle as clean."""
@@ -423,7 +393,7 @@ async def cold_start(dut, corner):
     locked_at = now_ps()
     await bench.run_cycles(600)
     dut._log.info("lock %.2f us after the loop closed, vctrl %.3f V",
-                  (locked_at - bench.closed_time) / 1e6, bench.vctrl)
+                  (locked_at - bench.closed_time) / 1e6, bench.loop.vctrl)
     assert not bench.losses, f"loss of lock at cycles {bench.losses}"
     assert not bench.faults, bench.faults
     bench.check_lock_timing()
@@ -706,8 +676,10 @@ async def fast_vco_no_lock(dut):
 async def full_depth_ff(dut):
     """Full depth for three profiles with ff pulse widths: no loss of lock."""
     bench = await locked_start(dut, Oscillator.corner("ff"), band=7, code=3)
-    await run_spread(dut, bench, 23593, 3.0)
-    errors = [end - start for start, end in bench.up_pulses + bench.dn_pulses]
-    dut._log.info("longest pump pulse %.0f ps, chain delay %d ps", max(errors), bench.delay_ps)
+    enabled_cycle, _ = await run_spread(dut, bench, 23593, 3.0)
+    enabled = bench.ref_origin + enabled_cycle * REF_PERIOD_PS
+    widths = [end - start for start, end in bench.up_pulses + bench.dn_pulses if start > enabled]
+    dut._log.info("longest pump pulse %.0f ps over %d pulses with SSC on, chain delay %d ps",
+                  max(widths), len(widths), bench.delay_ps)
     assert not bench.losses, f"loss of lock at cycles {bench.losses}"
     assert resolved(dut.lock) == 1

@@ -1,5 +1,8 @@
 """Reference rules of the step logic, cycle by cycle."""
 
+import sys
+from pathlib import Path
+
 FRACTION_BITS = 16
 PHASES = 10
 
@@ -90,12 +93,22 @@ class LoopLogic:
 
 # Loop around the whole logic
 
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.loop import LoopModel  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+
 REF_PERIOD_PS = 40000
+NOMINAL_HZ = 750e6
 VDD_NOMINAL = 1.8
 TAPS = {"mid": 0.85, "low": 0.70, "high": 1.00}
 PUMP_UNIT = 2.5e-6
 FILTER_R = 11e3
 FILTER_C1 = 240e-12
+FILTER_C2 = 6e-12
+VCTRL_GRID = [0.3 + 0.1 * i for i in range(12)]
 
 
 def geometric_bands(first_hz, ratio):
@@ -147,44 +160,36 @@ class Oscillator:
     def tick_period_ps(self, band, vctrl):
         return 10e12 / self.frequency(band, vctrl)
 
+    def params(self, band, code):
+        """Loop model parameters with straight band curves through the mid tap."""
+        mid = self.tap("mid")
+        frequency = [[f + self.kvco * (v - mid) for v in VCTRL_GRID] for f in self.bands]
+        current = self.pump_current(code)
+        return LoopParams(corner="plan", temp=25.0, vdd=self.vdd, vctrl=VCTRL_GRID,
+                          frequency=frequency, icp_up=current, icp_down=current,
+                          trim_code=code, band=band, reset_up=self.reset_s,
+                          reset_down=self.reset_s, r_ohm=FILTER_R, c1_f=FILTER_C1,
+                          c2_f=FILTER_C2, note="plan figures")
+
+    def model(self, band, code, time):
+        """Loop model released from the mid tap at time (s)."""
+        loop = LoopModel(self.params(band, code), band=band, trim_code=code,
+                         vctrl=self.tap("mid"), time=time)
+        if self.held_hz is not None:
+            loop.set_vco(hold=self.held_hz / NOMINAL_HZ - 1)
+        return loop
+
 
 def complementary(se, so):
     """True where the two muxes hold opposite phases, which stops clk_div."""
     return (2 * so + 1 - 2 * se) % PHASES == PHASES // 2
 
 
+def decode(code):
+    """Phase pair of a 3-bit mux code; codes 5 to 7 alias codes 0 to 2."""
+    return code - 5 if code > 4 else code
+
+
 def valid_select(se, so):
-    return 0 <= se <= 4 and 0 <= so <= 4 and not complementary(se, so)
-
-
-class PhaseDetector:
-    """Tristate PFD pairing ref and fb edges, with its reset pulse."""
-
-    def __init__(self, reset_ps):
-        self.reset_ps = reset_ps
-        self.ref_time = None
-        self.fb_time = None
-        self.reset_time = None
-
-    def ref_edge(self, time):
-        """Return the phase error in ps once both edges are in, else None."""
-        if self.reset_time is not None or self.ref_time is not None:
-            return None
-        self.ref_time = time
-        return self._pair(time)
-
-    def fb_edge(self, time):
-        if self.reset_time is not None or self.fb_time is not None:
-            return None
-        self.fb_time = time
-        return self._pair(time)
-
-    def _pair(self, time):
-        if self.ref_time is None or self.fb_time is None:
-            return None
-        error = self.fb_time - self.ref_time
-        self.reset_time = time + self.reset_ps
-        return error
-
-    def reset(self):
-        self.ref_time = self.fb_time = self.reset_time = None
+    """Whether the mux passes a clock with these codes."""
+    return not complementary(decode(se), decode(so))
