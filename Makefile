@@ -30,5 +30,10 @@ loop:
 	@mkdir -p doc/plots
 	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
 
+# Logic bench: cocotb cases around the loop model and the reset test
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
 clean:
 	rm -rf build
