@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "tests"))
 RUNS = {
     "tt": (600, ["cold_start_tt", "ssc_depth_period", "lock_rules", "start_invalid_select",
                  "start_complementary_pair", "ssc_off_no_step", "depth_clamp_period_change",
-                 "gain_too_low", "gain_too_high", "no_band_in_reach"]),
+                 "gain_too_low", "gain_too_high", "no_band_in_reach",
+                 "count_off_loses_lock"]),
     "ss": (975, ["cold_start_ss", "trim_at_supply_low", "fast_vco_no_lock"]),
     "ff": (350, ["cold_start_ff", "full_depth_ff"]),
 }

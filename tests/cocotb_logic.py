@@ -58,6 +58,7 @@ class Bench:
         self.faults = []
         self.loop = None
         self.stretch_cycles = set()
+        self.extra_tick_every = None
         self.stop_loop = False
 
     # Reset and clocks
@@ -229,6 +230,8 @@ class Bench:
         fall_time = None
         up_rise = dn_rise = None
         up_hold = None
+        extra_due = False
+        extra_rise = extra_fall = None
         self.up_pulses, self.dn_pulses = [], []
         self.ref_vco_cycles = []
 
@@ -258,12 +261,26 @@ class Bench:
             event = loop.next_event()
             time = event.time * 1e12
 
-            # Let tick fall, or end a held up pulse, before the event
-            for pending in sorted(t for t in (fall_time, up_hold) if t is not None and t < time):
+            # Let tick fall, end a held up pulse or add a tick before the event
+            while True:
+                due = [t for t in (fall_time, up_hold, extra_rise, extra_fall)
+                       if t is not None and t < time]
+                if not due:
+                    break
+                pending = min(due)
                 await wait_until(pending)
                 if pending == fall_time:
                     dut.tick.value = 0
                     fall_time = None
+                    if extra_due:
+                        extra_due = False
+                        extra_rise, extra_fall = pending + 2000, pending + 4000
+                elif pending == extra_rise:
+                    dut.tick.value = 1
+                    extra_rise = None
+                elif pending == extra_fall:
+                    dut.tick.value = 0
+                    extra_fall = None
                 else:
                     up_hold = None
                     if not loop.up:
@@ -278,6 +295,8 @@ class Bench:
                 drive_pump(time)
                 if cycle in self.stretch_cycles:
                     up_hold = time + 5000
+                if self.extra_tick_every and cycle % self.extra_tick_every == 0:
+                    extra_due = True
             elif event.kind == "tick":
                 dut.tick.value = 1
                 fall_time = time + 5e12 / loop.frequency()
@@ -683,3 +702,25 @@ async def full_depth_ff(dut):
                   max(widths), len(widths), bench.delay_ps)
     assert not bench.losses, f"loss of lock at cycles {bench.losses}"
     assert resolved(dut.lock) == 1
+
+
+@cocotb.test()
+async def count_off_loses_lock(dut):
+    """A tick count 0.5 % high keeps lock and one 2 % high loses it, with clean pump pulses."""
+    bench = await locked_start(dut, Oscillator.corner("tt"))
+
+    # Add one tick pulse every 64 reference cycles, four in a 256-cycle window
+    bench.extra_tick_every = 64
+    await bench.run_cycles(1100)
+    assert not bench.losses, f"loss at cycles {bench.losses} with a count 0.5 % high"
+
+    # Then one every 16 cycles, sixteen in a window
+    bench.extra_tick_every = 16
+    switched = bench.ref_cycle(now_ps())
+    await bench.run_cycles(600)
+    failed = [c for c in range(switched, bench.ref_cycle(now_ps()) - 2) if not bench.clean(c)]
+    dut._log.info("losses %s after cycle %d, failed pump cycles %d", bench.losses, switched,
+                  len(failed))
+    assert bench.losses and bench.losses[0] - switched <= 2 * 256 + 80, \
+        f"no loss within two windows of a count 2 % high (losses {bench.losses})"
+    assert not failed, f"pump cycles failed at {failed[:5]}, so the count rule was not alone"
