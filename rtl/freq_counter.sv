@@ -52,8 +52,9 @@ module freq_counter #(
             end else if (waiting) begin
                 waited <= waited + 7'd1;
 
-                // The tick count has stopped once the toggle is seen, so its bits
-                // are stable and can be read across the domain boundary.
+                // Read the stopped tick count, or give zero if tick never ran
+                // The count has stopped once the toggle is seen, so its bits are
+                // stable and can be read across the domain boundary.
                 if (done_sync != done_seen) begin
                     count   <= tick_count;
                     done    <= 1'b1;

@@ -54,8 +54,8 @@ module isospan_logic #(
     logic signed [2:0]     k_step;
 
     // Reset both domains
-    // The tick reset is asserted with the ref reset and released on tick, so
-    // a stopped divider can neither hold nor skip it.
+    // The tick reset is asserted at once with the ref reset and released on
+    // tick, so the tick domain resets even while the divider is stopped.
     reset_sync ref_reset (
         .clock      (ref_clock),
         .rst_n      (rst_n),

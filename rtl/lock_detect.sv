@@ -51,9 +51,9 @@ module lock_detect #(
     end
 
     // Catch fb leading ref by more than the delay
-    // A dn pulse that started a chain delay before ref is high at the
-    // undelayed edge; the late samples miss it because both pulses end
-    // together a reset pulse after ref.
+    // The late samples never see this case, because up and dn both end a reset
+    // pulse after ref. A dn pulse that began more than a chain delay before ref
+    // is still high here.
     always_ff @(posedge ref_clock or negedge rst_n) begin
         if (!rst_n)
             dn_early <= 1'b0;
@@ -63,8 +63,7 @@ module lock_detect #(
 
     // Bring every sample to the next ref edge
     // The late samples settle a chain delay after ref, which leaves almost a
-    // whole reference period; the extra flop also gives the early sample time
-    // to resolve.
+    // whole reference period. The extra flop also lets the early sample resolve.
     always_ff @(posedge ref_clock or negedge rst_n) begin
         if (!rst_n) begin
             up_late_ref  <= 1'b0;

@@ -99,7 +99,7 @@ module profile (
     assign remainder_up   = {1'b0, remainder} + {1'b0, slope_remainder};
     assign remainder_down = $signed({2'b00, remainder}) - $signed({2'b00, slope_remainder});
 
-    // Take new settings only at the top of the triangle, where k is zero
+    // Take new settings only where the triangle starts and k is zero
     assign wrap  = !active || phase == period - 16'd1;
     assign ready = !dividing && request_sync == settings_acknowledge;
 

@@ -244,7 +244,7 @@ module sequencer #(
                         end
                     end
 
-                    // Hold vctrl on the tap with the loop open
+                    // Hold vctrl on the mid tap with the loop open
                     FAIL: begin
                         sel_lo <= 1'b0;
                         sel_hi <= 1'b0;
