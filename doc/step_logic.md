@@ -175,3 +175,7 @@ The cost was measured on a 1 µs transient of the tick source, the seven output 
 | 1 ns | with logic_cosim and `set xtrtol=7` | 3,059 | 3.9 to 4.2 s (2 runs) |
 
 At the fine step of a loop deck the logic adds no time points and about 2 to 4 s for each simulated microsecond, within the spread of the runs. With a coarse step the lower trtol adds about a third more time points.
+
+## In the whole logic
+
+In the chip, mash2 and step_ctrl sit in `isospan_logic` beside the profile, which feeds mash2 its fraction and integer part and its enable. `tick_rst_n` from a second reset synchroniser resets them. The whole logic, its registers and its bench are described in `doc/logic.md`.

@@ -1,0 +1,186 @@
+# Clock generator logic
+
+`isospan_logic` is the digital part of the clock generator. After reset it waits for the bias, picks the oscillator band and the pump trim by counting `tick` against the reference, closes the loop and reports lock. While the loop runs it drives the phase selects of the mux, which give the down-spread when SSC is on. It is synthesisable SystemVerilog on the sky130 high-density cells, one module a file in `rtl/`.
+
+| File | Module | Clock | Function |
+|---|---|---|---|
+| `isospan_logic.sv` | isospan_logic | | top, joins the modules below |
+| `sequencer.sv` | sequencer | ref | bias wait, band search, gain trim, close loop, fail state |
+| `freq_counter.sv` | freq_counter | ref and tick | counts tick over 256 or 1024 reference cycles |
+| `band_search.sv` | band_search | ref | keeps the band whose count is closest to 768 |
+| `gain_trim.sv` | gain_trim | ref | pump trim code from the low and high tap counts |
+| `lock_detect.sv` | lock_detect | ref | lock and loss of lock from up, dn and the tick count |
+| `regs.sv` | regs | ref | register port, status, spread settings handed to tick |
+| `profile.sv` | profile | tick | triangular k profile |
+| `mash2.sv` | mash2 | tick | MASH 1-1, described in the step logic page |
+| `step_ctrl.sv` | step_ctrl | tick | idle select, parity request, step spacing |
+| `reset_sync.sv` | reset_sync | either | asynchronous assertion, release on the second edge |
+| `sync2.sv` | sync2 | either | two-flop synchroniser |
+| `delay_chain.sv` | delay_chain | | four kit delay cells in series |
+| `sky130_fd_sc_hd__dlygate4sd3_1.sv` | kit cell | | black box for synthesis, delay model under `SIMULATION` |
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| ref_clock | in | 1 | 25 MHz reference |
+| tick | in | 1 | fvco/10 from div30 |
+| rst_n | in | 1 | asynchronous reset, low active |
+| up, dn | in | 1 each | PFD outputs, for the lock detector |
+| reg_write | in | 1 | register write strobe, sampled on ref_clock |
+| reg_address | in | 3 | register address |
+| reg_write_data | in | 16 | write data |
+| reg_read_data | out | 16 | read data of the addressed register |
+| rstb | out | 1 | reset of div30 and the mux, low during the ref-domain reset |
+| band | out | 3 | oscillator band, code 0 fastest |
+| trim | out | 5 | pump trim code |
+| cal | out | 1 | forces vctrl to vcal while high |
+| sel_lo, sel_hi | out | 1 each | calibration tap, mid when both are low |
+| se, so | out | 3 each | even and odd mux codes |
+| odd_req | out | 1 | 1 selects the odd mux |
+| lock | out | 1 | loop in lock |
+| cal_fail | out | 1 | calibration failed, loop left open |
+
+The parameters `BIAS_CYCLES` (10,000, which is 400 µs) and `TAP_CYCLES` (800, which is 32 µs) set the two waits in reference cycles.
+
+## Start-up sequence
+
+The sequencer runs on ref. It holds `cal` high with the mid tap selected from reset until the loop is closed. Every count starts at least 32 µs after the tap last changed, because vcal reaches C1 through the ladder and R with a time constant of up to 4 µs.
+
+| State | Code | Tap | What it does | Reference cycles |
+|---|---|---|---|---|
+| BIAS_SETTLE | 0 | mid | waits for the bias | 10,000 |
+| SEARCH_TAP | 1 | mid | waits after the tap change | 800 |
+| SEARCH_BAND, SEARCH_COUNT | 2, 3 | mid | sets band 0 to 7 in turn and counts each | 8 × (16 + 256 + about 6) |
+| SEARCH_PICK | 4 | mid | sets the best band, or fails | 1 |
+| LOW_TAP, LOW_COUNT | 5, 6 | low | waits, then counts | 800 + 1024 |
+| HIGH_TAP, HIGH_COUNT | 7, 8 | high | waits, then counts | 800 + 1024 |
+| TRIM_PICK | 9 | high | computes the code, or fails | 33 |
+| CLOSE_TAP | 10 | mid | waits on the mid tap, which is near the lock point | 800 |
+| RUN | 11 | | `cal` low, lock detector and SSC enabled | |
+| FAIL | 12 | mid | `cal_fail` high, `cal` stays high, loop open | |
+
+A cold start reaches RUN about 700 µs after reset. A band override skips the search and a trim override skips the two trim counts. Writing the restart bit starts again at SEARCH_TAP.
+
+The band search keeps the band whose 256-cycle count lies closest to 768, ties going to the lower code. It fails when that count is more than 46 away from 768, which is 6 % of 750 MHz. The trim takes the count step between the two 1024-cycle counts and tries the codes 0 to 31, one a cycle, keeping the first code with the least distance of step × (8 + code) from 6144. A step outside 160 to 737 (130 to 600 MHz/V) fails. This is the shared rule of `model/trim.py` exactly, on the logic's own counts.
+
+The counter opens a window of whole reference cycles in the ref domain and counts tick edges while the synchronised window is high, so a count is within one of the ideal value. The tick side is a 14-bit incrementer, which must run at the fastest band's tick rate during the search (about 130 MHz at ff and −40 °C). If tick never runs, the count reads zero after a timeout of 64 reference cycles, so a dead oscillator ends in `cal_fail` instead of a hung search.
+
+## Lock detection
+
+The detector samples up and dn with ref delayed by four `sky130_fd_sc_hd__dlygate4sd3_1` in series. A cycle is clean when both are low. It also samples dn, delayed by its own chain of four cells, at the undelayed ref edge, and counts a high as a failed cycle. When fb leads ref, up and dn both end a reset pulse after ref and the delayed samples see nothing, so without this sample a VCO held fast would read as lock between its cycle slips.
+
+| Rule | Value |
+|---|---|
+| lock | 64 clean cycles in a row |
+| loss | 4 failed cycles in a row, or a 256-cycle tick count more than 7 away from 768 (1 %) |
+| delay of the chain | about 1.4 ns at ff and 3.9 ns at ss |
+
+In lock, tick is exactly three times the reference whatever the spread, so the count check needs no correction for SSC. The samples reach the ref domain one cycle later, so lock rises two reference edges after the 64th clean cycle. A loss sets a sticky flag in the status register. The detector then starts counting clean cycles again, and the band and trim are kept.
+
+The chain delay at ff must exceed the longest reset pulse, the phase error of the spread and the setup time together. Synthesis keeps the delay cells as black boxes, so the flow places the kit's cells.
+
+## Registers
+
+The register port is parallel and synchronous to ref_clock. A write takes `reg_address` and `reg_write_data` on the rising ref edge where `reg_write` is high. `reg_read_data` follows `reg_address` combinationally.
+
+| Address | Name | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | control | 0 | read, write | 0 | SSC enable |
+| | | 1 | write | | restart the calibration (reads 0) |
+| | | 2 | write | | clear the loss flag (reads 0) |
+| 1 | overrides | 2:0 | read, write | 0 | band |
+| | | 3 | read, write | 0 | band override enable |
+| | | 8:4 | read, write | 0 | trim code |
+| | | 9 | read, write | 0 | trim override enable |
+| 2 | depth | 15:0 | read, write | 23593 | peak k in 2.14 fixed point (1.44, which is 4800 ppm) |
+| 3 | period | 15:0 | read, write | 825 | profile period in fb cycles (33 µs) |
+| 4 | status | 0 | read | | lock |
+| | | 1 | read | | loss flag, set on a loss of lock |
+| | | 2 | read | | cal_fail |
+| | | 3 | read | | calibration done |
+| | | 6:4 | read | | band |
+| | | 11:7 | read | | trim code |
+| | | 15:12 | read | | sequencer state |
+| 5 | count low | 13:0 | read | | count at the low tap |
+| 6 | count high | 13:0 | read | | count at the high tap |
+| 7 | count last | 13:0 | read | | last count of any window |
+
+SSC runs only while the sequencer is in RUN, so you can set the enable bit before calibration ends.
+
+## Spread profile
+
+The profile gives k(n) = floor(2 × depth × min(n, P − n) / P) in cycle n of a period of P fb cycles, with 16 fractional bits, which is the model's profile exactly. It rises by the slope and its remainder each cycle and falls the same way, so it returns to zero at the end of each period with no drift. The slope is computed by an 18-cycle serial divider on tick whenever new settings arrive.
+
+Enable, depth and period are taken only where k is zero at the start of a period. A change written in mid-profile therefore waits for the end of the running period, and turning SSC off lets the running period finish before mash2 clears its accumulators. Depth values of 2.0 and above are clamped to 1.99994, which keeps the modulator output within −1 to 3. A period below 2 is taken as 2.
+
+## Clock domains and reset
+
+The profile, mash2 and step_ctrl run on tick with an enable once per fb cycle. Every signal that crosses between ref and tick goes through a synchroniser or a handshake.
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| rst_n | pin | ref | reset_sync, asserted at once, released on the second ref edge |
+| tick-domain reset | ref reset | tick | reset_sync on tick |
+| count window | ref | tick | sync2 |
+| end of count | tick | ref | toggle through sync2, then the stopped count is read |
+| spread settings | ref | tick | request and acknowledge toggles through sync2, bundle held stable |
+| up and dn samples | delayed ref | ref | registered again on the next ref edge |
+| early dn sample | dn chain | ref | two flops on ref |
+
+Every flop has an asynchronous reset. rst_n resets the whole logic with no clock running, so a stopped divider can't hold the selects unknown. The tick domain leaves reset on the second tick edge after the ref domain does.
+
+## Verification
+
+`make logic` runs `benches/logic.py`, which builds the logic once in Icarus and runs the cocotb cases of `tests/cocotb_logic.py` in three simulations, one for each delay of the kit cell. It then runs the three reset cases of `tests/cocotb_logic_reset.py`, each in its own simulation so that every flop starts unknown. It prints `failures` (failed cases that are not listed misses) and `reset_unknowns` (unknown output bits after reset, with every register address read), and exits non-zero when a simulation leaves no results. The logic bench in `signoff/isospan.toml` runs the same command at tt only, because no transistor corner bears on it.
+
+The loop around the logic is the model's edge-by-edge `LoopModel`, stepped under the logic's band, trim and selects. During calibration, when vctrl is forced to a tap, tick comes from a clock at the frequency of that band and tap. The model's parameters are plan figures for each corner until the fitted corners are committed.
+
+| Corner | Bands at the mid tap | Gain | Pump unit | Reset pulse | Delay cell |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 874.6 MHz / 1.045^band | 250 MHz/V | 2.5 µA | 250 ps | 600 ps |
+| ss, 1.71 V | 777 MHz / 1.05^band | 210 MHz/V | 2.5 µA × 0.95 | 450 ps | 975 ps |
+| ff, 1.89 V | 1000 MHz / 1.045^band | 420 MHz/V | 2.5 µA × 1.05 | 200 ps | 350 ps |
+
+Every case uses R = 11 kΩ, C1 = 240 pF and C2 = 6 pF.
+
+| Case | Corner | Checks | Result |
+|---|---|---|---|
+| cold_start_tt | tt | band is the rule's pick from the logic's counts, each count within 1 of ideal; code equals the rule; taps mid, low, high, mid with each count 32 µs or more after its tap change; lock, then 600 cycles with no loss; lock rises exactly after 64 clean cycles | counts 896 to 658, band 3 (785 and 751 tie, lower code kept), code 12, lock 4.1 µs after close |
+| cold_start_ss | ss | as cold_start_tt | band 1, code 17, lock 3.7 µs after close |
+| cold_start_ff | ff | as cold_start_tt | band 7, code 3, lock 7.0 µs after close |
+| ssc_depth_period | tt | default depth and period: net steps in every 825-cycle window, peak of the 50-cycle average, peak spacing, spread from the model's frequency over ten cycles | 594 steps a period (594 expected), peaks 1.40 to 1.42, spacing 825 and 835, 4900 ppm, no loss |
+| lock_rules | tt | up held 5 ns longer at the detector for 3 cycles keeps lock, for 4 cycles loses it on the fourth, loss flag set and cleared, lock returns after 64 clean cycles | pass |
+| count_off_loses_lock | tt | one extra tick pulse every 64 cycles (count 0.5 % high) keeps lock, one every 16 cycles (2 %) loses it within two windows, with every pump cycle clean | loss 108 cycles after the change |
+| start_invalid_select | tt | mux starting from codes 7 and 6, search finishes | pass |
+| start_complementary_pair | tt | mux starting from p0 and p5 with clk_div stopped until reset, search finishes | pass |
+| ssc_off_no_step | tt | SSC on for 1.5 profiles, then off: steps end with the running period, none in the next 10,000 cycles | last step 377 cycles after the write, 0 steps |
+| depth_clamp_period_change | tt | depth of all ones: largest k and modulator outputs; period 600 written 400 cycles into a profile | k 1.99994, outputs −1 to 3, periods 825, 600, 600 |
+| gain_too_low, gain_too_high | tt | 110 and 640 MHz/V: cal_fail, loop open, no lock | pass |
+| no_band_in_reach | tt | bands 1300 MHz / 1.05^band: cal_fail, loop open; band 0 counted at a 130 MHz tick | counts 1331 to 946, cal_fail |
+| trim_at_supply_low | ss | 450 MHz/V at 1.71 V: code equals the rule on the logic's counts and on the ideal frequencies | counts 2768 and 3293, code 4 |
+| fast_vco_no_lock | ss | VCO held 0.9 % fast for 3000 cycles with the longest chain: no lock | longest clean run 11 cycles, no lock |
+| full_depth_ff | ff | depth 1.44 for three profiles with the ff reset pulse and the shortest chain: no loss | longest pulse 555 ps against 1400 ps, no loss |
+
+| Reset case | Clocks | Unknown output bits |
+|---|---|---|
+| clocks_still | ref and tick held low, rst_n low | 0 |
+| ref_running_tick_still | ref running, tick held high, reset released | 0 |
+| reset_after_tick_stops | both clocks run, tick stops high, then reset | 0 |
+
+The last whole run gave `failures = 0` and `reset_unknowns = 0` in 159 CPU seconds, and `signoff sim signoff/isospan.toml logic --corner tt` met both rows.
+
+`python3 -m pytest -q tests/test_logic_lint.py` lints both tops with Verilator (every warning on) and synthesises `isospan_logic` with Yosys `read_slang`. It requires no latch, at least 400 flops and the eight delay cells kept. `tests/test_logic_bench.py` checks the bench's counts on recorded results, including a truncated results file, a garbled reset report and a case that did not run, all of which must fail.
+
+Each of these temporary edits, made in a copy, failed the case named.
+
+| Temporary edit | Case that failed |
+|---|---|
+| early dn sample left out of the failed cycle | fast_vco_no_lock (lock read every 111 cycles) |
+| band search keeps a tie (`<=`) | cold_start_tt (band 4 against the rule's 3) |
+| profile takes new settings on any cycle | depth_clamp_period_change |
+| synchronous reset in the sequencer | reset test (54 unknown bits) |
+
+The planted fault `tests/faults/lock_loss_short.patch` compares the loss counter one short, so three failed cycles drop lock. The lock_rules case fails on it, which fails the `logic_bench` row.
+
+The lock_rules and count_off_loses_lock cases drive the detector's inputs directly, holding up high or adding a tick pulse, while the model's loop runs undisturbed. They test the detector's rules, not a fault that the loop itself would make.
