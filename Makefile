@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending loop clean
+.PHONY: check test signoff pending loop model clean
 
 check: test signoff pending
 
@@ -29,6 +29,12 @@ loop:
 	signoff sim signoff/isospan.toml loop_full --corner $(CORNER)
 	@mkdir -p doc/plots
 	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+
+# Model fitted at one corner, then its phase step (RECORD=run.json compares a transistor run)
+model:
+	signoff sim signoff/isospan.toml model --corner $(CORNER) --samples 0
+	cp build/signoff/isospan.sim.model/spec/model/$(CORNER)/model_$(CORNER).json model/corners/$(CORNER).json
+	$(PYTHON) benches/model_step.py model/corners/$(CORNER).json $(RECORD)
 
 clean:
 	rm -rf build

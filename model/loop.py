@@ -321,13 +321,19 @@ class LoopModel:
         self.theta = self.tick_theta - self._theta_after(fb_time - self.time, self._current())
 
 
-def code_for(params, other_end=False):
-    """Band and trim code that the shared rule picks from the fitted curves."""
-    grid, _ = params.curve(0, other_end)
-    mid, low, high = (TAPS[name] * params.vdd for name in ("mid", "low", "high"))
-    counts = [trim.tick_count(np.interp(mid, *params.curve(b, other_end)), trim.SEARCH_CYCLES)
-              for b in range(8)]
+def search_and_trim(vctrl, table, vdd):
+    """Band and trim code that the shared rule picks from eight band curves.
+
+    Returns (band, code, cal_fail).
+    """
+    mid, low, high = (TAPS[name] * vdd for name in ("mid", "low", "high"))
+    counts = [trim.tick_count(np.interp(mid, vctrl, curve), trim.SEARCH_CYCLES) for curve in table]
     band = trim.search_band(counts)
-    v, f = params.curve(band, other_end)
-    code, fail = trim.trim_code_from_frequencies(np.interp(low, v, f), np.interp(high, v, f))
+    code, fail = trim.trim_code_from_frequencies(np.interp(low, vctrl, table[band]),
+                                                 np.interp(high, vctrl, table[band]))
     return band, code, fail
+
+
+def code_for(params):
+    """Band and trim code of the shared rule on the fitted curves."""
+    return search_and_trim(params.vctrl, params.frequency, params.vdd)

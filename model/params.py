@@ -33,7 +33,7 @@ class LoopParams:
     mux_step_error: float = 0.0
     ladder_ohm: float = 5e3
     other_temp: Optional[float] = None
-    other_frequency: Optional[List[List[float]]] = None
+    other_frequency: Optional[List[float]] = None
     fref: float = trim.FREF
     divide: int = 30
     runs: dict = dataclasses.field(default_factory=dict)
@@ -51,8 +51,8 @@ class LoopParams:
             raise ValueError("frequency table must be eight finite positive curves on the vctrl grid")
         if self.other_frequency is not None:
             other = np.asarray(self.other_frequency, dtype=float)
-            if other.shape != table.shape or not np.all(np.isfinite(other)) or np.any(other <= 0):
-                raise ValueError("other-end frequency table must match the corner's")
+            if other.shape != grid.shape or not np.all(np.isfinite(other)) or np.any(other <= 0):
+                raise ValueError("other-end curve of the chosen band must be finite on the vctrl grid")
         scalars = [self.icp_up, self.icp_down, self.r_ohm, self.c1_f, self.c2_f,
                    self.reset_up, self.reset_down, self.ladder_ohm, self.fref]
         if not all(np.isfinite(x) and x > 0 for x in scalars):
@@ -71,10 +71,12 @@ class LoopParams:
         return self.icp_up * scale, self.icp_down * scale
 
     def curve(self, band=None, other_end=False):
-        table = self.other_frequency if other_end else self.frequency
-        if table is None:
-            raise ValueError("no other-end curves in these parameters")
-        return np.asarray(self.vctrl), np.asarray(table[self.band if band is None else band])
+        band = self.band if band is None else band
+        if not other_end:
+            return np.asarray(self.vctrl), np.asarray(self.frequency[band])
+        if self.other_frequency is None or band != self.band:
+            raise ValueError("the other temperature end holds the chosen band's curve only")
+        return np.asarray(self.vctrl), np.asarray(self.other_frequency)
 
     def lock_vctrl(self, target=None, band=None, other_end=False):
         """Control voltage of the band at the target frequency (750 MHz by default)."""

@@ -111,6 +111,7 @@ class StepLogic:
         self.forward = False
         self.se, self.so, self.odd_req = 0, 0, 0
         self.k_history = []
+        self.mean_history = []
 
     def set_spread(self, depth=DEFAULT_DEPTH, period=DEFAULT_PERIOD, enable=True):
         self.profile.request(k_word(depth), period, enable)
@@ -140,10 +141,16 @@ class StepLogic:
             word = self.profile.word() if self.fixed_word is None else self.fixed_word
             self.k = self.mash.advance(word)
         if advance:
+            self.mean_history.append(self.mean_k())
             self.profile.advance()
             self.k_history.append(self.k)
         return self.se, self.so, self.odd_req
 
     def mean_k(self):
-        """Mean k that the profile asks for in the coming divider cycle."""
-        return self.profile.word() / ONE
+        """Mean k that the profile or the fixed word asks for in the coming divider cycle."""
+        if self.fixed_k is not None:
+            return float(self.fixed_k)
+        if not self.profile.enable:
+            return 0.0
+        word = self.profile.word() if self.fixed_word is None else self.fixed_word
+        return word / ONE

@@ -1,0 +1,99 @@
+"""Model runs behind the bench figures"""
+
+import dataclasses
+
+import numpy as np
+
+from . import figures, linear, rules
+from .compare import loop_figures
+from .loop import LoopModel
+
+SETTLE = 10e-6
+MODULATION = 0.1e-9
+
+
+def ssc_run(params, periods=2, settle=SETTLE, depth=rules.DEFAULT_DEPTH,
+            period=rules.DEFAULT_PERIOD):
+    """Spread run from lock: reference edges, output cycles and the ideal spread clock's cycles at each."""
+    model = LoopModel(params)
+    logic = model.use_logic(depth, period)
+    stop = settle + periods * period / params.fref
+    times, cycles = [], []
+    while model.time < stop:
+        event = model.next_event()
+        if event.kind == "ref":
+            times.append(event.time)
+            cycles.append(model.theta)
+    times, cycles = np.array(times), np.array(cycles)
+
+    # Ideal clock from the profile's mean k, a divider cycle late like the modulator's steps
+    mean = np.concatenate([[0.0, 0.0], logic.mean_history])[:len(times) - 1]
+    mean = np.concatenate([mean, np.zeros(len(times) - 1 - len(mean))])
+    ideal = cycles[0] + np.concatenate([[0.0], np.cumsum(params.divide - mean / 10)])
+    return {"times": times, "cycles": cycles, "ideal": ideal, "k": np.array(logic.k_history),
+            "settle": settle, "lost_edges": model.lost_edges}
+
+
+def spread_figures(params, run=None):
+    """Spread depth, profile period and SSC jitter of a spread run."""
+    run = ssc_run(params) if run is None else run
+    nominal = params.fref * params.divide
+    centres, frequency = figures.average_frequency(run["times"], run["cycles"])
+    after = centres >= run["settle"]
+    error = (run["ideal"] - run["cycles"]) / nominal
+    return {"spread_ppm": figures.spread_ppm(frequency[after]),
+            "spread_period_us": figures.spread_period(centres, frequency) * 1e6,
+            "ssc_dj_ps": figures.deterministic_jitter(run["times"], error, run["settle"]) * 1e12}
+
+
+def modulation_gain(params, frequency, periods=4, settle_periods=2, amplitude=MODULATION):
+    """Closed-loop gain of the event model at one modulation frequency of the reference phase."""
+    model = LoopModel(params)
+    fref = params.fref
+    model.reference_phase = lambda n: amplitude * np.sin(2 * np.pi * frequency * n / fref)
+    total = (periods + settle_periods) / frequency
+    times, cycles = [], []
+    while model.time < total:
+        event = model.next_event()
+        if event.kind == "ref":
+            times.append(event.time)
+            cycles.append(model.theta)
+    times, cycles = np.array(times), np.array(cycles)
+
+    # Read the output time deviation over whole periods
+    nominal = fref * params.divide
+    n = np.arange(len(times))
+    deviation = times - cycles / nominal
+    deviation -= deviation[0]
+    judged = times >= settle_periods / frequency
+    span = int(np.floor(np.count_nonzero(judged) * frequency / fref)) * fref / frequency
+    pick = np.flatnonzero(judged)[:int(round(span))]
+    x = deviation[pick] - deviation[pick].mean()
+    phase = 2 * np.pi * frequency * n[pick] / fref
+    return float(2 * np.abs(np.mean(x * np.exp(-1j * phase))) / amplitude)
+
+
+def loop_check(params, points=None):
+    """Linear closed-loop gain against the event model's, in dB.
+
+    By default the check is made at the linear loop's peak and at its -3 dB
+    bandwidth. Returns (frequency, linear dB, event model dB) rows.
+    """
+    fitted = loop_figures(params)
+    loop = (fitted["kvco_hz_per_v"], fitted["icp_a"], params.r_ohm, params.c1_f, params.c2_f,
+            params.divide)
+    if points is None:
+        grid = np.logspace(4, 7, 601)
+        peak = grid[int(np.argmax(np.abs(linear.closed_loop(grid, *loop))))]
+        points = (peak, fitted["bandwidth_hz"])
+    rows = []
+    for f in points:
+        model = 20 * np.log10(modulation_gain(params, f))
+        expected = 20 * np.log10(np.abs(linear.closed_loop(f, *loop)))
+        rows.append((f, float(expected), float(model)))
+    return rows
+
+
+def other_end(params):
+    """Loop figures with the trim kept and the oscillator at the other temperature end."""
+    return loop_figures(params, other_end=True)
