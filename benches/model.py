@@ -2,6 +2,7 @@
 
 import importlib
 import os
+import re
 import sys
 
 import numpy as np
@@ -43,8 +44,8 @@ def cpu_seconds():
 def is_sample(header):
     """True where the run's header switches device mismatch on."""
     with open(header) as handle:
-        text = handle.read().lower()
-    return ".param mc_mm_switch=1" in text.replace(" ", "")
+        text = handle.read()
+    return re.search(r"^\s*\.param\s+mc_mm_switch\s*=\s*1\b", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
 # Filter

@@ -1,0 +1,128 @@
+"""Tests of the model bench's fits"""
+
+import importlib.util
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+import model  # noqa: E402,F401
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, path))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("model_bench", "benches/model.py")
+mux = load("model_mux", "benches/model_mux.py")
+
+PERIOD = 1 / 750e6
+
+
+def admittance(f, r, c1, c2):
+    s = 2j * np.pi * f
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def test_filter_fit_returns_the_known_values():
+    f = np.logspace(3, 9, 121)
+    r, c1, c2 = bench.fit_filter(f, admittance(f, 11e3, 240e-12, 6e-12))
+    assert r == pytest.approx(11e3, rel=1e-3)
+    assert c1 == pytest.approx(240e-12, rel=1e-3)
+    assert c2 == pytest.approx(6e-12, rel=1e-3)
+    r, c1, c2 = bench.fit_filter(f, admittance(f, 22e3, 80e-12, 12e-12))
+    assert (r, c1, c2) == pytest.approx((22e3, 80e-12, 12e-12), rel=1e-3)
+
+
+def test_filter_fit_rejects_garbage():
+    f = np.logspace(3, 9, 121)
+    y = admittance(f, 11e3, 240e-12, 6e-12)
+    with pytest.raises(ValueError):
+        bench.fit_filter(f, -y)
+    with pytest.raises(ValueError):
+        bench.fit_filter(f[:-1], y)
+    with pytest.raises(ValueError):
+        bench.fit_filter(f, np.where(f > 1e6, np.nan, y))
+    with pytest.raises(ValueError):
+        bench.fit_filter(f, y + 1e-3)
+
+
+def pulse_train(widths, start=10e-9, period=40e-9, step=1e-12, vdd=1.8):
+    t = np.arange(0, start + period * (len(widths) + 1), step)
+    v = np.zeros_like(t)
+    for n, width in enumerate(widths):
+        rise = start + n * period
+        v[(t >= rise) & (t < rise + width)] = vdd
+    return t, v
+
+
+def test_reset_widths_keep_up_and_down_apart_in_either_order():
+    t, narrow = pulse_train([900e-12, 200e-12, 200e-12])
+    _, wide = pulse_train([900e-12, 300e-12, 300e-12])
+    up, down = bench.pulse_widths(t, narrow, wide, 0.9)
+    assert up == pytest.approx(200e-12, abs=2e-12)
+    assert down == pytest.approx(300e-12, abs=2e-12)
+    up, down = bench.pulse_widths(t, wide, narrow, 0.9)
+    assert (up, down) == pytest.approx((300e-12, 200e-12), abs=2e-12)
+
+
+def test_reset_widths_need_two_pulses():
+    t, one = pulse_train([200e-12])
+    with pytest.raises(ValueError):
+        bench.pulse_widths(t, one, one, 0.9)
+
+
+def test_sample_runs_are_told_by_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 1\n.param MC_MM_SWITCH=1\n")
+    assert bench.is_sample(str(header))
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not bench.is_sample(str(header))
+
+
+def clock_with_steps(ticks, errors):
+    """clk_div rises for a tick schedule, each stepped period off by the given error."""
+    rises = [ticks[0][0] - 5 * PERIOD]
+    error_of = iter(errors)
+    for g, (start, sign, _) in enumerate(ticks):
+        while rises[-1] + PERIOD < start - PERIOD / 4:
+            rises.append(rises[-1] + PERIOD)
+        if sign:
+            rises.append(rises[-1] + PERIOD)
+            rises.append(rises[-1] + 5 * PERIOD)
+            rises.append(rises[-1] + (1 + 0.1 * sign) * PERIOD + next(error_of))
+    for _ in range(30):
+        rises.append(rises[-1] + PERIOD)
+    return np.array(rises)
+
+
+def test_stepped_periods_read_signed_errors():
+    ticks = mux.schedule(PERIOD, 0.0)
+    planted = [1e-12, -2e-12, 1.5e-12, -0.5e-12, 0.7e-12, -0.2e-12, 0.3e-12, -3e-12]
+    errors, from_even = mux.stepped_periods(clock_with_steps(ticks, planted), ticks, PERIOD)
+    assert errors == pytest.approx(planted, abs=1e-15)
+    assert list(from_even[:4]) == [True, False, True, False]
+
+
+def test_stepped_periods_fail_on_a_lost_step():
+    ticks = mux.schedule(PERIOD, 0.0)
+    rises = clock_with_steps(ticks, [0.1 * PERIOD] + [0.0] * 7)
+    with pytest.raises(RuntimeError):
+        mux.stepped_periods(rises, ticks, PERIOD)
+
+
+def test_parity_error_takes_the_largest_with_the_odd_lag_sign():
+    parity = np.array([True, False, True, False])
+    assert mux.parity_error([2e-12, -1e-12, 1e-12, -3e-12], parity) == pytest.approx(3e-12)
+    assert mux.parity_error([-2e-12, 1e-12, -1e-12, 3e-12], parity) == pytest.approx(-3e-12)
+    assert mux.parity_error([-3e-12, 1e-12, -1e-12, 2e-12], parity) == pytest.approx(-3e-12)
+    with pytest.raises(ValueError):
+        mux.parity_error([1e-12, 2e-12], np.array([True, True]))
+    with pytest.raises(ValueError):
+        mux.parity_error([1e-12, np.nan], np.array([True, False]))
