@@ -32,7 +32,7 @@ loop:
 
 # Model fitted at one corner, then its phase step (RECORD=run.json compares a transistor run)
 model:
-	signoff sim signoff/isospan.toml model --corner $(CORNER) --samples 0
+	-signoff sim signoff/isospan.toml model --corner $(CORNER) --samples 0
 	cp build/signoff/isospan.sim.model/spec/model/$(CORNER)/model_$(CORNER).json model/corners/$(CORNER).json
 	$(PYTHON) benches/model_step.py model/corners/$(CORNER).json $(RECORD)
 

@@ -120,3 +120,47 @@ def test_worst_bandwidth_in_either_order():
     assert figures.worst_bandwidth([1.2e6, 0.6e6]) == 0.6e6
     with pytest.raises(ValueError):
         figures.worst_bandwidth([1e6, float("nan")])
+
+
+def test_loop_figures_of_the_plan():
+    from scipy import optimize
+    from model import linear, params
+    from model.compare import loop_figures
+    plan = params.nominal()
+    fitted = loop_figures(plan)
+    loop = (250e6, 50e-6, 11e3, 240e-12, 6e-12, 30)
+    crossover = optimize.brentq(lambda f: abs(linear.open_loop_gain(f, *loop)) - 1, 1e5, 1e7)
+    assert fitted["crossover_hz"] == pytest.approx(crossover, rel=1e-3)
+    assert fitted["zero_hz"] == pytest.approx(1 / (2 * np.pi * 11e3 * 240e-12), rel=1e-6)
+    assert fitted["bandwidth_hz"] == pytest.approx(1.0e6, rel=0.02)
+    assert fitted["kvco_hz_per_v"] == pytest.approx(250e6)
+
+
+def test_event_model_follows_the_linear_loop():
+    from model import params, runs
+    plan = params.nominal()
+    for f, linear_db, event_db in runs.loop_check(plan):
+        assert event_db == pytest.approx(linear_db, abs=0.3)
+    low = params.nominal()
+    low.icp_up = low.icp_down = 25e-6
+    assert runs.modulation_gain(low, 1.0e6) < runs.modulation_gain(plan, 1.0e6) - 0.1
+
+
+def test_spread_figures_of_the_plan_loop():
+    from model import params, runs
+    plan = params.nominal()
+    full = runs.spread_figures(plan)
+    assert 4600 < full["spread_ppm"] < 5000
+    assert full["spread_period_us"] == pytest.approx(33.0, rel=0.003)
+    assert 10 < full["ssc_dj_ps"] < 35
+    half = runs.spread_figures(plan, runs.ssc_run(plan, depth=0.72))
+    assert half["spread_ppm"] == pytest.approx(full["spread_ppm"] / 2, rel=0.08)
+
+
+def test_dj_is_zero_without_steps():
+    from model import params, runs
+    plan = params.nominal()
+    run = runs.ssc_run(plan, periods=1, settle=2e-6, depth=0.0)
+    error = (run["ideal"] - run["cycles"]) / 750e6
+    assert np.all(run["k"] == 0)
+    assert figures.deterministic_jitter(run["times"], error, run["settle"]) < 0.1e-12
