@@ -1,0 +1,765 @@
+"""Jitter estimate from simulated sensitivities and device noise"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(__file__))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import measure  # noqa: E402
+import pump  # noqa: E402
+import ringsim  # noqa: E402
+from model import noise as phase_noise  # noqa: E402
+
+# Ring structure, read from these cells of the netlist
+RING_CELL = "ring"
+STAGE_CELL = "ring_stage"
+BUFFER_CELL = "phase_buffer"
+STAGE_ONLY_CELLS = ("ring_stage", "ring_bank", "phase_buffer")
+STARVE_PORTS = ("pstarve", "nstarve")
+STAGE_OUTPUTS = ("outa", "outb")
+SUPPLY_NETS = ("vdd", "vss", "0")
+RING_INSTANCE = "xring"
+BIAS_INSTANCE = "xbias"
+
+# Loop as planned, used where the caller gives no measured filter
+FILTER = {"r_ohm": 11e3, "c1_f": 240e-12, "c2_f": 6e-12}
+DIVIDE = 30
+F_REF = 25e6
+
+# Spectra
+NOISE_SWEEP = "dec 10 1k 100meg"
+BUFFER_SWEEP = "dec 10 1k 10g"
+
+# Kicks
+KICKS = 30
+KICK_SPACING = 2            # periods from one kick to the next
+KICK_CHARGE = 1e-15         # C, about 1 % of a stage node's swing charge
+KICK_WIDTH = 10e-12
+KICK_SETTLE = 4e-9
+GOLDEN = (np.sqrt(5) - 1) / 2
+STEPS_PER_PERIOD = 200
+
+# Bias points over the cycle
+BIAS_POINTS = 32
+
+# Frequency steps
+STEP_V = 5e-3
+PROBE_CURRENT = 1e-6
+FREQUENCY_SETTLE = 4e-9
+FREQUENCY_SPAN = 12e-9
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# Netlist reading
+
+def subcircuits(text):
+    """{name: (ports, instance lines)} of every .subckt in a netlist, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            cells[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            cells[current][1].append(words)
+    return cells
+
+
+def instance_ports(words):
+    """(instance name, cell name, nets) of an x line."""
+    plain = [w for w in words if "=" not in w]
+    return plain[0], plain[-1], plain[1:-1]
+
+
+def ring_structure(netlist_path):
+    """Stage instances, starving nets, phase nodes and bias path nets of the ring cell."""
+    with open(netlist_path) as handle:
+        cells = subcircuits(handle.read())
+    for name in (RING_CELL, STAGE_CELL, BUFFER_CELL):
+        if name not in cells:
+            raise NoiseError("netlist %s has no subcircuit %s" % (netlist_path, name))
+    ring_ports, ring_lines = cells[RING_CELL]
+    stage_ports = cells[STAGE_CELL][0]
+
+    # Stage instances and the nets on their starving gates
+    stages, starve_nets, path_nets = [], set(), set()
+    phase_of, stage_only = {}, set()
+    for words in ring_lines:
+        instance, cell, nets = instance_ports(words)
+        if cell in STAGE_ONLY_CELLS:
+            stage_only.add(instance)
+        if cell == STAGE_CELL:
+            binding = dict(zip(stage_ports, nets))
+            stages.append((instance, binding))
+            starve_nets.update(binding[port] for port in STARVE_PORTS)
+        elif cell == BUFFER_CELL:
+            binding = dict(zip(cells[BUFFER_CELL][0], nets))
+            phase_of[binding["in"]] = binding["out"]
+        elif cell not in STAGE_ONLY_CELLS:
+            # Devices outside the stages, banks and buffers form the bias and V-to-I path
+            path_nets.update(nets)
+    if not stages or not starve_nets:
+        raise NoiseError("ring cell holds no %s instance" % STAGE_CELL)
+
+    # Bias path nets: internal nets and bias ports, not the supplies, controls or band bits
+    controls = {"vctrl"} | {p for p in ring_ports if re.fullmatch(r"b\d+", p)} | set(phase_of.values())
+    path = sorted((path_nets | starve_nets) - set(SUPPLY_NETS) - controls)
+    phases = {}
+    for node, out in phase_of.items():
+        match = re.fullmatch(r"p(\d+)", out)
+        if match:
+            phases[node] = int(match.group(1))
+    return {"stages": stages, "stage_ports": stage_ports, "starve": sorted(starve_nets), "path": path,
+            "phase_index": phases, "ring_ports": ring_ports, "stage_only_instances": stage_only}
+
+
+def bind_bench(structure, lines):
+    """Add the top-level nets of the ring instance in a bench to the structure."""
+    for line in lines:
+        words = line.split()
+        if words and words[0] == RING_INSTANCE:
+            nets = words[1:-1]
+            if len(nets) != len(structure["ring_ports"]):
+                raise NoiseError("%s has %d nets for %d ring ports" % (RING_INSTANCE, len(nets),
+                                                                        len(structure["ring_ports"])))
+            structure["ring_nets"] = nets
+            return structure
+    raise NoiseError("bench lines hold no %s instance" % RING_INSTANCE)
+
+
+# Simulation helpers
+
+def run(env, name, lines):
+    deck = os.path.join(env["dir"], name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    ringsim.run_ngspice(deck, os.path.join(env["dir"], name + ".log"))
+
+
+def deck_head(title, env, std_cells=False):
+    lines = ["* " + title, ".include %s" % env["header"], ".include %s" % env["netlist"]]
+    if std_cells:
+        lines.append(".include %s" % env["std_cells"])
+    return lines + [".temp %g" % env["temp"], ".param vdd=%g" % env["vdd"], ringsim.OPTIONS, ""]
+
+
+def read_raw(path):
+    """{vector name: real array} from an ascii rawfile of one real plot."""
+    if not os.path.isfile(path):
+        raise NoiseError("no rawfile at %s" % path)
+    with open(path) as handle:
+        text = handle.read()
+    try:
+        variables = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+        head, values = text.split("Values:", 1)
+        names = [line.split()[1] for line in head.split("\nVariables:", 1)[1].strip().splitlines()]
+        numbers = np.array([float(x.split(",")[0]) for x in values.split()], dtype=float)
+    except (AttributeError, IndexError, ValueError) as error:
+        raise NoiseError("%s: unparsed rawfile (%s)" % (path, error)) from None
+    if len(names) != variables or len(numbers) != points * (variables + 1):
+        raise NoiseError("%s: %d names and %d numbers for %d variables and %d points"
+                         % (path, len(names), len(numbers), variables, points))
+    table = numbers.reshape(points, variables + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise NoiseError("%s holds a non-finite value" % path)
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+MOS_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
+
+
+def device_spectra(vectors):
+    """({instance: total power density}, {instance: flicker power density}) from a noise1 plot.
+
+    ngspice names a MOSFET's output noise onoise.m.PATH.MODEL[.PART] and a
+    resistor's onoise_r.PATH.ELEMENT[_1overf|_thermal]. The instance is PATH.
+    """
+    total, flicker = {}, {}
+    for name, density in vectors.items():
+        if name.startswith("onoise.m."):
+            parts = name[len("onoise.m."):].split(".")
+            part = parts[-1] if parts[-1] in MOS_PARTS else None
+            path = parts[:-2] if part else parts[:-1]
+        elif name.startswith("onoise_r."):
+            leaf = name[len("onoise_r."):]
+            part = None
+            for suffix in ("_1overf", "_thermal"):
+                if leaf.endswith(suffix):
+                    part, leaf = suffix[1:], leaf[:-len(suffix)]
+            path = leaf.split(".")[:-1]
+        else:
+            continue
+        instance = ".".join(path)
+        if part is None:
+            total[instance] = total.get(instance, 0) + density ** 2
+        elif part == "1overf":
+            flicker[instance] = flicker.get(instance, 0) + density ** 2
+    if not total:
+        raise NoiseError("noise plot lists no device contributions")
+    return total, flicker
+
+
+def edge_times(t, waves, vdd):
+    """Rising and falling mid-rail crossings of each wave, in one sorted array."""
+    edges = [measure.crossings(t, v, vdd / 2, "both") for v in waves]
+    return np.sort(np.concatenate(edges))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+def top_net(net, structure):
+    """Name of a ring net in a deck that instantiates the ring as xring through ringsim.bench_lines."""
+    ports = structure["ring_ports"]
+    if net in ports:
+        return structure["ring_nets"][ports.index(net)]
+    return "%s.%s" % (RING_INSTANCE, net)
+
+
+def printed_values(log_path, names):
+    """Values printed as 'name = value' in a log, one list a name in order of printing."""
+    found = {name: [] for name in names}
+    with open(log_path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+            if match and match.group(1).lower() in found:
+                found[match.group(1).lower()].append(float(match.group(2)))
+    return found
+
+
+def run_frequency(t, waves, vdd, settle):
+    """Mean frequency over the ten phases after settle."""
+    late = t >= settle
+    values = [measure.mean_frequency(t[late], v[late], vdd / 2) for v in waves]
+    return float(np.mean(values))
+
+
+# Operating point
+
+def operating_point(env):
+    """Band by the search rule, the 750 MHz point, the trim code, Icp there and the PFD reset width."""
+    from model import trim
+
+    vdd = env["vdd"]
+    ring_dir = os.path.join(env["dir"], "ring")
+    band, _ = ringsim.pick_band(env["header"], env["netlist"], ring_dir, env["temp"], vdd)
+    curve = ringsim.curves(env["header"], env["netlist"], ring_dir, env["temp"], vdd,
+                           [band], pump.RING_GRID)[band]
+    kvco, lock_v = pump.ring_gain(pump.RING_GRID, curve)
+    taps = [np.interp(v * vdd / 1.8, pump.RING_GRID, curve) for v in (0.70, 1.00)]
+    code = trim.trim_code_from_frequencies(*taps)
+    print("operating point: band %d, %.4f V for 750 MHz, %.1f MHz/V, trim code %d"
+          % (band, lock_v, kvco / 1e6, code), flush=True)
+
+    # Pump current at the code and the reset pulse that sets its duty in lock
+    pump.run_deck(env, "currents", pump.current_deck(env, code))
+    vctrl, up, down = pump.pump_currents(os.path.join(env["dir"], "icp_up.txt"),
+                                         os.path.join(env["dir"], "icp_down.txt"))
+    icp = float((np.interp(lock_v, vctrl, up) + np.interp(lock_v, vctrl, down)) / 2)
+    pump.run_deck(env, "reset", pump.reset_deck(env, code, lock_v))
+    t, (up_v, _, down_v, _) = measure.read_wrdata(os.path.join(env["dir"], "reset.txt"), 4)
+    reset = pump.reset_width(t, up_v, down_v, vdd / 2, count=pump.RESET_PERIODS - 1)
+    print("operating point: Icp %.2f uA, reset pulse %.0f ps" % (icp * 1e6, reset * 1e12), flush=True)
+    return {"band": band, "vctrl": lock_v, "kvco": kvco, "code": code, "icp": icp, "reset_s": reset}
+
+
+# Ring stages
+
+def kick_schedule(period):
+    """Kick times, kicked nodes by phase index, over one transient."""
+    times, targets = [], []
+    for k in range(KICKS):
+        index = k % 10
+        # Delay each node's kick by its phase lag, so the kicks spread over the node's own cycle
+        phase = ((k * GOLDEN) % 1.0 + index / 10.0) % 1.0
+        times.append(KICK_SETTLE + (KICK_SPACING * k + 1 + phase) * period)
+        targets.append(index)
+    return np.array(times), targets
+
+
+def kick_deck(env, op, structure, period, probes):
+    vdd = env["vdd"]
+    step = period / STEPS_PER_PERIOD
+    times, targets = kick_schedule(period)
+    node_of_index = {index: node for node, index in structure["phase_index"].items()}
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    stop = KICK_SETTLE + (KICK_SPACING * KICKS + 2) * period
+
+    lines = deck_head("ring kicks", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    lines.append("vkscale kscale 0 dc 1")
+    for index in range(10):
+        points = ["0 0"]
+        for t_kick in times[[n for n, m in enumerate(targets) if m == index]]:
+            points += ["%.6e 0" % (t_kick - KICK_WIDTH / 2), "%.6e %.6e" % (t_kick, peak),
+                       "%.6e 0" % (t_kick + KICK_WIDTH / 2)]
+        lines.append("vkw%d kw%d 0 pwl(%s)" % (index, index, " ".join(points)))
+        lines.append("bk%d 0 %s i = v(kscale) * v(kw%d)" % (index, top_net(node_of_index[index], structure), index))
+
+    phases = " ".join("v(%s)" % p for p in ringsim.PHASES)
+    extra = " ".join("v(%s)" % top_net(net, structure) for net in probes)
+    lines += [ringsim.start_ic(RING_INSTANCE, vdd), "", ".control", "set num_threads=1", "set wr_singlescale",
+              "tran %g %g 0 %g" % (step, stop, step),
+              "wrdata %s %s" % (os.path.join(env["dir"], "kicked.txt"), phases),
+              "alter vkscale dc = 0",
+              "tran %g %g 0 %g" % (step, stop, step),
+              "wrdata %s %s %s" % (os.path.join(env["dir"], "quiet.txt"), phases, extra),
+              "quit", ".endc", ".end"]
+    return lines, times, targets
+
+
+def impulse_sensitivity(t, kicked, quiet, times, targets, period, vdd):
+    """Own phase of each kick and its timing shift per charge (s/C), from one kicked and one quiet run.
+
+    A positive value is a later edge. Phases are of the kicked node, counted
+    from the rising edge of its own phase output.
+    """
+    edges_kicked = edge_times(t, kicked, vdd)
+    edges_quiet = edge_times(t, quiet, vdd)
+    if len(edges_kicked) != len(edges_quiet):
+        raise NoiseError("kicked run has %d edges and the quiet run %d" % (len(edges_kicked), len(edges_quiet)))
+    shift = edges_kicked - edges_quiet
+    if np.max(np.abs(shift)) > period / 4:
+        raise NoiseError("kicks moved an edge by %.3g s, too far for a small-signal kick" % np.max(np.abs(shift)))
+
+    # Mean shift over the edges of the last period before each kick, and after the last
+    def shift_before(t_mark):
+        window = (edges_quiet > t_mark - period) & (edges_quiet < t_mark - 0.02 * period)
+        if np.count_nonzero(window) < 10:
+            raise NoiseError("too few edges before %.4g s to measure a shift" % t_mark)
+        return float(np.mean(shift[window]))
+
+    marks = list(times) + [times[-1] + KICK_SPACING * period]
+    before = np.array([shift_before(mark) for mark in marks])
+    step = np.diff(before)
+
+    # Phase of each kick from the quiet p0
+    rises = measure.crossings(t, quiet[0], vdd / 2, "rise")
+    phases = []
+    for t_kick, index in zip(times, targets):
+        k = np.searchsorted(rises, t_kick) - 1
+        if k < 0 or k + 1 >= len(rises):
+            raise NoiseError("kick at %.4g s lies outside the p0 edges" % t_kick)
+        x = (t_kick - rises[k]) / (rises[k + 1] - rises[k])
+        phases.append((x - index / 10.0) % 1.0)
+    return np.array(phases), step / KICK_CHARGE
+
+
+def periodic(x_samples, y_samples, x):
+    order = np.argsort(x_samples)
+    return np.interp(np.asarray(x) % 1.0, np.asarray(x_samples)[order], np.asarray(y_samples)[order], period=1.0)
+
+
+def bias_samples(t, quiet_probes, probes, quiet_p0, vdd):
+    """Stage port voltages at BIAS_POINTS phases of the last whole p0 period of the quiet run."""
+    rises = measure.crossings(t, quiet_p0, vdd / 2, "rise")
+    if len(rises) < 3:
+        raise NoiseError("quiet run has fewer than three p0 periods")
+    start, stop = rises[-2], rises[-1]
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    at = start + phases * (stop - start)
+    values = {net: np.interp(at, t, wave) for net, wave in zip(probes, quiet_probes)}
+    return phases, values
+
+
+def fixture_deck(env, stage_ports, binding, phases, values, outputs):
+    """One stage held at each bias point, its output currents read through noiseless probes."""
+    vdd = env["vdd"]
+    lines = deck_head("stage noise at the cycle's bias points", env)
+    nets = []
+    for port in stage_ports:
+        net = binding[port]
+        if net in ("vdd",):
+            nets.append("fvdd")
+        elif net in ("vss", "0"):
+            nets.append("0")
+        else:
+            nets.append("f_" + port)
+    lines.append("vfvdd fvdd 0 dc %g" % vdd)
+    for port, net in zip(stage_ports, nets):
+        if net in ("fvdd", "0"):
+            continue
+        level = values[binding[port]][0]
+        if port in outputs:
+            lines += ["vh_%s h_%s 0 dc %g" % (port, port, level),
+                      "vs_%s h_%s %s 0" % (port, port, net),
+                      "hp_%s probe_%s 0 vs_%s 1" % (port, port, port)]
+        else:
+            lines.append("vh_%s %s 0 dc %g" % (port, net, level))
+    lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1meg noisy=0",
+              "xfix %s %s" % (" ".join(nets), STAGE_CELL), "", ".control", "set num_threads=1", "set filetype=ascii"]
+    for j in range(len(phases)):
+        for port, net in zip(stage_ports, nets):
+            if net not in ("fvdd", "0"):
+                lines.append("alter vh_%s dc = %.6g" % (port, values[binding[port]][j]))
+        for port in outputs:
+            lines += ["noise v(probe_%s) vnin %s 1" % (port, NOISE_SWEEP), "setplot noise1",
+                      "write %s" % os.path.join(env["dir"], "fixture_%d_%s.raw" % (j, port)), "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def stage_noise(env, op, structure, period):
+    """Frequency noise of the ring from its stage devices, by the impulse sensitivity function."""
+    vdd = env["vdd"]
+    instance, binding = structure["stages"][0]
+    stage_ports = structure["stage_ports"]
+    probes = sorted({binding[p] for p in stage_ports if binding[p] not in SUPPLY_NETS})
+
+    # Kicked and quiet transients
+    print("stages: %d kicks of %.1f fC over the ten stage nodes" % (KICKS, KICK_CHARGE * 1e15), flush=True)
+    lines, times, targets = kick_deck(env, op, structure, period, probes)
+    run(env, "kicks", lines)
+    t, kicked = measure.read_wrdata(os.path.join(env["dir"], "kicked.txt"), 10)
+    t_quiet, quiet = measure.read_wrdata(os.path.join(env["dir"], "quiet.txt"), 10 + len(probes))
+    if len(t) != len(t_quiet) or np.max(np.abs(t - t_quiet)) > 1e-15:
+        # The runs share every breakpoint, so their steps normally agree; otherwise compare on the quiet axis
+        kicked = np.array([np.interp(t_quiet, t, v) for v in kicked])
+        t = t_quiet
+    x_kick, h_kick = impulse_sensitivity(t, kicked, quiet[:10], times, targets, period, vdd)
+    print("stages: ISF rms %.3g s/C, mean %.3g s/C, largest %.3g s/C"
+          % (np.sqrt(np.mean(h_kick ** 2)), np.mean(h_kick), np.max(np.abs(h_kick))), flush=True)
+
+    # Device noise at the bias points of one stage
+    phases, values = bias_samples(t, quiet[10:], probes, quiet[0], vdd)
+    outputs = [p for p in STAGE_OUTPUTS if p in stage_ports]
+    print("stages: %s noise at %d bias points of the cycle" % (instance, BIAS_POINTS), flush=True)
+    run(env, "fixture", fixture_deck(env, stage_ports, binding, phases, values, outputs))
+
+    # Refer each output's noise through the ISF of its node
+    f_hz, rate = None, 0.0
+    flicker_rate, white_rate = 0.0, 0.0
+    for port in outputs:
+        index = structure["phase_index"].get(binding[port])
+        if index is None:
+            raise NoiseError("stage output %s drives no phase buffer" % binding[port])
+        h = periodic(x_kick, h_kick, phases - index / 10.0)
+        coherent, white = 0.0, 0.0
+        for j in range(BIAS_POINTS):
+            vectors = read_raw(os.path.join(env["dir"], "fixture_%d_%s.raw" % (j, port)))
+            total = vectors["onoise_spectrum"] ** 2
+            flicker = sum(device_spectra(vectors)[1].values())
+            f_hz = vectors["frequency"]
+            coherent = coherent + h[j] * np.sqrt(np.minimum(flicker, total)) / BIAS_POINTS
+            white = white + h[j] ** 2 * np.maximum(total - flicker, 0.0) / BIAS_POINTS
+        flicker_rate = flicker_rate + coherent ** 2
+        white_rate = white_rate + white
+    stages = len(structure["stages"])
+    f0 = 1.0 / period
+    flicker_f = stages * f0 ** 2 * flicker_rate
+    white_f = stages * f0 ** 2 * white_rate
+    rate = flicker_f + white_f
+    crossing = np.nonzero(flicker_f < white_f)[0]
+    corner = f_hz[crossing[0]] if len(crossing) else np.inf
+    return f_hz, rate, corner
+
+
+# Bias and V-to-I path
+
+def path_op_deck(env, op, structure):
+    vdd = env["vdd"]
+    lines = deck_head("bias path operating points", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    nets = structure["path"]
+    for k, net in enumerate(nets):
+        lines.append("ip%d 0 %s dc 0" % (k, top_net(net, structure)))
+    probe = " ".join("v(%s)" % top_net(net, structure) for net in nets)
+    lines += ["", ".control", "set num_threads=1", "op", "print %s" % probe]
+    for k in range(len(nets)):
+        lines += ["alter ip%d dc = %g" % (k, PROBE_CURRENT), "op", "print %s" % probe, "alter ip%d dc = 0" % k]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def path_tran_deck(env, op, structure, currents, period):
+    vdd = env["vdd"]
+    step = period / STEPS_PER_PERIOD
+    stop = FREQUENCY_SETTLE + FREQUENCY_SPAN
+    lines = deck_head("bias path frequency steps", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    for k, net in enumerate(structure["path"]):
+        lines.append("ip%d 0 %s dc 0" % (k, top_net(net, structure)))
+    phases = " ".join("v(%s)" % p for p in ringsim.PHASES)
+    lines += [ringsim.start_ic(RING_INSTANCE, vdd), "", ".control", "set num_threads=1", "set wr_singlescale",
+              "tran %g %g 0 %g" % (step, stop, step),
+              "wrdata %s %s" % (os.path.join(env["dir"], "step_nominal.txt"), phases)]
+    for k, current in enumerate(currents):
+        lines += ["alter ip%d dc = %g" % (k, current), "tran %g %g 0 %g" % (step, stop, step),
+                  "wrdata %s %s" % (os.path.join(env["dir"], "step_%d.txt" % k), phases),
+                  "alter ip%d dc = 0" % k]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def path_noise_deck(env, op, structure, gains):
+    vdd = env["vdd"]
+    lines = deck_head("bias path noise", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    terms = " + ".join("(%.6e) * v(%s)" % (gains[net], top_net(net, structure)) for net in structure["starve"])
+    lines += ["bfsum fsum 0 v = %s" % terms, "vnin nin 0 dc 0 ac 1", "rnin nin 0 1meg noisy=0",
+              "", ".control", "set num_threads=1", "set filetype=ascii",
+              "noise v(fsum) vnin %s 1" % NOISE_SWEEP, "setplot noise1",
+              "write %s" % os.path.join(env["dir"], "path_fsum.raw"), "destroy all"]
+    for k, net in enumerate(structure["path"]):
+        lines += ["noise v(%s) vnin %s" % (top_net(net, structure), NOISE_SWEEP), "setplot noise1",
+                  "write %s" % os.path.join(env["dir"], "path_node_%d.raw" % k), "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def in_path(instance, structure):
+    """True for a device of the bias cell or of the ring outside its stages, banks and buffers."""
+    parts = instance.split(".")
+    if parts[0] == BIAS_INSTANCE:
+        return True
+    if parts[0] != RING_INSTANCE or len(parts) < 2:
+        return False
+    return parts[1] not in structure["stage_only_instances"]
+
+
+def bias_path_noise(env, op, structure, period):
+    """Frequency noise of the bias and V-to-I path, every device referred once to the starving gates."""
+    vdd = env["vdd"]
+    nets = structure["path"]
+    print("bias path: nodes %s, starving gates %s" % (", ".join(nets), ", ".join(structure["starve"])), flush=True)
+
+    # DC steps
+    run(env, "path_op", path_op_deck(env, op, structure))
+    printed = printed_values(os.path.join(env["dir"], "path_op.log"),
+                             ["v(%s)" % top_net(net, structure).lower() for net in nets])
+    table = np.array([printed["v(%s)" % top_net(net, structure).lower()] for net in nets]).T
+    if table.shape != (len(nets) + 1, len(nets)):
+        raise NoiseError("path_op.log printed %s values, expected %d x %d"
+                         % (table.shape, len(nets) + 1, len(nets)))
+    per_amp = (table[1:] - table[0]) / PROBE_CURRENT
+    own = np.diag(per_amp)
+    if not np.all(np.abs(own) > 0):
+        raise NoiseError("a probe current does not move its own node")
+    currents = STEP_V / own
+    moves = per_amp * currents[:, None]
+
+    # Frequency with each step
+    run(env, "path_tran", path_tran_deck(env, op, structure, currents, period))
+    frequencies = []
+    for name in ["step_nominal"] + ["step_%d" % k for k in range(len(nets))]:
+        t, waves = measure.read_wrdata(os.path.join(env["dir"], name + ".txt"), 10)
+        frequencies.append(run_frequency(t, waves, vdd, FREQUENCY_SETTLE))
+    f0 = frequencies[0]
+    shifts = np.array(frequencies[1:]) - f0
+
+    # Gains of the starving gates, each with the others held
+    columns = [nets.index(net) for net in structure["starve"]]
+    gains_fit, _, _, _ = np.linalg.lstsq(moves[:, columns], shifts, rcond=None)
+    gains = dict(zip(structure["starve"], gains_fit))
+    predicted = moves[:, columns] @ gains_fit
+    misfit = np.max(np.abs(predicted - shifts)) / np.max(np.abs(shifts))
+    for net in structure["starve"]:
+        print("bias path: df/dV at %s with the others held = %.4g MHz/V" % (net, gains[net] / 1e6), flush=True)
+    print("bias path: the gate gains predict every step within %.1f %%" % (misfit * 100), flush=True)
+
+    # Spectra
+    run(env, "path_noise", path_noise_deck(env, op, structure, gains))
+    vectors = read_raw(os.path.join(env["dir"], "path_fsum.raw"))
+    f_hz = vectors["frequency"]
+    total, _ = device_spectra(vectors)
+    devices = {name: s for name, s in total.items() if in_path(name, structure)}
+    rate = sum(devices.values())
+    nodes = []
+    for k, net in enumerate(nets):
+        node_vectors = read_raw(os.path.join(env["dir"], "path_node_%d.raw" % k))
+        nodes.append({"net": net, "df_dv": shifts[k] / moves[k, k],
+                      "density": node_vectors["onoise_spectrum"] ** 2})
+    return f_hz, rate, devices, nodes, f0, misfit
+
+
+# Pump, filter and reference
+
+def pump_noise_deck(env, op):
+    vdd = env["vdd"]
+    lines = deck_head("pump output noise, both sources on", env) + pump.bias_and_trim(op["code"], vdd)
+    lines += ["vup up 0 dc %g" % vdd, "vupb upb 0 dc 0", "vdn dn 0 dc %g" % vdd, "vdnb dnb 0 dc 0",
+              "xcp vdd 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp",
+              "vhold hold 0 dc %g" % op["vctrl"], "vsense hold vctrl 0", "hprobe probe 0 vsense 1",
+              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1meg noisy=0",
+              "", ".control", "set num_threads=1", "set filetype=ascii",
+              "noise v(probe) vnin %s 1" % NOISE_SWEEP, "setplot noise1",
+              "write %s" % os.path.join(env["dir"], "pump.raw"), "quit", ".endc", ".end"]
+    return lines
+
+
+def pump_noise(env, op, loop):
+    """Open-circuit vctrl noise from the pump, both sources on for the reset pulse each reference cycle.
+
+    Gating by duty d leaves d times the white density and d^2 times the
+    flicker density, since flicker is slow against the reference cycle.
+    """
+    run(env, "pump", pump_noise_deck(env, op))
+    vectors = read_raw(os.path.join(env["dir"], "pump.raw"))
+    f_hz = vectors["frequency"]
+    total = vectors["onoise_spectrum"] ** 2
+    flicker = np.minimum(sum(device_spectra(vectors)[1].values()), total)
+    duty = op["reset_s"] * F_REF
+    current = duty * (total - flicker) + duty ** 2 * flicker
+    from model import linear
+    impedance = linear.filter_impedance(2j * np.pi * f_hz, loop["r_ohm"], loop["c1_f"], loop["c2_f"])
+    print("pump: %.3g pA/rtHz on at 1 MHz, duty %.4f" % (np.sqrt(np.interp(1e6, f_hz, total)) * 1e12, duty),
+          flush=True)
+    return f_hz, current * np.abs(impedance) ** 2
+
+
+def filter_noise(env, op):
+    """Open-circuit vctrl noise of the filter on its own, held by a noiseless 1 GOhm."""
+    lines = deck_head("filter noise", env)
+    lines += ["xlpf vctrl 0 lpf", "vhold hold 0 dc %g" % op["vctrl"], "rhold hold vctrl 1g noisy=0",
+              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1meg noisy=0",
+              "", ".control", "set num_threads=1", "set filetype=ascii",
+              "noise v(vctrl) vnin %s 1" % NOISE_SWEEP, "setplot noise1",
+              "write %s" % os.path.join(env["dir"], "filter.raw"), "quit", ".endc", ".end"]
+    run(env, "filter", lines)
+    vectors = read_raw(os.path.join(env["dir"], "filter.raw"))
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2
+
+
+REF_EDGE = 100e-12
+REF_SOURCE_OHM = 50
+
+
+def reference_noise(env):
+    """Phase noise of the reference through its kit buffer, from the buffer's input noise at its trip point.
+
+    Slow noise moves the trip point and so the edge by v / slew. White noise
+    is sampled once a reference cycle over an aperture of about one input
+    edge, so it aliases flat into 0 to f_ref / 2.
+    """
+    vdd = env["vdd"]
+    lines = deck_head("reference buffer noise", env, std_cells=True)
+    lines += ["vclk clk 0 dc 0 ac 1", "rclk clk in %g" % REF_SOURCE_OHM,
+              "xrefbuf in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+              "vsup vdd 0 dc %g" % vdd,
+              "vfb fb 0 dc 0",
+              "xpfd vdd 0 ref fb up upb dn dnb pfd",
+              "", ".control", "set num_threads=1", "set filetype=ascii",
+              "dc vclk 0 %g 1m" % vdd,
+              "wrdata %s v(ref)" % os.path.join(env["dir"], "buffer_dc.txt"), "quit", ".endc", ".end"]
+    run(env, "buffer_dc", lines)
+    v_in, (v_out,) = measure.read_wrdata(os.path.join(env["dir"], "buffer_dc.txt"), 1)
+    trips = measure.crossings(v_in, v_out, vdd / 2, "rise")
+    if len(trips) != 1:
+        raise NoiseError("reference buffer crosses mid-rail %d times in its DC sweep" % len(trips))
+    lines[lines.index("dc vclk 0 %g 1m" % vdd):] = [
+        "alter vclk dc = %.6g" % trips[0], "noise v(ref) vclk %s 1" % BUFFER_SWEEP, "setplot noise1",
+        "write %s" % os.path.join(env["dir"], "buffer.raw"), "quit", ".endc", ".end"]
+    run(env, "buffer", lines)
+    vectors = read_raw(os.path.join(env["dir"], "buffer.raw"))
+    f_hz = vectors["frequency"]
+    inside = f_hz <= 100e6 * (1 + 1e-9)
+    density = vectors["inoise_spectrum"] ** 2
+    slew = vdd / REF_EDGE
+    white = float(np.min(density))
+    aliased = white / (2 * REF_EDGE) / slew ** 2 / (F_REF / 2)
+    timing = density[inside] / slew ** 2 + aliased
+    print("reference: trip at %.3f V, %.3g nV/rtHz at 10 kHz and %.3g nV/rtHz white at the input"
+          % (trips[0], np.sqrt(np.interp(1e4, f_hz, density)) * 1e9, np.sqrt(white) * 1e9), flush=True)
+    return f_hz[inside], (2 * np.pi * F_REF) ** 2 * timing
+
+
+# Estimate
+
+def estimate(env, op, loop=None, plot_path=None):
+    """Integrated jitter at the operating point op, in all and by source, with its figures.
+
+    op holds band, vctrl, kvco (Hz/V), code, icp (A) and reset_s (s); loop
+    may give r_ohm, c1_f and c2_f of the filter at the corner.
+    """
+    loop = dict(FILTER, **(loop or {}))
+    cpu_start, wall_start = cpu_seconds(), time.time()
+    structure = ring_structure(env["netlist"])
+    bind_bench(structure, ringsim.bench_lines(env["vdd"], op["band"], op["vctrl"]))
+    period = 1.0 / 750e6
+
+    # Sources
+    f_path, path_rate, devices, nodes, f0, misfit = bias_path_noise(env, op, structure, period)
+    period = 1.0 / f0
+    f_stage, stage_rate, corner = stage_noise(env, op, structure, period)
+    f_pump, pump_v = pump_noise(env, op, loop)
+    f_filter, filter_v = filter_noise(env, op)
+    f_ref, ref_phase = reference_noise(env)
+    sources = [phase_noise.Source("stages", phase_noise.FREQUENCY, f_stage, stage_rate),
+               phase_noise.Source("bias", phase_noise.FREQUENCY, f_path, path_rate),
+               phase_noise.Source("pump", phase_noise.CONTROL, f_pump, pump_v),
+               phase_noise.Source("filter", phase_noise.CONTROL, f_filter, filter_v),
+               phase_noise.Source("reference", phase_noise.REFERENCE, f_ref, ref_phase)]
+
+    # Closed loop
+    open_loop = phase_noise.plan_loop(op["kvco"], op["icp"], loop["r_ohm"], loop["c1_f"], loop["c2_f"], DIVIDE)
+    total, parts, f_grid, spectra = phase_noise.jitter(sources, open_loop, op["kvco"], DIVIDE)
+    oscillator = phase_noise.Source("oscillator", phase_noise.FREQUENCY, f_stage,
+                                    stage_rate + np.interp(f_stage, f_path, path_rate))
+    figures = {"jitter_ps": total * 1e12}
+    for name, value in parts.items():
+        figures["jitter_%s_ps" % name] = value * 1e12
+    figures["l_1mhz_dbc"] = float(phase_noise.free_running_dbc(oscillator, 1e6, op["kvco"])[0])
+    figures["l_1mhz_stages_dbc"] = float(phase_noise.free_running_dbc(sources[0], 1e6, op["kvco"])[0])
+    figures["l_1mhz_bias_dbc"] = float(phase_noise.free_running_dbc(sources[1], 1e6, op["kvco"])[0])
+    figures["stage_flicker_corner_mhz"] = corner / 1e6
+    figures["path_gain_misfit_pct"] = misfit * 100
+
+    # Each path node alone, which counts its upstream devices again
+    for node in nodes:
+        alone = phase_noise.Source(node["net"], phase_noise.FREQUENCY, f_path, node["df_dv"] ** 2 * node["density"])
+        jitter_alone = phase_noise.jitter([alone], open_loop, op["kvco"], DIVIDE)[0]
+        print("bias path: node %-6s %8.1f MHz/V  %8.2f nV/rtHz at 1 MHz  %8.1f ps if counted alone"
+              % (node["net"], node["df_dv"] / 1e6, np.sqrt(np.interp(1e6, f_path, node["density"])) * 1e9,
+                 jitter_alone * 1e12), flush=True)
+    ranked = sorted(devices.items(), key=lambda item: -np.interp(1e5, f_path, item[1]))
+    for name, density in ranked[:6]:
+        print("bias path: device %-14s %.3g Hz/rtHz at 100 kHz" % (name, np.sqrt(np.interp(1e5, f_path, density))),
+              flush=True)
+
+    if plot_path:
+        phase_noise.plot(plot_path, f_grid, spectra, parts,
+                         "Output phase noise by source at %s (model estimate)" % env["corner"])
+    figures["noise_cpu_s"] = cpu_seconds() - cpu_start
+    print("estimate: %.0f s of simulator CPU, %.0f s wall" % (figures["noise_cpu_s"], time.time() - wall_start),
+          flush=True)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="PNG of the output phase noise by source")
+    args = parser.parse_args()
+    env = pump.environment()
+    print("noise estimate at %s, %g V, %g C" % (env["corner"], env["vdd"], env["temp"]), flush=True)
+    op = operating_point(env)
+    plot = args.plot or os.path.join(env["dir"], "phase_noise_%s.png" % env["corner"])
+    figures = estimate(env, op, plot_path=plot)
+    print("Random jitter is a model estimate from simulated sensitivities and device noise, "
+          "not from a noiseless transient.")
+    for name, value in figures.items():
+        print("%s = %.4g" % (name, value))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NoiseError, pump.BenchError, ringsim.SimulationError, ValueError) as error:
+        print("noise estimate failed: %s" % error)
+        sys.exit(1)
