@@ -122,7 +122,7 @@ def ring_structure(netlist_path):
         raise NoiseError("ring cell holds no %s instance" % STAGE_CELL)
 
     # Bias path nets: internal nets and bias ports, not the supplies, controls or band bits
-    controls = {"vctrl"} | {p for p in ring_ports if re.fullmatch(r"b\d+", p)} | set(phase_of.values())
+    controls = {"vctrl"} | {p for p in ring_ports if re.fullmatch(r"[br]\d+", p)} | set(phase_of.values())
     path = sorted((path_nets | starve_nets) - set(SUPPLY_NETS) - controls)
     phases = {}
     for node, out in phase_of.items():
@@ -419,6 +419,38 @@ def fixture_deck(env, stage_ports, binding, phases, values, outputs):
     return lines
 
 
+def isf_rates(h, totals, flickers):
+    """Timing-rate densities (1/Hz) of one node from its ISF h (s/C) at the bias points.
+
+    Flicker is slow against the cycle, so it enters through the mean of h
+    weighted by its amplitude at each point. White noise enters through the
+    mean square.
+    """
+    h = np.asarray(h, dtype=float)
+    totals = np.asarray(totals, dtype=float)
+    flickers = np.minimum(np.asarray(flickers, dtype=float), totals)
+    if totals.shape[0] != len(h) or flickers.shape != totals.shape:
+        raise NoiseError("%d ISF values for %d bias points" % (len(h), totals.shape[0]))
+    if not (np.all(np.isfinite(h)) and np.all(np.isfinite(totals)) and np.all(totals >= 0)):
+        raise NoiseError("ISF or device spectra hold a non-finite or negative value")
+    coherent = np.mean(h[:, None] * np.sqrt(flickers), axis=0) ** 2
+    white = np.mean(h[:, None] ** 2 * (totals - flickers), axis=0)
+    return coherent, white
+
+
+def gated(total, flicker, duty):
+    """Density of a noise current switched on for a share duty of each reference cycle.
+
+    The white part keeps duty times its density and the flicker part, slow
+    against the cycle, duty squared.
+    """
+    if not 0 < duty < 1:
+        raise NoiseError("pump duty %r must lie between 0 and 1" % duty)
+    total = np.asarray(total, dtype=float)
+    flicker = np.minimum(np.asarray(flicker, dtype=float), total)
+    return duty * (total - flicker) + duty ** 2 * flicker
+
+
 def stage_noise(env, op, structure, period):
     """Frequency noise of the ring from its stage devices, by the impulse sensitivity function."""
     vdd = env["vdd"]
@@ -447,22 +479,19 @@ def stage_noise(env, op, structure, period):
     run(env, "fixture", fixture_deck(env, stage_ports, binding, phases, values, outputs))
 
     # Refer each output's noise through the ISF of its node
-    f_hz, rate = None, 0.0
-    flicker_rate, white_rate = 0.0, 0.0
+    f_hz, flicker_rate, white_rate = None, 0.0, 0.0
     for port in outputs:
         index = structure["phase_index"].get(binding[port])
         if index is None:
             raise NoiseError("stage output %s drives no phase buffer" % binding[port])
-        h = periodic(x_kick, h_kick, phases - index / 10.0)
-        coherent, white = 0.0, 0.0
+        totals, flickers = [], []
         for j in range(BIAS_POINTS):
             vectors = read_raw(os.path.join(env["dir"], "fixture_%d_%s.raw" % (j, port)))
-            total = vectors["onoise_spectrum"] ** 2
-            flicker = sum(device_spectra(vectors)[1].values())
+            totals.append(vectors["onoise_spectrum"] ** 2)
+            flickers.append(sum(device_spectra(vectors)[1].values()))
             f_hz = vectors["frequency"]
-            coherent = coherent + h[j] * np.sqrt(np.minimum(flicker, total)) / BIAS_POINTS
-            white = white + h[j] ** 2 * np.maximum(total - flicker, 0.0) / BIAS_POINTS
-        flicker_rate = flicker_rate + coherent ** 2
+        coherent, white = isf_rates(periodic(x_kick, h_kick, phases - index / 10.0), totals, flickers)
+        flicker_rate = flicker_rate + coherent
         white_rate = white_rate + white
     stages = len(structure["stages"])
     f0 = 1.0 / period
@@ -605,18 +634,14 @@ def pump_noise_deck(env, op):
 
 
 def pump_noise(env, op, loop):
-    """Open-circuit vctrl noise from the pump, both sources on for the reset pulse each reference cycle.
-
-    Gating by duty d leaves d times the white density and d^2 times the
-    flicker density, since flicker is slow against the reference cycle.
-    """
+    """Open-circuit vctrl noise from the pump, both sources on for the reset pulse each reference cycle."""
     run(env, "pump", pump_noise_deck(env, op))
     vectors = read_raw(os.path.join(env["dir"], "pump.raw"))
     f_hz = vectors["frequency"]
     total = vectors["onoise_spectrum"] ** 2
-    flicker = np.minimum(sum(device_spectra(vectors)[1].values()), total)
+    flicker = sum(device_spectra(vectors)[1].values())
     duty = op["reset_s"] * F_REF
-    current = duty * (total - flicker) + duty ** 2 * flicker
+    current = gated(total, flicker, duty)
     from model import linear
     impedance = linear.filter_impedance(2j * np.pi * f_hz, loop["r_ohm"], loop["c1_f"], loop["c2_f"])
     print("pump: %.3g pA/rtHz on at 1 MHz, duty %.4f" % (np.sqrt(np.interp(1e6, f_hz, total)) * 1e12, duty),

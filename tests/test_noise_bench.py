@@ -1,0 +1,142 @@
+"""Tests of the noise bench's readers and sensitivity arithmetic"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import noise  # noqa: E402
+
+
+def test_ring_structure_reads_stages_gates_path_and_phases():
+    structure = noise.ring_structure(os.path.join(CASES, "noise_ring.spice"))
+    print(structure["path"])
+    assert [name for name, _ in structure["stages"]] == ["xs0", "xs1", "xs2", "xs3", "xs4"]
+    assert structure["starve"] == ["ng", "pg"]
+    assert structure["path"] == ["nbias", "ng", "pg", "src", "sum"]
+    assert structure["phase_index"]["t0"] == 0 and structure["phase_index"]["c0"] == 5
+    assert structure["phase_index"]["c4"] == 9
+    assert "xkt0" in structure["stage_only_instances"] and "xmvi" not in structure["stage_only_instances"]
+
+
+def test_top_net_maps_ports_and_inner_nets():
+    structure = noise.ring_structure(os.path.join(CASES, "noise_ring.spice"))
+    noise.bind_bench(structure, ["xring vdd 0 nb vctrl b0 b1 b2 " + " ".join("p%d" % k for k in range(10)) + " ring"])
+    assert noise.top_net("nbias", structure) == "nb"
+    assert noise.top_net("pg", structure) == "xring.pg"
+
+
+def test_missing_cell_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt ring vdd vss\n.ends ring\n")
+    with pytest.raises(noise.NoiseError):
+        noise.ring_structure(str(path))
+
+
+def test_read_raw_and_device_spectra():
+    vectors = noise.read_raw(os.path.join(CASES, "noise_plot.raw"))
+    assert list(vectors["frequency"]) == [1e3, 1e6]
+    total, flicker = noise.device_spectra(vectors)
+    assert list(total) == ["xfix.xmp"]
+    assert total["xfix.xmp"] == pytest.approx([9e-18, 1e-18])
+    assert flicker["xfix.xmp"] == pytest.approx([4e-18, 2.5e-21])
+
+
+@pytest.mark.parametrize("name", ["noise_plot_truncated.raw", "noise_plot_nan.raw", "missing.raw"])
+def test_garbled_raw_fails(name):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(os.path.join(CASES, name))
+
+
+def test_resistor_parts_are_grouped_by_instance():
+    f = np.ones(2)
+    vectors = {"onoise_r.xring.xrdeg.x0.rbody": 2 * f, "onoise_r.xring.xrdeg.x0.rbody_1overf": f,
+               "onoise_r.xring.xrdeg.x0.rhead": f, "onoise_r.xring.xrdeg.x0.rbody_thermal": f}
+    total, flicker = noise.device_spectra(vectors)
+    assert total["xring.xrdeg.x0"] == pytest.approx([5.0, 5.0])
+    assert flicker["xring.xrdeg.x0"] == pytest.approx([1.0, 1.0])
+
+
+def test_no_device_vectors_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.device_spectra({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def synthetic_ring(shifts, period=1.333e-9, vdd=1.8):
+    """Ten sine phases, quiet and kicked, where kick k delays every later edge by shifts[k]."""
+    times, targets = noise.kick_schedule(period)
+    t = np.arange(0, times[-1] + 3 * period, period / 200)
+    delay = np.zeros_like(t)
+    for t_kick, shift in zip(times, shifts):
+        delay += np.where(t > t_kick + 0.2 * period, shift, 0.0)
+    wave = lambda tt, k: vdd / 2 * (1 + np.sin(2 * np.pi * (tt / period - k / 10.0)))
+    quiet = np.array([wave(t, k) for k in range(10)])
+    kicked = np.array([wave(t - delay, k) for k in range(10)])
+    return t, kicked, quiet, times, targets, period
+
+
+def test_impulse_sensitivity_recovers_known_shifts_with_sign():
+    shifts = 1e-12 * np.linspace(-0.5, 0.8, noise.KICKS)
+    t, kicked, quiet, times, targets, period = synthetic_ring(shifts)
+    phases, h = noise.impulse_sensitivity(t, kicked, quiet, times, targets, period, 1.8)
+    print("largest error %.3g s/C" % np.max(np.abs(h - shifts / noise.KICK_CHARGE)))
+    assert h == pytest.approx(shifts / noise.KICK_CHARGE, rel=0.02, abs=5.0)
+    assert np.all((phases >= 0) & (phases < 1))
+
+
+def test_kicks_spread_over_the_own_cycle():
+    times, targets = noise.kick_schedule(1.0)
+    own = np.sort(((times - noise.KICK_SETTLE) - np.array(targets) / 10.0) % 1.0)
+    gaps = np.diff(np.concatenate([own, [own[0] + 1]]))
+    assert gaps.max() < 3.0 / noise.KICKS
+    assert sorted(set(targets)) == list(range(10))
+
+
+def test_large_shift_is_refused():
+    shifts = np.full(noise.KICKS, 0.4e-9)
+    t, kicked, quiet, times, targets, period = synthetic_ring(shifts)
+    with pytest.raises(noise.NoiseError):
+        noise.impulse_sensitivity(t, kicked, quiet, times, targets, period, 1.8)
+
+
+def test_isf_rates_white_and_flicker():
+    points = 8
+    h = np.array([1.0, -1.0] * (points // 2))
+    white = np.full((points, 3), 2.0)
+    rates = noise.isf_rates(h, white, np.zeros((points, 3)))
+    assert rates[0] == pytest.approx(np.zeros(3)) and rates[1] == pytest.approx(np.full(3, 2.0))
+
+    # Flicker with an ISF of zero mean cancels, with a constant ISF it counts in full
+    flicker = np.full((points, 3), 4.0)
+    assert noise.isf_rates(h, flicker, flicker)[0] == pytest.approx(np.zeros(3))
+    assert noise.isf_rates(np.full(points, 3.0), flicker, flicker)[0] == pytest.approx(np.full(3, 36.0))
+
+
+def test_isf_rates_refuses_bad_input():
+    with pytest.raises(noise.NoiseError):
+        noise.isf_rates(np.ones(3), np.ones((4, 2)), np.ones((4, 2)))
+    with pytest.raises(noise.NoiseError):
+        noise.isf_rates(np.ones(2), np.array([[1.0], [np.nan]]), np.zeros((2, 1)))
+
+
+def test_gated_pump_noise():
+    total, flicker = np.array([10.0, 1.0]), np.array([9.0, 0.0])
+    assert noise.gated(total, flicker, 0.1) == pytest.approx([0.1 * 1 + 0.01 * 9, 0.1])
+    for duty in (0.0, 1.5, float("nan")):
+        with pytest.raises(noise.NoiseError):
+            noise.gated(total, flicker, duty)
+
+
+def test_periodic_interpolation_wraps():
+    assert noise.periodic([0.1, 0.9], [1.0, 3.0], [0.0, 1.0])[0] == pytest.approx(2.0)
+
+
+def test_printed_values(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("v(xring.pg) = 4.6e-01\nv(nbias) = 7.8e-01\nv(xring.pg) = 4.7e-01\nother line\n")
+    values = noise.printed_values(str(log), ["v(xring.pg)", "v(nbias)"])
+    assert values == {"v(xring.pg)": [0.46, 0.47], "v(nbias)": [0.78]}
