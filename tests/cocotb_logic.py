@@ -393,8 +393,7 @@ def log_calibration(dut, bench, counts, band, trim_result):
                   " (cal_fail)" if rule_fail else "")
 
 
-async def cold_start(dut, corner):
-    oscillator = Oscillator.corner(corner)
+async def cold_start(dut, oscillator):
     bench = Bench(dut, oscillator)
     await bench.start()
     await bench.calibrate()
@@ -422,19 +421,19 @@ async def cold_start(dut, corner):
 @cocotb.test()
 async def cold_start_tt(dut):
     """Cold start through search, trim and lock at tt."""
-    await cold_start(dut, "tt")
+    await cold_start(dut, Oscillator.fitted_corner("tt"))
 
 
 @cocotb.test()
 async def cold_start_ss(dut):
     """Cold start through search, trim and lock at ss."""
-    await cold_start(dut, "ss")
+    await cold_start(dut, Oscillator.fitted_corner("ss"))
 
 
 @cocotb.test()
 async def cold_start_ff(dut):
-    """Cold start through search, trim and lock at ff."""
-    await cold_start(dut, "ff")
+    """Cold start through search, trim and lock at ff, on plan figures."""
+    await cold_start(dut, Oscillator.corner("ff"))
 
 
 # Quick start with the band and trim set by the override register
@@ -443,7 +442,8 @@ def overrides(band, code):
     return band | 1 << 3 | code << 4 | 1 << 9
 
 
-async def locked_start(dut, oscillator, band=3, code=12):
+async def locked_start(dut, oscillator):
+    band, code, _ = oscillator.rule_pick()
     bench = Bench(dut, oscillator)
     await bench.start(overrides=overrides(band, code))
     await bench.calibrate()
@@ -490,7 +490,7 @@ async def run_spread(dut, bench, depth_word, profiles):
 @cocotb.test()
 async def ssc_depth_period(dut):
     """SSC at the default depth and period: the spread's depth and period."""
-    bench = await locked_start(dut, Oscillator.corner("tt"))
+    bench = await locked_start(dut, Oscillator.fitted_corner("tt"))
     enabled_cycle, steps = await run_spread(dut, bench, 23593, 3.2)
     depth = 23593 / 16384
 
@@ -514,7 +514,7 @@ async def ssc_depth_period(dut):
 @cocotb.test()
 async def lock_rules(dut):
     """Three failed cycles keep lock, four lose it, and lock returns after 64 clean ones."""
-    bench = await locked_start(dut, Oscillator.corner("tt"))
+    bench = await locked_start(dut, Oscillator.fitted_corner("tt"))
     await bench.run_cycles(100)
     start = bench.ref_cycle(now_ps()) + 5
     bench.stretch_cycles = set(range(start, start + 3))
@@ -537,7 +537,7 @@ async def lock_rules(dut):
 
 
 async def start_from_dead_mux(dut, mux):
-    bench = Bench(dut, Oscillator.corner("tt"))
+    bench = Bench(dut, Oscillator.fitted_corner("tt"))
     await bench.start(mux=mux)
     await bench.calibrate()
     counts = bench.check_search()
@@ -561,7 +561,7 @@ async def start_complementary_pair(dut):
 @cocotb.test()
 async def ssc_off_no_step(dut):
     """SSC on for 1.5 profiles, then off: no step in 10,000 reference cycles."""
-    bench = await locked_start(dut, Oscillator.corner("tt"))
+    bench = await locked_start(dut, Oscillator.fitted_corner("tt"))
     await run_spread(dut, bench, 23593, 1.5)
     assert any(bench.steps), "no step while SSC was on"
     await bench.write(CONTROL, 0)
@@ -585,7 +585,7 @@ async def ssc_off_no_step(dut):
 @cocotb.test()
 async def depth_clamp_period_change(dut):
     """Depth of all ones is clamped below 2.0, and a period change waits for k = 0."""
-    bench = await locked_start(dut, Oscillator.corner("tt"))
+    bench = await locked_start(dut, Oscillator.fitted_corner("tt"))
     profile = dut.spread
     await bench.write(DEPTH, 0xFFFF)
     await bench.write(CONTROL, 1)
@@ -674,9 +674,11 @@ async def trim_at_supply_low(dut):
 @cocotb.test()
 async def fast_vco_no_lock(dut):
     """VCO held 0.9 % fast: fb leads ref without bound and lock is never read."""
-    oscillator = Oscillator.corner("tt", held_hz=750e6 * 1.009)
+    oscillator = Oscillator.fitted_corner("tt")
+    band, code, _ = oscillator.rule_pick()
+    oscillator.held_hz = 750e6 * 1.009
     bench = Bench(dut, oscillator)
-    await bench.start(overrides=overrides(3, 12))
+    await bench.start(overrides=overrides(band, code))
     await bench.calibrate()
     await bench.wait_state(lambda: bench.closed, 2_000_000, "closed loop")
     await bench.run_cycles(3000)
@@ -694,7 +696,7 @@ async def fast_vco_no_lock(dut):
 @cocotb.test()
 async def full_depth_ff(dut):
     """Full depth for three profiles with ff pulse widths: no loss of lock."""
-    bench = await locked_start(dut, Oscillator.corner("ff"), band=7, code=3)
+    bench = await locked_start(dut, Oscillator.corner("ff"))
     enabled_cycle, _ = await run_spread(dut, bench, 23593, 3.0)
     enabled = bench.ref_origin + enabled_cycle * REF_PERIOD_PS
     widths = [end - start for start, end in bench.up_pulses + bench.dn_pulses if start > enabled]
@@ -707,7 +709,7 @@ async def full_depth_ff(dut):
 @cocotb.test()
 async def count_off_loses_lock(dut):
     """A tick count 0.5 % high keeps lock and one 2 % high loses it, with clean pump pulses."""
-    bench = await locked_start(dut, Oscillator.corner("tt"))
+    bench = await locked_start(dut, Oscillator.fitted_corner("tt"))
 
     # Add one tick pulse every 64 reference cycles, four in a 256-cycle window
     bench.extra_tick_every = 64

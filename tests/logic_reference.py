@@ -1,7 +1,10 @@
 """Reference rules of the step logic, cycle by cycle."""
 
+import dataclasses
 import sys
 from pathlib import Path
+
+import numpy as np
 
 FRACTION_BITS = 16
 PHASES = 10
@@ -99,6 +102,9 @@ if str(ROOT) not in sys.path:
 
 from model.loop import LoopModel  # noqa: E402
 from model.params import LoopParams  # noqa: E402
+from model import trim  # noqa: E402
+
+CORNER_FILES = ROOT / "model" / "corners"
 
 REF_PERIOD_PS = 40000
 NOMINAL_HZ = 750e6
@@ -130,19 +136,37 @@ CORNERS = {
 class Oscillator:
     """Ring, pump and filter of one corner as the logic sees them."""
 
-    def __init__(self, vdd, kvco, bands, reset_s, dlygate_ps, held_hz=None):
+    def __init__(self, vdd, kvco, bands, reset_s, dlygate_ps, held_hz=None, fitted=None):
         self.vdd = vdd
         self.kvco = kvco
-        self.bands = list(bands)
+        self.bands = None if bands is None else list(bands)
         self.reset_s = reset_s
         self.dlygate_ps = dlygate_ps
         self.held_hz = held_hz
+        self.fitted = fitted
 
     @classmethod
     def corner(cls, name, **changes):
         settings = dict(CORNERS[name])
         settings.update(changes)
         return cls(**settings)
+
+    @classmethod
+    def fitted_corner(cls, name):
+        """The model's fitted parameters of a corner, with the plan's delay cell."""
+        params = LoopParams.from_json(CORNER_FILES / f"{name}.json")
+        return cls(vdd=params.vdd, kvco=None, bands=None,
+                   reset_s=(params.reset_up + params.reset_down) / 2,
+                   dlygate_ps=CORNERS[name]["dlygate_ps"], fitted=params)
+
+    def rule_pick(self):
+        """Band and trim code of the shared rule on this oscillator, and cal_fail."""
+        counts = [trim.tick_count(self.frequency(band, self.tap("mid")), trim.SEARCH_CYCLES)
+                  for band in range(8)]
+        band = trim.search_band(counts)
+        code, fail = trim.trim_code_from_frequencies(self.frequency(band, self.tap("low")),
+                                                     self.frequency(band, self.tap("high")))
+        return band, code, fail
 
     def tap(self, name):
         """Calibration tap voltage, which follows vdd."""
@@ -151,6 +175,8 @@ class Oscillator:
     def frequency(self, band, vctrl):
         if self.held_hz is not None:
             return self.held_hz
+        if self.fitted is not None:
+            return float(np.interp(vctrl, self.fitted.vctrl, self.fitted.frequency[band]))
         return self.bands[band] + self.kvco * (vctrl - self.tap("mid"))
 
     def pump_current(self, code):
@@ -161,7 +187,9 @@ class Oscillator:
         return 10e12 / self.frequency(band, vctrl)
 
     def params(self, band, code):
-        """Loop model parameters with straight band curves through the mid tap."""
+        """Loop model parameters, straight band curves through the mid tap unless fitted."""
+        if self.fitted is not None:
+            return dataclasses.replace(self.fitted, band=band)
         mid = self.tap("mid")
         frequency = [[f + self.kvco * (v - mid) for v in VCTRL_GRID] for f in self.bands]
         current = self.pump_current(code)
