@@ -132,35 +132,35 @@ Every flop has an asynchronous reset. rst_n resets the whole logic with no clock
 
 ## Verification
 
-`make logic` runs `benches/logic.py`, which builds the logic once in Icarus and runs the cocotb cases of `tests/cocotb_logic.py` in three simulations, one for each delay of the kit cell. It then runs the three reset cases of `tests/cocotb_logic_reset.py`, each in its own simulation so that every flop starts unknown. It prints `failures` (failed cases that are not listed misses) and `reset_unknowns` (unknown output bits after reset, with every register address read), and exits non-zero when a simulation leaves no results. The logic bench in `signoff/isospan.toml` runs the same command at tt only, because no transistor corner bears on it.
+`make logic` runs `benches/logic.py`, which builds the logic once in Icarus and runs the cocotb cases of `tests/cocotb_logic.py` in three simulations, one for each delay of the kit cell. It then runs the three reset cases of `tests/cocotb_logic_reset.py`, each in its own simulation so that every flop starts unknown. It prints `failures` (failed cases that are not listed misses) and `reset_unknowns` (unknown output bits after reset, with every register address read), and exits non-zero when a simulation leaves no results. While you work, `python3 benches/logic.py --only CASE ...` runs some of the cases and the reset test. The logic bench in `signoff/isospan.toml` runs the same command at tt only, because no transistor corner bears on it.
 
-The loop around the logic is the model's edge-by-edge `LoopModel`, stepped under the logic's band, trim and selects. During calibration, when vctrl is forced to a tap, tick comes from a clock at the frequency of that band and tap. The model's parameters are plan figures for each corner until the fitted corners are committed.
+The loop around the logic is the model's edge-by-edge `LoopModel`, stepped under the logic's band, trim and selects. During calibration, when vctrl is forced to a tap, tick comes from a clock at the frequency of that band and tap. At tt and ss the model takes its fitted parameters from `model/corners/tt.json` and `ss.json` (band curves, pump currents, reset pulses, filter, phase spacing and step error). ff has no fitted file yet, so its cases and a few cases that need a particular gain use plan figures with straight band curves through the mid tap.
 
-| Corner | Bands at the mid tap | Gain | Pump unit | Reset pulse | Delay cell |
-|---|---|---|---|---|---|
-| tt, 1.8 V | 874.6 MHz / 1.045^band | 250 MHz/V | 2.5 µA | 250 ps | 600 ps |
-| ss, 1.71 V | 777 MHz / 1.05^band | 210 MHz/V | 2.5 µA × 0.95 | 450 ps | 975 ps |
-| ff, 1.89 V | 1000 MHz / 1.045^band | 420 MHz/V | 2.5 µA × 1.05 | 200 ps | 350 ps |
+| Figures | Bands at the mid tap | Gain | Pump unit | Reset pulse |
+|---|---|---|---|---|
+| plan tt, 1.8 V | 874.6 MHz / 1.045^band | 250 MHz/V | 2.5 µA | 250 ps |
+| plan ss, 1.71 V | 777 MHz / 1.05^band | 210 MHz/V | 2.5 µA × 0.95 | 450 ps |
+| plan ff, 1.89 V | 1000 MHz / 1.045^band | 420 MHz/V | 2.5 µA × 1.05 | 200 ps |
 
-Every case uses R = 11 kΩ, C1 = 240 pF and C2 = 6 pF.
+The plan figures use R = 11 kΩ, C1 = 240 pF and C2 = 6 pF. The delay of one kit delay cell is 600 ps in the tt cases, 975 ps in the ss cases and 350 ps in the ff cases, which gives the chain delays of the lock detection section.
 
-| Case | Corner | Checks | Result |
+| Case | Figures | Checks | Result |
 |---|---|---|---|
-| cold_start_tt | tt | band is the rule's pick from the logic's counts, each count within 1 of ideal; code equals the rule; taps mid, low, high, mid with each count 32 µs or more after its tap change; lock, then 600 cycles with no loss; lock rises exactly after 64 clean cycles | counts 896 to 658, band 3 (785 and 751 tie, lower code kept), code 12, lock 4.1 µs after close |
-| cold_start_ss | ss | as cold_start_tt | band 1, code 17, lock 3.7 µs after close |
-| cold_start_ff | ff | as cold_start_tt | band 7, code 3, lock 7.0 µs after close |
-| ssc_depth_period | tt | default depth and period: net steps in every 825-cycle window, peak of the 50-cycle average, peak spacing, spread from the model's frequency over ten cycles | 594 steps a period (594 expected), peaks 1.40 to 1.42, spacing 825 and 835, 4900 ppm, no loss |
-| lock_rules | tt | up held 5 ns longer at the detector for 3 cycles keeps lock, for 4 cycles loses it on the fourth, loss flag set and cleared, lock returns after 64 clean cycles | pass |
-| count_off_loses_lock | tt | one extra tick pulse every 64 cycles (count 0.5 % high) keeps lock, one every 16 cycles (2 %) loses it within two windows, with every pump cycle clean | loss 108 cycles after the change |
-| start_invalid_select | tt | mux starting from codes 7 and 6, search finishes | pass |
-| start_complementary_pair | tt | mux starting from p0 and p5 with clk_div stopped until reset, search finishes | pass |
-| ssc_off_no_step | tt | SSC on for 1.5 profiles, then off: steps end with the running period, none in the next 10,000 cycles | last step 377 cycles after the write, 0 steps |
-| depth_clamp_period_change | tt | depth of all ones: largest k and modulator outputs; period 600 written 400 cycles into a profile | k 1.99994, outputs −1 to 3, periods 825, 600, 600 |
-| gain_too_low, gain_too_high | tt | 110 and 640 MHz/V: cal_fail, loop open, no lock | pass |
-| no_band_in_reach | tt | bands 1300 MHz / 1.05^band: cal_fail, loop open; band 0 counted at a 130 MHz tick | counts 1331 to 946, cal_fail |
-| trim_at_supply_low | ss | 450 MHz/V at 1.71 V: code equals the rule on the logic's counts and on the ideal frequencies | counts 2768 and 3293, code 4 |
-| fast_vco_no_lock | ss | VCO held 0.9 % fast for 3000 cycles with the longest chain: no lock | longest clean run 11 cycles, no lock |
-| full_depth_ff | ff | depth 1.44 for three profiles with the ff reset pulse and the shortest chain: no loss | longest pulse 555 ps against 1400 ps, no loss |
+| cold_start_tt | fitted tt | band is the rule's pick from the logic's counts, each count within 1 of ideal; code equals the rule; taps mid, low, high, mid with each count 32 µs or more after its tap change; lock, then 600 cycles with no loss; lock rises exactly after 64 clean cycles | counts 926 to 633, band 3, code 7, lock 3.1 µs after close |
+| cold_start_ss | fitted ss | as cold_start_tt | counts 796 to 515, band 0, code 14, lock 4.9 µs after close |
+| cold_start_ff | plan ff | as cold_start_tt | counts 1024 to 752, band 7, code 3, lock 7.0 µs after close |
+| ssc_depth_period | fitted tt | default depth and period: net steps in every 825-cycle window, peak of the 50-cycle average, peak spacing, spread from the model's frequency over ten cycles | 594 steps a period (594 expected), peaks 1.40 to 1.42, spacing 825 and 835, 4898 ppm, no loss |
+| lock_rules | fitted tt | up held 5 ns longer at the detector for 3 cycles keeps lock, for 4 cycles loses it on the fourth, loss flag set and cleared, lock returns after 64 clean cycles | pass |
+| count_off_loses_lock | fitted tt | one extra tick pulse every 64 cycles (count 0.5 % high) keeps lock, one every 16 cycles (2 %) loses it within two windows, with every pump cycle clean | loss 130 cycles after the change |
+| start_invalid_select | fitted tt | mux starting from codes 7 and 6, search finishes | pass |
+| start_complementary_pair | fitted tt | mux starting from p0 and p5 with clk_div stopped until reset, search finishes | pass |
+| ssc_off_no_step | fitted tt | SSC on for 1.5 profiles, then off: steps end with the running period, none in the next 10,000 cycles | last step 377 cycles after the write, 0 steps |
+| depth_clamp_period_change | fitted tt | depth of all ones: largest k and modulator outputs; period 600 written 400 cycles into a profile | k 1.99994, outputs −1 to 3, periods 825, 600, 600 |
+| gain_too_low, gain_too_high | plan tt | 110 and 640 MHz/V: cal_fail, loop open, no lock | pass |
+| no_band_in_reach | plan ff | bands 1300 MHz / 1.05^band: cal_fail, loop open; band 0 counted at a 130 MHz tick | counts 1331 to 946, cal_fail |
+| trim_at_supply_low | plan ss | 450 MHz/V at 1.71 V: code equals the rule on the logic's counts and on the ideal frequencies | counts 2768 and 3293, code 4 |
+| fast_vco_no_lock | fitted tt, ss chain | VCO held 0.9 % fast for 3000 cycles with the longest chain: no lock | longest clean run 11 cycles, no lock |
+| full_depth_ff | plan ff | depth 1.44 for three profiles with the ff reset pulse and the shortest chain: no loss | longest pulse 555 ps against 1400 ps, no loss |
 
 | Reset case | Clocks | Unknown output bits |
 |---|---|---|
@@ -168,7 +168,7 @@ Every case uses R = 11 kΩ, C1 = 240 pF and C2 = 6 pF.
 | ref_running_tick_still | ref running, tick held high, reset released | 0 |
 | reset_after_tick_stops | both clocks run, tick stops high, then reset | 0 |
 
-The last whole run gave `failures = 0` and `reset_unknowns = 0` in 159 CPU seconds, and `signoff sim signoff/isospan.toml logic --corner tt` met both rows.
+The last whole run gave `failures = 0` and `reset_unknowns = 0` in 131 CPU seconds, and `signoff sim signoff/isospan.toml logic --corner tt` met both rows.
 
 `python3 -m pytest -q tests/test_logic_lint.py` lints both tops with Verilator (every warning on) and synthesises `isospan_logic` with Yosys `read_slang`. It requires no latch, at least 400 flops and the eight delay cells kept. `tests/test_logic_bench.py` checks the bench's counts on recorded results, including a truncated results file, a garbled reset report and a case that did not run, all of which must fail.
 
