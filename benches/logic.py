@@ -101,7 +101,7 @@ def main():
         expected += cases
         print(f"running {len(cases)} cases with {delay_ps} ps delay cells ({corner})", flush=True)
         results_file = work / f"logic_{corner}.xml"
-        logic_runner.test_whole(runner, build, "cocotb_logic", results_file, testcase=cases,
+        logic_runner.run_whole(runner, build, "cocotb_logic", results_file, testcase=cases,
                                 plusargs=[f"+dlygate_ps={delay_ps}"],
                                 environment={"LOGIC_DLYGATE_PS": str(delay_ps)})
         for name, passed, message in case_results(results_file):
@@ -117,7 +117,7 @@ def main():
         report.unlink()
     for case in RESET_CASES:
         print(f"reset case {case}", flush=True)
-        logic_runner.test_whole(runner, build, "cocotb_logic_reset", work / f"reset_{case}.xml",
+        logic_runner.run_whole(runner, build, "cocotb_logic_reset", work / f"reset_{case}.xml",
                                 testcase=case, environment={"LOGIC_RESET_REPORT": str(report)})
     unknowns = count_unknowns(report, RESET_CASES)
 

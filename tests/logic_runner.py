@@ -83,7 +83,7 @@ def build_whole(build_dir, sources=None):
     return runner
 
 
-def test_whole(runner, build_dir, test_module, results, testcase=None, plusargs=(),
+def run_whole(runner, build_dir, test_module, results, testcase=None, plusargs=(),
                environment=None):
     """Run cocotb cases on a built isospan_logic and return (tests, failures, names failed)."""
     results = Path(results)
