@@ -1,13 +1,16 @@
 """Tests of the logic bench's counts."""
 
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import logic  # noqa: E402
+
+# Load the bench by path, so that benches/ does not shadow the model package
+specification = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(logic)
 
 CASES = ROOT / "tests" / "cases"
 RUN = ["cold_start_tt", "lock_rules", "gain_too_low", "fast_vco_no_lock"]
