@@ -41,7 +41,7 @@ class Bench:
         self.dut = dut
         self.oscillator = oscillator
         self.random = random.Random(seed)
-        self.delay_ps = 4 * int(os.environ.get("LOGIC_DLYGATE_PS", oscillator.dlygate_ps))
+        self.delay_ps = 4 * int(os.environ["LOGIC_DLYGATE_PS"])
         self.ref_clock = None
         self.ref_origin = 0
         self.tick_clock = None
@@ -50,16 +50,13 @@ class Bench:
         self.closed = False
         self.taps = []
         self.windows = []
-        self.search_counts = []
         self.lock_rises = []
         self.losses = []
         self.steps = []
-        self.cycle_clean = {}
         self.faults = []
         self.loop = None
         self.stretch_cycles = set()
         self.extra_tick_every = None
-        self.stop_loop = False
 
     # Reset and clocks
 
@@ -257,7 +254,7 @@ class Bench:
                 dn_rise = None
                 dut.dn.value = 0
 
-        while not self.stop_loop:
+        while True:
             event = loop.next_event()
             time = event.time * 1e12
 
@@ -343,9 +340,8 @@ class Bench:
 
     # Checks
 
-    def check_search(self, oscillator=None):
-        """The band is the rule's pick from the logic's own counts, each within one of ideal."""
-        oscillator = oscillator or self.oscillator
+    def check_search(self):
+        """Search counts of the eight bands at the mid tap, each within one of ideal."""
         search = [w for w in self.windows if w["cycles"] == 256 and w["state"] < 5]
         assert len(search) == 8, f"{len(search)} search counts"
         counts = [w["count"] for w in search]
@@ -386,7 +382,7 @@ class Bench:
                 f"lock at cycle {cycle} came late"
 
 
-def log_calibration(dut, bench, counts, band, trim_result):
+def log_calibration(dut, counts, band, trim_result):
     low, high, code, rule_code, rule_fail, _ = trim_result
     dut._log.info("search counts %s, band %d", counts, band)
     dut._log.info("trim counts %d and %d, code %d, rule code %d%s", low, high, code, rule_code,
@@ -402,7 +398,7 @@ async def cold_start(dut, oscillator):
     band = int(dut.band.value)
     assert band == trim.search_band(counts), f"band {band}, rule {trim.search_band(counts)}"
     result = await bench.check_trim()
-    log_calibration(dut, bench, counts, band, result)
+    log_calibration(dut, counts, band, result)
     assert result[2] == result[3] and not result[4], "trim code differs from the rule"
     bench.check_taps()
 

@@ -125,23 +125,22 @@ def geometric_bands(first_hz, ratio):
 # Plan figures for each corner until the fitted model takes their place
 CORNERS = {
     "tt": {"vdd": 1.80, "kvco": 250e6, "bands": geometric_bands(874.6e6, 1.045),
-           "reset_s": 250e-12, "dlygate_ps": 600},
+           "reset_s": 250e-12},
     "ss": {"vdd": 1.71, "kvco": 210e6, "bands": geometric_bands(777e6, 1.05),
-           "reset_s": 450e-12, "dlygate_ps": 975},
+           "reset_s": 450e-12},
     "ff": {"vdd": 1.89, "kvco": 420e6, "bands": geometric_bands(1000e6, 1.045),
-           "reset_s": 200e-12, "dlygate_ps": 350},
+           "reset_s": 200e-12},
 }
 
 
 class Oscillator:
     """Ring, pump and filter of one corner as the logic sees them."""
 
-    def __init__(self, vdd, kvco, bands, reset_s, dlygate_ps, held_hz=None, fitted=None):
+    def __init__(self, vdd, kvco, bands, reset_s, held_hz=None, fitted=None):
         self.vdd = vdd
         self.kvco = kvco
         self.bands = None if bands is None else list(bands)
         self.reset_s = reset_s
-        self.dlygate_ps = dlygate_ps
         self.held_hz = held_hz
         self.fitted = fitted
 
@@ -153,11 +152,10 @@ class Oscillator:
 
     @classmethod
     def fitted_corner(cls, name):
-        """The model's fitted parameters of a corner, with the plan's delay cell."""
+        """The model's fitted parameters of a corner."""
         params = LoopParams.from_json(CORNER_FILES / f"{name}.json")
         return cls(vdd=params.vdd, kvco=None, bands=None,
-                   reset_s=(params.reset_up + params.reset_down) / 2,
-                   dlygate_ps=CORNERS[name]["dlygate_ps"], fitted=params)
+                   reset_s=(params.reset_up + params.reset_down) / 2, fitted=params)
 
     def rule_pick(self):
         """Band and trim code of the shared rule on this oscillator, and cal_fail."""

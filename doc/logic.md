@@ -78,7 +78,7 @@ The detector samples up and dn with ref delayed by four `sky130_fd_sc_hd__dlygat
 
 In lock, tick is exactly three times the reference whatever the spread, so the count check needs no correction for SSC. The samples reach the ref domain one cycle later, so lock rises two reference edges after the 64th clean cycle. A loss sets a sticky flag in the status register. The detector then starts counting clean cycles again, and the band and trim are kept.
 
-The chain delay at ff must exceed the longest reset pulse, the phase error of the spread and the setup time together. Synthesis keeps the delay cells as black boxes, so the flow places the kit's cells.
+The chain delay at ff must exceed the longest reset pulse, the phase error of the spread and the setup time together. Synthesis keeps the delay cells as black boxes, so the flow places the kit's cells. The delayed ref clocks the two late-sample flops, so the flow needs it as a clock generated from ref, and the path from those flops to the next ref edge has almost a whole reference period.
 
 ## Registers
 
