@@ -45,7 +45,8 @@ module gain_trim #(
                 candidate  <= 5'd0;
                 best_error <= '1;
                 code       <= 5'd0;
-                if (difference < (COUNT_BITS+1)'(STEP_MIN) || difference > (COUNT_BITS+1)'(STEP_MAX)) begin
+                if (difference < $signed((COUNT_BITS+1)'(STEP_MIN))
+                    || difference > $signed((COUNT_BITS+1)'(STEP_MAX))) begin
                     fail <= 1'b1;
                     done <= 1'b1;
                     busy <= 1'b0;
