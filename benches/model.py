@@ -249,14 +249,19 @@ def report(params):
     return failures
 
 
-def jitter(params):
-    """Integrated jitter from the noise estimate, where that module is present."""
-    try:
-        noise = importlib.import_module("model.noise")
-    except ImportError:
-        print("model: jitter_ps not printed, the noise estimate is not in model/", flush=True)
-        return
-    print("jitter_ps = %.4f" % noise.integrated_jitter(params))
+def jitter(env, params):
+    """Integrated jitter by source from the noise estimate, at the fitted operating point."""
+    noise_bench = importlib.import_module("noise")
+    fitted = loop_figures(params)
+    op = {"band": params.band, "vctrl": params.lock_vctrl(), "kvco": fitted["kvco_hz_per_v"],
+          "code": params.trim_code, "icp": fitted["icp_a"], "reset_s": max(params.reset_up, params.reset_down)}
+    loop = {"r_ohm": params.r_ohm, "c1_f": params.c1_f, "c2_f": params.c2_f}
+    print("model: noise estimate at band %d, %.4f V, code %d" % (op["band"], op["vctrl"], op["code"]), flush=True)
+    plot = os.path.join(env["dir"], "phase_noise_%s.png" % env["corner"])
+    figures = noise_bench.estimate(env, op, loop, plot_path=plot)
+    print("model: random jitter is an estimate from simulated sensitivities and device noise", flush=True)
+    for name, value in figures.items():
+        print("%s = %.4g" % (name, value))
 
 
 def main():
@@ -274,7 +279,7 @@ def main():
     print("model: parameters in %s" % path, flush=True)
     failures = report(params)
     if env["corner"] == "tt":
-        jitter(params)
+        jitter(env, params)
     print("model: %.0f CPU s in all" % (cpu_seconds() - start), flush=True)
     for failure in failures:
         print("model: failed: %s" % failure, flush=True)
@@ -304,6 +309,6 @@ def sample_run(env):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (pump.BenchError, ringsim.SimulationError, RuntimeError, ValueError, OSError) as error:
+    except (pump.BenchError, ringsim.SimulationError, RuntimeError, ValueError, OSError, ImportError) as error:
         print("model bench failed: %s" % error, flush=True)
         sys.exit(1)
