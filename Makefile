@@ -30,7 +30,9 @@ loop:
 	@mkdir -p doc/plots
 	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
 
-# Model fitted at one corner, then its phase step (RECORD=run.json compares a transistor run)
+# Model fitted at one corner, then its phase step against the loop bench's ten transistor cycles where they exist
+RECORD ?= $(wildcard build/signoff/isospan.sim.loop/spec/loop/$(CORNER)/loop_transistor_records.json)
+
 model:
 	-signoff sim signoff/isospan.toml model --corner $(CORNER) --samples 0
 	cp build/signoff/isospan.sim.model/spec/model/$(CORNER)/model_$(CORNER).json model/corners/$(CORNER).json

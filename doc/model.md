@@ -81,4 +81,4 @@ To fit the model at a corner and see its phase step, run:
 
     make model CORNER=ss
 
-Add `RECORD=run.json` to compare the model with a recorded transistor run.
+The phase step is compared with the ten transistor cycles of the loop bench where its records lie in `build/` for that corner, and `RECORD=run.json` names another record. Without one, the target says that no transistor run was made and prints the model's own step response.
