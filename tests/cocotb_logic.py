@@ -428,8 +428,8 @@ async def cold_start_ss(dut):
 
 @cocotb.test()
 async def cold_start_ff(dut):
-    """Cold start through search, trim and lock at ff, on plan figures."""
-    await cold_start(dut, Oscillator.corner("ff"))
+    """Cold start through search, trim and lock at ff."""
+    await cold_start(dut, Oscillator.fitted_corner("ff"))
 
 
 # Quick start with the band and trim set by the override register
@@ -692,7 +692,7 @@ async def fast_vco_no_lock(dut):
 @cocotb.test()
 async def full_depth_ff(dut):
     """Full depth for three profiles with ff pulse widths: no loss of lock."""
-    bench = await locked_start(dut, Oscillator.corner("ff"))
+    bench = await locked_start(dut, Oscillator.fitted_corner("ff"))
     enabled_cycle, _ = await run_spread(dut, bench, 23593, 3.0)
     enabled = bench.ref_origin + enabled_cycle * REF_PERIOD_PS
     widths = [end - start for start, end in bench.up_pulses + bench.dn_pulses if start > enabled]

@@ -134,7 +134,7 @@ Every flop has an asynchronous reset. rst_n resets the whole logic with no clock
 
 `make logic` runs `benches/logic.py`, which builds the logic once in Icarus and runs the cocotb cases of `tests/cocotb_logic.py` in three simulations, one for each delay of the kit cell. It then runs the three reset cases of `tests/cocotb_logic_reset.py`, each in its own simulation so that every flop starts unknown. It prints `failures` (failed cases that are not listed misses) and `reset_unknowns` (unknown output bits after reset, with every register address read), and exits non-zero when a simulation leaves no results. While you work, `python3 benches/logic.py --only CASE ...` runs some of the cases and the reset test. The logic bench in `signoff/isospan.toml` runs the same command at tt only, because no transistor corner bears on it.
 
-The loop around the logic is the model's edge-by-edge `LoopModel`, stepped under the logic's band, trim and selects. During calibration, when vctrl is forced to a tap, tick comes from a clock at the frequency of that band and tap. At tt and ss the model takes its fitted parameters from `model/corners/tt.json` and `ss.json` (band curves, pump currents, reset pulses, filter, phase spacing and step error). ff has no fitted file yet, so its cases and a few cases that need a particular gain use plan figures with straight band curves through the mid tap.
+The loop around the logic is the model's edge-by-edge `LoopModel`, stepped under the logic's band, trim and selects. During calibration, when vctrl is forced to a tap, tick comes from a clock at the frequency of that band and tap. At each corner the model takes its fitted parameters from `model/corners/` (band curves, pump currents, reset pulses, filter, phase spacing and step error). The cases that need a particular gain or band plan use plan figures with straight band curves through the mid tap instead.
 
 | Figures | Bands at the mid tap | Gain | Pump unit | Reset pulse |
 |---|---|---|---|---|
@@ -148,7 +148,7 @@ The plan figures use R = 11 kΩ, C1 = 240 pF and C2 = 6 pF. The delay of one kit
 |---|---|---|---|
 | cold_start_tt | fitted tt | band is the rule's pick from the logic's counts, each count within 1 of ideal; code equals the rule; taps mid, low, high, mid with each count 32 µs or more after its tap change; lock, then 600 cycles with no loss; lock rises exactly after 64 clean cycles | counts 926 to 633, band 3, code 7, lock 3.1 µs after close |
 | cold_start_ss | fitted ss | as cold_start_tt | counts 796 to 515, band 0, code 14, lock 4.9 µs after close |
-| cold_start_ff | plan ff | as cold_start_tt | counts 1024 to 752, band 7, code 3, lock 7.0 µs after close |
+| cold_start_ff | fitted ff | as cold_start_tt | counts 1075 to 777, band 7, code 3, lock 3.3 µs after close |
 | ssc_depth_period | fitted tt | default depth and period: net steps in every 825-cycle window, peak of the 50-cycle average, peak spacing, spread from the model's frequency over ten cycles | 594 steps a period (594 expected), peaks 1.40 to 1.42, spacing 825 and 835, 4898 ppm, no loss |
 | lock_rules | fitted tt | up held 5 ns longer at the detector for 3 cycles keeps lock, for 4 cycles loses it on the fourth, loss flag set and cleared, lock returns after 64 clean cycles | pass |
 | count_off_loses_lock | fitted tt | one extra tick pulse every 64 cycles (count 0.5 % high) keeps lock, one every 16 cycles (2 %) loses it within two windows, with every pump cycle clean | loss 130 cycles after the change |
@@ -160,7 +160,7 @@ The plan figures use R = 11 kΩ, C1 = 240 pF and C2 = 6 pF. The delay of one kit
 | no_band_in_reach | plan ff | bands 1300 MHz / 1.05^band: cal_fail, loop open; band 0 counted at a 130 MHz tick | counts 1331 to 946, cal_fail |
 | trim_at_supply_low | plan ss | 450 MHz/V at 1.71 V: code equals the rule on the logic's counts and on the ideal frequencies | counts 2768 and 3293, code 4 |
 | fast_vco_no_lock | fitted tt, ss chain | VCO held 0.9 % fast for 3000 cycles with the longest chain: no lock | longest clean run 11 cycles, no lock |
-| full_depth_ff | plan ff | depth 1.44 for three profiles with the ff reset pulse and the shortest chain: no loss | longest pulse 555 ps against 1400 ps, no loss |
+| full_depth_ff | fitted ff | depth 1.44 for three profiles with the ff reset pulses and the shortest chain: no loss | longest pulse 480 ps against 1400 ps, no loss |
 
 | Reset case | Clocks | Unknown output bits |
 |---|---|---|
