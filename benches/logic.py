@@ -16,7 +16,7 @@ RUNS = {
     "tt": (600, ["cold_start_tt", "ssc_depth_period", "lock_rules", "start_invalid_select",
                  "start_complementary_pair", "ssc_off_no_step", "depth_clamp_period_change",
                  "gain_too_low", "gain_too_high", "no_band_in_reach",
-                 "count_off_loses_lock"]),
+                 "count_off_loses_lock", "restart_recalibrates"]),
     "ss": (975, ["cold_start_ss", "trim_at_supply_low", "fast_vco_no_lock"]),
     "ff": (350, ["cold_start_ff", "full_depth_ff"]),
 }

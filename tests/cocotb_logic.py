@@ -167,13 +167,13 @@ class Bench:
             tap = self.tap_name()
             band = int(dut.band.value)
             period = self.tick_period
+            state = int(dut.sequence_control.state_code.value)
             await RisingEdge(dut.counter.done)
             await Timer(1, unit="ps")
             count = int(dut.counter.count.value)
             cycles = 1024 if int(dut.counter.long_window.value) else 256
             self.windows.append({"start": start, "tap": tap, "band": band, "count": count,
-                                 "cycles": cycles, "period": period,
-                                 "state": int(dut.sequence_control.state_code.value)})
+                                 "cycles": cycles, "period": period, "state": state})
 
     async def watch_lock(self):
         dut = self.dut
@@ -255,6 +255,15 @@ class Bench:
                 dut.dn.value = 0
 
         while True:
+            # Hand the oscillator back to calibration when cal rises again
+            if resolved(dut.cal) == 1:
+                dut.up.value = 0
+                dut.dn.value = 0
+                dut.tick.value = 0
+                self.closed = False
+                cocotb.start_soon(self.calibration_tick())
+                return
+
             event = loop.next_event()
             time = event.time * 1e12
 
@@ -722,3 +731,26 @@ async def count_off_loses_lock(dut):
     assert bench.losses and bench.losses[0] - switched <= 2 * 256 + 80, \
         f"no loss within two windows of a count 2 % high (losses {bench.losses})"
     assert not failed, f"pump cycles failed at {failed[:5]}, so the count rule was not alone"
+
+
+@cocotb.test()
+async def restart_recalibrates(dut):
+    """The restart bit runs the search and trim again from lock, and the loop locks again."""
+    oscillator = Oscillator.fitted_corner("tt")
+    bench = Bench(dut, oscillator)
+    await bench.start()
+    await bench.calibrate()
+    await bench.wait_state(lambda: resolved(dut.lock) == 1, 40_000_000, "lock")
+    first = len(bench.windows)
+    await bench.write(CONTROL, 2)
+    await bench.wait_state(lambda: resolved(dut.sequence_control.state_code) == 1, 1_000_000,
+                           "restart")
+    assert resolved(dut.lock) == 0 and resolved(dut.cal) == 1, "loop not opened by the restart"
+    await bench.calibrate()
+    await bench.wait_state(lambda: resolved(dut.lock) == 1, 40_000_000, "lock after restart")
+    again = [w for w in bench.windows[first:] if w["state"] < 9]
+    counts = [w["count"] for w in again if w["cycles"] == 256][:8]
+    dut._log.info("restart: search counts %s, band %d, code %d", counts, int(dut.band.value),
+                  int(dut.trim.value))
+    assert len(counts) == 8 and int(dut.band.value) == trim.search_band(counts)
+    assert (int(dut.band.value), int(dut.trim.value), False) == oscillator.rule_pick()

@@ -152,6 +152,7 @@ The plan figures use R = 11 kΩ, C1 = 240 pF and C2 = 6 pF. The delay of one kit
 | ssc_depth_period | fitted tt | default depth and period: net steps in every 825-cycle window, peak of the 50-cycle average, peak spacing, spread from the model's frequency over ten cycles | 594 steps a period (594 expected), peaks 1.40 to 1.42, spacing 825 and 835, 4898 ppm, no loss |
 | lock_rules | fitted tt | up held 5 ns longer at the detector for 3 cycles keeps lock, for 4 cycles loses it on the fourth, loss flag set and cleared, lock returns after 64 clean cycles | pass |
 | count_off_loses_lock | fitted tt | one extra tick pulse every 64 cycles (count 0.5 % high) keeps lock, one every 16 cycles (2 %) loses it within two windows, with every pump cycle clean | loss 130 cycles after the change |
+| restart_recalibrates | fitted tt | the restart bit written in lock opens the loop, runs the search and trim again and the loop locks again, with the rule's band and code | counts 926 to 633 again, band 3, code 7 |
 | start_invalid_select | fitted tt | mux starting from codes 7 and 6, search finishes | pass |
 | start_complementary_pair | fitted tt | mux starting from p0 and p5 with clk_div stopped until reset, search finishes | pass |
 | ssc_off_no_step | fitted tt | SSC on for 1.5 profiles, then off: steps end with the running period, none in the next 10,000 cycles | last step 377 cycles after the write, 0 steps |
