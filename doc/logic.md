@@ -169,7 +169,7 @@ The plan figures use R = 11 kΩ, C1 = 240 pF and C2 = 6 pF. The delay of one kit
 | ref_running_tick_still | ref running, tick held high, reset released | 0 |
 | reset_after_tick_stops | both clocks run, tick stops high, then reset | 0 |
 
-The figures above come from `signoff sim signoff/isospan.toml logic --corner tt`, which gave `failures = 0` and `reset_unknowns = 0`, met both rows and took 155 CPU seconds.
+The figures above come from `signoff sim signoff/isospan.toml logic --corner tt`, which gave `failures = 0` and `reset_unknowns = 0`, met both rows and took 185 CPU seconds with 17 cases.
 
 `python3 -m pytest -q tests/test_logic_lint.py` lints both tops with Verilator (every warning on) and synthesises `isospan_logic` with Yosys `read_slang`. It requires no latch, at least 400 flops and the eight delay cells kept. `tests/test_logic_bench.py` checks the bench's counts on recorded results, including a truncated results file, a garbled reset report and a case that did not run, all of which must fail. `tests/test_logic_whole.py` runs the reset test, runs it again on a copy patched with `tests/cases/planted_sequencer_sync_reset.patch` (which must leave the sequencer's outputs unknown while ref is still), and checks the bench's step average, peak finder, spread figure and clean-cycle rule on signals with known answers.
 
