@@ -1,5 +1,11 @@
 """Reference rules of the step logic, cycle by cycle."""
 
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+
 FRACTION_BITS = 16
 PHASES = 10
 
@@ -86,3 +92,130 @@ class LoopLogic:
         elif advance:
             self.k = self.mash.advance(self.fraction, self.integer_part)
         return self.se, self.so, self.odd_req
+
+
+# Loop around the whole logic
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.loop import LoopModel  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+from model import trim  # noqa: E402
+
+CORNER_FILES = ROOT / "model" / "corners"
+
+REF_PERIOD_PS = 40000
+NOMINAL_HZ = 750e6
+VDD_NOMINAL = 1.8
+TAPS = {"mid": 0.85, "low": 0.70, "high": 1.00}
+PUMP_UNIT = 2.5e-6
+FILTER_R = 11e3
+FILTER_C1 = 240e-12
+FILTER_C2 = 6e-12
+VCTRL_GRID = [0.3 + 0.1 * i for i in range(12)]
+
+
+def geometric_bands(first_hz, ratio):
+    """Mid-tap frequencies of the eight bands, code 0 fastest."""
+    return [first_hz / ratio ** band for band in range(8)]
+
+
+# Plan figures for each corner until the fitted model takes their place
+CORNERS = {
+    "tt": {"vdd": 1.80, "kvco": 250e6, "bands": geometric_bands(874.6e6, 1.045),
+           "reset_s": 250e-12},
+    "ss": {"vdd": 1.71, "kvco": 210e6, "bands": geometric_bands(777e6, 1.05),
+           "reset_s": 450e-12},
+    "ff": {"vdd": 1.89, "kvco": 420e6, "bands": geometric_bands(1000e6, 1.045),
+           "reset_s": 200e-12},
+}
+
+
+class Oscillator:
+    """Ring, pump and filter of one corner as the logic sees them."""
+
+    def __init__(self, vdd, kvco, bands, reset_s, held_hz=None, fitted=None):
+        self.vdd = vdd
+        self.kvco = kvco
+        self.bands = None if bands is None else list(bands)
+        self.reset_s = reset_s
+        self.held_hz = held_hz
+        self.fitted = fitted
+
+    @classmethod
+    def corner(cls, name, **changes):
+        settings = dict(CORNERS[name])
+        settings.update(changes)
+        return cls(**settings)
+
+    @classmethod
+    def fitted_corner(cls, name):
+        """The model's fitted parameters of a corner."""
+        params = LoopParams.from_json(CORNER_FILES / f"{name}.json")
+        return cls(vdd=params.vdd, kvco=None, bands=None,
+                   reset_s=(params.reset_up + params.reset_down) / 2, fitted=params)
+
+    def rule_pick(self):
+        """Band and trim code of the shared rule on this oscillator, and cal_fail."""
+        counts = [trim.tick_count(self.frequency(band, self.tap("mid")), trim.SEARCH_CYCLES)
+                  for band in range(8)]
+        band = trim.search_band(counts)
+        code, fail = trim.trim_code_from_frequencies(self.frequency(band, self.tap("low")),
+                                                     self.frequency(band, self.tap("high")))
+        return band, code, fail
+
+    def tap(self, name):
+        """Calibration tap voltage, which follows vdd."""
+        return TAPS[name] * self.vdd / VDD_NOMINAL
+
+    def frequency(self, band, vctrl):
+        if self.held_hz is not None:
+            return self.held_hz
+        if self.fitted is not None:
+            return float(np.interp(vctrl, self.fitted.vctrl, self.fitted.frequency[band]))
+        return self.bands[band] + self.kvco * (vctrl - self.tap("mid"))
+
+    def pump_current(self, code):
+        """Pump current of a trim code, whose unit follows vref and so vdd."""
+        return (8 + code) * PUMP_UNIT * self.vdd / VDD_NOMINAL
+
+    def tick_period_ps(self, band, vctrl):
+        return 10e12 / self.frequency(band, vctrl)
+
+    def params(self, band, code):
+        """Loop model parameters, straight band curves through the mid tap unless fitted."""
+        if self.fitted is not None:
+            return dataclasses.replace(self.fitted, band=band)
+        mid = self.tap("mid")
+        frequency = [[f + self.kvco * (v - mid) for v in VCTRL_GRID] for f in self.bands]
+        current = self.pump_current(code)
+        return LoopParams(corner="plan", temp=25.0, vdd=self.vdd, vctrl=VCTRL_GRID,
+                          frequency=frequency, icp_up=current, icp_down=current,
+                          trim_code=code, band=band, reset_up=self.reset_s,
+                          reset_down=self.reset_s, r_ohm=FILTER_R, c1_f=FILTER_C1,
+                          c2_f=FILTER_C2, note="plan figures")
+
+    def model(self, band, code, time):
+        """Loop model released from the mid tap at time (s)."""
+        loop = LoopModel(self.params(band, code), band=band, trim_code=code,
+                         vctrl=self.tap("mid"), time=time)
+        if self.held_hz is not None:
+            loop.set_vco(hold=self.held_hz / NOMINAL_HZ - 1)
+        return loop
+
+
+def complementary(se, so):
+    """True where the two muxes hold opposite phases, which stops clk_div."""
+    return (2 * so + 1 - 2 * se) % PHASES == PHASES // 2
+
+
+def decode(code):
+    """Phase pair of a 3-bit mux code; codes 5 to 7 alias codes 0 to 2."""
+    return code - 5 if code > 4 else code
+
+
+def valid_select(se, so):
+    """Whether the mux passes a clock with these codes."""
+    return not complementary(decode(se), decode(so))
