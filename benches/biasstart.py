@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from calsettle import read_wrdata, run_deck  # noqa: E402
+from calsettle import run_deck  # noqa: E402
+from measure import read_wrdata  # noqa: E402
 
 RAMP = 1e-6
 STOP = 20e-6
@@ -88,7 +89,12 @@ def read_echoes(path):
 def settle_time(time, wave, fraction):
     # First time after which the wave stays within fraction of its final value
     # A wave still moving in the last tenth of the run has not settled.
+    wave = np.asarray(wave, float)
+    if not np.all(np.isfinite(wave)):
+        raise ValueError("wave holds a non-finite point")
     final = wave[-1]
+    if final == 0:
+        raise ValueError("final value is zero")
     outside = np.nonzero(np.abs(wave - final) > fraction * abs(final))[0]
     if outside.size == 0:
         return float(time[0])
@@ -112,7 +118,7 @@ def main():
         n_final, p_final, core_final = float(n_current[-1]), float(p_current[-1]), float(core[-1])
         print(f"{mode}: core {core_final * 1e6:.3f} uA, nfet mirror {n_final * 1e6:.3f} uA, "
               f"pfet mirror {p_final * 1e6:.3f} uA")
-        if min(n_final, p_final, core_final) < 1e-6:
+        if not min(n_final, p_final, core_final) >= 1e-6:
             print(f"{mode}: the bias stayed in its zero-current state")
             return 1
         results[mode] = (settle_time(time, core, 0.02), core_final, n_final, p_final)
@@ -132,8 +138,11 @@ def main():
         tap_error = unloaded - vdd * TAPS[name] / 1.8
         print(f"{name} tap: {unloaded:.6f} V, {tap_error * 1e3:+.3f} mV from vdd x {TAPS[name]:.2f} / 1.8, "
               f"{resistance / 1e3:.3f} kOhm with the selector")
-        if not resistance > 0:
+        if not (np.isfinite(resistance) and resistance > 0):
             print(f"{name} tap does not load")
+            return 1
+        if not np.isfinite(tap_error):
+            print(f"{name} tap is not a number")
             return 1
         worst_resistance = max(worst_resistance, resistance)
         worst_tap = max(worst_tap, abs(tap_error))
@@ -150,4 +159,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"biasstart failed: {error}")
+        sys.exit(1)

@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(__file__))
+from measure import read_wrdata  # noqa: E402
+
 HOLD = 32e-6
 RAMP = 1e-6
 EDGE = 100e-12
@@ -76,21 +79,13 @@ def deck_text(header, netlist, cells, vdd):
     return "\n".join(lines) + "\n"
 
 
-def read_wrdata(path, columns):
-    # wrdata writes a time column before every vector
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected {2 * columns} columns, got {data.shape}")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return time, [data[:, 2 * k + 1] for k in range(columns)]
-
-
 def value_at(time, wave, when):
     if when < time[0] or when > time[-1]:
         raise ValueError(f"sample time {when} outside the run")
-    return float(np.interp(when, time, wave))
+    value = float(np.interp(when, time, wave))
+    if not np.isfinite(value):
+        raise ValueError(f"wave not finite at {when}")
+    return value
 
 
 def settle_tau(time, wave, start, stop, final):
@@ -98,6 +93,8 @@ def settle_tau(time, wave, start, stop, final):
     sel = (time >= start) & (time <= stop)
     t = time[sel]
     error = np.abs(wave[sel] - final)
+    if not (np.isfinite(final) and np.all(np.isfinite(error))):
+        raise ValueError("step holds a non-finite point")
     if t.size < 10:
         raise ValueError("too few points in the step")
     step = np.max(error[: max(3, t.size // 50)])
@@ -119,8 +116,8 @@ def cal_error(samples, targets):
     samples, targets = np.asarray(samples, float), np.asarray(targets, float)
     if samples.shape != targets.shape or samples.size == 0:
         raise ValueError("samples and taps differ")
-    if not np.all(np.isfinite(samples)):
-        raise ValueError("sample not finite")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(targets))):
+        raise ValueError("sample or tap not finite")
     return float(np.max(np.abs(samples - targets)))
 
 
@@ -128,6 +125,8 @@ def crossing_63(time, wave, start, stop, initial, final):
     sel = (time >= start) & (time <= stop)
     t = time[sel]
     progress = (wave[sel] - initial) / (final - initial)
+    if not np.all(np.isfinite(progress)):
+        raise ValueError("step holds a non-finite point")
     hit = np.nonzero(progress >= 1 - math.exp(-1))[0]
     if hit.size == 0:
         raise ValueError("63 % point not reached")
@@ -199,7 +198,7 @@ def main():
     window = time >= 3 * HOLD - 4e-6
     bias_power = float(np.mean(pbias[window]))
     cp_power = float(np.mean(pcp[window]))
-    if not (bias_power > 0 and cp_power > 0):
+    if not (np.isfinite(bias_power) and np.isfinite(cp_power) and bias_power > 0 and cp_power > 0):
         print("supply power not positive")
         return 1
 
@@ -211,4 +210,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"calsettle failed: {error}")
+        sys.exit(1)

@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
-from calsettle import read_wrdata, run_deck, standard_cells  # noqa: E402
+from calsettle import run_deck, standard_cells  # noqa: E402
+from measure import read_wrdata  # noqa: E402
 
 CODES = (0, 12, 31)
 WINDOW = (0.5, 1.2)
@@ -59,10 +60,20 @@ def match_percent(up, down):
     up, down = np.asarray(up, float), np.asarray(down, float)
     if up.shape != down.shape or up.size == 0:
         raise ValueError("up and down sweeps differ")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError("pump current not finite")
     mean = 0.5 * (up + down)
     if np.any(mean <= 0):
         raise ValueError("pump current not positive")
     return float(np.max(np.abs(up - down) / mean) * 100)
+
+
+def worst_of(values):
+    # Largest value; a nan must fail here, since max(0, nan) gives 0
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("a swept figure is missing or not finite")
+    return float(values.max())
 
 
 def main():
@@ -85,13 +96,13 @@ def main():
         down = -sweeps["dn"][1]
         match = match_percent(up, down)
         icp = 0.5 * (np.interp(LOCK_POINT, vctrl, up) + np.interp(LOCK_POINT, vctrl, down))
-        dummy_error = np.max(np.abs(sweeps["idle"][2] - sweeps["idle"][0]))
+        dummy_error = worst_of(np.abs(sweeps["idle"][2] - sweeps["idle"][0]))
         print(f"code {code}: up {up.min() * 1e6:.2f} to {up.max() * 1e6:.2f} uA, "
               f"down {down.min() * 1e6:.2f} to {down.max() * 1e6:.2f} uA, match {match:.2f} %, "
               f"dummy within {dummy_error * 1e3:.2f} mV")
         figures[f"icp{code}_ua"] = icp * 1e6
-        worst_match = max(worst_match, match)
-        worst_dummy = max(worst_dummy, dummy_error)
+        worst_match = worst_of([worst_match, match])
+        worst_dummy = worst_of([worst_dummy, dummy_error])
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
@@ -101,4 +112,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"cpdc failed: {error}")
+        sys.exit(1)

@@ -80,18 +80,24 @@ def mismatch_pct(vctrl, up, down, window=WINDOW):
     if vctrl[inside].min() > window[0] + 1e-6 or vctrl[inside].max() < window[1] - 1e-6:
         raise ValueError("sweep does not cover %g to %g V" % window)
     up, down = np.asarray(up)[inside], np.asarray(down)[inside]
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise ValueError("pump current is not finite somewhere in the window")
     return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
 
 
-def reset_width(t, up, down, level, count=3):
-    """Largest up or dn high time over the last `count` pulses of each."""
+def reset_widths(t, up, down, level, count=3):
+    """Narrowest and widest up or dn high time over the last `count` pulses of each."""
     widths = []
     for name, v in (("up", up), ("dn", down)):
         pulses = measure.pulse_widths(t, v, level)
         if len(pulses) < count:
             raise ValueError("%s has %d whole pulses, %d needed" % (name, len(pulses), count))
-        widths.append(pulses[-count:].max())
-    return float(max(widths))
+        last = pulses[-count:]
+        if not np.all(np.isfinite(last)) or not np.all(last > 0):
+            raise ValueError("%s has a pulse width that is not a positive number" % name)
+        widths.append(last)
+    widths = np.concatenate(widths)
+    return float(widths.min()), float(widths.max())
 
 
 def edge_skew(t, up, upb, down, downb, level, count=3):
@@ -358,9 +364,10 @@ def main():
     t, (up_v, upb_v, down_v, downb_v) = measure.read_wrdata(os.path.join(env["dir"], "reset.txt"), 4)
 
     # Skip the first pulse, which follows the operating point
-    width = reset_width(t, up_v, down_v, vdd / 2, count=RESET_PERIODS - 1)
+    narrow, wide = reset_widths(t, up_v, down_v, vdd / 2, count=RESET_PERIODS - 1)
     skew = edge_skew(t, up_v, upb_v, down_v, downb_v, vdd / 2, count=RESET_PERIODS - 1)
-    print("reset_ps = %.1f" % (width * 1e12))
+    print("reset_min_ps = %.1f" % (narrow * 1e12))
+    print("reset_max_ps = %.1f" % (wide * 1e12))
     print("edge_skew_ps = %.1f" % (skew * 1e12), flush=True)
 
     # Closed loop ripple

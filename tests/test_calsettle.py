@@ -75,8 +75,9 @@ def test_value_at_outside_run_fails():
         calsettle.value_at(t, t, 1.5)
 
 
-def test_read_wrdata_pairs_and_garbage(tmp_path):
-    print("reading wrdata files, good and garbled")
+def test_benches_share_one_wrdata_reader(tmp_path):
+    print("reading wrdata files through the shared reader, good and garbled")
+    assert calsettle.read_wrdata is cpdc.read_wrdata is biasstart.read_wrdata
     t = np.linspace(0, 1e-6, 20)
     good = tmp_path / "good.dat"
     write_columns(good, [t, t * 2, t, t * 3])
@@ -88,8 +89,12 @@ def test_read_wrdata_pairs_and_garbage(tmp_path):
     garbled.write_text("time value\n1 2\n")
     with pytest.raises(ValueError):
         calsettle.read_wrdata(str(garbled), 1)
-    with pytest.raises(OSError):
+    with pytest.raises(ValueError):
         calsettle.read_wrdata(str(tmp_path / "missing.dat"), 1)
+    broken = tmp_path / "broken.dat"
+    write_columns(broken, [t, np.where(t == t[7], np.nan, t), t, t])
+    with pytest.raises(ValueError):
+        calsettle.read_wrdata(str(broken), 2)
 
 
 def test_match_percent_both_orders():
@@ -102,6 +107,64 @@ def test_match_percent_both_orders():
         cpdc.match_percent(up, down[:2])
     with pytest.raises(ValueError):
         cpdc.match_percent(up, -up)
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_match_percent_fails_on_a_non_finite_point(position):
+    up = np.array([50.0, 50.0, 51.0]) * 1e-6
+    down = np.array([50.0, 49.0, 50.0]) * 1e-6
+    for token in (np.nan, np.inf):
+        broken = up.copy()
+        broken[position] = token
+        with pytest.raises(ValueError):
+            cpdc.match_percent(broken, down)
+        with pytest.raises(ValueError):
+            cpdc.match_percent(down, broken)
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_worst_of_fails_where_max_would_drop_a_nan(position):
+    print("worst of a sweep with a nan at position %d" % position)
+    assert max(0.0, float("nan")) == 0.0
+    values = [1.5, 3.0, 2.0]
+    assert cpdc.worst_of(values) == 3.0
+    assert cpdc.worst_of(values[::-1]) == 3.0
+    values[position] = float("nan")
+    with pytest.raises(ValueError):
+        cpdc.worst_of(values)
+    with pytest.raises(ValueError):
+        cpdc.worst_of(values[::-1])
+    with pytest.raises(ValueError):
+        cpdc.worst_of([])
+
+
+@pytest.mark.parametrize("position", [0, 1000, -1])
+def test_cal_error_and_settling_fail_on_a_non_finite_point(position):
+    with pytest.raises(ValueError):
+        samples = [0.85, 0.70, 1.00]
+        samples[position % 3] = np.nan
+        calsettle.cal_error(samples, [0.85, 0.70, 1.00])
+    with pytest.raises(ValueError):
+        calsettle.cal_error([0.85, 0.70, 1.00], [0.85, np.nan, 1.00])
+    t, v = settling(3 * US)
+    v[position] = np.nan
+    with pytest.raises(ValueError):
+        calsettle.settle_tau(t, v, t[0], t[-1], 0.55)
+    with pytest.raises(ValueError):
+        calsettle.crossing_63(t, v, t[0], t[-1], 0.85, 0.55)
+    with pytest.raises(ValueError):
+        calsettle.value_at(t, v, t[position])
+
+
+@pytest.mark.parametrize("position", [0, 1000, -1])
+def test_settle_time_fails_on_a_non_finite_point(position):
+    t = np.linspace(0, 20 * US, 2001)
+    current = 10e-6 * (1 - np.exp(-np.maximum(t - 1 * US, 0) / (0.5 * US)))
+    for token in (np.nan, np.inf):
+        broken = current.copy()
+        broken[position] = token
+        with pytest.raises(ValueError):
+            biasstart.settle_time(t, broken, 0.02)
 
 
 def test_settle_time_of_a_start_up():

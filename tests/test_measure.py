@@ -71,6 +71,20 @@ def test_wrdata_rejects_disagreeing_time_columns(tmp_path):
         measure.read_wrdata(str(path), 2)
 
 
+@pytest.mark.parametrize("token", ["nan", "inf", "-inf", "NaN"])
+@pytest.mark.parametrize("row", [0, 10, 20])
+@pytest.mark.parametrize("column", [0, 1, 2])
+def test_wrdata_rejects_a_non_finite_number_anywhere(tmp_path, token, row, column):
+    lines = open(case("wrdata_single.txt")).read().splitlines()
+    fields = lines[row].split()
+    fields[column] = token
+    lines[row] = "  ".join(fields)
+    path = tmp_path / "broken.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(str(path), 2)
+
+
 # Crossings
 
 def test_crossings_of_asymmetric_pulses():

@@ -162,6 +162,18 @@ def test_mismatch_ignores_points_outside_the_window():
     assert pump.mismatch_pct(vctrl, up, down) == pytest.approx(0.0, abs=1e-12)
 
 
+@pytest.mark.parametrize("position", [0, 7, 14])
+def test_mismatch_fails_on_a_non_finite_point_in_either_order(position):
+    vctrl = np.round(np.arange(0.5, 1.2001, 0.05), 3)
+    up = np.full(len(vctrl), 50e-6)
+    down = np.full(len(vctrl), 49e-6)
+    up[position] = np.nan
+    with pytest.raises(ValueError):
+        pump.mismatch_pct(vctrl, up, down)
+    with pytest.raises(ValueError):
+        pump.mismatch_pct(vctrl, down, up)
+
+
 def test_mismatch_fails_on_a_short_sweep():
     vctrl = np.round(np.arange(0.5, 1.0001, 0.05), 3)
     ones = np.full(len(vctrl), 50e-6)
@@ -171,26 +183,50 @@ def test_mismatch_fails_on_a_short_sweep():
 
 # Reset pulse
 
-def test_reset_width_takes_the_wider_output_either_way():
+def test_reset_widths_split_narrow_and_wide_in_either_order():
+    print("reset pulses of 120 ps on one output and 300 ps on the other")
     rises = 2 * NS + 40 * NS * np.arange(4)
-    t, up = pulses(rises, [250 * PS] * 4, 160 * NS)
+    t, up = pulses(rises, [120 * PS] * 4, 160 * NS)
     _, down = pulses(rises, [300 * PS] * 4, 160 * NS)
-    assert pump.reset_width(t, up, down, 0.5) == pytest.approx(300 * PS, abs=0.5 * PS)
-    assert pump.reset_width(t, down, up, 0.5) == pytest.approx(300 * PS, abs=0.5 * PS)
+    for first, second in ((up, down), (down, up)):
+        narrow, wide = pump.reset_widths(t, first, second, 0.5)
+        assert narrow == pytest.approx(120 * PS, abs=0.5 * PS)
+        assert wide == pytest.approx(300 * PS, abs=0.5 * PS)
 
 
-def test_reset_width_uses_the_last_pulses():
+def test_reset_widths_find_one_short_pulse_among_wide_ones():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS, 250 * PS, 140 * PS, 250 * PS], 160 * NS)
+    _, down = pulses(rises, [260 * PS, 480 * PS, 260 * PS, 260 * PS], 160 * NS)
+    for first, second in ((up, down), (down, up)):
+        narrow, wide = pump.reset_widths(t, first, second, 0.5)
+        assert narrow == pytest.approx(140 * PS, abs=0.5 * PS)
+        assert wide == pytest.approx(480 * PS, abs=0.5 * PS)
+
+
+def test_reset_widths_use_the_last_pulses():
     rises = 2 * NS + 40 * NS * np.arange(5)
     t, up = pulses(rises, [900 * PS, 700 * PS, 200 * PS, 200 * PS, 200 * PS], 200 * NS)
-    assert pump.reset_width(t, up, up, 0.5) == pytest.approx(200 * PS, abs=0.5 * PS)
+    assert pump.reset_widths(t, up, up, 0.5) == pytest.approx((200 * PS, 200 * PS), abs=0.5 * PS)
 
 
-def test_reset_width_fails_without_enough_pulses():
+def test_reset_widths_fail_without_enough_pulses():
     t, up = pulses([2 * NS, 42 * NS], [250 * PS] * 2, 80 * NS)
     with pytest.raises(ValueError):
-        pump.reset_width(t, up, up, 0.5)
+        pump.reset_widths(t, up, up, 0.5)
     with pytest.raises(ValueError):
-        pump.reset_width(t, up, np.zeros_like(t), 0.5)
+        pump.reset_widths(t, up, np.zeros_like(t), 0.5)
+
+
+def test_reset_widths_fail_on_a_non_finite_sample():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS)
+    for position in (0, len(t) // 2, len(t) - 1):
+        broken = up.copy()
+        broken[position] = np.nan
+        for first, second in ((broken, up), (up, broken)):
+            with pytest.raises(ValueError):
+                pump.reset_widths(t, first, second, 0.5)
 
 
 # Ripple and spur
