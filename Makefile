@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending loop clean
+.PHONY: check test signoff pending loop sweep clean
 
 check: test signoff pending
 
@@ -29,6 +29,10 @@ loop:
 	signoff sim signoff/isospan.toml loop_full --corner $(CORNER)
 	@mkdir -p doc/plots
 	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+
+# Long runs outside sign-off, with their records in doc/sweeps
+sweep:
+	$(PYTHON) benches/sweep.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Divider count at the fastest band"""
 
+import argparse
 import os
 import sys
 
@@ -55,13 +56,17 @@ def check(t, v, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Divider count at the fastest band")
+    parser.add_argument("--margin", action="store_true", help="step the clock up to twice the fastest band")
+    steps = MARGIN_STEPS if parser.parse_args().margin else MARGIN_STEPS[:1]
     env = ps.environment()
     corner = env["corner"]
     if corner not in FASTEST:
         raise RuntimeError("no fastest-band frequency for corner %s" % corner)
     frequency = FASTEST[corner]
     vdd = env["vdd"]
-    print("divfast at %s, clk_div %.4g GHz with a %.2f T low time" % (corner, frequency / 1e9, LOW_FRACTION))
+    print("divfast at %s, clk_div %.4g GHz with a %.2f T low time, %d frequencies"
+          % (corner, frequency / 1e9, LOW_FRACTION, len(steps)), flush=True)
 
     # One deck, the clock stepped up by alter
     folder = env["dir"]
@@ -82,7 +87,7 @@ def main():
     lines += [".options method=trap bypass=1", ".control", "set num_threads=1", "set wr_singlescale",
               "save %s" % ps.save_names(vectors)]
     files = []
-    for index, step in enumerate(MARGIN_STEPS):
+    for index, step in enumerate(steps):
         f = frequency * (1 + step)
         stop = RELEASE + 1e-9 + (FB_PERIODS + 1.5) * 30 / f
         data = os.path.join(folder, "divfast_%02d.txt" % index)
@@ -99,7 +104,7 @@ def main():
 
     # Judge each frequency
     results = []
-    for step, data in zip(MARGIN_STEPS, files):
+    for step, data in zip(steps, files):
         t, v = read_wrdata(data, len(vectors))
         result = check(t, v, vdd)
         results.append(result)
@@ -108,15 +113,20 @@ def main():
 
     if results[0] is None:
         raise RuntimeError("the divider does not run at %.4g GHz" % (frequency / 1e9))
-    margin = None
-    for step, result in zip(MARGIN_STEPS, results):
-        if result is None or result != (0, 0):
-            break
-        margin = step
     print("div_errors = %d" % results[0][0])
     print("strobe_errors = %d" % results[0][1])
-    if margin is not None:
-        print("div_fmax_margin_pct = %.0f" % (100 * margin))
+
+    # Report the margin only from the stepped run
+    if len(steps) > 1:
+        margin = None
+        for step, result in zip(steps, results):
+            if result is None or result != (0, 0):
+                break
+            margin = step
+        if margin is None:
+            print("no margin: the divider errs at the fastest band")
+        else:
+            print("div_fmax_margin_pct = %.0f" % (100 * margin))
 
 
 if __name__ == "__main__":

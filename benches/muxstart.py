@@ -13,35 +13,60 @@ from measure import crossings, read_wrdata  # noqa: E402
 FREQUENCY = 750e6
 MUX_DELAY_GUESS = 0.45e-9
 RESET_CYCLES = 3
-REQUEST_TICK = 7
-STOP = 190e-9
-START_WINDOW = 150e-9
+REQUEST_TICK = 2
+STOP_PERIODS = 36
+START_WINDOW = 45e-9
 
-# Runs: name, even code, odd code, retiming state forced at time 0 (q1, sel)
+# Runs: name, even code, odd code, whether the odd side is reached first
 RUNS = [
-    ("invalid5", 5, 5, None),
-    ("invalid6", 6, 6, None),
-    ("invalid7", 7, 7, None),
-    ("complement", 0, 2, (1, 1)),
+    ("invalid5", 5, 5, False),
+    ("invalid6", 6, 6, False),
+    ("invalid7", 7, 7, False),
+    ("complement", 0, 2, True),
 ]
 
 
-def run_deck(env, name, even_code, odd_code, forced):
-    """Write and run one start case; return its waveforms and timing plan."""
-    period = 1.0 / FREQUENCY
-    vdd = env["vdd"]
-    active = ps.code_phase(even_code, 0)
-    target = (active - 1) % 10
-    target_code, target_parity = ps.phase_code(target)
-    if target_parity != 1:
-        raise ValueError("a forward step from an even phase lands on an odd one")
+def plan(even_code, odd_code, reach_odd, period):
+    """Reset release, first clk_div rise, code changes and requests of one start case.
 
-    # Plan reset release and the request from the active phase
-    edge = RESET_CYCLES * period + active * period / 10 + MUX_DELAY_GUESS
+    Reset clears both retiming flops, so the odd side is reached by a
+    backward step onto the odd code, after which the even code is loaded
+    and a forward step back to the even side is requested. Otherwise the
+    case requests one forward step from the even code. Returns release,
+    first, (time, even code, odd code) changes and (time, odd_req, sign)
+    requests.
+    """
+    if reach_odd:
+        active = ps.code_phase(odd_code, 1)
+        start_phase = (active - 1) % 10
+    else:
+        active = start_phase = ps.code_phase(even_code, 0)
+    start_code, _ = ps.phase_code(start_phase)
+    target_code, target_parity = ps.phase_code((active - 1) % 10)
+    if target_parity == active % 2:
+        raise ValueError("a forward step must change the parity")
+
+    # Time from the phase that runs at release
+    edge = RESET_CYCLES * period + start_phase * period / 10 + MUX_DELAY_GUESS
     release = edge + 0.75 * period
     first = edge + period
     request = first + REQUEST_TICK * 10 * period + 1.0e-9
+    if reach_odd:
+        backward = first + 1.0e-9
+        loaded = first + 10 * period + 1.0e-9
+        changes = [(0.0, start_code, odd_code), (loaded, even_code, odd_code), (request, target_code, odd_code)]
+        requests = [(0.0, 0, 0), (backward, 1, 1), (request, 0, -1)]
+    else:
+        changes = [(0.0, even_code, odd_code), (request, even_code, target_code)]
+        requests = [(0.0, 0, 0), (request, 1, -1)]
+    return release, first, changes, requests
 
+
+def run_deck(env, name, even_code, odd_code, reach_odd):
+    """Write and run one start case; return its waveforms, release and requests."""
+    period = 1.0 / FREQUENCY
+    release, first, changes, requests = plan(even_code, odd_code, reach_odd, period)
+    stop = first + STOP_PERIODS * period
     folder = env["dir"]
     deck = os.path.join(folder, "muxstart_%s.sp" % name)
     data = os.path.join(folder, "muxstart_%s.txt" % name)
@@ -57,25 +82,21 @@ def run_deck(env, name, even_code, odd_code, forced):
         "",
     ]
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", [(0, 0), (request, 1)])
-    for bit, levels in enumerate(ps.code_levels([0], [even_code])):
-        lines += ps.buffered_pwl("se%d" % bit, levels)
-    for bit, levels in enumerate(ps.code_levels([0, request], [odd_code, target_code])):
-        lines += ps.buffered_pwl("so%d" % bit, levels)
-    if forced:
-        q1, sel = forced
-        lines += [".ic v(xmux.q1)=%g v(xmux.xf1.qb)=%g v(xmux.sel)=%g v(xmux.selb)=%g"
-                  % (q1 * vdd, (1 - q1) * vdd, sel * vdd, (1 - sel) * vdd)]
+    lines += ps.buffered_pwl("odd_req", [(time, level) for time, level, _ in requests])
+    times = [change[0] for change in changes]
+    for side, column in (("se", 1), ("so", 2)):
+        for bit, levels in enumerate(ps.code_levels(times, [change[column] for change in changes])):
+            lines += ps.buffered_pwl("%s%d" % (side, bit), levels)
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(xmux.sel)"]
-    lines += ps.transient_control(STOP, period / 50, vectors, data)
+    lines += ps.transient_control(stop, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxstart_%s.log" % name), [data])
     t, v = read_wrdata(data, len(vectors))
-    return t, v, release, request
+    return t, v, release, [(time, sign) for time, _, sign in requests[1:]]
 
 
-def judge(t, v, vdd, release, request):
+def judge(t, v, vdd, release, requests):
     """Dead flag, fb edges in the start window, count errors and a note."""
     period = 1.0 / FREQUENCY
     level = vdd / 2
@@ -83,6 +104,8 @@ def judge(t, v, vdd, release, request):
     tick = crossings(t, v[1], level, "rise")
     fb = crossings(t, v[2], level, "rise")
     settled = release + 5 * period
+    if not requests:
+        raise ValueError("a start case needs a request")
 
     # Clock and fb keep running to the end
     running = clock[clock > settled]
@@ -91,17 +114,22 @@ def judge(t, v, vdd, release, request):
     if len(fb_late) < 2 or np.max(np.diff(fb_late)) > 35 * period or t[-1] - fb_late[-1] > 35 * period:
         dead = True
 
-    # Counts after the first fb period
+    # Count from the first tick and fb, which the first clk_div rise after release launches
     errors = 0
     if not dead:
         tick_late = tick[tick > release]
-        ticks = ps.edges_per_period(clock, tick_late[1:])
-        fbs = ps.edges_per_period(clock, fb_late[1:])
+        ticks = ps.edges_per_period(clock, tick_late)
+        fbs = ps.edges_per_period(clock, fb_late)
         errors = int(np.count_nonzero(ticks != 10) + np.count_nonzero(fbs != 30))
 
-    # One forward step after the request, none before
-    windows = [(settled, request), (request, request + 20 * period), (request + 20 * period, t[-1])]
-    faults, _, found = ps.classify_steps(clock, period, [0, -1, 0], windows) if not dead else (3, 0, 0)
+    # One step after each request, none before the first
+    bounds = [time for time, _ in requests] + [t[-1]]
+    signs = [sign for _, sign in requests]
+    if bounds[0] > settled + 2 * period:
+        bounds, signs = [settled] + bounds, [0] + signs
+    windows = list(zip(bounds[:-1], bounds[1:]))
+    faults, _, _, found = (ps.classify_steps(clock, period, signs, windows) if not dead
+                           else (len(windows), 0, 0, 0))
     if faults:
         dead = True
     edges = int(np.count_nonzero((fb > release) & (fb <= release + START_WINDOW)))
@@ -114,11 +142,11 @@ def main():
     env = ps.environment()
     print("muxstart at %s, %.4g MHz, %d runs" % (env["corner"], FREQUENCY / 1e6, len(RUNS)))
     dead_runs, least_edges, count_errors = 0, None, 0
-    for name, even_code, odd_code, forced in RUNS:
+    for name, even_code, odd_code, reach_odd in RUNS:
         print("run %s: even code %d, odd code %d%s" % (
-            name, even_code, odd_code, ", retiming flops forced odd" if forced else ""))
-        t, v, release, request = run_deck(env, name, even_code, odd_code, forced)
-        dead, edges, errors, note = judge(t, v, env["vdd"], release, request)
+            name, even_code, odd_code, ", odd side reached by a step first" if reach_odd else ""), flush=True)
+        t, v, release, requests = run_deck(env, name, even_code, odd_code, reach_odd)
+        dead, edges, errors, note = judge(t, v, env["vdd"], release, requests)
         print("run %s: %s%s" % (name, note, ", dead" if dead else ""))
         dead_runs += int(dead)
         count_errors += errors

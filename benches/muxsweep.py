@@ -13,8 +13,11 @@ from measure import crossings, duty_cycle, read_wrdata, supply_power  # noqa: E4
 FREQUENCY = 750e6
 ARRIVALS = np.arange(57) * 25e-12
 DUTY_MAX = 0.55
+DUTY_TOLERANCE = 0.004
 RESET_CYCLES = 3
 SETTLE_TICKS = 2
+STEP_TICKS = 19
+EVENT_EDGES = (-2, -1, 0)
 
 
 def mux_netlist():
@@ -34,22 +37,22 @@ def mux_netlist():
     ]
 
 
-# Pilot run for the delays
+# Pilot run for the delays and the phase duty
 
-def pilot(env, period):
+def pilot(env, period, offset):
     folder = env["dir"]
     deck = os.path.join(folder, "muxsweep_pilot.sp")
     data = os.path.join(folder, "muxsweep_pilot.txt")
     release = (RESET_CYCLES + 0.75) * period
     lines = ps.deck_head("* muxsweep pilot", env, ("vdd", "vmux", "vdiv"))
-    lines += ps.phase_sources(FREQUENCY, shape="sine")
+    lines += ps.phase_sources(FREQUENCY, shape="sine", offset=offset)
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
     lines += ps.buffered_pwl("odd_req", [(0, 0), (20e-9, 1), (30e-9, 0)])
     for name, code in (("se", 0), ("so", 0)):
         for bit, levels in enumerate(ps.code_levels([0], [code])):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
-    vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)"]
+    vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)", "v(p3)", "v(p6)"]
     lines += ps.transient_control(40e-9, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -57,52 +60,81 @@ def pilot(env, period):
 
     t, v = read_wrdata(data, len(vectors))
     level = env["vdd"] / 2
-    source = crossings(t, v[0], level, "rise")
     clock = crossings(t, v[2], level, "rise")
     clock = clock[(clock > release + period) & (clock < 19e-9)]
     if len(clock) < 5:
         raise RuntimeError("pilot: clk_div does not run")
-    index = np.searchsorted(source, clock) - 1
-    offset = float(np.median(clock - source[index]))
     clock_phase = float(np.median(clock % period))
     requests = crossings(t, v[3], level, "both")
     buffered = crossings(t, v[4], level, "both")
     if len(requests) != 2 or len(buffered) != 2:
         raise RuntimeError("pilot: odd_req edges missing")
-    return offset, clock_phase, buffered - requests
+    settled = t > 5e-9
+    duty = np.mean([duty_cycle(t[settled], v[k][settled], level) for k in (1, 5, 6)])
+    return clock_phase, buffered - requests, float(duty)
 
 
 # Sweep schedule
 
+def events(sign, index):
+    """Step directions and arrivals of the three select changes of one stepped tick.
+
+    A forward tick (sign -1) changes to the forward, backward and forward
+    target, a backward tick the other way round, so the last change sets the
+    step. Over STEP_TICKS ticks of each sign every arrival is met once by a
+    change towards each direction.
+    """
+    if sign not in (-1, 1) or not 0 <= index < STEP_TICKS:
+        raise ValueError("sign %r or index %r out of range" % (sign, index))
+    step = ARRIVALS
+    if sign < 0:
+        return [(-1, step[index]), (1, step[index]), (-1, step[index + STEP_TICKS])]
+    return [(1, step[index + STEP_TICKS]), (-1, step[index + 2 * STEP_TICKS]), (1, step[index + 2 * STEP_TICKS])]
+
+
 def schedule(period, clock_phase):
-    """Ticks with their first clk_div rise, step sign and arrival."""
+    """Ticks with their launching clk_div rise, step sign and select changes.
+
+    Each change is (time of the clk_div rise it follows, direction, arrival).
+    The changes follow the rises two and one periods before the launch and
+    the launch itself, so each stays three periods or more from a select
+    change.
+    """
     first = (RESET_CYCLES + 1) * period + clock_phase
-    signs = [0] * SETTLE_TICKS + [-1] * len(ARRIVALS) + [1] * len(ARRIVALS) + [0] * 2
-    arrivals = [0.0] * SETTLE_TICKS + list(ARRIVALS) + list(ARRIVALS) + [0.0] * 2
+    plan = [(0, None)] * SETTLE_TICKS
+    plan += [(-1, k) for k in range(STEP_TICKS)] + [(1, k) for k in range(STEP_TICKS)]
+    plan += [(0, None)] * 2
     ticks, shift = [], 0.0
-    for g, (sign, arrival) in enumerate(zip(signs, arrivals)):
-        ticks.append((first + 10 * g * period + shift, sign, arrival))
+    for g, (sign, index) in enumerate(plan):
+        start = first + 10 * g * period + shift
+        changes = []
+        if sign:
+            for edge, (direction, arrival) in zip(EVENT_EDGES, events(sign, index)):
+                changes.append((start + edge * period, direction, arrival))
+        ticks.append((start, sign, changes))
         shift += sign * period / 10
     return ticks
 
 
 def stimulus(ticks, buffer_delay):
-    """odd_req and the six code bits; each step sets the idle code to its target and toggles odd_req."""
+    """odd_req and the six code bits; each change sets the idle code to a target and toggles odd_req."""
     active = 0
     request = 0
+    count = 0
     times, even_codes, odd_codes, request_levels = [0.0], [0], [0], [(0, 0)]
-    for g, (start, sign, arrival) in enumerate(ticks):
-        if not sign:
-            continue
-        target = (active + sign) % 10
-        code, parity = ps.phase_code(target, alias=(g % 2 == 0))
-        at = start + arrival
-        times.append(at - buffer_delay[0])
-        even_codes.append(code if parity == 0 else even_codes[-1])
-        odd_codes.append(code if parity == 1 else odd_codes[-1])
-        request ^= 1
-        request_levels.append((at - buffer_delay[0 if request else 1], request))
-        active = target
+    for start, sign, changes in ticks:
+        for edge, direction, arrival in changes:
+            target = (active + direction) % 10
+            code, parity = ps.phase_code(target, alias=(count % 2 == 0))
+            count += 1
+            at = edge + arrival
+            times.append(at - buffer_delay[0])
+            even_codes.append(code if parity == 0 else even_codes[-1])
+            odd_codes.append(code if parity == 1 else odd_codes[-1])
+            request ^= 1
+            request_levels.append((at - buffer_delay[0 if request else 1], request))
+        if sign:
+            active = (active + sign) % 10
     return times, even_codes, odd_codes, request_levels
 
 
@@ -110,11 +142,14 @@ def main():
     env = ps.environment()
     period = 1.0 / FREQUENCY
     level = env["vdd"] / 2
-    print("muxsweep at %s, %.4g MHz, %d arrivals" % (env["corner"], FREQUENCY / 1e6, len(ARRIVALS)))
+    print("muxsweep at %s, %.4g MHz, %d arrivals each way, phase duty %.2f"
+          % (env["corner"], FREQUENCY / 1e6, len(ARRIVALS), DUTY_MAX), flush=True)
 
-    # Measure the mux and buffer delays
-    offset, clock_phase, buffer_delay = pilot(env, period)
-    print("pilot: clk_div lags the p0 source by %.1f ps" % (offset * 1e12))
+    # Measure the delays and trim the sine offset to the worst ring duty
+    guess = ps.sine_offset(DUTY_MAX)
+    clock_phase, buffer_delay, duty = pilot(env, period, guess)
+    offset = ps.sine_offset(2 * DUTY_MAX - duty)
+    print("pilot: phase duty %.4f at offset %.4f, offset now %.4f" % (duty, guess, offset), flush=True)
 
     # Write the sweep deck
     ticks = schedule(period, clock_phase)
@@ -125,7 +160,7 @@ def main():
     deck = os.path.join(folder, "muxsweep.sp")
     data = os.path.join(folder, "muxsweep.txt")
     lines = ps.deck_head("* muxsweep", env, ("vdd", "vmux", "vdiv"))
-    lines += ps.phase_sources(FREQUENCY, shape="sine")
+    lines += ps.phase_sources(FREQUENCY, shape="sine", offset=offset)
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
     lines += ps.buffered_pwl("odd_req", request_levels)
@@ -134,11 +169,14 @@ def main():
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(p0)",
                "v(xmux.even)", "v(xmux.odd)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
-               "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)", "v(p5)"]
+               "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)", "v(p5)", "v(p3)", "v(p8)"]
     lines += ps.transient_control(tstop, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print("sweep deck: %d ticks, %.3g us" % (len(ticks), tstop * 1e6))
+    stepped = [tk for tk in ticks if tk[1]]
+    changes = [change for tk in ticks for change in tk[2]]
+    print("sweep deck: %d ticks, %d steps, %d select changes, %.3g us"
+          % (len(ticks), len(stepped), len(changes), tstop * 1e6), flush=True)
     ps.run_deck(deck, os.path.join(folder, "muxsweep.log"), [data])
 
     # Read the run
@@ -150,28 +188,40 @@ def main():
     if len(tick_rise) < len(ticks) - 1:
         raise RuntimeError("%d tick edges for %d ticks" % (len(tick_rise), len(ticks)))
 
+    # Check the phase duty
+    inside = t >= begin
+    duties = [duty_cycle(t[inside], v[k][inside], level) for k in (4, 14, 15, 16)]
+    print("phase duty %.4f to %.4f" % (min(duties), max(duties)))
+    if abs(max(duties) - DUTY_MAX) > DUTY_TOLERANCE:
+        raise RuntimeError("phase duty %.4f is not %.2f" % (max(duties), DUTY_MAX))
+
     # Check the arrivals against the plan
-    requests = crossings(t, v[3], level, "both")
-    stepped = [tk for tk in ticks if tk[1]]
-    if len(requests) != len(stepped):
-        raise RuntimeError("%d odd_req edges for %d steps" % (len(requests), len(stepped)))
-    launch = []
     for start, _, _ in stepped:
         edge = clock_rise[np.argmin(np.abs(clock_rise - start))]
         following = tick_rise[tick_rise > edge]
         if len(following) == 0 or following[0] > edge + period:
             raise RuntimeError("no tick launched by the clk_div edge at %.4g s" % edge)
-        launch.append(edge)
-    arrival = requests - np.array(launch)
-    planned = np.array([tk[2] for tk in stepped])
+    requests = crossings(t, v[3], level, "both")
+    if len(requests) != len(changes):
+        raise RuntimeError("%d odd_req edges for %d select changes" % (len(requests), len(changes)))
+    arrival = []
+    for request, (planned_edge, _, _) in zip(requests, changes):
+        edge = clock_rise[np.argmin(np.abs(clock_rise - planned_edge))]
+        arrival.append(request - edge)
+    arrival = np.array(arrival)
+    planned = np.array([change[2] for change in changes])
     slip = np.max(np.abs(arrival - planned))
     print("arrivals %.1f to %.1f ps, largest slip from plan %.1f ps"
           % (arrival.min() * 1e12, arrival.max() * 1e12, slip * 1e12))
+    print("median slip %.1f ps" % (np.median(arrival - planned) * 1e12))
     if slip > 10e-12:
         raise RuntimeError("arrivals miss the plan by %.1f ps" % (slip * 1e12))
+    for direction in (-1, 1):
+        covered = sorted(round(change[2] * 1e12) for change in changes if change[1] == direction)
+        if covered != [round(a * 1e12) for a in ARRIVALS]:
+            raise RuntimeError("arrivals towards direction %+d do not cover the sweep" % direction)
 
     # Pulse widths of clk_div
-    inside = t >= begin
     high, low = ps.pulse_extremes(t[inside], v[0][inside], level)
     pulse_min = min(high, low) / period
     print("least clk_div high %.1f ps, low %.1f ps" % (high * 1e12, low * 1e12))
@@ -182,13 +232,13 @@ def main():
     if len(counts) < 4:
         raise RuntimeError("only %d fb periods" % len(counts))
 
-    # Check each step
+    # Check each step and the periods between steps
     windows, signs = [], []
     starts = [tk[0] for tk in ticks]
     for g in range(len(ticks) - 1):
         windows.append((starts[g] + period / 2, starts[g + 1] + period / 2))
         signs.append(ticks[g][1])
-    faults, worst, found = ps.classify_steps(clock_rise, period, signs, windows)
+    faults, step_error, movement, found = ps.classify_steps(clock_rise, period, signs, windows)
     print("steps found %d of %d, faulty windows %d" % (found, len(stepped), faults))
 
     # Time the retiming path
@@ -206,15 +256,9 @@ def main():
         settled = sel_edges[(sel_edges >= launch_edge) & (sel_edges < launch_edge + period / 2)].max()
         slack.append(input_rises[input_rises > launch_edge][0] - settled)
 
-    # Shrink the window to the duty of the worst ring
-    before = (t > begin) & (t < stepped[0][0])
-    duty = duty_cycle(t[before], v[0][before], level)
-    retime_slack = min(slack) - max(0.0, DUTY_MAX - duty) * period
-    print("clk_div duty %.3f, window slack %.1f ps before the duty allowance" % (duty, min(slack) * 1e12))
-
     # Mux delay before the first step
     p0_rise = crossings(t, v[4], level, "rise")
-    early = clock_rise[(clock_rise > begin) & (clock_rise < stepped[0][0])]
+    early = clock_rise[(clock_rise > begin) & (clock_rise < stepped[0][0] - 3 * period)]
     delay = early - p0_rise[np.searchsorted(p0_rise, early) - 1]
 
     # Power and phase load
@@ -233,14 +277,16 @@ def main():
             raise RuntimeError("too few phase edges for the input load")
         loads.append(np.mean(charges) / env["vdd"])
 
+    print("phase_duty = %.4f" % max(duties))
     print("pulse_min_t = %.4f" % pulse_min)
     print("edges_per_fb_min = %d" % counts.min())
     print("edges_per_fb_max = %d" % counts.max())
-    print("step_error_ps = %.2f" % (worst * 1e12))
+    print("step_error_ps = %.2f" % (step_error * 1e12))
+    print("period_movement_ps = %.2f" % (movement * 1e12))
     print("step_faults = %d" % faults)
     print("mux_delay_ps = %.1f" % (np.median(delay) * 1e12))
     print("retime_cq_ps = %.1f" % (max(clock_to_output) * 1e12))
-    print("retime_slack_ps = %.1f" % (retime_slack * 1e12))
+    print("retime_slack_ps = %.1f" % (min(slack) * 1e12))
     print("mux_power_mw = %.4f" % (mux_power * 1e3))
     print("div_power_mw = %.4f" % (div_power * 1e3))
     print("phase_load_ff = %.2f" % (max(loads) * 1e15))

@@ -100,15 +100,22 @@ def transient_control(tstop, tmax, vectors, data):
     ]
 
 
-def phase_sources(frequency, vdd_node="vdd", prefix="p", shape="pulse"):
+def phase_sources(frequency, vdd_node="vdd", prefix="p", shape="pulse", offset=0.0):
     """Ten phases through kit buffers, phase i lagging by i T/10, each loaded with 30 fF.
 
     shape "sine" replaces the pulses by sines, which the buffers square. A
     pulse edge is a simulator breakpoint, and forty of them a period cut the
-    time step, so long runs take the sines.
+    time step, so long runs take the sines. offset lifts each sine by that
+    share of its amplitude, which lengthens the high time, and its phase is
+    retarded so that the rising crossing of vdd/2 stays where it was.
     """
     period = 1.0 / frequency
     high = period / 2 - EDGE
+    if not -0.5 < offset < 0.5:
+        raise ValueError("sine offset %r out of range" % offset)
+    amplitude = "{vdd/2/%.6f}" % (1 + abs(offset))
+    middle = "{vdd/2+%.6f*vdd/2/%.6f}" % (offset, 1 + abs(offset))
+    retard = np.degrees(np.arcsin(offset))
     lines = ["* Phases, %.4g MHz" % (frequency / 1e6)]
     for i in range(10):
         delay = i * period / 10
@@ -116,14 +123,21 @@ def phase_sources(frequency, vdd_node="vdd", prefix="p", shape="pulse"):
             lines.append("vs%s%d %s%d_s 0 pulse(0 {vdd} %.6e %.3e %.3e %.6e %.6e)"
                          % (prefix, i, prefix, i, delay, EDGE, EDGE, high, period))
         elif shape == "sine":
-            lines.append("vs%s%d %s%d_s 0 sin({vdd/2} {vdd/2} %.6e 0 0 %.4f)"
-                         % (prefix, i, prefix, i, frequency, -36.0 * i))
+            lines.append("vs%s%d %s%d_s 0 sin(%s %s %.6e 0 0 %.4f)"
+                         % (prefix, i, prefix, i, middle, amplitude, frequency, -retard - 36.0 * i))
         else:
             raise ValueError("shape must be pulse or sine")
         lines.append("xbs%s%d %s%d_s 0 0 %s %s %s%d %s" % (prefix, i, prefix, i, vdd_node, vdd_node, prefix, i, BUFFER))
         lines.append("cs%s%d %s%d 0 %.3e" % (prefix, i, prefix, i, PHASE_LOAD))
     lines.append("")
     return lines
+
+
+def sine_offset(high_fraction):
+    """Sine offset, as a share of the amplitude, that is high for this fraction of a period."""
+    if not 0 < high_fraction < 1:
+        raise ValueError("high fraction %r out of range" % high_fraction)
+    return float(np.sin(np.pi * (high_fraction - 0.5)))
 
 
 def buffered_pwl(node, points, vdd_node="vdd", edge=EDGE):
@@ -220,19 +234,24 @@ def classify_steps(rises, period, expected, windows):
 
     expected[i] is -1 for a forward step (period T - T/10), +1 for a backward
     step (T + T/10), 0 for none; windows[i] = (start, stop) in seconds, the
-    period taken by its ending rise. Returns (faults, worst error in seconds,
-    stepped periods found). A window holding a wrong count of steps, a step of
-    the wrong sign, or a period that is neither T nor T +- T/10 is a fault.
+    period taken by its ending rise. Returns (faults, step error, movement,
+    stepped periods found), the step error being the largest distance of a
+    stepped period from T -+ T/10 and the movement the largest distance of
+    any other period from T, both in seconds. A window holding a wrong count
+    of steps, a step of the wrong sign, or a period that is neither T nor
+    T -+ T/10 is a fault.
     """
     rises = np.asarray(rises, dtype=float)
     if len(rises) < 3:
         raise ValueError("too few clk_div edges")
+    if not np.all(np.isfinite(rises)) or not np.all(np.diff(rises) > 0):
+        raise ValueError("clk_div rises are not finite and increasing")
     if len(expected) != len(windows):
         raise ValueError("one window for each expected step")
     periods = np.diff(rises)
     ends = rises[1:]
     tolerance = period / 20
-    faults, worst, found = 0, 0.0, 0
+    faults, worst, movement, found = 0, 0.0, 0.0, 0
     for sign, (start, stop) in zip(expected, windows):
         inside = periods[(ends > start) & (ends <= stop)]
         if len(inside) == 0:
@@ -241,14 +260,17 @@ def classify_steps(rises, period, expected, windows):
         kind = np.zeros(len(inside), dtype=int)
         kind[np.abs(inside - 0.9 * period) < tolerance] = -1
         kind[np.abs(inside - 1.1 * period) < tolerance] = 1
-        odd = np.abs(inside - period) >= tolerance
-        odd &= kind == 0
         stepped = kind != 0
+        odd = (np.abs(inside - period) >= tolerance) & ~stepped
         found += int(np.count_nonzero(stepped))
         wrong = np.any(stepped & (kind != sign))
         if np.any(odd) or wrong or np.count_nonzero(stepped) != (1 if sign else 0):
             faults += 1
-        if sign and np.any(kind == sign):
-            error = np.abs(inside[kind == sign] - (1 + 0.1 * sign) * period)
+
+        # Step error of the stepped periods, movement of the rest
+        if np.any(stepped):
+            error = np.abs(inside[stepped] - (1 + 0.1 * kind[stepped]) * period)
             worst = max(worst, float(error.max()))
-    return faults, worst, found
+        if np.any(~stepped):
+            movement = max(movement, float(np.abs(inside[~stepped] - period).max()))
+    return faults, worst, movement, found

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import divfast  # noqa: E402
 import muxstart  # noqa: E402
+import muxsweep  # noqa: E402
 import phase_select as ps  # noqa: E402
 
 PERIOD = 1 / 750e6
@@ -169,30 +170,120 @@ def stepped_clock(steps, cycles=60):
 def test_classify_steps_forward_and_backward():
     rises = stepped_clock([(15, -1), (35, 1)])
     windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD), (40 * PERIOD, 60 * PERIOD)]
-    faults, worst, found = ps.classify_steps(rises, PERIOD, [-1, 1, 0], windows)
+    faults, worst, movement, found = ps.classify_steps(rises, PERIOD, [-1, 1, 0], windows)
     assert (faults, found) == (0, 2)
     assert worst == pytest.approx(0, abs=1e-15)
+    assert movement == pytest.approx(0, abs=1e-15)
 
 
 def test_classify_steps_wrong_sign_lost_and_error():
     rises = stepped_clock([(15, -1), (35, 1)])
     windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD)]
-    faults, _, _ = ps.classify_steps(rises, PERIOD, [1, -1], windows)
+    faults, _, _, _ = ps.classify_steps(rises, PERIOD, [1, -1], windows)
     assert faults == 2
-    faults, _, _ = ps.classify_steps(stepped_clock([]), PERIOD, [-1, 0], windows)
+    faults, _, _, _ = ps.classify_steps(stepped_clock([]), PERIOD, [-1, 0], windows)
     assert faults == 1
     rises = stepped_clock([(15, -1)])
     rises[15:] += 5e-12
-    faults, worst, _ = ps.classify_steps(rises, PERIOD, [-1, 0], windows)
+    faults, worst, movement, _ = ps.classify_steps(rises, PERIOD, [-1, 0], windows)
     assert faults == 0
     assert worst == pytest.approx(5e-12, rel=1e-6)
+    assert movement == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, 7e-12), (7e-12, 3e-12)])
+def test_classify_steps_worst_step_error_in_either_order(first, second):
+    print("step errors of %.0f ps then %.0f ps" % (first * 1e12, second * 1e12))
+    rises = stepped_clock([(15, -1), (35, 1)])
+    rises[15:] -= first
+    rises[35:] += second
+    windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD), (40 * PERIOD, 60 * PERIOD)]
+    faults, worst, movement, _ = ps.classify_steps(rises, PERIOD, [-1, 1, 0], windows)
+    assert faults == 0
+    assert worst == pytest.approx(7e-12, rel=1e-6)
+    assert movement == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, 9e-12), (9e-12, 4e-12)])
+def test_classify_steps_movement_without_a_step_in_either_order(first, second):
+    print("unstepped edges moved by %.0f ps and %.0f ps" % (first * 1e12, second * 1e12))
+    rises = stepped_clock([(15, -1)])
+    rises[8] += first
+    rises[45] -= second
+    windows = [(0, 20 * PERIOD), (20 * PERIOD, 60 * PERIOD)]
+    faults, worst, movement, _ = ps.classify_steps(rises, PERIOD, [-1, 0], windows)
+    assert faults == 0
+    assert worst == pytest.approx(0, abs=1e-15)
+    assert movement == pytest.approx(9e-12, rel=1e-6)
 
 
 def test_classify_steps_runt_is_a_fault():
     rises = np.sort(np.append(stepped_clock([]), 25.5 * PERIOD))
     windows = [(0, 20 * PERIOD), (20 * PERIOD, 40 * PERIOD)]
-    faults, _, _ = ps.classify_steps(rises, PERIOD, [0, 0], windows)
+    faults, _, movement, _ = ps.classify_steps(rises, PERIOD, [0, 0], windows)
     assert faults == 1
+    assert movement == pytest.approx(PERIOD / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("position", [0, 20, -1])
+def test_classify_steps_fails_on_a_non_finite_edge(position):
+    rises = stepped_clock([(15, -1)])
+    rises[position] = np.nan
+    with pytest.raises(ValueError):
+        ps.classify_steps(rises, PERIOD, [-1, 0], [(0, 20 * PERIOD), (20 * PERIOD, 60 * PERIOD)])
+
+
+# Sweep plan
+
+def test_sine_offset_sets_the_high_time():
+    for fraction in (0.45, 0.5, 0.55):
+        offset = ps.sine_offset(fraction)
+        phase = np.linspace(0, 2 * np.pi, 200001)
+        high = np.mean(offset + np.sin(phase) > 0)
+        assert high == pytest.approx(fraction, abs=1e-4)
+    with pytest.raises(ValueError):
+        ps.sine_offset(1.2)
+
+
+def test_phase_sources_keep_the_rising_crossing():
+    lines = [line for line in ps.phase_sources(750e6, shape="sine", offset=ps.sine_offset(0.55))
+             if " sin(" in line]
+    phase = float(lines[0].rstrip(")").split()[-1])
+    offset = ps.sine_offset(0.55)
+    assert offset + np.sin(np.radians(phase)) == pytest.approx(0, abs=1e-4)
+    assert float(lines[2].rstrip(")").split()[-1]) == pytest.approx(phase - 72, abs=1e-3)
+
+
+def test_sweep_schedule_meets_every_arrival_each_way():
+    print("planning the sweep at a 0.3 ns clock phase")
+    ticks = muxsweep.schedule(PERIOD, 0.3e-9)
+    stepped = [tick for tick in ticks if tick[1]]
+    assert len(stepped) == 2 * muxsweep.STEP_TICKS
+    for direction in (-1, 1):
+        arrivals = sorted(change[2] for tick in ticks for change in tick[2] if change[1] == direction)
+        assert np.allclose(arrivals, muxsweep.ARRIVALS)
+    for start, sign, changes in stepped:
+        assert changes[-1][1] == sign
+        times = [edge + arrival for edge, _, arrival in changes]
+        assert np.all(np.diff(times) > 0.9 * PERIOD)
+        assert min(times) >= start - 2.5 * PERIOD and max(times) <= start + 1.5 * PERIOD
+
+
+def test_sweep_stimulus_ends_each_tick_on_its_target():
+    ticks = muxsweep.schedule(PERIOD, 0.3e-9)
+    times, even_codes, odd_codes, requests = muxsweep.stimulus(ticks, (90e-12, 110e-12))
+    assert len(requests) - 1 == 3 * 2 * muxsweep.STEP_TICKS
+    active, change = 0, 0
+    for start, sign, changes in ticks:
+        if not sign:
+            continue
+        change += len(changes)
+        target = (active + sign) % 10
+        parity = requests[change][1]
+        code = odd_codes[change] if parity else even_codes[change]
+        assert parity == target % 2
+        assert ps.code_phase(code, parity) == target
+        active = target
 
 
 # Bench judges
@@ -240,23 +331,62 @@ def test_muxstart_judge_live_and_dead():
         t, v = square(up, down, stop)
         waves.append(v)
     waves += [np.zeros_like(t), np.zeros_like(t)]
-    dead, edges, errors, _ = muxstart.judge(t, np.array(waves), VDD, release, request)
+    dead, edges, errors, _ = muxstart.judge(t, np.array(waves), VDD, release, [(request, -1)])
     assert (dead, errors) == (False, 0)
-    assert edges == 4
+    assert edges == 2
 
     # Lose the request
     clock_lost = clock.copy()
     clock_lost[75:] += period / 10
     t, v = square(clock_lost, clock_lost + period / 2, stop)
     waves[0] = v
-    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, request)
+    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, [(request, -1)])
     assert dead
 
     # Stop the clock halfway
     t, v = square(clock[:60], clock[:60] + period / 2, stop)
     waves[0] = v
-    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, request)
+    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, [(request, -1)])
     assert dead
+
+
+def test_muxstart_judge_two_requests():
+    print("backward step onto the odd side, then a forward step back")
+    period = PERIOD
+    release = 4e-9
+    clock = release + 0.25 * period + np.arange(70) * period
+    requests = [(clock[0] + 1e-9, 1), (clock[20] + 1e-9, -1)]
+    clock[5:] += period / 10
+    clock[25:] -= period / 10
+    tick_up, tick_down = divided(clock, 10, 0.3 * period)
+    fb_up, fb_down = divided(clock, 30, 0.5 * period, high_count=10)
+    stop = clock[-1] + 0.6 * period
+    waves = []
+    for up, down in ((clock, clock + period / 2), (tick_up, tick_down), (fb_up, fb_down)):
+        t, v = square(up, down, stop)
+        waves.append(v)
+    waves += [np.zeros_like(t), np.zeros_like(t)]
+    dead, _, errors, _ = muxstart.judge(t, np.array(waves), VDD, release, requests)
+    assert (dead, errors) == (False, 0)
+
+    # Swap the signs of the requests
+    swapped = [(time, -sign) for time, sign in requests]
+    dead, _, _, _ = muxstart.judge(t, np.array(waves), VDD, release, swapped)
+    assert dead
+
+
+def test_muxstart_plan_reaches_the_odd_side_by_legal_steps():
+    release, first, changes, requests = muxstart.plan(0, 2, True, PERIOD)
+    assert release < first
+    assert [level for _, level, _ in requests] == [0, 1, 0]
+    assert [sign for _, _, sign in requests] == [0, 1, -1]
+    assert ps.code_phase(changes[0][1], 0) == 4 and ps.code_phase(changes[0][2], 1) == 5
+    assert changes[1][1:] == (0, 2)
+    assert ps.code_phase(changes[2][1], 0) == 4
+    loaded, request = changes[1][0], requests[2][0]
+    assert loaded - requests[1][0] >= 9 * PERIOD and request - loaded >= 9 * PERIOD
+    _, _, changes, requests = muxstart.plan(6, 6, False, PERIOD)
+    assert ps.code_phase(changes[-1][2], 1) == 1 and requests[-1][1:] == (1, -1)
 
 
 def test_run_deck_missing_output_fails(tmp_path):
