@@ -14,10 +14,13 @@ FREQUENCY = 750e6
 ARRIVALS = np.arange(57) * 25e-12
 DUTY_MAX = 0.55
 DUTY_TOLERANCE = 0.004
+PILOT_FRACTIONS = (0.53, 0.50)
+PILOT_SECOND = (3, 6)
 RESET_CYCLES = 3
-SETTLE_TICKS = 2
-STEP_TICKS = 19
-EVENT_EDGES = (-2, -1, 0)
+SETTLE_TICKS = 1
+FULL_TICKS = 11
+EDGE_SPACING = 0.2e-9
+TIME_STEPS = 75
 
 
 def mux_netlist():
@@ -39,29 +42,37 @@ def mux_netlist():
 
 # Pilot run for the delays and the phase duty
 
-def pilot(env, period, offset):
+def pilot(env, period):
+    """Clock phase, odd_req buffer delays and the sine offset for the worst duty.
+
+    The phases run at two sine offsets, the two named in PILOT_SECOND at the
+    second, and the offset for DUTY_MAX is interpolated from their duties.
+    """
     folder = env["dir"]
     deck = os.path.join(folder, "muxsweep_pilot.sp")
     data = os.path.join(folder, "muxsweep_pilot.txt")
     release = (RESET_CYCLES + 0.75) * period
+    fractions = [PILOT_FRACTIONS[1 if i in PILOT_SECOND else 0] for i in range(10)]
     lines = ps.deck_head("* muxsweep pilot", env, ("vdd", "vmux", "vdiv"))
-    lines += ps.phase_sources(FREQUENCY, shape="sine", offset=offset)
+    lines += ps.phase_sources(FREQUENCY, shape="sine", offset=[ps.sine_offset(f) for f in fractions])
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", [(0, 0), (20e-9, 1), (30e-9, 0)])
+    lines += ps.buffered_pwl("odd_req", [(0, 0), (14e-9, 1), (20e-9, 0)])
     for name, code in (("se", 0), ("so", 0)):
         for bit, levels in enumerate(ps.code_levels([0], [code])):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
-    vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)", "v(p3)", "v(p6)"]
-    lines += ps.transient_control(40e-9, period / 50, vectors, data)
+    vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)", "v(p5)",
+               "v(p%d)" % PILOT_SECOND[0], "v(p%d)" % PILOT_SECOND[1]]
+    lines += ps.transient_control(26e-9, period / TIME_STEPS, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxsweep_pilot.log"), [data])
 
+    # Time clk_div and the odd_req buffer
     t, v = read_wrdata(data, len(vectors))
     level = env["vdd"] / 2
     clock = crossings(t, v[2], level, "rise")
-    clock = clock[(clock > release + period) & (clock < 19e-9)]
+    clock = clock[(clock > release + period) & (clock < 13e-9)]
     if len(clock) < 5:
         raise RuntimeError("pilot: clk_div does not run")
     clock_phase = float(np.median(clock % period))
@@ -69,49 +80,70 @@ def pilot(env, period, offset):
     buffered = crossings(t, v[4], level, "both")
     if len(requests) != 2 or len(buffered) != 2:
         raise RuntimeError("pilot: odd_req edges missing")
-    settled = t > 5e-9
-    duty = np.mean([duty_cycle(t[settled], v[k][settled], level) for k in (1, 5, 6)])
-    return clock_phase, buffered - requests, float(duty)
+
+    # Interpolate the offset for the worst duty
+    settled = t > 4e-9
+    first = np.mean([duty_cycle(t[settled], v[k][settled], level) for k in (1, 5)])
+    second = np.mean([duty_cycle(t[settled], v[k][settled], level) for k in (6, 7)])
+    if not abs(first - second) > 0.005:
+        raise RuntimeError("pilot: phase duty does not follow the sine offset")
+    slope = (PILOT_FRACTIONS[0] - PILOT_FRACTIONS[1]) / (first - second)
+    fraction = PILOT_FRACTIONS[1] + (DUTY_MAX - second) * slope
+    print("pilot: phase duty %.4f and %.4f at sine fractions %.3f and %.3f, %.4f taken"
+          % (first, second, PILOT_FRACTIONS[0], PILOT_FRACTIONS[1], fraction), flush=True)
+    return clock_phase, buffered - requests, ps.sine_offset(fraction)
 
 
 # Sweep schedule
 
-def events(sign, index):
-    """Step directions and arrivals of the three select changes of one stepped tick.
+def tick_plan():
+    """Sign and select changes (clk_div rise after launch, direction, arrival) of each stepped tick.
 
-    A forward tick (sign -1) changes to the forward, backward and forward
-    target, a backward tick the other way round, so the last change sets the
-    step. Over STEP_TICKS ticks of each sign every arrival is met once by a
-    change towards each direction.
+    Each direction meets every arrival once. A full tick holds five changes
+    after the rises three periods before to one period after its launch,
+    alternating in direction and ending in its own sign. The largest
+    arrivals follow the earliest rise and the smallest the latest, so every
+    change stays half a period or more inside the three periods around a
+    select change. One short forward and one short backward tick take the
+    arrivals left over.
     """
-    if sign not in (-1, 1) or not 0 <= index < STEP_TICKS:
-        raise ValueError("sign %r or index %r out of range" % (sign, index))
-    step = ARRIVALS
-    if sign < 0:
-        return [(-1, step[index]), (1, step[index]), (-1, step[index + STEP_TICKS])]
-    return [(1, step[index + STEP_TICKS]), (-1, step[index + 2 * STEP_TICKS]), (1, step[index + 2 * STEP_TICKS])]
+    pools = {}
+    for direction in (-1, 1):
+        ordered = list(ARRIVALS)
+        pools[direction] = {"small": ordered[:FULL_TICKS], "large": ordered[-FULL_TICKS:],
+                            "free": ordered[FULL_TICKS:-FULL_TICKS]}
+    plan = []
+    for sign in (-1, 1):
+        for k in range(FULL_TICKS):
+            changes = [(-3, sign, pools[sign]["large"][k])]
+            for edge in (-2, -1, 0):
+                direction = -sign if edge % 2 == 0 else sign
+                changes.append((edge, direction, pools[direction]["free"].pop()))
+            changes.append((1, sign, pools[sign]["small"][k]))
+            plan.append((sign, changes))
+    plan.append((-1, [(edge, direction, pools[direction]["free"].pop())
+                      for edge, direction in ((-2, -1), (-1, 1), (0, -1))]))
+    plan.append((1, [(0, 1, pools[1]["free"].pop())]))
+    if any(pools[direction]["free"] for direction in (-1, 1)):
+        raise ValueError("arrivals left out of the plan")
+    return plan
 
 
 def schedule(period, clock_phase):
     """Ticks with their launching clk_div rise, step sign and select changes.
 
     Each change is (time of the clk_div rise it follows, direction, arrival).
-    The changes follow the rises two and one periods before the launch and
-    the launch itself, so each stays three periods or more from a select
-    change.
     """
     first = (RESET_CYCLES + 1) * period + clock_phase
-    plan = [(0, None)] * SETTLE_TICKS
-    plan += [(-1, k) for k in range(STEP_TICKS)] + [(1, k) for k in range(STEP_TICKS)]
-    plan += [(0, None)] * 2
+    plan = [(0, [])] * SETTLE_TICKS + tick_plan() + [(0, [])]
     ticks, shift = [], 0.0
-    for g, (sign, index) in enumerate(plan):
+    for g, (sign, changes) in enumerate(plan):
         start = first + 10 * g * period + shift
-        changes = []
-        if sign:
-            for edge, (direction, arrival) in zip(EVENT_EDGES, events(sign, index)):
-                changes.append((start + edge * period, direction, arrival))
-        ticks.append((start, sign, changes))
+        timed = [(start + edge * period, direction, arrival) for edge, direction, arrival in changes]
+        times = [edge + arrival for edge, _, arrival in timed]
+        if np.any(np.diff(times) < EDGE_SPACING):
+            raise ValueError("select changes of tick %d are too close" % g)
+        ticks.append((start, sign, timed))
         shift += sign * period / 10
     return ticks
 
@@ -146,10 +178,7 @@ def main():
           % (env["corner"], FREQUENCY / 1e6, len(ARRIVALS), DUTY_MAX), flush=True)
 
     # Measure the delays and trim the sine offset to the worst ring duty
-    guess = ps.sine_offset(DUTY_MAX)
-    clock_phase, buffer_delay, duty = pilot(env, period, guess)
-    offset = ps.sine_offset(2 * DUTY_MAX - duty)
-    print("pilot: phase duty %.4f at offset %.4f, offset now %.4f" % (duty, guess, offset), flush=True)
+    clock_phase, buffer_delay, offset = pilot(env, period)
 
     # Write the sweep deck
     ticks = schedule(period, clock_phase)
@@ -170,7 +199,7 @@ def main():
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(p0)",
                "v(xmux.even)", "v(xmux.odd)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
                "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)", "v(p5)", "v(p3)", "v(p8)"]
-    lines += ps.transient_control(tstop, period / 50, vectors, data)
+    lines += ps.transient_control(tstop, period / TIME_STEPS, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     stepped = [tk for tk in ticks if tk[1]]
@@ -213,7 +242,6 @@ def main():
     slip = np.max(np.abs(arrival - planned))
     print("arrivals %.1f to %.1f ps, largest slip from plan %.1f ps"
           % (arrival.min() * 1e12, arrival.max() * 1e12, slip * 1e12))
-    print("median slip %.1f ps" % (np.median(arrival - planned) * 1e12))
     if slip > 10e-12:
         raise RuntimeError("arrivals miss the plan by %.1f ps" % (slip * 1e12))
     for direction in (-1, 1):
@@ -258,7 +286,7 @@ def main():
 
     # Mux delay before the first step
     p0_rise = crossings(t, v[4], level, "rise")
-    early = clock_rise[(clock_rise > begin) & (clock_rise < stepped[0][0] - 3 * period)]
+    early = clock_rise[(clock_rise > begin) & (clock_rise < stepped[0][0] - 2.5 * period)]
     delay = early - p0_rise[np.searchsorted(p0_rise, early) - 1]
 
     # Power and phase load

@@ -105,20 +105,21 @@ def phase_sources(frequency, vdd_node="vdd", prefix="p", shape="pulse", offset=0
 
     shape "sine" replaces the pulses by sines, which the buffers square. A
     pulse edge is a simulator breakpoint, and forty of them a period cut the
-    time step, so long runs take the sines. offset lifts each sine by that
-    share of its amplitude, which lengthens the high time, and its phase is
+    time step, so long runs take the sines. offset, one value or one for
+    each phase, lifts each sine by that share of its amplitude, which lengthens the high time, and its phase is
     retarded so that the rising crossing of vdd/2 stays where it was.
     """
     period = 1.0 / frequency
     high = period / 2 - EDGE
-    if not -0.5 < offset < 0.5:
-        raise ValueError("sine offset %r out of range" % offset)
-    amplitude = "{vdd/2/%.6f}" % (1 + abs(offset))
-    middle = "{vdd/2+%.6f*vdd/2/%.6f}" % (offset, 1 + abs(offset))
-    retard = np.degrees(np.arcsin(offset))
+    offsets = np.broadcast_to(np.asarray(offset, dtype=float), (10,))
+    if not np.all(np.abs(offsets) < 0.5):
+        raise ValueError("sine offset %r out of range" % (offset,))
     lines = ["* Phases, %.4g MHz" % (frequency / 1e6)]
     for i in range(10):
         delay = i * period / 10
+        amplitude = "{vdd/2/%.6f}" % (1 + abs(offsets[i]))
+        middle = "{vdd/2+%.6f*vdd/2/%.6f}" % (offsets[i], 1 + abs(offsets[i]))
+        retard = np.degrees(np.arcsin(offsets[i]))
         if shape == "pulse":
             lines.append("vs%s%d %s%d_s 0 pulse(0 {vdd} %.6e %.3e %.3e %.6e %.6e)"
                          % (prefix, i, prefix, i, delay, EDGE, EDGE, high, period))

@@ -258,21 +258,26 @@ def test_sweep_schedule_meets_every_arrival_each_way():
     print("planning the sweep at a 0.3 ns clock phase")
     ticks = muxsweep.schedule(PERIOD, 0.3e-9)
     stepped = [tick for tick in ticks if tick[1]]
-    assert len(stepped) == 2 * muxsweep.STEP_TICKS
+    assert len(ticks) == 26 and len(stepped) == 24
+    assert sum(1 for tick in stepped if tick[1] < 0) == 12
     for direction in (-1, 1):
         arrivals = sorted(change[2] for tick in ticks for change in tick[2] if change[1] == direction)
         assert np.allclose(arrivals, muxsweep.ARRIVALS)
     for start, sign, changes in stepped:
+        assert len(changes) % 2 == 1
         assert changes[-1][1] == sign
         times = [edge + arrival for edge, _, arrival in changes]
-        assert np.all(np.diff(times) > 0.9 * PERIOD)
+        assert np.all(np.diff(times) >= muxsweep.EDGE_SPACING)
         assert min(times) >= start - 2.5 * PERIOD and max(times) <= start + 1.5 * PERIOD
+        for edge, _, arrival in changes:
+            assert 0 <= arrival <= 1.4e-9 + 1e-15
+            assert abs((edge - start) / PERIOD - round((edge - start) / PERIOD)) < 1e-9
 
 
 def test_sweep_stimulus_ends_each_tick_on_its_target():
     ticks = muxsweep.schedule(PERIOD, 0.3e-9)
     times, even_codes, odd_codes, requests = muxsweep.stimulus(ticks, (90e-12, 110e-12))
-    assert len(requests) - 1 == 3 * 2 * muxsweep.STEP_TICKS
+    assert len(requests) - 1 == 2 * len(muxsweep.ARRIVALS)
     active, change = 0, 0
     for start, sign, changes in ticks:
         if not sign:
