@@ -24,7 +24,9 @@ Each 5:1 mux decodes its code into five enables and drives one node from five eq
 
 Each 5:1 output is inverted once and feeds a 2:1 mux made of two equal NAND2 gates, each with its select device next to the output and its phase device next to ground, and two NAND2 with swapped inputs that join them. The select `sel` passes two flip-flops. The first is clocked by `clk_div` and loads `odd_req` when `strobe` is high, which is the `clk_div` rise four cycles after the rise that launches `tick`. The second is clocked by NOR(even, odd), which rises when the later of the two selected phases falls, so `sel` changes only while both 2:1 inputs are low. In that window both NAND2 outputs are held high by their own phase inputs whatever `sel` does, and the idle phase only moves the inner node of its gate. The NOR is fed from its own inverters, so that neither 2:1 input sees a load that depends on the other phase. The step logic must load the idle code at least three VCO cycles away from a parity change, and the idle code must select a phase adjacent to the active one when `odd_req` changes. `rstb` low clears both flip-flops (even selected) through their second stage, without a clock.
 
-The retiming path (NOR, clock-to-output and the select inputs of the 2:1 mux) must fit in (0.9 − Dmax)T less 100 ps at ss, with Dmax = 0.55 the largest ring duty. The `muxsweep` bench prints the remaining margin as `retime_slack_ps`, taken from the run at the duty of its own phases and reduced by (0.55 − duty)T.
+The retiming path (NOR, clock-to-output and the select inputs of the 2:1 mux) must fit in (0.9 − Dmax)T less 100 ps at ss, with Dmax = 0.55 the largest ring duty. The `muxsweep` bench drives every phase at that duty and prints the remaining margin as `retime_slack_ps` as measured.
+
+A forward step at a phase duty of 0.55 leaves a clk_div low time of only (0.9 − 0.55)T, which is exactly the 0.35 T that `pulse_min_t` must hold. The two output inverters are therefore skewed so that clk_div falls about 20 ps earlier than a plain pair would let it, which shortens every high time by that much and lengthens every low time. The rising edges, which set the periods, are not moved.
 
 ## div30
 
@@ -45,8 +47,21 @@ The TSPC flip-flop gates the precharge of its second stage with the first stage'
 
 | Bench | Run | Figures |
 |---|---|---|
-| `muxstart` | mux and div30 from the invalid codes 5, 6 and 7 and from a complementary pair with the retiming flops forced odd, then a forward step | `dead_starts`, `start_edges_min` (fb rises in the first 150 ns after reset), `start_count_errors` |
-| `muxsweep` | mux and div30, 57 forward and 57 backward steps with the `odd_req` arrival swept from 0 to 1.4 ns after the `clk_div` rise that launches `tick` | `pulse_min_t`, `edges_per_fb_min`, `edges_per_fb_max`, `step_error_ps`, `step_faults`, `mux_delay_ps`, `retime_cq_ps`, `retime_slack_ps`, `mux_power_mw`, `div_power_mw`, `phase_load_ff` |
-| `divfast` | div30 alone at the fastest band, clk_div low for 0.4 T, then up to twice that frequency | `div_errors`, `strobe_errors`, `div_fmax_margin_pct` |
+| `muxstart` | mux and div30 from the codes 5, 6 and 7, each followed by a forward step, and from the odd side with a complementary idle code (see below) | `dead_starts`, `start_edges_min` (fb rises in the first 45 ns after reset), `start_count_errors` |
+| `muxsweep` | mux and div30, 24 steps carrying 114 select changes, each at an `odd_req` and idle-code arrival of 0 to 1.4 ns after a clk_div rise in 25 ps steps, phases at a duty of 0.55 | `pulse_min_t`, `edges_per_fb_min`, `edges_per_fb_max`, `step_error_ps`, `period_movement_ps`, `step_faults`, `phase_duty`, `mux_delay_ps`, `retime_cq_ps`, `retime_slack_ps`, `mux_power_mw`, `div_power_mw`, `phase_load_ff` |
+| `divfast` | div30 alone at the fastest band, clk_div low for 0.4 T | `div_errors`, `strobe_errors` |
+| `divfast_margin` | as `divfast`, then up to twice that frequency, run by `make sweep` | `div_fmax_margin_pct` |
 
-The phases of `muxstart` and `muxsweep` are sines squared by kit buffers (`sky130_fd_sc_hd__buf_2`) and loaded with 30 fF each. A PULSE source puts four breakpoints in each period, and ten of them made a 20 ns run of the sweep about six times slower (46.8 s against 7.2 s at tt). `divfast` has a single clock and uses a PULSE source with 60 ps edges. `step_error_ps` is the largest difference of a stepped period from T ∓ T/10. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`.
+The phases of `muxstart` and `muxsweep` are sines squared by kit buffers (`sky130_fd_sc_hd__buf_2`) and loaded with 30 fF each. A PULSE source puts four breakpoints in each period, and ten of them made a 20 ns run of the sweep about six times slower (46.8 s against 7.2 s at tt). `divfast` has a single clock and uses a PULSE source with 60 ps edges.
+
+### Start cases
+
+Each start case releases reset on the given codes and checks that clk_div and fb keep running, that every tick and fb period from the first one after reset holds 10 and 30 clk_div periods, and that each request gives exactly one step of the right sign. Reset clears both retiming flops, so a start with the flops already odd cannot happen. The complement case reaches that state instead. It starts on p4 with the odd code at p5, steps back to p5, then loads the even code 0 (p0, the complement of p5) and requests a forward step to p4.
+
+### Step sweep
+
+The sweep drives `odd_req` and the idle code on its own schedule rather than once a tick. Each select change toggles `odd_req` and sets the idle code to the phase one before or one after the active one. A tick holds one, three or five such changes, so only the last one sets its step, and every change lies at least three VCO cycles away from a select change. Towards each direction, every arrival from 0 to 1.4 ns after a clk_div rise in 25 ps steps is met once, which takes 24 ticks with a step where one change a tick took 114.
+
+The phases run at the ring's largest allowed duty of 0.55. A short pilot run drives the phases at two sine offsets, and the offset for 0.55 is interpolated from the duties measured at the buffer outputs. The bench fails when the sweep's phases miss 0.55 by more than 0.004.
+
+`step_error_ps` is the largest distance of a stepped period from T ∓ T/10, and `period_movement_ps` the largest distance of any other period from T, including the periods in which the idle code changes. Both feed the deterministic jitter of the spread, so each is held to 4 ps. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`. The sweep's time step is limited to T/75, because T/50 left about 3 ps of numerical scatter on the clk_div periods, with no change in run time.
