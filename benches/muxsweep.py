@@ -57,13 +57,13 @@ def pilot(env, period):
     lines += ps.phase_sources(FREQUENCY, shape="sine", offset=[ps.sine_offset(f) for f in fractions])
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", [(0, 0), (14e-9, 1), (20e-9, 0)])
+    lines += ps.buffered_pwl("odd_req", [(0, 0), (12e-9, 1), (16e-9, 0)])
     for name, code in (("se", 0), ("so", 0)):
         for bit, levels in enumerate(ps.code_levels([0], [code])):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)", "v(p5)",
                "v(p%d)" % PILOT_SECOND[0], "v(p%d)" % PILOT_SECOND[1]]
-    lines += ps.transient_control(26e-9, period / TIME_STEPS, vectors, data)
+    lines += ps.transient_control(20e-9, period / TIME_STEPS, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxsweep_pilot.log"), [data])
@@ -72,8 +72,8 @@ def pilot(env, period):
     t, v = read_wrdata(data, len(vectors))
     level = env["vdd"] / 2
     clock = crossings(t, v[2], level, "rise")
-    clock = clock[(clock > release + period) & (clock < 13e-9)]
-    if len(clock) < 5:
+    clock = clock[(clock > release + period) & (clock < 11.5e-9)]
+    if len(clock) < 3:
         raise RuntimeError("pilot: clk_div does not run")
     clock_phase = float(np.median(clock % period))
     requests = crossings(t, v[3], level, "both")
@@ -159,12 +159,13 @@ def stimulus(ticks, buffer_delay):
             target = (active + direction) % 10
             code, parity = ps.phase_code(target, alias=(count % 2 == 0))
             count += 1
-            at = edge + arrival
-            times.append(at - buffer_delay[0])
+            # Switch the code bits with odd_req, so that their source corners share one breakpoint
+            request ^= 1
+            at = edge + arrival - buffer_delay[0 if request else 1]
+            times.append(at)
             even_codes.append(code if parity == 0 else even_codes[-1])
             odd_codes.append(code if parity == 1 else odd_codes[-1])
-            request ^= 1
-            request_levels.append((at - buffer_delay[0 if request else 1], request))
+            request_levels.append((at, request))
         if sign:
             active = (active + sign) % 10
     return times, even_codes, odd_codes, request_levels
@@ -184,7 +185,7 @@ def main():
     ticks = schedule(period, clock_phase)
     times, even_codes, odd_codes, request_levels = stimulus(ticks, buffer_delay)
     release = ticks[0][0] - period / 4
-    tstop = ticks[-1][0] + 10 * period
+    tstop = ticks[-1][0] + 2 * period
     folder = env["dir"]
     deck = os.path.join(folder, "muxsweep.sp")
     data = os.path.join(folder, "muxsweep.txt")
