@@ -34,10 +34,11 @@ xg12 selb even ge vdd vss mux_nand2 wn=1.0 wp=1.26
 xg13 sel odd go vdd vss mux_nand2 wn=1.0 wp=1.26
 xg14 ge go cs vdd vss mux_nand2 wn=0.64 wp=0.84
 xg15 go ge cs vdd vss mux_nand2 wn=0.64 wp=0.84
-* The output pair is skewed to end the clk_div high time about 20 ps early at
-* tt. A forward step at a 0.55 phase duty leaves only 0.35 T low, and the
-* skew gives that low time back at the cost of the longer high time.
-xg16 cs cc vdd vss mux_inv wn=0.84 wp=3.0
+* The output pair is skewed to end the clk_div high time early, by about 18 ps
+* at ff and -40 C and more at the slower corners. A forward step at a 0.55
+* phase duty leaves only 0.35 T low, and the skew gives that low time back at
+* the cost of the longer high time.
+xg16 cs cc vdd vss mux_inv wn=0.6 wp=3.0
 xg17 cc clk_div vdd vss mux_inv wn=4.0 wp=4.5
 
 * Wire loads (estimates)
