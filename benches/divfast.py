@@ -61,9 +61,10 @@ def main():
     steps = MARGIN_STEPS if parser.parse_args().margin else MARGIN_STEPS[:1]
     env = ps.environment()
     corner = env["corner"]
-    if corner not in FASTEST:
-        raise RuntimeError("no fastest-band frequency for corner %s" % corner)
-    frequency = FASTEST[corner]
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    if process not in FASTEST:
+        raise RuntimeError("no fastest-band frequency for process %s" % process)
+    frequency = FASTEST[process]
     vdd = env["vdd"]
     print("divfast at %s, clk_div %.4g GHz with a %.2f T low time, %d frequencies"
           % (corner, frequency / 1e9, LOW_FRACTION, len(steps)), flush=True)
