@@ -182,33 +182,43 @@ def fit(env):
     runs_record["filter"] = "lpf admittance 1 kHz to 1 GHz (%.0f CPU s)" % (cpu_seconds() - clock)
 
     # Phase spacing and the mux step
-    spacing, mux_error = mismatch_parts(env, band, lock_v, runs_record)
+    spacing, mux_delay, mux_error = mismatch_parts(env, band, lock_v, runs_record)
 
     return LoopParams(corner=env["corner"], temp=temp, vdd=vdd, vctrl=[float(v) for v in vctrl],
                       frequency=[[float(f) for f in row] for row in table],
                       icp_up=icp_up, icp_down=icp_down, trim_code=code, band=band,
                       reset_up=reset_up, reset_down=reset_down, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
                       spacing_error=[float(x) for x in spacing], mux_step_error=mux_error,
+                      mux_delay=[float(x) for x in mux_delay],
                       other_temp=other, other_frequency=[float(f) for f in there],
                       runs=runs_record, note=GENERATED % env["corner"])
 
 
-def mismatch_parts(env, band, lock_v, runs_record):
-    """Phase spacing errors and the signed mux step error, the parts that mismatch moves."""
+def mismatch_parts(env, band, lock_v, runs_record, gain=None):
+    """Phase spacing errors, the mux path delays and the largest step error, the parts that mismatch moves."""
     clock = cpu_seconds()
     print("model: ten phases at band %d, %.4f V" % (band, lock_v), flush=True)
     spacing, frequency = ring_phases(env, band, lock_v)
+
+    # Move to 750 MHz once where mismatch has shifted the ring, since the spacing scales with the period
+    if gain is not None and abs(frequency / 750e6 - 1) > 0.01:
+        lock_v += (750e6 - frequency) / gain
+        print("model: ring at %.2f MHz, again at %.4f V" % (frequency / 1e6, lock_v), flush=True)
+        spacing, frequency = ring_phases(env, band, lock_v)
     print("model: ring at %.2f MHz, spacing errors %s ps" % (
         frequency / 1e6, " ".join("%.2f" % (x * 1e12) for x in spacing)), flush=True)
     runs_record["phases"] = "ringsim phases at band %d (%.0f CPU s)" % (band, cpu_seconds() - clock)
 
     clock = cpu_seconds()
-    print("model: mux steps, %d forward and %d backward" % (model_mux.STEPS, model_mux.STEPS), flush=True)
+    print("model: mux steps to each of the ten phases", flush=True)
     mux_env = phase_select.environment()
-    mux_error, errors = model_mux.step_error(mux_env)
+    delays, common, errors = model_mux.step_error(mux_env)
     print("model: stepped period errors %s ps" % " ".join("%.2f" % (x * 1e12) for x in errors), flush=True)
-    runs_record["mux"] = "mux and div30 through %d steps (%.0f CPU s)" % (2 * model_mux.STEPS, cpu_seconds() - clock)
-    return spacing, mux_error
+    print("model: mux path delays %s ps; %.2f ps common to every step is not applied, since it "
+          "returns in the periods around the step" % (" ".join("%.2f" % (x * 1e12) for x in delays),
+                                                      common * 1e12), flush=True)
+    runs_record["mux"] = "mux and div30 through %d steps (%.0f CPU s)" % (len(errors), cpu_seconds() - clock)
+    return spacing, delays, float(np.max(np.abs(errors)))
 
 
 # Figures
@@ -295,9 +305,10 @@ def sample_run(env):
     params = LoopParams.from_json(base)
     print("model: corner parameters from model/corners/%s.json" % env["corner"], flush=True)
     record = dict(params.runs)
-    spacing, mux_error = mismatch_parts(env, params.band, params.lock_vctrl(), record)
-    params = dataclasses.replace(params, spacing_error=[float(x) for x in spacing],
-                                 mux_step_error=mux_error, runs=record)
+    lock_v = params.lock_vctrl()
+    spacing, mux_delay, mux_error = mismatch_parts(env, params.band, lock_v, record, params.local_gain(lock_v))
+    params = dataclasses.replace(params, spacing_error=[float(x) for x in spacing], mux_step_error=mux_error,
+                                 mux_delay=[float(x) for x in mux_delay], runs=record)
     params.to_json(os.path.join(env["dir"], "model_%s_sample.json" % env["corner"]))
     spread = runs.spread_figures(params)
     print("spacing_error_ps = %.3f" % (np.max(np.abs(spacing)) * 1e12))

@@ -12,13 +12,13 @@ from measure import crossings, read_wrdata  # noqa: E402
 
 FREQUENCY = muxsweep.FREQUENCY
 ARRIVAL = 0.5e-9
-STEPS = 4
+STEPS = 10
 
 
 def schedule(period, clock_phase, steps=STEPS):
-    """Ticks with their first clk_div rise, step sign and arrival: forward steps, then backward."""
+    """Ticks with their first clk_div rise, step sign and arrival: forward steps through every phase."""
     first = (muxsweep.RESET_CYCLES + 1) * period + clock_phase
-    signs = [0] * muxsweep.SETTLE_TICKS + [-1] * steps + [1] * steps + [0] * 2
+    signs = [0] * muxsweep.SETTLE_TICKS + [-1] * steps + [0] * 2
     ticks, shift = [], 0.0
     for g, sign in enumerate(signs):
         ticks.append((first + 10 * g * period + shift, sign, ARRIVAL if sign else 0.0))
@@ -27,14 +27,14 @@ def schedule(period, clock_phase, steps=STEPS):
 
 
 def stepped_periods(rises, ticks, period):
-    """Signed error of each stepped clk_div period and whether the step left an even phase.
+    """Signed error of each stepped clk_div period, with the phases before and after the step.
 
     The period ending inside each stepped tick's window that lies closest to
     T -+ T/10 is taken. A window without such a period raises.
     """
     rises = np.asarray(rises, dtype=float)
     periods, ends = np.diff(rises), rises[1:]
-    errors, from_even = [], []
+    errors, steps = [], []
     active = 0
     for g, (start, sign, _) in enumerate(ticks[:-1]):
         if not sign:
@@ -49,29 +49,36 @@ def stepped_periods(rises, ticks, period):
         if abs(error) > period / 20:
             raise RuntimeError("step at %.4g s is off by %.1f ps" % (start, error * 1e12))
         errors.append(float(error))
-        from_even.append(active % 2 == 0)
+        steps.append((active, (active + sign) % 10))
         active = (active + sign) % 10
-    return np.array(errors), np.array(from_even)
+    return np.array(errors), steps
 
 
-def parity_error(errors, from_even):
-    """Signed step error for the model: the largest magnitude, signed as odd phases lag even ones.
+def input_delays(errors, steps):
+    """Delay of each phase's path through the mux, mean zero, and the part common to every step.
 
-    An even-to-odd step reads long and an odd-to-even step short when the odd
-    path is the slower, so the sign comes from their difference.
+    A step from phase a to b reads d(b) - d(a) plus the common part, so the
+    steps must visit every phase.
     """
     errors = np.asarray(errors, dtype=float)
-    from_even = np.asarray(from_even, dtype=bool)
-    if errors.size == 0 or not np.all(np.isfinite(errors)) or from_even.shape != errors.shape:
-        raise ValueError("step errors must be finite, with a parity for each")
-    if not (np.any(from_even) and np.any(~from_even)):
-        raise ValueError("steps from both parities are needed")
-    sign = 1.0 if errors[from_even].mean() >= errors[~from_even].mean() else -1.0
-    return sign * float(np.max(np.abs(errors)))
+    if errors.size == 0 or not np.all(np.isfinite(errors)) or len(steps) != errors.size:
+        raise ValueError("step errors must be finite, one for each step")
+    if sorted(set(p for step in steps for p in step)) != list(range(10)):
+        raise ValueError("the steps must visit all ten phases")
+    rows = []
+    for before, after in steps:
+        row = np.zeros(11)
+        row[after] += 1
+        row[before] -= 1
+        row[10] = 1
+        rows.append(row)
+    rows.append(np.concatenate([np.ones(10), [0]]))
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.concatenate([errors, [0.0]]), rcond=None)
+    return solution[:10], float(solution[10])
 
 
 def step_error(env, tag="model_mux"):
-    """Run mux and div30 through a few forward and backward steps; returns the signed step error."""
+    """Run mux and div30 through a step to every phase; returns the path delays, the common part and the step errors."""
     period = 1.0 / FREQUENCY
     level = env["vdd"] / 2
     _, clock_phase, buffer_delay = muxsweep.pilot(env, period)
@@ -100,5 +107,6 @@ def step_error(env, tag="model_mux"):
 
     # Read the stepped periods
     t, (clock,) = read_wrdata(data, 1)
-    errors, from_even = stepped_periods(crossings(t, clock, level, "rise"), ticks, period)
-    return parity_error(errors, from_even), errors
+    errors, steps = stepped_periods(crossings(t, clock, level, "rise"), ticks, period)
+    delays, common = input_delays(errors, steps)
+    return delays, common, errors

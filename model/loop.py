@@ -144,14 +144,13 @@ class LoopModel:
         return self._table_value
 
     def _phase_positions(self):
-        """Rise of each phase within the VCO cycle, in cycles, with the measured errors."""
+        """Rise of each phase at clk_div within the VCO cycle, in cycles, with the ring's and the mux's errors."""
         period = 1.0 / (self.params.fref * self.params.divide)
         error = np.asarray(self.params.spacing_error) / period
         position = np.cumsum(np.roll(error, -1)[:-1])
         position = np.concatenate([[0.0], position]) - np.mean(np.concatenate([[0.0], position]))
         position += np.arange(10) / 10.0
-        mux = 0.5 * self.params.mux_step_error / period * (np.arange(10) % 2 * 2 - 1)
-        return position + mux
+        return position + np.asarray(self.params.mux_delay) / period
 
     def _tick_theta(self, index):
         offset = self.offset + rules.active_phase(0, 0, 0)

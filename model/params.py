@@ -31,6 +31,7 @@ class LoopParams:
     c2_f: float
     spacing_error: List[float] = dataclasses.field(default_factory=lambda: [0.0] * 10)
     mux_step_error: float = 0.0
+    mux_delay: List[float] = dataclasses.field(default_factory=lambda: [0.0] * 10)
     ladder_ohm: float = 5e3
     other_temp: Optional[float] = None
     other_frequency: Optional[List[float]] = None
@@ -61,6 +62,8 @@ class LoopParams:
             raise ValueError("spacing_error needs ten finite values")
         if not np.isfinite(self.mux_step_error):
             raise ValueError("mux_step_error must be finite")
+        if len(self.mux_delay) != 10 or not np.all(np.isfinite(self.mux_delay)):
+            raise ValueError("mux_delay needs ten finite values")
         if not 0 <= self.band < BANDS or not 0 <= self.trim_code < trim.CODES:
             raise ValueError("band or trim code out of range")
 

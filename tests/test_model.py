@@ -147,3 +147,15 @@ def test_comparison_rejects_garbled_records(plan):
     broken = dict(record, ref_times=np.where(np.arange(10) == 3, np.nan, record["ref_times"]))
     with pytest.raises(ValueError):
         compare.compare(broken, plan)
+
+
+def test_mux_delay_moves_the_stepped_period(plan):
+    delays = [0.0] * 10
+    delays[9] = 20e-12
+    model = LoopModel(dataclasses.replace(plan, mux_delay=delays))
+    model.closed = False
+    first = model.run_until(50e-9)
+    model.set_select(0, 4, 1)
+    ticks = [e.time for e in first + model.run_until(100e-9) if e.kind == "tick"]
+    stepped = min(np.diff(ticks))
+    assert stepped == pytest.approx(9.9 / 750e6 + 20e-12, abs=0.5e-12)

@@ -102,27 +102,44 @@ def clock_with_steps(ticks, errors):
     return np.array(rises)
 
 
+DELAYS = np.array([3.0, -1.0, 4.0, -1.5, 0.5, -9.0, 2.5, 6.0, -5.0, 0.5]) * 1e-12
+
+
 def test_stepped_periods_read_signed_errors():
     ticks = mux.schedule(PERIOD, 0.0)
-    planted = [1e-12, -2e-12, 1.5e-12, -0.5e-12, 0.7e-12, -0.2e-12, 0.3e-12, -3e-12]
-    errors, from_even = mux.stepped_periods(clock_with_steps(ticks, planted), ticks, PERIOD)
+    path = [0, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    planted = [DELAYS[b] - DELAYS[a] for a, b in zip(path[:-1], path[1:])]
+    errors, steps = mux.stepped_periods(clock_with_steps(ticks, planted), ticks, PERIOD)
     assert errors == pytest.approx(planted, abs=1e-15)
-    assert list(from_even[:4]) == [True, False, True, False]
+    assert steps[:3] == [(0, 9), (9, 8), (8, 7)]
 
 
 def test_stepped_periods_fail_on_a_lost_step():
     ticks = mux.schedule(PERIOD, 0.0)
-    rises = clock_with_steps(ticks, [0.1 * PERIOD] + [0.0] * 7)
+    rises = clock_with_steps(ticks, [0.1 * PERIOD] + [0.0] * 9)
     with pytest.raises(RuntimeError):
         mux.stepped_periods(rises, ticks, PERIOD)
 
 
-def test_parity_error_takes_the_largest_with_the_odd_lag_sign():
-    parity = np.array([True, False, True, False])
-    assert mux.parity_error([2e-12, -1e-12, 1e-12, -3e-12], parity) == pytest.approx(3e-12)
-    assert mux.parity_error([-2e-12, 1e-12, -1e-12, 3e-12], parity) == pytest.approx(-3e-12)
-    assert mux.parity_error([-3e-12, 1e-12, -1e-12, 2e-12], parity) == pytest.approx(-3e-12)
+def test_input_delays_come_back_with_the_common_part():
+    path = [0, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    steps = list(zip(path[:-1], path[1:]))
+    errors = [DELAYS[b] - DELAYS[a] - 1.2e-12 for a, b in steps]
+    delays, common = mux.input_delays(errors, steps)
+    assert delays == pytest.approx(DELAYS - DELAYS.mean(), abs=1e-16)
+    assert common == pytest.approx(-1.2e-12)
+    backward = [(b, a) for a, b in steps]
+    delays, common = mux.input_delays([DELAYS[b] - DELAYS[a] for a, b in backward], backward)
+    assert delays == pytest.approx(DELAYS - DELAYS.mean(), abs=1e-16)
+
+
+def test_input_delays_need_every_phase_and_finite_errors():
+    steps = [(0, 9), (9, 8)]
     with pytest.raises(ValueError):
-        mux.parity_error([1e-12, 2e-12], np.array([True, True]))
+        mux.input_delays([1e-12, 2e-12], steps)
+    path = [0, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    steps = list(zip(path[:-1], path[1:]))
     with pytest.raises(ValueError):
-        mux.parity_error([1e-12, np.nan], np.array([True, False]))
+        mux.input_delays([np.nan] + [0.0] * 9, steps)
+    with pytest.raises(ValueError):
+        mux.input_delays([0.0] * 9, steps)

@@ -13,7 +13,7 @@ so over an interval `t` the model sets `q += I·t` and `u = u∞ + (u − u∞)�
 
 The VCO phase θ (in VCO cycles) follows the band's measured curve, `dθ/dt = f(vctrl, band)`, a table on the control grid that is linear between points. Over an interval the model integrates vctrl in closed form and applies the local slope of the table, so no time step is involved.
 
-Phase `pi` rises at `θ = m + i/10 + ei`, where `ei` accumulates the measured spacing errors of the ring. The odd phases are delayed by half the measured mux step error and the even phases advanced by half, so each parity change of the 2:1 mux carries the measured step error. Every tenth `clk_div` edge is a tick, and every third tick is an fb edge. A select change at a tick moves the following `clk_div` edges, as the mux does once `strobe` has captured `odd_req`.
+Phase `pi` reaches `clk_div` at `θ = m + i/10 + ei + di·f`, where `ei` accumulates the measured spacing errors of the ring and `di` is the measured delay of that phase's path through the mux. A step from `pa` to `pb` therefore carries the measured step error `db − da`. Every tenth `clk_div` edge is a tick, and every third tick is an fb edge. A select change at a tick moves the following `clk_div` edges, as the mux does once `strobe` has captured `odd_req`.
 
 The PFD raises up at a reference edge and dn at an fb edge. When both are high, up falls after the measured up reset width and dn after the measured dn reset width.
 
@@ -42,7 +42,8 @@ The PFD raises up at a reference edge and dn at an fb edge. When both are high, 
 | `reset_up`, `reset_down` | PFD with aligned reference and feedback, the pump as load |
 | `r_ohm`, `c1_f`, `c2_f` | admittance of the filter cell from 1 kHz to 1 GHz, fitted |
 | `spacing_error` | ten phases of the chosen band at the lock voltage, pair i from p(i−1) to pi |
-| `mux_step_error` | mux and div30 through four forward and four backward steps |
+| `mux_delay` | mux and div30 through ten forward steps, one to each phase, solved for the delay of each path |
+| `mux_step_error` | the largest stepped-period error of that run, for reference |
 
 Pump currents at another trim code are scaled by `(8 + code)` from the measured code. The ladder resistance of the calibration taps is taken at its 5 kΩ bound.
 
@@ -76,6 +77,27 @@ A cocotb bench drives the logic from the `tick` and `ref` events and passes the 
 ## Bench
 
 The `model` bench runs every block simulation above at the corner and then the model. Bandwidth and peaking come from the linear loop with the fitted parameters, at the lock point of the chosen band. The bench checks them against the event model with a small reference phase modulation at the peak and at the −3 dB bandwidth, and fails when the two differ by more than 0.5 dB. Spread depth is the frequency averaged over ten reference cycles, SSC on at full default depth, over two profile periods after 10 µs of settling. `ssc_dj_ps` is the peak-to-peak time error of the output against the ideal spread clock, after a second-order Butterworth high-pass at 2.1 MHz, over the same two periods. `bandwidth_other_end_mhz` keeps the trim made at the corner's temperature and takes the gain of the chosen band at the other temperature end. A mismatch sample simulates again only the phase spacing and the mux step, and takes the rest from `model/corners/`.
+
+## Results
+
+The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block. The mismatch samples were not run through signoff.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| band, trim code | 3, 7 | 0, 14 | 7, 3 | |
+| gain at lock (MHz/V) | 343.0 | 255.0 | 441.5 | |
+| `bandwidth_mhz` | 1.039 | 1.105 | 0.997 | 0.7 to 1.4 |
+| `peaking_db` | 0.59 | 0.47 | 0.74 | at most 1.5 |
+| `bandwidth_other_end_mhz` | 0.867 | 1.214 | 0.664 | 0.7 to 1.4 |
+| `spread_ppm` | 4905 | 4909 | 4900 | 4600 to 5000 |
+| `spread_period_us` | 32.999 | 33.007 | 32.990 | 32.67 to 33.33 |
+| `ssc_dj_ps` | 27.5 | 25.6 | 29.9 | at most 35 (stretch 25) |
+| `jitter_ps` (estimate) | 204 | | | at most 15, tt only |
+| CPU time (s) | 524 | 308 | 344 | 600 |
+
+The event model agrees with the linear transfer within 0.18 dB at the peak and at the bandwidth at every corner. At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls by 32 % from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (204 ps of the total), and the ring stages give 3.9 ps. At tt the noise estimate takes 163 s of the CPU time.
+
+The spread depth lies about 100 ppm above the 4800 ppm of the profile, because the modulator's ripple is not removed by the ten-cycle average. The SSC jitter is almost all quantisation of the modulator through the loop, and it falls as the bandwidth falls.
 
 To fit the model at a corner and see its phase step, run:
 
