@@ -100,12 +100,3 @@ def deterministic_jitter(times, time_error, start, corner=JTF_CORNER):
     if len(judged) < 2:
         raise ValueError("deterministic_jitter: nothing after the start time")
     return float(judged.max() - judged.min())
-
-
-def worst_bandwidth(bandwidths, low=0.7e6, high=1.4e6):
-    """The bandwidth farthest from the row's centre on a log scale."""
-    values = np.asarray(bandwidths, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise ValueError("worst_bandwidth: bandwidths must be positive and finite")
-    centre = np.sqrt(low * high)
-    return float(values[np.argmax(np.abs(np.log(values / centre)))])

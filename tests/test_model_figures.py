@@ -113,15 +113,6 @@ def test_dj_rejects_garbage():
         figures.deterministic_jitter(uneven, np.zeros(100), 0)
 
 
-def test_worst_bandwidth_in_either_order():
-    assert figures.worst_bandwidth([1.0e6, 1.5e6]) == 1.5e6
-    assert figures.worst_bandwidth([1.5e6, 1.0e6]) == 1.5e6
-    assert figures.worst_bandwidth([0.6e6, 1.2e6]) == 0.6e6
-    assert figures.worst_bandwidth([1.2e6, 0.6e6]) == 0.6e6
-    with pytest.raises(ValueError):
-        figures.worst_bandwidth([1e6, float("nan")])
-
-
 def test_loop_figures_of_the_plan():
     from scipy import optimize
     from model import linear, params
