@@ -194,17 +194,16 @@ def fit(env):
                       runs=runs_record, note=GENERATED % env["corner"])
 
 
-def mismatch_parts(env, band, lock_v, runs_record, gain=None):
+def mismatch_parts(env, band, lock_v, runs_record):
     """Phase spacing errors, the mux path delays and the largest step error, the parts that mismatch moves."""
     clock = cpu_seconds()
     print("model: ten phases at band %d, %.4f V" % (band, lock_v), flush=True)
     spacing, frequency = ring_phases(env, band, lock_v)
 
-    # Move to 750 MHz once where mismatch has shifted the ring, since the spacing scales with the period
-    if gain is not None and abs(frequency / 750e6 - 1) > 0.01:
-        lock_v += (750e6 - frequency) / gain
-        print("model: ring at %.2f MHz, again at %.4f V" % (frequency / 1e6, lock_v), flush=True)
-        spacing, frequency = ring_phases(env, band, lock_v)
+    # Scale the errors to 750 MHz where mismatch has moved the ring, since they follow the period
+    if abs(frequency / 750e6 - 1) > 0.01:
+        print("model: ring at %.2f MHz, spacing errors scaled to 750 MHz" % (frequency / 1e6), flush=True)
+        spacing = spacing * frequency / 750e6
     print("model: ring at %.2f MHz, spacing errors %s ps" % (
         frequency / 1e6, " ".join("%.2f" % (x * 1e12) for x in spacing)), flush=True)
     runs_record["phases"] = "ringsim phases at band %d (%.0f CPU s)" % (band, cpu_seconds() - clock)
@@ -306,7 +305,7 @@ def sample_run(env):
     print("model: corner parameters from model/corners/%s.json" % env["corner"], flush=True)
     record = dict(params.runs)
     lock_v = params.lock_vctrl()
-    spacing, mux_delay, mux_error = mismatch_parts(env, params.band, lock_v, record, params.local_gain(lock_v))
+    spacing, mux_delay, mux_error = mismatch_parts(env, params.band, lock_v, record)
     params = dataclasses.replace(params, spacing_error=[float(x) for x in spacing], mux_step_error=mux_error,
                                  mux_delay=[float(x) for x in mux_delay], runs=record)
     params.to_json(os.path.join(env["dir"], "model_%s_sample.json" % env["corner"]))

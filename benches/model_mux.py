@@ -18,7 +18,7 @@ STEPS = 10
 def schedule(period, clock_phase, steps=STEPS):
     """Ticks with their first clk_div rise, step sign and arrival: forward steps through every phase."""
     first = (muxsweep.RESET_CYCLES + 1) * period + clock_phase
-    signs = [0] * muxsweep.SETTLE_TICKS + [-1] * steps + [0] * 2
+    signs = [0] * muxsweep.SETTLE_TICKS + [-1] * steps + [0]
     ticks, shift = [], 0.0
     for g, sign in enumerate(signs):
         ticks.append((first + 10 * g * period + shift, sign, ARRIVAL if sign else 0.0))
