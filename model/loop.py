@@ -153,8 +153,7 @@ class LoopModel:
         return position + np.asarray(self.params.mux_delay) / period
 
     def _tick_theta(self, index):
-        offset = self.offset + rules.active_phase(0, 0, 0)
-        return TICK_EDGES * index + np.floor(offset / 10) + self.phase_position[offset % 10]
+        return TICK_EDGES * index + np.floor(self.offset / 10) + self.phase_position[self.offset % 10]
 
     # Filter and phase over an interval
 
