@@ -280,7 +280,7 @@ def main():
     print("model bench at %s, %g V, %g C%s" % (env["corner"], env["vdd"], env["temp"],
                                                ", mismatch sample" if sample else ""), flush=True)
     if sample:
-        return sample_run(env)
+        return sample_run(env, start)
 
     params = fit(env)
     path = os.path.join(env["dir"], "model_%s.json" % env["corner"])
@@ -295,7 +295,7 @@ def main():
     return 1 if failures else 0
 
 
-def sample_run(env):
+def sample_run(env, start):
     """Mismatch sample: the corner's committed parameters with the phases and mux step simulated again."""
     import dataclasses
     base = os.path.join(ROOT, "model", "corners", "%s.json" % env["corner"])
@@ -313,6 +313,7 @@ def sample_run(env):
     print("spacing_error_ps = %.3f" % (np.max(np.abs(spacing)) * 1e12))
     print("mux_step_error_ps = %.3f" % (abs(mux_error) * 1e12))
     print("ssc_dj_ps = %.4f" % spread["ssc_dj_ps"])
+    print("model: %.0f CPU s in all" % (cpu_seconds() - start), flush=True)
     return 0
 
 

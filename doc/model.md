@@ -89,13 +89,13 @@ The figures below come from the model, fitted by the `model` bench under `signof
 | `bandwidth_mhz` | 1.039 | 1.105 | 0.997 | 0.7 to 1.4 |
 | `peaking_db` | 0.59 | 0.47 | 0.74 | at most 1.5 |
 | `bandwidth_other_end_mhz` | 0.867 | 1.214 | 0.664 | 0.7 to 1.4 |
-| `spread_ppm` | 4905 | 4909 | 4900 | 4600 to 5000 |
+| `spread_ppm` | 4906 | 4910 | 4901 | 4600 to 5000 |
 | `spread_period_us` | 32.999 | 33.007 | 32.990 | 32.67 to 33.33 |
 | `ssc_dj_ps` | 27.5 | 25.6 | 29.9 | at most 35 (stretch 25) |
 | `jitter_ps` (estimate) | 204 | | | at most 15, tt only |
-| CPU time (s) | 524 | 308 | 344 | 600 |
+| CPU time (s) | 562 | 344 | 336 | 600 |
 
-The event model agrees with the linear transfer within 0.18 dB at the peak and at the bandwidth at every corner. At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls by 32 % from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (204 ps of the total), and the ring stages give 3.9 ps. At tt the noise estimate takes 163 s of the CPU time.
+The event model agrees with the linear transfer within 0.18 dB at the peak and at the bandwidth at every corner. At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls by 32 % from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (204 ps of the total), and the ring stages give 3.9 ps. At tt the noise estimate takes 166 s of the CPU time.
 
 The spread depth lies about 100 ppm above the 4800 ppm of the profile, because the modulator's ripple is not removed by the ten-cycle average. The SSC jitter is almost all quantisation of the modulator through the loop, and it falls as the bandwidth falls.
 
