@@ -19,7 +19,7 @@ def load(name, path):
     return module
 
 
-bench = load("model_bench", "benches/model.py")
+bench = load("model_bench", "benches/model_bench.py")
 mux = load("model_mux", "benches/model_mux.py")
 
 PERIOD = 1 / 750e6

@@ -76,7 +76,7 @@ A cocotb bench drives the logic from the `tick` and `ref` events and passes the 
 
 ## Bench
 
-The `model` bench runs every block simulation above at the corner and then the model. Bandwidth and peaking come from the linear loop with the fitted parameters, at the lock point of the chosen band. The bench checks them against the event model with a small reference phase modulation at the peak and at the −3 dB bandwidth, and fails when the two differ by more than 0.5 dB. Spread depth is the frequency averaged over ten reference cycles, SSC on at full default depth, over two profile periods after 10 µs of settling. `ssc_dj_ps` is the peak-to-peak time error of the output against the ideal spread clock, after a second-order Butterworth high-pass at 2.1 MHz, over the same two periods. `bandwidth_other_end_mhz` keeps the trim made at the corner's temperature and takes the gain of the chosen band at the other temperature end. A mismatch sample simulates again only the phase spacing and the mux path delays, and takes the rest from `model/corners/`. Mismatch in the bias moves the ring by a few percent at the fixed control voltage, so the spacing errors of a sample are scaled to 750 MHz.
+The `model` bench (`benches/model_bench.py`) runs every block simulation above at the corner and then the model. Bandwidth and peaking come from the linear loop with the fitted parameters, at the lock point of the chosen band. The bench checks them against the event model with a small reference phase modulation at the peak and at the −3 dB bandwidth, and fails when the two differ by more than 0.5 dB. Spread depth is the frequency averaged over ten reference cycles, SSC on at full default depth, over two profile periods after 10 µs of settling. `ssc_dj_ps` is the peak-to-peak time error of the output against the ideal spread clock, after a second-order Butterworth high-pass at 2.1 MHz, over the same two periods. `bandwidth_other_end_mhz` keeps the trim made at the corner's temperature and takes the gain of the chosen band at the other temperature end. A mismatch sample simulates again only the phase spacing and the mux path delays, and takes the rest from `model/corners/`. Mismatch in the bias moves the ring by a few percent at the fixed control voltage, so the spacing errors of a sample are scaled to 750 MHz.
 
 ## Results
 
