@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending loop sweep clean
+.PHONY: check test signoff pending loop model sweep clean
 
 check: test signoff pending
 
@@ -29,6 +29,14 @@ loop:
 	signoff sim signoff/isospan.toml loop_full --corner $(CORNER)
 	@mkdir -p doc/plots
 	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+
+# Model fitted at one corner, then its phase step against the loop bench's ten transistor cycles where they exist
+RECORD ?= $(wildcard build/signoff/isospan.sim.loop/spec/loop/$(CORNER)/loop_transistor_records.json)
+
+model:
+	-signoff sim signoff/isospan.toml model --corner $(CORNER) --samples 0
+	cp build/signoff/isospan.sim.model/spec/model/$(CORNER)/model_$(CORNER).json model/corners/$(CORNER).json
+	$(PYTHON) benches/model_step.py model/corners/$(CORNER).json $(RECORD)
 
 # Long runs outside sign-off, with their records in doc/sweeps
 sweep:
