@@ -1,0 +1,43 @@
+# Corner crossings
+
+The sign-off corners pair slow transistors with a hot die and fast transistors with a cold one, and they move the resistors and capacitors with the transistors. The specification's ranges allow other pairings, so the shortest bench of each block was run once at four crossings, outside CI. The runs are on the schematic netlists and come from the benches as committed with this page.
+
+| Crossing | Process | Supply (V) | Temperature (°C) | res and cap |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.71 | −40 | high |
+| `ff_hot_low` | ff | 1.71 | 125 | low |
+| `ss_rc_low` | ss | 1.71 | 125 | low |
+| `ff_rc_high` | ff | 1.89 | −40 | high |
+
+`signoff sim` runs only the corners of its configuration, so you run a crossing from a scratch configuration kept outside the repository. It holds the four `[[corner]]` tables above, `kind = "models"`, `kit = "sky130"`, the `[library]`, `[[cell]]` and `[spice]` sections of `signoff/isospan.toml` and the `[[bench]]` sections of the benches below, and no rows. From the repository root you then run, for example, `signoff sim /path/to/crossings.toml cpdc --corner ss_rc_low -j 1`. `divfast` takes its clock frequency from the process of the crossing.
+
+## Results
+
+Each figure is compared with the limit of the project's own row that reads it. The CPU time is that of the whole `signoff sim` run.
+
+| Block | Bench | Figure (row limit) | `ss_cold` | `ff_hot_low` | `ss_rc_low` | `ff_rc_high` |
+|---|---|---|---|---|---|---|
+| bias | `biasstart` | `start_us` (≤ 5) | 0.994 | 1.067 | 1.120 | 0.871 |
+| bias | `biasstart` | `zero_exit_us` (≤ 2) | 0.287 | 0.190 | 0.270 | 0.282 |
+| bias | `biasstart` | `vcal_rth_kohm` (≤ 5) | 4.548 | 3.222 | 3.458 | 3.760 |
+| cp | `cpdc` | `match_pct` (≤ 3) | 1.649 | 2.174 | **3.293** | 0.602 |
+| pfd | `pump` | `reset_min_ps` (150 to 500) | 335.6 | 269.7 | 344.5 | 216.5 |
+| pfd | `pump` | `reset_max_ps` (150 to 500) | 341.2 | 272.6 | 348.5 | 219.8 |
+| pfd | `pump` | `ref_spur_dbc` (≤ −35) | −94.70 | −88.02 | −88.85 | −91.16 |
+| lpf | `calsettle` | `cal_error_mv` (≤ 1) | 0.205 | 0.006 | 0.007 | 0.171 |
+| mux | `muxstart` | `dead_starts` (0) | 0 | 0 | 0 | 0 |
+| mux | `muxstart` | `start_count_errors` (0) | 0 | 0 | 0 | 0 |
+| div30 | `divfast` | `div_errors` (0) | 0 | 0 | 0 | 0 |
+
+| Bench | CPU time a run (min) |
+|---|---|
+| `biasstart` | 0.2 to 0.3 |
+| `cpdc` | 0.2 to 0.4 |
+| `calsettle` | 0.5 |
+| `divfast` | 0.4 to 0.5 |
+| `muxstart` | 2.9 to 3.1 |
+| `pump` | 2.2 to 3.3 |
+
+Every figure holds its row except the pump match at `ss_rc_low`. There the up current at trim code 31 falls from 103.7 µA to 101.0 µA as vctrl rises to 1.2 V, while the down current stays within 104.2 to 104.4 µA, so the up source runs short of headroom at the top of the window with 1.71 V and 125 °C. The pump bench's own current sweep at its chosen code gave 3.05 % at that crossing as well. This miss is listed in `signoff/pending` and has not been mended.
+
+The ring has no run here, and `muxsweep` was left out because `muxstart` is the mux's shortest bench.
