@@ -103,8 +103,8 @@ def tick_plan():
     after the rises three periods before to one period after its launch,
     alternating in direction and ending in its own sign. The largest
     arrivals follow the earliest rise and the smallest the latest, so every
-    change stays half a period or more inside the three periods around a
-    select change. One short forward and one short backward tick take the
+    change keeps half a period or more clear of the three periods on either
+    side of a select change. One short forward and one short backward tick take the
     arrivals left over.
     """
     pools = {}
