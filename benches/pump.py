@@ -100,6 +100,11 @@ def reset_widths(t, up, down, level, count=3):
     return float(widths.min()), float(widths.max())
 
 
+def reset_width(t, up, down, level, count=3):
+    """Wider of the up and dn high times over the last `count` pulses of each."""
+    return reset_widths(t, up, down, level, count)[1]
+
+
 def edge_skew(t, up, upb, down, downb, level, count=3):
     """Largest distance of an upb, dn or dnb edge from the matching up edge, over the last `count` up pulses.
 

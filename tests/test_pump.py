@@ -204,6 +204,14 @@ def test_reset_widths_find_one_short_pulse_among_wide_ones():
         assert wide == pytest.approx(480 * PS, abs=0.5 * PS)
 
 
+def test_reset_width_is_the_wider_pulse_in_either_order():
+    rises = 2 * NS + 40 * NS * np.arange(4)
+    t, up = pulses(rises, [250 * PS] * 4, 160 * NS)
+    _, down = pulses(rises, [300 * PS] * 4, 160 * NS)
+    assert pump.reset_width(t, up, down, 0.5) == pytest.approx(300 * PS, abs=0.5 * PS)
+    assert pump.reset_width(t, down, up, 0.5) == pytest.approx(300 * PS, abs=0.5 * PS)
+
+
 def test_reset_widths_use_the_last_pulses():
     rises = 2 * NS + 40 * NS * np.arange(5)
     t, up = pulses(rises, [900 * PS, 700 * PS, 200 * PS, 200 * PS, 200 * PS], 200 * NS)
