@@ -20,4 +20,4 @@ The two output inverters were resized so that clk_div falls early and its rising
 | faster clk_div fall | 0.84, 3.0 | 4.0, 4.5 | −22 ps | −2 ps |
 | faster fall, slower cc fall | 0.6, 3.0 | 4.0, 4.5 | not run | −18 ps |
 
-With the fourth pair the sweep gave `pulse_min_t` of 0.3626 at tt and 0.3923 at ss and 125 °C, but 0.3485 at ff and −40 °C, where the skew had nearly gone. The fifth pair is the one drawn.
+With the fourth pair the sweep gave `pulse_min_t` of 0.3626 at tt and 0.3923 at ss and 125 °C, but 0.3485 at ff and −40 °C, where the skew had nearly gone. The fifth pair is the one drawn. With it the sweep gave 0.3813 at tt and 0.3601 at ff and −40 °C, with phases at a duty of 0.550 and every other mux row met. It has not been run at ss and −40 °C or at ff and 125 °C.
