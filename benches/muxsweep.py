@@ -43,7 +43,7 @@ def mux_netlist():
 # Pilot run for the delays and the phase duty
 
 def pilot(env, period):
-    """Clock phase, odd_req buffer delays and the sine offset for the worst duty.
+    """Sine offset for the worst duty, clock phase and odd_req buffer delays.
 
     The phases run at two sine offsets, the two named in PILOT_SECOND at the
     second, and the offset for DUTY_MAX is interpolated from their duties.
@@ -91,7 +91,7 @@ def pilot(env, period):
     fraction = PILOT_FRACTIONS[1] + (DUTY_MAX - second) * slope
     print("pilot: phase duty %.4f and %.4f at sine fractions %.3f and %.3f, %.4f taken"
           % (first, second, PILOT_FRACTIONS[0], PILOT_FRACTIONS[1], fraction), flush=True)
-    return clock_phase, buffered - requests, ps.sine_offset(fraction)
+    return ps.sine_offset(fraction), clock_phase, buffered - requests
 
 
 # Sweep schedule
@@ -149,12 +149,18 @@ def schedule(period, clock_phase):
 
 
 def stimulus(ticks, buffer_delay):
-    """odd_req and the six code bits; each change sets the idle code to a target and toggles odd_req."""
+    """odd_req and the six code bits; each change sets the idle code to a target and toggles odd_req.
+
+    A tick may carry a single arrival in place of its list of changes, which
+    then makes one change towards the tick's sign after its launch.
+    """
     active = 0
     request = 0
     count = 0
     times, even_codes, odd_codes, request_levels = [0.0], [0], [0], [(0, 0)]
     for start, sign, changes in ticks:
+        if not isinstance(changes, (list, tuple)):
+            changes = [(start, sign, changes)] if sign else []
         for edge, direction, arrival in changes:
             target = (active + direction) % 10
             code, parity = ps.phase_code(target, alias=(count % 2 == 0))
@@ -179,7 +185,7 @@ def main():
           % (env["corner"], FREQUENCY / 1e6, len(ARRIVALS), DUTY_MAX), flush=True)
 
     # Measure the delays and trim the sine offset to the worst ring duty
-    clock_phase, buffer_delay, offset = pilot(env, period)
+    offset, clock_phase, buffer_delay = pilot(env, period)
 
     # Write the sweep deck
     ticks = schedule(period, clock_phase)

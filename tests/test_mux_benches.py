@@ -274,6 +274,14 @@ def test_sweep_schedule_meets_every_arrival_each_way():
             assert abs((edge - start) / PERIOD - round((edge - start) / PERIOD)) < 1e-9
 
 
+def test_sweep_stimulus_takes_a_single_arrival_a_tick():
+    ticks = [(10e-9, 0, 0.0), (23.3e-9, -1, 0.5e-9), (36.5e-9, -1, 0.5e-9), (49.8e-9, 0, 0.0)]
+    times, even_codes, odd_codes, requests = muxsweep.stimulus(ticks, (0.1e-9, 0.1e-9))
+    assert [level for _, level in requests] == [0, 1, 0]
+    assert np.allclose(times[1:], [23.7e-9, 36.9e-9])
+    assert ps.code_phase(odd_codes[1], 1) == 9 and ps.code_phase(even_codes[2], 0) == 8
+
+
 def test_sweep_stimulus_ends_each_tick_on_its_target():
     ticks = muxsweep.schedule(PERIOD, 0.3e-9)
     times, even_codes, odd_codes, requests = muxsweep.stimulus(ticks, (90e-12, 110e-12))
