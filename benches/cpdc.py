@@ -69,7 +69,7 @@ def match_percent(up, down):
 
 
 def worst_of(values):
-    # Largest value; a nan must fail here, since max(0, nan) gives 0
+    # Fail on a nan here, since max(0, nan) gives 0
     values = np.asarray(values, float)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("a swept figure is missing or not finite")
