@@ -5,7 +5,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending loop model clean
+.PHONY: check test signoff pending loop model sweep clean
 
 check: test signoff pending
 
@@ -42,6 +42,11 @@ model:
 .PHONY: logic
 logic:
 	$(PYTHON) benches/logic.py
+
+# Long runs outside sign-off, with their records in doc/sweeps
+.PHONY: sweep
+sweep:
+	$(PYTHON) benches/sweep.py
 
 clean:
 	rm -rf build
