@@ -38,6 +38,13 @@ model:
 	cp build/signoff/isospan.sim.model/spec/model/$(CORNER)/model_$(CORNER).json model/corners/$(CORNER).json
 	$(PYTHON) benches/model_step.py model/corners/$(CORNER).json $(RECORD)
 
+# Jitter estimate by source at one corner, with its phase noise plot
+.PHONY: noise
+noise:
+	signoff sim signoff/isospan.toml noise --corner $(CORNER)
+	@mkdir -p doc/plots
+	cp build/signoff/isospan.sim.noise/spec/noise/$(CORNER)/phase_noise_$(CORNER).png doc/plots/phase_noise_$(CORNER).png
+
 # Logic bench: cocotb cases around the loop model and the reset test
 .PHONY: logic
 logic:

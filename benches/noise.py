@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 
@@ -36,6 +35,7 @@ F_REF = 25e6
 # Spectra
 NOISE_SWEEP = "dec 10 1k 100meg"
 BUFFER_SWEEP = "dec 10 1k 10g"
+MOS_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
 
 # Kicks
 KICKS = 30
@@ -45,15 +45,20 @@ KICK_WIDTH = 10e-12
 KICK_SETTLE = 4e-9
 GOLDEN = (np.sqrt(5) - 1) / 2
 STEPS_PER_PERIOD = 200
+FREQUENCY_STEPS_PER_PERIOD = 50
 
 # Bias points over the cycle
 BIAS_POINTS = 32
 
 # Frequency steps
 STEP_V = 5e-3
-PROBE_CURRENT = 1e-6
+PROBE_CURRENT = 10e-9
 FREQUENCY_SETTLE = 4e-9
 FREQUENCY_SPAN = 12e-9
+
+# Converge the path's operating points and noise tighter than the ring benches, since a 5 mV
+# step on a bias filter of megohms must not drown in the operating point's own tolerance.
+PATH_OPTIONS = ".option method=trap reltol=1e-4 vntol=1e-8 abstol=1e-14"
 
 
 class NoiseError(RuntimeError):
@@ -156,11 +161,11 @@ def run(env, name, lines):
     ringsim.run_ngspice(deck, os.path.join(env["dir"], name + ".log"))
 
 
-def deck_head(title, env, std_cells=False):
+def deck_head(title, env, std_cells=False, options=None):
     lines = ["* " + title, ".include %s" % env["header"], ".include %s" % env["netlist"]]
     if std_cells:
         lines.append(".include %s" % env["std_cells"])
-    return lines + [".temp %g" % env["temp"], ".param vdd=%g" % env["vdd"], ringsim.OPTIONS, ""]
+    return lines + [".temp %g" % env["temp"], ".param vdd=%g" % env["vdd"], options or ringsim.OPTIONS, ""]
 
 
 def read_raw(path):
@@ -184,9 +189,6 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise NoiseError("%s holds a non-finite value" % path)
     return {name: table[:, k] for k, name in enumerate(names)}
-
-
-MOS_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
 
 
 def device_spectra(vectors):
@@ -229,23 +231,14 @@ def edge_times(t, waves, vdd):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
 def top_net(net, structure):
     """Name of a ring net in a deck that instantiates the ring as xring through ringsim.bench_lines."""
     ports = structure["ring_ports"]
     if net in ports:
         return structure["ring_nets"][ports.index(net)]
     return "%s.%s" % (RING_INSTANCE, net)
-
-
-def printed_values(log_path, names):
-    """Values printed as 'name = value' in a log, one list a name in order of printing."""
-    found = {name: [] for name in names}
-    with open(log_path) as handle:
-        for line in handle:
-            match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-            if match and match.group(1).lower() in found:
-                found[match.group(1).lower()].append(float(match.group(2)))
-    return found
 
 
 def run_frequency(t, waves, vdd, settle):
@@ -268,7 +261,9 @@ def operating_point(env):
                            [band], pump.RING_GRID)[band]
     kvco, lock_v = pump.ring_gain(pump.RING_GRID, curve)
     taps = [np.interp(v * vdd / 1.8, pump.RING_GRID, curve) for v in (0.70, 1.00)]
-    code = trim.trim_code_from_frequencies(*taps)
+    code, cal_fail = trim.trim_code_from_frequencies(*taps)
+    if cal_fail:
+        raise NoiseError("the trim sets cal_fail at this corner, so the loop has no operating point")
     print("operating point: band %d, %.4f V for 750 MHz, %.1f MHz/V, trim code %d"
           % (band, lock_v, kvco / 1e6, code), flush=True)
 
@@ -478,52 +473,87 @@ def stage_noise(env, op, structure, period):
     print("stages: %s noise at %d bias points of the cycle" % (instance, BIAS_POINTS), flush=True)
     run(env, "fixture", fixture_deck(env, stage_ports, binding, phases, values, outputs))
 
-    # Refer each output's noise through the ISF of its node
-    f_hz, flicker_rate, white_rate = None, 0.0, 0.0
+    # Refer each device's noise into each output through the ISF of that node
+    f_hz, flicker_rate, white_rate, by_device = None, 0.0, 0.0, {}
     for port in outputs:
         index = structure["phase_index"].get(binding[port])
         if index is None:
             raise NoiseError("stage output %s drives no phase buffer" % binding[port])
-        totals, flickers = [], []
+        totals, flickers = {}, {}
         for j in range(BIAS_POINTS):
             vectors = read_raw(os.path.join(env["dir"], "fixture_%d_%s.raw" % (j, port)))
-            totals.append(vectors["onoise_spectrum"] ** 2)
-            flickers.append(sum(device_spectra(vectors)[1].values()))
             f_hz = vectors["frequency"]
-        coherent, white = isf_rates(periodic(x_kick, h_kick, phases - index / 10.0), totals, flickers)
-        flicker_rate = flicker_rate + coherent
-        white_rate = white_rate + white
+            total, flicker = device_spectra(vectors)
+            for device in total:
+                name = device.split(".", 1)[-1]
+                totals.setdefault(name, []).append(total[device])
+                flickers.setdefault(name, []).append(flicker.get(device, np.zeros_like(f_hz)))
+        h = periodic(x_kick, h_kick, phases - index / 10.0)
+
+        # Devices are independent, so each one's flicker is averaged over the cycle on its own
+        for device in totals:
+            coherent, white = isf_rates(h, totals[device], flickers[device])
+            flicker_rate = flicker_rate + coherent
+            white_rate = white_rate + white
+            by_device[device] = by_device.get(device, 0.0) + coherent + white
     stages = len(structure["stages"])
-    f0 = 1.0 / period
-    flicker_f = stages * f0 ** 2 * flicker_rate
-    white_f = stages * f0 ** 2 * white_rate
-    rate = flicker_f + white_f
+    scale = stages / period ** 2
+    flicker_f, white_f = scale * flicker_rate, scale * white_rate
     crossing = np.nonzero(flicker_f < white_f)[0]
     corner = f_hz[crossing[0]] if len(crossing) else np.inf
-    return f_hz, rate, corner
+    by_device = {device: scale * rate for device, rate in by_device.items()}
+    return f_hz, flicker_f + white_f, corner, by_device
 
 
 # Bias and V-to-I path
 
-def path_op_deck(env, op, structure):
+def path_op_deck(env, op, structure, currents, name):
     vdd = env["vdd"]
-    lines = deck_head("bias path operating points", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    lines = deck_head("bias path operating points", env, options=PATH_OPTIONS)
+    lines += ringsim.bench_lines(vdd, op["band"], op["vctrl"])
     nets = structure["path"]
     for k, net in enumerate(nets):
         lines.append("ip%d 0 %s dc 0" % (k, top_net(net, structure)))
     probe = " ".join("v(%s)" % top_net(net, structure) for net in nets)
-    lines += ["", ".control", "set num_threads=1", "op", "print %s" % probe]
-    for k in range(len(nets)):
-        lines += ["alter ip%d dc = %g" % (k, PROBE_CURRENT), "op", "print %s" % probe, "alter ip%d dc = 0" % k]
+    lines += ["", ".control", "set num_threads=1", "op",
+              "wrdata %s %s" % (os.path.join(env["dir"], "%s_nominal.txt" % name), probe)]
+    for k, current in enumerate(currents):
+        lines += ["alter ip%d dc = %g" % (k, current), "op",
+                  "wrdata %s %s" % (os.path.join(env["dir"], "%s_%d.txt" % (name, k)), probe),
+                  "alter ip%d dc = 0" % k]
     lines += ["quit", ".endc", ".end"]
     return lines
 
 
+def operating_values(path, count):
+    """Node voltages of one operating point written by wrdata, which pairs each value with a scale."""
+    if not os.path.isfile(path) or not open(path).read().strip():
+        raise NoiseError("no operating point in %s" % path)
+    try:
+        data = np.loadtxt(path, dtype=float, ndmin=2)
+    except ValueError as error:
+        raise NoiseError("%s: unparsed line (%s)" % (path, error)) from None
+    if data.shape != (1, 2 * count) or not np.all(np.isfinite(data)):
+        raise NoiseError("%s holds %s numbers, expected one finite row of %d" % (path, data.shape, 2 * count))
+    return data[0, 1::2]
+
+
+def path_moves(env, op, structure, name, currents):
+    """Change of every path node with each probe current, one row a probe."""
+    nets = structure["path"]
+    run(env, name, path_op_deck(env, op, structure, currents, name))
+    nominal = operating_values(os.path.join(env["dir"], "%s_nominal.txt" % name), len(nets))
+    rows = [operating_values(os.path.join(env["dir"], "%s_%d.txt" % (name, k)), len(nets)) - nominal
+            for k in range(len(currents))]
+    return np.array(rows)
+
+
 def path_tran_deck(env, op, structure, currents, period):
     vdd = env["vdd"]
-    step = period / STEPS_PER_PERIOD
+    step = period / FREQUENCY_STEPS_PER_PERIOD
     stop = FREQUENCY_SETTLE + FREQUENCY_SPAN
-    lines = deck_head("bias path frequency steps", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    lines = deck_head("bias path frequency steps", env)
+    lines += ringsim.bench_lines(vdd, op["band"], op["vctrl"])
     for k, net in enumerate(structure["path"]):
         lines.append("ip%d 0 %s dc 0" % (k, top_net(net, structure)))
     phases = " ".join("v(%s)" % p for p in ringsim.PHASES)
@@ -540,7 +570,8 @@ def path_tran_deck(env, op, structure, currents, period):
 
 def path_noise_deck(env, op, structure, gains):
     vdd = env["vdd"]
-    lines = deck_head("bias path noise", env) + ringsim.bench_lines(vdd, op["band"], op["vctrl"])
+    lines = deck_head("bias path noise", env, options=PATH_OPTIONS)
+    lines += ringsim.bench_lines(vdd, op["band"], op["vctrl"])
     terms = " + ".join("(%.6e) * v(%s)" % (gains[net], top_net(net, structure)) for net in structure["starve"])
     lines += ["bfsum fsum 0 v = %s" % terms, "vnin nin 0 dc 0 ac 1", "rnin nin 0 1meg noisy=0",
               "", ".control", "set num_threads=1", "set filetype=ascii",
@@ -551,6 +582,20 @@ def path_noise_deck(env, op, structure, gains):
                   "write %s" % os.path.join(env["dir"], "path_node_%d.raw" % k), "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return lines
+
+
+def gate_gains(moves, shifts, columns):
+    """Frequency gain of each gate column, fitted to every step, and the largest misfit over the largest shift."""
+    moves = np.asarray(moves, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if moves.ndim != 2 or moves.shape[0] != len(shifts) or len(shifts) < len(columns):
+        raise NoiseError("%s node moves for %d frequency shifts and %d gates" % (moves.shape, len(shifts), len(columns)))
+    if not (np.all(np.isfinite(moves)) and np.all(np.isfinite(shifts))) or not np.any(shifts):
+        raise NoiseError("frequency steps are not finite or move nothing")
+    gates = moves[:, columns]
+    gains = np.linalg.lstsq(gates, shifts, rcond=None)[0]
+    misfit = float(np.max(np.abs(gates @ gains - shifts)) / np.max(np.abs(shifts)))
+    return gains, misfit
 
 
 def in_path(instance, structure):
@@ -569,20 +614,12 @@ def bias_path_noise(env, op, structure, period):
     nets = structure["path"]
     print("bias path: nodes %s, starving gates %s" % (", ".join(nets), ", ".join(structure["starve"])), flush=True)
 
-    # DC steps
-    run(env, "path_op", path_op_deck(env, op, structure))
-    printed = printed_values(os.path.join(env["dir"], "path_op.log"),
-                             ["v(%s)" % top_net(net, structure).lower() for net in nets])
-    table = np.array([printed["v(%s)" % top_net(net, structure).lower()] for net in nets]).T
-    if table.shape != (len(nets) + 1, len(nets)):
-        raise NoiseError("path_op.log printed %s values, expected %d x %d"
-                         % (table.shape, len(nets) + 1, len(nets)))
-    per_amp = (table[1:] - table[0]) / PROBE_CURRENT
-    own = np.diag(per_amp)
+    # DC steps, sized from a small probe so that every node moves by about STEP_V
+    own = np.diag(path_moves(env, op, structure, "path_probe", [PROBE_CURRENT] * len(nets))) / PROBE_CURRENT
     if not np.all(np.abs(own) > 0):
         raise NoiseError("a probe current does not move its own node")
     currents = STEP_V / own
-    moves = per_amp * currents[:, None]
+    moves = path_moves(env, op, structure, "path_op", currents)
 
     # Frequency with each step
     run(env, "path_tran", path_tran_deck(env, op, structure, currents, period))
@@ -594,11 +631,8 @@ def bias_path_noise(env, op, structure, period):
     shifts = np.array(frequencies[1:]) - f0
 
     # Gains of the starving gates, each with the others held
-    columns = [nets.index(net) for net in structure["starve"]]
-    gains_fit, _, _, _ = np.linalg.lstsq(moves[:, columns], shifts, rcond=None)
-    gains = dict(zip(structure["starve"], gains_fit))
-    predicted = moves[:, columns] @ gains_fit
-    misfit = np.max(np.abs(predicted - shifts)) / np.max(np.abs(shifts))
+    gains, misfit = gate_gains(moves, shifts, [nets.index(net) for net in structure["starve"]])
+    gains = dict(zip(structure["starve"], gains))
     for net in structure["starve"]:
         print("bias path: df/dV at %s with the others held = %.4g MHz/V" % (net, gains[net] / 1e6), flush=True)
     print("bias path: the gate gains predict every step within %.1f %%" % (misfit * 100), flush=True)
@@ -717,12 +751,12 @@ def estimate(env, op, loop=None, plot_path=None):
     cpu_start, wall_start = cpu_seconds(), time.time()
     structure = ring_structure(env["netlist"])
     bind_bench(structure, ringsim.bench_lines(env["vdd"], op["band"], op["vctrl"]))
-    period = 1.0 / 750e6
+    period = 1.0 / ringsim.TARGET_HZ
 
     # Sources
     f_path, path_rate, devices, nodes, f0, misfit = bias_path_noise(env, op, structure, period)
     period = 1.0 / f0
-    f_stage, stage_rate, corner = stage_noise(env, op, structure, period)
+    f_stage, stage_rate, corner, stage_devices = stage_noise(env, op, structure, period)
     f_pump, pump_v = pump_noise(env, op, loop)
     f_filter, filter_v = filter_noise(env, op)
     f_ref, ref_phase = reference_noise(env)
@@ -753,10 +787,21 @@ def estimate(env, op, loop=None, plot_path=None):
         print("bias path: node %-6s %8.1f MHz/V  %8.2f nV/rtHz at 1 MHz  %8.1f ps if counted alone"
               % (node["net"], node["df_dv"] / 1e6, np.sqrt(np.interp(1e6, f_path, node["density"])) * 1e9,
                  jitter_alone * 1e12), flush=True)
-    ranked = sorted(devices.items(), key=lambda item: -np.interp(1e5, f_path, item[1]))
-    for name, density in ranked[:6]:
-        print("bias path: device %-14s %.3g Hz/rtHz at 100 kHz" % (name, np.sqrt(np.interp(1e5, f_path, density))),
-              flush=True)
+
+    # Largest devices of the path, each in the closed loop
+    by_device = {name: phase_noise.jitter([phase_noise.Source(name, phase_noise.FREQUENCY, f_path, density)],
+                                          open_loop, op["kvco"], DIVIDE)[0]
+                 for name, density in devices.items()}
+    for name in sorted(by_device, key=lambda name: -by_device[name])[:8]:
+        print("bias path: device %-16s %8.2f ps, %.3g Hz/rtHz at 100 kHz"
+              % (name, by_device[name] * 1e12, np.sqrt(np.interp(1e5, f_path, devices[name]))), flush=True)
+
+    # Largest devices of one stage, each in the closed loop and summed over the stages
+    by_device = {name: phase_noise.jitter([phase_noise.Source(name, phase_noise.FREQUENCY, f_stage, density)],
+                                          open_loop, op["kvco"], DIVIDE)[0]
+                 for name, density in stage_devices.items()}
+    for name in sorted(by_device, key=lambda name: -by_device[name])[:6]:
+        print("stages: device %-16s %8.2f ps summed over the stages" % (name, by_device[name] * 1e12), flush=True)
 
     if plot_path:
         phase_noise.plot(plot_path, f_grid, spectra, parts,

@@ -1,14 +1,21 @@
 * ring oscillator
 .subckt ring vdd vss nbias vctrl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 
+* bias filter
+* The offsets follow nbias, so the flicker noise of the bias cell is filtered here, near 2 kHz.
+* The sequencer waits 400 us after the bias starts before it counts the ring.
+xrf1 nbias nbf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ about 2 MOhm, half of the filter resistance
+xrf2 nbf1 nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm with xrf1
+xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, pole near 2 kHz with 4 MOhm
+
 * control voltage to current
 xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ wide and low threshold, so it still conducts at 0.5 V
 xrdeg src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ about 40 kOhm, sets the gain, and the degeneration makes it linear
 
-* offset and supply currents
-xmoff sum nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=4 ad=1.52 as=1.52 pd=11.06 ps=11.06 $ offset from nbias, the long low-threshold device falls slightly with temperature
-xmmir sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ plain mirror of nbias, rises with temperature
-xminj sum nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ takes current out of the sum as vdd rises, against the faster ring
+* offset and supply currents, from the filtered bias
+xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=4 ad=1.52 as=1.52 pd=11.06 ps=11.06 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ plain mirror of nbias, rises with temperature
+xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ takes current out of the sum as vdd rises, against the faster ring
 
 * summing diode and mirrors
 xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold leaves the V-to-I drain headroom at 1.71 V
@@ -52,5 +59,6 @@ xp9 vdd vss c4 p9 phase_buffer
 cwpg pg vss 5f
 cwng ng vss 5f
 cwsum sum vss 2f
+cwnbf nbf vss 3f
 cwsrc src vss 2f
 .ends ring

@@ -137,14 +137,13 @@ def plot(path, f_grid, spectra, parts, title):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(7, 4.5))
-    total = np.zeros_like(f_grid)
+    total = sum(spectra.values())
+    jitter_total = np.sqrt(sum(value ** 2 for value in parts.values()))
+    axis.semilogx(f_grid, 10 * np.log10(total / 2), "k--", linewidth=2.5,
+                  label="total (%.2f ps)" % (jitter_total * 1e12))
     for name, s_theta in spectra.items():
-        total += s_theta
         axis.semilogx(f_grid, 10 * np.log10(np.maximum(s_theta, 1e-30) / 2),
                       label="%s (%.2f ps)" % (name, parts[name] * 1e12))
-    jitter_total = np.sqrt(sum(value ** 2 for value in parts.values()))
-    axis.semilogx(f_grid, 10 * np.log10(total / 2), "k", linewidth=2,
-                  label="total (%.2f ps)" % (jitter_total * 1e12))
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
     axis.set_title(title)

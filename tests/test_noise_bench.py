@@ -135,8 +135,39 @@ def test_periodic_interpolation_wraps():
     assert noise.periodic([0.1, 0.9], [1.0, 3.0], [0.0, 1.0])[0] == pytest.approx(2.0)
 
 
-def test_printed_values(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("v(xring.pg) = 4.6e-01\nv(nbias) = 7.8e-01\nv(xring.pg) = 4.7e-01\nother line\n")
-    values = noise.printed_values(str(log), ["v(xring.pg)", "v(nbias)"])
-    assert values == {"v(xring.pg)": [0.46, 0.47], "v(nbias)": [0.78]}
+def test_operating_values_reads_wrdata_pairs(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 7.8e-01  7.8e-01  7.8e-01  4.6e-01  7.8e-01  9.1e-01 \n")
+    assert list(noise.operating_values(str(path), 3)) == pytest.approx([0.78, 0.46, 0.91])
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3 4\n", "1 nan 1 2 1 3\n", "1 2 1 3 1 4\n1 2 1 3 1 4\n", "1 x 1 2 1 3\n"])
+def test_garbled_operating_values_fail(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.operating_values(str(path), 3)
+
+
+def test_gate_gains_recover_a_known_pair_with_signs():
+    # Steps on four nodes: two gates and two upstream nodes that move both
+    moves = np.array([[5e-3, 0.0, 1e-3, 0.0], [2e-3, 5e-3, 0.0, 1e-3], [1e-3, -3e-3, 5e-3, 0.0], [0.0, 4e-3, 0.0, 5e-3]])
+    gains = np.array([2.9e9, -0.9e9])
+    shifts = moves[:, [0, 1]] @ gains
+    fitted, misfit = noise.gate_gains(moves, shifts, [0, 1])
+    assert fitted == pytest.approx(gains, rel=1e-9)
+    assert misfit < 1e-9
+    fitted, _ = noise.gate_gains(moves, shifts, [1, 0])
+    assert fitted == pytest.approx(gains[::-1], rel=1e-9)
+
+
+def test_gate_gains_report_a_step_that_does_not_fit():
+    moves = np.array([[5e-3, 0.0], [0.0, 5e-3], [5e-3, 5e-3]])
+    shifts = np.array([10e6, -5e6, 20e6])
+    assert noise.gate_gains(moves, shifts, [0, 1])[1] > 0.2
+
+
+@pytest.mark.parametrize("shifts", [np.array([1e6, np.nan]), np.zeros(2), np.array([1e6])])
+def test_gate_gains_refuse_bad_steps(shifts):
+    with pytest.raises(noise.NoiseError):
+        noise.gate_gains(np.eye(2) * 5e-3, shifts, [0, 1])

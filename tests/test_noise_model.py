@@ -121,3 +121,11 @@ def test_unknown_kind_and_empty_list_fail():
 def test_non_finite_gain_fails():
     with pytest.raises(ValueError):
         noise.jitter([white_frequency(1.0)], noise.plan_loop(*PLAN), float("nan"))
+
+
+def test_plot_writes_a_png(tmp_path):
+    loop = noise.plan_loop(*PLAN)
+    _, parts, f_grid, spectra = noise.jitter([white_frequency(1e5, "stages")], loop, KVCO)
+    path = tmp_path / "phase_noise.png"
+    noise.plot(str(path), f_grid, spectra, parts, "test")
+    assert path.read_bytes()[:4] == b"\x89PNG"

@@ -1,0 +1,83 @@
+# Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the integrated jitter of isospan is a model estimate. It is built from simulated sensitivities and device noise, and every figure it prints says so. The jitter of a noiseless transient is never reported as random jitter.
+
+The estimate splits the noise into five sources, simulates each at the loop's operating point, and combines them in the continuous-time loop of `model/linear.py`. The result is the rms jitter from 10 kHz to 12.5 MHz with SSC off, in all and by source, which the specification holds to 15 ps at typical.
+
+## Running it
+
+`make noise` runs the bench `noise` at tt through `signoff sim` and copies its plot to `doc/plots/phase_noise_tt.png`. Pass `CORNER=ss` for another corner. The bench finds its own operating point first (band search, the 750 MHz point, the shared trim rule, Icp at the chosen code and the PFD reset width), which costs about 2 CPU minutes on top of the estimate.
+
+The model bench calls the estimate directly, with the operating point it has already measured:
+
+```python
+import noise
+figures = noise.estimate(env, op, loop={"r_ohm": r, "c1_f": c1, "c2_f": c2}, plot_path=png)
+```
+
+`env` is the dictionary of `benches/pump.py` (`environment()`), and `op` holds the keys below. `loop` is optional and defaults to the planned filter.
+
+| Key of `op` | Unit | Meaning |
+|---|---|---|
+| `band` | | Setting of the ring as `ringsim.bench_lines` takes it |
+| `vctrl` | V | Control voltage of the 750 MHz point |
+| `kvco` | Hz/V | Oscillator gain at that point |
+| `code` | | Pump trim code |
+| `icp` | A | Pump current at that code and vctrl |
+| `reset_s` | s | PFD reset pulse, which sets the pump's on time in lock |
+
+The estimate takes about 3 CPU minutes at tt and runs one ngspice process at a time.
+
+## Sources
+
+| Source | How it is simulated | Where it enters the loop |
+|---|---|---|
+| `stages` | Impulse sensitivity function of the stage nodes from charge kicks, and the stage devices' noise at 32 bias points of the cycle | VCO frequency noise, high-passed by 1/(1 + G) |
+| `bias` | `.noise` of the bias and V-to-I path at the ring's operating point, read at a weighted sum of the starving gate voltages | VCO frequency noise, high-passed by 1/(1 + G) |
+| `pump` | `.noise` of the pump output current at the trim code with both sources on, weighted by the reset pulse's duty | Open-circuit noise at vctrl through the filter impedance, then as the VCO |
+| `filter` | `.noise` of the filter cell alone at vctrl | Open-circuit noise at vctrl, then as the VCO |
+| `reference` | `.noise` of the kit buffer (`sky130_fd_sc_hd__buf_2`) at its trip point, loaded by the PFD and fed through 50 Ω | Reference phase noise, low-passed by N G/(1 + G) |
+
+The sources are taken as uncorrelated, so their powers add.
+
+### Ring stages
+
+One transient places 30 kicks of 1 fC (about 1 % of a node's swing charge) on the ten stage nodes, one kick every two periods, at phases spread over each node's own cycle. A second run without kicks, with the same breakpoints, is the reference. The shift of every buffered phase edge after each kick, divided by the charge, gives the impulse sensitivity function in seconds per coulomb. The ten nodes are alike by construction, so every kick is one sample of the same function at the node's own phase. The node names are read from the ring netlist: the stages are the `ring_stage` instances and a node's phase is the phase buffer it drives.
+
+The stage devices' noise is cyclostationary. A copy of one stage is held at 32 points of the quiet run's cycle (every port at its simulated voltage), and `.noise` gives the current noise into each output at each point. The switch and its starving device sit in series in that copy, so the starving device's noise reaches the output only while its switch conducts. White noise enters through the mean square of the ISF times the density at each point. Flicker is slow against the cycle, so each device's flicker enters through the square of the mean of the ISF weighted by that device's flicker amplitude at each point. The devices are independent, so a pull-up and a pull-down device that conduct on opposite edges never cancel. The bench prints the flicker corner and the jitter of each stage device summed over the five stages.
+
+### Bias and V-to-I path
+
+Only the starving gates (the nets on the stages' `pstarve` and `nstarve` ports) set the frequency. Each net of the path gets a small DC current step worth 5 mV at its node, and a short transient measures the frequency with the step. The gains of the starving gates, each with the others held, are fitted to all steps at once. The bench prints the largest misfit of that fit, which checks that only the gates set the frequency.
+
+`.noise` then reads the sum of the gate gains times the gate voltages, which is the frequency noise in Hz/√Hz. Every device's noise is referred once to that sum, so a reference that feeds both the pmos and the nmos mirrors counts as correlated, and an upstream device is not counted again at every node of a chain. The bench also prints each node's own sensitivity, its noise at 1 MHz and the jitter it would give if counted alone. The sum of those would count the upstream devices several times over, so it is shown only for diagnosis.
+
+### Pump, filter and reference
+
+In lock, both pump sources are on for one reset pulse each reference cycle. The white part of the pump's output noise is weighted by the duty, and the flicker part, which is slow against the cycle, by the duty squared. The filter's noise is its own open-circuit noise at vctrl, held by a noiseless 1 GΩ.
+
+Slow noise at the reference buffer's input moves its trip point, so it moves the edge by the noise voltage over the input slew. White noise is sampled once a cycle over an aperture of about one input edge (100 ps) and aliases flat into 0 to 12.5 MHz. This part is an upper estimate and is well below the others.
+
+## Results
+
+Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) on four versions of the ring. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias. The second takes its offset from a resistor tap of vdd and adds two range bits. The third takes its offset from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The fourth adds three range bits and a V-to-I device of twice the width to the third, and is the ring in `cells/` now. The first three columns were made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
+
+| Figure | First loop | Supply tap | Filtered nbias | Present ring | Unit |
+|---|---|---|---|---|---|
+| `jitter_ps` | 204.5 | 38.7 | 28.9 | 26.0 | ps |
+| `jitter_stages_ps` | 3.89 | 6.63 | 6.59 | 6.12 | ps |
+| `jitter_bias_ps` | 204.4 | 38.1 | 28.1 | 25.2 | ps |
+| `jitter_pump_ps` | 0.94 | 0.92 | 0.94 | 0.95 | ps |
+| `jitter_filter_ps` | 1.41 | 1.10 | 1.11 | 1.30 | ps |
+| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | 0.02 | ps |
+| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −85.0 | −86.7 | −87.7 | dBc/Hz |
+| `l_1mhz_stages_dbc` | −103.7 | −99.7 | −99.5 | −100.4 | dBc/Hz |
+| `stage_flicker_corner_mhz` | 1.6 | 4.0 | 4.0 | 3.2 | MHz |
+| `path_gain_misfit_pct` | 4.7 | 4.3 | 0.7 | 0.3 | % |
+| `noise_cpu_s` | 138 | 110 | 142 | 162 | s |
+
+In the first ring the beta multiplier's reference device (`xbias.xm1`) puts 114 nV/√Hz on nbias at 1 MHz, mostly flicker, and nbias moves the ring by 4.0 GHz/V, so the bias path alone gives about 204 ps. The filtered offset cuts that device to 1.8 ps. What is left of the bias path in the present ring is the flicker of the V-to-I mirrors at tt in range 4: the range leg `xmnr2` (15.1 ps), the nmos reference `xmnd` (14.4 ps), the summing diode `xmps` (9.1 ps), the offset device `xmoff` (7.5 ps) and `xmnp` (6.5 ps). The stages' ISF has a mean of 0.2 to 0.3 of its rms in the three later rings, against 0.05 in the first, which raises their flicker corner to 3 to 4 MHz. The nmos starving sinks (`xmnsa`, `xmnsb`) give 4.0 ps each over the five stages and the nmos switches 1.3 ps each.
+
+## Limits of the estimate
+
+The estimate is linear and continuous-time. It does not see the PFD's sampling or the pump's dead zone, and SSC is off. The stage part takes the five stages as alike and the buffers as noiseless. The stage copy holds its internal nodes at their DC solution at each bias point, not at their transient voltages. The filter and pump figures use the filter's planned R, C1 and C2 unless the caller gives the corner's values. The kit's resistors carry thermal noise only, so a resistor's flicker is not counted.
