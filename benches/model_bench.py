@@ -211,8 +211,10 @@ def mismatch_parts(env, band, lock_v, runs_record):
     clock = cpu_seconds()
     print("model: mux steps to each of the ten phases", flush=True)
     mux_env = phase_select.environment()
-    delays, common, errors = model_mux.step_error(mux_env)
+    delays, common, errors, offsets = model_mux.step_error(mux_env)
     print("model: stepped period errors %s ps" % " ".join("%.2f" % (x * 1e12) for x in errors), flush=True)
+    print("model: bench phases at the mux inputs off by %s ps, taken out" % " ".join(
+        "%.2f" % (x * 1e12) for x in offsets), flush=True)
     print("model: mux path delays %s ps; %.2f ps common to every step is not applied, since it "
           "returns in the periods around the step" % (" ".join("%.2f" % (x * 1e12) for x in delays),
                                                       common * 1e12), flush=True)

@@ -77,8 +77,33 @@ def input_delays(errors, steps):
     return solution[:10], float(solution[10])
 
 
+def input_offsets(phase_rises, period):
+    """Mean offset of each phase's rise from its place i T/10 after p0, mean zero.
+
+    The bench's phases come from ideal sines through kit buffers, and in a
+    mismatch sample those buffers move the phases too. Their offsets are taken
+    out of the path delays, since the ring's own spacing is modelled apart.
+    """
+    if len(phase_rises) != 10:
+        raise ValueError("ten phases expected")
+    rises = [np.asarray(r, dtype=float) for r in phase_rises]
+    if any(len(r) < 3 or not np.all(np.isfinite(r)) for r in rises):
+        raise ValueError("every phase needs three finite rises or more")
+    reference = np.median(rises[0] % period)
+    offsets = []
+    for i, r in enumerate(rises):
+        wrapped = (r - reference - i * period / 10 + period / 2) % period - period / 2
+        offsets.append(float(np.mean(wrapped)))
+    offsets = np.array(offsets)
+    return offsets - offsets.mean()
+
+
 def step_error(env, tag="model_mux"):
-    """Run mux and div30 through a step to every phase; returns the path delays, the common part and the step errors."""
+    """Run mux and div30 through a step to every phase.
+
+    Returns the delay of each path through the mux, the part common to every
+    step, the stepped-period errors and the offsets of the bench's own phases.
+    """
     period = 1.0 / FREQUENCY
     level = env["vdd"] / 2
     _, clock_phase, buffer_delay = muxsweep.pilot(env, period)
@@ -99,14 +124,16 @@ def step_error(env, tag="model_mux"):
     for name, codes in (("se", even_codes), ("so", odd_codes)):
         for bit, levels in enumerate(ps.code_levels(times, codes)):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
-    vectors = ["v(clk_div)"]
+    vectors = ["v(clk_div)"] + ["v(p%d)" % i for i in range(10)]
     lines += ps.transient_control(tstop, period / 50, vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, tag + ".log"), [data])
 
-    # Read the stepped periods
-    t, (clock,) = read_wrdata(data, 1)
-    errors, steps = stepped_periods(crossings(t, clock, level, "rise"), ticks, period)
+    # Read the stepped periods and the phases at the mux inputs
+    t, waves = read_wrdata(data, len(vectors))
+    errors, steps = stepped_periods(crossings(t, waves[0], level, "rise"), ticks, period)
     delays, common = input_delays(errors, steps)
-    return delays, common, errors
+    late = t > release + 2 * period
+    offsets = input_offsets([crossings(t[late], w[late], level, "rise") for w in waves[1:]], period)
+    return delays - offsets, common, errors, offsets

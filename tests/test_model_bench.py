@@ -143,3 +143,22 @@ def test_input_delays_need_every_phase_and_finite_errors():
         mux.input_delays([np.nan] + [0.0] * 9, steps)
     with pytest.raises(ValueError):
         mux.input_delays([0.0] * 9, steps)
+
+
+def test_input_offsets_find_a_late_phase():
+    late = np.zeros(10)
+    late[3] = 7e-12
+    rises = [np.arange(20) * PERIOD + i * PERIOD / 10 + 0.3e-9 + late[i] for i in range(10)]
+    offsets = mux.input_offsets(rises, PERIOD)
+    assert offsets == pytest.approx(late - late.mean(), abs=1e-15)
+    rises[9] = rises[9] - 9e-12
+    assert mux.input_offsets(rises, PERIOD)[9] < mux.input_offsets(rises, PERIOD)[0]
+
+
+def test_input_offsets_reject_missing_phases():
+    rises = [np.arange(20) * PERIOD + i * PERIOD / 10 for i in range(10)]
+    with pytest.raises(ValueError):
+        mux.input_offsets(rises[:9], PERIOD)
+    rises[4] = rises[4][:2]
+    with pytest.raises(ValueError):
+        mux.input_offsets(rises, PERIOD)
