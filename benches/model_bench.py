@@ -219,7 +219,9 @@ def mismatch_parts(env, band, lock_v, runs_record):
           "returns in the periods around the step" % (" ".join("%.2f" % (x * 1e12) for x in delays),
                                                       common * 1e12), flush=True)
     runs_record["mux"] = "mux and div30 through %d steps (%.0f CPU s)" % (len(errors), cpu_seconds() - clock)
-    return spacing, delays, float(np.max(np.abs(errors)))
+
+    # Keep the largest step between adjacent paths, the figure the model applies
+    return spacing, delays, float(np.max(np.abs(delays - np.roll(delays, 1))))
 
 
 # Figures
