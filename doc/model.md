@@ -42,8 +42,8 @@ The PFD raises up at a reference edge and dn at an fb edge. When both are high, 
 | `reset_up`, `reset_down` | PFD with aligned reference and feedback, the pump as load |
 | `r_ohm`, `c1_f`, `c2_f` | admittance of the filter cell from 1 kHz to 1 GHz, fitted |
 | `spacing_error` | ten phases of the chosen band at the lock voltage, pair i from p(i−1) to pi |
-| `mux_delay` | mux and div30 through ten forward steps, one to each phase, solved for the delay of each path |
-| `mux_step_error` | the largest stepped-period error of that run, for reference |
+| `mux_delay` | mux and div30 through ten forward steps, one to each phase, solved for the delay of each path, less the offsets of the bench's own buffered phases at the mux inputs |
+| `mux_step_error` | the largest difference between adjacent path delays, for reference |
 
 Pump currents at another trim code are scaled by `(8 + code)` from the measured code. The ladder resistance of the calibration taps is taken at its 5 kΩ bound.
 
