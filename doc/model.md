@@ -80,7 +80,7 @@ The `model` bench (`benches/model_bench.py`) runs every block simulation above a
 
 ## Results
 
-The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block. The mismatch samples were not run through signoff.
+The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -96,6 +96,8 @@ The figures below come from the model, fitted by the `model` bench under `signof
 | CPU time (s) | 562 | 344 | 336 | 600 |
 
 The event model agrees with the linear transfer within 0.18 dB at the peak and at the bandwidth at every corner. At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls by 32 % from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (204 ps of the total), and the ring stages give 3.9 ps. At tt the noise estimate takes 166 s of the CPU time.
+
+Twenty mismatch samples at tt (seeds 1 to 20) were run one after another by calling the bench with the same headers that signoff writes for a sample, not through signoff itself. Their SSC jitter lies between 26.3 and 30.1 ps, the worst phase set giving 30.1 ps against the 35 ps row, and each took at most 173 CPU seconds. In those samples the ring's spacing errors reach 6.3 ps and the mux path delays differ by up to 41 ps between adjacent phases. Most of the bench's raw step error under mismatch came from the kit buffers that make its phases, which is why their offsets are taken out.
 
 The spread depth lies about 100 ppm above the 4800 ppm of the profile, because the modulator's ripple is not removed by the ten-cycle average. The SSC jitter is almost all quantisation of the modulator through the loop, and it falls as the bandwidth falls.
 
