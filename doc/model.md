@@ -42,8 +42,8 @@ The PFD raises up at a reference edge and dn at an fb edge. When both are high, 
 | `reset_up`, `reset_down` | PFD with aligned reference and feedback, the pump as load |
 | `r_ohm`, `c1_f`, `c2_f` | admittance of the filter cell from 1 kHz to 1 GHz, fitted |
 | `spacing_error` | ten phases of the chosen band at the lock voltage, pair i from p(i−1) to pi |
-| `mux_delay` | mux and div30 through ten forward steps, one to each phase, solved for the delay of each path |
-| `mux_step_error` | the largest stepped-period error of that run, for reference |
+| `mux_delay` | mux and div30 through ten forward steps, one to each phase, solved for the delay of each path, less the offsets of the bench's own buffered phases at the mux inputs |
+| `mux_step_error` | the largest difference between adjacent path delays, for reference |
 
 Pump currents at another trim code are scaled by `(8 + code)` from the measured code. The ladder resistance of the calibration taps is taken at its 5 kΩ bound.
 
@@ -80,7 +80,7 @@ The `model` bench (`benches/model_bench.py`) runs every block simulation above a
 
 ## Results
 
-The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block. The mismatch samples were not run through signoff.
+The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -96,6 +96,8 @@ The figures below come from the model, fitted by the `model` bench under `signof
 | CPU time (s) | 562 | 344 | 336 | 600 |
 
 The event model agrees with the linear transfer within 0.18 dB at the peak and at the bandwidth at every corner. At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls by 32 % from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (204 ps of the total), and the ring stages give 3.9 ps. At tt the noise estimate takes 166 s of the CPU time.
+
+Twenty mismatch samples at tt (seeds 1 to 20) were run one after another by calling the bench with the same headers that signoff writes for a sample, not through signoff itself. Their SSC jitter lies between 26.3 and 30.1 ps, the worst phase set giving 30.1 ps against the 35 ps row, and each took at most 173 CPU seconds. In those samples the ring's spacing errors reach 6.3 ps and the mux path delays differ by up to 41 ps between adjacent phases. Most of the bench's raw step error under mismatch came from the kit buffers that make its phases, which is why their offsets are taken out.
 
 The spread depth lies about 100 ppm above the 4800 ppm of the profile, because the modulator's ripple is not removed by the ten-cycle average. The SSC jitter is almost all quantisation of the modulator through the loop, and it falls as the bandwidth falls.
 
