@@ -13,13 +13,27 @@ module logic_cosim_top #(
     output logic       odd_req
 );
 
-    // Hold the reset input high for the first picosecond
-    // The shim sets its inputs before any flop waits for an edge and then
-    // passes only changes, so a rstb held low from time zero reaches no flop.
-    // The falling edge at 1 ps resets the logic as the low level would.
-    logic start = 1'b1;
+    localparam real RESET_NS = 2.0;
 
-    initial #0.001 start = 1'b0;
+    logic opening = 1'b1;
+    logic holding = 1'b0;
+    logic reset_n;
+    int   k_log;
+
+    // Pulse the reset after start
+    // The shim sets its inputs to 0 before any flop waits for an edge and then
+    // passes only changes, so a rstb held at one level from time zero would
+    // never reset the logic. The pulse falls at 1 ps whatever rstb does, and
+    // rstb takes over once the pulse ends.
+    initial begin
+        #0.001;
+        opening = 1'b0;
+        holding = 1'b1;
+        #(RESET_NS);
+        holding = 1'b0;
+    end
+
+    assign reset_n = (rst_n | opening) & !holding;
 
     loop_logic #(
         .FRACTION     (FRACTION),
@@ -27,10 +41,21 @@ module logic_cosim_top #(
         .SSC_ENABLE   (SSC_ENABLE)
     ) step_logic (
         .tick    (tick),
-        .rst_n   (rst_n | start),
+        .rst_n   (reset_n),
         .se      (se),
         .so      (so),
         .odd_req (odd_req)
     );
+
+    // Log each k as the step controller takes it
+    // The bench reads logic_k.txt from the run folder for the lock rule.
+    initial k_log = $fopen("logic_k.txt", "w");
+
+    always @(posedge tick) begin
+        if (reset_n && step_logic.advance) begin
+            $fdisplay(k_log, "%.4f %0d", $realtime, step_logic.k);
+            $fflush(k_log);
+        end
+    end
 
 endmodule

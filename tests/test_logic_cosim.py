@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 import logic_build  # noqa: E402
-from logic_reference import LoopLogic, k_word  # noqa: E402
+from logic_reference import LoopLogic, Mash2, k_word  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "logic_cosim_tick.spice"
+CASES = ROOT / "tests" / "cases"
 RUN = ROOT / "build" / "logic_cosim"
 VDD = 1.8
 K = 1.44
@@ -37,43 +37,49 @@ def crossings(time, voltage, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-@pytest.fixture(scope="module")
-def waves():
+@pytest.fixture(scope="module", params=["logic_cosim_tick", "logic_cosim_high"])
+def waves(request):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is not set")
-    if RUN.exists():
-        shutil.rmtree(RUN)
-    RUN.mkdir(parents=True)
+    case = CASES / (request.param + ".spice")
+    run = RUN / request.param
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
 
     # Build the logic with k = 1.44, away from its default
     integer_part, fraction = k_word(K)
-    vvp = logic_build.compile_logic(RUN, fraction=fraction, integer_part=integer_part)
-    (RUN / "models.spice").write_text(
+    vvp = logic_build.compile_logic(run, fraction=fraction, integer_part=integer_part)
+    (run / "models.spice").write_text(
         f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n")
-    (RUN / "logic.spice").write_text("\n".join(logic_build.deck_lines(vvp, run_folder=RUN)) + "\n")
-    shutil.copy(CASE, RUN)
+    (run / "logic.spice").write_text("\n".join(logic_build.deck_lines(vvp, run_folder=run)) + "\n")
+    shutil.copy(case, run)
 
-    print("running ngspice on", CASE.name)
-    result = subprocess.run(["ngspice", "-b", CASE.name], cwd=RUN, capture_output=True,
+    print("running ngspice on", case.name)
+    result = subprocess.run(["ngspice", "-b", case.name], cwd=run, capture_output=True,
                             text=True, timeout=900)
     log = result.stdout + result.stderr
-    (RUN / "ngspice.log").write_text(log)
+    (run / "ngspice.log").write_text(log)
     assert result.returncode == 0, log[-2000:]
     logic_build.check_log(log)
-    data = np.loadtxt(RUN / "logic_cosim_tick.txt")
+    data = np.loadtxt(run / (request.param + ".txt"))
     names = ("tick", "rstb") + OUTPUTS
     assert data.shape[1] == 2 * len(names), f"wrdata gave {data.shape[1]} columns"
     waves = {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
     waves["time"] = data[:, 0]
+    waves["k_log"] = np.loadtxt(run / "logic_k.txt", ndmin=2)
     return waves, fraction, integer_part
 
 
 def tick_edges_after_reset(waves):
     time = waves["time"]
     release = crossings(time, waves["rstb"], rising=True)
+    if waves["rstb"][0] > VDD / 2:
+        assert len(release) == 0, "rstb started high and still rose"
+        release = [0.0]
     assert len(release) == 1, f"rstb rose {len(release)} times"
     edges = crossings(time, waves["tick"], rising=True)
     return release[0], edges[edges > release[0]]
@@ -139,3 +145,21 @@ def test_select_timing_and_levels(waves):
         low = voltage[voltage <= VDD / 2]
         assert (high > 0.95 * VDD).all() and (low < 0.05 * VDD).all(), \
             f"{name} sits between the rails outside its switching time"
+
+
+def test_k_log_follows_modulator(waves):
+    waves, fraction, integer_part = waves
+    _, edges = tick_edges_after_reset(waves)
+    log = waves["k_log"]
+    assert log.shape[1] == 2, "logic_k.txt must hold a time and a k on each line"
+    assert len(log) >= 8, f"only {len(log)} k values logged"
+
+    # Compare with the modulator rules, k held one divider cycle
+    mash = Mash2()
+    expected = [0] + [mash.advance(fraction, integer_part) for _ in range(len(log) - 1)]
+    assert list(log[:, 1].astype(int)) == expected, f"k log {log[:, 1]} against {expected}"
+
+    # Check that each entry sits on a tick edge
+    gaps = [np.min(np.abs(edges - t * 1e-9)) for t in log[:, 0]]
+    assert max(gaps) < 0.5e-9, f"a k entry lies {max(gaps) * 1e9:.2f} ns from every tick edge"
+    print(f"{len(log)} k values logged, mean {log[:, 1].mean():.3f}")
