@@ -274,19 +274,25 @@ def phase_errors(ref_edges, fb_edges):
 
 
 def lock_time(ref_edges, fb_edges, vco_edges, t_end, window=0.5e-9, after=3e-6,
-              freq_span=2e-6, target_hz=25e6 * 29.928, ppm=100):
+              freq_span=2e-6, target_hz=25e6 * 29.928, ppm=100, k_times=None, k_values=None,
+              fref=25e6, modulus=30):
     """Absolute time of the reference edge from which the loop stays locked, or None.
 
     From that edge on every phase error stays within `window` of the mean
     phase error over the last `freq_span`, the run goes on for `after` or
     more, and the mean VCO frequency over the last `freq_span` lies within
-    `ppm` of `target_hz`.
+    `ppm` of the target. Given the logic's k sequence (k_times, k_values),
+    the target is fref x (modulus - k/10) averaged over the k values whose
+    steps fall in that span, each taken one reference period after it is
+    logged, and target_hz is not used.
     """
     ref = _edges(ref_edges, "ref edges")
     vco = _edges(vco_edges, "vco edges")
     if len(ref) < 2 or t_end <= ref[0]:
         raise ValueError("run too short for the reference edges given")
     error = phase_errors(ref, fb_edges)
+    if k_times is not None or k_values is not None:
+        target_hz = k_target(k_times, k_values, t_end - freq_span, t_end, fref, modulus)
 
     # Drop reference edges in the last half period, since their fb edge may come after the run stops
     half = np.median(np.diff(ref)) / 2
@@ -313,6 +319,29 @@ def lock_time(ref_edges, fb_edges, vco_edges, t_end, window=0.5e-9, after=3e-6,
     if first >= len(ref) or t_end - ref[first] < after:
         return None
     return float(ref[first])
+
+
+def k_target(k_times, k_values, t_start, t_stop, fref=25e6, modulus=30):
+    """Mean VCO frequency that the logged k values ask for between t_start and t_stop."""
+    if k_times is None or k_values is None:
+        raise ValueError("the k sequence needs both its times and its values")
+    times = np.asarray(k_times, dtype=float)
+    values = np.asarray(k_values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or len(times) == 0:
+        raise ValueError("k times and values must be equal, non-empty 1-D arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("the k sequence holds a non-finite entry")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("k times must rise")
+    if times[-1] < t_stop - 2 / fref:
+        raise ValueError("the k log ends %.3f us before the span does" % ((t_stop - times[-1]) * 1e6))
+
+    # Take the steps that land in the span, one reference period after their entry
+    landed = times + 1 / fref
+    chosen = values[(landed >= t_start) & (landed < t_stop)]
+    if len(chosen) == 0:
+        raise ValueError("no k value lands between %.3f and %.3f us" % (t_start * 1e6, t_stop * 1e6))
+    return fref * (modulus - chosen.mean() / 10)
 
 
 # Supply power

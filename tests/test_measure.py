@@ -345,6 +345,53 @@ def test_lock_time_ignores_final_edge_cut_by_run_end():
     assert measure.lock_time(ref, fb, vco, t_end) == pytest.approx(ref[15], abs=1e-15)
 
 
+def k_run(count, k_pattern, vco_k):
+    """A loop run whose VCO follows the mean of vco_k, with a logged k pattern."""
+    ref, fb, vco, t_end = loop_run(count, vco_hz=25e6 * (30 - np.mean(vco_k) / 10))
+    k_times = ref - 20 * NS
+    k_values = np.resize(k_pattern, len(k_times))
+    return ref, fb, vco, t_end, k_times, k_values
+
+
+def test_lock_time_follows_logged_k():
+    # Expect lock on a pattern of mean 0.8, 267 ppm from k = 0.72
+    pattern = [1, 0, 1, 1, 1]
+    ref, fb, vco, t_end, k_times, k_values = k_run(200, pattern, pattern)
+    locked = measure.lock_time(ref, fb, vco, t_end, k_times=k_times, k_values=k_values)
+    assert locked == pytest.approx(ref[15], abs=1e-15)
+    assert measure.lock_time(ref, fb, vco, t_end) is None
+
+    # Swap the roles, a VCO at 0.72 against a log of mean 0.8
+    ref, fb, vco, t_end, k_times, k_values = k_run(200, pattern, [0.72])
+    assert measure.lock_time(ref, fb, vco, t_end) == pytest.approx(ref[15], abs=1e-15)
+    assert measure.lock_time(ref, fb, vco, t_end, k_times=k_times, k_values=k_values) is None
+
+
+def test_k_target_takes_only_the_span():
+    # Put k = 3 before the span and k = -1 inside it
+    times = np.arange(100) * TREF
+    values = np.where(times < 2e-6, 3, -1)
+    target = measure.k_target(times, values, 2e-6 + TREF, times[-1] + TREF)
+    assert target == pytest.approx(25e6 * 30.1, rel=1e-12)
+    target = measure.k_target(times, values, 0.0, 2e-6)
+    assert target == pytest.approx(25e6 * 29.7, rel=1e-12)
+
+
+def test_k_target_rejects_bad_log():
+    times = np.arange(100) * TREF
+    values = np.ones(100)
+    with pytest.raises(ValueError):
+        measure.k_target(times, None, 0, 2e-6)
+    with pytest.raises(ValueError):
+        measure.k_target(times[::-1], values, 0, 2e-6)
+    with pytest.raises(ValueError):
+        measure.k_target(times[:10], values[:10], 0, 2e-6)
+    with pytest.raises(ValueError):
+        measure.k_target(times, np.where(times > 1e-6, np.nan, 1), 0, 2e-6)
+    with pytest.raises(ValueError):
+        measure.k_target(times, values[:-1], 0, 2e-6)
+
+
 def test_lock_time_rejects_bad_input():
     ref, fb, vco, t_end = loop_run(200)
     with pytest.raises(ValueError):
