@@ -28,7 +28,10 @@ pending:
 loop:
 	signoff sim signoff/isospan.toml loop_full --corner $(CORNER)
 	@mkdir -p doc/plots
-	cp build/signoff/isospan.sim.loop_full/spec/loop_full/$(CORNER)/lock_$(CORNER).png doc/plots/lock_$(CORNER).png
+	@png=$$(find build/signoff -path '*loop_full*' -name lock_$(CORNER).png | head -n 1); \
+	  test -n "$$png" || { echo "loop: the run wrote no lock_$(CORNER).png"; exit 1; }; \
+	  cp "$$png" doc/plots/lock_$(CORNER).png; \
+	  echo "loop: wrote doc/plots/lock_$(CORNER).png"
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
-"""Whole isospan loop on transistors"""
+"""Whole isospan loop"""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -9,45 +10,53 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
 import logic_build
 import measure
 import ringsim
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from model import trim
 
 FREF = 25e6
+MODULUS = 30
 K_MEAN = 0.72
-TARGET_HZ = FREF * (30 - K_MEAN / 10)
-GAIN_CURRENT = 12.5e3
-UNIT_CURRENT = 2.5e-6
-TRIM_CODES = range(32)
+TARGET_HZ = FREF * (MODULUS - K_MEAN / 10)
 PHASE_LOAD = "30f"
 
+# Filter values for the C1 preset offset
+FILTER_R = 11e3
+FILTER_C = 246e-12
+
 INITIAL_ERROR = 5e-9
-RESET_LOW = 1e-9
 RESET_RELEASE = 5e-9
 EDGE = 100e-12
 PROBE_EDGE = 65e-9
 PRE_STOP = 70e-9
 EARLIEST_REF = 0.5e-9
-# The lock rule needs 3 us after the lock edge, so 6 us leaves 3 us to lock
-RUN_STOP = 6e-6
-POWER_SPAN = 2e-6
 STEP = 25e-12
 MAX_STEP = 26e-12
+POWER_SPAN = 2e-6
+
+# Deck presets
+PRESET_STOP = 60e-9
+PRESET_SETTLE = 20e-9
+PRESET_SPREAD = 0.015
 
 # The Icarus shim reports a backward step when ngspice rejects a time step
 # after tick reached the logic. Steps of a few ps are harmless to a logic
-# that acts a divider cycle later, so they are counted and bounded.
+# that acts a divider cycle later, and the count check replays every tick.
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!")
 MAX_REVERSAL = 20e-12
 FAILURE_MARKERS = ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN:  Timestep")
 
 PHASES = ["p%d" % i for i in range(10)]
+SELECTS = ["se0", "se1", "se2", "so0", "so1", "so2", "odd_req"]
 PFD_IDLE_IC = ".ic v(xdut.xpfd.stateup)=0 v(xdut.xpfd.statedn)=0"
-SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)", "i(vtop)"]
-EDGES = SAVED[:4]
+EDGES = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)"]
+COUNT_WAVES = EDGES + ["v(xdut.clk_div)", "v(tick)"] + ["v(%s)" % s for s in SELECTS]
+K_LOG = "logic_k.txt"
 
 
 class SimulationError(RuntimeError):
@@ -61,26 +70,10 @@ def tap(vdd, level):
     return vdd * level / 1.8
 
 
-def chord_gain(vctrl_low, f_low, vctrl_high, f_high):
-    """Oscillator gain in Hz/V as the trim measures it, between two control voltages."""
-    values = np.array([vctrl_low, f_low, vctrl_high, f_high], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise ValueError("the chord needs two finite points")
-    if not vctrl_high > vctrl_low:
-        raise ValueError("the high tap must lie above the low tap")
-    gain = (f_high - f_low) / (vctrl_high - vctrl_low)
-    if not gain > 0:
-        raise ValueError("oscillator gain %g Hz/V is not positive" % gain)
-    return gain
-
-
-def trim_code(kvco_hz_per_v):
-    """Trim code whose pump current puts Kvco x Icp closest to 12.5 A kHz/V."""
-    kvco = float(kvco_hz_per_v)
-    if not (np.isfinite(kvco) and kvco > 0):
-        raise ValueError("oscillator gain %r is not a positive number" % kvco_hz_per_v)
-    errors = [abs(kvco * (8 + code) * UNIT_CURRENT - GAIN_CURRENT) for code in TRIM_CODES]
-    return int(np.argmin(errors))
+def control_grid(vdd):
+    """Control voltages for the tuning curve, the trim's taps among them."""
+    levels = [0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
+    return [tap(vdd, level) for level in levels]
 
 
 def bits(code, width):
@@ -90,45 +83,84 @@ def bits(code, width):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def control_grid(vdd):
-    """Control voltages for the tuning curve, the trim's taps among them."""
-    levels = [0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
-    return [tap(vdd, level) for level in levels]
-
-
-def presets(band, vctrl, frequency, vdd):
-    """Preset vctrl for TARGET_HZ and the chord gain on the picked band's curve."""
+def band_trim(band, vctrl, frequency, vdd):
+    """Trim code of the shared rule and the ring's own vctrl for TARGET_HZ on one band."""
     vctrl = np.asarray(vctrl, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
-    low, high = tap(vdd, 0.70), tap(vdd, 1.00)
     index = {round(v, 9): n for n, v in enumerate(vctrl)}
+    low, high = tap(vdd, 0.70), tap(vdd, 1.00)
     if round(low, 9) not in index or round(high, 9) not in index:
         raise ValueError("the curve does not hold the trim taps")
-    kvco = chord_gain(low, frequency[index[round(low, 9)]], high, frequency[index[round(high, 9)]])
+    f_low, f_high = frequency[index[round(low, 9)]], frequency[index[round(high, 9)]]
+    if not (np.isfinite(f_low) and np.isfinite(f_high)):
+        raise ValueError("band %d has no frequency at a trim tap" % band)
+    code, failed = trim.trim_code_from_frequencies(f_low, f_high)
+    if failed:
+        raise ValueError("band %d gain %.0f MHz/V lies outside the trim's reach"
+                         % (band, (f_high - f_low) / (high - low) / 1e6))
     finite = np.isfinite(frequency)
-    preset = measure.solve_vctrl(vctrl[finite], frequency[finite], TARGET_HZ)
-    if not np.isfinite(preset):
+    ring_vctrl = measure.solve_vctrl(vctrl[finite], frequency[finite], TARGET_HZ)
+    if not np.isfinite(ring_vctrl):
         raise ValueError("band %d does not reach %.1f MHz between %.3f and %.3f V"
                          % (band, TARGET_HZ / 1e6, vctrl[finite][0], vctrl[finite][-1]))
-    return {"preset_band": band, "trim_code": trim_code(kvco),
-            "preset_vctrl": preset, "kvco_hz_per_v": kvco}
+    return {"preset_band": band, "trim_code": code, "ring_vctrl": ring_vctrl,
+            "kvco_hz_per_v": (f_high - f_low) / (high - low)}
 
 
-# Loop deck
+def lock_voltage(vctrl_points, frequency_points, target=TARGET_HZ):
+    """vctrl for target on the line through two measured points, and its slope."""
+    v = np.asarray(vctrl_points, dtype=float)
+    f = np.asarray(frequency_points, dtype=float)
+    if v.shape != (2,) or f.shape != (2,) or not np.all(np.isfinite(np.r_[v, f])):
+        raise ValueError("the lock voltage needs two finite points")
+    if not v[1] > v[0]:
+        raise ValueError("the second point must lie above the first")
+    slope = (f[1] - f[0]) / (v[1] - v[0])
+    if not slope > 0:
+        raise ValueError("frequency falls with vctrl, %g Hz/V" % slope)
+    voltage = v[0] + (target - f[0]) / slope
+    if abs(voltage - v.mean()) > 4 * (v[1] - v[0]):
+        raise ValueError("lock voltage %.4f V lies far outside the points %.4f and %.4f V"
+                         % (voltage, v[0], v[1]))
+    return float(voltage), float(slope)
 
-def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, data_file,
-              ring_ic):
+
+def c1_offset(kvco_hz_per_v, lead=INITIAL_ERROR):
+    """Drop of the filter preset that the lead's up pulses will make up.
+
+    A lead decaying with the proportional path's time constant N/(Kvco Icp R)
+    pumps Icp fref lead N/(Kvco Icp R) onto the filter, so Icp cancels.
+    """
+    kvco = float(kvco_hz_per_v)
+    if not (np.isfinite(kvco) and kvco > 0):
+        raise ValueError("oscillator gain %r is not positive" % kvco_hz_per_v)
+    return FREF * lead * MODULUS / (kvco * FILTER_R * FILTER_C)
+
+
+# Transistor deck
+
+def loop_deck(header, netlist, logic_lines, band, code, vctrl, stop, data_file, ring_ic,
+              ref_delay=None, release=RESET_RELEASE, waves=EDGES):
     """Text of the whole-loop deck.
 
+    ref_delay None holds the reference low and release None holds rstb low.
     The supply current goes to data_file with a _power suffix on the
-    simulator's own time points, and the edges and vctrl to data_file on a
-    uniform grid.
+    simulator's own time points, and the waves to data_file on a uniform grid.
     """
     band_bits = bits(band, 3)
     trim_bits = bits(code, 5)
     level = {0: "tie_lo", 1: "tie_hi"}
     statics = ([level[b] for b in band_bits] + [level[b] for b in trim_bits]
                + ["tie_lo", "tie_lo", "tie_lo"])
+    if ref_delay is None:
+        reference = "vref ref_src 0 0"
+    else:
+        reference = ("vref ref_src 0 pulse(0 {vdd} %g %g %g %g %g)"
+                     % (ref_delay, EDGE, EDGE, 0.5 / FREF - EDGE, 1 / FREF))
+    if release is None:
+        reset = "vrst rst_src 0 0"
+    else:
+        reset = "vrst rst_src 0 pwl(0 0 %g 0 %g {vdd})" % (release, release + EDGE)
     lines = [
         "* isospan loop on transistors",
         ".include %s" % header,
@@ -150,31 +182,26 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
         "* Band, trim, cal and selects from a kit tie cell",
         "xtie 0 0 vdd_bench vdd_bench tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         "",
-        "* Resets through kit buffers",
-        "* The logic gets its own reset net that opens high and falls at once,",
-        "* since it resets in Icarus only on a falling rst_n or on a tick during",
-        "* reset, and tick is held in reset. The top's rstb is low from the start,",
-        "* so the divider gives no fb edge before the release.",
-        "vrst rst_src 0 pwl(0 0 %g 0 %g {vdd})" % (RESET_RELEASE, RESET_RELEASE + EDGE),
+        "* Reset through a kit buffer",
+        "* rstb is low from time zero, so the divider gives no fb edge before the",
+        "* release. The co-simulation top pulses the logic's reset by itself.",
+        reset,
         "xrstbuf rst_src 0 0 vdd_bench vdd_bench rstb sky130_fd_sc_hd__buf_2",
-        "vrstlogic rst_logic_src 0 pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd})"
-        % (RESET_LOW, RESET_LOW + EDGE, RESET_RELEASE, RESET_RELEASE + EDGE),
-        "xrstlogic rst_logic_src 0 0 vdd_bench vdd_bench rstb_logic sky130_fd_sc_hd__buf_2",
         "",
         "* Reference through a kit buffer",
-        "vref ref_src 0 pulse(0 {vdd} %g %g %g %g %g)"
-        % (ref_delay, EDGE, EDGE, 0.5 / FREF - EDGE, 1 / FREF),
+        reference,
         "xrefbuf ref_src 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__buf_4",
         "",
         "* Loop, each phase loaded with 30 fF",
         "xdut vdd_top 0 ref rstb %s se0 se1 se2 so0 so1 so2 odd_req %s tick strobe fb vctrl isospan"
         % (" ".join(statics), " ".join(PHASES)),
     ]
-    lines += ["cl%s %s 0 %s" % (p, p, PHASE_LOAD) for p in PHASES]
+    lines += ["cl%s %s 0 %s $ mux and route load of the specification" % (p, p, PHASE_LOAD)
+              for p in PHASES]
     lines += [
         "",
         "* Step logic on tick and rstb",
-        "xlogic vdd_bench 0 tick rstb_logic se0 se1 se2 so0 so1 so2 odd_req logic_cosim",
+        "xlogic vdd_bench 0 tick rstb se0 se1 se2 so0 so1 so2 odd_req logic_cosim",
         "",
         "* Preset filter and a travelling edge in the ring",
         ".ic v(vctrl)=%.6f v(xdut.xlpf.mid)=%.6f v(xdut.xlpf.top)=%.6f" % (vctrl, vctrl, vctrl),
@@ -186,7 +213,7 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
         "* edge with the following reference edge and pumps down for most of a cycle.",
         PFD_IDLE_IC,
         "",
-        ".save %s" % " ".join(SAVED),
+        ".save %s i(vtop)" % " ".join(waves),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -196,8 +223,8 @@ def loop_deck(header, netlist, logic_lines, band, code, vctrl, ref_delay, stop, 
         "tran %g %g 0 %g" % (STEP, stop, MAX_STEP),
         "rusage time",
         "wrdata %s i(vtop)" % power_file(data_file),
-        "linearize %s" % " ".join(EDGES),
-        "wrdata %s %s" % (data_file, " ".join(EDGES)),
+        "linearize %s" % " ".join(waves),
+        "wrdata %s %s" % (data_file, " ".join(waves)),
         "quit",
         ".endc",
         ".end",
@@ -213,20 +240,54 @@ def power_file(data_file):
     return root + "_power" + extension
 
 
-def read_run(path, vdd):
-    """Reference, feedback and p0 rising edges, vctrl and supply current of one run."""
-    t, values = measure.read_wrdata(path, len(EDGES))
-    ref, fb, vctrl, p0 = values
+def read_run(path, vdd, waves=EDGES):
+    """Rising edges of ref, fb and p0, the other waves and the supply current of one run."""
+    t, values = measure.read_wrdata(path, len(waves))
+    named = dict(zip(waves, values))
     t_power, current = measure.read_wrdata(power_file(path), 1)
-    return {
+    run = {
         "t": t,
-        "ref": measure.crossings(t, ref, vdd / 2, "rise"),
-        "fb": measure.crossings(t, fb, vdd / 2, "rise"),
-        "vco": measure.crossings(t, p0, vdd / 2, "rise"),
-        "vctrl": vctrl,
+        "ref": measure.crossings(t, named["v(ref)"], vdd / 2, "rise"),
+        "fb": measure.crossings(t, named["v(fb)"], vdd / 2, "rise"),
+        "vco": measure.crossings(t, named["v(p0)"], vdd / 2, "rise"),
+        "vctrl": named["v(vctrl)"],
         "t_power": t_power,
         "current": current[0],
     }
+    run["waves"] = {name[2:-1]: named[name] for name in waves}
+    return run
+
+
+def read_k_log(path):
+    """Times in seconds and values of the k log that the co-simulation top writes."""
+    if not os.path.isfile(path):
+        raise SimulationError("the logic wrote no k log (%s)" % path)
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 2:
+                raise SimulationError("k log line %d is garbled: %r" % (number, line))
+            try:
+                rows.append((float(fields[0]) * 1e-9, int(fields[1])))
+            except ValueError:
+                raise SimulationError("k log line %d is garbled: %r" % (number, line)) from None
+    if not rows:
+        raise SimulationError("the k log %s is empty" % path)
+    times, values = np.array(rows).T
+    if np.any(np.diff(times) <= 0) or np.any(np.abs(values) > 3):
+        raise SimulationError("the k log %s runs backwards or holds a k outside -1 to 3" % path)
+    return times, values.astype(int)
+
+
+def window_frequency(vco_edges, t_start, t_stop):
+    """Mean frequency of the edges between t_start and t_stop."""
+    edges = np.asarray(vco_edges, dtype=float)
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(edges) < 3:
+        raise ValueError("fewer than three edges between %.1f and %.1f ns"
+                         % (t_start * 1e9, t_stop * 1e9))
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def reference_delay(ref_edges, fb_edges, probe_edge=PROBE_EDGE, edge=EDGE,
@@ -252,7 +313,7 @@ def reference_delay(ref_edges, fb_edges, probe_edge=PROBE_EDGE, edge=EDGE,
     return usable[0] - lead - buffer_delay - edge / 2, usable[0], buffer_delay
 
 
-def lock_figures(ref_edges, fb_edges, vco_edges, t_end):
+def lock_figures(ref_edges, fb_edges, vco_edges, t_end, k_times, k_values):
     """Phase errors, lock time from the first reference edge and final frequency.
 
     lock_us is None when the loop did not lock, and reason says why.
@@ -264,26 +325,29 @@ def lock_figures(ref_edges, fb_edges, vco_edges, t_end):
     vco = np.asarray(vco_edges, dtype=float)
     last = vco[vco >= t_end - POWER_SPAN]
     final_hz = (len(last) - 1) / (last[-1] - last[0]) if len(last) >= 3 else np.nan
+    target = measure.k_target(k_times, k_values, t_end - POWER_SPAN, t_end, FREF, MODULUS)
 
-    locked = measure.lock_time(ref, fb_edges, vco, t_end)
-    figures = {"errors": errors, "final_hz": final_hz, "lock_us": None, "reason": ""}
+    locked = measure.lock_time(ref, fb_edges, vco, t_end, k_times=k_times, k_values=k_values,
+                               fref=FREF, modulus=MODULUS)
+    figures = {"errors": errors, "final_hz": final_hz, "target_hz": target,
+               "lock_us": None, "reason": ""}
     if locked is not None:
         figures["lock_us"] = (locked - ref[0]) * 1e6
         return figures
 
     # Say why there is no lock
     if not np.isfinite(final_hz):
-        figures["reason"] = "p0 has fewer than three edges in the last %.0f us" % (POWER_SPAN * 1e6)
-    elif abs(final_hz / TARGET_HZ - 1) > 100e-6:
-        figures["reason"] = ("final frequency %.4f MHz is %.0f ppm from %.4f MHz"
-                             % (final_hz / 1e6, (final_hz / TARGET_HZ - 1) * 1e6, TARGET_HZ / 1e6))
+        figures["reason"] = "the VCO has fewer than three edges in the last %.0f us" % (POWER_SPAN * 1e6)
+    elif abs(final_hz / target - 1) > 100e-6:
+        figures["reason"] = ("final frequency %.4f MHz is %.0f ppm from the logic's %.4f MHz"
+                             % (final_hz / 1e6, (final_hz / target - 1) * 1e6, target / 1e6))
     else:
         figures["reason"] = ("phase error leaves the 0.5 ns band less than 3 us before the end"
                              " or misses fb edges")
     return figures
 
 
-def plot_lock(path, ref_edges, errors, t, vctrl, corner):
+def plot_lock(path, ref_edges, errors, t, vctrl, title):
     """Phase error and vctrl against time, a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -294,7 +358,7 @@ def plot_lock(path, ref_edges, errors, t, vctrl, corner):
     top.axhline(0.5, color="grey", linewidth=0.5)
     top.axhline(-0.5, color="grey", linewidth=0.5)
     top.set_ylabel("phase error (ns)")
-    top.set_title("isospan lock, transistor loop at %s" % corner)
+    top.set_title(title)
     keep = slice(None, None, max(1, len(t) // 4000))
     bottom.plot(np.asarray(t)[keep] * 1e6, np.asarray(vctrl)[keep], linewidth=0.8)
     bottom.set_ylabel("vctrl (V)")
@@ -333,15 +397,19 @@ def check_run_log(text):
     return reversals
 
 
-def run_deck(path, text):
+def run_deck(path, text, tag="loop"):
     """Write and run one deck, raising SimulationError when it or the logic fails."""
     with open(path, "w") as handle:
         handle.write(text)
+    folder = os.path.dirname(path)
+    k_log = os.path.join(folder, K_LOG)
+    if os.path.exists(k_log):
+        os.remove(k_log)
     log = path[:-3] + ".log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=os.path.dirname(path), env=env)
+                                cwd=folder, env=env)
     if result.returncode != 0:
         raise SimulationError("ngspice exit %d on %s" % (result.returncode, path))
     try:
@@ -349,8 +417,10 @@ def run_deck(path, text):
     except SimulationError as error:
         raise SimulationError("%s, see %s" % (error, log)) from None
     if reversals:
-        print("loop: %d backward steps of the logic co-simulation, largest %.1f ps"
-              % (len(reversals), max(reversals) * 1e12), flush=True)
+        print("%s: %d backward steps of the logic co-simulation, largest %.1f ps"
+              % (tag, len(reversals), max(reversals) * 1e12), flush=True)
+    if os.path.exists(k_log):
+        os.replace(k_log, path[:-3] + "_k.txt")
 
 
 def environment():
@@ -370,106 +440,180 @@ def environment():
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="whole isospan loop on transistors")
-    parser.add_argument("--stop-us", type=float, default=RUN_STOP * 1e6,
-                        help="length of the main run in us")
+    parser = argparse.ArgumentParser(description="whole isospan loop")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole transistor loop from preset codes instead of the two runs")
+    parser.add_argument("--stop-us", type=float, default=0.4,
+                        help="length of the transistor run in us")
+    parser.add_argument("--settle-us", type=float, default=6.0,
+                        help="length of the settling run in us")
     args = parser.parse_args()
-    if not 0.1 <= args.stop_us <= 20:
-        parser.error("--stop-us must lie in 0.1 to 20")
+    if not 0.1 <= args.stop_us <= 20 or not 1 <= args.settle_us <= 20:
+        parser.error("--stop-us must lie in 0.1 to 20 and --settle-us in 1 to 20")
     return args
 
 
-def main():
-    run_stop = arguments().stop_us * 1e-6
-    env = environment()
-    folder, vdd = env["dir"], env["vdd"]
-    os.makedirs(folder, exist_ok=True)
-    start = cpu_seconds()
-    print("loop: schematic netlists at %s, %.2f V, %g C" % (env["corner"], vdd, env["temp"]),
-          flush=True)
+# Bench steps
 
-    # Pick the band at the mid tap
+def ring_presets(env):
+    """Band by the search rule, the band's curve, and the trim code of the shared rule."""
+    vdd = env["vdd"]
     print("ring: searching bands at %.4f V" % tap(vdd, 0.85), flush=True)
     try:
-        band, table = ringsim.pick_band(env["header"], env["netlist"], folder, env["temp"], vdd)
+        band, table = ringsim.pick_band(env["header"], env["netlist"], env["dir"], env["temp"], vdd)
         for code in sorted(table):
             print("ring: band %d at the mid tap %.1f MHz" % (code, table[code] / 1e6), flush=True)
-
-        # Measure the picked band around the lock point
         grid = control_grid(vdd)
-        curve = ringsim.curves(env["header"], env["netlist"], folder, env["temp"], vdd,
+        curve = ringsim.curves(env["header"], env["netlist"], env["dir"], env["temp"], vdd,
                                [band], grid)[band]
     except (ringsim.SimulationError, ValueError) as error:
         raise SimulationError("ring runs: %s" % error) from None
     for v, f in zip(grid, curve):
         print("ring: band %d at %.4f V %.1f MHz" % (band, v, f / 1e6), flush=True)
-    chosen = presets(band, grid, curve, vdd)
+    chosen = band_trim(band, grid, curve, vdd)
+    chosen["grid"] = list(grid)
+    chosen["curve"] = [float(f) for f in curve]
     print("preset_band = %d" % chosen["preset_band"])
     print("trim_code = %d" % chosen["trim_code"])
-    print("preset_vctrl = %.4f" % chosen["preset_vctrl"])
     print("kvco_mhz_per_v = %.1f" % (chosen["kvco_hz_per_v"] / 1e6), flush=True)
-    print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
+    return chosen
 
-    # Compile the logic with k = 0.72
-    vvp = logic_build.compile_logic(folder)
-    logic_lines = logic_build.deck_lines(vvp, run_folder=folder)
-    ring_ic = ringsim.start_ic("xdut.xring", vdd)
 
-    def deck(ref_delay, stop, data):
-        return loop_deck(env["header"], env["netlist"], logic_lines, band, chosen["trim_code"],
-                         chosen["preset_vctrl"], ref_delay, stop, data, ring_ic)
+def deck_presets(env, deck):
+    """Lock voltage measured in the loop deck with the reference and rstb held low."""
+    folder = env["dir"]
+    guess = deck.ring_vctrl
+    points, frequencies = [], []
+    for n, offset in enumerate((-PRESET_SPREAD, PRESET_SPREAD)):
+        vctrl = guess + offset
+        print("loop: preset run %d at %.4f V over %.0f ns" % (n + 1, vctrl, PRESET_STOP * 1e9),
+              flush=True)
+        data = os.path.join(folder, "loop_preset%d.txt" % n)
+        run_deck(os.path.join(folder, "loop_preset%d.sp" % n),
+                 deck(vctrl, PRESET_STOP, data, ref_delay=None, release=None), "preset")
+        run = read_run(data, env["vdd"])
+        frequency = window_frequency(run["vco"], PRESET_SETTLE, PRESET_STOP)
+        held = run["vctrl"][run["t"] >= PRESET_SETTLE].mean()
+        print("loop: preset run %d held %.4f V and ran at %.3f MHz" % (n + 1, held, frequency / 1e6),
+              flush=True)
+        points.append(held)
+        frequencies.append(frequency)
+    voltage, slope = lock_voltage(points, frequencies)
+    print("lock_vctrl = %.4f" % voltage)
+    print("loop: the deck's gain %.1f MHz/V, the ring alone put %.1f MHz at that vctrl"
+          % (slope / 1e6, np.interp(voltage, deck.grid, deck.curve) / 1e6), flush=True)
+    return voltage, slope
 
-    # Find the first fb edge with the reference held back
+
+def first_fb(env, deck, vctrl):
+    """Source delay for a reference 5 ns ahead, and the divider's delay behind p0."""
+    folder = env["dir"]
     print("loop: pre-run of %.0f ns" % (PRE_STOP * 1e9), flush=True)
-    pre_data = os.path.join(folder, "loop_pre.txt")
-    run_deck(os.path.join(folder, "loop_pre.sp"), deck(PROBE_EDGE, PRE_STOP, pre_data))
-    pre = read_run(pre_data, vdd)
+    data = os.path.join(folder, "loop_pre.txt")
+    run_deck(os.path.join(folder, "loop_pre.sp"), deck(vctrl, PRE_STOP, data, ref_delay=PROBE_EDGE),
+             "pre-run")
+    pre = read_run(data, env["vdd"])
     try:
         ref_delay, fb_first, buffer_delay = reference_delay(pre["ref"], pre["fb"])
     except ValueError as error:
         raise SimulationError("pre-run: %s" % error) from None
-    print("loop: first fb edge at %.3f ns, reference buffer %.0f ps, source delay %.3f ns"
-          % (fb_first * 1e9, buffer_delay * 1e12, ref_delay * 1e9), flush=True)
+    earlier = pre["vco"][pre["vco"] < fb_first]
+    if len(earlier) == 0:
+        raise SimulationError("pre-run: no p0 edge before the first fb edge")
+    fb_delay = fb_first - earlier[-1]
+    print("loop: first fb edge at %.3f ns, %.0f ps after p0, reference buffer %.0f ps, "
+          "source delay %.3f ns" % (fb_first * 1e9, fb_delay * 1e12, buffer_delay * 1e12,
+                                     ref_delay * 1e9), flush=True)
+    return ref_delay, fb_delay, buffer_delay
 
-    # Run the whole loop
-    print("loop: main run of %.2f us" % (run_stop * 1e6), flush=True)
+
+class Deck:
+    """The corner's transistor deck with its band, trim and logic fixed."""
+
+    def __init__(self, env, chosen, logic_lines):
+        self.env = env
+        self.band = chosen["preset_band"]
+        self.code = chosen["trim_code"]
+        self.ring_vctrl = chosen["ring_vctrl"]
+        self.grid = chosen["grid"]
+        self.curve = chosen["curve"]
+        self.logic_lines = logic_lines
+        self.ring_ic = ringsim.start_ic("xdut.xring", env["vdd"])
+
+    def __call__(self, vctrl, stop, data, ref_delay=None, release=RESET_RELEASE, waves=EDGES):
+        return loop_deck(self.env["header"], self.env["netlist"], self.logic_lines, self.band,
+                         self.code, vctrl, stop, data, self.ring_ic, ref_delay=ref_delay,
+                         release=release, waves=waves)
+
+
+def full_run(env, deck, stop):
+    """Whole transistor loop from preset codes, judged by the lock rule."""
+    folder, vdd = env["dir"], env["vdd"]
+    lock_v, slope = deck_presets(env, deck)
+    offset = c1_offset(slope)
+    preset = lock_v - offset
+    print("preset_vctrl = %.4f" % preset)
+    print("loop: filter preset %.2f mV below the lock voltage for the lead's charge"
+          % (offset * 1e3), flush=True)
+    ref_delay, _, _ = first_fb(env, deck, preset)
+
+    print("loop: whole transistor run of %.2f us" % (stop * 1e6), flush=True)
     before = cpu_seconds()
-    data = os.path.join(folder, "loop_main.txt")
-    run_deck(os.path.join(folder, "loop_main.sp"), deck(ref_delay, run_stop, data))
-    loop_minutes = (cpu_seconds() - before) / 60
+    data = os.path.join(folder, "loop_full.txt")
+    run_deck(os.path.join(folder, "loop_full.sp"), deck(preset, stop, data, ref_delay=ref_delay),
+             "full")
+    minutes = (cpu_seconds() - before) / 60
     run = read_run(data, vdd)
-    print("loop: 1 us of simulated time took %.1f CPU minutes"
-          % (loop_minutes / (run_stop * 1e6)), flush=True)
+    k_times, k_values = read_k_log(os.path.join(folder, "loop_full_k.txt"))
+    print("full: 1 us of simulated time took %.1f CPU minutes" % (minutes / (stop * 1e6)),
+          flush=True)
 
     # Judge lock
     t_end = run["t"][-1]
-    figures = lock_figures(run["ref"], run["fb"], run["vco"], t_end)
+    figures = lock_figures(run["ref"], run["fb"], run["vco"], t_end, k_times, k_values)
     errors = figures["errors"]
-    print("loop: first phase error %.3f ns" % (errors[0] * 1e9), flush=True)
-    span = min(POWER_SPAN, t_end / 2)
-    power = measure.supply_power(run["t_power"], run["current"], vdd, t_end - span, t_end,
-                                 spice_sign=True)
-    plot_lock(os.path.join(folder, "lock_%s.png" % env["corner"]), run["ref"], errors,
-              run["t"], run["vctrl"], env["corner"])
-
-    # Report the correction over the run
+    plot_lock(os.path.join(folder, "lock_%s.png" % env["corner"]), run["ref"], errors, run["t"],
+              run["vctrl"], "isospan lock, whole transistor loop at %s" % env["corner"])
     valid = errors[np.isfinite(errors)]
-    if len(valid) >= 2:
-        print("phase_error_first_ns = %.3f" % (valid[0] * 1e9))
-        print("phase_error_last_ns = %.3f" % (valid[-1] * 1e9))
-    print("vctrl_change_mv = %.2f" % ((run["vctrl"][-1] - run["vctrl"][0]) * 1e3))
-
-    # Power counts only for a locked loop
-    if figures["lock_us"] is not None:
-        print("lock_us = %.3f" % figures["lock_us"])
-        print("power_mw = %.3f" % (power * 1e3))
-    else:
-        print("loop: no lock, %s" % figures["reason"])
-        print("loop: supply power over the last %.2f us %.3f mW, not a locked figure"
-              % (span * 1e6, power * 1e3))
+    print("full: phase error first %.3f ns, last %.3f ns" % (valid[0] * 1e9, valid[-1] * 1e9))
+    print("full: the logic's k averages %.4f over the last 2 us, target %.4f MHz"
+          % ((MODULUS - figures["target_hz"] / FREF) * 10, figures["target_hz"] / 1e6))
     if np.isfinite(figures["final_hz"]):
-        print("final_freq_mhz = %.4f" % (figures["final_hz"] / 1e6))
-    print("sim_minutes = %.2f" % loop_minutes)
+        print("full_final_freq_mhz = %.4f" % (figures["final_hz"] / 1e6))
+    if figures["lock_us"] is not None:
+        print("full_lock_us = %.3f" % figures["lock_us"])
+    else:
+        print("full: no lock, %s" % figures["reason"])
+    print("full_cpu_minutes = %.1f" % minutes)
+    with open(os.path.join(folder, "loop_full_records.json"), "w") as handle:
+        json.dump({"run": "whole transistor loop", "corner": env["corner"],
+                   "ref_edges": list(map(float, run["ref"])),
+                   "phase_errors": [float(e) for e in errors],
+                   "initial_vctrl": preset, "k_times": list(map(float, k_times)),
+                   "k_values": list(map(int, k_values)), "band": deck.band,
+                   "trim_code": deck.code}, handle)
+
+
+def main():
+    args = arguments()
+    env = environment()
+    os.makedirs(env["dir"], exist_ok=True)
+    start = cpu_seconds()
+    print("loop: schematic netlists at %s, %.2f V, %g C" % (env["corner"], env["vdd"], env["temp"]),
+          flush=True)
+
+    chosen = ring_presets(env)
+    print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
+
+    # Compile the logic with k = 0.72
+    vvp = logic_build.compile_logic(env["dir"])
+    deck = Deck(env, chosen, logic_build.deck_lines(vvp, run_folder=env["dir"]))
+
+    if args.full:
+        full_run(env, deck, args.stop_us * 1e-6)
+    else:
+        import loop_runs
+        loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6)
     print("loop: bench took %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
 
 
