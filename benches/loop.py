@@ -240,11 +240,11 @@ def power_file(data_file):
     return root + "_power" + extension
 
 
-def read_run(path, vdd, waves=EDGES):
+def read_run(path, vdd, waves=EDGES, power=True):
     """Rising edges of ref, fb and p0, the other waves and the supply current of one run."""
     t, values = measure.read_wrdata(path, len(waves))
     named = dict(zip(waves, values))
-    t_power, current = measure.read_wrdata(power_file(path), 1)
+    t_power, current = measure.read_wrdata(power_file(path), 1) if power else (None, [None])
     run = {
         "t": t,
         "ref": measure.crossings(t, named["v(ref)"], vdd / 2, "rise"),

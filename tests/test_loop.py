@@ -10,6 +10,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import loop
 import loop_behav_post
+import loop_count
+import loop_settle
 
 CASES = os.path.join(HERE, "cases")
 
@@ -19,81 +21,82 @@ def linear_curve(vdd, gain, centre_hz=750e6):
     return grid, [centre_hz + gain * (v - loop.tap(vdd, 0.85)) for v in grid]
 
 
-# Trim code
+# Band, trim and presets
 
 @pytest.mark.parametrize("gain, code", [(200e6, 17), (250e6, 12), (450e6, 3)])
-def test_trim_code_known_gains(gain, code):
-    print("gain %.0f MHz/V expects code %d" % (gain / 1e6, code))
-    assert loop.trim_code(gain) == code
+def test_band_trim_known_gains(gain, code):
+    grid, curve = linear_curve(1.8, gain)
+    chosen = loop.band_trim(3, grid, curve, 1.8)
+    print("gain %.0f MHz/V gives code %d" % (gain / 1e6, chosen["trim_code"]))
+    assert chosen["trim_code"] == code
+    assert chosen["kvco_hz_per_v"] == pytest.approx(gain)
+    assert chosen["ring_vctrl"] == pytest.approx(0.85 - 1.8e6 / gain, abs=1e-6)
 
 
-def test_trim_code_keeps_product_near_target():
-    for gain in np.linspace(130e6, 600e6, 48):
-        code = loop.trim_code(gain)
-        product = gain * (8 + code) * loop.UNIT_CURRENT
-        neighbours = [gain * (8 + c) * loop.UNIT_CURRENT for c in (code - 1, code + 1) if 0 <= c < 32]
-        assert all(abs(product - 12.5e3) <= abs(other - 12.5e3) for other in neighbours)
-
-
-@pytest.mark.parametrize("garbled", [float("nan"), -250e6, 0.0, "fast", None])
-def test_trim_code_rejects_garbled_gain(garbled):
-    with pytest.raises((ValueError, TypeError)):
-        loop.trim_code(garbled)
-
-
-# Chord and presets
-
-def test_chord_gain_known_answer():
-    assert loop.chord_gain(0.70, 712.5e6, 1.00, 787.5e6) == pytest.approx(250e6)
-
-
-def test_chord_gain_rejects_swapped_taps_and_falling_curve():
-    with pytest.raises(ValueError):
-        loop.chord_gain(1.00, 787.5e6, 0.70, 712.5e6)
-    with pytest.raises(ValueError):
-        loop.chord_gain(0.70, 787.5e6, 1.00, 712.5e6)
-    with pytest.raises(ValueError):
-        loop.chord_gain(0.70, float("nan"), 1.00, 787.5e6)
-
-
-@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
-def test_presets_on_linear_curve(vdd):
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+def test_band_trim_follows_supply(vdd):
     grid, curve = linear_curve(vdd, 250e6)
-    chosen = loop.presets(3, grid, curve, vdd)
-    print("vdd %.2f V gives %s" % (vdd, chosen))
-    assert chosen["preset_band"] == 3
-    assert chosen["trim_code"] == 12
-    assert chosen["kvco_hz_per_v"] == pytest.approx(250e6)
-    assert chosen["preset_vctrl"] == pytest.approx(loop.tap(vdd, 0.85) - 1.8e6 / 250e6, abs=1e-6)
+    chosen = loop.band_trim(3, grid, curve, vdd)
+    assert chosen["ring_vctrl"] == pytest.approx(loop.tap(vdd, 0.85) - 1.8e6 / 250e6, abs=1e-6)
 
 
-def test_presets_take_the_chord_not_the_local_slope():
-    vdd = 1.8
-    grid = loop.control_grid(vdd)
+def test_band_trim_takes_the_chord_not_the_local_slope():
+    grid = loop.control_grid(1.8)
     curve = [750e6 + 300e6 * (v - 0.85) - 200e6 * (v - 0.85) ** 2 for v in grid]
-    chosen = loop.presets(0, grid, curve, vdd)
+    chosen = loop.band_trim(0, grid, curve, 1.8)
     chord = (curve[5] - curve[1]) / (grid[5] - grid[1])
     assert chosen["kvco_hz_per_v"] == pytest.approx(chord)
-    assert chosen["trim_code"] == loop.trim_code(chord)
 
 
-def test_presets_fail_when_band_misses_target():
+def test_band_trim_fails_outside_reach_or_target():
+    grid, curve = linear_curve(1.8, 700e6)
+    with pytest.raises(ValueError):
+        loop.band_trim(0, grid, curve, 1.8)
     grid, curve = linear_curve(1.8, 250e6, centre_hz=900e6)
     with pytest.raises(ValueError):
-        loop.presets(0, grid, curve, 1.8)
-
-
-def test_presets_fail_without_trim_taps():
+        loop.band_trim(0, grid, curve, 1.8)
     grid, curve = linear_curve(1.8, 250e6)
     with pytest.raises(ValueError):
-        loop.presets(0, grid[2:], curve[2:], 1.8)
+        loop.band_trim(0, grid[2:], curve[2:], 1.8)
+    curve[1] = float("nan")
+    with pytest.raises(ValueError):
+        loop.band_trim(0, grid, curve, 1.8)
+
+
+def test_lock_voltage_known_answer():
+    voltage, slope = loop.lock_voltage([0.81, 0.84], [736.7e6, 746.2e6])
+    assert slope == pytest.approx(316.67e6, rel=1e-4)
+    assert voltage == pytest.approx(0.81 + 11.5e6 / slope)
+
+
+def test_lock_voltage_rejects_bad_points():
+    with pytest.raises(ValueError):
+        loop.lock_voltage([0.84, 0.81], [746.2e6, 736.7e6])
+    with pytest.raises(ValueError):
+        loop.lock_voltage([0.81, 0.84], [746.2e6, 736.7e6])
+    with pytest.raises(ValueError):
+        loop.lock_voltage([0.81, 0.84], [736.7e6, float("nan")])
+    with pytest.raises(ValueError):
+        loop.lock_voltage([0.81, 0.84], [600e6, 601e6])
+
+
+def test_c1_offset_known_answer():
+    # 25 MHz x 5 ns x 30 / (250 MHz/V x 11 kOhm x 246 pF)
+    assert loop.c1_offset(250e6) == pytest.approx(5.543e-3, rel=1e-3)
+    assert loop.c1_offset(500e6) == pytest.approx(loop.c1_offset(250e6) / 2)
+    with pytest.raises(ValueError):
+        loop.c1_offset(-250e6)
 
 
 # Deck
 
+def deck_text(**options):
+    return loop.loop_deck("h.spice", "n.spice", [".include logic.spice"], 5, 12, 0.8428,
+                          6e-6, "out.txt", ".ic v(xdut.xring.a0)=1.8", **options)
+
+
 def test_deck_ties_band_and_trim_bits():
-    text = loop.loop_deck("h.spice", "n.spice", [".include logic.spice"], 5, 12, 0.8428,
-                          40e-9, 6e-6, "out.txt", ".ic v(xdut.xring.a0)=1.8")
+    text = deck_text(ref_delay=40e-9)
     line = [l for l in text.splitlines() if l.startswith("xdut ")][0]
     ports = line.split()[1:-1]
     print(line)
@@ -105,12 +108,20 @@ def test_deck_ties_band_and_trim_bits():
     assert ".ic v(vctrl)=0.842800" in text
     assert "v(xdut.xlpf.top)=0.842800" in text
     assert "pulse(0 {vdd} 4e-08 " in text
-    assert text.count(" 30f") == 10
+    assert text.count(" 30f ") == 10
+
+
+def test_deck_holds_reference_and_reset_for_presets():
+    text = deck_text()
+    assert "vref ref_src 0 0\n" in text
+    assert "pwl(0 0 5e-09 0" in text
+    text = deck_text(release=None)
+    assert "vrst rst_src 0 0\n" in text
+    assert "xlogic vdd_bench 0 tick rstb " in text
 
 
 def test_deck_starts_pfd_idle():
-    text = loop.loop_deck("h.spice", "n.spice", [], 5, 12, 0.8428, 40e-9, 6e-6, "out.txt",
-                          ".ic v(xdut.xring.a0)=1.8")
+    text = deck_text(ref_delay=40e-9)
     lines = [l for l in text.splitlines() if l.startswith(".ic ") and "xpfd" in l]
     print(lines)
     assert len(lines) == 1
@@ -121,9 +132,9 @@ def test_deck_starts_pfd_idle():
 
 def test_deck_rejects_codes_out_of_range():
     with pytest.raises(ValueError):
-        loop.loop_deck("h", "n", [], 8, 12, 0.84, 40e-9, 6e-6, "o", "")
+        loop.loop_deck("h", "n", [], 8, 12, 0.84, 6e-6, "o", "")
     with pytest.raises(ValueError):
-        loop.loop_deck("h", "n", [], 0, 32, 0.84, 40e-9, 6e-6, "o", "")
+        loop.loop_deck("h", "n", [], 0, 32, 0.84, 6e-6, "o", "")
 
 
 # Reference placement
@@ -150,41 +161,61 @@ def test_reference_delay_fails_without_edges():
 
 # Lock
 
-def synthetic_run(final_hz=loop.TARGET_HZ, stop=6e-6, tau_cycles=5.0, sign=1.0):
+def synthetic_run(final_hz=loop.TARGET_HZ, stop=6e-6, tau_cycles=5.0, sign=1.0, k=(1, 1, 0, 1, 0)):
     ref = 20e-9 + np.arange(int((stop - 20e-9) * loop.FREF)) / loop.FREF
     error = sign * 5e-9 * np.exp(-np.arange(len(ref)) / tau_cycles)
     vco = np.arange(0, stop, 1 / final_hz)
-    return ref, ref + error, vco, stop
+    k_values = np.resize(k, len(ref))
+    return ref, ref + error, vco, stop, ref + 20e-9, k_values
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_lock_known_edge(sign):
-    ref, fb, vco, stop = synthetic_run(sign=sign)
-    figures = loop.lock_figures(ref, fb, vco, stop)
+    figures = loop.lock_figures(*synthetic_run(sign=sign, final_hz=loop.FREF * 29.94))
     # 5 ns exp(-n/5) is inside 0.5 ns from n = 12 on
     print("lock %.3f us" % figures["lock_us"])
     assert figures["lock_us"] == pytest.approx(12 / loop.FREF * 1e6)
     assert figures["errors"][0] == pytest.approx(sign * 5e-9)
-    assert figures["final_hz"] / 1e6 == pytest.approx(748.2, abs=1e-3)
+    assert figures["target_hz"] / 1e6 == pytest.approx(748.5, abs=1e-3)
 
 
 def test_lock_slower_loop_locks_later():
-    fast = loop.lock_figures(*synthetic_run(tau_cycles=5.0))["lock_us"]
-    slow = loop.lock_figures(*synthetic_run(tau_cycles=10.0))["lock_us"]
+    fast = loop.lock_figures(*synthetic_run(tau_cycles=5.0, k=[0.72]))["lock_us"]
+    slow = loop.lock_figures(*synthetic_run(tau_cycles=10.0, k=[0.72]))["lock_us"]
     assert slow > fast
 
 
-def test_no_lock_when_frequency_off():
-    ref, fb, vco, stop = synthetic_run(final_hz=loop.TARGET_HZ * (1 + 300e-6))
-    figures = loop.lock_figures(ref, fb, vco, stop)
+def test_no_lock_when_frequency_off_the_logic():
+    # A VCO at 0.72 fails against a logged k of mean 0.6, 400 ppm away
+    figures = loop.lock_figures(*synthetic_run(k=(1, 0, 1, 0, 1)))
     print(figures["reason"])
     assert figures["lock_us"] is None
     assert "ppm" in figures["reason"]
 
 
 def test_no_lock_when_run_too_short():
-    ref, fb, vco, stop = synthetic_run(stop=3.2e-6, tau_cycles=20.0)
-    assert loop.lock_figures(ref, fb, vco, stop)["lock_us"] is None
+    assert loop.lock_figures(*synthetic_run(stop=3.2e-6, tau_cycles=20.0, k=[0.72]))["lock_us"] is None
+
+
+def test_k_log_reads_and_rejects(tmp_path):
+    path = tmp_path / "k.txt"
+    path.write_text("23.1 0\n63.1 1\n103.1 -1\n")
+    times, values = loop.read_k_log(str(path))
+    assert times == pytest.approx([23.1e-9, 63.1e-9, 103.1e-9])
+    assert list(values) == [0, 1, -1]
+    for text in ["", "23.1 0\n63.1\n", "23.1 0\n13.1 1\n", "23.1 4\n", "23.1 x\n"]:
+        path.write_text(text)
+        with pytest.raises(loop.SimulationError):
+            loop.read_k_log(str(path))
+    with pytest.raises(loop.SimulationError):
+        loop.read_k_log(str(tmp_path / "none.txt"))
+
+
+def test_window_frequency():
+    edges = np.arange(200) / 748.2e6
+    assert loop.window_frequency(edges, 20e-9, 200e-9) == pytest.approx(748.2e6)
+    with pytest.raises(ValueError):
+        loop.window_frequency(edges, 1e-6, 2e-6)
 
 
 # Waveform files
@@ -217,6 +248,7 @@ def test_read_run_needs_power_file(tmp_path):
     edges.write_text("".join(" %g 0 0 0.84 0\n" % (n * 25e-12) for n in range(8)))
     with pytest.raises(ValueError):
         loop.read_run(str(edges), 1.8)
+    assert loop.read_run(str(edges), 1.8, power=False)["vctrl"][0] == pytest.approx(0.84)
     (tmp_path / "run_power.txt").write_text("".join(" %g -0.01\n" % (n * 25e-12) for n in range(8)))
     run = loop.read_run(str(edges), 1.8)
     assert len(run["current"]) == 8 and run["current"][0] == pytest.approx(-0.01)
@@ -248,3 +280,119 @@ def test_log_failures_fail(line):
 
 def test_clean_log_passes():
     assert loop.check_run_log("Circuit: isospan\nNo. of Data Rows : 160001\n") == []
+
+
+# Step count of the transistor run
+
+T_VCO = 1 / loop.TARGET_HZ
+
+
+def synthetic_clock(directions, periods=150):
+    """clk_div edges with the given steps by period index, fb on every 30th edge."""
+    widths = np.full(periods, T_VCO)
+    for index, direction in directions.items():
+        widths[index] = T_VCO * (1 - direction / 10)
+    clk = 10e-9 + np.concatenate(([0.0], np.cumsum(widths)))
+    expected = [(clk[i + 1] - 6 * T_VCO, d) for i, d in sorted(directions.items())]
+    vco = np.arange(0, clk[-1] + 5e-9, T_VCO)
+    return clk, clk[::30], vco, expected
+
+
+STEPS = {12: 1, 45: 1, 47: 1, 70: -1, 100: 1}
+
+
+def test_count_check_clean_run():
+    clk, fb, vco, expected = synthetic_clock(STEPS)
+    errors, per_fb, notes = loop_count.count_check(clk, fb, vco, expected)
+    print(per_fb, notes)
+    assert errors == 0
+    assert per_fb == [1, 2, -1, 1, 0]
+
+
+def test_count_check_finds_lost_and_swapped_steps():
+    clk, fb, vco, expected = synthetic_clock(STEPS)
+    lost = dict(STEPS)
+    del lost[45]
+    errors, _, notes = loop_count.count_check(*synthetic_clock(lost)[:3], expected)
+    print(notes)
+    assert errors >= 1
+    swapped = {**STEPS, 70: 1}
+    errors, _, _ = loop_count.count_check(*synthetic_clock(swapped)[:3], expected)
+    assert errors >= 1
+    extra = {**STEPS, 130: 1}
+    errors, _, _ = loop_count.count_check(*synthetic_clock(extra)[:3], expected)
+    assert errors == 1
+
+
+def test_count_check_finds_short_fb_period_and_late_step():
+    clk, fb, vco, expected = synthetic_clock(STEPS)
+    errors, _, notes = loop_count.count_check(clk, clk[[0, 30, 59, 89, 119]], vco, expected)
+    print(notes)
+    assert errors == 1
+    late = [(tick - 10 * T_VCO, d) for tick, d in expected]
+    errors, _, _ = loop_count.count_check(clk, fb, vco, late)
+    assert errors == len(late)
+
+
+def test_count_check_rejects_short_input():
+    clk, fb, vco, expected = synthetic_clock(STEPS)
+    with pytest.raises(ValueError):
+        loop_count.count_check(clk[:20], fb[:1], vco, expected)
+
+
+def test_step_directions():
+    assert loop_count.step_of((0, 0, 0), (0, 4, 1)) == 1
+    assert loop_count.step_of((0, 4, 1), (0, 4, 0)) == -1
+    assert loop_count.step_of((2, 1, 0), (2, 1, 0)) == 0
+    assert loop_count.step_of((0, 0, 0), (2, 0, 0)) is None
+
+
+def test_compensated_errors_remove_steps():
+    errors = np.zeros(4)
+    shifted = loop_count.compensated_errors(errors, [1, 0, 1], 1e-9, 0.5)
+    assert shifted == pytest.approx([0, 0.05e-9, 0, 0.05e-9])
+
+
+def test_sign_errors_in_both_orders():
+    assert loop_count.sign_errors([5e-9, 4e-9, 4.5e-9]) == 1
+    assert loop_count.sign_errors([5e-9, 4.5e-9, 4e-9]) == 0
+    assert loop_count.sign_errors([-5e-9, -4e-9, -3e-9]) == 0
+    assert loop_count.sign_errors([-3e-9, -4e-9, -5e-9]) == 2
+    assert loop_count.sign_errors([0.05e-9, 0.08e-9]) == 0
+    with pytest.raises(ValueError):
+        loop_count.sign_errors([5e-9])
+
+
+# Settling deck
+
+def test_phase_offsets_find_planted_lag():
+    period = T_VCO
+    planted = [0, 0, 3e-12, 0, 0, -2e-12, 0, 0, 0, 0]
+    edges = [np.arange(20) * period + i * period / 10 + planted[i] for i in range(10)]
+    offsets = loop_settle.phase_offsets(edges, period)
+    assert offsets == pytest.approx(planted, abs=1e-15)
+    with pytest.raises(ValueError):
+        loop_settle.phase_offsets(edges[:9], period)
+
+
+def settle_fit(**changes):
+    fit = {"vctrl": [0.7, 0.85, 1.0], "frequency": [712.5e6, 750e6, 787.5e6],
+           "offsets": [0.0] * 10, "fb_delay": 300e-12, "trim_code": 12}
+    fit.update(changes)
+    return fit
+
+
+def test_settle_deck_carries_fit():
+    text = loop_settle.settle_deck("h", "n", [], settle_fit(), 0.8428, 15e-9, 6e-6, "out.txt")
+    assert "cntl_array=[0.700000 0.850000 1.000000]" in text
+    assert "freq_array=[7.125000e+09 7.500000e+09 7.875000e+09]" in text
+    assert "xcp vdd_top 0 vref up upb dn dnb tie_lo tie_lo tie_hi tie_hi tie_lo tie_lo" in text
+    assert "rise_delay=300p" in text
+    assert ".ic v(vctrl)=0.842800" in text
+
+
+def test_settle_deck_rejects_bad_fit():
+    for change in [{"frequency": [787.5e6, 750e6, 712.5e6]}, {"offsets": [0.0] * 9},
+                   {"fb_delay": 5e-9}, {"vctrl": [0.7, 0.7, 1.0]}]:
+        with pytest.raises(ValueError):
+            loop_settle.settle_deck("h", "n", [], settle_fit(**change), 0.84, 15e-9, 6e-6, "o")

@@ -1,0 +1,191 @@
+"""Settling run and transistor run of the loop bench"""
+
+import json
+import os
+
+import numpy as np
+
+import logic_build
+import loop
+import loop_count
+import loop_settle
+import measure
+import ringsim
+
+POWER_WINDOW = 0.2e-6
+SIGN_CYCLES = 10
+DAC_DELAY = 25e-12
+PHASE_STOP = 12e-9
+PHASE_STEP = 10e-12
+
+
+def write_records(path, run, corner, ref_edges, errors, vctrl, k_times, k_values, band, code):
+    """Per-cycle records that the model comparison starts from."""
+    with open(path, "w") as handle:
+        json.dump({
+            "run": run,
+            "corner": corner,
+            "ref_edges_s": [float(x) for x in ref_edges],
+            "phase_errors_s": [float(x) for x in errors],
+            "initial_vctrl_v": float(vctrl),
+            "k_times_s": [float(x) for x in k_times],
+            "k_values": [int(x) for x in k_values],
+            "band": int(band),
+            "trim_code": int(code),
+            "step_s": loop.INITIAL_ERROR,
+        }, handle, indent=1)
+    print("%s: records in %s" % (run, os.path.basename(path)), flush=True)
+
+
+def transistor_run(env, deck, lock_v, ref_delay, stop):
+    """Every block on transistors from lock with the reference stepped 5 ns ahead."""
+    folder, vdd = env["dir"], env["vdd"]
+    print("transistor: %.2f us from %.4f V with the reference stepped %.1f ns ahead"
+          % (stop * 1e6, lock_v, loop.INITIAL_ERROR * 1e9), flush=True)
+    before = loop.cpu_seconds()
+    data = os.path.join(folder, "loop_transistor.txt")
+    run_path = os.path.join(folder, "loop_transistor.sp")
+    loop.run_deck(run_path, deck(lock_v, stop, data, ref_delay=ref_delay, waves=loop.COUNT_WAVES),
+                  "transistor")
+    minutes = (loop.cpu_seconds() - before) / 60
+    run = loop.read_run(data, vdd, loop.COUNT_WAVES)
+    k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_transistor_k.txt"))
+    print("transistor: %.1f CPU minutes" % minutes, flush=True)
+
+    # Replay the selects against the reference logic
+    t, waves = run["t"], run["waves"]
+    mismatches, expected, ticks = loop_count.replay(
+        t, waves, vdd, logic_build.LOOP_FRACTION, logic_build.LOOP_INTEGER_PART, loop.RESET_RELEASE)
+    for edge, observed, wanted in mismatches[:5]:
+        print("transistor: tick at %.2f ns gave se so odd_req %s, the logic %s"
+              % (edge * 1e9, observed, wanted))
+    print("transistor: %d tick edges replayed, %d mismatches, %d steps asked"
+          % (ticks, len(mismatches), len(expected)), flush=True)
+
+    # Count clk_div against the steps
+    clk = measure.crossings(t, waves["xdut.clk_div"], vdd / 2, "rise")
+    errors_count, per_fb, notes = loop_count.count_check(clk, run["fb"], run["vco"], expected)
+    for note in notes[:5]:
+        print("transistor: %s" % note)
+    logged = int(np.sum(k_values))
+    print("transistor: steps per fb period %s, the logic logged k %s"
+          % (per_fb, list(map(int, k_values))), flush=True)
+
+    # Judge the correction over ten cycles
+    errors = measure.phase_errors(run["ref"], run["fb"])
+    period = np.median(np.diff(run["vco"]))
+    compensated = loop_count.compensated_errors(errors, per_fb, period, loop.K_MEAN)
+    judged = compensated[:SIGN_CYCLES + 1]
+    judged = judged[np.isfinite(judged)]
+    signs = loop_count.sign_errors(judged)
+    print("transistor: phase error %s ns"
+          % " ".join("%.3f" % (e * 1e9) for e in errors[:SIGN_CYCLES + 1]))
+    print("transistor: without the logic's steps %s ns"
+          % " ".join("%.3f" % (e * 1e9) for e in judged), flush=True)
+
+    # Power over the last stretch of the run
+    t_end = t[-1]
+    power = measure.supply_power(run["t_power"], run["current"], vdd, t_end - POWER_WINDOW, t_end,
+                                 spice_sign=True)
+    print("transistor: count errors, correction sign and power of the ten transistor cycles")
+    print("count_errors = %d" % (errors_count + len(mismatches)))
+    print("correction_sign_errors = %d" % signs)
+    print("power_mw = %.3f" % (power * 1e3))
+    print("transistor_error_last_ns = %.3f" % (judged[-1] * 1e9))
+    print("transistor_cpu_minutes = %.1f" % minutes, flush=True)
+    print("transistor: %d steps over the run, the logic asked %d" % (sum(per_fb), logged))
+    records = os.path.join(folder, "loop_transistor_records.json")
+    write_records(records, "transistor", env["corner"], run["ref"], errors, lock_v, k_times,
+                  k_values, deck.band, deck.code)
+    return records
+
+
+def phase_fit(env, deck):
+    """Phase offsets of the chosen band near its lock point."""
+    t, waves, _ = ringsim.phases(env["header"], env["netlist"], env["dir"], env["temp"], env["vdd"],
+                                 deck.band, deck.ring_vctrl, PHASE_STOP, PHASE_STEP, tag="loop_phases")
+    edges = []
+    for wave in waves:
+        rising = measure.crossings(t, wave, env["vdd"] / 2, "rise")
+        edges.append(rising[rising > PHASE_STOP / 3])
+    period = np.median(np.diff(edges[0]))
+    offsets = loop_settle.phase_offsets(edges, period)
+    print("settle: phase offsets %s ps" % " ".join("%.1f" % (o * 1e12) for o in offsets), flush=True)
+    return offsets
+
+
+def settling_run(env, deck, fb_delay, buffer_delay, stop):
+    """Transistor bias, PFD, pump and filter with the fitted oscillator and dividers."""
+    folder, vdd = env["dir"], env["vdd"]
+    offsets = phase_fit(env, deck)
+    fit = {"vctrl": deck.grid, "frequency": deck.curve, "offsets": offsets,
+           "fb_delay": max(1e-12, fb_delay - buffer_delay - DAC_DELAY), "trim_code": deck.code}
+    logic_lines = deck.logic_lines
+
+    def deck_text(ref_delay, length, data):
+        return loop_settle.settle_deck(env["header"], env["netlist"], logic_lines, fit,
+                                       deck.ring_vctrl, ref_delay, length, data)
+
+    # Find the first fb edge
+    data = os.path.join(folder, "loop_settle_pre.txt")
+    loop.run_deck(os.path.join(folder, "loop_settle_pre.sp"),
+                  deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data), "settle")
+    pre = loop.read_run(data, vdd, power=False)
+    try:
+        ref_delay, fb_first, _ = loop.reference_delay(pre["ref"], pre["fb"])
+    except ValueError as error:
+        raise loop.SimulationError("settling pre-run: %s" % error) from None
+
+    # Run from the preset with the reference 5 ns ahead
+    print("settle: %.1f us from %.4f V, first fb edge at %.2f ns"
+          % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
+    before = loop.cpu_seconds()
+    data = os.path.join(folder, "loop_settle.txt")
+    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle")
+    minutes = (loop.cpu_seconds() - before) / 60
+    run = loop.read_run(data, vdd, power=False)
+    k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
+
+    # Judge lock by the rule
+    t_end = run["t"][-1]
+    figures = loop.lock_figures(run["ref"], run["fb"], run["vco"], t_end, k_times, k_values)
+    errors = figures["errors"]
+    loop.plot_lock(os.path.join(folder, "settle_%s.png" % env["corner"]), run["ref"], errors,
+                   run["t"], run["vctrl"], "isospan settling run at %s" % env["corner"])
+    valid = errors[np.isfinite(errors)]
+    print("settle: phase error first %.3f ns, last %.3f ns, %.1f CPU minutes"
+          % (valid[0] * 1e9, valid[-1] * 1e9, minutes))
+    print("settle: final %.4f MHz against %.4f MHz from the logic's k"
+          % (figures["final_hz"] / 1e6, figures["target_hz"] / 1e6))
+    print("settle: lock time by the lock rule, fitted oscillator and dividers, transistor pump")
+    if figures["lock_us"] is not None:
+        print("lock_us = %.3f" % figures["lock_us"])
+    else:
+        print("settle: no lock, %s" % figures["reason"])
+    print("settle_cpu_minutes = %.1f" % minutes, flush=True)
+    records = os.path.join(folder, "loop_settle_records.json")
+    write_records(records, "settle", env["corner"], run["ref"], errors, deck.ring_vctrl, k_times,
+                  k_values, deck.band, deck.code)
+    return records
+
+
+def compare_model(records):
+    """Model against both runs, or a note when the model offers no comparison."""
+    try:
+        from model import compare
+    except ImportError:
+        print("model: no comparison function in model/, model_error_pct not printed", flush=True)
+        return
+    result = compare.model_error(records)
+    print("model: crossover %.3f MHz, zero %.1f kHz"
+          % (result["crossover_hz"] / 1e6, result["zero_hz"] / 1e3))
+    print("model_error_pct = %.2f" % result["error_pct"], flush=True)
+
+
+def two_runs(env, deck, stop, settle_stop):
+    """Transistor run from lock and settling run, then the model comparison."""
+    lock_v, _ = loop.deck_presets(env, deck)
+    ref_delay, fb_delay, buffer_delay = loop.first_fb(env, deck, lock_v)
+    records = [transistor_run(env, deck, lock_v, ref_delay, stop)]
+    records.insert(0, settling_run(env, deck, fb_delay, buffer_delay, settle_stop))
+    compare_model(records)
