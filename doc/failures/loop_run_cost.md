@@ -12,4 +12,4 @@ The lock itself was slowed by a lost first reference edge (see the note on the f
 
 ## Fix
 
-Not fixed yet. The loop bench in sign-off now runs ten reference cycles of the whole transistor loop at every corner (`--stop-us 0.4`) and prints the phase error at the start and at the end and the change of vctrl, without a lock time. The 6 µs lock run is `make loop` (bench `loop_full`), with KLU. The rows on lock and power stay pending until either the deck runs fast enough or the two-run substitute of the specification (a settling run with behavioural oscillator and dividers fitted at the corner, and ten transistor cycles started in lock) is built. A preset search that measures the ring with the mux as its load should bring the preset within a few millivolts.
+The loop bench now makes the two runs that stand in for the whole loop. The settling run keeps bias, PFD, pump and filter on transistors and replaces the ring, mux and divider by XSPICE models fitted at the corner, so 6 µs cost about 3.5 CPU minutes at tt. The transistor run keeps every block on transistors for ten reference cycles from lock. The presets of both come from the loop deck itself: two 60 ns runs with the reference and rstb held low give the lock voltage, which at tt lay 18.6 mV above the ring bench's (0.8438 V against 0.8252 V). `make loop` keeps the whole run, from the deck's lock voltage less the charge of the 5 ns lead, outside CI.
