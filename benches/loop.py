@@ -14,10 +14,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
-import logic_build
-import measure
-import ringsim
-from model import trim
+
+# Import the model package first, since ringsim puts benches/ ahead of the root
+# and the model bench's model.py would then hide it.
+from model import trim  # noqa: E402
+import logic_build  # noqa: E402
+import measure  # noqa: E402
+import ringsim  # noqa: E402
 
 FREF = 25e6
 MODULUS = 30

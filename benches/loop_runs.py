@@ -1,5 +1,6 @@
 """Settling run and transistor run of the loop bench"""
 
+import importlib.util
 import json
 import os
 
@@ -19,20 +20,36 @@ PHASE_STOP = 12e-9
 PHASE_STEP = 10e-12
 
 
-def write_records(path, run, corner, ref_edges, errors, vctrl, k_times, k_values, band, code):
+def cycle_k(fb_edges, count, k_times, k_values):
+    """k taken by the logic in each fb period, 0 before its first entry."""
+    fb = np.asarray(fb_edges, dtype=float)
+    k = np.zeros(count, dtype=int)
+    period = np.searchsorted(fb, np.asarray(k_times, dtype=float), side="right") - 1
+    for index, value in zip(period, k_values):
+        if 0 <= index < count:
+            k[index] += int(value)
+    return k
+
+
+def write_records(path, run, corner, ref_edges, fb_edges, errors, vctrl, k_times, k_values,
+                  band, code):
     """Per-cycle records that the model comparison starts from."""
+    keep = np.isfinite(errors)
+    ref = np.asarray(ref_edges)[keep]
     with open(path, "w") as handle:
         json.dump({
             "run": run,
             "corner": corner,
-            "ref_edges_s": [float(x) for x in ref_edges],
-            "phase_errors_s": [float(x) for x in errors],
-            "initial_vctrl_v": float(vctrl),
-            "k_times_s": [float(x) for x in k_times],
+            "ref_times": [float(x) for x in ref],
+            "phase_errors": [float(x) for x in np.asarray(errors)[keep]],
+            "vctrl": float(vctrl),
+            "vc1": float(vctrl),
+            "k": [int(x) for x in cycle_k(fb_edges, len(errors), k_times, k_values)[keep]],
+            "k_times": [float(x) for x in k_times],
             "k_values": [int(x) for x in k_values],
             "band": int(band),
             "trim_code": int(code),
-            "step_s": loop.INITIAL_ERROR,
+            "step": loop.INITIAL_ERROR,
         }, handle, indent=1)
     print("%s: records in %s" % (run, os.path.basename(path)), flush=True)
 
@@ -95,8 +112,8 @@ def transistor_run(env, deck, lock_v, ref_delay, stop):
     print("transistor_cpu_minutes = %.1f" % minutes, flush=True)
     print("transistor: %d steps over the run, the logic asked %d" % (sum(per_fb), logged))
     records = os.path.join(folder, "loop_transistor_records.json")
-    write_records(records, "transistor", env["corner"], run["ref"], errors, lock_v, k_times,
-                  k_values, deck.band, deck.code)
+    write_records(records, "transistor", env["corner"], run["ref"], run["fb"], errors, lock_v,
+                  k_times, k_values, deck.band, deck.code)
     return records
 
 
@@ -164,22 +181,48 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
         print("settle: no lock, %s" % figures["reason"])
     print("settle_cpu_minutes = %.1f" % minutes, flush=True)
     records = os.path.join(folder, "loop_settle_records.json")
-    write_records(records, "settle", env["corner"], run["ref"], errors, deck.ring_vctrl, k_times,
-                  k_values, deck.band, deck.code)
+    write_records(records, "settle", env["corner"], run["ref"], run["fb"], errors, deck.ring_vctrl,
+                  k_times, k_values, deck.band, deck.code)
     return records
 
 
-def compare_model(records):
-    """Model against both runs, or a note when the model offers no comparison."""
-    try:
-        from model import compare
-    except ImportError:
-        print("model: no comparison function in model/, model_error_pct not printed", flush=True)
-        return
-    result = compare.model_error(records)
-    print("model: crossover %.3f MHz, zero %.1f kHz"
-          % (result["crossover_hz"] / 1e6, result["zero_hz"] / 1e3))
-    print("model_error_pct = %.2f" % result["error_pct"], flush=True)
+def model_params(env):
+    """The model's parameters at the corner, committed or fitted here."""
+    from model.params import LoopParams
+    committed = os.path.join(loop.ROOT, "model", "corners", "%s.json" % env["corner"])
+    if os.path.isfile(committed):
+        print("model: parameters of model/corners/%s.json" % env["corner"], flush=True)
+        return LoopParams.from_json(committed)
+
+    # Fit at the corner with the model bench
+    print("model: no committed parameters at %s, fitting them" % env["corner"], flush=True)
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(loop.HERE, "model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.fit(dict(env, dir=os.path.join(env["dir"], "model_fit")))
+
+
+def compare_model(env, records):
+    """Model against both runs from the same state, the larger difference counting."""
+    from model import compare
+    params = model_params(env)
+    worst = None
+    for path in records:
+        with open(path) as handle:
+            record = json.load(handle)
+
+        # Start the model in lock at the target, as both runs start
+        record["vctrl"] = record["vc1"] = params.lock_vctrl(target=loop.TARGET_HZ,
+                                                            band=record["band"])
+        result = compare.compare(record, params)
+        print("model: against the %s run %.2f %% of the step, worst at cycle %d of %d"
+              % (record["run"], result["error_pct"], result["worst_cycle"],
+                 len(record["phase_errors"])), flush=True)
+        if worst is None or result["error_pct"] > worst["error_pct"]:
+            worst = result
+    print("model: fitted crossover %.1f kHz, zero %.1f kHz"
+          % (worst["crossover_hz"] / 1e3, worst["zero_hz"] / 1e3))
+    print("model_error_pct = %.2f" % worst["error_pct"], flush=True)
 
 
 def two_runs(env, deck, stop, settle_stop):
@@ -188,4 +231,4 @@ def two_runs(env, deck, stop, settle_stop):
     ref_delay, fb_delay, buffer_delay = loop.first_fb(env, deck, lock_v)
     records = [transistor_run(env, deck, lock_v, ref_delay, stop)]
     records.insert(0, settling_run(env, deck, fb_delay, buffer_delay, settle_stop))
-    compare_model(records)
+    compare_model(env, records)
