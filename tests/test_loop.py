@@ -1,5 +1,6 @@
 """Loop bench presets and parsing"""
 
+import json
 import os
 import sys
 
@@ -11,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import loop
 import loop_behav_post
 import loop_count
+import loop_runs
 import loop_settle
 
 CASES = os.path.join(HERE, "cases")
@@ -396,3 +398,26 @@ def test_settle_deck_rejects_bad_fit():
                    {"fb_delay": 5e-9}, {"vctrl": [0.7, 0.7, 1.0]}]:
         with pytest.raises(ValueError):
             loop_settle.settle_deck("h", "n", [], settle_fit(**change), 0.84, 15e-9, 6e-6, "o")
+
+
+# Records for the model
+
+def test_cycle_k_places_each_entry_in_its_fb_period():
+    fb = 10e-9 + np.arange(6) * 40e-9
+    k = loop_runs.cycle_k(fb, 6, [75e-9, 115e-9, 190e-9], [2, -1, 3])
+    assert list(k) == [0, 2, -1, 0, 3, 0]
+    assert list(loop_runs.cycle_k(fb, 6, [5e-9], [1])) == [0] * 6
+
+
+def test_records_hold_what_the_model_reads(tmp_path):
+    ref = 20e-9 + np.arange(5) * 40e-9
+    errors = np.array([5e-9, 4e-9, np.nan, 2e-9, 1e-9])
+    path = str(tmp_path / "records.json")
+    loop_runs.write_records(path, "transistor", "tt", ref, ref + 1e-9, errors, 0.8438,
+                            [70e-9], [2], 3, 7)
+    record = json.load(open(path))
+    assert record["ref_times"] == pytest.approx(list(np.delete(ref, 2)))
+    assert record["phase_errors"] == pytest.approx([5e-9, 4e-9, 2e-9, 1e-9])
+    assert record["k"] == [0, 2, 0, 0]
+    assert record["vctrl"] == record["vc1"] == pytest.approx(0.8438)
+    assert (record["band"], record["trim_code"], record["step"]) == (3, 7, 5e-9)

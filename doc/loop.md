@@ -1,0 +1,59 @@
+# Loop bench
+
+The loop bench closes the isospan loop at one corner and judges lock, the step count of the phase selection, the sign of the correction, power and the agreement of the model. The whole transistor loop costs about 20 CPU minutes a simulated microsecond, so the bench makes two shorter runs that together stand in for one long run. `make loop` keeps the long run outside CI.
+
+## Presets
+
+Every run starts from the band and trim code that the logic would reach. The bench measures the ring alone at the eight bands on the mid tap, keeps the band by the search rule, measures that band on the control grid, and takes the trim code from the frequencies at the 0.70 V and 1.00 V taps (scaled by vdd/1.8) with the shared rule in `model/trim.py`.
+
+The ring inside the loop runs slower than the ring alone, because the mux loads its phases and the deck's supply differs. The lock voltage is therefore measured in the loop deck itself. Two 60 ns runs hold the reference and rstb low, start the filter 15 mV below and above the ring's own lock voltage, and read the frequency of p0 over the last 40 ns. The lock voltage for 25 MHz × (30 − 0.072) lies on the line through the two points.
+
+## Settling run
+
+The settling run keeps bias, pfd, cp and lpf as transistors and replaces the ring, mux and div30 by XSPICE models fitted at the corner.
+
+| Part | Model | Fitted from |
+|---|---|---|
+| ring | `d_osc` at ten times the VCO frequency and a five-stage Johnson counter | the chosen band's f(vctrl) on the control grid, and the phase offsets of a 12 ns ring run at the lock voltage |
+| mux | 5:1 lookup tables, odd_req captured at strobe and retimed while both outputs are low | the mux cell's select rules |
+| div30 | `d_fdiv` for tick, strobe and fb | the fb delay behind p0 in the transistor pre-run, less the kit buffer and the bridge |
+| logic | mash2 and step_ctrl in Icarus through d_cosim | the RTL |
+
+The reference and fb reach the PFD through `sky130_fd_sc_hd__buf_4`. The filter starts at the band's lock voltage and the reference leads the first fb edge by 5 ns. The run lasts 6 µs and gives `lock_us`.
+
+## Transistor run
+
+The transistor run keeps every block as transistors with the logic acting. The filter starts at the lock voltage measured in the deck, the ring starts from a travelling edge and the PFD from its idle state. A 70 ns pre-run finds the first fb edge, and the reference is placed 5 ns ahead of it, which steps the reference phase from lock. The run lasts ten reference cycles (0.4 µs).
+
+The bench replays tick, se, so and odd_req against the reference model of the step logic (`tests/logic_reference.py`) and checks clk_div against the logic's step sequence. Every fb period must hold 30 clk_div edges, every clk_div period must be T, 0.9 T or 1.1 T, and each step the logic asks for must reach clk_div, with its sign, within 12 VCO periods of its tick. The correction is judged on the phase error with the logic's steps taken out, since each step moves fb by T/10 and the loop did not cause it.
+
+## Lock rule
+
+`lock_us` is the time from the first reference edge to the first edge after which every phase error stays within ±0.5 ns of its mean over the last 2 µs. At least 3 µs of run must follow that edge, and the mean VCO frequency over the last 2 µs must lie within 100 ppm of 25 MHz × (30 − k/10), with k the mean of the values that the logic itself took over the same cycles. The co-simulation top writes each k as the step controller takes it to `logic_k.txt` in the run folder, and a step is counted one reference period after its entry. The MASH's mean over 50 cycles differs from 0.72 by up to one step, which is why the logged k, not 0.72, sets the target. The figure is not printed when the loop did not lock.
+
+## Model comparison
+
+Both runs write their per-cycle records (`loop_settle_records.json`, `loop_transistor_records.json`) with the reference edge times, the phase errors, the initial vctrl, the k of each fb period, the band and the trim code. `model.compare.compare` starts the model in lock at the same target and steps it through the same reference edges. `model_error_pct` is the larger of the two largest differences, as a share of the 5 ns step. The model's parameters come from `model/corners/` when they are committed for the corner, and are otherwise fitted by the model bench inside the run.
+
+## Figures
+
+| Figure | Run | Meaning |
+|---|---|---|
+| `lock_us` | settling | lock time by the lock rule |
+| `count_errors` | transistor | select mismatches against the reference logic, fb periods without 30 clk_div edges, and lost, extra, late or wrong-sign steps |
+| `correction_sign_errors` | transistor | cycles in which the phase error, steps taken out, moves away from zero while above 0.1 ns |
+| `power_mw` | transistor | supply power of the loop over its last 0.2 µs, each phase loaded by 30 fF |
+| `model_error_pct` | both | model against the two runs |
+| `full_lock_us` | whole run | lock time of `make loop` |
+
+## Running it
+
+To run the bench at one corner, use:
+
+    signoff sim signoff/isospan.toml loop --corner tt
+
+To run the whole transistor loop from preset codes and write `doc/plots/lock_tt.png`, use:
+
+    make loop CORNER=tt
+
+The whole run starts the filter below the deck's lock voltage by the charge that the 5 ns lead will pump, fref × 5 ns × 30 / (Kvco × R × (C1 + C2)), with Kvco measured in the deck. It takes about two CPU hours.
