@@ -50,8 +50,11 @@ PRESET_SPREAD = 0.015
 # The Icarus shim reports a backward step when ngspice rejects a time step
 # after tick reached the logic. Steps of a few ps are harmless to a logic
 # that acts a divider cycle later, and the count check replays every tick.
+# The settling run allows 100 ps, a fifth of the mux window, because its
+# longer time steps give longer reversals and its k log is checked instead.
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!")
 MAX_REVERSAL = 20e-12
+MAX_SETTLE_REVERSAL = 100e-12
 FAILURE_MARKERS = ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN:  Timestep")
 
 PHASES = ["p%d" % i for i in range(10)]
@@ -383,10 +386,10 @@ def cosim_reversals(text):
     return [float(before) - float(after) for before, after in REVERSAL.findall(text)]
 
 
-def check_run_log(text):
+def check_run_log(text, max_reversal=MAX_REVERSAL):
     """Raise SimulationError on a failed run; return the co-simulation's backward steps."""
     reversals = cosim_reversals(text)
-    if reversals and max(reversals) > MAX_REVERSAL:
+    if reversals and max(reversals) > max_reversal:
         raise SimulationError("the logic co-simulation stepped back %.1f ps"
                               % (max(reversals) * 1e12))
     rest = REVERSAL.sub("", text)
@@ -400,7 +403,7 @@ def check_run_log(text):
     return reversals
 
 
-def run_deck(path, text, tag="loop"):
+def run_deck(path, text, tag="loop", max_reversal=MAX_REVERSAL):
     """Write and run one deck, raising SimulationError when it or the logic fails."""
     with open(path, "w") as handle:
         handle.write(text)
@@ -416,7 +419,7 @@ def run_deck(path, text, tag="loop"):
     if result.returncode != 0:
         raise SimulationError("ngspice exit %d on %s" % (result.returncode, path))
     try:
-        reversals = check_run_log(open(log, errors="replace").read())
+        reversals = check_run_log(open(log, errors="replace").read(), max_reversal)
     except SimulationError as error:
         raise SimulationError("%s, see %s" % (error, log)) from None
     if reversals:

@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "tests"))
 import measure
-from logic_reference import LoopLogic, active_phase
+from logic_reference import LoopLogic, Mash2, active_phase
 
 PHASES = 10
 MODULUS = 30
@@ -143,3 +143,22 @@ def sign_errors(errors, floor=0.1e-9):
         raise ValueError("the sign check needs two or more finite phase errors")
     magnitude = np.abs(errors)
     return int(np.count_nonzero((magnitude[1:] > magnitude[:-1]) & (magnitude[:-1] > floor)))
+
+
+def k_log_errors(times, values, fraction, integer_part, period, slack=3e-9):
+    """Entries of the k log that the modulator would not give, or one divider cycle apart.
+
+    A tick lost or doubled at a time reversal of the co-simulation shifts the
+    entries by a tick period (a third of the reference period) and breaks the
+    modulator's sequence.
+    """
+    times = np.asarray(times, dtype=float)
+    values = [int(v) for v in values]
+    if len(values) < 2:
+        raise ValueError("the k log needs two or more entries")
+    mash = Mash2()
+    expected = [0] + [mash.advance(fraction, integer_part) for _ in range(len(values) - 1)]
+    wrong = sum(1 for got, want in zip(values, expected) if got != want)
+    spacing = np.diff(times)
+    wrong += int(np.count_nonzero(np.abs(spacing - period) > slack))
+    return wrong

@@ -85,6 +85,10 @@ def transistor_run(env, deck, lock_v, ref_delay, stop):
     for note in notes[:5]:
         print("transistor: %s" % note)
     logged = int(np.sum(k_values))
+    wrong_k = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
+                                      logic_build.LOOP_INTEGER_PART, 1 / loop.FREF)
+    print("transistor: %d k values logged, %d off the modulator's sequence or spacing"
+          % (len(k_values), wrong_k), flush=True)
     print("transistor: steps per fb period %s, the logic logged k %s"
           % (per_fb, list(map(int, k_values))), flush=True)
 
@@ -105,7 +109,7 @@ def transistor_run(env, deck, lock_v, ref_delay, stop):
     power = measure.supply_power(run["t_power"], run["current"], vdd, t_end - POWER_WINDOW, t_end,
                                  spice_sign=True)
     print("transistor: count errors, correction sign and power of the ten transistor cycles")
-    print("count_errors = %d" % (errors_count + len(mismatches)))
+    print("count_errors = %d" % (errors_count + len(mismatches) + wrong_k))
     print("correction_sign_errors = %d" % signs)
     print("power_mw = %.3f" % (power * 1e3))
     print("transistor_error_last_ns = %.3f" % (judged[-1] * 1e9))
@@ -146,7 +150,7 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     # Find the first fb edge
     data = os.path.join(folder, "loop_settle_pre.txt")
     loop.run_deck(os.path.join(folder, "loop_settle_pre.sp"),
-                  deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data), "settle")
+                  deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data), "settle", loop.MAX_SETTLE_REVERSAL)
     pre = loop.read_run(data, vdd, power=False)
     try:
         ref_delay, fb_first, _ = loop.reference_delay(pre["ref"], pre["fb"])
@@ -158,10 +162,17 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
           % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
     before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_settle.txt")
-    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle")
+    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
+                  loop.MAX_SETTLE_REVERSAL)
     minutes = (loop.cpu_seconds() - before) / 60
     run = loop.read_run(data, vdd, power=False)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
+    wrong = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
+                                    logic_build.LOOP_INTEGER_PART, 1 / loop.FREF)
+    print("settle: %d k values logged, %d off the modulator's sequence or spacing"
+          % (len(k_values), wrong), flush=True)
+    if wrong:
+        raise loop.SimulationError("the settling run's logic lost or doubled a tick")
 
     # Judge lock by the rule
     t_end = run["t"][-1]
@@ -199,7 +210,13 @@ def model_params(env):
     spec = importlib.util.spec_from_file_location("model_bench", os.path.join(loop.HERE, "model.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    return bench.fit(dict(env, dir=os.path.join(env["dir"], "model_fit")))
+    fit_env = bench.pump.environment()
+    fit_env["dir"] = os.path.join(env["dir"], "model_fit")
+    os.makedirs(fit_env["dir"], exist_ok=True)
+    before = loop.cpu_seconds()
+    params = bench.fit(fit_env)
+    print("model: fit took %.1f CPU minutes" % ((loop.cpu_seconds() - before) / 60), flush=True)
+    return params
 
 
 def compare_model(env, records):

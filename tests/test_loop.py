@@ -421,3 +421,18 @@ def test_records_hold_what_the_model_reads(tmp_path):
     assert record["k"] == [0, 2, 0, 0]
     assert record["vctrl"] == record["vc1"] == pytest.approx(0.8438)
     assert (record["band"], record["trim_code"], record["step"]) == (3, 7, 5e-9)
+
+
+def test_k_log_errors_find_lost_tick():
+    sys.path.insert(0, os.path.join(HERE))
+    from logic_reference import Mash2
+    mash = Mash2()
+    values = [0] + [mash.advance(47186, 0) for _ in range(29)]
+    times = 60e-9 + np.arange(30) * 40e-9
+    assert loop_count.k_log_errors(times, values, 47186, 0, 40e-9) == 0
+    late = times.copy()
+    late[12:] += 13.3e-9
+    assert loop_count.k_log_errors(late, values, 47186, 0, 40e-9) == 1
+    assert loop_count.k_log_errors(np.delete(times, 5), values[:5] + values[6:], 47186, 0, 40e-9) > 0
+    with pytest.raises(ValueError):
+        loop_count.k_log_errors(times[:1], values[:1], 47186, 0, 40e-9)
