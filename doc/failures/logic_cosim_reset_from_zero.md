@@ -12,4 +12,4 @@ The Icarus shim of d_cosim sets every input to 0 when the simulation starts, bef
 
 The d_cosim top is now `logic_cosim_top` (`benches/logic_cosim_top.sv`), which holds loop_logic's rst_n high for the first picosecond. The falling edge at 1 ps resets every flop as the low level would. loop_logic and its modules keep no initial block. The co-simulation test deck now holds tick still through a reset that starts at time zero, and passes.
 
-A reset that is never asserted, with rstb high from time zero, still left the logic unknown with that top, because rst_n then had no falling edge either. The top now pulls the logic's reset low from 1 ps to 2 ns whatever rstb does, and rstb takes over after the pulse. The co-simulation test runs both cases, rstb held low through the first ticks and rstb high from time zero, and checks the selects and the k log against the reference logic.
+A reset that is never asserted, with rstb high from time zero, gives rst_n no falling edge either, so that top would still leave the logic unknown. The top now pulls the logic's reset low from 1 ps to 2 ns whatever rstb does, and rstb takes over after the pulse. The co-simulation test runs both cases, rstb held low through the first ticks and rstb high from time zero, and checks the selects and the k log against the reference logic.
