@@ -50,11 +50,12 @@ PRESET_SPREAD = 0.015
 # The Icarus shim reports a backward step when ngspice rejects a time step
 # after tick reached the logic. Steps of a few ps are harmless to a logic
 # that acts a divider cycle later, and the count check replays every tick.
-# The settling run allows 100 ps, a fifth of the mux window, because its
-# longer time steps give longer reversals and its k log is checked instead.
+# The settling run allows 500 ps, a tenth of the time from tick to strobe,
+# because its longer time steps give longer reversals and every entry of its
+# k log is checked against the modulator and the reference period instead.
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!")
 MAX_REVERSAL = 20e-12
-MAX_SETTLE_REVERSAL = 100e-12
+MAX_SETTLE_REVERSAL = 500e-12
 FAILURE_MARKERS = ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN:  Timestep")
 
 PHASES = ["p%d" % i for i in range(10)]
