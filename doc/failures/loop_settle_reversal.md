@@ -10,4 +10,4 @@ The settling deck allows time steps of up to 200 ps, because its oscillator and 
 
 ## Fix
 
-The settling run allows backward steps of up to 100 ps. In its place the bench checks the k log that the co-simulation top writes: every entry must follow the modulator's sequence and lie one reference period after the one before, within 3 ns. A tick lost or doubled at a reversal moves the entries by a tick period (13 ns) and fails the run. The transistor run keeps its 20 ps bound and checks its k log the same way.
+The settling run first allowed backward steps of up to 100 ps. At ff the next settling run then stopped on a step of 124.3 ps, after its ten transistor cycles had passed. The bound now is 500 ps, a tenth of the four VCO cycles (about 5 ns) from a tick edge to the strobe that captures odd_req, so a select that leaves Icarus that much late is still captured in its own cycle. In its place the bench checks the k log that the co-simulation top writes: every entry must follow the modulator's sequence and lie one reference period after the one before, within 3 ns. A tick lost or doubled at a reversal moves the entries by a tick period (13 ns) and fails the run. The transistor run keeps its 20 ps bound and checks its k log the same way.
