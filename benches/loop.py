@@ -1,7 +1,6 @@
 """Whole isospan loop"""
 
 import argparse
-import json
 import os
 import re
 import resource
@@ -592,13 +591,13 @@ def full_run(env, deck, stop):
     else:
         print("full: no lock, %s" % figures["reason"])
     print("full_cpu_minutes = %.1f" % minutes)
-    with open(os.path.join(folder, "loop_full_records.json"), "w") as handle:
-        json.dump({"run": "whole transistor loop", "corner": env["corner"],
-                   "ref_edges": list(map(float, run["ref"])),
-                   "phase_errors": [float(e) for e in errors],
-                   "initial_vctrl": preset, "k_times": list(map(float, k_times)),
-                   "k_values": list(map(int, k_values)), "band": deck.band,
-                   "trim_code": deck.code}, handle)
+
+    # Compare the model over the whole run
+    import loop_runs
+    records = os.path.join(folder, "loop_full_records.json")
+    loop_runs.write_records(records, "whole transistor", env["corner"], run["ref"], run["fb"], errors,
+                            preset, k_times, k_values, deck.band, deck.code)
+    loop_runs.compare_model(env, [records], offset=offset, name="full_model_error_pct")
 
 
 def main():

@@ -219,8 +219,11 @@ def model_params(env):
     return params
 
 
-def compare_model(env, records):
-    """Model against both runs from the same state, the larger difference counting."""
+def compare_model(env, records, offset=0.0, name="model_error_pct"):
+    """Model against the runs from the same state, the largest difference counting.
+
+    offset is the drop of the filter preset below the lock voltage.
+    """
     from model import compare
     params = model_params(env)
     worst = None
@@ -230,7 +233,7 @@ def compare_model(env, records):
 
         # Start the model in lock at the target, as both runs start
         record["vctrl"] = record["vc1"] = params.lock_vctrl(target=loop.TARGET_HZ,
-                                                            band=record["band"])
+                                                            band=record["band"]) - offset
         result = compare.compare(record, params)
         print("model: against the %s run %.2f %% of the step, worst at cycle %d of %d"
               % (record["run"], result["error_pct"], result["worst_cycle"],
@@ -239,7 +242,7 @@ def compare_model(env, records):
             worst = result
     print("model: fitted crossover %.1f kHz, zero %.1f kHz"
           % (worst["crossover_hz"] / 1e3, worst["zero_hz"] / 1e3))
-    print("model_error_pct = %.2f" % worst["error_pct"], flush=True)
+    print("%s = %.2f" % (name, worst["error_pct"]), flush=True)
 
 
 def two_runs(env, deck, stop, settle_stop):
