@@ -46,6 +46,26 @@ Both runs write their per-cycle records (`loop_settle_records.json`, `loop_trans
 | `model_error_pct` | both | model against the two runs |
 | `full_lock_us` | whole run | lock time of `make loop` |
 
+## Results
+
+The bench was run on the schematic netlists at each corner. The ring in these runs is the one on the loop branch.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim code | 3, 7 | 0, 13 | 7, 3 |
+| lock voltage in the deck (V) | 0.8438 | 0.7185 | 0.8821 |
+| ring alone at the same target (V) | 0.8251 | 0.6939 | 0.8675 |
+| `lock_us` (settling run) | 0.400 | 0.440 | see pending |
+| `count_errors` | 0 | 0 | 0 |
+| `correction_sign_errors` | 0 | 0 | 0 |
+| `power_mw` | 5.372 | 4.617 | 6.323 |
+| `model_error_pct` | 3.44 | 5.40 | see pending |
+| CPU minutes, whole bench | 16.9 | 23.5 | |
+
+At ss and ff no model parameters are committed, so the bench fits them in the run (5.8 CPU minutes at ss).
+
+`make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
+
 ## Running it
 
 To run the bench at one corner, use:
