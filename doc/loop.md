@@ -55,7 +55,7 @@ The bench was run on the schematic netlists at each corner. The ring in these ru
 | band, trim code | 3, 7 | 0, 13 | 7, 3 |
 | lock voltage in the deck (V) | 0.8438 | 0.7185 | 0.8821 |
 | ring alone at the same target (V) | 0.8251 | 0.6939 | 0.8675 |
-| `lock_us` (settling run) | 0.400 | 0.440 | see pending |
+| `lock_us` (settling run) | 0.400 | 0.440 | 1.080 |
 | `count_errors` | 0 | 0 | 0 |
 | `correction_sign_errors` | 0 | 0 | 0 |
 | `power_mw` | 5.372 | 4.617 | 6.323 |
