@@ -59,10 +59,10 @@ The bench was run on the schematic netlists at each corner. The ring in these ru
 | `count_errors` | 0 | 0 | 0 |
 | `correction_sign_errors` | 0 | 0 | 0 |
 | `power_mw` | 5.372 | 4.617 | 6.323 |
-| `model_error_pct` | 3.44 | 5.40 | see pending |
-| CPU minutes, whole bench | 16.9 | 23.5 | |
+| `model_error_pct` | 3.44 | 5.40 | 3.92 |
+| CPU minutes, whole bench | 16.9 | 23.5 | 29.0 |
 
-At ss and ff no model parameters are committed, so the bench fits them in the run (5.8 CPU minutes at ss).
+At ss and ff no model parameters are committed, so the bench fits them in the run (5.8 CPU minutes at ss and 7.3 at ff). That fit takes ff past the 25 CPU minutes planned for a corner, and committed parameters for ss and ff would bring both below it.
 
 `make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
 
