@@ -58,15 +58,19 @@ def main():
     mid = ringsim.mid_tap(vdd)
     codes = list(ringsim.CODES)
 
-    # Sweep every band at both temperature ends
-    print("vco: sweeping 8 bands at %g C and %g C, vdd %g V" % (temp, other, vdd), flush=True)
+    # Sweep every band at the bench's temperature
+    print("vco: sweeping 8 bands at %g C, vdd %g V" % (temp, vdd), flush=True)
     here = ringsim.curves(header, netlist, run_dir, temp, vdd, codes, vctrl, tag="here")
-    there = ringsim.curves(header, netlist, run_dir, other, vdd, codes, vctrl, tag="there")
 
     # Pick the band by the search rule
     mid_here = {code: at(vctrl, here[code], mid) for code in codes}
     band = ringsim.search_band(mid_here)
     print("vco: search keeps band %d (%.1f MHz at the mid tap)" % (band, mid_here[band] / 1e6), flush=True)
+
+    # Sweep the chosen band at the other temperature end
+    # Only the chosen band is read there, since the other end runs as a bench of its own.
+    print("vco: band %d at %g C" % (band, other), flush=True)
+    there = ringsim.curves(header, netlist, run_dir, other, vdd, [band], vctrl, tag="there")
 
     # Sweep the chosen band at the supply ends
     supplies = {vdd: here[band]}
@@ -81,7 +85,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["temp_c", "vdd_v", "band", "vctrl_v", "freq_mhz"])
         for t, table, supply in [(temp, here, vdd), (other, there, vdd)]:
-            for code in codes:
+            for code in sorted(table):
                 for v, f in zip(vctrl, table[code]):
                     writer.writerow([t, supply, code, "%.4f" % v, "%.3f" % (f / 1e6)])
         for supply, frequency in supplies.items():
@@ -147,11 +151,12 @@ def plot(path, vctrl, here, there, temp, other):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for code in sorted(here):
         line, = axis.plot(vctrl, here[code] / 1e6, marker=".", label="band %d" % code)
-        axis.plot(vctrl, there[code] / 1e6, linestyle="--", color=line.get_color())
+        if code in there:
+            axis.plot(vctrl, there[code] / 1e6, linestyle="--", color=line.get_color())
     axis.axhspan(720, 780, color="0.9")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("solid %g C, dashed %g C" % (temp, other))
+    axis.set_title("solid %g C, dashed %g C (chosen band)" % (temp, other))
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
