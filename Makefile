@@ -48,6 +48,14 @@ noise:
 	@mkdir -p doc/plots
 	cp build/signoff/isospan.sim.noise/spec/noise/$(CORNER)/phase_noise_$(CORNER).png doc/plots/phase_noise_$(CORNER).png
 
+# Tuning curves of the vco bench at one corner, 125 C solid and -40 C dashed
+# A missed row must not stop the plot, so the run's verdict is ignored here.
+.PHONY: tuning
+tuning:
+	-signoff sim signoff/isospan.toml vco --corner $(CORNER)
+	@mkdir -p doc/plots
+	cp build/signoff/isospan.sim.vco/spec/vco/$(CORNER)_temp_125/tuning.png doc/plots/tuning_$(CORNER).png
+
 # Logic bench: cocotb cases around the loop model and the reset test
 .PHONY: logic
 logic:

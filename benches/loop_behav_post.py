@@ -35,8 +35,9 @@ def main():
     if len(ref_edges) < 2 or len(fb_edges) < 2:
         raise ValueError("ref has %d and fb %d rising edges" % (len(ref_edges), len(fb_edges)))
 
-    # Judge lock
-    figures = loop.lock_figures(ref_edges, fb_edges, vco_edges, t[-1])
+    # Judge lock against the logic's own k
+    k_times, k_values = loop.read_k_log(os.path.join(folder, loop.K_LOG))
+    figures = loop.lock_figures(ref_edges, fb_edges, vco_edges, t[-1], k_times, k_values)
     print("behav: first phase error %.3f ns" % (figures["errors"][0] * 1e9), flush=True)
     if figures["lock_us"] is not None:
         print("lock_us = %.3f" % figures["lock_us"])

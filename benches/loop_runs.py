@@ -135,6 +135,9 @@ def phase_fit(env, deck):
     return offsets
 
 
+RETRY_MAX_STEP = 170e-12
+
+
 def settling_run(env, deck, fb_delay, buffer_delay, stop):
     """Transistor bias, PFD, pump and filter with the fitted oscillator and dividers."""
     folder, vdd = env["dir"], env["vdd"]
@@ -143,9 +146,9 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
            "fb_delay": max(1e-12, fb_delay - buffer_delay - DAC_DELAY), "trim_code": deck.code}
     logic_lines = deck.logic_lines
 
-    def deck_text(ref_delay, length, data):
+    def deck_text(ref_delay, length, data, max_step=loop_settle.SETTLE_MAX_STEP):
         return loop_settle.settle_deck(env["header"], env["netlist"], logic_lines, fit,
-                                       deck.ring_vctrl, ref_delay, length, data)
+                                       deck.ring_vctrl, ref_delay, length, data, max_step)
 
     # Find the first fb edge
     data = os.path.join(folder, "loop_settle_pre.txt")
@@ -162,8 +165,18 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
           % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
     before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_settle.txt")
-    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
-                  loop.MAX_SETTLE_REVERSAL)
+    try:
+        loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
+                      loop.MAX_SETTLE_REVERSAL)
+    except loop.SimulationError as error:
+        # Retry a stalled step once on another time grid
+        # A breakpoint of the reference source can meet an event of the
+        # XSPICE oscillator within a femtosecond and stall the step control.
+        if "Timestep too small" not in str(error):
+            raise
+        print("settle: %s; run again with a %.0f ps largest step" % (error, RETRY_MAX_STEP * 1e12), flush=True)
+        loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data, RETRY_MAX_STEP),
+                      "settle", loop.MAX_SETTLE_REVERSAL)
     minutes = (loop.cpu_seconds() - before) / 60
     run = loop.read_run(data, vdd, power=False)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))

@@ -46,7 +46,8 @@ def phase_offsets(edges_by_phase, period):
     return offsets
 
 
-def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file):
+def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file,
+                max_step=SETTLE_MAX_STEP):
     """Text of the settling deck.
 
     fit holds the band's table (vctrl, frequency), the phase offsets, the
@@ -180,7 +181,7 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "tran %g %g 0 %g" % (SETTLE_STEP, stop, SETTLE_MAX_STEP),
+        "tran %g %g 0 %g" % (SETTLE_STEP, stop, max_step),
         "rusage time",
         "linearize %s" % " ".join(WAVES),
         "wrdata %s %s" % (data_file, " ".join(WAVES)),

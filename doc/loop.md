@@ -33,7 +33,7 @@ The bench replays tick, se, so and odd_req against the reference model of the st
 
 ## Model comparison
 
-Both runs write their per-cycle records (`loop_settle_records.json`, `loop_transistor_records.json`) with the reference edge times, the phase errors, the initial vctrl, the k of each fb period, the band and the trim code. `model.compare.compare` starts the model in lock at the same target and steps it through the same reference edges. `model_error_pct` is the larger of the two largest differences, as a share of the 5 ns step. The model's parameters come from `model/corners/` when they are committed for the corner, and are otherwise fitted by the model bench inside the run.
+Both runs write their per-cycle records (`loop_settle_records.json`, `loop_transistor_records.json`) with the reference edge times, the phase errors, the initial vctrl, the k of each fb period, the band and the trim code. `model.compare.compare` starts the model in lock at the same target and steps it through the same reference edges. `model_error_pct` is the larger of the two largest differences, as a share of the 5 ns step. The model's parameters are fitted inside the run by the model bench's block simulations at the same corner, so the comparison never reads a stored fit.
 
 ## Figures
 
@@ -62,7 +62,7 @@ The bench was run on the schematic netlists at each corner. The ring in these ru
 | `model_error_pct` | 3.44 | 5.40 | 3.92 |
 | CPU minutes, whole bench | 16.9 | 23.5 | 29.0 |
 
-At ss and ff no model parameters are committed, so the bench fits them in the run (5.8 CPU minutes at ss and 7.3 at ff). That fit takes ff past the 25 CPU minutes planned for a corner, and committed parameters for ss and ff would bring both below it.
+At ss and ff the bench fitted the model's parameters in the run (5.8 CPU minutes at ss and 7.3 at ff), which takes ff past the 25 CPU minutes planned for a corner. The bench now fits them at every corner, tt included.
 
 `make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
 

@@ -8,7 +8,7 @@ The step logic turns a mean k into single phase steps of clk_div. It runs on `ti
 | `rtl/step_ctrl.sv` | step_ctrl | tick counter, step spacing, idle select and parity request |
 | `rtl/reset_sync.sv` | reset_sync | two-flop reset synchroniser on tick |
 | `rtl/loop_logic.sv` | loop_logic | top of the step logic, with k set by parameters |
-| `benches/logic_cosim_top.sv` | logic_cosim_top | d_cosim top around loop_logic, with a reset edge at 1 ps |
+| `benches/logic_cosim_top.sv` | logic_cosim_top | d_cosim top around loop_logic, with its own reset pulse and a log of k |
 | `benches/logic_cosim.spice` | logic_cosim | bridges, d_cosim instance and kit output buffers |
 | `benches/logic_build.py` | | compiles loop_logic and gives the deck lines |
 
@@ -89,7 +89,7 @@ The parameters are set at compile time (`iverilog -P` on the d_cosim top, which 
 
 `logic_cosim` has the ports `vdd vss tick rstb se0 se1 se2 so0 so1 so2 odd_req`. Its inputs are sensed by an adc_bridge, loop_logic runs in d_cosim on Icarus, and a dac_bridge feeds one kit buffer (`sky130_fd_sc_hd__buf_2`) for each output. The buffers, not the bridges, drive the mux inputs.
 
-The d_cosim top is `logic_cosim_top`, which has the ports and parameters of loop_logic and holds its rst_n high for the first picosecond. The Icarus shim sets its inputs before any flop waits for an edge and then passes only changes, so a rstb held low from time zero would give the flops no falling edge. In the loop the divider holds tick still during reset, so no clock edge would reset them either. The edge at 1 ps resets every flop as the low level does in silicon, and the RTL keeps no initial block.
+The d_cosim top is `logic_cosim_top`, which has the ports and parameters of loop_logic. It pulls rst_n low itself from 1 ps to 2 ns, whatever rstb does, and rstb takes over after that. The Icarus shim sets its inputs before any flop waits for an edge and then passes only changes, so a rstb held at one level from time zero would give the flops no edge, and in the loop the divider holds tick still during reset. The pulse resets every flop as the low level does in silicon, and the RTL keeps no initial block. The top also writes each k that the step controller takes to `logic_k.txt`, which the loop bench's lock rule reads.
 
 | Element | Model | Settings |
 |---|---|---|
