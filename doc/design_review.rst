@@ -5,6 +5,8 @@ The plan was reviewed before any circuit existed, from the requirements and the 
 
 A second reading of the plan later added three cases (R1 to R3 below). Nothing was simulated for that reading; each case was then checked against the design as it stands.
 
+The first transistor loop was then read block by block with its netlists, benches and waveforms and a few short simulations, which gave DR16 to DR30, and the changes to the plan were read once more, which gave DR31 to DR35. The statuses below come from the last whole sign-off run unless they name another run.
+
 Findings
 --------
 
@@ -23,61 +25,61 @@ Findings
      - Serious
      - The pump's unit current is vref across a res_high_po matched to the filter R, and vref and the calibration taps come from one vdd ladder, so R, bias and supply cancel in Kvco × Icp × R. The trim has 5 bits in 2.5 µA steps.
      - Model bench at ss and ff with Icp from the pump bench at the chosen code; logic case of the trim at 450 MHz/V and 1.71 V.
-     - ``pump.icp_ua`` is measured at every corner. The model bench and the logic case wait for the model and the logic bench.
+     - ``pump.icp_ua`` is measured at every corner. The model bench gives a bandwidth of 0.997 to 1.105 MHz after trim at tt, ss and ff (row ``bandwidth`` met), and the logic case of the trim at 450 MHz/V and 1.71 V gives the rule's code.
    * - DR2
      - The bias gave three taps but the pump had one vcal input, so the gain trim forced the mid tap twice and measured zero gain. The ladder's source impedance made the settling time constant about 13 µs.
      - Serious
      - A 3:1 selector in the bias cell under sel_lo and sel_hi, a ladder Thévenin resistance of at most 5 kΩ, and a 32 µs wait before each count.
      - Bench ``calsettle`` (bias, cp and lpf stepping mid, low and high, vctrl within 1 mV of each tap when the count starts); logic-bench check of the select sequence.
-     - Row ``cal_settle`` met at every corner and both temperature ends (worst 0.33 mV at ss, 125 °C). The logic-bench check waits for the sequencer.
+     - Row ``cal_settle`` met at every corner and both temperature ends. The logic bench checks the tap sequence mid, low, high with every count at least 32 µs after its tap change, in every cold start.
    * - DR3
      - With bands 10 % apart, a gain down to 150 MHz/V and 6 % drift, a band chosen at 125 °C needed vctrl below the 0.5 V window edge at −40 °C.
      - Serious
      - Bands at most 7 % apart, local gain 200 to 450 MHz/V over the window, drift at most 4 %, and the row ``band_hold`` on ``vco.hold_margin_v``.
      - ``vco.hold_margin_v`` at every corner and both temperature ends; a model run in ``make sweep`` that calibrates at 125 °C and ramps to −40 °C with SSC on.
-     - Row ``band_hold`` met at every corner and both temperature ends, with 1.7 mV of margin at ss and 125 °C. The sweep waits for the model.
+     - Row ``band_hold`` met at every corner and both temperature ends (least 1.7 mV at ss and 125 °C). The fix's own numbers are missed: the band step reaches 8.2 % and the drift 5.1 %, and the hold margin is below the 30 mV that DR32 asks (see DR17). The temperature ramp of ``make sweep`` is not built.
    * - DR4
      - Each spacing holds a stage delay and two buffer delays, and the row takes the largest of 200 values. The planned sigmas failed 12 ps with 16 to 21 % probability.
      - Serious
      - Pair sigma at most 2.6 ps (stage 2.0 ps, buffer 1.3 ps) and a nominal error of at most 1.5 ps.
      - Ring bench with 20 mismatch samples; a 200-sample run in ``make sweep``.
-     - Row ``phase_spacing`` met over 20 samples at tt (worst 7.4 ps). The 200-sample sweep waits for ``make sweep``.
+     - Row ``phase_spacing`` met over 20 samples at tt (worst 7.24 ps). The nominal error is within the 1.5 ps budget at tt and ff but reaches 1.95 ps at ss. The 200-sample run of ``make sweep`` is not built.
    * - DR5
      - The longest kit delay cell is 0.35 to 0.43 ns at ff while up or dn stays high for the SSC phase error plus the reset pulse, so 8 to 24 % of cycles read as failed and loss of lock was raised on a locked loop.
      - Serious
      - Four dlygate4sd3_1 in series (about 1.4 ns at ff), with the rule that the delay at ff exceeds the longest reset pulse, the SSC error and the setup time.
      - Logic-bench case with SSC at full depth for three profile periods, pulse widths from the model at ff.
-     - Waits for the lock detector and the logic bench.
+     - Logic bench case ``full_depth_ff`` passes: the longest pump pulse is 480 ps against the 1.4 ns chain, with no loss of lock over three profile periods.
    * - DR6
      - A 5:1 select that powers up with no phase chosen, or with the idle mux holding the complement of the active phase, stops clk_div or the retiming clock for good, so reset is never clocked in.
      - Serious
      - Select codes decoded so that every code picks one phase, an asynchronous reset of the select, parity and retiming flops released through a synchroniser on tick, and a reset state of p0 and p1 with even selected.
      - Bench ``muxstart`` (invalid code and complementary pair); the step_ctrl reset test with tick held still; the Icarus reset test and cocotb cases of the full logic.
-     - Rows ``mux_start`` and ``mux_start_count`` met at every corner and both temperature ends, and the step_ctrl reset test passes. The full logic tests wait for the logic bench.
+     - Rows ``mux_start`` and ``mux_start_count`` met at every corner and both temperature ends. The Icarus reset test of the whole logic (row ``logic_reset``) and the logic bench's cases from an invalid select and a complementary pair pass.
    * - DR7
      - odd_req, launched on tick, arrives 0.69 to 1.75 ns after a clk_div edge, so at some corner every step lands in the retiming flop's aperture and gives a runt or a lost edge.
      - Serious
      - Capture odd_req on clk_div at ``strobe``, four VCO cycles after tick, then retime on NOR(even, odd), with own TSPC flops fast enough for (0.9 − Dmax)T − 100 ps at ss.
      - Bench ``muxsweep``: odd_req arrival from 0 to 1.4 ns in 25 ps steps, every clk_div high and low time at least 0.35 T, exactly 30 edges per fb.
-     - Rows ``mux_pulse``, ``mux_edges_min``, ``mux_edges_max`` and ``mux_step_faults`` met at every corner and both temperature ends (least pulse 0.351 T at tt, −40 °C).
+     - Rows ``mux_pulse``, ``mux_edges_min``, ``mux_edges_max`` and ``mux_step_faults`` met at every corner and both temperature ends (least pulse 0.360 T at ff, −40 °C), with every arrival from 0 to 1.4 ns covered at 25 ps in one short run a corner.
    * - DR8
      - The loop bench repeated every block bench before a 25-minute transistor loop and overran the 30-minute run limit.
      - Serious
      - The loop bench runs only the block simulations it needs, the transistor run is about 6 µs, the bench sets ``minutes = 60``, and the two-run substitute of the specification is the fallback.
      - A whole timed ``signoff run``, with each bench's CPU time recorded in the README.
-     - Recorded in the README from the last whole run. The transistor loop costs about 20 CPU minutes a simulated µs, so the sign-off bench runs ten reference cycles and the 6 µs lock run is ``make loop``.
+     - The loop bench runs the specification's two runs at every corner (25.6 to 30.1 minutes a corner in the last whole run), and each bench's time from the last whole run is in the README.
    * - DR9
      - After SSC is turned off the first MASH accumulator keeps its residue, so ±1 step pairs go on.
      - Minor
      - Both accumulators are cleared on disable.
      - mash2 unit test (no step in 10,000 cycles after disable); cocotb case of the full logic.
-     - Unit test exists. The cocotb case waits for the logic bench.
+     - The mash2 unit test and the logic bench case ``ssc_off_no_step`` (no step in 10,000 reference cycles) pass.
    * - DR10
      - A depth of 2.0 or more gives k = 4, with only three ticks to place steps.
      - Minor
      - Depth is clamped below 2.0, and depth and period changes are taken at k = 0.
      - cocotb writes of all ones to depth and a period change mid-profile.
-     - Waits for the register block and the profile.
+     - The logic bench case ``depth_clamp_period_change`` passes (k peaks at 1.99994, the new period is taken at k = 0).
    * - DR11
      - A square-law starving device gives a local gain of 0.63 to 1.38 times the chord that the trim measures.
      - Minor
@@ -89,31 +91,151 @@ Findings
      - Minor
      - cal_fail outside 130 to 600 MHz/V.
      - Logic cases at 110 and 640 MHz/V expecting cal_fail.
-     - Waits for the sequencer and the logic bench.
+     - The logic bench cases ``gain_too_low`` and ``gain_too_high`` set cal_fail with the loop open.
    * - DR13
      - A PFD of kit flip-flops gives a reset pulse of about 0.55 ns at ss.
      - Minor
      - A budget of 150 to 500 ps at every corner, with own latches.
-     - ``pump.reset_ps`` at every corner.
-     - Row ``pfd_reset`` met (220 to 349 ps).
+     - ``pump.reset_min_ps`` and ``pump.reset_max_ps`` at every corner and both temperature ends.
+     - Rows ``pfd_reset_min`` and ``pfd_reset_max`` met at every corner and both temperature ends (217.5 to 348.5 ps).
    * - DR14
      - The mux window left out duty cycle and the NOR delay.
      - Minor
      - Budget against (0.9 − Dmax)T − 100 ps with Dmax from ``ring.duty``.
      - Bench ``muxsweep`` at ss.
-     - Row ``mux_retime`` met (least 132 ps at ss, 125 °C). The bench assumes a duty of 0.55, above the largest ``ring.duty`` of 0.510.
+     - Row ``mux_retime`` met at every corner and both temperature ends, with exactly the 100 ps limit left at ss and −40 °C. The sweep's phases run at a duty of 0.55, above the largest ``ring.duty`` of 0.510.
    * - DR15
      - The band search visits band 0, about 1.3 GHz at ff and −40 °C, and a divider that drops edges reads low and can win the closest-count search.
      - Minor
      - div30 and the mux work at the fastest band at 1.2 V at every corner.
      - Bench ``divfast`` at each corner.
      - Row ``div_fast`` met at every corner and both temperature ends, with clk_div at 1.45 GHz (tt), 1.3 GHz (ss) and 1.6 GHz (ff), above the fastest band at 1.2 V that the vco bench gives (1.07, 0.90 and 1.22 GHz).
+   * - DR16
+     - The ring's starving current includes currents mirrored from nbias, which moves the ring by about 3.5 GHz/V, and the bias cell's flicker gives about −71 dBc/Hz at 1 MHz and 190 ps rms against the 15 ps row.
+     - Serious
+     - Filter the offsets' nbias near 2 kHz, size the path's devices for flicker, and judge the path by its closed-loop integral.
+     - Model bench ``jitter_ps`` at tt by source, with the path's ∂f/∂V simulated and its ``.noise`` taken (bench ``noise``).
+     - Partly fixed. The estimate of the first ring gave 204.5 ps, and with the 2 kHz filter on the offsets it gives 63.6 ps, set by the flicker of the path's small mirrors. Row ``jitter`` missed and pending.
+   * - DR17
+     - The band plan has no margin for corners or for layout: ``band_hold`` met by 1.7 mV at ss and 125 °C, least gain 130 MHz/V, largest 594.5 MHz/V, drift 5.09 %, band step 8.2 %.
+     - Serious
+     - One law for offset and V-to-I, a coarse range ahead of the bank, ring wire loads from a floorplan sketch, and the hold budget of DR32.
+     - Every oscillator row at every corner and both temperature ends, with ``hold_margin_v`` of at least 30 mV (row ``band_hold_margin``).
+     - Open. A reworked ring with three range bits and 12 fF node loads met the band step and the largest gain but lost ``band_hold`` at ss and −40 °C through its supply pushing, so it was not taken. Rows ``vco_gain_min``, ``vco_gain_max``, ``vco_drift``, ``band_step`` and ``band_hold_margin`` stay pending with their figures.
+   * - DR18
+     - At fixed vctrl the ring moves by −261 to −381 MHz/V with vdd, so 1 mV of supply ripple at 25 MHz gives a −42 dBc spur.
+     - Serious
+     - A starving current that follows vdd in part.
+     - The vco bench prints the pushing at every corner and both temperature ends, held to ±50 MHz/V by an own row.
+     - Open. The present vco bench does not print the pushing (pending row ``vco_pushing``). The reworked ring's bench printed +413 to −183 MHz/V.
+   * - DR19
+     - The transistor loop costs 17 to 24 CPU minutes a simulated µs, so no lock evidence can close in CI.
+     - Serious
+     - The specification's two runs at every corner: a settling run with a fitted behavioural ring, mux and divider, and ten transistor cycles started in lock. ``make loop`` keeps the whole run.
+     - Loop bench at tt, ss and ff; ``make loop`` at tt, recorded.
+     - Rows ``lock_typical`` (0.40 µs) and ``power`` (5.39 mW) met at tt, and ``lock`` met at tt and ss (0.44 µs). In the last whole run the settling run at ff stopped on a stalled time step, and the bench now runs it again on another time grid when that happens. ``make loop`` at tt locked at 0.44 µs over a 5 µs run, 96.6 CPU minutes.
+   * - DR20
+     - Up pulses of 120 ps and dn pulses of 300 ps pass a row that judges only the wider pulse.
+     - Serious
+     - The narrower and the wider pulse as two figures.
+     - Pump bench rows ``pfd_reset_min`` and ``pfd_reset_max``, with unit tests in both orders.
+     - Met (217.5 to 348.5 ps).
+   * - DR21
+     - A non-finite sweep point is dropped, taken as 0 or read as 0 µs.
+     - Serious
+     - Any non-finite point fails its bench, and one wrdata reader serves every bench.
+     - Unit tests with a non-finite point in each position.
+     - Done for the pump, cpdc, calsettle, biasstart, mux and divider benches, with tests. The vco bench still computes its figures over the bands that oscillate (pending row ``vco_nonfinite``).
+   * - DR22
+     - A step is a fault only when a period is off by T/20, so steps 32 ps off and 27 ps of movement without a step would pass.
+     - Serious
+     - Rows on the step error and on the period movement without a step, and the model takes the measured mux delays.
+     - Mux sweep rows ``mux_step_error`` and ``mux_period_movement`` (at most 4 ps).
+     - ``mux_period_movement`` met. ``mux_step_error`` reads 4.07 ps at ss and −40 °C in a ``signoff sim`` run and stands pending. The model applies the mux path delays from a short mux run.
+   * - DR23
+     - With rstb high from time zero the co-simulated logic never resets and the loop runs with no steps.
+     - Serious
+     - The co-simulation top makes its own reset pulse, and the loop bench replays se, so, odd_req and tick against the reference model.
+     - Co-simulation case with rstb high from time zero; the count check of the ten transistor cycles.
+     - The case passes, and row ``loop_count`` is met at tt and ss (0 errors). At ff the ten transistor cycles gave 0 errors before the settling run stopped.
+   * - DR24
+     - Trimmed at one temperature end and run at the other, the bandwidth is 1.89 or 0.73 MHz at ff.
+     - Serious
+     - A gain that changes less with temperature, or a re-trim.
+     - Model bench ``bandwidth_other_end_mhz``, held to 0.7 to 1.4 MHz by an own row.
+     - Missed at ff (0.664 MHz), pending. Band 7 at ff falls from 441.5 to 299.9 MHz/V over temperature.
+   * - DR25
+     - The benches used different trim rules and the real tap voltages, so the supply did not cancel.
+     - Serious
+     - One rule on counts at the nominal tap spacing (count step × (8 + code) closest to 6144), used by the benches, the model and the logic.
+     - Unit test of the rule; the logic bench compares the RTL's code with it.
+     - The rule's tests pass, and every cold start of the logic bench gives the rule's band and code.
+   * - DR26
+     - The sign-off run cost about 350 core-minutes, 205 of them in the mux start and sweep benches.
+     - Serious
+     - A mux sweep that covers every arrival in one short run, early-stopping start cases, and the divider's margin sweep and the vco bench's repeated sweep out of the sign-off run.
+     - The whole ``.ci/run`` within 60 minutes on 8 cores, each bench's time recorded.
+     - The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The last whole ``.ci/run`` took 64 minutes on 8 cores, above the 60 planned (pending row ``ci_time``).
+   * - DR27
+     - The mux rows did not use the ring's worst duty, and the ring's duty was not measured at both temperature ends.
+     - Minor
+     - Phases with the worst duty in the mux sweep, and ring rows at both temperature ends.
+     - Mux sweep at a phase duty of 0.55; rows ``ring_duty`` and ``phase_spacing_ends`` at both ends.
+     - Met. The mux sweep's pilot sets the phases to a duty of 0.55 and fails if it misses by more than 0.004.
+   * - DR28
+     - A start case of the mux bench could not happen, since reset overrides its initial condition.
+     - Minor
+     - Reach the state or drop the case.
+     - Bench ``muxstart``.
+     - The complementary case is now reached by a backward step onto the odd side.
+   * - DR29
+     - Matching was not run for the pump.
+     - Minor
+     - Own rows with 20 mismatch samples on the pump match and the spur.
+     - Rows ``pump_match_mismatch`` and a spur sample run.
+     - ``pump_match_mismatch`` reads 12.8 % in the worst of 20 samples against 3 % and stands pending. The spur sample run is not built (pending row ``pump_spur_mismatch``).
+   * - DR30
+     - The review table marked DR3, DR4 and DR13 as met while their fixes' numbers were missed, a pending reason was stale, a build file was committed, and a plot came from a run no target makes.
+     - Minor
+     - Mend the records.
+     - None.
+     - The statuses above say what is missed, the build file is removed, and the plots are written by ``make loop``, ``make noise`` and the vco bench.
+   * - DR31
+     - A bias filter at 30 kHz still integrates to about 64 ps in the closed loop.
+     - Serious
+     - Judge the path by its closed-loop integral from 10 kHz, and filter near 2 kHz with the filter's noise counted and the sequencer waiting for it.
+     - Model bench jitter by source.
+     - The filter is at 2 kHz (4 MΩ, 20 pF), its resistor's noise is counted, and the sequencer waits 400 µs. Row ``jitter`` missed (see DR16).
+   * - DR32
+     - The hold budget failed at the supply ends.
+     - Serious
+     - Bands at most 5 % apart, drift at most 3 %, pushing at most ±50 MHz/V.
+     - ``hold_margin_v`` over every combination of temperature and supply ends, at least 30 mV.
+     - Own rows tightened to 5 % and 3 % and the 30 mV row added. All three are missed and pending (see DR17).
+   * - DR33
+     - Ten cycles cannot tell a loop gain 30 % low or a C1 three times too small.
+     - Serious
+     - ``model_error_pct`` is the larger of the comparisons with the settling run over its whole length and with the ten transistor cycles, with the fitted crossover and zero printed.
+     - Loop bench ``model_error_pct`` at tt, ss and ff.
+     - Row ``model_agreement`` met at tt (3.41 %) and ss (5.27 %), open at ff (see DR19). The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
+   * - DR34
+     - The MASH's mean over the last 2 µs differs from 0.72 by up to one step, so the lock rule could reject a locked loop.
+     - Serious
+     - The mean frequency is compared with the mean of 25 MHz × (30 − k/10) over the same cycles, with the logic's own k.
+     - Loop bench settling run; unit test of the rule with a known k sequence.
+     - The rule reads the k log that the co-simulation top writes, and its unit tests pass.
+   * - DR35
+     - Twenty mismatch samples of every bench that takes them came to about 440 core-minutes.
+     - Minor
+     - Mismatch samples simulate only what mismatch changes.
+     - The whole timed ``.ci/run``.
+     - The model's samples simulate only the phases and the mux paths. The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The last whole ``.ci/run`` took 64 minutes on 8 cores, above the 60 planned (pending row ``ci_time``).
    * - R1
      - The lock detector samples up and dn after the delayed reference edge only. With fb leading ref by more than that delay, dn has already been reset, so the cycle reads clean. A VCO held 0.9 % fast laps the reference every 112 cycles, so about 100 clean cycles in a row assert lock.
      - Serious
      - Also sample dn, delayed by the same chain, at the undelayed reference edge, and count a high as a failed cycle.
      - Logic case with the VCO held 0.9 % fast, expecting no lock.
-     - Waits for the lock detector.
+     - The lock detector also samples dn at the undelayed reference edge, and the logic bench case ``fast_vco_no_lock`` passes (longest clean run 11 cycles).
    * - R2
      - The chip starts at 1.71 V and the supply later rises to 1.89 V. At fixed vctrl a starved ring can lose about 9.5 % of its frequency, which with the search residual and the drift needs vctrl beyond the 1.2 V window edge.
      - Serious

@@ -16,35 +16,61 @@ isospan is a spread-spectrum clock generator for a SATA 1.5 Gb/s transceiver on 
    bias: beta multiplier, vdd ladder with vref and the calibration taps onto vcal
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads. The logic is synthesisable SystemVerilog in `rtl/`, and the transistor loop runs it in Icarus through ngspice's d_cosim. The block pages are `doc/ring.md`, `doc/phase_select.md` and `doc/step_logic.md`; the review of the plan and the test covering each finding are in `doc/design_review.rst`; each design failure met so far has a note in `doc/failures/`.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Results
 
-The figures below come from the last whole `signoff run` of `signoff/isospan.toml` on the schematic netlists (no layout is drawn yet), at tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs. Rows marked open stand in `signoff/pending` with their reason.
+The figures below come from the last whole `signoff run` of `signoff/isospan.toml`, made by `.ci/run` on a clean clone, on the schematic netlists (no layout is drawn yet). The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs, and "run" says which bench made it and whether it comes from the model or the schematic. Rows marked open stand in `signoff/pending` with their reason.
 
 | Row of the specification | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | 22.9 MHz | ss, 125 °C | vco bench, schematic | met |
 | Adjacent bands overlap (least overlap) | ≥ 0 MHz | 91.5 MHz | ss, 125 °C | vco bench, schematic | met |
-| Band holds 746.4 to 750 MHz at the other temperature end, supply 1.71 to 1.89 V, ±½ band step (margin) | ≥ 0 V | 0.0017 V | ss, 125 °C | vco bench, schematic | met, no margin |
-| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 7.4 ps | tt, sample 5 | ring bench, schematic | met |
+| Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | 1.7 mV | ss, 125 °C | vco bench, schematic | met, under the 30 mV the design aims at |
+| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 7.24 ps | tt, sample 6 | ring bench, schematic | met |
 | Adjacent-phase spacing error, nominal | ≤ 12 ps | 1.95 ps | ss | ring bench, schematic | met |
 | Reference spur, SSC off | ≤ −35 dBc (stretch −40) | −95.3 dBc | ss | pump bench, schematic | met |
-| Lock from preset codes with a 5 ns phase error | ≤ 10 µs | not measured | tt | loop bench, schematic | open |
-| Power of the locked loop, 30 fF on each phase | ≤ 30 mW | not measured | tt | loop bench, schematic | open |
-| Bandwidth, peaking, spread depth and period, SSC jitter, integrated jitter | see the specification | not measured | | model bench | open, no model yet |
-| Model against transistors on a phase step | ≤ 20 % | not measured | | loop bench | open, no model yet |
-| Logic bench, reset test, flow slack and violations | see the specification | not measured | | logic and flow benches | open, not built yet |
+| Bandwidth after trim | 0.7 to 1.4 MHz | 0.997 to 1.105 MHz | ff, ss | model bench, model | met |
+| Peaking after trim | ≤ 1.5 dB | 0.74 dB | ff | model bench, model | met |
+| Spread depth | 4600 to 5000 ppm | 4901 to 4910 ppm | ff, ss | model bench, model | met |
+| Spread period | 32.67 to 33.33 µs | 32.990 to 33.007 µs | ff, ss | model bench, model | met |
+| SSC deterministic jitter, nominal phases | ≤ 35 ps (stretch 25) | 29.9 ps | ff | model bench, model | met, stretch missed |
+| SSC deterministic jitter, worst of 20 mismatch samples | ≤ 35 ps | 2 of 20 samples stop | tt | model bench, model | open |
+| Integrated jitter 10 kHz to 12.5 MHz, SSC off | ≤ 15 ps | 63.6 ps | tt | model bench, model estimate | open |
+| Lock from preset codes with a 5 ns phase error, at tt | ≤ 10 µs | 0.40 µs | tt | loop bench, settling run | met |
+| Lock at every corner | ≤ 10 µs | 0.44 µs at ss, ff stopped | ss | loop bench, settling run | open at ff |
+| Power of the locked loop, 30 fF on each phase | ≤ 30 mW | 5.39 mW | tt | loop bench, transistor run | met |
+| Model against transistors on the phase step | ≤ 20 % | 5.27 % | ss | loop bench, model against both runs | met at tt and ss, open at ff |
+| Logic bench failures | 0 | 0 | | logic bench, RTL in Icarus | met |
+| Unknown outputs after reset | 0 | 0 | | logic bench, RTL in Icarus | met |
+| Flow slack and violations | see the specification | not run | | flow | open, not built yet |
 
-In the last whole run the ten-cycle transistor loop (bench `loop`, schematic, every block as transistors and the step logic acting) took the phase error from 5.00 ns to 2.20 ns at tt, to 2.43 ns at ss and to 2.14 ns at ff, with vctrl rising by 24, 35 and 17 mV, so the loop corrects in the right direction at every corner. It drew 5.4 mW at tt, 4.6 mW at ss and 6.3 mW at ff over its last 0.2 µs, and one simulated microsecond cost 19 to 24 CPU minutes. It had not locked, so that power is not the locked figure of the row. The behavioural loop (bench `behav`) locks in 0.32 to 1.48 µs at the three corners. The reference spur of the pump bench has no mismatch in it and sits near the numerical floor of the simulation, so it shows that the spur is far below −40 dBc rather than where it lies.
+In that run the settling run at ff stopped on a stalled time step (ngspice's "Timestep too small" at 4.87 µs), so the rows that read the loop bench at ff gave no value there. The bench now runs the settling deck once more on another time grid when that happens. The ten transistor cycles at ff had run before it with no count error and no wrong-sign correction, a phase error from 5.00 to 0.46 ns and 6.34 mW. At tt and ss the loop bench gave:
+
+| Figure | tt | ss | Run |
+|---|---|---|---|
+| band, trim code | 3, 7 | 0, 13 | presets measured in the deck |
+| `lock_us` | 0.40 | 0.44 | settling run, schematic bias, PFD, pump and filter with a fitted ring, mux and divider |
+| `count_errors`, `correction_sign_errors` | 0, 0 | 0, 0 | transistor run, every block on transistors |
+| `power_mw` | 5.39 | 4.62 | transistor run |
+| `model_error_pct` | 3.41 | 5.27 | model against both runs, fitted crossover 709 and 684 kHz, zero 60.3 and 44.9 kHz |
+
+`make loop CORNER=tt` ran the whole transistor loop for 5 µs from preset codes on the ring before its bias filter (which leaves every DC figure as it was). It locked by the rule 0.44 µs after the first reference edge, ended 20 ppm from the frequency that the logic's own k gives, and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model, started from the same state, differs from it by 5.64 % of the step at most over the 5 µs.
+
+The project's own rows add block figures. Every row of the bias, pump, PFD, mux start, divider and ring blocks is met at every corner and both temperature ends, among them a PFD reset pulse of 217.5 to 348.5 ps for both the narrower and the wider pulse, pump up and down currents within 2.04 %, a calibration tap reached within 0.33 mV 32 µs after each change, a least clk_div pulse of 0.360 T, a retiming window of exactly the 100 ps limit at ss and −40 °C, and a ring power of 4.25 mW at tt. These own rows are missed and open: least band gain 130 MHz/V at ss (limit 200), largest 594.5 MHz/V at ff (450), drift 5.09 % at ff (3), band step 8.20 % at ss (5), hold margin 1.7 mV at ss (30 mV), the bandwidth with the trim kept at the other temperature end 0.664 MHz at ff (0.7 to 1.4), the pump match over 20 mismatch samples 12.8 % (3 %), and the mux step error 4.07 ps at ss and −40 °C (4 ps). The three planted faults (a pump trim bit at half weight, the filter's C1 a third of its size, a lock detector that loses lock after three failed cycles) were each caught, by the pump match (24.4 %), the peaking (2.00 dB at ff) and the logic bench.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves above are the vco bench's plot at tt, with 125 °C solid and −40 °C dashed, from the last whole run (schematic). The grey band is 720 to 780 MHz. The plot below is the lock-transient plot that `benches/loop.py` wrote for a 2 µs run of the whole transistor loop at tt (schematic, `--stop-us 2`, run outside sign-off on the header and netlists of a `signoff sim` run of `loop`). The phase error fell from 5.00 ns to 0.59 ns and vctrl settled near 0.842 V, 17 mV above the preset, at 17 CPU minutes a simulated microsecond. The lock rule needs 3 µs of run after the lock edge, so this run gives no lock time. Both plots are copied unchanged from the bench run folders.
+The tuning curves above are the vco bench's plot at tt (schematic, `make tuning`), with 125 °C solid and the chosen band at −40 °C dashed. The grey band is 720 to 780 MHz.
 
-![Transistor loop at tt over 2 µs](doc/plots/lock_tt_2us.png)
+![Transistor loop at tt over 5 µs](doc/plots/lock_tt.png)
 
-The project's own rows add block figures: the calibration tap is reached within 0.33 mV (ss, 125 °C) 32 µs after each tap change, the PFD reset pulse lies within 220 to 349 ps, pump up and down currents match within 2.0 %, the ring draws 4.25 mW at tt, and the mux and divider pass the odd_req sweep with a least clk_div pulse of 0.351 T (limit 0.35 T) and exactly 30 edges per fb period. Four oscillator rows are missed and open: least band gain 130 MHz/V at ss (limit 200), largest band gain 594.5 MHz/V at ff (limit 450), drift 5.09 % at ff (limit 4 %) and band step 8.20 % at ss (limit 7 %).
+The lock transient above is the `make loop CORNER=tt` run described above (schematic, every block on transistors).
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The phase noise above is the noise bench's estimate at tt (`make noise`), from simulated sensitivities and device noise. ngspice's devices are silent in transient, so this is an estimate and never the jitter of a noiseless run. The bias and V-to-I path sets 63.5 ps of the 63.7 ps, through the flicker of its small mirror devices (xmnd, xmmir and xmnp), while the ring stages give 4.4 ps.
 
 ## Getting started
 
@@ -54,42 +80,40 @@ You need the machine's tools on the PATH: `signoff`, ngspice 45 with XSPICE and 
 python3 -m pip install -r requirements.txt
 ```
 
-Run the whole transistor loop at one corner from preset band and trim codes with a 5 ns phase error:
+The make targets are:
 
-```
-make loop CORNER=tt
-```
-
-It measures the ring at the corner to choose the preset band, trim code and vctrl, runs 6 µs of the loop with every block as transistors and the step logic acting, prints the lock time when the loop locks, and writes `doc/plots/lock_CORNER.png`. The run takes about two hours of CPU at tt.
-
-Run the unit tests, sign-off on every configuration in `signoff/`, and the list of open items:
-
-```
-make check
-```
-
-This is the test command that CI runs.
+| Target | What it does |
+|---|---|
+| `make check` | unit tests, `signoff run` on every configuration in `signoff/`, and the list of open items; this is the test command that CI runs |
+| `make loop CORNER=tt` | the whole transistor loop from preset codes with a 5 ns phase error, about 5 µs and two CPU hours, with its lock time, the model comparison and `doc/plots/lock_CORNER.png` |
+| `make model CORNER=ss` | fits the model at the corner, writes `model/corners/CORNER.json` and compares the model with the loop bench's transistor cycles where they exist |
+| `make logic` | the cocotb bench of the whole logic with the model closing the loops, and the Icarus reset test |
+| `make noise CORNER=tt` | the jitter estimate by source and `doc/plots/phase_noise_CORNER.png` |
+| `make tuning CORNER=tt` | the vco bench and `doc/plots/tuning_CORNER.png` |
+| `make sweep` | the long runs outside CI, with their records in `doc/sweeps/` (so far the divider's margin sweep) |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. It runs the benches of `signoff/isospan.toml` at the typical, slow and fast corners (ss at 1.71 V and 125 °C, ff at 1.89 V and −40 °C), at both temperature ends where a row asks, and with fixed-seed mismatch where a row has samples, and compares every figure with the specification's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of figures not yet met and parts not yet built, which `make check` prints.
+The project needs `signoff`, the sign-off command of this machine. It runs the benches of `signoff/isospan.toml` at the typical, slow and fast corners, at both temperature ends where a row asks and with fixed-seed mismatch where a row has samples, and compares every figure with the specification's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of figures not yet met and parts not yet built, which `make check` prints.
 
-Each run of a bench takes one core. In the last whole run on 8 cores the specification check took 48 minutes, and the runs added up to about 350 core-minutes, so a machine with 2 cores needs close to three hours. The times below are wall times of single runs under that load.
+The last whole `.ci/run` took 64 minutes on 8 cores: 3 minutes of set-up and unit tests, 48 minutes of the specification check and 14 minutes of the three faults, 345 CPU minutes in all. That is above the 60 minutes planned, and a 2-core machine would need close to three hours. The loop bench is the longest run and starts about 34 minutes into the specification check. The times below are wall times of single runs under that load.
 
-| Bench | Blocks | Figures | Longest run, and runs, in the last whole run |
+| Bench | Blocks | Figures | Longest run, and runs |
 |---|---|---|---|
-| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, slope_to_chord, drift_pct, band_step_pct | 5.8 min a run, 6 runs |
-| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 1.1 min a run, 23 runs |
-| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_ps, icp_ua | 3.4 min a run, 9 runs |
-| calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 0.5 min a run, 7 runs |
-| cpdc | bias, cp | match_pct, icp0_ua, icp12_ua, icp31_ua | 0.4 min a run, 6 runs |
-| biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 0.3 min a run, 6 runs |
-| muxstart | mux, div30 | dead_starts, start_count_errors | 11.0 min a run, 9 runs |
-| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps | 20.6 min a run, 6 runs |
-| divfast | div30 | div_errors | 3.6 min a run, 6 runs |
-| behav | behavioural loop, lpf | lock_us, final_freq_mhz | 0.2 min a run, 3 runs |
-| loop | all seven blocks, step logic | preset_band, trim_code, preset_vctrl, phase_error_first_ns, phase_error_last_ns, vctrl_change_mv (lock_us and power_mw when locked) | 14.3 min a run, 3 runs |
-| loop_full | all seven blocks, step logic | as loop, over 6 µs (`make loop`) | about 2 h, not in the sign-off run |
+| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v, slope_to_chord, drift_pct, band_step_pct | 4.7 min, 6 runs |
+| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 1.2 min, 29 runs |
+| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 4.3 min, 9 runs |
+| calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 0.7 min, 7 runs |
+| cpdc | bias, cp | match_pct and the pump currents | 0.4 min, 26 runs |
+| biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 0.4 min, 6 runs |
+| muxstart | mux, div30 | dead_starts, start_count_errors | 4.5 min, 6 runs |
+| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps, step_error_ps, period_movement_ps | 8.6 min, 6 runs |
+| divfast | div30 | div_errors | 0.6 min, 6 runs |
+| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 11.2 min, 23 runs |
+| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 30.1 min, 3 runs |
+| logic | RTL, model | failures, reset_unknowns | 3.2 min, 1 run |
+| behav | behavioural loop, lpf | lock_us, final_freq_mhz | 0.4 min, 3 runs |
+| noise, loop_full, divfast_margin | | read by no row, run by `make noise`, `make loop` and `make sweep` | not in the sign-off run |
 
 ## Repository
 
@@ -97,9 +121,10 @@ Each run of a bench takes one core. In the last whole run on 8 cores the specifi
 |---|---|
 | `cells/` | one analog block a file, and `isospan.spice`, which joins them for the loop decks |
 | `benches/` | ngspice decks and bench scripts, and `measure.py`, the measurement code they share |
-| `rtl/` | step logic (mash2, step_ctrl, reset synchroniser) |
-| `tests/` | pytest tests of the measurement code, the benches and the logic; `tests/cases/` holds the inputs they use |
+| `rtl/` | the logic, one module a file |
+| `model/` | the edge-by-edge model, the shared trim rule, the linear loop and the noise combination, and `corners/`, the fitted parameters that `make model` writes |
+| `tests/` | pytest and cocotb tests of the measurement code, the benches, the model and the logic; `tests/cases/` holds the inputs they use and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block pages, the review table, failure notes and plots |
+| `doc/` | block pages, the review table, failure notes, sweep records and plots |
 
-The model, the rest of the logic (sequencer, band search, gain trim, lock detection, registers, profile), the ring layout, the OpenROAD flow of the logic and the make targets `model`, `logic`, `ring`, `datasheet` and `sweep` are not built yet. Each stands in `signoff/pending`.
+The OpenROAD flow of the logic, the ring layout, the datasheet, most of the long runs of `make sweep` and the layout fault are not built yet. Each stands in `signoff/pending`.
