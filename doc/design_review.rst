@@ -133,7 +133,7 @@ Findings
      - Serious
      - The specification's two runs at every corner: a settling run with a fitted behavioural ring, mux and divider, and ten transistor cycles started in lock. ``make loop`` keeps the whole run.
      - Loop bench at tt, ss and ff; ``make loop`` at tt, recorded.
-     - Rows ``lock_typical`` (0.40 µs) and ``power`` (5.39 mW) met at tt, and ``lock`` met at tt and ss (0.44 µs). In the last whole run the settling run at ff stopped on a stalled time step, and the bench now runs it again on another time grid when that happens. ``make loop`` at tt locked at 0.44 µs over a 5 µs run, 96.6 CPU minutes.
+     - Rows ``lock_typical`` (0.40 µs) and ``power`` (5.39 mW) met at tt, and ``lock`` met at tt and ss (0.44 µs). In the last whole run the settling run at ff stopped on a stalled time step. The bench now runs it again on another time grid when that happens, and a ``signoff sim`` run at ff locked at 1.08 µs on the second attempt. ``make loop`` at tt locked at 0.44 µs over a 5 µs run, 96.6 CPU minutes.
    * - DR20
      - Up pulses of 120 ps and dn pulses of 300 ps pass a row that judges only the wider pulse.
      - Serious

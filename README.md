@@ -46,7 +46,7 @@ The figures below come from the last whole `signoff run` of `signoff/isospan.tom
 | Unknown outputs after reset | 0 | 0 | | logic bench, RTL in Icarus | met |
 | Flow slack and violations | see the specification | not run | | flow | open, not built yet |
 
-In that run the settling run at ff stopped on a stalled time step (ngspice's "Timestep too small" at 4.87 µs), so the rows that read the loop bench at ff gave no value there. The bench now runs the settling deck once more on another time grid when that happens. The ten transistor cycles at ff had run before it with no count error and no wrong-sign correction, a phase error from 5.00 to 0.46 ns and 6.34 mW. At tt and ss the loop bench gave:
+In that run the settling run at ff stopped on a stalled time step (ngspice's "Timestep too small" at 4.87 µs), so the rows that read the loop bench at ff gave no value there. The bench now runs the settling deck once more on another time grid (170 ps largest step in place of 200 ps) when that happens. A later `signoff sim` of the loop bench at ff stalled the same way on its first attempt and locked at 1.08 µs on the second, and it was then stopped by the bench's former 40-minute limit during the model fit, so `model_error_pct` at ff was not reached; the limit is now 60 minutes. The ten transistor cycles at ff gave no count error and no wrong-sign correction in both runs, a phase error from 5.00 to 0.46 ns and 6.34 mW. At tt and ss the loop bench gave:
 
 | Figure | tt | ss | Run |
 |---|---|---|---|
