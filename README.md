@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `c
 
 ## Results
 
-The figures below come from the last whole `signoff run` of `signoff/isospan.toml`, made by `.ci/run` on a clean clone, on the schematic netlists (no layout is drawn yet). The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs, and "run" says which bench made it and whether it comes from the model or the schematic. Rows marked open stand in `signoff/pending` with their reason.
+The figures below come from the last whole `signoff run` of `signoff/isospan.toml`, made by `.ci/run` on a clean clone of an earlier commit, on the schematic netlists (no layout is drawn yet). That run ended SIGNOFF FAIL on three bench errors, each since mended or listed: the behavioural loop's post script, the settling run at ff and two model mismatch samples (see `doc/failures/`). The present commit has not had a whole run. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs, and "run" says which bench made it and whether it comes from the model or the schematic. Rows marked open stand in `signoff/pending` with their reason.
 
 | Row of the specification | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
