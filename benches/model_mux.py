@@ -26,12 +26,15 @@ def schedule(period, clock_phase, steps=STEPS):
     return ticks
 
 
-def stepped_periods(rises, ticks, period):
+def stepped_periods(rises, ticks, period, offsets=None):
     """Signed error of each stepped clk_div period, with the phases before and after the step.
 
     The period ending inside each stepped tick's window that lies closest to
-    T -+ T/10 is taken. A window without such a period raises.
+    T -+ T/10 is taken. A window without such a period raises, and so does a
+    step off by more than T/20 once the offsets of the bench's own phases
+    (offsets[i] for phase i, zero when not given) are taken out of it.
     """
+    offsets = np.zeros(10) if offsets is None else np.asarray(offsets, dtype=float)
     rises = np.asarray(rises, dtype=float)
     periods, ends = np.diff(rises), rises[1:]
     errors, steps = [], []
@@ -46,11 +49,14 @@ def stepped_periods(rises, ticks, period):
             raise RuntimeError("no clk_div period in the step window at %.4g s" % start)
         candidates = periods[inside]
         error = candidates[np.argmin(np.abs(candidates - target))] - target
-        if abs(error) > period / 20:
-            raise RuntimeError("step at %.4g s is off by %.1f ps" % (start, error * 1e12))
+        after = (active + sign) % 10
+        own = error - (offsets[after] - offsets[active])
+        if abs(own) > period / 20:
+            raise RuntimeError("step at %.4g s is off by %.1f ps (%.1f ps before the bench's phase offsets "
+                               "were taken out)" % (start, own * 1e12, error * 1e12))
         errors.append(float(error))
-        steps.append((active, (active + sign) % 10))
-        active = (active + sign) % 10
+        steps.append((active, after))
+        active = after
     return np.array(errors), steps
 
 
@@ -132,8 +138,8 @@ def step_error(env, tag="model_mux"):
 
     # Read the stepped periods and the phases at the mux inputs
     t, waves = read_wrdata(data, len(vectors))
-    errors, steps = stepped_periods(crossings(t, waves[0], level, "rise"), ticks, period)
-    delays, common = input_delays(errors, steps)
     late = t > release + 2 * period
     offsets = input_offsets([crossings(t[late], w[late], level, "rise") for w in waves[1:]], period)
+    errors, steps = stepped_periods(crossings(t, waves[0], level, "rise"), ticks, period, offsets)
+    delays, common = input_delays(errors, steps)
     return delays - offsets, common, errors, offsets

@@ -121,6 +121,21 @@ def test_stepped_periods_fail_on_a_lost_step():
         mux.stepped_periods(rises, ticks, PERIOD)
 
 
+def test_stepped_periods_check_the_step_without_the_bench_offsets():
+    ticks = mux.schedule(PERIOD, 0.0)
+    path = [0, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
+    offsets = np.zeros(10)
+    offsets[9], offsets[8] = 40e-12, -40e-12
+    planted = [offsets[b] - offsets[a] for a, b in zip(path[:-1], path[1:])]
+    rises = clock_with_steps(ticks, planted)
+    with pytest.raises(RuntimeError):
+        mux.stepped_periods(rises, ticks, PERIOD)
+    errors, _ = mux.stepped_periods(rises, ticks, PERIOD, offsets)
+    assert errors == pytest.approx(planted, abs=1e-15)
+    with pytest.raises(RuntimeError):
+        mux.stepped_periods(clock_with_steps(ticks, [0.1 * PERIOD] + [0.0] * 9), ticks, PERIOD, offsets)
+
+
 def test_input_delays_come_back_with_the_common_part():
     path = [0, 9, 8, 7, 6, 5, 4, 3, 2, 1, 0]
     steps = list(zip(path[:-1], path[1:]))
