@@ -20,7 +20,7 @@ RESET_CYCLES = 3
 SETTLE_TICKS = 1
 FULL_TICKS = 11
 EDGE_SPACING = 0.2e-9
-TIME_STEPS = 75
+TIME_STEPS = 60
 
 
 def mux_netlist():
@@ -63,7 +63,7 @@ def pilot(env, period):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)", "v(p5)",
                "v(p%d)" % PILOT_SECOND[0], "v(p%d)" % PILOT_SECOND[1]]
-    lines += ps.transient_control(20e-9, period / TIME_STEPS, vectors, data)
+    lines += ps.transient_control(20e-9, ps.phase_step(FREQUENCY, TIME_STEPS), vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxsweep_pilot.log"), [data])
@@ -199,14 +199,14 @@ def main():
     lines += ps.phase_sources(FREQUENCY, shape="sine", offset=offset)
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", request_levels)
+    lines += ps.buffered_steps("odd_req", request_levels)
     for name, codes in (("se", even_codes), ("so", odd_codes)):
         for bit, levels in enumerate(ps.code_levels(times, codes)):
-            lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
+            lines += ps.buffered_steps("%s%d" % (name, bit), levels)
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(p0)",
                "v(xmux.even)", "v(xmux.odd)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
                "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)", "v(p5)", "v(p3)", "v(p8)"]
-    lines += ps.transient_control(tstop, period / TIME_STEPS, vectors, data)
+    lines += ps.transient_control(tstop, ps.phase_step(FREQUENCY, TIME_STEPS), vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     stepped = [tk for tk in ticks if tk[1]]

@@ -92,7 +92,7 @@ def transient_control(tstop, tmax, vectors, data):
         "set num_threads=1",
         "set wr_singlescale",
         "save %s" % save_names(vectors),
-        "tran %.4e %.6e 0 %.4e" % (tmax, tstop, tmax),
+        "tran %.9e %.6e 0 %.9e" % (tmax, tstop, tmax),
         "wrdata %s %s" % (data, " ".join(vectors)),
         "quit",
         ".endc",
@@ -159,6 +159,48 @@ def buffered_pwl(node, points, vdd_node="vdd", edge=EDGE):
     source = "v%s %s_s 0 pwl(%s)" % (node, node, " ".join(text))
     buffer = "xb%s %s_s 0 0 %s %s %s %s" % (node, node, vdd_node, vdd_node, node, BUFFER)
     return [source, buffer]
+
+
+def buffered_steps(node, points, vdd_node="vdd", edge=EDGE):
+    """As buffered_pwl, with each change a tanh edge of the same centre slope in a B source.
+
+    A PWL corner is a simulator breakpoint, which cuts the time step and
+    shifts the time grid against the phases. The smooth edges leave the grid
+    where phase_step put it.
+    """
+    if not points or points[0][0] != 0:
+        raise ValueError("a level list starts at time 0")
+    level = points[0][1]
+    last = 0.0
+    terms = []
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        if time <= last + edge:
+            raise ValueError("%s changes at %.4g s, too soon after %.4g s" % (node, time, last))
+        terms.append("%s0.5*tanh((time-%.6e)/%.4e)" % ("+" if new else "-", time, edge / 2))
+        level, last = new, time + edge / 2
+
+    # Start from the level before the first change
+    constant = points[0][1] + sum(0.5 if term[0] == "+" else -0.5 for term in terms)
+    lines = ["b%s %s_s 0 v={vdd}*(%g" % (node, node, constant)]
+    for first in range(0, len(terms), 6):
+        lines.append("+ " + " ".join(terms[first:first + 6]))
+    lines.append("+ )")
+    lines.append("xb%s %s_s 0 0 %s %s %s %s" % (node, node, vdd_node, vdd_node, node, BUFFER))
+    return lines
+
+
+def phase_step(frequency, steps):
+    """Largest time step of a ten-phase run, period / steps.
+
+    steps must be a multiple of ten. Every phase edge then meets the time grid
+    at the same point, so the integration error is the same on all ten paths
+    and drops out of a stepped period.
+    """
+    if steps < 10 or steps % 10:
+        raise ValueError("%r steps a period do not divide the phase spacing" % (steps,))
+    return 1.0 / frequency / steps
 
 
 def code_levels(times, codes, width=3):

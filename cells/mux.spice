@@ -26,12 +26,15 @@ xf1 vdd vss d1 clk_div rst q1 q1b mux_dff
 * Retime on NOR(even, odd), so sel moves only while both inputs are low
 xf2 vdd vss q1 nclk rst sel selb mux_dff
 
-* 2:1 mux, AND-OR of two equal NAND2 with the select next to the output
+* 2:1 mux, AND-OR of two equal NAND2 with the phase next to the output
 * With both phases low, ge and go are high whatever sel does, and each is
 * pulled up by its own phase input, so a change of sel in that window cannot
-* reach clk_div. The idle phase only moves the inner node of its gate.
-xg12 selb even ge vdd vss mux_nand2 wn=1.0 wp=1.26
-xg13 sel odd go vdd vss mux_nand2 wn=1.0 wp=1.26
+* reach clk_div. The select device sits next to ground so that it empties the
+* inner node as soon as its gate is picked. With the select on top, that node
+* was still charging through the select device at the first edge after a step,
+* which made every stepped period 1 to 3 ps short at ss and -40 C.
+xg12 even selb ge vdd vss mux_nand2 wn=1.0 wp=1.26
+xg13 odd sel go vdd vss mux_nand2 wn=1.0 wp=1.26
 xg14 ge go cs vdd vss mux_nand2 wn=0.64 wp=0.84
 xg15 go ge cs vdd vss mux_nand2 wn=0.64 wp=0.84
 * The output pair is skewed to end the clk_div high time early, by about 18 ps

@@ -85,6 +85,64 @@ def test_buffered_pwl_rejects_bad_lists():
         ps.buffered_pwl("x", [(0, 0), (1e-9, 1), (1.01e-9, 0)])
 
 
+def source_level(lines, times):
+    """Evaluate the B source of buffered_steps at the given times, at VDD."""
+    text = " ".join(line[1:] if line.startswith("+") else line for line in lines[:-1])
+    expression = text.split("v=", 1)[1].replace("{vdd}", repr(VDD)).replace("tanh", "np.tanh")
+    return np.array([eval(expression, {"np": np, "time": time}) for time in times])
+
+
+def test_buffered_steps_levels_and_edges():
+    print("three changes of odd_req as tanh edges")
+    points = [(0, 0), (10e-9, 1), (20e-9, 1), (30e-9, 0), (40e-9, 1)]
+    lines = ps.buffered_steps("odd_req", points)
+    assert lines[0].startswith("bodd_req odd_req_s 0 v=")
+    assert lines[-1].split()[-1] == ps.BUFFER
+    assert source_level(lines, [1e-9, 15e-9, 25e-9, 35e-9, 45e-9]) == pytest.approx([0, VDD, VDD, 0, VDD], abs=1e-6)
+    assert source_level(lines, [10e-9, 30e-9]) == pytest.approx([VDD / 2, VDD / 2], abs=1e-6)
+
+    # Centre slope of the ramp it replaces, vdd over the edge time
+    delta = 1e-13
+    rise = np.diff(source_level(lines, [10e-9 - delta, 10e-9 + delta]))[0] / (2 * delta)
+    fall = np.diff(source_level(lines, [30e-9 - delta, 30e-9 + delta]))[0] / (2 * delta)
+    assert rise == pytest.approx(VDD / ps.EDGE, rel=0.01)
+    assert fall == pytest.approx(-VDD / ps.EDGE, rel=0.01)
+
+
+def test_buffered_steps_start_high_and_hold():
+    lines = ps.buffered_steps("se0", [(0, 1), (5e-9, 1)])
+    assert source_level(lines, [0, 10e-9]) == pytest.approx([VDD, VDD], abs=1e-9)
+    lines = ps.buffered_steps("se1", [(0, 1), (5e-9, 0)])
+    assert source_level(lines, [1e-9, 9e-9]) == pytest.approx([VDD, 0], abs=1e-6)
+
+
+def test_buffered_steps_rejects_bad_lists():
+    with pytest.raises(ValueError):
+        ps.buffered_steps("x", [])
+    with pytest.raises(ValueError):
+        ps.buffered_steps("x", [(1e-9, 0)])
+    with pytest.raises(ValueError):
+        ps.buffered_steps("x", [(0, 0), (1e-9, 1), (1.01e-9, 0)])
+
+
+def test_phase_step_divides_the_phase_spacing():
+    step = ps.phase_step(750e6, 60)
+    assert step * 6 == pytest.approx(PERIOD / 10, rel=1e-12)
+    assert ps.phase_step(750e6, muxsweep.TIME_STEPS) * muxsweep.TIME_STEPS == pytest.approx(PERIOD, rel=1e-12)
+    for steps in (75, 5, 0):
+        with pytest.raises(ValueError):
+            ps.phase_step(750e6, steps)
+
+
+def test_transient_control_keeps_the_step_on_the_phase_grid():
+    lines = ps.transient_control(300e-9, ps.phase_step(750e6, 60), ["v(a)"], "a.txt")
+    tran = [line for line in lines if line.startswith("tran ")][0].split()
+    assert float(tran[1]) == float(tran[4])
+    # A grid that drifts by more than 0.01 ps over 300 ns no longer lines up
+    drift = abs(float(tran[4]) * 60 - PERIOD) * 300e-9 / PERIOD
+    assert drift < 1e-14
+
+
 def test_code_levels_split_bits():
     bits = ps.code_levels([0, 5e-9], [6, 1])
     assert bits[0] == [(0, 0), (5e-9, 1)]

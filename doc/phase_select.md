@@ -22,7 +22,7 @@ Each 5:1 mux decodes its code into five enables and drives one node from five eq
 | even (se) | p0 | p2 | p4 | p6 | p8 | p0 | p2 | p4 |
 | odd (so) | p1 | p3 | p5 | p7 | p9 | p1 | p3 | p5 |
 
-Each 5:1 output is inverted once and feeds a 2:1 mux made of two equal NAND2 gates, each with its select device next to the output and its phase device next to ground, and two NAND2 with swapped inputs that join them. The select `sel` passes two flip-flops. The first is clocked by `clk_div` and loads `odd_req` when `strobe` is high, which is the `clk_div` rise four cycles after the rise that launches `tick`. The second is clocked by NOR(even, odd), which rises when the later of the two selected phases falls, so `sel` changes only while both 2:1 inputs are low. In that window both NAND2 outputs are held high by their own phase inputs whatever `sel` does, and the idle phase only moves the inner node of its gate. The NOR is fed from its own inverters, so that neither 2:1 input sees a load that depends on the other phase. The step logic must load the idle code at least three VCO cycles away from a parity change, and the idle code must select a phase adjacent to the active one when `odd_req` changes. `rstb` low clears both flip-flops (even selected) through their second stage, without a clock.
+Each 5:1 output is inverted once and feeds a 2:1 mux made of two equal NAND2 gates, each with its phase device next to the output and its select device next to ground, and two NAND2 with swapped inputs that join them. The select `sel` passes two flip-flops. The first is clocked by `clk_div` and loads `odd_req` when `strobe` is high, which is the `clk_div` rise four cycles after the rise that launches `tick`. The second is clocked by NOR(even, odd), which rises when the later of the two selected phases falls, so `sel` changes only while both 2:1 inputs are low. In that window both NAND2 outputs are held high by their own phase inputs whatever `sel` does. The select device at ground empties the inner node of the newly picked gate as soon as `sel` changes, so the first edge after a step sees the same stack as every later one. With the select device next to the output, that node was still charging through it at the first edge, and every stepped period came out 1 to 3 ps short at ss and −40 °C. The NOR is fed from its own inverters, so that neither 2:1 input sees a load that depends on the other phase. The step logic must load the idle code at least three VCO cycles away from a parity change, and the idle code must select a phase adjacent to the active one when `odd_req` changes. `rstb` low clears both flip-flops (even selected) through their second stage, without a clock.
 
 The retiming path (NOR, clock-to-output and the select inputs of the 2:1 mux) must fit in (0.9 − Dmax)T less 100 ps at ss, with Dmax = 0.55 the largest ring duty. The `muxsweep` bench drives every phase at that duty and prints the remaining margin as `retime_slack_ps` as measured.
 
@@ -64,4 +64,4 @@ The sweep drives `odd_req` and the idle code on its own schedule rather than onc
 
 The phases run at the ring's largest allowed duty of 0.55. A short pilot run drives the phases at two sine offsets, and the offset for 0.55 is interpolated from the duties measured at the buffer outputs. The bench fails when the sweep's phases miss 0.55 by more than 0.004.
 
-`step_error_ps` is the largest distance of a stepped period from T ∓ T/10, and `period_movement_ps` the largest distance of any other period from T, including the periods in which the idle code changes. Both feed the deterministic jitter of the spread, so each is held to 4 ps. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`. The sweep's time step is limited to T/75, because T/50 left about 3 ps of numerical scatter on the clk_div periods, with no change in run time.
+`step_error_ps` is the largest distance of a stepped period from T ∓ T/10, and `period_movement_ps` the largest distance of any other period from T, including the periods in which the idle code changes. Both feed the deterministic jitter of the spread, so each is held to 4 ps. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`. The sweep's largest time step is T/60, a whole fraction of the phase spacing, so every phase edge meets the time grid at the same point and the integration error is the same on all ten paths. `odd_req` and the code bits are driven by tanh edges with the centre slope of a 60 ps ramp, because every PWL corner is a breakpoint that shifts the grid against the phases. At the earlier T/75 step with PWL sources the grid drifted against the phases, and the stepped periods carried up to 1.1 ps of numerical error. On the first six steps at ss and −40 °C the T/60 run reads within 0.2 ps of a T/300 run.
