@@ -10,10 +10,12 @@ xg2 oddb odd vdd vss mux_inv wn=0.84 wp=2.0
 * Retiming clock, NOR(even, odd)
 * The NOR is fed from its own inverters, and its two NANDs have swapped
 * inputs, so even and odd see a load that does not depend on the other phase.
-xg3 even evenc vdd vss mux_inv wn=0.42 wp=1.0
-xg4 odd oddc vdd vss mux_inv wn=0.42 wp=1.0
-xg5 evenc oddc nb vdd vss mux_nand2 wn=0.84 wp=0.84
-xg6 oddc evenc nb vdd vss mux_nand2 wn=0.84 wp=0.84
+* The inverters are sized for the retiming window at ss and -40 C, where the
+* NOR takes about 150 ps from the later phase's fall.
+xg3 even evenc vdd vss mux_inv wn=0.64 wp=1.5
+xg4 odd oddc vdd vss mux_inv wn=0.64 wp=1.5
+xg5 evenc oddc nb vdd vss mux_nand2 wn=0.84 wp=0.84 wpb=0.84
+xg6 oddc evenc nb vdd vss mux_nand2 wn=0.84 wp=0.84 wpb=0.84
 xg7 nb nclk vdd vss mux_inv wn=0.84 wp=2.0
 
 * Capture odd_req at the clk_div rise marked by strobe
@@ -33,10 +35,12 @@ xf2 vdd vss q1 nclk rst sel selb mux_dff
 * inner node as soon as its gate is picked. With the select on top, that node
 * was still charging through the select device at the first edge after a step,
 * which made every stepped period 1 to 3 ps short at ss and -40 C.
-xg12 even selb ge vdd vss mux_nand2 wn=1.0 wp=1.26
-xg13 odd sel go vdd vss mux_nand2 wn=1.0 wp=1.26
-xg14 ge go cs vdd vss mux_nand2 wn=0.64 wp=0.84
-xg15 go ge cs vdd vss mux_nand2 wn=0.64 wp=0.84
+* The select pull-up only holds the output of the gate that is not picked,
+* so it is kept small to unload sel and selb for the retiming window.
+xg12 even selb ge vdd vss mux_nand2 wn=1.0 wp=1.26 wpb=0.42
+xg13 odd sel go vdd vss mux_nand2 wn=1.0 wp=1.26 wpb=0.42
+xg14 ge go cs vdd vss mux_nand2 wn=0.64 wp=0.84 wpb=0.84
+xg15 go ge cs vdd vss mux_nand2 wn=0.64 wp=0.84 wpb=0.84
 * The output pair is skewed to end the clk_div high time early, by about 18 ps
 * at ff and -40 C and more at the slower corners. A forward step at a 0.55
 * phase duty leaves only 0.35 T low, and the skew gives that low time back at
@@ -140,11 +144,11 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .ends mux_inv
 
 * Two-input NAND, a next to the output
-.subckt mux_nand2 a b y vdd vss wn=0.64 wp=0.64
+.subckt mux_nand2 a b y vdd vss wn=0.64 wp=0.64 wpb=0.64
 xm1 y a s vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ two-high stack, set per instance
 xm2 s b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ as xm1
 xm3 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ single device pulls up
-xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ as xm3
+xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={0.29*wpb} as={0.29*wpb} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)} $ as xm3, smaller where b only holds y high
 .ends mux_nand2
 
 * Three-input NAND
