@@ -42,11 +42,13 @@ def mux_netlist():
 
 # Pilot run for the delays and the phase duty
 
-def pilot(env, period):
+def pilot(env, period, smooth=False):
     """Sine offset for the worst duty, clock phase and odd_req buffer delays.
 
     The phases run at two sine offsets, the two named in PILOT_SECOND at the
     second, and the offset for DUTY_MAX is interpolated from their duties.
+    smooth drives odd_req with the tanh edges of buffered_steps in place of
+    PWL ramps, to time the source that the run will use.
     """
     folder = env["dir"]
     deck = os.path.join(folder, "muxsweep_pilot.sp")
@@ -57,7 +59,8 @@ def pilot(env, period):
     lines += ps.phase_sources(FREQUENCY, shape="sine", offset=[ps.sine_offset(f) for f in fractions])
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", [(0, 0), (12e-9, 1), (16e-9, 0)])
+    request = ps.buffered_steps if smooth else ps.buffered_pwl
+    lines += request("odd_req", [(0, 0), (12e-9, 1), (16e-9, 0)])
     for name, code in (("se", 0), ("so", 0)):
         for bit, levels in enumerate(ps.code_levels([0], [code])):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
@@ -185,7 +188,7 @@ def main():
           % (env["corner"], FREQUENCY / 1e6, len(ARRIVALS), DUTY_MAX), flush=True)
 
     # Measure the delays and trim the sine offset to the worst ring duty
-    offset, clock_phase, buffer_delay = pilot(env, period)
+    offset, clock_phase, buffer_delay = pilot(env, period, smooth=True)
 
     # Write the sweep deck
     ticks = schedule(period, clock_phase)
