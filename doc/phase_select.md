@@ -64,4 +64,4 @@ The sweep drives `odd_req` and the idle code on its own schedule rather than onc
 
 The phases run at the ring's largest allowed duty of 0.55. A short pilot run drives the phases at two sine offsets, and the offset for 0.55 is interpolated from the duties measured at the buffer outputs. The pilot also times the `odd_req` buffer with the same source the sweep uses, and the bench fails when an arrival misses its plan by more than 10 ps. The bench fails when the sweep's phases miss 0.55 by more than 0.004.
 
-`step_error_ps` is the largest distance of a stepped period from T ∓ T/10, and `period_movement_ps` the largest distance of any other period from T, including the periods in which the idle code changes. Both feed the deterministic jitter of the spread, so each is held to 4 ps. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`. The sweep's largest time step is T/60, a whole fraction of the phase spacing, so every phase edge meets the time grid at the same point and the integration error is the same on all ten paths. `odd_req` and the code bits are driven by tanh edges with the centre slope of a 60 ps ramp, because every PWL corner is a breakpoint that shifts the grid against the phases. At the earlier T/75 step with PWL sources each path met the grid at its own point, and a stepped period carried up to 1.1 ps of numerical error. On the first six steps at ss and −40 °C the T/60 run reads within 0.2 ps of a T/300 run and takes about a third less CPU time than the T/75 run.
+`step_error_ps` is the largest distance of a stepped period from T ∓ T/10, and `period_movement_ps` the largest distance of any other period from T, including the periods in which the idle code changes. Both feed the deterministic jitter of the spread, so each is held to 4 ps. A period that is neither T nor T ∓ T/10 (within T/20), or a step missing or doubled, counts in `step_faults`. The sweep's largest time step is T/60, a whole fraction of the phase spacing, so every phase edge meets the time grid at the same point and the integration error is the same on all ten paths. `odd_req` and the code bits are driven by tanh edges with the centre slope of a 60 ps ramp, because every PWL corner is a breakpoint that shifts the grid against the phases. At the earlier T/75 step with PWL sources each path met the grid at its own point, and a stepped period carried up to 1.1 ps of numerical error. On the first six steps at ss and −40 °C the T/60 run reads within 0.2 ps of a T/300 run and needs 15 % fewer Newton iterations than the T/75 run (19544 against 23094 on the first 95 ns).
