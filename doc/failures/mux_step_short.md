@@ -15,3 +15,5 @@ The second was in the circuit. The 2:1 mux NAND2 gates had the select device nex
 The NAND2 inputs of the 2:1 mux are swapped, so the select device sits next to ground and empties the inner node as soon as `sel` changes. At T/300 the same six steps then read −0.7 to −1.0 ps with no alternation between parities.
 
 The sweep now steps at T/60, a whole fraction of the phase spacing, and drives `odd_req` and the code bits with tanh edges that set no breakpoints. Every phase edge then meets the grid at the same point, and the six steps read within 0.2 ps of the T/300 run, with 22 % fewer time points and 15 % fewer Newton iterations than at T/75.
+
+With both changes and the sizing in `mux_retime_select_load.md`, the six `muxsweep` runs (schematic, tt, ss and ff at −40 and 125 °C) gave step errors of 1.51 to 2.14 ps, the largest at ss and 125 °C, and period movements of 1.06 to 1.71 ps.
