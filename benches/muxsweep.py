@@ -20,7 +20,7 @@ RESET_CYCLES = 3
 SETTLE_TICKS = 1
 FULL_TICKS = 11
 EDGE_SPACING = 0.2e-9
-TIME_STEPS = 75
+TIME_STEPS = 60
 
 
 def mux_netlist():
@@ -42,11 +42,13 @@ def mux_netlist():
 
 # Pilot run for the delays and the phase duty
 
-def pilot(env, period):
+def pilot(env, period, smooth=False):
     """Sine offset for the worst duty, clock phase and odd_req buffer delays.
 
     The phases run at two sine offsets, the two named in PILOT_SECOND at the
     second, and the offset for DUTY_MAX is interpolated from their duties.
+    smooth drives odd_req with the tanh edges of buffered_steps in place of
+    PWL ramps, to time the source that the run will use.
     """
     folder = env["dir"]
     deck = os.path.join(folder, "muxsweep_pilot.sp")
@@ -57,13 +59,14 @@ def pilot(env, period):
     lines += ps.phase_sources(FREQUENCY, shape="sine", offset=[ps.sine_offset(f) for f in fractions])
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", [(0, 0), (12e-9, 1), (16e-9, 0)])
+    request = ps.buffered_steps if smooth else ps.buffered_pwl
+    lines += request("odd_req", [(0, 0), (12e-9, 1), (16e-9, 0)])
     for name, code in (("se", 0), ("so", 0)):
         for bit, levels in enumerate(ps.code_levels([0], [code])):
             lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
     vectors = ["v(p0_s)", "v(p0)", "v(clk_div)", "v(odd_req_s)", "v(odd_req)", "v(p5)",
                "v(p%d)" % PILOT_SECOND[0], "v(p%d)" % PILOT_SECOND[1]]
-    lines += ps.transient_control(20e-9, period / TIME_STEPS, vectors, data)
+    lines += ps.transient_control(20e-9, ps.phase_step(FREQUENCY, TIME_STEPS), vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     ps.run_deck(deck, os.path.join(folder, "muxsweep_pilot.log"), [data])
@@ -185,7 +188,7 @@ def main():
           % (env["corner"], FREQUENCY / 1e6, len(ARRIVALS), DUTY_MAX), flush=True)
 
     # Measure the delays and trim the sine offset to the worst ring duty
-    offset, clock_phase, buffer_delay = pilot(env, period)
+    offset, clock_phase, buffer_delay = pilot(env, period, smooth=True)
 
     # Write the sweep deck
     ticks = schedule(period, clock_phase)
@@ -199,14 +202,14 @@ def main():
     lines += ps.phase_sources(FREQUENCY, shape="sine", offset=offset)
     lines += mux_netlist()
     lines += ps.buffered_pwl("rstb", [(0, 0), (release, 1)])
-    lines += ps.buffered_pwl("odd_req", request_levels)
+    lines += ps.buffered_steps("odd_req", request_levels)
     for name, codes in (("se", even_codes), ("so", odd_codes)):
         for bit, levels in enumerate(ps.code_levels(times, codes)):
-            lines += ps.buffered_pwl("%s%d" % (name, bit), levels)
+            lines += ps.buffered_steps("%s%d" % (name, bit), levels)
     vectors = ["v(clk_div)", "v(tick)", "v(fb)", "v(odd_req)", "v(p0)",
                "v(xmux.even)", "v(xmux.odd)", "v(xmux.nclk)", "v(xmux.sel)", "v(xmux.selb)",
                "i(vvmux)", "i(vvdiv)", "i(vam0)", "i(vam5)", "v(p5)", "v(p3)", "v(p8)"]
-    lines += ps.transient_control(tstop, period / TIME_STEPS, vectors, data)
+    lines += ps.transient_control(tstop, ps.phase_step(FREQUENCY, TIME_STEPS), vectors, data)
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     stepped = [tk for tk in ticks if tk[1]]
