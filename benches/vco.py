@@ -33,6 +33,39 @@ def band_steps(mid_frequencies):
     return [mid_frequencies[a] / mid_frequencies[b] - 1 for a, b in zip(codes[:-1], codes[1:])]
 
 
+def check_finite(tables, vctrl):
+    """Refuse any sweep point without a finite frequency, naming its sweep, band and vctrl.
+
+    tables is a list of (label, {code: frequencies over vctrl}).
+    """
+    for label, table in tables:
+        for code in sorted(table):
+            frequency = np.asarray(table[code], dtype=float)
+            if frequency.shape != np.shape(vctrl):
+                raise ValueError("%s, band %d: %d points for %d vctrl values"
+                                 % (label, code, frequency.size, np.size(vctrl)))
+            for v, f in zip(vctrl, frequency):
+                if not np.isfinite(f):
+                    raise ValueError("%s, band %d: no finite frequency at vctrl %.4f V" % (label, code, v))
+
+
+def pushing(vctrl, supplies, at_v):
+    """Supply pushing at fixed vctrl at_v, in Hz/V, from curves {vdd: frequencies over vctrl}.
+
+    The slope is taken between each pair of adjacent supplies, and the one of
+    largest size is returned with its sign.
+    """
+    if len(supplies) < 2:
+        raise ValueError("pushing needs curves at two supplies or more")
+    if not np.isfinite(at_v):
+        return np.nan
+    levels = sorted(supplies)
+    frequency = [at(vctrl, supplies[level], at_v) for level in levels]
+    slopes = [(f_high - f_low) / (v_high - v_low)
+              for v_low, v_high, f_low, f_high in zip(levels[:-1], levels[1:], frequency[:-1], frequency[1:])]
+    return float(max(slopes, key=abs))
+
+
 def hold_margin(cases, shift_hz):
     """Least distance of the solved vctrl from the window edges over cases and shifted copies."""
     low, high = ringsim.WINDOW
@@ -94,10 +127,11 @@ def main():
                     writer.writerow([temp, supply, band, "%.4f" % v, "%.3f" % (f / 1e6)])
     plot(os.path.join(run_dir, "tuning.png"), vctrl, here, there, temp, other)
 
+    # Refuse a ring that stops anywhere in the window
+    tables = [("%g C" % temp, here), ("%g C" % other, there)]
+    tables += [("vdd %g V" % supply, {band: frequency}) for supply, frequency in supplies.items() if supply != vdd]
+    check_finite(tables, vctrl)
     figures = {}
-    dead = [code for code in codes if not np.all(np.isfinite(here[code]))]
-    if dead:
-        print("vco: bands %s stop oscillating somewhere in the window" % dead, flush=True)
 
     # Cover and overlap
     bands = measure.band_figures({code: (vctrl, here[code]) for code in codes})
@@ -113,8 +147,9 @@ def main():
 
     # Gain
     chosen = here[band]
-    lock = measure.solve_vctrl(vctrl, chosen, ringsim.TARGET_HZ) if np.all(np.isfinite(chosen)) else np.nan
+    lock = measure.solve_vctrl(vctrl, chosen, ringsim.TARGET_HZ)
     figures["kvco_mhz_per_v"] = measure.local_gain(vctrl, chosen, lock) / 1e6 if np.isfinite(lock) else np.nan
+    figures["pushing_mhz_per_v"] = pushing(vctrl, supplies, lock) / 1e6
     gains = [np.gradient(here[code], vctrl, edge_order=2) for code in codes]
     figures["kvco_min_mhz_per_v"] = min(np.min(g) for g in gains) / 1e6
     figures["kvco_max_mhz_per_v"] = max(np.max(g) for g in gains) / 1e6

@@ -9,20 +9,29 @@ xrf2 nbf1 nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm wi
 xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, pole near 2 kHz with 4 MOhm
 
 * control voltage to current
-xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ wide and low threshold, so it still conducts at 0.5 V
-xrdeg src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ about 40 kOhm, sets the gain, and the degeneration makes it linear
+* The path runs at eight times the current of one unit, and the nmos reference at sixteen,
+* because the references' flicker reaches every stage at once and falls with their gate area.
+xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=8 $ wide and low threshold, so it still conducts at 0.5 V, eight units
+xrdeg1 src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ eight of about 40 kOhm in parallel, one for each xmvi unit, set the gain
+xrdeg2 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg3 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg4 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg5 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg6 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg7 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg8 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 
 * offset and supply currents, from the filtered bias
-xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=4 ad=1.52 as=1.52 pd=11.06 ps=11.06 $ offset from nbias, the long low-threshold device falls slightly with temperature
-xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ plain mirror of nbias, rises with temperature
-xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 $ takes current out of the sum as vdd rises, against the faster ring
+xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=4 ad=1.52 as=1.52 pd=11.06 ps=11.06 m=8 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m=8 $ plain mirror of nbias, rises with temperature
+xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 m=8 $ takes current out of the sum as vdd rises, against the faster ring
 
 * summing diode and mirrors
-xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low threshold leaves the V-to-I drain headroom at 1.71 V
-xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 $ 3.35:1 into the starving references
-xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 $ reference for the nmos starving sinks, an eighth of each sink
-xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 $ copies the reference into the pmos diode
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 $ reference for the pmos starving sources, an eighth of each source
+xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8 $ low threshold leaves the V-to-I drain headroom at 1.71 V
+xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 m=16 $ 6.7:1 into the nmos reference
+xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=16 $ sixteen units of an eighth of a sink, so it carries twice each sink's current
+xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=8 $ half of xmnd into the pmos diode
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=8 $ eight units of an eighth of a source, so each source copies it 1:1
 
 * five stages
 xs0 vdd vss pg ng t4 c4 t0 c0 ring_stage
@@ -56,9 +65,9 @@ xp8 vdd vss t3 p8 phase_buffer
 xp9 vdd vss c4 p9 phase_buffer
 
 * wire loads (estimates)
-cwpg pg vss 5f
-cwng ng vss 5f
-cwsum sum vss 2f
+cwpg pg vss 10f
+cwng ng vss 10f
+cwsum sum vss 10f
 cwnbf nbf vss 3f
 cwsrc src vss 2f
 .ends ring
