@@ -22,16 +22,16 @@ xrdeg7 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 xrdeg8 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 
 * offset and supply currents, from the filtered bias
-xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=5.24 l=4 ad=1.52 as=1.52 pd=11.06 ps=11.06 m=8 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.69 l=4 ad=1.36 as=1.36 pd=9.96 ps=9.96 m=8 $ offset from nbias, the long low-threshold device falls slightly with temperature
 xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m=8 $ plain mirror of nbias, rises with temperature
-xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 m=8 $ takes current out of the sum as vdd rises, against the faster ring
+xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 m=6 $ takes current out of the sum as vdd rises, six units, since eight overcorrected the pushing at tt and ff
 
 * summing diode and mirrors
 xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8 $ low threshold leaves the V-to-I drain headroom at 1.71 V
 xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 m=16 $ 6.7:1 into the nmos reference
-xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=16 $ sixteen units of an eighth of a sink, so it carries twice each sink's current
+xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=16 $ sixteen units, each about an eighth of a sink, so it carries about twice each sink's current
 xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=8 $ half of xmnd into the pmos diode
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=8 $ eight units of an eighth of a source, so each source copies it 1:1
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=8 $ eight units, each about an eighth of a source
 
 * five stages
 xs0 vdd vss pg ng t4 c4 t0 c0 ring_stage

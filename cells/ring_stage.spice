@@ -2,16 +2,16 @@
 .subckt ring_stage vdd vss pstarve nstarve ina inb outa outb
 
 * true inverter
-xmpsa hpa pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.5 ad=19.34 as=19.34 pd=134 ps=134 $ starving source, long channel for flicker noise and matching
+xmpsa hpa pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=73.4 l=0.5 ad=21.29 as=21.29 pd=147.4 ps=147.4 $ starving source, 1.1 times eight xmpd units, which makes up for the wire load
 xmpwa outa ina hpa vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ switch, sized so the starving device sets the current
 xmnwa outa ina hna vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switch, sized so the starving device sets the current
-xmnsa hna nstarve vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.5 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ starving sink, long channel for flicker noise and matching
+xmnsa hna nstarve vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=0.5 ad=4.234 as=4.234 pd=29.78 ps=29.78 $ starving sink, 1.1 times eight xmnd units, which makes up for the wire load
 
 * complement inverter
-xmpsb hpb pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=66.7 l=0.5 ad=19.34 as=19.34 pd=134 ps=134 $ matches xmpsa
+xmpsb hpb pstarve vdd vdd sky130_fd_pr__pfet_01v8 w=73.4 l=0.5 ad=21.29 as=21.29 pd=147.4 ps=147.4 $ matches xmpsa
 xmpwb outb inb hpb vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmpwa
 xmnwb outb inb hnb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xmnwa
-xmnsb hnb nstarve vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.5 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ matches xmnsa
+xmnsb hnb nstarve vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=0.5 ad=4.234 as=4.234 pd=29.78 ps=29.78 $ matches xmnsa
 
 * cross-coupled latch
 xmpla outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, holds the pair complementary without stalling the edge
@@ -19,11 +19,11 @@ xmnla outa outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd
 xmplb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpla
 xmnlb outb outa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmnla
 
-* wire loads (estimates)
-cwa outa vss 2f
-cwb outb vss 2f
-cwpa hpa vss 0.5f
-cwpb hpb vss 0.5f
-cwna hna vss 0.5f
-cwnb hnb vss 0.5f
+* wire loads (estimates from the folded floorplan sketch)
+cwa outa vss 12f
+cwb outb vss 12f
+cwpa hpa vss 2f
+cwpb hpb vss 2f
+cwna hna vss 2f
+cwnb hnb vss 2f
 .ends ring_stage
