@@ -31,15 +31,15 @@ The V-to-I carries no offset current, so it stays in weak inversion and conducts
 
 The sum (about 200 µA at tt and 0.85 V) is mirrored 6.7:1 into an nmos reference (`ng`) of sixteen units, each an eighth of a stage's starving sink, so with the sinks 1.1 times eight units wide a sink carries 0.55 of the reference current. Eight of those units (xmnp) copy half the reference into the pmos reference (`pg`) of eight units, each an eighth of a starving source before the same factor of 1.1. All of the starving devices and their references use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
 
-Every device of the path is built from units of one size, and the path runs at eight times the current of the ring it was first sized for (sixteen times in the nmos reference). The flicker noise of a reference reaches every stage at once, so its share of the jitter falls only with its own gate area, while the stages' own devices average over ten sinks and sources. Scaling by whole units keeps every ratio and every DC node voltage of the path as it was, so on its own it moved the 750 MHz point at tt by only 17 mV (through the lower impedance of ng and pg against the stages' kicks), at a cost of about 2.4 mW. Lengthening the references and the starving devices instead changes the stages' edges, which is described in the failure notes.
+Every device of the path is built from units of one size, and the path runs at eight times the current of the ring it was first sized for (sixteen times in the nmos reference). The flicker noise of a reference reaches every stage at once, so its share of the jitter falls only with its own gate area, while the stages' own devices average over ten sinks and sources. Scaling by whole units keeps every ratio and every DC node voltage of the path as it was, so on its own it moved the 750 MHz point at tt by only 17 mV, at a cost of about 3.4 mW at tt. Lengthening the references and the starving devices instead changes the stages' edges, which is described in the failure notes.
 
 The three offset devices take their gates from nbf, which follows nbias through 4 MΩ of res_xhigh_po and 20 pF of MIM, a pole near 2 kHz. The ring moves by about 4 GHz/V with nbias, so the flicker noise of the bias cell's reference device would otherwise set the ring's phase noise. The filter leaves every DC figure of the ring as it was. It needs about 400 µs to settle after the bias starts, and the sequencer waits 10,000 reference cycles (400 µs) before its first count.
 
 ## Band bank
 
-Each node carries three binary MIM capacitors (one, two and four units of 1 × 2.1 µm) switched to vss by nfets driven by b0, b1 and b2. A set bit adds its capacitor, so code 7 is the slowest band. The unit is about 6 % of the node capacitance at code 0, which keeps the largest step (code 0 to 1) within 7 % at ss, where the MIM capacitance is highest. The range from code 0 to code 7 is about 1.42 at tt.
+Each node carries three binary MIM capacitors (one, two and four units of 1 × 2.1 µm) switched to vss by nfets driven by b0, b1 and b2. A set bit adds its capacitor, so code 7 is the slowest band. The unit is about 6 % of the node capacitance at code 0, so the largest step (code 0 to 1) is about 7 % at ss, where the MIM capacitance is highest. The range from code 0 to code 7 is about 1.4 at tt.
 
-At a fixed starving current the ring runs about 1.5 times faster at ff than at ss, which uses the whole bank. The search keeps band 3 or 4 at tt, band 0 or 1 at ss and band 7 at ff, so no band is spare at the slow and fast corners, and 750 MHz is not in the slower half of the bands at tt. The fastest band runs about 1.4 times the slowest, which leaves no room for an extracted ring that runs slower than the schematic.
+At a fixed starving current the ring runs about 1.5 times faster at ff than at ss, which uses the whole bank. The search keeps band 2 or 3 at tt, band 0 at ss and band 7 at ff, so no band is spare at the slow and fast corners. The fastest band runs about 1.4 times the slowest, which leaves no room for an extracted ring that runs slower than the schematic.
 
 ## Floorplan and wire loads
 
@@ -63,27 +63,31 @@ The vco bench fails, naming the sweep, band and control voltage, when any point 
 
 ## Results
 
-Schematic runs of the vco bench (`signoff sim signoff/isospan.toml vco --corner C --at temp=T`) with the bias cell, at each corner's supply:
+Schematic runs of the vco bench (`signoff sim signoff/isospan.toml vco --corner C`, which runs both temperature ends) with the bias cell, at each corner's supply:
 
-| Corner, temperature | Band | cover_margin_mhz | overlap_mhz | hold_margin_v | kvco_mhz_per_v | kvco min to max | drift_pct | band_step_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt, −40 °C | 4 | 64.8 | 172.3 | 0.111 | 325 | 258 to 417 | 1.9 | 6.6 |
-| tt, 125 °C | 3 | 64.9 | 141.6 | 0.178 | 286 | 201 to 350 | 2.2 | 6.1 |
-| ss, −40 °C | 1 | 49.9 | 95.6 | 0.117 | 247 | 144 to 276 | 2.5 | 8.2 |
-| ss, 125 °C | 0 | 22.9 | 91.5 | 0.002 | 258 | 130 to 272 | 3.1 | 7.7 |
-| ff, −40 °C | 7 | 109.1 | 277.9 | 0.098 | 439 | 407 to 595 | 5.1 | 5.5 |
-| ff, 125 °C | 7 | 42.1 | 179.2 | 0.042 | 302 | 252 to 415 | 4.8 | 5.0 |
+| Corner, temperature | Band | cover_margin_mhz | overlap_mhz | hold_margin_v | kvco_mhz_per_v | kvco min to max | drift_pct | band_step_pct | pushing_mhz_per_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 3 | 70.9 | 174.2 | 0.179 | 336.7 | 253 to 399 | 0.17 | 5.77 | −182.6 |
+| tt, 125 °C | 3 | 48.0 | 138.1 | 0.172 | 265.2 | 190 to 330 | 0.17 | 5.38 | −106.2 |
+| ss, −40 °C | 0 | 45.1 | 105.2 | 0.196 | 259.5 | 152 to 279 | 0.16 | 7.23 | +145.3 |
+| ss, 125 °C | 0 | 32.0 | 93.7 | 0.203 | 222.1 | 132 to 257 | 0.16 | 6.74 | +12.9 |
+| ff, −40 °C | 7 | 106.9 | 269.3 | 0.159 | 422.7 | 384 to 556 | 3.98 | 4.90 | −140.7 |
+| ff, 125 °C | 7 | 43.9 | 175.1 | 0.139 | 295.6 | 237 to 385 | 3.83 | 4.47 | +6.1 |
 
-`slope_to_chord` stayed within 0.91 to 1.08 in these runs. Each run took 8 to 10 minutes on a loaded machine.
+`slope_to_chord` stayed within 0.90 to 1.08 in these runs. The search keeps band 0 at ss and band 7 at ff at both temperature ends, so no band is spare there. Each run took 3.5 to 4.7 CPU minutes on a loaded machine (4.7 at tt, which sweeps three supplies).
 
 Ring bench (`signoff sim signoff/isospan.toml ring --corner C --samples 0`), schematic:
 
-| Corner | Band | vctrl (V) | freq_mhz | spacing_error_ps | duty | ring_power_mw |
+| Corner, temperature | Band | vctrl (V) | freq_mhz | spacing_error_ps | duty | ring_power_mw |
 |---|---|---|---|---|---|---|
-| tt | 3 | 0.827 | 747.3 | 0.82 | 0.507 | 4.25 |
-| ss | 0 | 0.695 | 747.1 | 1.95 | 0.510 | 3.62 |
-| ff | 7 | 0.868 | 746.6 | 0.06 | 0.505 | 5.03 |
+| tt, 25 °C | 2 | 0.796 | 750.4 | 0.95 | 0.507 | 7.91 |
+| tt, −40 °C | 3 | 0.880 | 750.3 | 0.78 | 0.502 | 8.13 |
+| tt, 125 °C | 3 | 0.882 | 750.3 | 0.68 | 0.510 | 8.80 |
+| ss, −40 °C | 0 | 0.880 | 750.2 | 2.06 | 0.497 | 6.89 |
+| ss, 125 °C | 0 | 0.883 | 749.8 | 1.83 | 0.509 | 7.14 |
+| ff, −40 °C | 7 | 0.861 | 750.5 | 0.00 | 0.504 | 9.55 |
+| ff, 125 °C | 7 | 0.741 | 750.3 | 0.00 | 0.510 | 10.94 |
 
-The ring bench also runs at both temperature ends. At ss the spacing error is 1.86 ps and the duty 0.496 at −40 °C, and at ff 0.10 ps and 0.510 at 125 °C. These runs were made with the bias filter in place.
+The mismatch run (20 samples) was not repeated on the present ring. The last one, at tt with the mirror gain at 4 and the same stage and buffer devices, gave spacing_error_ps 2.5 to 7.3 ps, with a standard deviation of 2.6 ps over the 200 adjacent pairs.
 
-The long run reads about 0.4 % below the secant's short runs, so freq_mhz sits near 747 MHz. The 20-sample mismatch run at tt was made with the mirror gain at 4 and the same stage and buffer devices: spacing_error_ps 2.5 to 7.3 ps, with a standard deviation of 2.6 ps over the 200 adjacent pairs. Phase noise is estimated by the noise bench (see the noise page). With the bias filter at tt the estimate gives 63.7 ps rms from 10 kHz to 12.5 MHz in the closed loop, of which 63.5 ps comes from the bias and V-to-I path and 4.4 ps from the stages. The free-running L(1 MHz) is −80.0 dBc/Hz with every source and −102.9 dBc/Hz from the stages alone. The path's jitter is now set by the flicker of its small mirror devices (xmnd 47.9 ps, xmmir 26.9 ps, xmnp 22.1 ps), so their gate area is the next change. A reworked ring with larger mirrors reached 26.0 ps but lost the band hold at ss and −40 °C, so it was not taken (see the failure notes).
+Phase noise is estimated by the noise bench (see the noise page). At tt the estimate gives 19.6 ps rms from 10 kHz to 12.5 MHz in the closed loop (63.7 ps before the path was built from units), of which 19.2 ps comes from the bias and V-to-I path and 3.8 ps from the stages. The free-running L(1 MHz) is −90.2 dBc/Hz with every source and −104.2 dBc/Hz from the stages alone. The largest parts of the path are the flicker of xmnd (12.1 ps), xmmir (9.7 ps), xmnp (7.9 ps), xmps (5.3 ps) and xmoff (4.3 ps). The noise bench took 208 CPU seconds for the estimate.
