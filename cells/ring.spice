@@ -22,8 +22,8 @@ xrdeg7 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 xrdeg8 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 
 * offset and supply currents, from the filtered bias
-xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.69 l=4 ad=1.36 as=1.36 pd=9.96 ps=9.96 m=8 $ offset from nbias, the long low-threshold device falls slightly with temperature
-xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 m=8 $ plain mirror of nbias, rises with temperature
+xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.96 l=4 ad=1.438 as=1.438 pd=10.5 ps=10.5 m=8 $ offset from nbias, the long low-threshold device falls slightly with temperature
+xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=0.934 l=1 ad=0.2709 as=0.2709 pd=2.448 ps=2.448 m=8 $ plain mirror of nbias, rises with temperature, its share splits the drift between tt and ss (falling) and ff (rising)
 xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 m=6 $ takes current out of the sum as vdd rises, six units, since eight overcorrected the pushing at tt and ff
 
 * summing diode and mirrors
