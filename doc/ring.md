@@ -12,7 +12,7 @@ The ring is a five-stage pseudo-differential current-starved ring. Each stage (`
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | nbias | input | gate of the bias cell's diode-connected nfet_01v8 (W = 2, L = 1) |
-| vctrl | input | filter node, 0.5 to 1.2 V, a gate load only |
+| vctrl | input | filter node, 0.5 to 1.2 V, a gate load only (the eight xmvi units, 400 µm² of gate, whose sources follow the gate through the degeneration) |
 | b0, b1, b2 | input | band code, b2 the MSB, code 0 fastest |
 | p0 to p9 | output | phases, each loaded with 30 fF and the mux input |
 
@@ -27,7 +27,7 @@ The starving current is summed in a pfet_01v8_lvt diode (`sum`) from four parts:
 | xmmir | eight units of plain nfet_01v8 mirror of the filtered nbias (W = 0.934, L = 1, 0.47:1 each) | 36 µA at tt, rises by about 50 % over temperature |
 | xminj | six units of pfet_01v8_lvt from vdd with their gates at the filtered nbias, subtracted | about 51 µA at tt, rises with vdd and at the fast corner |
 
-The V-to-I carries no offset current, so it stays in weak inversion and conducts from 0.5 V at every corner. The nbias voltage moves by less than 20 mV across corners and temperature, so the long low-threshold device gives an offset whose temperature coefficient is small and slightly negative. The share of the plain mirror sets the overall temperature coefficient. The ring alone slows with temperature at tt and ss but not at ff, so one share cannot hold all three, and it is set so that the drift falls by about 2 % at tt and ss and rises by about 2 % at ff. The injection device takes out current as vdd rises. It was first sized to cancel the ring's rise with vdd where the ring is limited by its switches, but above 1.8 V the starved ring slows with vdd on its own, so eight units overcorrected (−230 to −354 MHz/V at tt, ss 125 °C and ff −40 °C) and six are used. Because the fast corner also runs at the high supply, the device narrows the spread between ss and ff.
+The V-to-I carries no offset current, so it stays in weak inversion and conducts from 0.5 V at every corner. The nbias voltage moves by less than 20 mV across corners and temperature, so the long low-threshold device gives an offset whose temperature coefficient is small and slightly negative. The share of the plain mirror sets the overall temperature coefficient. With one share the chosen band falls with temperature at tt and ss and rises at ff, so the share is set to split the two: about −1.7 % at tt, −1.5 % at ss and +2.1 % at ff from −40 to 125 °C. The injection device takes out current as vdd rises. It was first sized to cancel the ring's rise with vdd where the ring is limited by its switches, but above 1.8 V the starved ring slows with vdd on its own, so eight units overcorrected (down to −354 MHz/V at tt and −40 °C) and six are used. Because the fast corner also runs at the high supply, the device narrows the spread between ss and ff.
 
 The sum (about 200 µA at tt and 0.85 V) is mirrored 6.7:1 into an nmos reference (`ng`) of sixteen units, each an eighth of a stage's starving sink, so with the sinks 1.1 times eight units wide a sink carries 0.55 of the reference current. Eight of those units (xmnp) copy half the reference into the pmos reference (`pg`) of eight units, each an eighth of a starving source before the same factor of 1.1. All of the starving devices and their references use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
 
@@ -90,4 +90,4 @@ Ring bench (`signoff sim signoff/isospan.toml ring --corner C --samples 0`), sch
 
 The 20-sample mismatch run at tt (`signoff sim signoff/isospan.toml ring --corner tt --samples 20`, schematic) gave spacing_error_ps 2.5 to 6.9 ps. It was made before the last change to the offset shares (xmmir and xmoff), which leaves the stages and their starving currents at tt as they were.
 
-Phase noise is estimated by the noise bench (see the noise page). At tt the estimate gives 19.6 ps rms from 10 kHz to 12.5 MHz in the closed loop (63.7 ps before the path was built from units), of which 19.2 ps comes from the bias and V-to-I path and 3.8 ps from the stages. The free-running L(1 MHz) is −90.2 dBc/Hz with every source and −104.2 dBc/Hz from the stages alone. The largest parts of the path are the flicker of xmnd (12.1 ps), xmmir (9.7 ps), xmnp (7.9 ps), xmps (5.3 ps) and xmoff (4.3 ps). The noise bench took 208 CPU seconds for the estimate.
+Phase noise is estimated by the noise bench (see the noise page). At tt the estimate gives 19.2 ps rms from 10 kHz to 12.5 MHz in the closed loop (63.7 ps before the path was built from units), of which 18.7 ps comes from the bias and V-to-I path and 3.8 ps from the stages. The free-running L(1 MHz) is −90.4 dBc/Hz with every source and −104.2 dBc/Hz from the stages alone. The largest parts of the path are the flicker of xmnd (12.1 ps), xmmir (8.6 ps), xmnp (7.9 ps), xmps (5.3 ps) and xmoff (4.4 ps). The estimate took 172 CPU seconds.
