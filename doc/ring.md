@@ -80,13 +80,13 @@ Ring bench (`signoff sim signoff/isospan.toml ring --corner C --samples 0`), sch
 
 | Corner, temperature | Band | vctrl (V) | freq_mhz | spacing_error_ps | duty | ring_power_mw |
 |---|---|---|---|---|---|---|
-| tt, 25 °C | 2 | 0.796 | 750.4 | 0.95 | 0.507 | 7.91 |
-| tt, −40 °C | 3 | 0.880 | 750.3 | 0.78 | 0.502 | 8.13 |
-| tt, 125 °C | 3 | 0.882 | 750.3 | 0.68 | 0.510 | 8.80 |
-| ss, −40 °C | 0 | 0.880 | 750.2 | 2.06 | 0.497 | 6.89 |
-| ss, 125 °C | 0 | 0.883 | 749.8 | 1.83 | 0.509 | 7.14 |
-| ff, −40 °C | 7 | 0.861 | 750.5 | 0.00 | 0.504 | 9.55 |
-| ff, 125 °C | 7 | 0.741 | 750.3 | 0.00 | 0.510 | 10.94 |
+| tt, 25 °C | 2 | 0.799 | 750.4 | 0.95 | 0.507 | 7.91 |
+| tt, −40 °C | 3 | 0.862 | 750.4 | 0.78 | 0.502 | 8.13 |
+| tt, 125 °C | 3 | 0.908 | 750.2 | 0.68 | 0.510 | 8.79 |
+| ss, −40 °C | 0 | 0.855 | 750.2 | 2.06 | 0.497 | 6.89 |
+| ss, 125 °C | 0 | 0.906 | 750.1 | 1.83 | 0.509 | 7.14 |
+| ff, −40 °C | 7 | 0.849 | 750.0 | 0.00 | 0.504 | 9.54 |
+| ff, 125 °C | 7 | 0.775 | 750.2 | 0.00 | 0.510 | 10.94 |
 
 The 20-sample mismatch run at tt (`signoff sim signoff/isospan.toml ring --corner tt --samples 20`, schematic) gave spacing_error_ps 2.5 to 6.9 ps. It was made before the last change to the offset shares (xmmir and xmoff), which leaves the stages and their starving currents at tt as they were.
 
