@@ -18,4 +18,4 @@ The ring is partly limited by its switches, and the drain capacitance of a starv
 
 ## Fix
 
-The stages were kept as they were. The references and the whole V-to-I path were instead built from whole units of their old sizes, eight of each (sixteen for xmnd), which keeps every DC ratio and node voltage of the path and so the band plan, and cuts the references' flicker by their gate area. This costs about 3.4 mW at tt. Further cuts in the references' flicker need the stages redesigned with the band plan.
+The stages were kept as they were (their starving devices were later widened by 1.1 for the wire loads). The references and the whole V-to-I path were instead built from whole units of their old sizes, eight of each (sixteen for xmnd), which keeps every DC ratio and node voltage of the path and so the band plan, and cuts the references' flicker by their gate area. This costs about 3.4 mW at tt. Further cuts in the references' flicker need the stages redesigned with the band plan.
