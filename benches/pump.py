@@ -21,6 +21,10 @@ WINDOW = (0.5, 1.2)
 RING_GRID = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-6, 0.05), 3)
 SPUR_PERIODS = 20
 LOOP_PERIODS = 32
+HOLD_PERIODS = 16
+HOLD_SIEMENS = 0.1
+SPUR_CODE = 12
+SPUR_LOCK_V = 0.85
 RESET_PERIODS = 3
 SETTLE_V = 50e-6
 RIPPLE_FLOOR_V = 1e-9
@@ -265,8 +269,9 @@ def reset_deck(env, code, lock_v):
     return lines
 
 
-def loop_deck(env, code, lock_v, kvco):
+def loop_deck(env, code, lock_v, kvco, hold_periods=0):
     vdd = env["vdd"]
+    periods = hold_periods + SPUR_PERIODS + 4 if hold_periods else LOOP_PERIODS
     # Tighten the tolerances, since the ripple sought is microvolts on 0.8 V
     lines = header_lines("pump loop", env, std_cells=True, options="reltol=1e-4 vntol=1e-7 abstol=1e-13")
     lines += core_lines(code, vdd) + clock_lines(vdd)
@@ -280,11 +285,18 @@ def loop_deck(env, code, lock_v, kvco):
               "bsquare fbs 0 v = %g * (1 + tanh(175 * sin(2 * pi * (%g * time + v(theta) - offset))))"
               % (vdd / 2, FREF),
               "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
-              ".ic v(vctrl)=%g v(xlpf.top)=%g v(theta)=0" % (lock_v, lock_v),
-              "",
+              ".ic v(vctrl)=%g v(xlpf.top)=%g v(theta)=0" % (lock_v, lock_v)]
+    if hold_periods:
+        # Hold C1 at the lock voltage, then let go half a nanosecond before a reference edge.
+        # With C1 held the loop is type 1, so it reaches the balance phase of this sample's
+        # pump within the hold, and the filter zero's tail of microseconds never starts.
+        release = hold_periods / FREF + 0.5e-9
+        lines.append("bhold xlpf.top 0 i = time < %g ? %g * (v(xlpf.top) - vlock) : 0"
+                     % (release, HOLD_SIEMENS))
+    lines += ["",
               ".control",
               "set num_threads=1",
-              "tran 10p %gn 0 200p" % (LOOP_PERIODS * 40),
+              "tran 10p %gn 0 200p" % (periods * 40),
               "wrdata %s v(vctrl) v(ref) v(fb)" % os.path.join(env["dir"], "loop.txt"),
               "quit",
               ".endc",
@@ -388,9 +400,35 @@ def main():
     print("ref_spur_dbc = %.2f" % spur)
 
 
+def spur_main():
+    """Reference spur of one mismatch sample at the design-centre gain and code."""
+    env = environment()
+    kvco = GAIN_CURRENT / ((8 + SPUR_CODE) * UNIT_CURRENT)
+    print("pump spur at %s, %g V, %g C, code %d, %.0f MHz/V, vctrl %.2f V"
+          % (env["corner"], env["vdd"], env["temp"], SPUR_CODE, kvco / 1e6, SPUR_LOCK_V), flush=True)
+
+    # Settle with C1 held, then release it
+    print("loop: %d periods with C1 held, then %d free" % (HOLD_PERIODS, SPUR_PERIODS + 4), flush=True)
+    run_deck(env, "loop", loop_deck(env, SPUR_CODE, SPUR_LOCK_V, kvco, hold_periods=HOLD_PERIODS))
+    t, (vc, ref, fb) = measure.read_wrdata(os.path.join(env["dir"], "loop.txt"), 3)
+    errors = measure.phase_errors(measure.crossings(t, ref, env["vdd"] / 2, "rise"),
+                                  measure.crossings(t, fb, env["vdd"] / 2, "rise"))[-SPUR_PERIODS:]
+    print("loop: vctrl %.5f V, static phase offset %.2f ps (fb after ref), drift %.3g V over %d periods"
+          % (vc[-1], np.mean(errors) * 1e12, drift_per_period(t, vc, SPUR_PERIODS) * SPUR_PERIODS,
+             SPUR_PERIODS), flush=True)
+    ripple, spur = ripple_spur(t, vc, kvco)
+    print("loop: ripple %.4g mV at 25 MHz" % (ripple * 1e3), flush=True)
+    print("ref_spur_dbc = %.2f" % spur)
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["spur"]:
+            spur_main()
+        elif sys.argv[1:]:
+            raise BenchError("unknown mode %s" % " ".join(sys.argv[1:]))
+        else:
+            main()
     except (BenchError, ringsim.SimulationError, ValueError) as error:
         print("pump bench failed: %s" % error)
         sys.exit(1)

@@ -1,6 +1,7 @@
 """Pump bench measurement tests"""
 
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -350,3 +351,43 @@ def test_drift_fails_on_a_short_or_garbled_trace():
     v[5] = np.inf
     with pytest.raises(ValueError):
         pump.drift_per_period(t, v, 20)
+
+
+# Closed-loop decks
+
+def deck_env(tmp_path):
+    return {"header": "h.spice", "netlist": "n.spice", "std_cells": "s.spice",
+            "dir": str(tmp_path), "vdd": 1.8}
+
+
+def tran_stop(lines):
+    tran = [line for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1
+    return float(tran[0].split()[2].rstrip("n")) * NS
+
+
+def test_held_loop_releases_before_the_spur_window(tmp_path):
+    lines = pump.loop_deck(deck_env(tmp_path), 12, 0.85, 250e6, hold_periods=16)
+    hold = [line for line in lines if line.startswith("bhold ")]
+    assert len(hold) == 1
+    release = float(hold[0].split("time < ")[1].split()[0])
+    stop = tran_stop(lines)
+    window = stop - pump.SPUR_PERIODS / pump.FREF
+    print("release %.2f ns, spur window from %.2f ns" % (release / NS, window / NS))
+    assert release == pytest.approx(16 * 40 * NS + 0.5 * NS, abs=1 * PS)
+    assert window - release >= 2 * 40 * NS - 1 * PS
+    assert "xlpf.top" in hold[0] and "vlock" in hold[0]
+
+
+def test_free_loop_has_no_hold(tmp_path):
+    lines = pump.loop_deck(deck_env(tmp_path), 12, 0.85, 250e6)
+    assert not [line for line in lines if line.startswith("bhold ")]
+    assert tran_stop(lines) == pytest.approx(pump.LOOP_PERIODS * 40 * NS)
+
+
+def test_unknown_bench_mode_fails():
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "pump.py")
+    result = subprocess.run([sys.executable, script, "spurs"], capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode != 0
+    assert "unknown mode" in result.stdout
