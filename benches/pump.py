@@ -22,7 +22,9 @@ RING_GRID = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-6, 0.05), 3)
 SPUR_PERIODS = 20
 LOOP_PERIODS = 32
 HOLD_PERIODS = 16
+START_PERIODS = 2
 HOLD_SIEMENS = 0.1
+HOLD_GAIN = 1.5
 SPUR_CODE = 12
 SPUR_LOCK_V = 0.85
 RESET_PERIODS = 3
@@ -278,8 +280,13 @@ def loop_deck(env, code, lock_v, kvco, hold_periods=0):
 
     # The oscillator and divide-by-30 are a phase integrator in reference cycles,
     # counted against an ideal 25 MHz so the node stays small and keeps its precision.
+    start = START_PERIODS / FREF + 0.5e-9
+    release = hold_periods / FREF + 0.5e-9
+    gain = "kvco"
+    if hold_periods:
+        gain = "kvco * (time < %g ? 0 : (time < %g ? %g : 1))" % (start, release, HOLD_GAIN)
     lines += [".param kvco=%g vlock=%g offset=%g" % (kvco, lock_v, FREF * 1.05e-9),
-              "bphase 0 theta i = kvco * (v(vctrl) - vlock) / %d" % DIVIDE,
+              "bphase 0 theta i = %s * (v(vctrl) - vlock) / %d" % (gain, DIVIDE),
               "cphase theta 0 1",
               "rphase theta 0 1e12",
               "bsquare fbs 0 v = %g * (1 + tanh(175 * sin(2 * pi * (%g * time + v(theta) - offset))))"
@@ -287,10 +294,17 @@ def loop_deck(env, code, lock_v, kvco, hold_periods=0):
               "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
               ".ic v(vctrl)=%g v(xlpf.top)=%g v(theta)=0" % (lock_v, lock_v)]
     if hold_periods:
+        # Hold vctrl and the oscillator phase for the first two periods, since the PFD's
+        # operating point leaves a pulse of about 2 ns at the start that would kick the
+        # phase by hundreds of ps.
+        lines.append("bstart vctrl 0 i = time < %g ? %g * (v(vctrl) - vlock) : 0"
+                     % (start, HOLD_SIEMENS))
+
         # Hold C1 at the lock voltage, then let go half a nanosecond before a reference edge.
         # With C1 held the loop is type 1, so it reaches the balance phase of this sample's
         # pump within the hold, and the filter zero's tail of microseconds never starts.
-        release = hold_periods / FREF + 0.5e-9
+        # The gain is 1.5 times the oscillator's during the hold, which still leaves the
+        # type 1 loop well damped.
         lines.append("bhold xlpf.top 0 i = time < %g ? %g * (v(xlpf.top) - vlock) : 0"
                      % (release, HOLD_SIEMENS))
     lines += ["",

@@ -1,0 +1,62 @@
+# Charge pump
+
+The pump (`cells/cp.spice`) is a current-steering charge pump with cascoded sources. Each source runs all the time and a pair of switches steers it either into vctrl or into a dummy node, which a follower holds at the vctrl voltage. The pump current is (8 + code) × 2.5 µA, from 20 µA at code 0 to 97.5 µA at code 31, with 50 µA at the design centre (code 12).
+
+The unit current is vref across a res_high_po matched to the filter resistor. A two-stage regulator forces vref (0.55 V at 1.8 V) across Rref, which is ten 5.5 kΩ segments of the filter's 1.41 µm res_high_po, so Rref is 55 kΩ and carries 10 µA. Because vref and the calibration taps come from one vdd ladder, R, the bias current and the supply cancel in Kvco × Icp × R. The follower's drain current sets the pmos master (xmpm, four units), which the up sources copy. A second pmos copy (xmpx, eight units, 20 µA) feeds the nmos master (xmnm, eight units), which the down sources copy.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| vref | input | 0.55 V at 1.8 V from the bias ladder |
+| up, upb | input | PFD up output and its complement |
+| dn, dnb | input | PFD down output and its complement |
+| t0 to t4 | input | trim code, t0 the LSB |
+| cal | input | when asserted, both sources park on the dummy and vctrl is connected to vcal |
+| vcal | input | calibration tap from the bias cell's selector |
+| vctrl | output | filter node, 0.5 to 1.2 V |
+
+## Sources and matching
+
+Every source is built of unit devices at 2.5 µA, so the up and down currents follow the masters by unit count alone.
+
+| Array | Device | Unit W/L (µm) | Units |
+|---|---|---|---|
+| up master xmpm, up copy xmpx | pfet_01v8_lvt | 12/4 | 4 and 8 |
+| up sources xmusf, xmus0 to xmus4 | pfet_01v8_lvt | 12/4 | 8 fixed, 1, 2, 4, 8, 16 |
+| down master xmnm | nfet_01v8 | 4/4 | 8 |
+| down sources xmdsf, xmds0 to xmds4 | nfet_01v8 | 4/4 | 8 fixed, 1, 2, 4, 8, 16 |
+| cascodes | pfet_01v8_lvt 3/0.5, nfet_01v8_lvt 2/0.5 | | one a unit |
+
+The error of the up-to-down ratio is the error of the up sources against xmpm, less that of xmpx against xmpm, less that of the down sources against xmnm. The error of xmpm itself cancels, but every other array adds. The kit's threshold mismatch is 10.9 mV·µm for pfet_01v8_lvt against 5.9 mV·µm for pfet_01v8, and 5.5 mV·µm for nfet_01v8_lvt against 3.4 mV·µm for nfet_01v8. The down units use the standard-threshold nfet for that reason. The up units must stay low-threshold, because a standard pfet would take the master's gate below the 0.7 V that the regulator's follower needs above vref. The up units are therefore four times the area of the first design's 6/2 instead.
+
+Note that every array carries `mult` equal to its `m`. The kit divides its mismatch by the square root of W × L × mult, and ngspice does not pass `m` on to `mult`, so an array written with `m` alone draws one threshold shift for all its units, as a single unit would. If you add an array, you must give it both.
+
+## Cascodes and headroom
+
+The cascode gate bias sets 0.27 V across each source device at tt (0.22 to 0.25 V at ss with the passives low, 1.71 V and 125 °C). The steering switches are low-threshold devices, which drop about 80 mV (up) and 30 mV (down) at the full current. At the top of the window the up cascode runs close to its saturation edge at 1.71 V and 125 °C, so the up current at code 31 falls by about 2 % from vctrl 0.5 V to 1.2 V there.
+
+## Trim and calibration
+
+A cleared trim bit parks both the source and the cascode gate of its units at the rail, so two off devices stand in series. Parking the low-threshold cascode alone leaks several microamps through 31 units at 125 °C. While cal is asserted, both sources are steered to the dummy and the transmission gate xmkn and xmkp connects vctrl to vcal, which lets the trim logic force the calibration taps onto the filter.
+
+## Results
+
+The figures come from the schematic netlists with `signoff sim`. The match is the largest difference of up and down current over their mean, over vctrl 0.5 to 1.2 V at codes 0, 12 and 31 (`benches/cpdc.py`).
+
+| Run | Figure | Value | Limit |
+|---|---|---|---|
+| `cpdc --corner tt`, −40 and 125 °C | match | 0.65 % and 0.50 % | 3 % |
+| `cpdc --corner ss`, −40 and 125 °C | match | 1.09 % and 1.15 % | 3 % |
+| `cpdc --corner ff`, −40 and 125 °C | match | 0.48 % and 2.20 % | 3 % |
+| `cpdc --corner tt --samples 20` | worst match of 20 samples | 2.04 % (sample 8), none above 3 % | 3 % |
+| `cpdc --corner tt --samples 20` | Icp at code 12 over the samples | 49.1 to 51.4 µA | |
+| `cpdc`, crossing `ss_rc_low` | match | 2.54 % | 3 % |
+| `pumpspur --corner tt` | reference spur | −100.4 dBc | −35 dBc |
+
+The 2.20 % at ff and 125 °C is a systematic error, the same within 0.2 % in the first design. At code 31 in the `ss_rc_low` crossing the up current falls from 103.5 µA to 101.3 µA over the window while the down current stays within 103.7 to 103.9 µA.
+
+## Reference spur under mismatch
+
+Mismatch moves the phase at which the pump's charge balances by tens of picoseconds, and the filter's 60 kHz zero then leaves a tail of several microseconds before vctrl settles. The `pumpspur` bench (`benches/pump.py spur`) therefore closes the loop of the PFD, pump and filter with C1 held at the lock voltage for the first 16 reference periods. With C1 held, the loop is of type 1 and reaches the sample's own balance phase with a time constant of about 220 ns. C1 is let go 0.5 ns before the 17th reference edge, and the spur is read over the last 20 of the 24 free periods, which must not drift by more than 50 µV. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, since the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench.
