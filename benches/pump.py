@@ -294,9 +294,13 @@ def loop_deck(env, code, lock_v, kvco, hold_periods=0):
               "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2",
               ".ic v(vctrl)=%g v(xlpf.top)=%g v(theta)=0" % (lock_v, lock_v)]
     if hold_periods:
-        # Hold vctrl and the oscillator phase for the first two periods, since the PFD's
-        # operating point leaves a pulse of about 2 ns at the start that would kick the
-        # phase by hundreds of ps.
+        # Start the dummy at vctrl. The PFD's operating point has dn high, which steers the
+        # up source into the dummy and pulls it to vdd, and its recovery disturbs the
+        # pump's bias for several periods.
+        lines.append(".ic v(xcp.dummy)=%g" % lock_v)
+
+        # Hold vctrl and the oscillator phase for the first periods, since the dn pulse
+        # left by the operating point would kick the phase by hundreds of ps.
         lines.append("bstart vctrl 0 i = time < %g ? %g * (v(vctrl) - vlock) : 0"
                      % (start, HOLD_SIEMENS))
 

@@ -59,4 +59,10 @@ The 2.20 % at ff and 125 °C is a systematic error, the same within 0.2 % in the
 
 ## Reference spur under mismatch
 
-Mismatch moves the phase at which the pump's charge balances by tens of picoseconds, and the filter's 60 kHz zero then leaves a tail of several microseconds before vctrl settles. The `pumpspur` bench (`benches/pump.py spur`) therefore closes the loop of the PFD, pump and filter with C1 held at the lock voltage for the first 16 reference periods. With C1 held, the loop is of type 1 and reaches the sample's own balance phase with a time constant of about 220 ns. C1 is let go 0.5 ns before the 17th reference edge, and the spur is read over the last 20 of the 24 free periods, which must not drift by more than 50 µV. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, since the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench.
+Mismatch moves the phase at which the pump's charge balances by up to about 25 ps, and the filter's 60 kHz zero then leaves a tail of several microseconds before vctrl settles. The `pumpspur` bench (`benches/pump.py spur`) closes the loop of the PFD, pump and filter in three steps, so that each sample reaches its own balance within a fixed count of periods:
+
+1. For the first two reference periods, vctrl and the oscillator phase are held, because the charge error of the first periods after the operating point would otherwise kick the phase by hundreds of picoseconds.
+2. Until the 16th period, C1 is held at the lock voltage and the loop runs with 1.5 times the oscillator gain. With C1 held the loop is of type 1, so it settles to the balance phase with a time constant of about 150 ns and no slow tail.
+3. C1 is let go 0.5 ns before the 17th reference edge, and the loop runs free for 24 periods. The spur is read over the last 20, which must not drift by more than 50 µV.
+
+The holds are bench conductances of 0.1 S that switch off at their time. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, because the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench. Each sample takes about 1.5 CPU minutes.
