@@ -378,7 +378,8 @@ def test_held_loop_releases_before_the_spur_window(tmp_path):
     assert window - release >= 2 * 40 * NS - 1 * PS
     assert "xlpf.top" in hold[0] and "vlock" in hold[0]
 
-    # vctrl and the phase are held for the first two periods only
+    # The dummy starts at vctrl, and vctrl and the phase are held for the first two periods only
+    assert ".ic v(xcp.dummy)=0.85" in lines
     start = [line for line in lines if line.startswith("bstart ")]
     assert len(start) == 1 and start[0].startswith("bstart vctrl 0 ")
     start_time = float(start[0].split("time < ")[1].split()[0])
@@ -391,6 +392,7 @@ def test_held_loop_releases_before_the_spur_window(tmp_path):
 def test_free_loop_has_no_hold(tmp_path):
     lines = pump.loop_deck(deck_env(tmp_path), 12, 0.85, 250e6)
     assert not [line for line in lines if line.startswith(("bhold ", "bstart "))]
+    assert not [line for line in lines if "xcp.dummy" in line]
     assert "time" not in [line for line in lines if line.startswith("bphase ")][0]
     assert tran_stop(lines) == pytest.approx(pump.LOOP_PERIODS * 40 * NS)
 

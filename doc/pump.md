@@ -61,7 +61,7 @@ The 2.20 % at ff and 125 °C is a systematic error, the same within 0.2 % in the
 
 Mismatch moves the phase at which the pump's charge balances by up to about 25 ps, and the filter's 60 kHz zero then leaves a tail of several microseconds before vctrl settles. The `pumpspur` bench (`benches/pump.py spur`) closes the loop of the PFD, pump and filter in three steps, so that each sample reaches its own balance within a fixed count of periods:
 
-1. For the first two reference periods, vctrl and the oscillator phase are held, because the charge error of the first periods after the operating point would otherwise kick the phase by hundreds of picoseconds.
+1. The dummy starts at vctrl by an initial condition. For the first two reference periods, vctrl and the oscillator phase are held. The deck's operating point has dn high, so without these the dn pulse at the start and the dummy's recovery from vdd would kick the phase by hundreds of picoseconds.
 2. Until the 16th period, C1 is held at the lock voltage and the loop runs with 1.5 times the oscillator gain. With C1 held the loop is of type 1, so it settles to the balance phase with a time constant of about 150 ns and no slow tail.
 3. C1 is let go 0.5 ns before the 17th reference edge, and the loop runs free for 24 periods. The spur is read over the last 20, which must not drift by more than 50 µV.
 
