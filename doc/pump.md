@@ -53,7 +53,8 @@ The figures come from the schematic netlists with `signoff sim`. The match is th
 | `cpdc --corner tt --samples 20` | worst match of 20 samples | 2.04 % (sample 8), none above 3 % | 3 % |
 | `cpdc --corner tt --samples 20` | Icp at code 12 over the samples | 49.1 to 51.4 µA | |
 | `cpdc`, crossing `ss_rc_low` | match | 2.54 % | 3 % |
-| `pumpspur --corner tt` | reference spur | −100.4 dBc | −35 dBc |
+| `pumpspur --corner tt --samples 0` | reference spur without mismatch | −100.4 dBc | −35 dBc |
+| `pumpspur --corner tt --samples 20` | worst reference spur of 20 samples | −94.8 dBc (sample 20) | −35 dBc |
 
 The 2.20 % at ff and 125 °C is a systematic error, the same within 0.2 % in the first design. At code 31 in the `ss_rc_low` crossing the up current falls from 103.5 µA to 101.3 µA over the window while the down current stays within 103.7 to 103.9 µA.
 
@@ -65,4 +66,6 @@ Mismatch moves the phase at which the pump's charge balances by up to about 25 p
 2. Until the 16th period, C1 is held at the lock voltage and the loop runs with 1.5 times the oscillator gain. With C1 held the loop is of type 1, so it settles to the balance phase with a time constant of about 150 ns and no slow tail.
 3. C1 is let go 0.5 ns before the 17th reference edge, and the loop runs free for 24 periods. The spur is read over the last 20, which must not drift by more than 50 µV.
 
-The holds are bench conductances of 0.1 S that switch off at their time. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, because the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench. Each sample takes about 1.5 CPU minutes.
+The holds are bench conductances of 0.1 S that switch off at their time. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, because the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench. Each sample takes 1.4 to 2.1 CPU minutes, and the 20 samples took 42.5 CPU minutes on a loaded machine.
+
+Over the 20 samples the balance phase lies between −43.9 ps and +13.6 ps (fb after ref), and vctrl moves by at most 6.5 µV over the 20 periods that are read. The spur lies between −106.6 and −94.8 dBc.
