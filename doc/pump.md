@@ -53,8 +53,14 @@ The figures come from the schematic netlists with `signoff sim`. The match is th
 | `cpdc --corner tt --samples 20` | worst match of 20 samples | 2.04 % (sample 8), none above 3 % | 3 % |
 | `cpdc --corner tt --samples 20` | Icp at code 12 over the samples | 49.1 to 51.4 µA | |
 | `cpdc`, crossing `ss_rc_low` | match | 2.54 % | 3 % |
+| `calsettle --corner tt` at 25, −40 and 125 °C | calibration error | 0.026 to 0.056 mV | 1 mV |
+| `pump --corner tt` at 25, −40 and 125 °C | reference spur | −95.7, −98.5 and −88.9 dBc | −35 dBc |
+| `pump --corner tt` at 25, −40 and 125 °C | reset pulses, narrower and wider | 261.0 to 286.3 ps | 150 to 500 ps |
+| `pump --corner tt` at 25 °C | Icp at the chosen code 7, match | 37.5 µA, 0.62 % | |
 | `pumpspur --corner tt --samples 0`, with C1 held but no start hold | reference spur without mismatch | −100.4 dBc | −35 dBc |
 | `pumpspur --corner tt --samples 20` | worst reference spur of 20 samples | −94.8 dBc (sample 20) | −35 dBc |
+
+The planted fault `cp_trim_bit4_weight` (bit 4 of the up trim with eight units in place of sixteen) gives a match of 23.5 % in `cpdc --corner tt`, run on a patched copy.
 
 The 2.20 % at ff and 125 °C is a systematic error, the same within 0.2 % in the first design. At code 31 in the `ss_rc_low` crossing the up current falls from 103.5 µA to 101.3 µA over the window while the down current stays within 103.7 to 103.9 µA.
 
