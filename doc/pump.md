@@ -59,6 +59,8 @@ The figures come from the schematic netlists with `signoff sim`. The match is th
 | `pump --corner tt` at 25 °C | Icp at the chosen code 7, match | 37.5 µA, 0.62 % | |
 | `pump --corner ss` at 125 and −40 °C | reference spur | −94.3 and −93.3 dBc | −35 dBc |
 | `pump --corner ss` at 125 and −40 °C | reset pulses, narrower and wider | 335.6 to 348.5 ps | 150 to 500 ps |
+| `pump --corner ff` at −40 and 125 °C | reference spur | −99.6 and −88.1 dBc | −35 dBc |
+| `pump --corner ff` at −40 and 125 °C | reset pulses, narrower and wider | 216.8 to 241.3 ps | 150 to 500 ps |
 | `pumpspur --corner tt --samples 0`, with C1 held but no start hold | reference spur without mismatch | −100.4 dBc | −35 dBc |
 | `pumpspur --corner tt --samples 20` | worst reference spur of 20 samples | −94.8 dBc (sample 20) | −35 dBc |
 
