@@ -20,7 +20,7 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | bias | `biasstart` | `start_us` (≤ 5) | 0.994 | 1.067 | 1.120 | 0.871 |
 | bias | `biasstart` | `zero_exit_us` (≤ 2) | 0.287 | 0.190 | 0.270 | 0.282 |
 | bias | `biasstart` | `vcal_rth_kohm` (≤ 5) | 4.548 | 3.222 | 3.458 | 3.760 |
-| cp | `cpdc` | `match_pct` (≤ 3) | 1.649 | 2.174 | **3.293** | 0.602 |
+| cp | `cpdc` | `match_pct` (≤ 3) | 1.09 | 2.39 | 2.54 | 0.33 |
 | pfd | `pump` | `reset_min_ps` (150 to 500) | 335.6 | 269.7 | 344.5 | 216.5 |
 | pfd | `pump` | `reset_max_ps` (150 to 500) | 341.2 | 272.6 | 348.5 | 219.8 |
 | pfd | `pump` | `ref_spur_dbc` (≤ −35) | −94.70 | −88.02 | −88.85 | −91.16 |
@@ -28,6 +28,8 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | mux | `muxstart` | `dead_starts` (0) | 0 | 0 | 0 | 0 |
 | mux | `muxstart` | `start_count_errors` (0) | 0 | 0 | 0 | 0 |
 | div30 | `divfast` | `div_errors` (0) | 0 | 0 | 0 | 0 |
+
+The cp row was rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V; the other cells of the table come from the first pump and the blocks as they were then, and the ring and the mux sweep have not been run at the crossings.
 
 | Bench | CPU time a run (min) |
 |---|---|
@@ -38,6 +40,6 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | `muxstart` | 2.9 to 3.1 |
 | `pump` | 2.2 to 3.3 |
 
-Every figure holds its row except the pump match at `ss_rc_low`. There the up current at trim code 31 falls from 103.7 µA to 101.0 µA as vctrl rises to 1.2 V, while the down current stays within 104.2 to 104.4 µA, so the up source runs short of headroom at the top of the window with 1.71 V and 125 °C. The pump bench's own current sweep at its chosen code gave 3.05 % at that crossing as well. This miss is listed in `signoff/pending` and has not been mended.
+Every figure holds its row. The first pump missed the match at `ss_rc_low` (3.293 %), where the up current at trim code 31 fell from 103.7 µA to 101.0 µA as vctrl rose to 1.2 V with 1.71 V and 125 °C. The resized mirrors give 2.54 % there, the closest of the four crossings to its limit, so a wider up cascode is the next step if that margin is needed.
 
 The ring has no run here, and `muxsweep` was left out because `muxstart` is the mux's shortest bench.
