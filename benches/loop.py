@@ -1,6 +1,8 @@
 """Whole isospan loop"""
 
 import argparse
+import concurrent.futures
+import multiprocessing
 import os
 import re
 import resource
@@ -453,6 +455,8 @@ def arguments():
                         help="length of the transistor run in us")
     parser.add_argument("--settle-us", type=float, default=6.0,
                         help="length of the settling run in us")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
+                        help="2 fits the model in a second process beside the runs")
     args = parser.parse_args()
     if not 0.1 <= args.stop_us <= 20 or not 1 <= args.settle_us <= 20:
         parser.error("--stop-us must lie in 0.1 to 20 and --settle-us in 1 to 20")
@@ -608,18 +612,32 @@ def main():
     print("loop: schematic netlists at %s, %.2f V, %g C" % (env["corner"], env["vdd"], env["temp"]),
           flush=True)
 
-    chosen = ring_presets(env)
-    print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
-
-    # Compile the logic with k = 0.72
-    vvp = logic_build.compile_logic(env["dir"])
-    deck = Deck(env, chosen, logic_build.deck_lines(vvp, run_folder=env["dir"]))
-
-    if args.full:
-        full_run(env, deck, args.stop_us * 1e-6)
-    else:
+    # Start the model fit beside the runs
+    # The fit reads nothing of the runs and works in its own folder. Its CPU
+    # time reaches this process's count once the worker has ended.
+    executor, fit_job = None, None
+    if args.jobs == 2 and not args.full:
         import loop_runs
-        loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6)
+        executor = concurrent.futures.ProcessPoolExecutor(
+            max_workers=1, mp_context=multiprocessing.get_context("fork"))
+        fit_job = executor.submit(loop_runs.model_params, env)
+
+    try:
+        chosen = ring_presets(env)
+        print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
+
+        # Compile the logic with k = 0.72
+        vvp = logic_build.compile_logic(env["dir"])
+        deck = Deck(env, chosen, logic_build.deck_lines(vvp, run_folder=env["dir"]))
+
+        if args.full:
+            full_run(env, deck, args.stop_us * 1e-6)
+        else:
+            import loop_runs
+            loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6, fit_job)
+    finally:
+        if executor is not None:
+            executor.shutdown(wait=True, cancel_futures=True)
     print("loop: bench took %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
 
 

@@ -19,6 +19,10 @@ DAC_DELAY = 25e-12
 PHASE_STOP = 12e-9
 PHASE_STEP = 10e-12
 
+# The lock rule needs 3 us after the lock edge, 75 reference cycles, and the
+# watch holds its tighter band for 80 before it stops the settling run.
+HOLD_CYCLES = 80
+
 
 def cycle_k(fb_edges, count, k_times, k_values):
     """k taken by the logic in each fb period, 0 before its first entry."""
@@ -143,8 +147,15 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     folder, vdd = env["dir"], env["vdd"]
     offsets = phase_fit(env, deck)
     fit = {"vctrl": deck.grid, "frequency": deck.curve, "offsets": offsets,
-           "fb_delay": max(1e-12, fb_delay - buffer_delay - DAC_DELAY), "trim_code": deck.code}
-    logic_lines = deck.logic_lines
+           "fb_delay": max(1e-12, fb_delay - buffer_delay - DAC_DELAY), "trim_code": deck.code,
+           "vdd": vdd}
+
+    # Build the step logic with the lock watch
+    try:
+        vvp = loop_settle.compile_watch(folder, HOLD_CYCLES)
+        logic_lines = logic_build.deck_lines(vvp, run_folder=folder)
+    except (RuntimeError, OSError, ValueError) as error:
+        raise loop.SimulationError("settling logic: %s" % error) from None
 
     def deck_text(ref_delay, length, data, max_step=loop_settle.SETTLE_MAX_STEP):
         return loop_settle.settle_deck(env["header"], env["netlist"], logic_lines, fit,
@@ -180,6 +191,11 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     minutes = (loop.cpu_seconds() - before) / 60
     run = loop.read_run(data, vdd, power=False)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
+    if run["t"][-1] < stop * (1 - 1e-6):
+        print("settle: the lock watch ended the run at %.3f us" % (run["t"][-1] * 1e6), flush=True)
+    else:
+        print("settle: the lock watch did not fire, the run went on to %.1f us" % (stop * 1e6),
+              flush=True)
     wrong = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
                                     logic_build.LOOP_INTEGER_PART, 1 / loop.FREF)
     print("settle: %d k values logged, %d off the modulator's sequence or spacing"
@@ -225,13 +241,14 @@ def model_params(env):
     return params
 
 
-def compare_model(env, records, offset=0.0, name="model_error_pct"):
+def compare_model(env, records, offset=0.0, name="model_error_pct", fit_job=None):
     """Model against the runs from the same state, the largest difference counting.
 
-    offset is the drop of the filter preset below the lock voltage.
+    offset is the drop of the filter preset below the lock voltage. fit_job,
+    when given, is the model fit running in another process.
     """
     from model import compare
-    params = model_params(env)
+    params = fit_job.result() if fit_job is not None else model_params(env)
     worst = None
     for path in records:
         with open(path) as handle:
@@ -251,10 +268,10 @@ def compare_model(env, records, offset=0.0, name="model_error_pct"):
     print("%s = %.2f" % (name, worst["error_pct"]), flush=True)
 
 
-def two_runs(env, deck, stop, settle_stop):
+def two_runs(env, deck, stop, settle_stop, fit_job=None):
     """Transistor run from lock and settling run, then the model comparison."""
     lock_v, _ = loop.deck_presets(env, deck)
     ref_delay, fb_delay, buffer_delay = loop.first_fb(env, deck, lock_v)
     records = [transistor_run(env, deck, lock_v, ref_delay, stop)]
     records.insert(0, settling_run(env, deck, fb_delay, buffer_delay, settle_stop))
-    compare_model(env, records)
+    compare_model(env, records, fit_job=fit_job)

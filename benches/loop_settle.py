@@ -1,10 +1,17 @@
 """Settling deck with a fitted oscillator and dividers"""
 
 import os
+import shutil
+import subprocess
 
 import numpy as np
 
+import logic_build
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WATCH_SOURCES = [os.path.join(ROOT, "benches", name)
+                 for name in ("loop_settle_watch.sv", "loop_settle_top.sv")]
+WATCH_TOP = "loop_settle_top"
 
 FAST_DIVIDE = 10
 SETTLE_STEP = 50e-12
@@ -46,12 +53,32 @@ def phase_offsets(edges_by_phase, period):
     return offsets
 
 
+def compile_watch(folder, hold_cycles=80):
+    """Compile the step logic with the lock watch for d_cosim and return the vvp path."""
+    if shutil.which("iverilog") is None:
+        raise RuntimeError("iverilog is not on PATH")
+    vvp = os.path.join(os.path.abspath(folder), "loop_settle.vvp")
+    if os.path.exists(vvp):
+        os.remove(vvp)
+    command = ["iverilog", "-g2012", "-Wall", "-s", WATCH_TOP, "-o", vvp,
+               "-P%s.FRACTION=%d" % (WATCH_TOP, logic_build.LOOP_FRACTION),
+               "-P%s.INTEGER_PART=%d" % (WATCH_TOP, logic_build.LOOP_INTEGER_PART),
+               "-P%s.HOLD_CYCLES=%d" % (WATCH_TOP, hold_cycles)]
+    sources = [str(source) for source in logic_build.SOURCES] + WATCH_SOURCES
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(vvp):
+        raise RuntimeError("iverilog failed on the settling logic:\n%s%s" % (result.stdout, result.stderr))
+    return vvp
+
+
 def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file,
                 max_step=SETTLE_MAX_STEP):
     """Text of the settling deck.
 
     fit holds the band's table (vctrl, frequency), the phase offsets, the
-    fb delay behind the clocking phase, the trim code and vdd.
+    fb delay behind the clocking phase, the trim code and vdd. The lock
+    watch in the logic's vvp stops the run once the loop has held lock for
+    its count of reference cycles, and stop is the longest run.
     """
     table_v = np.asarray(fit["vctrl"], dtype=float)
     table_f = np.asarray(fit["frequency"], dtype=float)
@@ -65,6 +92,7 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
     base = 20e-12 + max(0.0, -offsets.min())
     code = int(fit["trim_code"])
     trim_levels = ["tie_hi" if (code >> k) & 1 else "tie_lo" for k in range(5)]
+    vdd = float(fit["vdd"])
     fb_delay = float(fit["fb_delay"])
     if not 1e-12 <= fb_delay < 3e-9:
         raise ValueError("fb delay %.3f ns is implausible" % (fb_delay * 1e9))
@@ -165,11 +193,13 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         "afbdelay fb_count_d fb_d fb_delay",
         ".model fb_delay d_buffer rise_delay=%.4gp fall_delay=%.4gp" % (fb_delay * 1e12, fb_delay * 1e12),
         "",
-        "* Step logic from the RTL",
-        "alogic [tick_d rstb_d] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d] logic_rtl",
+        "* Step logic from the RTL and the lock watch",
+        "asenseref [ref] [ref_d] sense",
+        "alogic [tick_d rstb_d ref_d fb_d q0] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d settled_d]"
+        " logic_rtl",
         "",
-        "* fb and p0 into the analog domain",
-        "adrive [fb_d q0] [fb_src p0] drive",
+        "* fb, p0 and the watch into the analog domain",
+        "adrive [fb_d q0 settled_d] [fb_src p0 settled] drive",
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
         "xfbbuf fb_src 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4",
         "",
@@ -177,13 +207,15 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         ".ic v(vctrl)=%.6f v(xlpf.mid)=%.6f v(xlpf.top)=%.6f" % (vctrl, vctrl, vctrl),
         PFD_IDLE_IC,
         "",
-        ".save %s" % " ".join(WAVES),
+        ".save %s v(settled)" % " ".join(WAVES),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "stop when v(settled) > %.4f" % (vdd / 2),
         "tran %g %g 0 %g" % (SETTLE_STEP, stop, max_step),
         "rusage time",
-        "linearize %s" % " ".join(WAVES),
+        "* Write the simulator's own time points, since linearize would run",
+        "* on to the full stop time after the watch has ended the run.",
         "wrdata %s %s" % (data_file, " ".join(WAVES)),
         "quit",
         ".endc",

@@ -379,7 +379,7 @@ def test_phase_offsets_find_planted_lag():
 
 def settle_fit(**changes):
     fit = {"vctrl": [0.7, 0.85, 1.0], "frequency": [712.5e6, 750e6, 787.5e6],
-           "offsets": [0.0] * 10, "fb_delay": 300e-12, "trim_code": 12}
+           "offsets": [0.0] * 10, "fb_delay": 300e-12, "trim_code": 12, "vdd": 1.8}
     fit.update(changes)
     return fit
 
@@ -391,6 +391,9 @@ def test_settle_deck_carries_fit():
     assert "xcp vdd_top 0 vref up upb dn dnb tie_lo tie_lo tie_hi tie_hi tie_lo tie_lo" in text
     assert "rise_delay=300p" in text
     assert ".ic v(vctrl)=0.842800" in text
+    assert "stop when v(settled) > 0.9000" in text
+    assert "alogic [tick_d rstb_d ref_d fb_d q0] [se2_d" in text
+    assert "\nlinearize" not in text
 
 
 def test_settle_deck_rejects_bad_fit():
