@@ -249,7 +249,10 @@ def power_file(data_file):
 
 
 def read_run(path, vdd, waves=EDGES, power=True):
-    """Rising edges of ref, fb and p0, the other waves and the supply current of one run."""
+    """Rising edges of ref, fb and p0, the other waves and the supply current of one run.
+
+    A run without v(p0) among its waves gives no VCO edges.
+    """
     t, values = measure.read_wrdata(path, len(waves))
     named = dict(zip(waves, values))
     t_power, current = measure.read_wrdata(power_file(path), 1) if power else (None, [None])
@@ -257,7 +260,7 @@ def read_run(path, vdd, waves=EDGES, power=True):
         "t": t,
         "ref": measure.crossings(t, named["v(ref)"], vdd / 2, "rise"),
         "fb": measure.crossings(t, named["v(fb)"], vdd / 2, "rise"),
-        "vco": measure.crossings(t, named["v(p0)"], vdd / 2, "rise"),
+        "vco": measure.crossings(t, named["v(p0)"], vdd / 2, "rise") if "v(p0)" in named else None,
         "vctrl": named["v(vctrl)"],
         "t_power": t_power,
         "current": current[0],

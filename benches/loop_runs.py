@@ -139,7 +139,39 @@ def phase_fit(env, deck):
     return offsets
 
 
-RETRY_MAX_STEP = 170e-12
+def run_settle_deck(path, text):
+    """Run one settling deck and keep the logic's VCO log beside it."""
+    folder = os.path.dirname(path)
+    log = os.path.join(folder, loop_settle.VCO_LOG)
+    if os.path.exists(log):
+        os.remove(log)
+    loop.run_deck(path, text, "settle", loop.MAX_SETTLE_REVERSAL)
+    if os.path.exists(log):
+        os.replace(log, path[:-3] + "_vco.txt")
+
+
+def read_settle_run(data, vco_log, vdd, stop):
+    """Waves of a settling run with the VCO edges from the logic's log.
+
+    A run that ends before stop must have been ended by the lock watch, which
+    leaves settled high at its last point.
+    """
+    run = loop.read_run(data, vdd, loop_settle.WAVES, power=False)
+    try:
+        run["vco"] = loop_settle.read_vco_log(vco_log) + DAC_DELAY
+    except ValueError as error:
+        raise loop.SimulationError(str(error)) from None
+    t_end = run["t"][-1]
+    settled = run["waves"]["settled"][-1] > vdd / 2
+    if t_end < stop * (1 - 1e-6):
+        if not settled:
+            raise loop.SimulationError("the settling run ended at %.3f us without the lock watch"
+                                       % (t_end * 1e6))
+        print("settle: the lock watch ended the run at %.3f us" % (t_end * 1e6), flush=True)
+    else:
+        print("settle: the lock watch did not fire, the run went on to %.1f us" % (stop * 1e6),
+              flush=True)
+    return run
 
 
 def settling_run(env, deck, fb_delay, buffer_delay, stop):
@@ -163,9 +195,9 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
 
     # Find the first fb edge
     data = os.path.join(folder, "loop_settle_pre.txt")
-    loop.run_deck(os.path.join(folder, "loop_settle_pre.sp"),
-                  deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data), "settle", loop.MAX_SETTLE_REVERSAL)
-    pre = loop.read_run(data, vdd, power=False)
+    run_settle_deck(os.path.join(folder, "loop_settle_pre.sp"),
+                    deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data))
+    pre = loop.read_run(data, vdd, loop_settle.WAVES, power=False)
     try:
         ref_delay, fb_first, _ = loop.reference_delay(pre["ref"], pre["fb"])
     except ValueError as error:
@@ -176,26 +208,11 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
           % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
     before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_settle.txt")
-    try:
-        loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
-                      loop.MAX_SETTLE_REVERSAL)
-    except loop.SimulationError as error:
-        # Retry a stalled step once on another time grid
-        # A breakpoint of the reference source can meet an event of the
-        # XSPICE oscillator within a femtosecond and stall the step control.
-        if "Timestep too small" not in str(error):
-            raise
-        print("settle: %s; run again with a %.0f ps largest step" % (error, RETRY_MAX_STEP * 1e12), flush=True)
-        loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data, RETRY_MAX_STEP),
-                      "settle", loop.MAX_SETTLE_REVERSAL)
+    path = os.path.join(folder, "loop_settle.sp")
+    run_settle_deck(path, deck_text(ref_delay, stop, data))
     minutes = (loop.cpu_seconds() - before) / 60
-    run = loop.read_run(data, vdd, power=False)
+    run = read_settle_run(data, path[:-3] + "_vco.txt", vdd, stop)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
-    if run["t"][-1] < stop * (1 - 1e-6):
-        print("settle: the lock watch ended the run at %.3f us" % (run["t"][-1] * 1e6), flush=True)
-    else:
-        print("settle: the lock watch did not fire, the run went on to %.1f us" % (stop * 1e6),
-              flush=True)
     wrong = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
                                     logic_build.LOOP_INTEGER_PART, 1 / loop.FREF)
     print("settle: %d k values logged, %d off the modulator's sequence or spacing"

@@ -16,7 +16,8 @@ WATCH_TOP = "loop_settle_top"
 FAST_DIVIDE = 10
 SETTLE_STEP = 50e-12
 SETTLE_MAX_STEP = 200e-12
-WAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)"]
+WAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(settled)"]
+VCO_LOG = "logic_vco.txt"
 PFD_IDLE_IC = ".ic v(xpfd.stateup)=0 v(xpfd.statedn)=0"
 
 # Codes 0 to 4 pick a to e, codes 5, 6 and 7 pick a, b and c, as in the mux cell
@@ -69,6 +70,25 @@ def compile_watch(folder, hold_cycles=80):
     if result.returncode != 0 or not os.path.isfile(vvp):
         raise RuntimeError("iverilog failed on the settling logic:\n%s%s" % (result.stdout, result.stderr))
     return vvp
+
+
+def read_vco_log(path):
+    """Rising VCO edges in seconds from the log that the settling logic writes."""
+    if not os.path.isfile(path):
+        raise ValueError("the settling logic wrote no VCO log (%s)" % path)
+    edges = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            try:
+                edges.append(float(line) * 1e-9)
+            except ValueError:
+                raise ValueError("VCO log line %d is garbled: %r" % (number, line)) from None
+    edges = np.asarray(edges)
+    if len(edges) < 3:
+        raise ValueError("the VCO log %s holds fewer than three edges" % path)
+    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
+        raise ValueError("the VCO log %s does not rise" % path)
+    return edges
 
 
 def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file,
@@ -198,8 +218,11 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         "alogic [tick_d rstb_d ref_d fb_d q0] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d settled_d]"
         " logic_rtl",
         "",
-        "* fb, p0 and the watch into the analog domain",
-        "adrive [fb_d q0 settled_d] [fb_src p0 settled] drive",
+        "* fb and the watch into the analog domain",
+        "* p0 stays digital and the logic logs its edges. A bridge on it posted a",
+        "* breakpoint at each of its events, which could fall within a few units",
+        "* of rounding of another event of the same fast edge and stall the step.",
+        "adrive [fb_d settled_d] [fb_src settled] drive",
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
         "xfbbuf fb_src 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4",
         "",
@@ -207,10 +230,13 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         ".ic v(vctrl)=%.6f v(xlpf.mid)=%.6f v(xlpf.top)=%.6f" % (vctrl, vctrl, vctrl),
         PFD_IDLE_IC,
         "",
-        ".save %s v(settled)" % " ".join(WAVES),
+        ".save %s" % " ".join(WAVES),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "* Print time with 16 digits, since the simulator's own points can lie",
+        "* closer than the usual 10 digits resolve.",
+        "set numdgt=16",
         "stop when v(settled) > %.4f" % (vdd / 2),
         "tran %g %g 0 %g" % (SETTLE_STEP, stop, max_step),
         "rusage time",

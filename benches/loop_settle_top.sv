@@ -30,6 +30,18 @@ module loop_settle_top #(
         .odd_req (odd_req)
     );
 
+    // Log each VCO edge for the lock rule
+    // The settling deck keeps p0 out of the analog domain, so the bench reads
+    // the VCO's edges from this file.
+    int vco_log;
+
+    initial vco_log = $fopen("logic_vco.txt", "w");
+
+    always @(posedge vco) begin
+        $fdisplay(vco_log, "%.4f", $realtime);
+        $fflush(vco_log);
+    end
+
     loop_settle_watch #(
         .HOLD_CYCLES (HOLD_CYCLES)
     ) watch (

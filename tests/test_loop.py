@@ -439,3 +439,59 @@ def test_k_log_errors_find_lost_tick():
     assert loop_count.k_log_errors(np.delete(times, 5), values[:5] + values[6:], 47186, 0, 40e-9) > 0
     with pytest.raises(ValueError):
         loop_count.k_log_errors(times[:1], values[:1], 47186, 0, 40e-9)
+
+
+# Settling run's VCO log and its end
+
+def write_lines(path, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_vco_log_reads_ns(tmp_path):
+    path = write_lines(tmp_path / "vco.txt", ["1.3333", "2.6667", "4.0000"])
+    edges = loop_settle.read_vco_log(path)
+    assert edges == pytest.approx([1.3333e-9, 2.6667e-9, 4.0e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("lines", [["1.0", "2.0", "x"], ["1.0", "2.0"], ["1.0", "3.0", "2.0"],
+                                   ["2.0", "2.0", "3.0"]])
+def test_vco_log_refuses_bad_logs(tmp_path, lines):
+    with pytest.raises(ValueError):
+        loop_settle.read_vco_log(write_lines(tmp_path / "vco.txt", lines))
+
+
+def test_vco_log_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        loop_settle.read_vco_log(str(tmp_path / "none.txt"))
+
+
+def settle_files(tmp_path, t_end, settled_end):
+    t = np.linspace(0, t_end, 2001)
+    ref = np.where((t % 40e-9) < 20e-9, 1.8, 0.0)
+    settled = np.zeros_like(t)
+    settled[-1] = settled_end
+    rows = ["%.16e %.6e %.6e %.6e %.6e" % (a, b, b, 0.85, c) for a, b, c in zip(t, ref, settled)]
+    data = write_lines(tmp_path / "settle.txt", rows)
+    vco = write_lines(tmp_path / "settle_vco.txt", ["%.4f" % (n * 4 / 3) for n in range(1, 100)])
+    return data, vco
+
+
+def test_settle_run_ended_by_watch(tmp_path):
+    data, vco = settle_files(tmp_path, 2e-6, 1.8)
+    run = loop_runs.read_settle_run(data, vco, 1.8, 6e-6)
+    assert run["vco"][0] == pytest.approx(1.3333e-9 + loop_runs.DAC_DELAY, abs=1e-15)
+    assert run["t"][-1] == pytest.approx(2e-6)
+
+
+def test_settle_run_ended_without_watch_fails(tmp_path):
+    data, vco = settle_files(tmp_path, 2e-6, 0.0)
+    with pytest.raises(loop.SimulationError):
+        loop_runs.read_settle_run(data, vco, 1.8, 6e-6)
+
+
+def test_settle_run_to_its_stop_needs_no_watch(tmp_path):
+    data, vco = settle_files(tmp_path, 6e-6, 0.0)
+    run = loop_runs.read_settle_run(data, vco, 1.8, 6e-6)
+    assert run["t"][-1] == pytest.approx(6e-6)
