@@ -139,26 +139,15 @@ def phase_fit(env, deck):
     return offsets
 
 
-def run_settle_deck(path, text):
-    """Run one settling deck and keep the logic's VCO log beside it."""
-    folder = os.path.dirname(path)
-    log = os.path.join(folder, loop_settle.VCO_LOG)
-    if os.path.exists(log):
-        os.remove(log)
-    loop.run_deck(path, text, "settle", loop.MAX_SETTLE_REVERSAL)
-    if os.path.exists(log):
-        os.replace(log, path[:-3] + "_vco.txt")
-
-
-def read_settle_run(data, vco_log, vdd, stop):
-    """Waves of a settling run with the VCO edges from the logic's log.
+def read_settle_run(data, vdd, stop):
+    """Waves of a settling run with the VCO edges from its event file.
 
     A run that ends before stop must have been ended by the lock watch, which
     leaves settled high at its last point.
     """
     run = loop.read_run(data, vdd, loop_settle.WAVES, power=False)
     try:
-        run["vco"] = loop_settle.read_vco_log(vco_log) + DAC_DELAY
+        run["vco"] = loop_settle.read_vco_edges(loop_settle.vco_file(data)) + DAC_DELAY
     except ValueError as error:
         raise loop.SimulationError(str(error)) from None
     t_end = run["t"][-1]
@@ -195,8 +184,8 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
 
     # Find the first fb edge
     data = os.path.join(folder, "loop_settle_pre.txt")
-    run_settle_deck(os.path.join(folder, "loop_settle_pre.sp"),
-                    deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data))
+    loop.run_deck(os.path.join(folder, "loop_settle_pre.sp"),
+                  deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data), "settle", loop.MAX_SETTLE_REVERSAL)
     pre = loop.read_run(data, vdd, loop_settle.WAVES, power=False)
     try:
         ref_delay, fb_first, _ = loop.reference_delay(pre["ref"], pre["fb"])
@@ -208,10 +197,10 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
           % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
     before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_settle.txt")
-    path = os.path.join(folder, "loop_settle.sp")
-    run_settle_deck(path, deck_text(ref_delay, stop, data))
+    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
+                  loop.MAX_SETTLE_REVERSAL)
     minutes = (loop.cpu_seconds() - before) / 60
-    run = read_settle_run(data, path[:-3] + "_vco.txt", vdd, stop)
+    run = read_settle_run(data, vdd, stop)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
     wrong = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
                                     logic_build.LOOP_INTEGER_PART, 1 / loop.FREF)

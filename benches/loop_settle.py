@@ -17,7 +17,7 @@ FAST_DIVIDE = 10
 SETTLE_STEP = 50e-12
 SETTLE_MAX_STEP = 200e-12
 WAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(settled)"]
-VCO_LOG = "logic_vco.txt"
+VCO_NODE = "q0"
 PFD_IDLE_IC = ".ic v(xpfd.stateup)=0 v(xpfd.statedn)=0"
 
 # Codes 0 to 4 pick a to e, codes 5, 6 and 7 pick a, b and c, as in the mux cell
@@ -72,22 +72,40 @@ def compile_watch(folder, hold_cycles=80):
     return vvp
 
 
-def read_vco_log(path):
-    """Rising VCO edges in seconds from the log that the settling logic writes."""
+def vco_file(data_file):
+    root, _ = os.path.splitext(data_file)
+    return root + "_vco.vcd"
+
+
+def read_vco_edges(path, node=VCO_NODE):
+    """Rising edges in seconds of one node of an ngspice eprvcd file."""
     if not os.path.isfile(path):
-        raise ValueError("the settling logic wrote no VCO log (%s)" % path)
-    edges = []
+        raise ValueError("the settling run wrote no VCO events (%s)" % path)
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
+        lines = [line.strip() for line in handle]
+    scale = {"1 fs": 1e-15, "1 ps": 1e-12, "1 ns": 1e-9}
+    unit, code, now, edges = None, None, None, []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if line.startswith("$timescale"):
+            unit = scale.get(" ".join(fields[1:3]))
+        elif line.startswith("$var"):
+            if len(fields) >= 5 and fields[4] == node:
+                code = fields[3]
+        elif line.startswith("#"):
             try:
-                edges.append(float(line) * 1e-9)
+                now = int(line[1:])
             except ValueError:
-                raise ValueError("VCO log line %d is garbled: %r" % (number, line)) from None
-    edges = np.asarray(edges)
+                raise ValueError("VCD line %d is garbled: %r" % (number, line)) from None
+        elif code is not None and line == "1" + code and now is not None:
+            edges.append(now)
+    if unit is None or code is None:
+        raise ValueError("%s holds no timescale or no node %s" % (path, node))
+    edges = np.asarray(edges, dtype=float) * unit
     if len(edges) < 3:
-        raise ValueError("the VCO log %s holds fewer than three edges" % path)
-    if not (np.all(np.isfinite(edges)) and np.all(np.diff(edges) > 0)):
-        raise ValueError("the VCO log %s does not rise" % path)
+        raise ValueError("%s holds fewer than three rising edges of %s" % (path, node))
+    if not np.all(np.diff(edges) > 0):
+        raise ValueError("the edges of %s in %s do not rise" % (node, path))
     return edges
 
 
@@ -215,13 +233,15 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         "",
         "* Step logic from the RTL and the lock watch",
         "asenseref [ref] [ref_d] sense",
-        "alogic [tick_d rstb_d ref_d fb_d q0] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d settled_d]"
+        "avcodiv q0 vco_div_d div_vco",
+        ".model div_vco d_fdiv div_factor=30 high_cycles=15 i_count=0 rise_delay=1p fall_delay=1p",
+        "alogic [tick_d rstb_d ref_d fb_d vco_div_d] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d settled_d]"
         " logic_rtl",
         "",
         "* fb and the watch into the analog domain",
-        "* p0 stays digital and the logic logs its edges. A bridge on it posted a",
-        "* breakpoint at each of its events, which could fall within a few units",
-        "* of rounding of another event of the same fast edge and stall the step.",
+        "* p0 stays digital and the bench reads its events after the run. A bridge",
+        "* on it posted a breakpoint at each event, which could meet another event",
+        "* of the same fast edge within rounding and stall the step control.",
         "adrive [fb_d settled_d] [fb_src settled] drive",
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
         "xfbbuf fb_src 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4",
@@ -243,6 +263,7 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         "* Write the simulator's own time points, since linearize would run",
         "* on to the full stop time after the watch has ended the run.",
         "wrdata %s %s" % (data_file, " ".join(WAVES)),
+        "eprvcd %s > %s" % (VCO_NODE, vco_file(data_file)),
         "quit",
         ".endc",
         ".end",

@@ -11,7 +11,7 @@ module loop_settle_top #(
     input  logic       rst_n,
     input  logic       ref_clock,
     input  logic       fb,
-    input  logic       vco,
+    input  logic       vco_div,
     output logic [2:0] se,
     output logic [2:0] so,
     output logic       odd_req,
@@ -30,24 +30,12 @@ module loop_settle_top #(
         .odd_req (odd_req)
     );
 
-    // Log each VCO edge for the lock rule
-    // The settling deck keeps p0 out of the analog domain, so the bench reads
-    // the VCO's edges from this file.
-    int vco_log;
-
-    initial vco_log = $fopen("logic_vco.txt", "w");
-
-    always @(posedge vco) begin
-        $fdisplay(vco_log, "%.4f", $realtime);
-        $fflush(vco_log);
-    end
-
     loop_settle_watch #(
         .HOLD_CYCLES (HOLD_CYCLES)
     ) watch (
         .ref_clock (ref_clock),
         .fb        (fb),
-        .vco       (vco),
+        .vco_div   (vco_div),
         .tick      (tick),
         .k_valid   (logic_top.reset_n && logic_top.step_logic.advance),
         .k         (logic_top.step_logic.k),

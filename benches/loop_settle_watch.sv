@@ -4,6 +4,7 @@
 module loop_settle_watch #(
     parameter real PERIOD_NS   = 40.0,
     parameter int  MODULUS     = 30,
+    parameter int  VCO_DIVIDE  = 30,
     parameter real SPAN_NS     = 2000.0,
     parameter int  HOLD_CYCLES = 80,
     parameter real BAND_NS     = 0.4,
@@ -11,7 +12,7 @@ module loop_settle_watch #(
 ) (
     input  logic              ref_clock,
     input  logic              fb,
-    input  logic              vco,
+    input  logic              vco_div,
     input  logic              tick,
     input  logic              k_valid,
     input  logic signed [2:0] k,
@@ -19,7 +20,7 @@ module loop_settle_watch #(
 );
 
     localparam int ERRORS = 256;
-    localparam int EDGES  = 4096;
+    localparam int EDGES  = 256;
     localparam int STEPS  = 256;
 
     real ref_times [ERRORS];
@@ -39,8 +40,8 @@ module loop_settle_watch #(
 
     initial done = 1'b0;
 
-    // Record VCO edges and the k values as the logic takes them
-    always @(posedge vco) begin
+    // Record the divided VCO edges and the k values as the logic takes them
+    always @(posedge vco_div) begin
         vco_times[vco_count % EDGES] = $realtime;
         vco_count = vco_count + 1;
     end
@@ -130,7 +131,7 @@ module loop_settle_watch #(
         end
         if (edges < 3 || edges == EDGES)
             return 1'b0;
-        frequency = (edges - 1) / (last - first);
+        frequency = VCO_DIVIDE * (edges - 1) / (last - first);
 
         k_sum = 0.0;
         steps = 0;

@@ -392,7 +392,9 @@ def test_settle_deck_carries_fit():
     assert "rise_delay=300p" in text
     assert ".ic v(vctrl)=0.842800" in text
     assert "stop when v(settled) > 0.9000" in text
-    assert "alogic [tick_d rstb_d ref_d fb_d q0] [se2_d" in text
+    assert "alogic [tick_d rstb_d ref_d fb_d vco_div_d] [se2_d" in text
+    assert "eprvcd q0 > out_vco.vcd" in text
+    assert "adrive [fb_d settled_d] [fb_src settled] drive" in text
     assert "\nlinearize" not in text
 
 
@@ -441,7 +443,7 @@ def test_k_log_errors_find_lost_tick():
         loop_count.k_log_errors(times[:1], values[:1], 47186, 0, 40e-9)
 
 
-# Settling run's VCO log and its end
+# Settling run's VCO events and its end
 
 def write_lines(path, lines):
     with open(path, "w") as handle:
@@ -449,22 +451,49 @@ def write_lines(path, lines):
     return str(path)
 
 
-def test_vco_log_reads_ns(tmp_path):
-    path = write_lines(tmp_path / "vco.txt", ["1.3333", "2.6667", "4.0000"])
-    edges = loop_settle.read_vco_log(path)
-    assert edges == pytest.approx([1.3333e-9, 2.6667e-9, 4.0e-9], abs=1e-15)
+VCD = ["$date December 1, 2026 $end", "$version ngspice 45 $end", "$timescale 1 fs $end",
+       "$var wire 1 ! fast_d $end", "$var wire 1 \" q0 $end", "$enddefinitions $end",
+       "$dumpvars", "0!", "0\"", "$end"]
 
 
-@pytest.mark.parametrize("lines", [["1.0", "2.0", "x"], ["1.0", "2.0"], ["1.0", "3.0", "2.0"],
-                                   ["2.0", "2.0", "3.0"]])
-def test_vco_log_refuses_bad_logs(tmp_path, lines):
+def vcd_lines(rises, unit="1 fs"):
+    lines = [line.replace("1 fs", unit) for line in VCD]
+    for time in rises:
+        lines += ["#%d" % time, "1!", "1\"", "#%d" % (time + 300), "0\"", "0!"]
+    return lines
+
+
+def test_vco_edges_read_the_node(tmp_path):
+    path = write_lines(tmp_path / "vco.vcd", vcd_lines([1333300, 2666700, 4000000]))
+    edges = loop_settle.read_vco_edges(path)
+    assert edges == pytest.approx([1.3333e-9, 2.6667e-9, 4.0e-9], abs=1e-18)
+    assert loop_settle.read_vco_edges(path, "fast_d") == pytest.approx(edges, abs=1e-18)
+
+
+def test_vco_edges_follow_the_timescale(tmp_path):
+    path = write_lines(tmp_path / "vco.vcd", vcd_lines([1000, 2000, 3000], "1 ps"))
+    assert loop_settle.read_vco_edges(path) == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("lines", [
+    vcd_lines([1000, 2000]),
+    vcd_lines([1000, 2000, 3000])[:-4] + ["#x"],
+    [line for line in vcd_lines([1000, 2000, 3000]) if not line.startswith("$timescale")],
+    [line for line in vcd_lines([1000, 2000, 3000]) if "q0" not in line],
+    vcd_lines([1000, 3000, 2000]),
+])
+def test_vco_edges_refuse_bad_files(tmp_path, lines):
     with pytest.raises(ValueError):
-        loop_settle.read_vco_log(write_lines(tmp_path / "vco.txt", lines))
+        loop_settle.read_vco_edges(write_lines(tmp_path / "vco.vcd", lines))
 
 
-def test_vco_log_missing_fails(tmp_path):
+def test_vco_edges_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        loop_settle.read_vco_log(str(tmp_path / "none.txt"))
+        loop_settle.read_vco_edges(str(tmp_path / "none.vcd"))
+
+
+def test_vco_file_sits_beside_the_data():
+    assert loop_settle.vco_file("/run/loop_settle.txt") == "/run/loop_settle_vco.vcd"
 
 
 def settle_files(tmp_path, t_end, settled_end):
@@ -474,24 +503,24 @@ def settle_files(tmp_path, t_end, settled_end):
     settled[-1] = settled_end
     rows = ["%.16e %.6e %.6e %.6e %.6e" % (a, b, b, 0.85, c) for a, b, c in zip(t, ref, settled)]
     data = write_lines(tmp_path / "settle.txt", rows)
-    vco = write_lines(tmp_path / "settle_vco.txt", ["%.4f" % (n * 4 / 3) for n in range(1, 100)])
-    return data, vco
+    write_lines(tmp_path / "settle_vco.vcd", vcd_lines([1333300 * n for n in range(1, 100)]))
+    return data
 
 
 def test_settle_run_ended_by_watch(tmp_path):
-    data, vco = settle_files(tmp_path, 2e-6, 1.8)
-    run = loop_runs.read_settle_run(data, vco, 1.8, 6e-6)
+    data = settle_files(tmp_path, 2e-6, 1.8)
+    run = loop_runs.read_settle_run(data, 1.8, 6e-6)
     assert run["vco"][0] == pytest.approx(1.3333e-9 + loop_runs.DAC_DELAY, abs=1e-15)
     assert run["t"][-1] == pytest.approx(2e-6)
 
 
 def test_settle_run_ended_without_watch_fails(tmp_path):
-    data, vco = settle_files(tmp_path, 2e-6, 0.0)
+    data = settle_files(tmp_path, 2e-6, 0.0)
     with pytest.raises(loop.SimulationError):
-        loop_runs.read_settle_run(data, vco, 1.8, 6e-6)
+        loop_runs.read_settle_run(data, 1.8, 6e-6)
 
 
 def test_settle_run_to_its_stop_needs_no_watch(tmp_path):
-    data, vco = settle_files(tmp_path, 6e-6, 0.0)
-    run = loop_runs.read_settle_run(data, vco, 1.8, 6e-6)
+    data = settle_files(tmp_path, 6e-6, 0.0)
+    run = loop_runs.read_settle_run(data, 1.8, 6e-6)
     assert run["t"][-1] == pytest.approx(6e-6)

@@ -14,7 +14,7 @@ module settle_watch_tb;
 
     logic              ref_clock = 1'b0;
     logic              fb        = 1'b0;
-    logic              vco       = 1'b0;
+    logic              vco_div   = 1'b0;
     logic              tick      = 1'b0;
     logic              k_valid   = 1'b1;
     logic signed [2:0] k         = '0;
@@ -25,7 +25,7 @@ module settle_watch_tb;
     loop_settle_watch watch (
         .ref_clock (ref_clock),
         .fb        (fb),
-        .vco       (vco),
+        .vco_div   (vco_div),
         .tick      (tick),
         .k_valid   (k_valid),
         .k         (k),
@@ -49,14 +49,14 @@ module settle_watch_tb;
                  offset_ns, jump_ns, jump_at, ppm, k_step, vco_k);
     end
 
-    // Drive the VCO
+    // Drive the VCO divided by 30
     initial begin
         #1;
         forever begin
-            vco = 1'b1;
-            #(vco_period / 2);
-            vco = 1'b0;
-            #(vco_period / 2);
+            vco_div = 1'b1;
+            #(15 * vco_period);
+            vco_div = 1'b0;
+            #(15 * vco_period);
         end
     end
 

@@ -19,7 +19,9 @@ The settling run keeps bias, pfd, cp and lpf as transistors and replaces the rin
 | div30 | `d_fdiv` for tick, strobe and fb | the fb delay behind p0 in the transistor pre-run, less the kit buffer and the bridge |
 | logic | mash2 and step_ctrl in Icarus through d_cosim | the RTL |
 
-The reference and fb reach the PFD through `sky130_fd_sc_hd__buf_4`. The filter starts at the band's lock voltage and the reference leads the first fb edge by 5 ns. The run lasts 6 µs and gives `lock_us`.
+The reference and fb reach the PFD through `sky130_fd_sc_hd__buf_4`. The filter starts at the band's lock voltage and the reference leads the first fb edge by 5 ns. The oscillator's first phase (q0) stays digital. ngspice writes its events to `loop_settle_vco.vcd` after the run (`eprvcd`), and the lock rule reads the VCO edges from there, 25 ps later for the bridge that p0 would have had (see the note on the stall at ff).
+
+The logic of the settling deck also carries a lock watch (`benches/loop_settle_watch.sv`), which pairs each reference edge with its fb edge as the run goes and counts the VCO divided by 30. Once the last 80 phase errors lie within ±0.4 ns of their mean over the last 2 µs, and the VCO frequency over the last 2 µs lies within 60 ppm of the logged k's target, the watch raises `settled` and ngspice stops the run. These limits are tighter than the lock rule's, so the rule is expected to hold where the watch stops, and 80 cycles cover the rule's 3 µs. A run in which the watch never fires goes on to 6 µs. The rule, not the watch, gives `lock_us`. Note that the rule takes its mean over the last 2 µs of the run, so `lock_us` depends on where the run ends. ngspice reports the watch's stop as an interrupted run ("Too many iterations without convergence"), so the bench accepts a run that ends early only when `settled` is high at its last point.
 
 ## Transistor run
 
@@ -71,6 +73,8 @@ At ss and ff the bench fitted the model's parameters in the run (5.8 CPU minutes
 To run the bench at one corner, use:
 
     signoff sim signoff/isospan.toml loop --corner tt
+
+`--jobs 2` runs the model fit in a second process beside the presets and the transistor run. The fit writes only to `model_fit/` in the run folder and reads nothing of the runs. The sign-off command keeps one process, because the bench settings hold no core count for a bench.
 
 To run the whole transistor loop from preset codes and write `doc/plots/lock_tt.png`, use:
 
