@@ -50,21 +50,27 @@ Both runs write their per-cycle records (`loop_settle_records.json`, `loop_trans
 
 ## Results
 
-The bench was run on the schematic netlists at each corner. The ring in these runs is the one on the loop branch.
+The bench was run on the schematic netlists at each corner with `signoff sim`, with the lock watch stopping the settling run. The tt run read the VCO edges through the logic rather than from the event file, which gives the same edges.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, trim code | 3, 7 | 0, 13 | 7, 3 |
 | lock voltage in the deck (V) | 0.8438 | 0.7185 | 0.8821 |
 | ring alone at the same target (V) | 0.8251 | 0.6939 | 0.8675 |
-| `lock_us` (settling run) | 0.400 | 0.440 | 1.080 |
+| settling run stopped by the watch at (µs) | 4.455 | 3.655 | 4.774 |
+| final frequency against the logic's k (ppm) | −59 | −52 | −60 |
+| `lock_us` (settling run) | 0.440 | 0.440 | 0.440 |
 | `count_errors` | 0 | 0 | 0 |
 | `correction_sign_errors` | 0 | 0 | 0 |
-| `power_mw` | 5.372 | 4.617 | 6.323 |
-| `model_error_pct` | 3.44 | 5.40 | 3.92 |
-| CPU minutes, whole bench | 16.9 | 23.5 | 29.0 |
+| `power_mw` | 5.387 | 4.631 | 6.339 |
+| `model_error_pct` | 3.41 | 5.27 | 4.00 |
+| CPU minutes, transistor run | 8.7 | 9.2 | 11.7 |
+| CPU minutes, settling run | 3.7 | 2.9 | 3.1 |
+| CPU minutes, model fit | 8.8 | 6.1 | 8.0 |
+| CPU minutes, whole bench | 27.2 | 24.3 | 30.5 |
+| wall minutes, whole bench | 28.3 | 26.4 | 33.5 |
 
-At ss and ff the bench fitted the model's parameters in the run (5.8 CPU minutes at ss and 7.3 at ff), which takes ff past the 25 CPU minutes planned for a corner. The bench now fits them at every corner, tt included.
+The machine carried a load of 6 to 8 on its 8 cores during these runs, which raises every CPU figure. The same transistor run at ff took 10.1 CPU minutes and the model fit 5.6 in a run under a similar load earlier. Before the fix at ff, the settling deck stalled at 4.867 µs, its second attempt took the settling run to 9.0 CPU minutes, and sign-off voided the bench's figures. A settling run of 6 µs with p0 on a bridge cost about 3.5 CPU minutes at tt.
 
 `make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
 
