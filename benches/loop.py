@@ -1,6 +1,8 @@
 """Whole isospan loop"""
 
 import argparse
+import concurrent.futures
+import multiprocessing
 import os
 import re
 import resource
@@ -247,7 +249,10 @@ def power_file(data_file):
 
 
 def read_run(path, vdd, waves=EDGES, power=True):
-    """Rising edges of ref, fb and p0, the other waves and the supply current of one run."""
+    """Rising edges of ref, fb and p0, the other waves and the supply current of one run.
+
+    A run without v(p0) among its waves gives no VCO edges.
+    """
     t, values = measure.read_wrdata(path, len(waves))
     named = dict(zip(waves, values))
     t_power, current = measure.read_wrdata(power_file(path), 1) if power else (None, [None])
@@ -255,7 +260,7 @@ def read_run(path, vdd, waves=EDGES, power=True):
         "t": t,
         "ref": measure.crossings(t, named["v(ref)"], vdd / 2, "rise"),
         "fb": measure.crossings(t, named["v(fb)"], vdd / 2, "rise"),
-        "vco": measure.crossings(t, named["v(p0)"], vdd / 2, "rise"),
+        "vco": measure.crossings(t, named["v(p0)"], vdd / 2, "rise") if "v(p0)" in named else None,
         "vctrl": named["v(vctrl)"],
         "t_power": t_power,
         "current": current[0],
@@ -453,6 +458,8 @@ def arguments():
                         help="length of the transistor run in us")
     parser.add_argument("--settle-us", type=float, default=6.0,
                         help="length of the settling run in us")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
+                        help="2 fits the model in a second process beside the runs")
     args = parser.parse_args()
     if not 0.1 <= args.stop_us <= 20 or not 1 <= args.settle_us <= 20:
         parser.error("--stop-us must lie in 0.1 to 20 and --settle-us in 1 to 20")
@@ -608,18 +615,32 @@ def main():
     print("loop: schematic netlists at %s, %.2f V, %g C" % (env["corner"], env["vdd"], env["temp"]),
           flush=True)
 
-    chosen = ring_presets(env)
-    print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
-
-    # Compile the logic with k = 0.72
-    vvp = logic_build.compile_logic(env["dir"])
-    deck = Deck(env, chosen, logic_build.deck_lines(vvp, run_folder=env["dir"]))
-
-    if args.full:
-        full_run(env, deck, args.stop_us * 1e-6)
-    else:
+    # Start the model fit beside the runs
+    # The fit reads nothing of the runs and works in its own folder. Its CPU
+    # time reaches this process's count once the worker has ended.
+    executor, fit_job = None, None
+    if args.jobs == 2 and not args.full:
         import loop_runs
-        loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6)
+        executor = concurrent.futures.ProcessPoolExecutor(
+            max_workers=1, mp_context=multiprocessing.get_context("fork"))
+        fit_job = executor.submit(loop_runs.model_params, env)
+
+    try:
+        chosen = ring_presets(env)
+        print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
+
+        # Compile the logic with k = 0.72
+        vvp = logic_build.compile_logic(env["dir"])
+        deck = Deck(env, chosen, logic_build.deck_lines(vvp, run_folder=env["dir"]))
+
+        if args.full:
+            full_run(env, deck, args.stop_us * 1e-6)
+        else:
+            import loop_runs
+            loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6, fit_job)
+    finally:
+        if executor is not None:
+            executor.shutdown(wait=True, cancel_futures=True)
     print("loop: bench took %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
 
 

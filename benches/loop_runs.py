@@ -19,6 +19,10 @@ DAC_DELAY = 25e-12
 PHASE_STOP = 12e-9
 PHASE_STEP = 10e-12
 
+# The lock rule needs 3 us after the lock edge, 75 reference cycles, and the
+# watch holds its tighter band for 80 before it stops the settling run.
+HOLD_CYCLES = 80
+
 
 def cycle_k(fb_edges, count, k_times, k_values):
     """k taken by the logic in each fb period, 0 before its first entry."""
@@ -135,7 +139,28 @@ def phase_fit(env, deck):
     return offsets
 
 
-RETRY_MAX_STEP = 170e-12
+def read_settle_run(data, vdd, stop):
+    """Waves of a settling run with the VCO edges from its event file.
+
+    A run that ends before stop must have been ended by the lock watch, which
+    leaves settled high at its last point.
+    """
+    run = loop.read_run(data, vdd, loop_settle.WAVES, power=False)
+    try:
+        run["vco"] = loop_settle.read_vco_edges(loop_settle.vco_file(data)) + DAC_DELAY
+    except ValueError as error:
+        raise loop.SimulationError(str(error)) from None
+    t_end = run["t"][-1]
+    settled = run["waves"]["settled"][-1] > vdd / 2
+    if t_end < stop * (1 - 1e-6):
+        if not settled:
+            raise loop.SimulationError("the settling run ended at %.3f us without the lock watch"
+                                       % (t_end * 1e6))
+        print("settle: the lock watch ended the run at %.3f us" % (t_end * 1e6), flush=True)
+    else:
+        print("settle: the lock watch did not fire, the run went on to %.1f us" % (stop * 1e6),
+              flush=True)
+    return run
 
 
 def settling_run(env, deck, fb_delay, buffer_delay, stop):
@@ -143,8 +168,15 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     folder, vdd = env["dir"], env["vdd"]
     offsets = phase_fit(env, deck)
     fit = {"vctrl": deck.grid, "frequency": deck.curve, "offsets": offsets,
-           "fb_delay": max(1e-12, fb_delay - buffer_delay - DAC_DELAY), "trim_code": deck.code}
-    logic_lines = deck.logic_lines
+           "fb_delay": max(1e-12, fb_delay - buffer_delay - DAC_DELAY), "trim_code": deck.code,
+           "vdd": vdd}
+
+    # Build the step logic with the lock watch
+    try:
+        vvp = loop_settle.compile_watch(folder, HOLD_CYCLES)
+        logic_lines = logic_build.deck_lines(vvp, run_folder=folder)
+    except (RuntimeError, OSError, ValueError) as error:
+        raise loop.SimulationError("settling logic: %s" % error) from None
 
     def deck_text(ref_delay, length, data, max_step=loop_settle.SETTLE_MAX_STEP):
         return loop_settle.settle_deck(env["header"], env["netlist"], logic_lines, fit,
@@ -154,7 +186,7 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     data = os.path.join(folder, "loop_settle_pre.txt")
     loop.run_deck(os.path.join(folder, "loop_settle_pre.sp"),
                   deck_text(loop.PROBE_EDGE, loop.PRE_STOP, data), "settle", loop.MAX_SETTLE_REVERSAL)
-    pre = loop.read_run(data, vdd, power=False)
+    pre = loop.read_run(data, vdd, loop_settle.WAVES, power=False)
     try:
         ref_delay, fb_first, _ = loop.reference_delay(pre["ref"], pre["fb"])
     except ValueError as error:
@@ -165,20 +197,10 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
           % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
     before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_settle.txt")
-    try:
-        loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
-                      loop.MAX_SETTLE_REVERSAL)
-    except loop.SimulationError as error:
-        # Retry a stalled step once on another time grid
-        # A breakpoint of the reference source can meet an event of the
-        # XSPICE oscillator within a femtosecond and stall the step control.
-        if "Timestep too small" not in str(error):
-            raise
-        print("settle: %s; run again with a %.0f ps largest step" % (error, RETRY_MAX_STEP * 1e12), flush=True)
-        loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data, RETRY_MAX_STEP),
-                      "settle", loop.MAX_SETTLE_REVERSAL)
+    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
+                  loop.MAX_SETTLE_REVERSAL)
     minutes = (loop.cpu_seconds() - before) / 60
-    run = loop.read_run(data, vdd, power=False)
+    run = read_settle_run(data, vdd, stop)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
     wrong = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
                                     logic_build.LOOP_INTEGER_PART, 1 / loop.FREF)
@@ -225,13 +247,14 @@ def model_params(env):
     return params
 
 
-def compare_model(env, records, offset=0.0, name="model_error_pct"):
+def compare_model(env, records, offset=0.0, name="model_error_pct", fit_job=None):
     """Model against the runs from the same state, the largest difference counting.
 
-    offset is the drop of the filter preset below the lock voltage.
+    offset is the drop of the filter preset below the lock voltage. fit_job,
+    when given, is the model fit running in another process.
     """
     from model import compare
-    params = model_params(env)
+    params = fit_job.result() if fit_job is not None else model_params(env)
     worst = None
     for path in records:
         with open(path) as handle:
@@ -251,10 +274,10 @@ def compare_model(env, records, offset=0.0, name="model_error_pct"):
     print("%s = %.2f" % (name, worst["error_pct"]), flush=True)
 
 
-def two_runs(env, deck, stop, settle_stop):
+def two_runs(env, deck, stop, settle_stop, fit_job=None):
     """Transistor run from lock and settling run, then the model comparison."""
     lock_v, _ = loop.deck_presets(env, deck)
     ref_delay, fb_delay, buffer_delay = loop.first_fb(env, deck, lock_v)
     records = [transistor_run(env, deck, lock_v, ref_delay, stop)]
     records.insert(0, settling_run(env, deck, fb_delay, buffer_delay, settle_stop))
-    compare_model(env, records)
+    compare_model(env, records, fit_job=fit_job)

@@ -1,15 +1,23 @@
 """Settling deck with a fitted oscillator and dividers"""
 
 import os
+import shutil
+import subprocess
 
 import numpy as np
 
+import logic_build
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WATCH_SOURCES = [os.path.join(ROOT, "benches", name)
+                 for name in ("loop_settle_watch.sv", "loop_settle_top.sv")]
+WATCH_TOP = "loop_settle_top"
 
 FAST_DIVIDE = 10
 SETTLE_STEP = 50e-12
 SETTLE_MAX_STEP = 200e-12
-WAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(p0)"]
+WAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(settled)"]
+VCO_NODE = "q0"
 PFD_IDLE_IC = ".ic v(xpfd.stateup)=0 v(xpfd.statedn)=0"
 
 # Codes 0 to 4 pick a to e, codes 5, 6 and 7 pick a, b and c, as in the mux cell
@@ -46,12 +54,69 @@ def phase_offsets(edges_by_phase, period):
     return offsets
 
 
+def compile_watch(folder, hold_cycles=80):
+    """Compile the step logic with the lock watch for d_cosim and return the vvp path."""
+    if shutil.which("iverilog") is None:
+        raise RuntimeError("iverilog is not on PATH")
+    vvp = os.path.join(os.path.abspath(folder), "loop_settle.vvp")
+    if os.path.exists(vvp):
+        os.remove(vvp)
+    command = ["iverilog", "-g2012", "-Wall", "-s", WATCH_TOP, "-o", vvp,
+               "-P%s.FRACTION=%d" % (WATCH_TOP, logic_build.LOOP_FRACTION),
+               "-P%s.INTEGER_PART=%d" % (WATCH_TOP, logic_build.LOOP_INTEGER_PART),
+               "-P%s.HOLD_CYCLES=%d" % (WATCH_TOP, hold_cycles)]
+    sources = [str(source) for source in logic_build.SOURCES] + WATCH_SOURCES
+    result = subprocess.run(command + sources, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(vvp):
+        raise RuntimeError("iverilog failed on the settling logic:\n%s%s" % (result.stdout, result.stderr))
+    return vvp
+
+
+def vco_file(data_file):
+    root, _ = os.path.splitext(data_file)
+    return root + "_vco.vcd"
+
+
+def read_vco_edges(path, node=VCO_NODE):
+    """Rising edges in seconds of one node of an ngspice eprvcd file."""
+    if not os.path.isfile(path):
+        raise ValueError("the settling run wrote no VCO events (%s)" % path)
+    with open(path) as handle:
+        lines = [line.strip() for line in handle]
+    scale = {"1 fs": 1e-15, "1 ps": 1e-12, "1 ns": 1e-9}
+    unit, code, now, edges = None, None, None, []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if line.startswith("$timescale"):
+            unit = scale.get(" ".join(fields[1:3]))
+        elif line.startswith("$var"):
+            if len(fields) >= 5 and fields[4] == node:
+                code = fields[3]
+        elif line.startswith("#"):
+            try:
+                now = int(line[1:])
+            except ValueError:
+                raise ValueError("VCD line %d is garbled: %r" % (number, line)) from None
+        elif code is not None and line == "1" + code and now is not None:
+            edges.append(now)
+    if unit is None or code is None:
+        raise ValueError("%s holds no timescale or no node %s" % (path, node))
+    edges = np.asarray(edges, dtype=float) * unit
+    if len(edges) < 3:
+        raise ValueError("%s holds fewer than three rising edges of %s" % (path, node))
+    if not np.all(np.diff(edges) > 0):
+        raise ValueError("the edges of %s in %s do not rise" % (node, path))
+    return edges
+
+
 def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file,
                 max_step=SETTLE_MAX_STEP):
     """Text of the settling deck.
 
     fit holds the band's table (vctrl, frequency), the phase offsets, the
-    fb delay behind the clocking phase, the trim code and vdd.
+    fb delay behind the clocking phase, the trim code and vdd. The lock
+    watch in the logic's vvp stops the run once the loop has held lock for
+    its count of reference cycles, and stop is the longest run.
     """
     table_v = np.asarray(fit["vctrl"], dtype=float)
     table_f = np.asarray(fit["frequency"], dtype=float)
@@ -65,6 +130,7 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
     base = 20e-12 + max(0.0, -offsets.min())
     code = int(fit["trim_code"])
     trim_levels = ["tie_hi" if (code >> k) & 1 else "tie_lo" for k in range(5)]
+    vdd = float(fit["vdd"])
     fb_delay = float(fit["fb_delay"])
     if not 1e-12 <= fb_delay < 3e-9:
         raise ValueError("fb delay %.3f ns is implausible" % (fb_delay * 1e9))
@@ -165,11 +231,18 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         "afbdelay fb_count_d fb_d fb_delay",
         ".model fb_delay d_buffer rise_delay=%.4gp fall_delay=%.4gp" % (fb_delay * 1e12, fb_delay * 1e12),
         "",
-        "* Step logic from the RTL",
-        "alogic [tick_d rstb_d] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d] logic_rtl",
+        "* Step logic from the RTL and the lock watch",
+        "asenseref [ref] [ref_d] sense",
+        "avcodiv q0 vco_div_d div_vco",
+        ".model div_vco d_fdiv div_factor=30 high_cycles=15 i_count=0 rise_delay=1p fall_delay=1p",
+        "alogic [tick_d rstb_d ref_d fb_d vco_div_d] [se2_d se1_d se0_d so2_d so1_d so0_d odd_d settled_d]"
+        " logic_rtl",
         "",
-        "* fb and p0 into the analog domain",
-        "adrive [fb_d q0] [fb_src p0] drive",
+        "* fb and the watch into the analog domain",
+        "* p0 stays digital and the bench reads its events after the run. A bridge",
+        "* on it posted a breakpoint at each event, which could meet another event",
+        "* of the same fast edge within rounding and stall the step control.",
+        "adrive [fb_d settled_d] [fb_src settled] drive",
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
         "xfbbuf fb_src 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4",
         "",
@@ -181,10 +254,16 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "* Print time with 16 digits, since the simulator's own points can lie",
+        "* closer than the usual 10 digits resolve.",
+        "set numdgt=16",
+        "stop when v(settled) > %.4f" % (vdd / 2),
         "tran %g %g 0 %g" % (SETTLE_STEP, stop, max_step),
         "rusage time",
-        "linearize %s" % " ".join(WAVES),
+        "* Write the simulator's own time points, since linearize would run",
+        "* on to the full stop time after the watch has ended the run.",
         "wrdata %s %s" % (data_file, " ".join(WAVES)),
+        "eprvcd %s > %s" % (VCO_NODE, vco_file(data_file)),
         "quit",
         ".endc",
         ".end",
