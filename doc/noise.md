@@ -60,23 +60,25 @@ Slow noise at the reference buffer's input moves its trip point, so it moves the
 
 ## Results
 
-Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) on four versions of the ring. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias. The second takes its offset from a resistor tap of vdd and adds two range bits. The third takes its offset from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The fourth adds three range bits and a V-to-I device of twice the width to the third, and is the ring in `cells/` now. The first three columns were made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
+Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on three versions of the ring in `cells/`. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the ring now in `cells/`: the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
 
-| Figure | First loop | Supply tap | Filtered nbias | Present ring | Unit |
-|---|---|---|---|---|---|
-| `jitter_ps` | 204.5 | 38.7 | 28.9 | 26.0 | ps |
-| `jitter_stages_ps` | 3.89 | 6.63 | 6.59 | 6.12 | ps |
-| `jitter_bias_ps` | 204.4 | 38.1 | 28.1 | 25.2 | ps |
-| `jitter_pump_ps` | 0.94 | 0.92 | 0.94 | 0.95 | ps |
-| `jitter_filter_ps` | 1.41 | 1.10 | 1.11 | 1.30 | ps |
-| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | 0.02 | ps |
-| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −85.0 | −86.7 | −87.7 | dBc/Hz |
-| `l_1mhz_stages_dbc` | −103.7 | −99.7 | −99.5 | −100.4 | dBc/Hz |
-| `stage_flicker_corner_mhz` | 1.6 | 4.0 | 4.0 | 3.2 | MHz |
-| `path_gain_misfit_pct` | 4.7 | 4.3 | 0.7 | 0.3 | % |
-| `noise_cpu_s` | 138 | 110 | 142 | 162 | s |
+| Figure | First loop | Filtered nbias | Present ring | Unit |
+|---|---|---|---|---|
+| `jitter_ps` | 204.5 | 63.7 | 19.17 | ps |
+| `jitter_stages_ps` | 3.89 | 4.38 | 3.81 | ps |
+| `jitter_bias_ps` | 204.4 | 63.4 | 18.72 | ps |
+| `jitter_pump_ps` | 0.94 | 0.94 | 0.80 | ps |
+| `jitter_filter_ps` | 1.41 | 1.41 | 1.41 | ps |
+| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | ps |
+| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −80.0 | −90.4 | dBc/Hz |
+| `l_1mhz_stages_dbc` | −103.7 | −102.9 | −104.2 | dBc/Hz |
+| `stage_flicker_corner_mhz` | 1.6 | 2.0 | 2.5 | MHz |
+| `path_gain_misfit_pct` | 4.7 | 2.1 | 1.8 | % |
+| `noise_cpu_s` | 138 | 159 | 176 | s |
 
-In the first ring the beta multiplier's reference device (`xbias.xm1`) puts 114 nV/√Hz on nbias at 1 MHz, mostly flicker, and nbias moves the ring by 4.0 GHz/V, so the bias path alone gives about 204 ps. The filtered offset cuts that device to 1.8 ps. What is left of the bias path in the present ring is the flicker of the V-to-I mirrors at tt in range 4: the range leg `xmnr2` (15.1 ps), the nmos reference `xmnd` (14.4 ps), the summing diode `xmps` (9.1 ps), the offset device `xmoff` (7.5 ps) and `xmnp` (6.5 ps). The stages' ISF has a mean of 0.2 to 0.3 of its rms in the three later rings, against 0.05 in the first, which raises their flicker corner to 3 to 4 MHz. The nmos starving sinks (`xmnsa`, `xmnsb`) give 4.0 ps each over the five stages and the nmos switches 1.3 ps each.
+In the first ring the beta multiplier's reference device (`xbias.xm1`) puts 114 nV/√Hz on nbias at 1 MHz, mostly flicker, and nbias moves the ring by about 3.2 to 4.0 GHz/V, so the bias path alone gives about 204 ps. The 2 kHz filter cuts that device to 2.6 ps. What is left in the present ring is the flicker of the path's own mirrors: the nmos reference `xmnd` (12.1 ps), the offset mirror `xmmir` (8.6 ps), `xmnp` (7.9 ps), the summing diode `xmps` (5.3 ps) and the offset device `xmoff` (4.4 ps). The stages give 3.8 ps, led by the nmos starving sinks (`xmnsa`, `xmnsb`, 2.0 ps each over the five stages). The estimate is still above the 15 ps row, and the ring page records the attempts made on it.
+
+Two rings with three range bits were also estimated on a side branch (38.7, 28.9 and 26.0 ps), but they lost the band hold at ss and −40 °C and were not taken.
 
 ## Limits of the estimate
 
