@@ -115,25 +115,25 @@ Findings
      - Serious
      - Filter the offsets' nbias near 2 kHz, size the path's devices for flicker, and judge the path by its closed-loop integral.
      - Model bench ``jitter_ps`` at tt by source, with the path's ∂f/∂V simulated and its ``.noise`` taken (bench ``noise``).
-     - Partly fixed. The estimate of the first ring gave 204.5 ps, and with the 2 kHz filter on the offsets it gives 63.6 ps, set by the flicker of the path's small mirrors. Row ``jitter`` missed and pending.
+     - Partly fixed. The estimate of the first ring gave 204.5 ps, the 2 kHz filter on the offsets brought it to 63.7 ps, and a path built from eight whole units at eight times the current gives 19.2 ps (``make noise`` at tt, schematic), set by the flicker of the references ``xmnd``, ``xmnp`` and the offset mirror ``xmmir``. Row ``jitter`` missed and pending, with three attempts in the failure notes.
    * - DR17
      - The band plan has no margin for corners or for layout: ``band_hold`` met by 1.7 mV at ss and 125 °C, least gain 130 MHz/V, largest 594.5 MHz/V, drift 5.09 %, band step 8.2 %.
      - Serious
      - One law for offset and V-to-I, a coarse range ahead of the bank, ring wire loads from a floorplan sketch, and the hold budget of DR32.
      - Every oscillator row at every corner and both temperature ends, with ``hold_margin_v`` of at least 30 mV (row ``band_hold_margin``).
-     - Open. A reworked ring with three range bits and 12 fF node loads met the band step and the largest gain but lost ``band_hold`` at ss and −40 °C through its supply pushing, so it was not taken. Rows ``vco_gain_min``, ``vco_gain_max``, ``vco_drift``, ``band_step`` and ``band_hold_margin`` stay pending with their figures.
+     - Partly fixed. The ring nodes carry 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.148 V) and ``vco_drift`` (at most 2.15 %) are met at every corner and both ends (vco bench, schematic). Least gain 134.5 MHz/V at ss, largest 553 MHz/V at ff and the band step of 7.21 % at ss stay pending. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
    * - DR18
      - At fixed vctrl the ring moves by −261 to −381 MHz/V with vdd, so 1 mV of supply ripple at 25 MHz gives a −42 dBc spur.
      - Serious
      - A starving current that follows vdd in part.
      - The vco bench prints the pushing at every corner and both temperature ends, held to ±50 MHz/V by an own row.
-     - Open. The present vco bench does not print the pushing (pending row ``vco_pushing``). The reworked ring's bench printed +413 to −183 MHz/V.
+     - Open. The vco bench prints ``pushing_mhz_per_v`` and own row ``vco_pushing`` holds it to ±50 MHz/V. The present ring gives +143 MHz/V at ss and −40 °C and −185 MHz/V at tt and −40 °C, since it rises with vdd where its switches limit it and falls where it is starved. Pending.
    * - DR19
      - The transistor loop costs 17 to 24 CPU minutes a simulated µs, so no lock evidence can close in CI.
      - Serious
      - The specification's two runs at every corner: a settling run with a fitted behavioural ring, mux and divider, and ten transistor cycles started in lock. ``make loop`` keeps the whole run.
      - Loop bench at tt, ss and ff; ``make loop`` at tt, recorded.
-     - Rows ``lock_typical`` (0.40 µs) and ``power`` (5.39 mW) met at tt, and ``lock`` met at tt and ss (0.44 µs). In the last whole run the settling run at ff stopped on a stalled time step. The bench now runs it again on another time grid when that happens, and a ``signoff sim`` run at ff locked at 1.08 µs on the second attempt. ``make loop`` at tt locked at 0.44 µs over a 5 µs run, 96.6 CPU minutes.
+     - Rows ``lock_typical``, ``lock`` (0.44 µs at tt, ss and ff) and ``power`` (9.10 mW at tt) met in the last whole run. The settling run's stall at ff came from the breakpoints of the p0 bridge, and p0 now stays digital in that deck. ``make loop`` at tt locked at 0.44 µs over a 5 µs run on an earlier ring, 96.6 CPU minutes, and has not been repeated on the present ring.
    * - DR20
      - Up pulses of 120 ps and dn pulses of 300 ps pass a row that judges only the wider pulse.
      - Serious
@@ -145,25 +145,25 @@ Findings
      - Serious
      - Any non-finite point fails its bench, and one wrdata reader serves every bench.
      - Unit tests with a non-finite point in each position.
-     - Done for the pump, cpdc, calsettle, biasstart, mux and divider benches, with tests. The vco bench still computes its figures over the bands that oscillate (pending row ``vco_nonfinite``).
+     - Done for the vco, pump, cpdc, calsettle, biasstart, mux and divider benches, with unit tests that put a non-finite point in each position.
    * - DR22
      - A step is a fault only when a period is off by T/20, so steps 32 ps off and 27 ps of movement without a step would pass.
      - Serious
      - Rows on the step error and on the period movement without a step, and the model takes the measured mux delays.
      - Mux sweep rows ``mux_step_error`` and ``mux_period_movement`` (at most 4 ps).
-     - ``mux_period_movement`` met. ``mux_step_error`` reads 4.07 ps at ss and −40 °C in a ``signoff sim`` run and stands pending. The model applies the mux path delays from a short mux run.
+     - Both rows met in the six sweep runs (step error 1.51 to 2.14 ps). About 1.1 ps of the former 4.07 ps was the sweep's time grid, mended by a step that is a whole fraction of T/10, and the rest a select device next to the 2:1 NAND's output, now next to ground. The model applies the mux path delays from a short mux run.
    * - DR23
      - With rstb high from time zero the co-simulated logic never resets and the loop runs with no steps.
      - Serious
      - The co-simulation top makes its own reset pulse, and the loop bench replays se, so, odd_req and tick against the reference model.
      - Co-simulation case with rstb high from time zero; the count check of the ten transistor cycles.
-     - The case passes, and row ``loop_count`` is met at tt and ss (0 errors). At ff the ten transistor cycles gave 0 errors before the settling run stopped.
+     - The case passes, and row ``loop_count`` is met at tt, ss and ff (0 errors) in the last whole run.
    * - DR24
      - Trimmed at one temperature end and run at the other, the bandwidth is 1.89 or 0.73 MHz at ff.
      - Serious
      - A gain that changes less with temperature, or a re-trim.
      - Model bench ``bandwidth_other_end_mhz``, held to 0.7 to 1.4 MHz by an own row.
-     - Missed at ff (0.664 MHz), pending. Band 7 at ff falls from 441.5 to 299.9 MHz/V over temperature.
+     - Missed at ff (0.659 MHz in the last whole run), pending. Band 7 at ff falls from 421.1 to 298.3 MHz/V over temperature; tt (0.883 MHz) and ss (1.093 MHz) are met.
    * - DR25
      - The benches used different trim rules and the real tap voltages, so the supply did not cancel.
      - Serious
@@ -175,7 +175,7 @@ Findings
      - Serious
      - A mux sweep that covers every arrival in one short run, early-stopping start cases, and the divider's margin sweep and the vco bench's repeated sweep out of the sign-off run.
      - The whole ``.ci/run`` within 60 minutes on 8 cores, each bench's time recorded.
-     - The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The last whole ``.ci/run`` took 64 minutes on 8 cores, above the 60 planned (pending row ``ci_time``).
+     - The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The mux sweep's time grid now takes about 15 % fewer iterations. The last whole ``.ci/run`` took 73 minutes on 8 cores, above the 60 planned, with the pump's new spur samples and the larger vco bench in it (pending row ``ci_time``).
    * - DR27
      - The mux rows did not use the ring's worst duty, and the ring's duty was not measured at both temperature ends.
      - Minor
@@ -193,7 +193,7 @@ Findings
      - Minor
      - Own rows with 20 mismatch samples on the pump match and the spur.
      - Rows ``pump_match_mismatch`` and a spur sample run.
-     - ``pump_match_mismatch`` reads 12.8 % in the worst of 20 samples against 3 % and stands pending. The spur sample run is not built (pending row ``pump_spur_mismatch``).
+     - Met. ``pump_match_mismatch`` reads 2.04 % in the worst of 20 samples (``mult`` on every array, so the kit draws an array's mismatch for its whole area, and larger mirror masters), and the ``pumpspur`` bench gives −94.8 dBc in the worst of 20 samples (row ``pump_spur_mismatch``).
    * - DR30
      - The review table marked DR3, DR4 and DR13 as met while their fixes' numbers were missed, a pending reason was stale, a build file was committed, and a plot came from a run no target makes.
      - Minor
@@ -211,13 +211,13 @@ Findings
      - Serious
      - Bands at most 5 % apart, drift at most 3 %, pushing at most ±50 MHz/V.
      - ``hold_margin_v`` over every combination of temperature and supply ends, at least 30 mV.
-     - Own rows tightened to 5 % and 3 % and the 30 mV row added. All three are missed and pending (see DR17).
+     - Own rows tightened to 5 % and 3 % and the 30 mV row added. The drift and the hold margin are met, the band step and the pushing are missed and pending (see DR17 and DR18).
    * - DR33
      - Ten cycles cannot tell a loop gain 30 % low or a C1 three times too small.
      - Serious
      - ``model_error_pct`` is the larger of the comparisons with the settling run over its whole length and with the ten transistor cycles, with the fitted crossover and zero printed.
      - Loop bench ``model_error_pct`` at tt, ss and ff.
-     - Row ``model_agreement`` met at tt (3.41 %) and ss (5.27 %), open at ff (see DR19). The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
+     - Row ``model_agreement`` met at tt (4.77 %), ss (4.02 %) and ff (4.30 %) in the last whole run. The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
    * - DR34
      - The MASH's mean over the last 2 µs differs from 0.72 by up to one step, so the lock rule could reject a locked loop.
      - Serious
@@ -229,7 +229,7 @@ Findings
      - Minor
      - Mismatch samples simulate only what mismatch changes.
      - The whole timed ``.ci/run``.
-     - The model's samples simulate only the phases and the mux paths. The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The last whole ``.ci/run`` took 64 minutes on 8 cores, above the 60 planned (pending row ``ci_time``).
+     - The model's samples simulate only the phases and the mux paths. The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The mux sweep's time grid now takes about 15 % fewer iterations. The last whole ``.ci/run`` took 73 minutes on 8 cores, above the 60 planned, with the pump's new spur samples and the larger vco bench in it (pending row ``ci_time``).
    * - R1
      - The lock detector samples up and dn after the delayed reference edge only. With fb leading ref by more than that delay, dn has already been reset, so the cycle reads clean. A VCO held 0.9 % fast laps the reference every 112 cycles, so about 100 clean cycles in a row assert lock.
      - Serious

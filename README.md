@@ -17,60 +17,62 @@ isospan is a spread-spectrum clock generator for a SATA 1.5 Gb/s transceiver on 
 ```
 
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, pump, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Results
 
-The figures below come from the last whole `signoff run` of `signoff/isospan.toml`, made by `.ci/run` on a clean clone of an earlier commit, on the schematic netlists (no layout is drawn yet). That run ended SIGNOFF FAIL on three bench errors, each since mended or listed: the behavioural loop's post script, the settling run at ff and two model mismatch samples (see `doc/failures/`). The present commit has not had a whole run. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs, and "run" says which bench made it and whether it comes from the model or the schematic. Rows marked open stand in `signoff/pending` with their reason.
+The figures below come from the last whole `signoff run` of `signoff/isospan.toml`, made by `.ci/run` on a clean clone of commit 4fc72ea (the present design; later commits change only documents and the pending list), on the schematic netlists (no layout is drawn yet). The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs, and "run" says which bench made it and whether it comes from the model or the schematic. Rows marked open stand in `signoff/pending` with their reason.
 
 | Row of the specification | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | 22.9 MHz | ss, 125 °C | vco bench, schematic | met |
-| Adjacent bands overlap (least overlap) | ≥ 0 MHz | 91.5 MHz | ss, 125 °C | vco bench, schematic | met |
-| Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | 1.7 mV | ss, 125 °C | vco bench, schematic | met, under the 30 mV the design aims at |
-| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 7.24 ps | tt, sample 6 | ring bench, schematic | met |
-| Adjacent-phase spacing error, nominal | ≤ 12 ps | 1.95 ps | ss | ring bench, schematic | met |
-| Reference spur, SSC off | ≤ −35 dBc (stretch −40) | −95.3 dBc | ss | pump bench, schematic | met |
-| Bandwidth after trim | 0.7 to 1.4 MHz | 0.997 to 1.105 MHz | ff, ss | model bench, model | met |
-| Peaking after trim | ≤ 1.5 dB | 0.74 dB | ff | model bench, model | met |
-| Spread depth | 4600 to 5000 ppm | 4901 to 4910 ppm | ff, ss | model bench, model | met |
-| Spread period | 32.67 to 33.33 µs | 32.990 to 33.007 µs | ff, ss | model bench, model | met |
-| SSC deterministic jitter, nominal phases | ≤ 35 ps (stretch 25) | 29.9 ps | ff | model bench, model | met, stretch missed |
-| SSC deterministic jitter, worst of 20 mismatch samples | ≤ 35 ps | 2 of 20 samples stop | tt | model bench, model | open |
-| Integrated jitter 10 kHz to 12.5 MHz, SSC off | ≤ 15 ps | 63.6 ps | tt | model bench, model estimate | open |
-| Lock from preset codes with a 5 ns phase error, at tt | ≤ 10 µs | 0.40 µs | tt | loop bench, settling run | met |
-| Lock at every corner | ≤ 10 µs | 0.44 µs at ss, ff stopped | ss | loop bench, settling run | open at ff |
-| Power of the locked loop, 30 fF on each phase | ≤ 30 mW | 5.39 mW | tt | loop bench, transistor run | met |
-| Model against transistors on the phase step | ≤ 20 % | 5.27 % | ss | loop bench, model against both runs | met at tt and ss, open at ff |
+| One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | 28.3 MHz | ss, 125 °C | vco bench, schematic | met |
+| Adjacent bands overlap (least overlap) | ≥ 0 MHz | 96.1 MHz | ss, 125 °C | vco bench, schematic | met |
+| Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | 0.148 V | tt, 125 °C | vco bench, schematic | met |
+| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 6.94 ps | tt | ring bench, schematic | met |
+| Adjacent-phase spacing error, nominal | ≤ 12 ps | 2.06 ps | ss, −40 °C | ring bench, schematic | met |
+| Reference spur, SSC off | ≤ −35 dBc (stretch −40) | −87.2 dBc | ss | pump bench, schematic | met |
+| Bandwidth after trim | 0.7 to 1.4 MHz | 0.961 to 1.046 MHz | ff, tt | model bench, model | met |
+| Peaking after trim | ≤ 1.5 dB | 0.76 dB | ff | model bench, model | met |
+| Spread depth | 4600 to 5000 ppm | 4900 to 4906 ppm | ff, tt | model bench, model | met |
+| Spread period | 32.67 to 33.33 µs | 32.971 to 33.004 µs | ff, ss | model bench, model | met |
+| SSC deterministic jitter, nominal phases | ≤ 35 ps (stretch 25) | 28.9 ps | ff | model bench, model | met, stretch missed |
+| SSC deterministic jitter, worst of 20 mismatch samples | ≤ 35 ps | 30.4 ps | tt | model bench, model | met |
+| Integrated jitter 10 kHz to 12.5 MHz, SSC off | ≤ 15 ps | 18.9 ps | tt | model bench, model estimate | open |
+| Lock from preset codes with a 5 ns phase error, at tt | ≤ 10 µs | 0.44 µs | tt | loop bench, settling run | met |
+| Lock at every corner | ≤ 10 µs | 0.44 µs | tt, ss, ff | loop bench, settling run | met |
+| Power of the locked loop, 30 fF on each phase | ≤ 30 mW | 9.10 mW | tt | loop bench, transistor run | met |
+| Model against transistors on the phase step | ≤ 20 % | 4.77 % | tt | loop bench, model against both runs | met |
 | Logic bench failures | 0 | 0 | | logic bench, RTL in Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | logic bench, RTL in Icarus | met |
 | Flow slack and violations | see the specification | not run | | flow | open, not built yet |
 
-In that run the settling run at ff stopped on a stalled time step (ngspice's "Timestep too small" at 4.87 µs), so the rows that read the loop bench at ff gave no value there. The bench now runs the settling deck once more on another time grid (170 ps largest step in place of 200 ps) when that happens. A later `signoff sim` of the loop bench at ff stalled the same way on its first attempt and locked at 1.08 µs on the second, and it was then stopped by the bench's former 40-minute limit during the model fit, so `model_error_pct` at ff was not reached; the limit is now 60 minutes. The ten transistor cycles at ff gave no count error and no wrong-sign correction in both runs, a phase error from 5.00 to 0.46 ns and 6.34 mW. At tt and ss the loop bench gave:
+The loop bench gave:
 
-| Figure | tt | ss | Run |
-|---|---|---|---|
-| band, trim code | 3, 7 | 0, 13 | presets measured in the deck |
-| `lock_us` | 0.40 | 0.44 | settling run, schematic bias, PFD, pump and filter with a fitted ring, mux and divider |
-| `count_errors`, `correction_sign_errors` | 0, 0 | 0, 0 | transistor run, every block on transistors |
-| `power_mw` | 5.39 | 4.62 | transistor run |
-| `model_error_pct` | 3.41 | 5.27 | model against both runs, fitted crossover 709 and 684 kHz, zero 60.3 and 44.9 kHz |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| band, trim code | 2, 7 | 0, 14 | 7, 3 | presets measured in the deck |
+| `lock_us` | 0.44 | 0.44 | 0.44 | settling run, schematic bias, PFD, pump and filter with a fitted ring, mux and divider |
+| `count_errors`, `correction_sign_errors` | 0, 0 | 0, 0 | 0, 0 | transistor run, every block on transistors |
+| `power_mw` | 9.10 | 8.22 | 10.91 | transistor run |
+| `model_error_pct` | 4.77 | 4.02 | 4.30 | model against both runs |
 
-`make loop CORNER=tt` ran the whole transistor loop for 5 µs from preset codes on the ring before its bias filter (which leaves every DC figure as it was). It locked by the rule 0.44 µs after the first reference edge, ended 20 ppm from the frequency that the logic's own k gives, and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model, started from the same state, differs from it by 5.64 % of the step at most over the 5 µs.
+The settling run now stops once the co-simulated lock watch has seen lock hold for 80 reference cycles, and the lock rule then reads the run as before. At ff it no longer stalls, since the ring's p0 stays in the digital domain of the deck (see `doc/failures/loop_settle_timestep.md`).
 
-The project's own rows add block figures. Every row of the bias, pump, PFD, mux start, divider and ring blocks is met at every corner and both temperature ends, among them a PFD reset pulse of 217.5 to 348.5 ps for both the narrower and the wider pulse, pump up and down currents within 2.04 %, a calibration tap reached within 0.33 mV 32 µs after each change, a least clk_div pulse of 0.360 T, a retiming window of exactly the 100 ps limit at ss and −40 °C, and a ring power of 4.25 mW at tt. These own rows are missed and open: least band gain 130 MHz/V at ss (limit 200), largest 594.5 MHz/V at ff (450), drift 5.09 % at ff (3), band step 8.20 % at ss (5), hold margin 1.7 mV at ss (30 mV), the bandwidth with the trim kept at the other temperature end 0.664 MHz at ff (0.7 to 1.4), the pump match over 20 mismatch samples 12.8 % (3 %), and the mux step error 4.07 ps at ss and −40 °C (4 ps). The three planted faults (a pump trim bit at half weight, the filter's C1 a third of its size, a lock detector that loses lock after three failed cycles) were each caught, by the pump match (24.4 %), the peaking (2.00 dB at ff) and the logic bench.
+`make loop CORNER=tt` ran the whole transistor loop for 5 µs from preset codes on an earlier ring, the one before its bias filter and its eightfold bias path (both leave the loop's DC figures close to where they were, but the run has not been repeated on the present ring). It locked by the rule 0.44 µs after the first reference edge, ended 20 ppm from the frequency that the logic's own k gives, and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model, started from the same state, differed from it by 5.64 % of the step at most over the 5 µs.
+
+The project's own rows add block figures. Every row of the bias, pump, PFD, mux start, mux sweep, divider and ring blocks is met at every corner and both temperature ends, among them a PFD reset pulse of 204.0 to 348.5 ps for both the narrower and the wider pulse, pump up and down currents within 2.20 % (2.04 % in the worst of 20 mismatch samples), a reference spur of −94.8 dBc in the worst of 20 mismatch samples, a mux step error of 1.51 to 2.14 ps against 4 ps, the oscillator's drift within 2.15 %, a hold margin of 0.148 V against the 30 mV the hold budget asks, and a ring power of 7.91 mW at tt. These own rows are missed and open: least band gain 134.5 MHz/V at ss and 125 °C (limit 200), largest 553.3 MHz/V at ff and −40 °C (450), band step 7.21 % at ss and −40 °C (5), supply pushing +142.6 MHz/V at ss and −185.4 MHz/V at tt, both at −40 °C (±50), and the bandwidth with the trim kept at the other temperature end, 0.659 MHz at ff (0.7 to 1.4). The three planted faults (a pump trim bit at half weight, the filter's C1 a third of its size, a lock detector that loses lock after three failed cycles) were each caught, by the pump match (23.9 %), the peaking (2.04 dB at ff) and the logic bench.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves above are the vco bench's plot at tt (schematic, `make tuning`), with 125 °C solid and the chosen band at −40 °C dashed. The grey band is 720 to 780 MHz.
+The tuning curves above are the vco bench's plot at tt for the present ring (schematic, `make tuning`), with 125 °C solid and the chosen band at −40 °C dashed. The grey band is 720 to 780 MHz.
 
 ![Transistor loop at tt over 5 µs](doc/plots/lock_tt.png)
 
-The lock transient above is the `make loop CORNER=tt` run described above (schematic, every block on transistors).
+The lock transient above is the `make loop CORNER=tt` run described above (schematic, every block on transistors, on the earlier ring).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The phase noise above is the noise bench's estimate at tt (`make noise`), from simulated sensitivities and device noise. ngspice's devices are silent in transient, so this is an estimate and never the jitter of a noiseless run. The bias and V-to-I path sets 63.5 ps of the 63.7 ps, through the flicker of its small mirror devices (xmnd, xmmir and xmnp), while the ring stages give 4.4 ps.
+The phase noise above is the noise bench's estimate at tt for the present ring (`make noise`, 19.2 ps), from simulated sensitivities and device noise; the model bench's own estimate in the whole run gave 18.9 ps. ngspice's devices are silent in transient, so this is an estimate and never the jitter of a noiseless run. The bias and V-to-I path sets 18.7 ps of it, through the flicker of its references (`xmnd`, `xmnp`) and of the offset mirror `xmmir`, while the ring stages give 3.8 ps.
 
 ## Getting started
 
@@ -96,23 +98,24 @@ The make targets are:
 
 The project needs `signoff`, the sign-off command of this machine. It runs the benches of `signoff/isospan.toml` at the typical, slow and fast corners, at both temperature ends where a row asks and with fixed-seed mismatch where a row has samples, and compares every figure with the specification's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of figures not yet met and parts not yet built, which `make check` prints.
 
-The last whole `.ci/run` took 64 minutes on 8 cores: 3 minutes of set-up and unit tests, 48 minutes of the specification check and 14 minutes of the three faults, 345 CPU minutes in all. That is above the 60 minutes planned, and a 2-core machine would need close to three hours. The loop bench is the longest run and starts about 34 minutes into the specification check. The times below are wall times of single runs under that load.
+The last whole `.ci/run` (clean clone of commit 4fc72ea, empty HOME, 8 cores) ended SIGNOFF OPEN with exit 0 after 73 minutes: 3 minutes of set-up and unit tests (471 passed), 57 minutes of the specification check and 13 minutes of the three faults. That is above the 60 minutes planned, and a 2-core machine would need several hours. The loop bench is the longest run (33 minutes at ff) and starts about 20 minutes into the specification check, behind the model, vco, pump and ring benches. The times below are wall times of single runs under that load.
 
 | Bench | Blocks | Figures | Longest run, and runs |
 |---|---|---|---|
-| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v, slope_to_chord, drift_pct, band_step_pct | 4.7 min, 6 runs |
-| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 1.2 min, 29 runs |
-| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 4.3 min, 9 runs |
+| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v, slope_to_chord, drift_pct, band_step_pct, pushing_mhz_per_v | 6.1 min, 6 runs |
+| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 1.9 min, 29 runs |
+| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 5.4 min, 9 runs |
+| pumpspur | bias, pfd, cp, lpf | ref_spur_dbc over mismatch samples | 2.5 min, 20 runs |
 | calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 0.7 min, 7 runs |
-| cpdc | bias, cp | match_pct and the pump currents | 0.4 min, 26 runs |
+| cpdc | bias, cp | match_pct and the pump currents | 0.7 min, 26 runs |
 | biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 0.4 min, 6 runs |
-| muxstart | mux, div30 | dead_starts, start_count_errors | 4.5 min, 6 runs |
-| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps, step_error_ps, period_movement_ps | 8.6 min, 6 runs |
+| muxstart | mux, div30 | dead_starts, start_count_errors | 4.7 min, 6 runs |
+| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps, step_error_ps, period_movement_ps | 7.0 min, 6 runs |
 | divfast | div30 | div_errors | 0.6 min, 6 runs |
-| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 11.2 min, 23 runs |
-| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 30.1 min, 3 runs |
-| logic | RTL, model | failures, reset_unknowns | 3.2 min, 1 run |
-| behav | behavioural loop, lpf | lock_us, final_freq_mhz | 0.4 min, 3 runs |
+| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 12.9 min, 23 runs |
+| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 32.7 min, 3 runs |
+| logic | RTL, model | failures, reset_unknowns | 3.8 min, 1 run |
+| behav | behavioural loop, lpf | lock_us, final_freq_mhz | 0.2 min, 3 runs |
 | noise, loop_full, divfast_margin | | read by no row, run by `make noise`, `make loop` and `make sweep` | not in the sign-off run |
 
 ## Repository

@@ -70,7 +70,21 @@ The bench was run on the schematic netlists at each corner with `signoff sim`, w
 | CPU minutes, whole bench | 27.2 | 24.3 | 30.5 |
 | wall minutes, whole bench | 28.3 | 26.4 | 33.5 |
 
-The machine carried a load of 6 to 8 on its 8 cores during these runs, which raises every CPU figure. The same transistor run at ff took 10.1 CPU minutes and the model fit 5.6 in a run under a similar load earlier. Before the fix at ff, the settling deck stalled at 4.867 µs, its second attempt took the settling run to 9.0 CPU minutes, and sign-off voided the bench's figures. A settling run of 6 µs with p0 on a bridge cost about 3.5 CPU minutes at tt.
+These runs were made on the ring and pump before their rework (eightfold bias path, resized pump mirrors). The last whole `.ci/run` on the present design (commit 4fc72ea, schematic) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim code | 2, 7 | 0, 14 | 7, 3 |
+| lock voltage in the deck (V) | 0.7977 | 0.9045 | 0.8494 |
+| `lock_us` (settling run) | 0.440 | 0.440 | 0.440 |
+| `count_errors`, `correction_sign_errors` | 0, 0 | 0, 0 | 0, 0 |
+| `power_mw` | 9.102 | 8.222 | 10.912 |
+| `model_error_pct` | 4.77 | 4.02 | 4.30 |
+| CPU minutes, transistor run | 9.4 | 8.7 | 11.1 |
+| CPU minutes, settling run | 3.6 | 2.9 | 3.9 |
+| CPU minutes, whole bench | 26.6 | 24.7 | 29.7 |
+
+The power rose with the ring's eightfold bias path. The machine carried a load of 6 to 8 on its 8 cores during the earlier runs, which raises every CPU figure. The same transistor run at ff took 10.1 CPU minutes and the model fit 5.6 in a run under a similar load earlier. Before the fix at ff, the settling deck stalled at 4.867 µs, its second attempt took the settling run to 9.0 CPU minutes, and sign-off voided the bench's figures. A settling run of 6 µs with p0 on a bridge cost about 3.5 CPU minutes at tt.
 
 `make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
 
