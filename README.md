@@ -28,8 +28,8 @@ The figures below come from the last whole `signoff run` of `signoff/isospan.tom
 | One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | 28.3 MHz | ss, 125 °C | vco bench, schematic | met |
 | Adjacent bands overlap (least overlap) | ≥ 0 MHz | 96.1 MHz | ss, 125 °C | vco bench, schematic | met |
 | Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | 0.148 V | tt, 125 °C | vco bench, schematic | met |
-| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 6.94 ps | tt | ring bench, schematic | met |
-| Adjacent-phase spacing error, nominal | ≤ 12 ps | 2.06 ps | ss, −40 °C | ring bench, schematic | met |
+| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 6.94 ps | tt, sample 11 | ring bench, schematic | met |
+| Adjacent-phase spacing error, nominal | ≤ 12 ps | 1.83 ps | ss | ring bench, schematic | met (2.06 ps at ss and −40 °C in the own row at both ends) |
 | Reference spur, SSC off | ≤ −35 dBc (stretch −40) | −87.2 dBc | ss | pump bench, schematic | met |
 | Bandwidth after trim | 0.7 to 1.4 MHz | 0.961 to 1.046 MHz | ff, tt | model bench, model | met |
 | Peaking after trim | ≤ 1.5 dB | 0.76 dB | ff | model bench, model | met |
