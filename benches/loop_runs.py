@@ -178,9 +178,9 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     except (RuntimeError, OSError, ValueError) as error:
         raise loop.SimulationError("settling logic: %s" % error) from None
 
-    def deck_text(ref_delay, length, data, max_step=loop_settle.SETTLE_MAX_STEP):
+    def deck_text(ref_delay, length, data):
         return loop_settle.settle_deck(env["header"], env["netlist"], logic_lines, fit,
-                                       deck.ring_vctrl, ref_delay, length, data, max_step)
+                                       deck.ring_vctrl, ref_delay, length, data)
 
     # Find the first fb edge
     data = os.path.join(folder, "loop_settle_pre.txt")

@@ -109,8 +109,7 @@ def read_vco_edges(path, node=VCO_NODE):
     return edges
 
 
-def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file,
-                max_step=SETTLE_MAX_STEP):
+def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_file):
     """Text of the settling deck.
 
     fit holds the band's table (vctrl, frequency), the phase offsets, the
@@ -258,7 +257,7 @@ def settle_deck(header, netlist, logic_lines, fit, vctrl, ref_delay, stop, data_
         "* closer than the usual 10 digits resolve.",
         "set numdgt=16",
         "stop when v(settled) > %.4f" % (vdd / 2),
-        "tran %g %g 0 %g" % (SETTLE_STEP, stop, max_step),
+        "tran %g %g 0 %g" % (SETTLE_STEP, stop, SETTLE_MAX_STEP),
         "rusage time",
         "* Write the simulator's own time points, since linearize would run",
         "* on to the full stop time after the watch has ended the run.",

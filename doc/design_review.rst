@@ -175,7 +175,7 @@ Findings
      - Serious
      - A mux sweep that covers every arrival in one short run, early-stopping start cases, and the divider's margin sweep and the vco bench's repeated sweep out of the sign-off run.
      - The whole ``.ci/run`` within 60 minutes on 8 cores, each bench's time recorded.
-     - The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The mux sweep's time grid now takes about 15 % fewer iterations. The last whole ``.ci/run`` took 73 minutes on 8 cores, above the 60 planned, with the pump's new spur samples and the larger vco bench in it (pending row ``ci_time``).
+     - The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The vco bench of the present ring, which also measures the pushing at three supplies, took up to 6.1 wall minutes a run in the last whole run, above the 4 CPU minutes planned. The mux sweep's time grid now takes about 15 % fewer iterations. The last whole ``.ci/run`` took 73 minutes on 8 cores, above the 60 planned, with the pump's new spur samples and the larger vco bench in it (pending row ``ci_time``).
    * - DR27
      - The mux rows did not use the ring's worst duty, and the ring's duty was not measured at both temperature ends.
      - Minor
