@@ -409,7 +409,11 @@ def check_run_log(text, max_reversal=MAX_REVERSAL):
 
 
 def run_deck(path, text, tag="loop", max_reversal=MAX_REVERSAL):
-    """Write and run one deck, raising SimulationError when it or the logic fails."""
+    """Write and run one deck and return its CPU seconds; raise SimulationError when it or the logic fails.
+
+    The logic writes its k log into the deck's folder, so runs side by side
+    need folders of their own.
+    """
     with open(path, "w") as handle:
         handle.write(text)
     folder = os.path.dirname(path)
@@ -418,11 +422,15 @@ def run_deck(path, text, tag="loop", max_reversal=MAX_REVERSAL):
         os.remove(k_log)
     log = path[:-3] + ".log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Reap the simulator with wait4 for its own CPU time, since other runs may end meanwhile
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=folder, env=env)
-    if result.returncode != 0:
-        raise SimulationError("ngspice exit %d on %s" % (result.returncode, path))
+        process = subprocess.Popen(["ngspice", "-b", path], stdout=handle, stderr=subprocess.STDOUT,
+                                   cwd=folder, env=env)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise SimulationError("ngspice exit %d on %s" % (process.returncode, path))
     try:
         reversals = check_run_log(open(log, errors="replace").read(), max_reversal)
     except SimulationError as error:
@@ -432,6 +440,7 @@ def run_deck(path, text, tag="loop", max_reversal=MAX_REVERSAL):
               % (tag, len(reversals), max(reversals) * 1e12), flush=True)
     if os.path.exists(k_log):
         os.replace(k_log, path[:-3] + "_k.txt")
+    return usage.ru_utime + usage.ru_stime
 
 
 def environment():
@@ -458,8 +467,9 @@ def arguments():
                         help="length of the transistor run in us")
     parser.add_argument("--settle-us", type=float, default=6.0,
                         help="length of the settling run in us")
-    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
-                        help="2 fits the model in a second process beside the runs")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 3),
+                        help="3 runs the model fit, the settling path and the preset runs side by side, "
+                        "three simulators at most")
     args = parser.parse_args()
     if not 0.1 <= args.stop_us <= 20 or not 1 <= args.settle_us <= 20:
         parser.error("--stop-us must lie in 0.1 to 20 and --settle-us in 1 to 20")
@@ -486,31 +496,36 @@ def ring_presets(env):
     chosen = band_trim(band, grid, curve, vdd)
     chosen["grid"] = list(grid)
     chosen["curve"] = [float(f) for f in curve]
+    chosen["search"] = {int(code): float(table[code]) for code in table}
     print("preset_band = %d" % chosen["preset_band"])
     print("trim_code = %d" % chosen["trim_code"])
     print("kvco_mhz_per_v = %.1f" % (chosen["kvco_hz_per_v"] / 1e6), flush=True)
     return chosen
 
 
-def deck_presets(env, deck):
+def preset_run(env, deck, n, vctrl):
+    """One preset run in its own folder; returns the vctrl held and the frequency."""
+    folder = os.path.join(env["dir"], "preset%d" % n)
+    os.makedirs(folder, exist_ok=True)
+    print("loop: preset run %d at %.4f V over %.0f ns" % (n + 1, vctrl, PRESET_STOP * 1e9), flush=True)
+    data = os.path.join(folder, "loop_preset%d.txt" % n)
+    run_deck(os.path.join(folder, "loop_preset%d.sp" % n),
+             deck(vctrl, PRESET_STOP, data, ref_delay=None, release=None, folder=folder), "preset")
+    run = read_run(data, env["vdd"])
+    frequency = window_frequency(run["vco"], PRESET_SETTLE, PRESET_STOP)
+    held = run["vctrl"][run["t"] >= PRESET_SETTLE].mean()
+    print("loop: preset run %d held %.4f V and ran at %.3f MHz" % (n + 1, held, frequency / 1e6),
+          flush=True)
+    return held, frequency
+
+
+def deck_presets(env, deck, jobs=1):
     """Lock voltage measured in the loop deck with the reference and rstb held low."""
-    folder = env["dir"]
     guess = deck.ring_vctrl
-    points, frequencies = [], []
-    for n, offset in enumerate((-PRESET_SPREAD, PRESET_SPREAD)):
-        vctrl = guess + offset
-        print("loop: preset run %d at %.4f V over %.0f ns" % (n + 1, vctrl, PRESET_STOP * 1e9),
-              flush=True)
-        data = os.path.join(folder, "loop_preset%d.txt" % n)
-        run_deck(os.path.join(folder, "loop_preset%d.sp" % n),
-                 deck(vctrl, PRESET_STOP, data, ref_delay=None, release=None), "preset")
-        run = read_run(data, env["vdd"])
-        frequency = window_frequency(run["vco"], PRESET_SETTLE, PRESET_STOP)
-        held = run["vctrl"][run["t"] >= PRESET_SETTLE].mean()
-        print("loop: preset run %d held %.4f V and ran at %.3f MHz" % (n + 1, held, frequency / 1e6),
-              flush=True)
-        points.append(held)
-        frequencies.append(frequency)
+    offsets = (-PRESET_SPREAD, PRESET_SPREAD)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, 2)) as pool:
+        runs = list(pool.map(lambda n: preset_run(env, deck, n, guess + offsets[n]), range(2)))
+    points, frequencies = zip(*runs)
     voltage, slope = lock_voltage(points, frequencies)
     print("lock_vctrl = %.4f" % voltage)
     print("loop: the deck's gain %.1f MHz/V, the ring alone put %.1f MHz at that vctrl"
@@ -543,18 +558,21 @@ def first_fb(env, deck, vctrl):
 class Deck:
     """The corner's transistor deck with its band, trim and logic fixed."""
 
-    def __init__(self, env, chosen, logic_lines):
+    def __init__(self, env, chosen, vvp):
         self.env = env
         self.band = chosen["preset_band"]
         self.code = chosen["trim_code"]
         self.ring_vctrl = chosen["ring_vctrl"]
         self.grid = chosen["grid"]
         self.curve = chosen["curve"]
-        self.logic_lines = logic_lines
+        self.vvp = vvp
         self.ring_ic = ringsim.start_ic("xdut.xring", env["vdd"])
 
-    def __call__(self, vctrl, stop, data, ref_delay=None, release=RESET_RELEASE, waves=EDGES):
-        return loop_deck(self.env["header"], self.env["netlist"], self.logic_lines, self.band,
+    def __call__(self, vctrl, stop, data, ref_delay=None, release=RESET_RELEASE, waves=EDGES,
+                 folder=None):
+        # Point the logic's card at the vvp from the folder that the deck runs in
+        logic_lines = logic_build.deck_lines(self.vvp, run_folder=folder or self.env["dir"])
+        return loop_deck(self.env["header"], self.env["netlist"], logic_lines, self.band,
                          self.code, vctrl, stop, data, self.ring_ic, ref_delay=ref_delay,
                          release=release, waves=waves)
 
@@ -614,30 +632,32 @@ def main():
     start = cpu_seconds()
     print("loop: schematic netlists at %s, %.2f V, %g C" % (env["corner"], env["vdd"], env["temp"]),
           flush=True)
-
-    # Start the model fit beside the runs
-    # The fit reads nothing of the runs and works in its own folder. Its CPU
-    # time reaches this process's count once the worker has ended.
-    executor, fit_job = None, None
-    if args.jobs == 2 and not args.full:
-        import loop_runs
-        executor = concurrent.futures.ProcessPoolExecutor(
-            max_workers=1, mp_context=multiprocessing.get_context("fork"))
-        fit_job = executor.submit(loop_runs.model_params, env)
-
+    executor = None
     try:
         chosen = ring_presets(env)
         print("ring: %.1f CPU minutes" % ((cpu_seconds() - start) / 60), flush=True)
 
+        # Start the model fit beside the runs
+        # Both workers fork here, before any thread starts. The fit reads only
+        # the search and works in its own folder, and the CPU time of a worker
+        # reaches this process's count once the worker has ended.
+        fit_job = None
+        if args.jobs > 1 and not args.full:
+            import loop_runs
+            executor = concurrent.futures.ProcessPoolExecutor(
+                max_workers=2, mp_context=multiprocessing.get_context("fork"))
+            fit_job = executor.submit(loop_runs.model_params, env, chosen)
+
         # Compile the logic with k = 0.72
         vvp = logic_build.compile_logic(env["dir"])
-        deck = Deck(env, chosen, logic_build.deck_lines(vvp, run_folder=env["dir"]))
+        deck = Deck(env, chosen, vvp)
 
         if args.full:
             full_run(env, deck, args.stop_us * 1e-6)
         else:
             import loop_runs
-            loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6, fit_job)
+            loop_runs.two_runs(env, deck, args.stop_us * 1e-6, args.settle_us * 1e-6, fit_job,
+                               executor, args.jobs)
     finally:
         if executor is not None:
             executor.shutdown(wait=True, cancel_futures=True)

@@ -63,12 +63,10 @@ def transistor_run(env, deck, lock_v, ref_delay, stop):
     folder, vdd = env["dir"], env["vdd"]
     print("transistor: %.2f us from %.4f V with the reference stepped %.1f ns ahead"
           % (stop * 1e6, lock_v, loop.INITIAL_ERROR * 1e9), flush=True)
-    before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_transistor.txt")
     run_path = os.path.join(folder, "loop_transistor.sp")
-    loop.run_deck(run_path, deck(lock_v, stop, data, ref_delay=ref_delay, waves=loop.COUNT_WAVES),
-                  "transistor")
-    minutes = (loop.cpu_seconds() - before) / 60
+    minutes = loop.run_deck(run_path, deck(lock_v, stop, data, ref_delay=ref_delay, waves=loop.COUNT_WAVES),
+                            "transistor") / 60
     run = loop.read_run(data, vdd, loop.COUNT_WAVES)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_transistor_k.txt"))
     print("transistor: %.1f CPU minutes" % minutes, flush=True)
@@ -164,7 +162,13 @@ def read_settle_run(data, vdd, stop):
 
 
 def settling_run(env, deck, fb_delay, buffer_delay, stop):
-    """Transistor bias, PFD, pump and filter with the fitted oscillator and dividers."""
+    """Transistor bias, PFD, pump and filter with the fitted oscillator and dividers.
+
+    The run works in settle/ of the run folder, so that it can run beside the
+    transistor run.
+    """
+    env = dict(env, dir=os.path.join(env["dir"], "settle"))
+    os.makedirs(env["dir"], exist_ok=True)
     folder, vdd = env["dir"], env["vdd"]
     offsets = phase_fit(env, deck)
     fit = {"vctrl": deck.grid, "frequency": deck.curve, "offsets": offsets,
@@ -195,11 +199,9 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     # Run from the preset with the reference 5 ns ahead
     print("settle: %.1f us from %.4f V, first fb edge at %.2f ns"
           % (stop * 1e6, deck.ring_vctrl, fb_first * 1e9), flush=True)
-    before = loop.cpu_seconds()
     data = os.path.join(folder, "loop_settle.txt")
-    loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data), "settle",
-                  loop.MAX_SETTLE_REVERSAL)
-    minutes = (loop.cpu_seconds() - before) / 60
+    minutes = loop.run_deck(os.path.join(folder, "loop_settle.sp"), deck_text(ref_delay, stop, data),
+                            "settle", loop.MAX_SETTLE_REVERSAL) / 60
     run = read_settle_run(data, vdd, stop)
     k_times, k_values = loop.read_k_log(os.path.join(folder, "loop_settle_k.txt"))
     wrong = loop_count.k_log_errors(k_times, k_values, logic_build.LOOP_FRACTION,
@@ -232,8 +234,12 @@ def settling_run(env, deck, fb_delay, buffer_delay, stop):
     return records
 
 
-def model_params(env):
-    """The model's parameters, fitted at the corner by the model bench's block simulations."""
+def model_params(env, chosen=None):
+    """The model's parameters, fitted at the corner by the model bench's block simulations.
+
+    With the ring presets given, the fit takes the band search from them and
+    sweeps only the curves that the comparison reads.
+    """
     print("model: fitting the parameters at %s" % env["corner"], flush=True)
     spec = importlib.util.spec_from_file_location("model_bench", os.path.join(loop.HERE, "model_bench.py"))
     bench = importlib.util.module_from_spec(spec)
@@ -242,7 +248,10 @@ def model_params(env):
     fit_env["dir"] = os.path.join(env["dir"], "model_fit")
     os.makedirs(fit_env["dir"], exist_ok=True)
     before = loop.cpu_seconds()
-    params = bench.fit(fit_env)
+    if chosen is None:
+        params = bench.fit(fit_env)
+    else:
+        params = bench.fit(fit_env, search=chosen["search"], bands=[chosen["preset_band"]], jobs=1)
     print("model: fit took %.1f CPU minutes" % ((loop.cpu_seconds() - before) / 60), flush=True)
     return params
 
@@ -274,10 +283,20 @@ def compare_model(env, records, offset=0.0, name="model_error_pct", fit_job=None
     print("%s = %.2f" % (name, worst["error_pct"]), flush=True)
 
 
-def two_runs(env, deck, stop, settle_stop, fit_job=None):
-    """Transistor run from lock and settling run, then the model comparison."""
-    lock_v, _ = loop.deck_presets(env, deck)
+def two_runs(env, deck, stop, settle_stop, fit_job=None, executor=None, jobs=1):
+    """Transistor run from lock and settling run, then the model comparison.
+
+    With an executor the settling path runs in its worker beside the
+    transistor run.
+    """
+    lock_v, _ = loop.deck_presets(env, deck, jobs)
     ref_delay, fb_delay, buffer_delay = loop.first_fb(env, deck, lock_v)
+    settle_job = None
+    if executor is not None:
+        settle_job = executor.submit(settling_run, env, deck, fb_delay, buffer_delay, settle_stop)
     records = [transistor_run(env, deck, lock_v, ref_delay, stop)]
-    records.insert(0, settling_run(env, deck, fb_delay, buffer_delay, settle_stop))
+    if settle_job is None:
+        records.insert(0, settling_run(env, deck, fb_delay, buffer_delay, settle_stop))
+    else:
+        records.insert(0, settle_job.result())
     compare_model(env, records, fit_job=fit_job)

@@ -20,6 +20,10 @@ TRIM_CODES = range(32)
 WINDOW = (0.5, 1.2)
 RING_GRID = np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-6, 0.05), 3)
 SPUR_PERIODS = 20
+# The spur mode reads 12 periods after its hold. Over the 20 mismatch samples
+# the worst spur came out the same as with 20 periods (-94.9 against -94.8 dBc),
+# while one sample moves by up to 4 dB from one window to the next.
+SPUR_WINDOW = 12
 LOOP_PERIODS = 32
 HOLD_PERIODS = 16
 START_PERIODS = 2
@@ -273,7 +277,7 @@ def reset_deck(env, code, lock_v):
 
 def loop_deck(env, code, lock_v, kvco, hold_periods=0):
     vdd = env["vdd"]
-    periods = hold_periods + SPUR_PERIODS + 4 if hold_periods else LOOP_PERIODS
+    periods = hold_periods + SPUR_WINDOW + 4 if hold_periods else LOOP_PERIODS
     # Tighten the tolerances, since the ripple sought is microvolts on 0.8 V
     lines = header_lines("pump loop", env, std_cells=True, options="reltol=1e-4 vntol=1e-7 abstol=1e-13")
     lines += core_lines(code, vdd) + clock_lines(vdd)
@@ -426,15 +430,15 @@ def spur_main():
           % (env["corner"], env["vdd"], env["temp"], SPUR_CODE, kvco / 1e6, SPUR_LOCK_V), flush=True)
 
     # Settle with C1 held, then release it
-    print("loop: %d periods with C1 held, then %d free" % (HOLD_PERIODS, SPUR_PERIODS + 4), flush=True)
+    print("loop: %d periods with C1 held, then %d free" % (HOLD_PERIODS, SPUR_WINDOW + 4), flush=True)
     run_deck(env, "loop", loop_deck(env, SPUR_CODE, SPUR_LOCK_V, kvco, hold_periods=HOLD_PERIODS))
     t, (vc, ref, fb) = measure.read_wrdata(os.path.join(env["dir"], "loop.txt"), 3)
     errors = measure.phase_errors(measure.crossings(t, ref, env["vdd"] / 2, "rise"),
-                                  measure.crossings(t, fb, env["vdd"] / 2, "rise"))[-SPUR_PERIODS:]
+                                  measure.crossings(t, fb, env["vdd"] / 2, "rise"))[-SPUR_WINDOW:]
     print("loop: vctrl %.5f V, static phase offset %.2f ps (fb after ref), drift %.3g V over %d periods"
-          % (vc[-1], np.mean(errors) * 1e12, drift_per_period(t, vc, SPUR_PERIODS) * SPUR_PERIODS,
-             SPUR_PERIODS), flush=True)
-    ripple, spur = ripple_spur(t, vc, kvco)
+          % (vc[-1], np.mean(errors) * 1e12, drift_per_period(t, vc, SPUR_WINDOW) * SPUR_WINDOW,
+             SPUR_WINDOW), flush=True)
+    ripple, spur = ripple_spur(t, vc, kvco, periods=SPUR_WINDOW)
     print("loop: ripple %.4g mV at 25 MHz" % (ripple * 1e3), flush=True)
     print("ref_spur_dbc = %.2f" % spur)
 

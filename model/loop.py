@@ -319,14 +319,22 @@ class LoopModel:
         self.theta = self.tick_theta - self._theta_after(fb_time - self.time, self._current())
 
 
-def search_and_trim(vctrl, table, vdd):
+def search_and_trim(vctrl, table, vdd, mid_frequencies=None):
     """Band and trim code that the shared rule picks from eight band curves.
 
-    Returns (band, code, cal_fail).
+    mid_frequencies, when given, holds each band's frequency at the mid tap
+    from a search run, and table then needs only the kept band's curve (None
+    for the others). Returns (band, code, cal_fail).
     """
     mid, low, high = (TAPS[name] * vdd for name in ("mid", "low", "high"))
-    counts = [trim.tick_count(np.interp(mid, vctrl, curve), trim.SEARCH_CYCLES) for curve in table]
+    if mid_frequencies is None:
+        if any(curve is None for curve in table):
+            raise ValueError("the search needs every band's curve or the mid-tap frequencies")
+        mid_frequencies = [np.interp(mid, vctrl, curve) for curve in table]
+    counts = [trim.tick_count(f, trim.SEARCH_CYCLES) for f in mid_frequencies]
     band = trim.search_band(counts)
+    if table[band] is None:
+        raise ValueError("the search keeps band %d, whose curve was not swept" % band)
     code, fail = trim.trim_code_from_frequencies(np.interp(low, vctrl, table[band]),
                                                  np.interp(high, vctrl, table[band]))
     return band, code, fail

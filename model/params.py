@@ -45,10 +45,14 @@ class LoopParams:
 
     def check(self):
         grid = np.asarray(self.vctrl, dtype=float)
-        table = np.asarray(self.frequency, dtype=float)
         if grid.ndim != 1 or len(grid) < 2 or np.any(np.diff(grid) <= 0):
             raise ValueError("vctrl grid must rise strictly and hold two points or more")
-        if table.shape != (BANDS, len(grid)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+
+        # A fit that sweeps only some bands leaves the other curves None
+        if len(self.frequency) != BANDS or not 0 <= self.band < BANDS or self.frequency[self.band] is None:
+            raise ValueError("frequency table must hold eight curves, the chosen band's among them")
+        table = np.asarray([curve for curve in self.frequency if curve is not None], dtype=float)
+        if table.shape[1:] != grid.shape or not np.all(np.isfinite(table)) or np.any(table <= 0):
             raise ValueError("frequency table must be eight finite positive curves on the vctrl grid")
         if self.other_frequency is not None:
             other = np.asarray(self.other_frequency, dtype=float)
@@ -76,6 +80,8 @@ class LoopParams:
     def curve(self, band=None, other_end=False):
         band = self.band if band is None else band
         if not other_end:
+            if self.frequency[band] is None:
+                raise ValueError("band %d was not swept in this fit" % band)
             return np.asarray(self.vctrl), np.asarray(self.frequency[band])
         if self.other_frequency is None or band != self.band:
             raise ValueError("the other temperature end holds the chosen band's curve only")

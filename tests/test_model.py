@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import compare, params, rules
-from model.loop import LoopModel, code_for
+from model.loop import LoopModel, code_for, search_and_trim
 
 
 @pytest.fixture(scope="module")
@@ -159,3 +159,33 @@ def test_mux_delay_moves_the_stepped_period(plan):
     ticks = [e.time for e in first + model.run_until(100e-9) if e.kind == "tick"]
     stepped = min(np.diff(ticks))
     assert stepped == pytest.approx(9.9 / 750e6 + 20e-12, abs=0.5e-12)
+
+
+def test_search_reads_the_mid_tap_frequencies(plan):
+    mid = [np.interp(0.85, plan.vctrl, curve) for curve in plan.frequency]
+    kept_only = [None] * 3 + [plan.frequency[3]] + [None] * 4
+    assert search_and_trim(plan.vctrl, kept_only, plan.vdd, mid) == code_for(plan)
+
+    # Lift every band by 3.5 %, so that band 4 comes closest and its curve is missing
+    lifted = [f * 1.035 for f in mid]
+    with pytest.raises(ValueError):
+        search_and_trim(plan.vctrl, kept_only, plan.vdd, lifted)
+    assert search_and_trim(plan.vctrl, plan.frequency, plan.vdd, lifted)[0] == 4
+    with pytest.raises(ValueError):
+        search_and_trim(plan.vctrl, kept_only, plan.vdd)
+
+
+def test_partial_table_holds_the_kept_band_only(tmp_path, plan):
+    partial = dataclasses.replace(plan, frequency=[None] * 3 + [plan.frequency[3]] + [None] * 4)
+    assert partial.lock_vctrl() == pytest.approx(plan.lock_vctrl())
+    with pytest.raises(ValueError):
+        partial.curve(band=2)
+    path = tmp_path / "partial.json"
+    partial.to_json(path)
+    assert params.LoopParams.from_json(path) == partial
+
+    # The kept band's curve must be there, and the others must still fit the grid
+    with pytest.raises(ValueError):
+        dataclasses.replace(plan, frequency=plan.frequency[:3] + [None] + plan.frequency[4:])
+    with pytest.raises(ValueError):
+        dataclasses.replace(partial, frequency=partial.frequency[:4] + [plan.frequency[4][:5]] + [None] * 3)

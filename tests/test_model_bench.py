@@ -177,3 +177,62 @@ def test_input_offsets_reject_missing_phases():
     rises[4] = rises[4][:2]
     with pytest.raises(ValueError):
         mux.input_offsets(rises, PERIOD)
+
+
+# Fit with the block runs stood in for
+
+def band_curve(band, vctrl):
+    return 750e6 * (1 - 0.035 * (band - 3)) + 250e6 * (np.asarray(vctrl) - 0.85)
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    calls = []
+
+    def curves(header, netlist, run_dir, temp, vdd, codes, vctrl, tag="curves"):
+        calls.append((temp, list(codes)))
+        return {code: band_curve(code, vctrl) for code in codes}
+
+    monkeypatch.setattr(bench.ringsim, "curves", curves)
+    monkeypatch.setattr(bench, "pump_parts", lambda env, code, lock_v: (40e-6, 41e-6, 250e-12, 260e-12, 0.0))
+    monkeypatch.setattr(bench, "filter_part", lambda env: ((11e3, 240e-12, 6e-12), 0.0))
+    monkeypatch.setattr(bench, "phase_part", lambda env, band, lock_v: (np.zeros(10), {"phases": "none"}))
+    monkeypatch.setattr(bench, "mux_part", lambda env: ((np.zeros(10), {"mux": "none"}), 0.0))
+    env = {"header": "h", "netlist": "n", "dir": str(tmp_path), "corner": "tt", "vdd": 1.8, "temp": 25.0}
+    return env, calls
+
+
+def test_fit_sweeps_every_band_and_the_other_end(fake_runs):
+    env, calls = fake_runs
+    started = []
+    params = bench.fit(env, on_loop=started.append)
+    print("ring runs %s" % calls)
+    assert sorted(code for temp, codes in calls if temp == 25.0 for code in codes) == list(range(8))
+    assert (125.0, [3]) in calls
+    assert params.band == 3 and params.other_temp == 125.0
+    assert all(curve is not None for curve in params.frequency)
+    assert len(started) == 1 and started[0].icp_up == 40e-6 and started[0].reset_down == 260e-12
+
+
+def test_fit_from_a_search_sweeps_the_kept_band_only(fake_runs):
+    env, calls = fake_runs
+    search = {band: float(band_curve(band, 0.85)) for band in range(8)}
+    params = bench.fit(env, search=search, bands=[3], jobs=1)
+    print("ring runs %s" % calls)
+    assert calls == [(25.0, [3])]
+    assert params.band == 3 and params.other_frequency is None
+    assert [band for band in range(8) if params.frequency[band] is not None] == [3]
+
+    # A loop band other than the kept one is swept as well
+    calls.clear()
+    params = bench.fit(env, search=search, bands=[4], jobs=1)
+    assert calls == [(25.0, [3, 4])]
+    assert params.band == 3 and params.frequency[4] is not None
+
+
+def test_fit_from_a_garbled_search_fails(fake_runs):
+    env, _ = fake_runs
+    with pytest.raises((KeyError, ValueError)):
+        bench.fit(env, search={band: 750e6 for band in range(7)}, bands=[3], jobs=1)
+    with pytest.raises(ValueError):
+        bench.fit(env, search={band: float("nan") for band in range(8)}, bands=[3], jobs=1)

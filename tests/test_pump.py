@@ -372,10 +372,11 @@ def test_held_loop_releases_before_the_spur_window(tmp_path):
     assert len(hold) == 1
     release = float(hold[0].split("time < ")[1].split()[0])
     stop = tran_stop(lines)
-    window = stop - pump.SPUR_PERIODS / pump.FREF
+    window = stop - pump.SPUR_WINDOW / pump.FREF
     print("release %.2f ns, spur window from %.2f ns" % (release / NS, window / NS))
     assert release == pytest.approx(16 * 40 * NS + 0.5 * NS, abs=1 * PS)
     assert window - release >= 2 * 40 * NS - 1 * PS
+    assert stop == pytest.approx((16 + 12 + 4) * 40 * NS)
     assert "xlpf.top" in hold[0] and "vlock" in hold[0]
 
     # The dummy starts at vctrl, and vctrl and the phase are held for the first two periods only

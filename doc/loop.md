@@ -6,11 +6,11 @@ The loop bench closes the isospan loop at one corner and judges lock, the step c
 
 Every run starts from the band and trim code that the logic would reach. The bench measures the ring alone at the eight bands on the mid tap, keeps the band by the search rule, measures that band on the control grid, and takes the trim code from the frequencies at the 0.70 V and 1.00 V taps (scaled by vdd/1.8) with the shared rule in `model/trim.py`.
 
-The ring inside the loop runs slower than the ring alone, because the mux loads its phases and the deck's supply differs. The lock voltage is therefore measured in the loop deck itself. Two 60 ns runs hold the reference and rstb low, start the filter 15 mV below and above the ring's own lock voltage, and read the frequency of p0 over the last 40 ns. The lock voltage for 25 MHz × (30 − 0.072) lies on the line through the two points.
+The ring inside the loop runs slower than the ring alone, because the mux loads its phases and the deck's supply differs. The lock voltage is therefore measured in the loop deck itself. Two 60 ns runs hold the reference and rstb low, start the filter 15 mV below and above the ring's own lock voltage, and read the frequency of p0 over the last 40 ns. The lock voltage for 25 MHz × (30 − 0.072) lies on the line through the two points. The two runs are made side by side, each in its own folder (`preset0/`, `preset1/`), because the logic writes its k log into the folder that ngspice runs in. The first run alone with the slope of the ring alone would have put the lock voltage 0.05, 0.14 and 0.07 mV higher at tt, ss and ff in the whole run of 4fc72ea. That starts the oscillator 15 to 32 kHz off its target, so both runs are kept.
 
 ## Settling run
 
-The settling run keeps bias, pfd, cp and lpf as transistors and replaces the ring, mux and div30 by XSPICE models fitted at the corner.
+The settling run keeps bias, pfd, cp and lpf as transistors and replaces the ring, mux and div30 by XSPICE models fitted at the corner. It works in `settle/` of the run folder and runs beside the transistor run.
 
 | Part | Model | Fitted from |
 |---|---|---|
@@ -35,7 +35,7 @@ The bench replays tick, se, so and odd_req against the reference model of the st
 
 ## Model comparison
 
-Both runs write their per-cycle records (`loop_settle_records.json`, `loop_transistor_records.json`) with the reference edge times, the phase errors, the initial vctrl, the k of each fb period, the band and the trim code. `model.compare.compare` starts the model in lock at the same target and steps it through the same reference edges. `model_error_pct` is the larger of the two largest differences, as a share of the 5 ns step. The model's parameters are fitted inside the run by the model bench's block simulations at the same corner, so the comparison never reads a stored fit.
+Both runs write their per-cycle records (`loop_settle_records.json`, `loop_transistor_records.json`) with the reference edge times, the phase errors, the initial vctrl, the k of each fb period, the band and the trim code. `model.compare.compare` starts the model in lock at the same target and steps it through the same reference edges. `model_error_pct` is the larger of the two largest differences, as a share of the 5 ns step. The model's parameters are fitted inside the run by the model bench's block simulations at the same corner, so the comparison never reads a stored fit. The fit takes the band search from the bench's own search run, which measures every band at the mid tap as the model bench does, and sweeps only the kept band on the model's grid. The comparison reads the curve of the record's band alone, and the fit adds that band when the two search rules differ. The other bands' curves and the other temperature end are left out, since nothing in the comparison reads them. The pump currents, reset widths, filter, phase spacing and mux path delays are simulated as in the model bench.
 
 ## Figures
 
@@ -94,7 +94,7 @@ To run the bench at one corner, use:
 
     signoff sim signoff/isospan.toml loop --corner tt
 
-`--jobs 2` runs the model fit in a second process beside the presets and the transistor run. The fit writes only to `model_fit/` in the run folder and reads nothing of the runs. At tt it took the bench from 28.3 to 23.9 wall minutes for 27.1 CPU minutes, with the same figures. The sign-off command keeps one process, because the bench settings hold no core count for a bench.
+The sign-off command passes `--jobs 3`. The model fit then runs in a second process from the end of the ring presets, the two preset runs run side by side, and the settling path runs in a third process beside the transistor run, so at most three simulators run at once. The fit writes only to `model_fit/` and reads nothing of the runs but the search. Without `--jobs` every run is made in turn, with the same figures.
 
 To run the whole transistor loop from preset codes and write `doc/plots/lock_tt.png`, use:
 
