@@ -524,3 +524,75 @@ def test_settle_run_to_its_stop_needs_no_watch(tmp_path):
     data = settle_files(tmp_path, 6e-6, 0.0)
     run = loop_runs.read_settle_run(data, 1.8, 6e-6)
     assert run["t"][-1] == pytest.approx(6e-6)
+
+
+# Runs side by side
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return str(folder)
+
+
+def test_run_deck_returns_its_own_cpu_and_moves_the_k_log(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    busy = "python3 -c 'import time; t = time.process_time()\nwhile time.process_time() - t < 0.3: pass'"
+    monkeypatch.setenv("PATH", fake_ngspice(tools, busy + "\necho '10.0 1' > logic_k.txt") + os.pathsep
+                       + os.environ["PATH"])
+    run = tmp_path / "run"
+    run.mkdir()
+    seconds = loop.run_deck(str(run / "loop_preset0.sp"), "* deck\n", "preset")
+    print("fake run took %.2f CPU s" % seconds)
+    assert 0.25 < seconds < 5
+    assert (run / "loop_preset0_k.txt").read_text().split() == ["10.0", "1"]
+    assert not (run / "logic_k.txt").exists()
+
+
+def test_run_deck_fails_on_a_failed_simulator(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    monkeypatch.setenv("PATH", fake_ngspice(tools, "echo broken; exit 3") + os.pathsep + os.environ["PATH"])
+    with pytest.raises(loop.SimulationError, match="exit 3"):
+        loop.run_deck(str(tmp_path / "loop_pre.sp"), "* deck\n", "pre-run")
+
+
+def test_deck_points_the_logic_at_its_own_folder(tmp_path, monkeypatch):
+    folders = []
+    monkeypatch.setattr(loop.logic_build, "deck_lines",
+                        lambda vvp, run_folder=None: folders.append(run_folder) or ["* logic"])
+    env = {"header": "h", "netlist": "n", "dir": str(tmp_path), "vdd": 1.8}
+    chosen = {"preset_band": 2, "trim_code": 7, "ring_vctrl": 0.8, "grid": [0.7, 0.9], "curve": [7e8, 8e8]}
+    deck = loop.Deck(env, chosen, str(tmp_path / "loop_logic.vvp"))
+    deck(0.8, 60e-9, "a.txt")
+    deck(0.8, 60e-9, "b.txt", folder=str(tmp_path / "preset1"))
+    assert folders == [str(tmp_path), str(tmp_path / "preset1")]
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_presets_side_by_side_give_the_same_lock_voltage(jobs, monkeypatch):
+    import threading
+    import time
+    running, most = [], []
+    lock = threading.Lock()
+
+    def preset_run(env, deck, n, vctrl):
+        with lock:
+            running.append(n)
+            most.append(len(running))
+        time.sleep(0.2)
+        with lock:
+            running.remove(n)
+        return vctrl, 750e6 + 300e6 * (vctrl - 0.8)
+
+    class Deck:
+        ring_vctrl = 0.79
+        grid = [0.7, 0.9]
+        curve = [7e8, 8e8]
+
+    monkeypatch.setattr(loop, "preset_run", preset_run)
+    voltage, slope = loop.deck_presets({"dir": "."}, Deck(), jobs)
+    assert slope == pytest.approx(300e6)
+    assert voltage == pytest.approx(0.8 + (loop.TARGET_HZ - 750e6) / 300e6)
+    assert max(most) == (2 if jobs > 1 else 1)

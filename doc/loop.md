@@ -88,6 +88,17 @@ The power rose with the ring's eightfold bias path. The machine carried a load o
 
 `make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
 
+## Run time
+
+The bench runs its simulations side by side, three at most. The two preset runs run together, the model fit runs in a second process from the end of the ring presets, and once the pre-run has found the first fb edge the settling path runs in a third process beside the transistor run, which sets the bench's length. The fit sweeps only the kept band (see Model comparison), which took it from 7.6 to 3.3 CPU minutes at tt.
+
+| Run at tt | CPU minutes | Wall minutes |
+|---|---|---|
+| whole run of 4fc72ea, one simulation at a time, 8 jobs on 8 cores | 26.6 | 29.8 |
+| `signoff sim` with `--jobs 3`, load of about 6 on 8 cores | 20.7 | 14.9 |
+
+Of the later run, the ring presets took 0.7 wall minutes, the two preset runs 1.5, the pre-run 1.7, and the transistor run 10.9 (8.8 CPU minutes). The settling run (3.1 CPU minutes) and the fit ended while the transistor run went on. Every figure came out as in the whole run (`lock_us` 0.440, `model_error_pct` 4.77, `power_mw` 9.102, no count or sign error).
+
 ## Running it
 
 To run the bench at one corner, use:

@@ -78,6 +78,8 @@ A cocotb bench drives the logic from the `tick` and `ref` events and passes the 
 
 The `model` bench (`benches/model_bench.py`) runs every block simulation above at the corner and then the model. Bandwidth and peaking come from the linear loop with the fitted parameters, at the lock point of the chosen band. The bench checks them against the event model with a small reference phase modulation at the peak and at the −3 dB bandwidth, and fails when the two differ by more than 0.5 dB. Spread depth is the frequency averaged over ten reference cycles, SSC on at full default depth, over two profile periods after 10 µs of settling. `ssc_dj_ps` is the peak-to-peak time error of the output against the ideal spread clock, after a second-order Butterworth high-pass at 2.1 MHz, over the same two periods. `bandwidth_other_end_mhz` keeps the trim made at the corner's temperature and takes the gain of the chosen band at the other temperature end. A mismatch sample simulates again only the phase spacing and the mux path delays, and takes the rest from `model/corners/`. Mismatch in the bias moves the ring by a few percent at the fixed control voltage, so the spacing errors of a sample are scaled to 750 MHz.
 
+The bench runs its simulations side by side, at most three at a time. The eight bands are swept in three runs (bands 0 to 2, 3 to 5, and 6 and 7), and the filter sweep and the mux run start with them. Once the search has kept a band, the pump decks, the kept band at the other temperature end and the ten-phase run follow. At tt the noise estimate starts in a process of its own as soon as the pump and filter are known, and the mux run and the model's figures go on beside it. The loop bench calls the same fit with the band search of its own search run, one simulation at a time (see the loop bench's page). At tt the bench took 4.1 wall minutes for 8.4 CPU minutes under `signoff sim` with the machine at a load of about 6, against 12.9 wall minutes in the whole run of 4fc72ea, and at ss 3.7 wall minutes for 6.3 CPU minutes against 8.9. Every figure came out as in that run (bandwidth 1.0462 MHz, peaking 0.5856 dB, spread 4905.7 ppm, period 32.998 µs, `ssc_dj_ps` 27.67 and `jitter_ps` 18.94 at tt, and the same six figures at ss). A mismatch sample still makes its two runs one after the other, since the mux run sets its length.
+
 ## Results
 
 The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block.
