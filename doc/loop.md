@@ -92,12 +92,12 @@ The power rose with the ring's eightfold bias path. The machine carried a load o
 
 The bench runs its simulations side by side, three at most. The two preset runs run together, the model fit runs in a second process from the end of the ring presets, and once the pre-run has found the first fb edge the settling path runs in a third process beside the transistor run, which sets the bench's length. The fit sweeps only the kept band (see Model comparison), which took it from 7.6 to 3.3 CPU minutes at tt.
 
-| Run at tt | CPU minutes | Wall minutes |
-|---|---|---|
-| whole run of 4fc72ea, one simulation at a time, 8 jobs on 8 cores | 26.6 | 29.8 |
-| `signoff sim` with `--jobs 3`, load of about 6 on 8 cores | 20.7 | 14.9 |
+| Run | CPU minutes at tt | Wall minutes at tt | CPU minutes at ss | Wall minutes at ss |
+|---|---|---|---|---|
+| whole run of 4fc72ea, one simulation at a time, 8 jobs on 8 cores | 26.6 | 29.8 | 24.7 | 27.9 |
+| `signoff sim` with `--jobs 3`, load of about 6 on 8 cores | 20.7 | 14.9 | 18.9 | 11.7 |
 
-Of the later run, the ring presets took 0.7 wall minutes, the two preset runs 1.5, the pre-run 1.7, and the transistor run 10.9 (8.8 CPU minutes). The settling run (3.1 CPU minutes) and the fit ended while the transistor run went on. Every figure came out as in the whole run (`lock_us` 0.440, `model_error_pct` 4.77, `power_mw` 9.102, no count or sign error).
+Of the later run, the ring presets took 0.7 wall minutes, the two preset runs 1.5, the pre-run 1.7, and the transistor run 10.9 (8.8 CPU minutes). The settling run (3.1 CPU minutes) and the fit ended while the transistor run went on. Every figure came out as in the whole run at both corners (`lock_us` 0.440 and 0.440, `model_error_pct` 4.77 and 4.02, `power_mw` 9.102 and 8.222, no count or sign error).
 
 ## Running it
 
