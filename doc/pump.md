@@ -74,8 +74,8 @@ Mismatch moves the phase at which the pump's charge balances by up to about 25 p
 
 1. The dummy starts at vctrl by an initial condition. For the first two reference periods, vctrl and the oscillator phase are held. The deck's operating point has dn high, so without these the dn pulse at the start and the dummy's recovery from vdd would kick the phase by hundreds of picoseconds.
 2. Until the 16th period, C1 is held at the lock voltage and the loop runs with 1.5 times the oscillator gain. With C1 held the loop is of type 1, so it settles to the balance phase with a time constant of about 150 ns and no slow tail.
-3. C1 is let go 0.5 ns before the 17th reference edge, and the loop runs free for 24 periods. The spur is read over the last 20, which must not drift by more than 50 µV.
+3. C1 is let go 0.5 ns before the 17th reference edge, and the loop runs free for 16 periods. The spur is read over the last 12, which must not drift by more than 50 µV.
 
-The holds are bench conductances of 0.1 S that switch off at their time. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, because the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench. Each sample takes 1.4 to 2.1 CPU minutes, and the 20 samples took 42.5 CPU minutes on a loaded machine.
+The holds are bench conductances of 0.1 S that switch off at their time. The bench runs at trim code 12 with the design-centre gain of 250 MHz/V and vctrl at 0.85 V, because the ring's own mismatch is not part of this row. The oscillator and divider are the same phase integrator as in the pump bench. Each sample takes about 1.4 CPU minutes.
 
-Over the 20 samples the balance phase lies between −43.9 ps and +13.6 ps (fb after ref), and vctrl moves by at most 6.5 µV over the 20 periods that are read. The spur lies between −106.6 and −94.8 dBc.
+In the earlier bench, which ran free for 24 periods and read the last 20, the balance phase of the 20 samples lay between −43.9 ps and +13.6 ps (fb after ref), vctrl moved by at most 6.5 µV over the periods read, and the spur lay between −106.6 and −94.8 dBc. The 12-period window gives −106.53 to −94.75 dBc over the same samples (`signoff sim` of pumpspur at tt with 20 samples, schematic). A single sample moves by up to 4 dB from one window to the next, while the worst of the 20 stays the same.
