@@ -3,7 +3,7 @@
 
 * Beta multiplier, K = 4
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference device mirrored by the ring and pump, 10 uA
-xm2 pbias nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ four units of xm1 give K = 4
+xm2 pbias nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units of xm1 give K = 4
 xm3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xm4
 xm4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference device for pfet mirrors, 10 uA
 xrs ns vss vss sky130_fd_pr__res_high_po_1p41 l=37.6 $ sets 10 uA at tt

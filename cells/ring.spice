@@ -9,9 +9,10 @@ xrf2 nbf1 nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm wi
 xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, pole near 2 kHz with 4 MOhm
 
 * control voltage to current
-* The path runs at eight times the current of one unit, and the nmos reference at sixteen,
+* The V-to-I runs at eight times the current of one unit, and the references at 32 and 16 units,
 * because the references' flicker reaches every stage at once and falls with their gate area.
-xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=8 $ wide and low threshold, so it still conducts at 0.5 V, eight units
+* Every array gives mult equal to m, so the kit draws its mismatch as for that many units.
+xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=8 mult=8 $ wide and low threshold, so it still conducts at 0.5 V, eight units
 xrdeg1 src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ eight of about 40 kOhm in parallel, one for each xmvi unit, set the gain
 xrdeg2 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 xrdeg3 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
@@ -22,16 +23,16 @@ xrdeg7 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 xrdeg8 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
 
 * offset and supply currents, from the filtered bias
-xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.96 l=4 ad=1.438 as=1.438 pd=10.5 ps=10.5 m=8 $ offset from nbias, the long low-threshold device falls slightly with temperature
-xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=0.934 l=1 ad=0.2709 as=0.2709 pd=2.448 ps=2.448 m=8 $ plain mirror of nbias, rises with temperature, its share splits the drift between tt and ss (falling) and ff (rising)
-xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 m=6 $ takes current out of the sum as vdd rises, six units, since eight overcorrected the pushing at tt and ff
+xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.63 l=4 ad=1.343 as=1.343 pd=9.84 ps=9.84 m=8 mult=8 $ offset from nbias, the long low-threshold device falls slightly with temperature, narrowed to 0.93 since the long mirror carries a larger share
+xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=62 mult=62 $ plain mirror of nbias, rises with temperature, its share splits the drift between tt and ss (falling) and ff (rising), narrow long units for the corner spread of an L = 1 mirror with far less flicker
+xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.955 l=1 ad=0.277 as=0.277 pd=2.49 ps=2.49 m=6 mult=6 $ takes current out of the sum as vdd rises, six units, since eight overcorrected the pushing at tt and ff, slightly narrow for the long mirror's lower drain conductance
 
 * summing diode and mirrors
-xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8 $ low threshold leaves the V-to-I drain headroom at 1.71 V
-xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 m=16 $ 6.7:1 into the nmos reference
-xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=16 $ sixteen units, each about an eighth of a sink, so it carries about twice each sink's current
-xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=8 $ half of xmnd into the pmos diode
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=8 $ eight units, each about an eighth of a source
+xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8 mult=8 $ low threshold leaves the V-to-I drain headroom at 1.71 V
+xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 m=32 mult=32 $ 13.4:1 into the nmos reference
+xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=32 mult=32 $ 32 units, each about an eighth of a sink, so it carries about 3.6 times each sink's current
+xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=16 mult=16 $ half of xmnd into the pmos diode
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=16 mult=16 $ sixteen units, each about an eighth of a source
 
 * five stages
 xs0 vdd vss pg ng t4 c4 t0 c0 ring_stage
