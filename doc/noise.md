@@ -60,23 +60,25 @@ Slow noise at the reference buffer's input moves its trip point, so it moves the
 
 ## Results
 
-Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on three versions of the ring in `cells/`. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the ring now in `cells/`: the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
+Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on four versions of the ring in `cells/`. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The fourth is the ring now in `cells/`: the third with both references at twice their current and density (xmnd and xmpn at 32 units, xmnp and xmpd at 16) and the offset mirror `xmmir` built from 62 narrow units at L = 4. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
 
-| Figure | First loop | Filtered nbias | Present ring | Unit |
-|---|---|---|---|---|
-| `jitter_ps` | 204.5 | 63.7 | 19.17 | ps |
-| `jitter_stages_ps` | 3.89 | 4.38 | 3.81 | ps |
-| `jitter_bias_ps` | 204.4 | 63.4 | 18.72 | ps |
-| `jitter_pump_ps` | 0.94 | 0.94 | 0.80 | ps |
-| `jitter_filter_ps` | 1.41 | 1.41 | 1.41 | ps |
-| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | ps |
-| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −80.0 | −90.4 | dBc/Hz |
-| `l_1mhz_stages_dbc` | −103.7 | −102.9 | −104.2 | dBc/Hz |
-| `stage_flicker_corner_mhz` | 1.6 | 2.0 | 2.5 | MHz |
-| `path_gain_misfit_pct` | 4.7 | 2.1 | 1.8 | % |
-| `noise_cpu_s` | 138 | 159 | 176 | s |
+| Figure | First loop | Filtered nbias | Whole units | Present ring | Unit |
+|---|---|---|---|---|---|
+| `jitter_ps` | 204.5 | 63.7 | 19.17 | 13.13 | ps |
+| `jitter_stages_ps` | 3.89 | 4.38 | 3.81 | 3.65 | ps |
+| `jitter_bias_ps` | 204.4 | 63.4 | 18.72 | 12.52 | ps |
+| `jitter_pump_ps` | 0.94 | 0.94 | 0.80 | 0.82 | ps |
+| `jitter_filter_ps` | 1.41 | 1.41 | 1.41 | 1.31 | ps |
+| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | 0.02 | ps |
+| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −80.0 | −90.4 | −93.5 | dBc/Hz |
+| `l_1mhz_stages_dbc` | −103.7 | −102.9 | −104.2 | −104.7 | dBc/Hz |
+| `stage_flicker_corner_mhz` | 1.6 | 2.0 | 2.5 | 2.5 | MHz |
+| `path_gain_misfit_pct` | 4.7 | 2.1 | 1.8 | 1.2 | % |
+| `noise_cpu_s` | 138 | 159 | 176 | 161 | s |
 
-In the first ring the beta multiplier's reference device (`xbias.xm1`) puts 114 nV/√Hz on nbias at 1 MHz, mostly flicker, and nbias moves the ring by about 3.2 to 4.0 GHz/V, so the bias path alone gives about 204 ps. The 2 kHz filter cuts that device to 2.6 ps. What is left in the present ring is the flicker of the path's own mirrors: the nmos reference `xmnd` (12.1 ps), the offset mirror `xmmir` (8.6 ps), `xmnp` (7.9 ps), the summing diode `xmps` (5.3 ps) and the offset device `xmoff` (4.4 ps). The stages give 3.8 ps, led by the nmos starving sinks (`xmnsa`, `xmnsb`, 2.0 ps each over the five stages). The estimate is still above the 15 ps row, and the ring page records the attempts made on it.
+In the first ring the beta multiplier's reference device (`xbias.xm1`) puts 114 nV/√Hz on nbias at 1 MHz, mostly flicker, and nbias moves the ring by about 3.2 to 4.0 GHz/V, so the bias path alone gives about 204 ps. The 2 kHz filter cuts that device to 2.6 ps. What is left is the flicker of the path's own mirrors. In the third ring these were the nmos reference `xmnd` (12.1 ps), the offset mirror `xmmir` (8.6 ps), `xmnp` (7.9 ps), the summing diode `xmps` (5.3 ps) and the offset device `xmoff` (4.4 ps). In the present ring they are `xmnd` (8.0 ps), `xmnp` (5.2 ps), `xmps` (4.9 ps), `xmoff` (3.9 ps) and `xmmir` (3.6 ps), and the estimate meets the 15 ps row. The stages give 3.7 ps, led by the nmos starving sinks (`xmnsa`, `xmnsb`, 1.9 ps each over the five stages).
+
+The present ring's estimate is made at band 3 and 0.90 V (314 MHz/V, pump trim code 8), which the search keeps at tt. The variant just before the last trim of the offsets (64 mirror units, xmoff at W = 4.53) kept band 2 at 0.81 V and gave 14.2 ps, so the figure depends by about 1 ps on the band the search keeps.
 
 Two rings with three range bits were also estimated on a side branch (38.7, 28.9 and 26.0 ps), but they lost the band hold at ss and −40 °C and were not taken.
 
