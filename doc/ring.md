@@ -92,6 +92,6 @@ Ring bench (`signoff sim signoff/isospan.toml ring --corner C --samples 0`), sch
 
 The power row is judged at tt and 25 °C, where the ring takes 11.97 mW against 12 mW. At tt and 25 °C the search now keeps band 3 at 0.90 V (band 2 at 0.80 V before), so the V-to-I runs higher on its curve, which adds to the doubled references. The ring bench runs took 2.5 to 3.5 CPU minutes for each corner.
 
-SAMPLES_PARAGRAPH
+The 20-sample mismatch run at tt (`signoff sim signoff/isospan.toml ring --corner tt --samples 20`, schematic) gave spacing_error_ps 2.6 to 6.9 ps (6.92 ps in sample 11) against 12 ps, with every array of the path drawn as its number of units. The path's mismatch moves every stage alike, so the spread is set by the stages' own devices and is about what it was before the path carried mult. The run took 20 CPU minutes.
 
-Phase noise is estimated by the noise bench (see the noise page). At tt the estimate gives 13.13 ps rms from 10 kHz to 12.5 MHz in the closed loop (19.2 ps before the references were doubled), of which 12.5 ps comes from the bias and V-to-I path and 3.7 ps from the stages. The free-running L(1 MHz) is −93.5 dBc/Hz with every source and −104.7 dBc/Hz from the stages alone. The largest parts of the path are the flicker of xmnd (8.0 ps), xmnp (5.2 ps), xmps (4.9 ps), xmoff (3.9 ps) and xmmir (3.6 ps). The estimate took 161 CPU seconds of the simulator.
+Phase noise is estimated by the noise bench (see the noise page). At tt the estimate gives 13.13 ps rms from 10 kHz to 12.5 MHz in the closed loop (19.2 ps before the references were doubled), of which 12.5 ps comes from the bias and V-to-I path and 3.7 ps from the stages. The free-running L(1 MHz) is −93.5 dBc/Hz with every source and −104.7 dBc/Hz from the stages alone. The largest parts of the path are the flicker of xmnd (8.0 ps), xmnp (5.2 ps), xmps (4.9 ps), xmoff (3.9 ps) and xmmir (3.6 ps). The estimate took 161 CPU seconds of the simulator. The model bench's own estimate at tt (`signoff sim signoff/isospan.toml model --corner tt --samples 0`) gives 13.07 ps, which is the figure of the jitter row.
