@@ -24,8 +24,8 @@ The offset mirror xmmir was then lengthened from L = 1 to L = 4. Each variant wa
 |---|---|---|
 | 8 units of W = 3.76, L = 4, xmoff W = 4.32 | 14.29 ps | gain max 564.4 MHz/V at ff and −40 °C (553.3), gain min 133.3 MHz/V at ss and 125 °C (134.5), pushing −188.6 MHz/V at tt and −40 °C (−185.4) |
 | 8 units of W = 7.91, L = 8, xmoff W = 7.56, L = 8 | 13.98 ps | not swept, four times the gate area on nbf for 0.3 ps |
-| 64 units of W = 0.5, L = 4, xmoff W = 4.53 | 14.21 ps | pushing −188.0 MHz/V at tt and −40 °C, band step 7.226 % at ss and −40 °C (7.21) |
-| 62 units of W = 0.5, L = 4, xmoff W = 4.63, xminj W = 0.955 | 13.13 ps | pushing −185.9 and +142.8 MHz/V (−185.4, +142.6), band step 7.216 % |
+| 64 units of W = 0.5, L = 4, xmoff W = 4.53 | 14.21 ps | pushing −188.0 MHz/V at tt and −40 °C, band step 7.226 % at ss and −40 °C (7.209) |
+| 62 units of W = 0.5, L = 4, xmoff W = 4.63, xminj W = 0.955 | 13.13 ps | pushing −185.9 and +142.8 MHz/V (−185.4, +142.6), band step 7.216 % (7.209) |
 
 A wide L = 4 mirror has a lower threshold than the narrow L = 1 unit it replaces, so it runs at a larger overdrive and spreads less over process: against the old mirror the offset current came out about 1 % high at ss and 3 % low at ff, which moved the gain rows at both corners. Narrow units of W = 0.5 at L = 4 spread about as much as the old mirror, and a mix of 62 of them with a slightly narrower xmoff holds the offset current within about 1.5 % of the third attempt at every corner. The long mirror also has a lower drain conductance, which took about 1.5 µA/V of rise with vdd out of the sum and made the pushing at tt and −40 °C 2.6 MHz/V more negative. Six xminj units 0.5 % narrower took most of that back. The last variant is the one taken. The remaining shifts in the pushing and the band step are below 0.3 % of each figure, in rows that were already missed.
 
