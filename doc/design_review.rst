@@ -205,7 +205,7 @@ Findings
      - Serious
      - Judge the path by its closed-loop integral from 10 kHz, and filter near 2 kHz with the filter's noise counted and the sequencer waiting for it.
      - Model bench jitter by source.
-     - The filter is at 2 kHz (4 MΩ, 20 pF), its resistor's noise is counted, and the sequencer waits 400 µs. Row ``jitter`` missed (see DR16).
+     - The filter is at 2 kHz (4 MΩ, 20 pF), its resistor's noise is counted, and the sequencer waits 640 µs, 7.4 of the filter's time constants (400 µs left the first band count some 17 MHz low, ``doc/failures/ring_bias_filter_wait.md``). Row ``jitter`` met (see DR16).
    * - DR32
      - The hold budget failed at the supply ends.
      - Serious

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module isospan_logic #(
-    parameter int BIAS_CYCLES = 10000,
+    parameter int BIAS_CYCLES = 16000,
     parameter int TAP_CYCLES  = 800
 ) (
     input  logic        ref_clock,

@@ -3,7 +3,7 @@
 
 module sequencer #(
     parameter int COUNT_BITS    = 14,
-    parameter int BIAS_CYCLES   = 10000,
+    parameter int BIAS_CYCLES   = 16000,
     parameter int TAP_CYCLES    = 800,
     parameter int BAND_CYCLES   = 16
 ) (

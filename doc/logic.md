@@ -41,7 +41,7 @@
 | lock | out | 1 | loop in lock |
 | cal_fail | out | 1 | calibration failed, loop left open |
 
-The parameters `BIAS_CYCLES` (10,000, which is 400 µs) and `TAP_CYCLES` (800, which is 32 µs) set the two waits in reference cycles.
+The parameters `BIAS_CYCLES` (16,000, which is 640 µs) and `TAP_CYCLES` (800, which is 32 µs) set the two waits in reference cycles. The first wait covers the ring's bias filter, whose time constant is about 86 µs: after 7.4 time constants its residue moves the ring by about 1.5 MHz, well inside one band step.
 
 ## Start-up sequence
 

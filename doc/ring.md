@@ -33,7 +33,7 @@ The sum (about 200 µA at tt and 0.85 V) is mirrored 13.4:1 into an nmos referen
 
 Every device of the path is built from units of one size. The V-to-I and offsets run at eight times the current of the ring the path was first sized for, and the references at 32 times (xmnd) and 16 times (xmnp, xmpd). The flicker noise of a reference reaches every stage at once, so its share of the jitter falls only with its own gate area, while the stages' own devices average over ten sinks and sources. Scaling by whole units keeps every ratio and every DC node voltage of the path as it was, so on its own the first scaling by eight moved the 750 MHz point at tt by only 17 mV, at a cost of about 3.4 mW at tt. Doubling the references again at the same density left the vco figures at tt within about 1 %, and the ring takes 11.97 mW at tt with it (see below). The wider xmpn moves the pole at `sum`, which sets how vctrl reaches the stages, from 42 to 21 MHz at tt (AC run of the bias cell and ring at 0.85 V), still about 20 times the loop bandwidth. Lengthening the references and the starving devices instead changes the stages' edges, which is described in the failure notes. Every array of the path carries mult equal to its m, so that the kit draws its mismatch as for that many separate units (without mult an m = 32 array varies like one unit).
 
-The three offset devices take their gates from nbf, which follows nbias through 4 MΩ of res_xhigh_po and 20 pF of MIM, a pole near 2 kHz. The ring moves by about 4 GHz/V with nbias, so the flicker noise of the bias cell's reference device would otherwise set the ring's phase noise. The filter leaves every DC figure of the ring as it was. It needs about 400 µs to settle after the bias starts, and the sequencer waits 10,000 reference cycles (400 µs) before its first count.
+The three offset devices take their gates from nbf, which follows nbias through 4 MΩ of res_xhigh_po and 20 pF of MIM, a pole near 2 kHz. The ring moves by about 4 GHz/V with nbias, so the flicker noise of the bias cell's reference device would otherwise set the ring's phase noise. The filter leaves every DC figure of the ring as it was. Its time constant is about 86 µs, so 400 µs after the bias starts nbf still lies about 0.7 % (5.5 mV) below its final value, which at about 3.2 GHz/V moves the ring by some 17 MHz, a third of a band step. The sequencer therefore waits 16,000 reference cycles (640 µs, 7.4 time constants, about 0.5 mV and 1.5 MHz) before its first count.
 
 ## Band bank
 
