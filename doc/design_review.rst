@@ -67,7 +67,7 @@ Findings
      - Serious
      - The loop bench runs only the block simulations it needs, the transistor run is about 6 µs, the bench sets ``minutes = 60``, and the two-run substitute of the specification is the fallback.
      - A whole timed ``signoff run``, with each bench's CPU time recorded in the README.
-     - The loop bench runs the specification's two runs at every corner (25.6 to 30.1 minutes a corner in the last whole run), and each bench's time from the last whole run is in the README.
+     - The loop bench runs the specification's two runs at every corner, its three runs side by side (20.3 to 24.8 CPU minutes and at most 19.3 wall minutes a corner in the whole run of a0ae80b), and each bench's time from that run is in the README.
    * - DR9
      - After SSC is turned off the first MASH accumulator keeps its residue, so ±1 step pairs go on.
      - Minor
@@ -115,25 +115,25 @@ Findings
      - Serious
      - Filter the offsets' nbias near 2 kHz, size the path's devices for flicker, and judge the path by its closed-loop integral.
      - Model bench ``jitter_ps`` at tt by source, with the path's ∂f/∂V simulated and its ``.noise`` taken (bench ``noise``).
-     - Partly fixed. The estimate of the first ring gave 204.5 ps, the 2 kHz filter on the offsets brought it to 63.7 ps, and a path built from eight whole units at eight times the current gives 19.2 ps (``make noise`` at tt, schematic), set by the flicker of the references ``xmnd``, ``xmnp`` and the offset mirror ``xmmir``. Row ``jitter`` missed and pending, with three attempts in the failure notes.
+     - Fixed. The estimate of the first ring gave 204.5 ps, the 2 kHz filter on the offsets brought it to 63.7 ps, a path built from eight whole units at eight times the current to 19.2 ps, and reference branches at twice their current with a long offset mirror to 13.07 ps (model bench at tt in the whole run of a0ae80b, schematic; 13.13 ps from ``make noise``). Row ``jitter`` met. The ring then takes 11.97 mW at tt against its 12 mW row.
    * - DR17
      - The band plan has no margin for corners or for layout: ``band_hold`` met by 1.7 mV at ss and 125 °C, least gain 130 MHz/V, largest 594.5 MHz/V, drift 5.09 %, band step 8.2 %.
      - Serious
      - One law for offset and V-to-I, a coarse range ahead of the bank, ring wire loads from a floorplan sketch, and the hold budget of DR32.
      - Every oscillator row at every corner and both temperature ends, with ``hold_margin_v`` of at least 30 mV (row ``band_hold_margin``).
-     - Partly fixed. The ring nodes carry 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.148 V) and ``vco_drift`` (at most 2.15 %) are met at every corner and both ends (vco bench, schematic). Least gain 134.5 MHz/V at ss, largest 553 MHz/V at ff and the band step of 7.21 % at ss stay pending. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
+     - Partly fixed. The ring nodes carry 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) are met at every corner and both ends (vco bench, schematic, whole run of a0ae80b). Least gain 136.4 MHz/V at ss, largest 547.4 MHz/V at ff and the band step of 7.22 % at ss stay pending, each with three attempts in the failure notes. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
    * - DR18
      - At fixed vctrl the ring moves by −261 to −381 MHz/V with vdd, so 1 mV of supply ripple at 25 MHz gives a −42 dBc spur.
      - Serious
      - A starving current that follows vdd in part.
      - The vco bench prints the pushing at every corner and both temperature ends, held to ±50 MHz/V by an own row.
-     - Open. The vco bench prints ``pushing_mhz_per_v`` and own row ``vco_pushing`` holds it to ±50 MHz/V. The present ring gives +143 MHz/V at ss and −40 °C and −185 MHz/V at tt and −40 °C, since it rises with vdd where its switches limit it and falls where it is starved. Pending.
+     - Open. The vco bench prints ``pushing_mhz_per_v`` and own row ``vco_pushing`` holds it to ±50 MHz/V. The present ring gives +142.8 MHz/V at ss and −40 °C and −185.9 MHz/V at tt and −40 °C, since it rises with vdd where its switches limit it and falls where it is starved. Pending, with three attempts in the failure notes.
    * - DR19
      - The transistor loop costs 17 to 24 CPU minutes a simulated µs, so no lock evidence can close in CI.
      - Serious
      - The specification's two runs at every corner: a settling run with a fitted behavioural ring, mux and divider, and ten transistor cycles started in lock. ``make loop`` keeps the whole run.
      - Loop bench at tt, ss and ff; ``make loop`` at tt, recorded.
-     - Rows ``lock_typical``, ``lock`` (0.44 µs at tt, ss and ff) and ``power`` (9.10 mW at tt) met in the last whole run. The settling run's stall at ff came from the breakpoints of the p0 bridge, and p0 now stays digital in that deck. ``make loop`` at tt locked at 0.44 µs over a 5 µs run on an earlier ring, 96.6 CPU minutes, and has not been repeated on the present ring.
+     - Rows ``lock_typical``, ``lock`` (0.44 µs at tt, ss and ff) and ``power`` (13.24 mW at tt) met in the whole run of a0ae80b. The settling run's stall at ff came from the breakpoints of the p0 bridge, and p0 now stays digital in that deck. ``make loop`` at tt locked at 0.44 µs over a 5 µs run on the ring of d4cc30a, before its doubled reference branches, in 104.6 CPU minutes, with the model 7.16 % off; it has not been repeated on the present ring.
    * - DR20
      - Up pulses of 120 ps and dn pulses of 300 ps pass a row that judges only the wider pulse.
      - Serious
@@ -163,7 +163,7 @@ Findings
      - Serious
      - A gain that changes less with temperature, or a re-trim.
      - Model bench ``bandwidth_other_end_mhz``, held to 0.7 to 1.4 MHz by an own row.
-     - Missed at ff (0.659 MHz in the last whole run), pending. Band 7 at ff falls from 421.1 to 298.3 MHz/V over temperature; tt (0.883 MHz) and ss (1.093 MHz) are met.
+     - Missed at ff (0.654 MHz in the whole run of a0ae80b), pending. Band 7 at ff falls from 418.2 to 297.2 MHz/V over temperature; tt (0.838 MHz) and ss (1.102 MHz) are met.
    * - DR25
      - The benches used different trim rules and the real tap voltages, so the supply did not cancel.
      - Serious
@@ -175,7 +175,7 @@ Findings
      - Serious
      - A mux sweep that covers every arrival in one short run, early-stopping start cases, and the divider's margin sweep and the vco bench's repeated sweep out of the sign-off run.
      - The whole ``.ci/run`` within 60 minutes on 8 cores, each bench's time recorded.
-     - The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The vco bench of the present ring, which also measures the pushing at three supplies, took up to 6.1 wall minutes a run in the last whole run, above the 4 CPU minutes planned. The mux sweep's time grid now takes about 15 % fewer iterations. The last whole ``.ci/run`` took 73 minutes on 8 cores, above the 60 planned, with the pump's new spur samples and the larger vco bench in it (pending row ``ci_time``).
+     - Met. The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench sweeps only the chosen band at the other temperature end. The loop and model benches run their independent simulations side by side, the loop's model fit takes its band from the loop's own search, and the spur samples read a shorter window. The whole ``.ci/run`` of a0ae80b took 51.5 minutes on 8 cores (specification check 43, faults 6), and the README gives each bench's time from it.
    * - DR27
      - The mux rows did not use the ring's worst duty, and the ring's duty was not measured at both temperature ends.
      - Minor
@@ -217,7 +217,7 @@ Findings
      - Serious
      - ``model_error_pct`` is the larger of the comparisons with the settling run over its whole length and with the ten transistor cycles, with the fitted crossover and zero printed.
      - Loop bench ``model_error_pct`` at tt, ss and ff.
-     - Row ``model_agreement`` met at tt (4.77 %), ss (4.02 %) and ff (4.30 %) in the last whole run. The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
+     - Row ``model_agreement`` met at tt (4.86 %), ss (5.11 %) and ff (4.73 %) in the whole run of a0ae80b. The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
    * - DR34
      - The MASH's mean over the last 2 µs differs from 0.72 by up to one step, so the lock rule could reject a locked loop.
      - Serious
@@ -229,7 +229,7 @@ Findings
      - Minor
      - Mismatch samples simulate only what mismatch changes.
      - The whole timed ``.ci/run``.
-     - The model's samples simulate only the phases and the mux paths. The mux start, mux sweep and divider benches came from 205 to about 75 run-minutes, and the vco bench now sweeps only the chosen band at the other temperature end. The mux sweep's time grid now takes about 15 % fewer iterations. The last whole ``.ci/run`` took 73 minutes on 8 cores, above the 60 planned, with the pump's new spur samples and the larger vco bench in it (pending row ``ci_time``).
+     - Met. The model's samples simulate only the phases and the mux paths, and the 20 spur samples take about 1.4 CPU minutes each. The whole ``.ci/run`` of a0ae80b took 51.5 minutes on 8 cores.
    * - R1
      - The lock detector samples up and dn after the delayed reference edge only. With fb leading ref by more than that delay, dn has already been reset, so the cycle reads clean. A VCO held 0.9 % fast laps the reference every 112 cycles, so about 100 clean cycles in a row assert lock.
      - Serious

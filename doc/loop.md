@@ -70,23 +70,24 @@ The bench was run on the schematic netlists at each corner with `signoff sim`, w
 | CPU minutes, whole bench | 27.2 | 24.3 | 30.5 |
 | wall minutes, whole bench | 28.3 | 26.4 | 33.5 |
 
-These runs were made on the ring and pump before their rework (eightfold bias path, resized pump mirrors). The last whole `.ci/run` on the present design (commit 4fc72ea, schematic) gave:
+These runs were made on the ring and pump before their rework (eightfold bias path, resized pump mirrors). The last whole `.ci/run` on the present design (commit a0ae80b, schematic, the bench's three processes side by side) gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim code | 2, 7 | 0, 14 | 7, 3 |
-| lock voltage in the deck (V) | 0.7977 | 0.9045 | 0.8494 |
+| band, trim code | 3, 8 | 0, 14 | 7, 3 |
+| lock voltage in the deck (V) | 0.8995 | 0.9103 | 0.8289 |
 | `lock_us` (settling run) | 0.440 | 0.440 | 0.440 |
 | `count_errors`, `correction_sign_errors` | 0, 0 | 0, 0 | 0, 0 |
-| `power_mw` | 9.102 | 8.222 | 10.912 |
-| `model_error_pct` | 4.77 | 4.02 | 4.30 |
-| CPU minutes, transistor run | 9.4 | 8.7 | 11.1 |
-| CPU minutes, settling run | 3.6 | 2.9 | 3.9 |
-| CPU minutes, whole bench | 26.6 | 24.7 | 29.7 |
+| `power_mw` | 13.236 | 11.474 | 15.044 |
+| `model_error_pct` | 4.86 | 5.11 | 4.73 |
+| CPU minutes, transistor run | 8.9 | 8.4 | 10.5 |
+| CPU minutes, settling run | 3.2 | 2.7 | 3.4 |
+| CPU minutes, model fit | 3.7 | 3.8 | 4.3 |
+| CPU minutes, whole bench | 21.6 | 20.3 | 24.8 |
 
-The power rose with the ring's eightfold bias path. The machine carried a load of 6 to 8 on its 8 cores during the earlier runs, which raises every CPU figure. The same transistor run at ff took 10.1 CPU minutes and the model fit 5.6 in a run under a similar load earlier. Before the fix at ff, the settling deck stalled at 4.867 µs, its second attempt took the settling run to 9.0 CPU minutes, and sign-off voided the bench's figures. A settling run of 6 µs with p0 on a bridge cost about 3.5 CPU minutes at tt.
+The power rose with the ring's eightfold bias path (9.10 mW at tt in the whole run of 4fc72ea) and again with its doubled reference branches. The machine carried a load of 6 to 8 on its 8 cores during the earlier runs, which raises every CPU figure. The same transistor run at ff took 10.1 CPU minutes and the model fit 5.6 in a run under a similar load earlier. Before the fix at ff, the settling deck stalled at 4.867 µs, its second attempt took the settling run to 9.0 CPU minutes, and sign-off voided the bench's figures. A settling run of 6 µs with p0 on a bridge cost about 3.5 CPU minutes at tt.
 
-`make loop CORNER=tt` ran the whole transistor loop for 5 µs from the deck's lock voltage less 4.06 mV. It locked by the rule 0.440 µs after the first reference edge, ended at 748.1848 MHz against 748.2000 MHz from the logic's k (−20 ppm), and took 96.6 CPU minutes for the main run (19.3 CPU minutes a simulated µs). The model started from the same state differs from it by 5.64 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`.
+`make loop CORNER=tt` ran the whole transistor loop for 5 µs on the ring of commit d4cc30a (before the doubled reference branches), from the deck's lock voltage less 4.03 mV at band 2 and trim code 7. It locked by the rule 0.440 µs after the first reference edge, ended at 748.181 MHz against 748.200 MHz from the logic's k (−25 ppm), and took 104.6 CPU minutes for the main run (20.9 CPU minutes a simulated µs). The model started from the same state differs from it by 7.16 % of the step at most over the 5 µs. The phase error and vctrl of that run are plotted in `doc/plots/lock_tt.png`. An earlier run on the ring before its eightfold bias path locked at 0.440 µs as well, with the model 5.64 % off.
 
 ## Run time
 

@@ -82,24 +82,24 @@ The bench runs its simulations side by side, at most three at a time. The eight 
 
 ## Results
 
-The figures below come from the model, fitted by the `model` bench under `signoff sim` at each corner on the schematics of every block.
+The figures below come from the model, fitted by the `model` bench at each corner on the schematics of every block, in the whole `.ci/run` of commit a0ae80b.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| band, trim code | 3, 7 | 0, 14 | 7, 3 | |
-| gain at lock (MHz/V) | 343.0 | 255.0 | 441.5 | |
-| `bandwidth_mhz` | 1.039 | 1.105 | 0.997 | 0.7 to 1.4 |
-| `peaking_db` | 0.59 | 0.47 | 0.74 | at most 1.5 |
-| `bandwidth_other_end_mhz` | 0.867 | 1.214 | 0.664 | 0.7 to 1.4 |
-| `spread_ppm` | 4906 | 4910 | 4901 | 4600 to 5000 |
-| `spread_period_us` | 32.999 | 33.007 | 32.990 | 32.67 to 33.33 |
-| `ssc_dj_ps` | 27.5 | 25.6 | 29.9 | at most 35 (stretch 25) |
-| `jitter_ps` (estimate) | 204 | | | at most 15, tt only |
-| CPU time (s) | 562 | 344 | 336 | 600 |
+| band, trim code | 3, 8 | 0, 14 | 7, 3 | |
+| gain at lock (MHz/V) | 311.6 | 226.9 | 423.5 | |
+| `bandwidth_mhz` | 1.001 | 0.974 | 0.951 | 0.7 to 1.4 |
+| `peaking_db` | 0.60 | 0.51 | 0.77 | at most 1.5 |
+| `bandwidth_other_end_mhz` | 0.838 | 1.102 | 0.654 | 0.7 to 1.4 |
+| `spread_ppm` | 4904 | 4902 | 4899 | 4600 to 5000 |
+| `spread_period_us` | 32.999 | 33.004 | 32.971 | 32.67 to 33.33 |
+| `ssc_dj_ps` | 26.5 | 22.0 | 28.6 | at most 35 (stretch 25) |
+| `jitter_ps` (estimate) | 13.07 | | | at most 15, tt only |
+| CPU time (s) | 598 | 436 | 505 | |
 
-The event model agrees with the linear transfer within 0.18 dB at the peak and at the bandwidth at every corner. At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls by 32 % from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (204 ps of the total), and the ring stages give 3.9 ps. At tt the noise estimate takes 166 s of the CPU time.
+At ff the bandwidth with the oscillator at 125 °C misses its row, because the gain of band 7 falls from 423.5 to 295.9 MHz/V from −40 to 125 °C. The integrated jitter is set by the flicker noise of the bias path (12.5 ps of the total), and the ring stages give 3.6 ps. At tt the noise estimate takes 156 s of simulator CPU. In the same run the 20 mismatch samples at tt gave SSC jitter between 25.6 and 29.1 ps.
 
-Twenty mismatch samples at tt (seeds 1 to 20) were run one after another by calling the bench with the same headers that signoff writes for a sample, not through signoff itself. Their SSC jitter lies between 26.3 and 30.1 ps, the worst phase set giving 30.1 ps against the 35 ps row, and each took at most 173 CPU seconds. In those samples the ring's spacing errors reach 6.3 ps and the mux path delays differ by up to 41 ps between adjacent phases. Most of the bench's raw step error under mismatch came from the kit buffers that make its phases, which is why their offsets are taken out.
+In an earlier round, on the ring before its rework, twenty mismatch samples at tt (seeds 1 to 20) were run one after another by calling the bench with the same headers that signoff writes for a sample, not through signoff itself. Their SSC jitter lies between 26.3 and 30.1 ps, the worst phase set giving 30.1 ps against the 35 ps row, and each took at most 173 CPU seconds. In those samples the ring's spacing errors reach 6.3 ps and the mux path delays differ by up to 41 ps between adjacent phases. Most of the bench's raw step error under mismatch came from the kit buffers that make its phases, which is why their offsets are taken out.
 
 The spread depth lies about 100 ppm above the 4800 ppm of the profile, because the modulator's ripple is not removed by the ten-cycle average. The SSC jitter is almost all quantisation of the modulator through the loop, and it falls as the bandwidth falls.
 
