@@ -25,7 +25,7 @@ Findings
      - Serious
      - The pump's unit current is vref across a res_high_po matched to the filter R, and vref and the calibration taps come from one vdd ladder, so R, bias and supply cancel in Kvco × Icp × R. The trim has 5 bits in 2.5 µA steps.
      - Model bench at ss and ff with Icp from the pump bench at the chosen code; logic case of the trim at 450 MHz/V and 1.71 V.
-     - ``pump.icp_ua`` is measured at every corner. The model bench gives a bandwidth of 0.997 to 1.105 MHz after trim at tt, ss and ff (row ``bandwidth`` met), and the logic case of the trim at 450 MHz/V and 1.71 V gives the rule's code.
+     - ``pump.icp_ua`` is measured at every corner. The model bench gives a bandwidth of 0.951 to 1.001 MHz after trim at tt, ss and ff in the whole run of a0ae80b (row ``bandwidth`` met), and the logic case of the trim at 450 MHz/V and 1.71 V gives the rule's code.
    * - DR2
      - The bias gave three taps but the pump had one vcal input, so the gain trim forced the mid tap twice and measured zero gain. The ladder's source impedance made the settling time constant about 13 µs.
      - Serious
@@ -37,13 +37,13 @@ Findings
      - Serious
      - Bands at most 7 % apart, local gain 200 to 450 MHz/V over the window, drift at most 4 %, and the row ``band_hold`` on ``vco.hold_margin_v``.
      - ``vco.hold_margin_v`` at every corner and both temperature ends; a model run in ``make sweep`` that calibrates at 125 °C and ramps to −40 °C with SSC on.
-     - Row ``band_hold`` met at every corner and both temperature ends (least 1.7 mV at ss and 125 °C). The fix's own numbers are missed: the band step reaches 8.2 % and the drift 5.1 %, and the hold margin is below the 30 mV that DR32 asks (see DR17). The temperature ramp of ``make sweep`` is not built.
+     - Row ``band_hold`` met at every corner and both temperature ends (least 0.152 V at ff and 125 °C in the whole run of a0ae80b). The drift (at most 1.72 %) now meets the fix's 4 %, while the band step reaches 7.22 % at ss and the least gain 136.4 MHz/V (see DR17). The temperature ramp of ``make sweep`` is not built.
    * - DR4
      - Each spacing holds a stage delay and two buffer delays, and the row takes the largest of 200 values. The planned sigmas failed 12 ps with 16 to 21 % probability.
      - Serious
      - Pair sigma at most 2.6 ps (stage 2.0 ps, buffer 1.3 ps) and a nominal error of at most 1.5 ps.
      - Ring bench with 20 mismatch samples; a 200-sample run in ``make sweep``.
-     - Row ``phase_spacing`` met over 20 samples at tt (worst 7.24 ps). The nominal error is within the 1.5 ps budget at tt and ff but reaches 1.95 ps at ss. The 200-sample run of ``make sweep`` is not built.
+     - Row ``phase_spacing`` met over 20 samples at tt (worst 6.92 ps in the whole run of a0ae80b). The nominal error is within the 1.5 ps budget at tt and ff but reaches 1.84 ps at ss (2.07 ps at ss and −40 °C). The 200-sample run of ``make sweep`` is not built.
    * - DR5
      - The longest kit delay cell is 0.35 to 0.43 ns at ff while up or dn stays high for the SSC phase error plus the reset pulse, so 8 to 24 % of cycles read as failed and loss of lock was raised on a locked loop.
      - Serious
@@ -97,7 +97,7 @@ Findings
      - Minor
      - A budget of 150 to 500 ps at every corner, with own latches.
      - ``pump.reset_min_ps`` and ``pump.reset_max_ps`` at every corner and both temperature ends.
-     - Rows ``pfd_reset_min`` and ``pfd_reset_max`` met at every corner and both temperature ends (217.5 to 348.5 ps).
+     - Rows ``pfd_reset_min`` and ``pfd_reset_max`` met at every corner and both temperature ends (216.3 to 348.5 ps in the whole run of a0ae80b).
    * - DR14
      - The mux window left out duty cycle and the NOR delay.
      - Minor
@@ -109,7 +109,7 @@ Findings
      - Minor
      - div30 and the mux work at the fastest band at 1.2 V at every corner.
      - Bench ``divfast`` at each corner.
-     - Row ``div_fast`` met at every corner and both temperature ends, with clk_div at 1.45 GHz (tt), 1.3 GHz (ss) and 1.6 GHz (ff), above the fastest band at 1.2 V that the vco bench gives (1.07, 0.90 and 1.22 GHz).
+     - Row ``div_fast`` met at every corner and both temperature ends, with clk_div at 1.45 GHz (tt), 1.3 GHz (ss) and 1.6 GHz (ff), above the fastest band at 1.2 V that the vco bench gives over its temperature and supply points in the whole run of a0ae80b (1.00, 0.89 and 1.19 GHz).
    * - DR16
      - The ring's starving current includes currents mirrored from nbias, which moves the ring by about 3.5 GHz/V, and the bias cell's flicker gives about −71 dBc/Hz at 1 MHz and 190 ps rms against the 15 ps row.
      - Serious
@@ -139,7 +139,7 @@ Findings
      - Serious
      - The narrower and the wider pulse as two figures.
      - Pump bench rows ``pfd_reset_min`` and ``pfd_reset_max``, with unit tests in both orders.
-     - Met (217.5 to 348.5 ps).
+     - Met (216.3 to 348.5 ps in the whole run of a0ae80b).
    * - DR21
      - A non-finite sweep point is dropped, taken as 0 or read as 0 µs.
      - Serious

@@ -72,7 +72,7 @@ The lock transient above is the `make loop CORNER=tt` run described above (schem
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The phase noise above is the noise bench's estimate at tt for the present ring (`make noise`, 13.1 ps), from simulated sensitivities and device noise; the model bench's own estimate in the whole run gave 13.07 ps. ngspice's devices are silent in transient, so this is an estimate and never the jitter of a noiseless run. The bias and V-to-I path sets 12.5 ps of it, mostly through the flicker of the nmos reference `xmnd` (8.1 ps), the summing diode `xmps` and `xmnp` (4.9 ps each), while the ring stages give 3.6 ps.
+The phase noise above is the noise bench's estimate at tt for the present ring (`make noise`, 13.1 ps), from simulated sensitivities and device noise; the model bench's own estimate in the whole run gave 13.07 ps. ngspice's devices are silent in transient, so this is an estimate and never the jitter of a noiseless run. In the model bench's estimate the bias and V-to-I path sets 12.5 ps, mostly through the flicker of the nmos reference `xmnd` (8.1 ps), the summing diode `xmps` and `xmnp` (4.9 ps each), while the ring stages give 3.6 ps.
 
 ## Getting started
 
