@@ -319,6 +319,11 @@ class LoopModel:
         self.theta = self.tick_theta - self._theta_after(fb_time - self.time, self._current())
 
 
+def search_from_mid(mid_frequencies):
+    """Band that the shared search rule keeps from each band's frequency at the mid tap."""
+    return trim.search_band([trim.tick_count(f, trim.SEARCH_CYCLES) for f in mid_frequencies])
+
+
 def search_and_trim(vctrl, table, vdd, mid_frequencies=None):
     """Band and trim code that the shared rule picks from eight band curves.
 
@@ -331,8 +336,7 @@ def search_and_trim(vctrl, table, vdd, mid_frequencies=None):
         if any(curve is None for curve in table):
             raise ValueError("the search needs every band's curve or the mid-tap frequencies")
         mid_frequencies = [np.interp(mid, vctrl, curve) for curve in table]
-    counts = [trim.tick_count(f, trim.SEARCH_CYCLES) for f in mid_frequencies]
-    band = trim.search_band(counts)
+    band = search_from_mid(mid_frequencies)
     if table[band] is None:
         raise ValueError("the search keeps band %d, whose curve was not swept" % band)
     code, fail = trim.trim_code_from_frequencies(np.interp(low, vctrl, table[band]),
