@@ -5,7 +5,9 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending loop model sweep clean
+.PHONY: check test signoff pending loop model sweep clean ring ring-gds ring-plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 check: test signoff pending
 
@@ -13,8 +15,26 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Ring layout drawn by Magic from the kit's device generators
+ring-gds:
+	@mkdir -p build/ring
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl
+	@test -s build/ring/ring.gds || { echo "ring: Magic wrote no build/ring/ring.gds"; exit 1; }
+
+# Ring extracted (capacitance only), fingers joined for simulation, then its drawn checks
+ring: ring-gds
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) layout/fingers.py build/extracted/ring.spice build/ring/ring_fingers.spice
+	signoff run signoff/ring.toml --only drc,lvs,pex -v
+
+# Layout plot from the GDS, with the area of the last sign-off run of the ring
+ring-plot:
+	@area=$$($(PYTHON) -c "import json; r = json.load(open('build/signoff/ring/report.json')); print(r['figures']['ring.area_um2'])") || \
+	  { echo "ring-plot: no area in build/signoff/ring/report.json, run make ring first"; exit 1; }; \
+	  $(PYTHON_EXE) layout/plot.py build/ring/ring.gds $$area doc/plots/layout_ring.png
+
 # Sign-off on every configuration
-signoff:
+signoff: ring
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS); \

@@ -14,6 +14,7 @@ TOLERANCE_HZ = 0.5e6
 GUESS_GAIN = 250e6
 STEPS_PER_PERIOD = 200
 SETTLE = 6e-9
+NODES = ["t%d" % k for k in range(5)] + ["c%d" % k for k in range(5)]
 PERIODS = 8
 
 # Secant points use the long run's step, since the 20 ps sweep step reads about 0.5 % fast
@@ -32,12 +33,53 @@ def secant(frequency_at, v0, f0, target, steps):
     return v1, f1
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def capacitance(word):
+    """Value of a SPICE capacitance such as 1.5e-15 or 12f."""
+    text = word.lower()
+    if text and text[-1] in SCALES:
+        return float(text[:-1]) * SCALES[text[-1]]
+    return float(text)
+
+
+def node_wiring(netlist_path, nodes=NODES):
+    """Wiring capacitance on each ring node in the ring subcircuit, coupling to any net included."""
+    with open(netlist_path) as handle:
+        lines = handle.read().splitlines()
+    inside, found, wiring = False, False, {node: 0.0 for node in nodes}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "ring"
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1] in "Cc":
+            if len(words) < 4:
+                raise ValueError("capacitor line with too few fields: %s" % line)
+            value = capacitance(words[3])
+            for net in words[1:3]:
+                if net in wiring:
+                    wiring[net] += value
+    if not found:
+        raise ValueError("netlist %s has no ring subcircuit" % netlist_path)
+    return wiring
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     run_dir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # Wiring on the ten nodes
+    wiring = node_wiring(netlist)
+    print("ring: node wiring (fF) %s" % " ".join("%s %.2f" % (n, c * 1e15) for n, c in wiring.items()), flush=True)
 
     # Pick the band
     band, table = ringsim.pick_band(header, netlist, run_dir, temp, vdd)
@@ -91,6 +133,7 @@ def main():
     print("ring_power_mw = %.3f" % (1e3 * power))
     print("vctrl_v = %.4f" % vctrl)
     print("band = %d" % band)
+    print("node_wire_spread_ff = %.3f" % (1e15 * (max(wiring.values()) - min(wiring.values()))))
     return 0
 
 

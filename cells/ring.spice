@@ -3,7 +3,7 @@
 
 * bias filter
 * The offsets follow nbias, so the flicker noise of the bias cell is filtered here, near 2 kHz.
-* The sequencer waits 400 us after the bias starts before it counts the ring.
+* The sequencer waits 640 us after the bias starts before it counts the ring.
 xrf1 nbias nbf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ about 2 MOhm, half of the filter resistance
 xrf2 nbf1 nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm with xrf1
 xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, pole near 2 kHz with 4 MOhm
@@ -64,11 +64,4 @@ xp6 vdd vss t1 p6 phase_buffer
 xp7 vdd vss c2 p7 phase_buffer
 xp8 vdd vss t3 p8 phase_buffer
 xp9 vdd vss c4 p9 phase_buffer
-
-* wire loads (estimates)
-cwpg pg vss 10f
-cwng ng vss 10f
-cwsum sum vss 10f
-cwnbf nbf vss 3f
-cwsrc src vss 2f
 .ends ring

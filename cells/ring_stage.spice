@@ -18,12 +18,4 @@ xmpla outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.5
 xmnla outa outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, balanced against xmpla
 xmplb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmpla
 xmnlb outb outa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmnla
-
-* wire loads (estimates from the folded floorplan sketch)
-cwa outa vss 12f
-cwb outb vss 12f
-cwpa hpa vss 2f
-cwpb hpb vss 2f
-cwna hna vss 2f
-cwnb hnb vss 2f
 .ends ring_stage

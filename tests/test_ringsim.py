@@ -242,3 +242,19 @@ def test_garbled_wrdata_fails(tmp_path):
     path.write_text("0 0.1\n1e-12 garbage\n")
     with pytest.raises(ValueError):
         ringsim.measure.read_wrdata(str(path), 1)
+
+
+def test_node_wiring_counts_coupling_on_both_nets():
+    wiring = ring.node_wiring(os.path.join(os.path.dirname(__file__), "cases", "ring_wiring.spice"))
+    assert wiring["t0"] == pytest.approx(3e-15)
+    assert wiring["c0"] == pytest.approx(1e-15)
+    assert wiring["c4"] == pytest.approx(3.5e-15)
+    assert wiring["t1"] == pytest.approx(0.5e-15) and wiring["t2"] == pytest.approx(0.5e-15)
+    assert wiring["t3"] == 0.0
+
+
+def test_node_wiring_without_ring_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt bias a b\nC1 a b 5f\n.ends bias\n")
+    with pytest.raises(ValueError):
+        ring.node_wiring(str(path))
