@@ -23,7 +23,7 @@ ring-gds:
 
 # Ring extracted (capacitance only), fingers joined for simulation, then its drawn checks
 ring: ring-gds
-	signoff extract signoff/ring.toml ring
+	signoff extract signoff/ring.toml -D joined= ring
 	$(PYTHON) layout/fingers.py build/extracted/ring.spice build/ring/ring_fingers.spice
 	signoff run signoff/ring.toml --only drc,lvs,pex -v
 

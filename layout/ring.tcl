@@ -106,11 +106,11 @@ proc at {cell port x y} {
     return [list $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
-# Metal 2 from a port's upper or lower end to a metal 3 line, with its via
-proc drop {shape ytrack0 ytrack1} {
+# Metal 2 from a port across the whole track bundle, with its via on one track
+proc drop {shape ylow yhigh ytrack0 ytrack1} {
     lassign $shape layer x0 y0 x1 y1
     set xm [expr {($x0 + $x1) / 2.0}]
-    rect m2 [expr {$xm - 0.2}] [expr {min($y0, $ytrack0)}] [expr {$xm + 0.2}] [expr {max($y1, $ytrack1)}]
+    rect m2 [expr {$xm - 0.2}] [expr {min($y0, $ylow)}] [expr {$xm + 0.2}] [expr {max($y1, $yhigh)}]
     rect via2 [expr {$xm - 0.15}] [expr {$ytrack0 + 0.05}] [expr {$xm + 0.15}] [expr {$ytrack1 - 0.05}]
 }
 
@@ -159,12 +159,15 @@ proc draw_ring {} {
         }
     }
 
+    # Every stub crosses the whole bundle, so the ten nodes carry equal wire
+    set ytop [expr {$ybundle + 11 * $pitch + 0.4}]
+
     # stage outputs and inputs up to their tracks
     for {set i 0} {$i < 5} {incr i} {
         set x [expr {$xs + $i * $stagew}]
         set prev [expr {($i + 4) % 5}]
         foreach {port node} [list outa t$i outb c$i ina t$prev inb c$prev] {
-            drop [at ring_stage $port $x 0] $track($node) [expr {$track($node) + 0.4}]
+            drop [at ring_stage $port $x 0] $ybundle $ytop $track($node) [expr {$track($node) + 0.4}]
         }
     }
 
@@ -176,7 +179,7 @@ proc draw_ring {} {
         set node [lindex $phases $j]
         place ring_bank xk$j $x $ybank
         place phase_buffer xp$j $x $ybuffer
-        drop [at ring_bank node $x $ybank] $track($node) [expr {$track($node) + 0.4}]
+        drop [at ring_bank node $x $ybank] $ybundle $ytop $track($node) [expr {$track($node) + 0.4}]
         lassign [at phase_buffer out $x $ybuffer] layer x0 y0 x1 y1
         rect m2 $x0 [expr {$y1 - 0.5}] $x1 $y1
         pin p$j m2 [expr {($x0 + $x1) / 2.0}] [expr {$y1 - 0.25}]
@@ -240,3 +243,12 @@ proc draw_ring {} {
         pin $net m3 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
     }
 }
+
+# Draw, count Magic's DRC errors and write the GDS
+draw_ring
+select top cell
+drc check
+drc catchup
+puts "ring: [drc list count total] DRC errors in Magic"
+gds write build/ring/ring.gds
+quit -noprompt
