@@ -1,0 +1,111 @@
+# Band bank and phase buffer layout
+
+# Place a kit MIM capacitor of 1 um width with its plate's lower-left corner at x y (um)
+proc mim {name l angle x y} {
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [list w 1 l $l wmin 1 lmin 1]]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    select cell $name
+
+    # The bottom plate's via3 row lies 1.24 um to one side of the plate.
+    # At 90 degrees it is below the plate, at 270 above.
+    rotate $angle
+    set below [expr {$angle == 90 ? 1.66 : 0.2}]
+    move to [expr {$x - 0.2}]um [expr {$y - $below}]um
+    select clear
+}
+
+proc draw_ring_bank {} {
+    load ring_bank -force
+    units microns
+    set width 11.1
+    set height 10.16
+
+    # Rails and band lines
+    rect m3 0 0 $width 1.0
+    set lines {b0 {1.3 1.64} b1 {1.94 2.28} b2 {2.58 2.92}}
+    dict for {net span} $lines {
+        rect m3 0 [lindex $span 0] $width [lindex $span 1]
+    }
+
+    # Switches under the lines, gate ties on the left
+    set pad0 3.22
+    set switches {
+        s0 {name ms0 w 0.5 nf 2 x 1.0 line b0 via1 1.75}
+        s1 {name ms1 w 1 nf 2 x 3.93 line b1 via1 1.5}
+        s2 {name ms2 w 1 nf 4 x 6.86 line b2 via1 2.0}
+    }
+    set drains {}
+    dict for {net spec} $switches {
+        set dev [mos [dict get $spec name] sky130_fd_pr__nfet_01v8 [dict get $spec w] 0.15 \
+            [dict get $spec nf] [dict get $spec x] 0.3]
+        set tie [gate $dev]
+        tie $dev bottom
+
+        # Sources and guard ring down to the vss rail
+        set bar [strap $dev 0 0.4 0.72]
+        set strip [lindex [dict get $dev strips] 0]
+        rect m1 [expr {$strip - 0.045}] 0.435 [expr {$strip + 0.275}] 0.695
+        rect via1 [expr {$strip - 0.015}] 0.435 [expr {$strip + 0.245}] 0.695
+        set centre [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
+        rect via2 [expr {$centre - 0.14}] 0.42 [expr {$centre + 0.14}] 0.7
+
+        # Gate up or down to its band line
+        set span [dict get $lines [dict get $spec line]]
+        set y2 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0 - 0.14}]
+        set y1 [dict get $spec via1]
+        set x0 [lindex $tie 0]
+        set x1 [lindex $tie 1]
+        rect via1 [expr {$x0 + 0.01}] $y1 [expr {$x1 - 0.01}] [expr {$y1 + 0.26}]
+        rect via2 $x0 $y2 $x1 [expr {$y2 + 0.28}]
+        rect m2 $x0 [expr {min($y1 - 0.03, $y2 - 0.045)}] $x1 [expr {max($y1 + 0.29, $y2 + 0.325)}]
+
+        # Drains up to the pad row
+        dict set drains $net [strap $dev 1 [expr {$pad0 + 0.065}] [expr {$pad0 + 0.435}]]
+    }
+
+    # Capacitors: s0 and s1 in the lower row, s2 above; bottom plates joined on metal 3
+    set lower 5.06
+    set upper 7.82
+    mim c0 2.1 270 0.88 $lower
+    mim c1 4.35 270 3.82 $lower
+    mim c2 8.85 90 0.88 $upper
+    rect m3 0.58 [expr {$lower - 0.2}] 9.93 [expr {$upper + 1.2}]
+
+    # Top plates down to their switch pads, each pad 1.34 um clear of every plate
+    set plates [list s0 [list 2.6 $lower] s1 [list 5.53 $lower] s2 [list 10.185 [expr {$upper + 0.25}]]]
+    set landing {s0 2.175 s1 5.105 s2 9.78}
+    dict for {net plate} $plates {
+        set xv3 [lindex $plate 0]
+        set xv2 [dict get $landing $net]
+        set drain [dict get $drains $net]
+        rect m2 [expr {min([lindex $drain 0], $xv2 - 0.045)}] [expr {$pad0 + 0.065}] \
+            [expr {max([lindex $drain 1], $xv2 + 0.325)}] [expr {$pad0 + 0.435}]
+        rect via2 $xv2 [expr {$pad0 + 0.11}] [expr {$xv2 + 0.28}] [expr {$pad0 + 0.39}]
+        rect m3 [expr {$xv2 - 0.05}] $pad0 [expr {$xv3 + 0.35}] [expr {$pad0 + 0.5}]
+        rect via3 $xv3 [expr {$pad0 + 0.09}] [expr {$xv3 + 0.32}] [expr {$pad0 + 0.41}]
+        rect m4 [expr {$xv3 - 0.005}] [expr {$pad0 + 0.085}] [expr {$xv3 + 0.325}] \
+            [expr {[lindex $plate 1] + 0.55}]
+    }
+
+    # The upper plate leaves by its right end, clear of its own via3 row
+    rect m4 9.4 [expr {$upper + 0.195}] 10.51 [expr {$upper + 0.805}]
+
+    # Node line through the whole height, tied to the plates between the rows
+    rect m2 0.6 0 0.9 $height
+    set yv [expr {$lower + 1.74}]
+    rect via2 0.61 $yv 0.89 [expr {$yv + 0.28}]
+
+    # Ports
+    set ::port(ring_bank,vss) [list m3 0 0 $width 1.0]
+    dict for {net span} $lines {
+        set ::port(ring_bank,$net) [list m3 0 [lindex $span 0] $width [lindex $span 1]]
+    }
+    set ::port(ring_bank,node) [list m2 0.6 0 0.9 $height]
+    foreach net {vss b0 b1 b2 node} {
+        lassign $::port(ring_bank,$net) layer x0 y0 x1 y1
+        pin $net $layer [expr {$x0 + 0.2}] [expr {($y0 + $y1) / 2.0}]
+    }
+    set ::size(ring_bank) [list $width $height]
+}
