@@ -109,3 +109,76 @@ proc draw_ring_bank {} {
     }
     set ::size(ring_bank) [list $width $height]
 }
+
+proc draw_phase_buffer {} {
+    load phase_buffer -force
+    units microns
+    set width 11.1
+    set height 7.54
+
+    # Rails
+    rect m3 0 0 $width 1.0
+    rect m3 0 [expr {$height - 1.0}] $width $height
+
+    # Two inverters side by side, nfets below and pfets above
+    set bar {3.1 3.4}
+    set columns {1.0 5.59}
+    set ties {}
+    set drains {}
+    foreach x $columns stage {1 2} {
+        set n [mos mn$stage sky130_fd_pr__nfet_01v8 0.75 0.15 4 $x 0.3]
+        set p [mos mp$stage sky130_fd_pr__pfet_01v8 1.5 0.15 4 $x 3.55]
+
+        # Gates joined on metal 1 between the rows
+        set tie [gate $n]
+        gate $p
+        rect m1 [lindex $tie 0] 2.2 [lindex $tie 1] 4.5
+        lappend ties $tie
+
+        # Sources and guard rings to their rails
+        foreach dev [list $n $p] side {bottom top} {
+            set yr [lindex [tie $dev $side] 0]
+            set y0 [expr {$yr - 0.05}]
+            set span [strap $dev 0 $y0 [expr {$y0 + 0.32}]]
+            set strip [lindex [dict get $dev strips] 0]
+            rect m1 [expr {$strip - 0.045}] [expr {$y0 + 0.03}] [expr {$strip + 0.275}] [expr {$y0 + 0.29}]
+            rect via1 [expr {$strip - 0.015}] [expr {$y0 + 0.03}] [expr {$strip + 0.245}] [expr {$y0 + 0.29}]
+            set centre [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+            rect via2 [expr {$centre - 0.14}] [expr {$y0 + 0.02}] [expr {$centre + 0.14}] [expr {$y0 + 0.3}]
+        }
+
+        # Drains meet on one metal 2 bar between the rows
+        strap $n 1 {*}$bar
+        lappend drains [strap $p 1 {*}$bar]
+    }
+
+    # One well under both pfets
+    rect nwell [lindex $columns 0] 3.55 [expr {[lindex $columns 1] + [dict get $p width]}] \
+        [expr {3.55 + [dict get $p height]}]
+
+    # Input up from the bottom edge to the first gates
+    lassign [lindex $ties 0] x0 x1
+    rect m2 0.6 0 0.9 1.9
+    rect m2 0.6 1.6 [expr {$x1 + 0.03}] 1.9
+    rect via1 [expr {$x0 + 0.01}] 1.62 [expr {$x1 - 0.01}] 1.88
+
+    # First stage drains across to the second gates
+    lassign [lindex $ties 1] x0 x1
+    rect m2 [lindex $drains 0 0] [lindex $bar 0] [expr {$x1 + 0.03}] [lindex $bar 1]
+    rect via1 [expr {$x0 + 0.01}] [expr {[lindex $bar 0] + 0.02}] [expr {$x1 - 0.01}] [expr {[lindex $bar 1] - 0.02}]
+
+    # Output up the right side to the top edge
+    rect m2 [lindex $drains 1 0] [lindex $bar 0] 9.8 [lindex $bar 1]
+    rect m2 9.5 [lindex $bar 0] 9.8 $height
+
+    # Ports
+    set ::port(phase_buffer,vss) [list m3 0 0 $width 1.0]
+    set ::port(phase_buffer,vdd) [list m3 0 [expr {$height - 1.0}] $width $height]
+    set ::port(phase_buffer,in) [list m2 0.6 0 0.9 1.9]
+    set ::port(phase_buffer,out) [list m2 9.5 [lindex $bar 0] 9.8 $height]
+    foreach net {vss vdd in out} {
+        lassign $::port(phase_buffer,$net) layer x0 y0 x1 y1
+        pin $net $layer [expr {$x0 + 0.15}] [expr {($y0 + $y1) / 2.0}]
+    }
+    set ::size(phase_buffer) [list $width $height]
+}
