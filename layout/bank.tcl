@@ -19,17 +19,20 @@ proc mim {name l angle x y} {
 proc draw_ring_bank {} {
     load ring_bank -force
     units microns
+
+    # The pitch holds the 8.85 um plate, its top plate's exit on the right
+    # and 0.84 um at either edge, which keeps a neighbour's metal 3 1.34 um from the plate.
     set width 11.1
     set height 10.16
 
-    # Rails and band lines
+    # Draw the vss rail and the band lines
     rect m3 0 0 $width 1.0
     set lines {b0 {1.3 1.64} b1 {1.94 2.28} b2 {2.58 2.92}}
     dict for {net span} $lines {
         rect m3 0 [lindex $span 0] $width [lindex $span 1]
     }
 
-    # Switches under the lines, gate ties on the left
+    # Place the switches under the lines, gate ties on the left
     set pad0 3.22
     set switches {
         s0 {name ms0 w 0.5 nf 2 x 1.0 line b0 via1 1.75}
@@ -43,7 +46,7 @@ proc draw_ring_bank {} {
         set tie [gate $dev]
         tie $dev bottom
 
-        # Sources and guard ring down to the vss rail
+        # Take the sources and guard ring down to the vss rail
         set bar [strap $dev 0 0.4 0.72]
         set strip [lindex [dict get $dev strips] 0]
         rect m1 [expr {$strip - 0.045}] 0.435 [expr {$strip + 0.275}] 0.695
@@ -51,7 +54,7 @@ proc draw_ring_bank {} {
         set centre [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
         rect via2 [expr {$centre - 0.14}] 0.42 [expr {$centre + 0.14}] 0.7
 
-        # Gate up or down to its band line
+        # Take the gate to its band line
         set span [dict get $lines [dict get $spec line]]
         set y2 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0 - 0.14}]
         set y1 [dict get $spec via1]
@@ -61,11 +64,12 @@ proc draw_ring_bank {} {
         rect via2 $x0 $y2 $x1 [expr {$y2 + 0.28}]
         rect m2 $x0 [expr {min($y1 - 0.03, $y2 - 0.045)}] $x1 [expr {max($y1 + 0.29, $y2 + 0.325)}]
 
-        # Drains up to the pad row
+        # Take the drains up to the pad row
         dict set drains $net [strap $dev 1 [expr {$pad0 + 0.065}] [expr {$pad0 + 0.435}]]
     }
 
-    # Capacitors: s0 and s1 in the lower row, s2 above; bottom plates joined on metal 3
+    # Place s0 and s1 in the lower row and s2 above, and join the bottom plates on metal 3.
+    # The rows are 1.76 um apart so that both via3 rows fit between them at metal 4 spacing.
     set lower 5.06
     set upper 7.82
     mim c0 2.1 270 0.88 $lower
@@ -73,7 +77,8 @@ proc draw_ring_bank {} {
     mim c2 8.85 90 0.88 $upper
     rect m3 0.58 [expr {$lower - 0.2}] 9.93 [expr {$upper + 1.2}]
 
-    # Top plates down to their switch pads, each pad 1.34 um clear of every plate
+    # Bring each top plate down to its switch pad.
+    # The pads sit 1.34 um below the lower row, because capm.11 keeps unrelated metal 3 that far from a MIM.
     set plates [list s0 [list 2.6 $lower] s1 [list 5.53 $lower] s2 [list 10.185 [expr {$upper + 0.25}]]]
     set landing {s0 2.175 s1 5.105 s2 9.78}
     dict for {net plate} $plates {
@@ -89,15 +94,15 @@ proc draw_ring_bank {} {
             [expr {[lindex $plate 1] + 0.55}]
     }
 
-    # The upper plate leaves by its right end, clear of its own via3 row
+    # Lead the upper top plate out past the end of its own via3 row
     rect m4 9.4 [expr {$upper + 0.195}] 10.51 [expr {$upper + 0.805}]
 
-    # Node line through the whole height, tied to the plates between the rows
+    # Run the node line through the whole height and tie it to the plates between the rows
     rect m2 0.6 0 0.9 $height
     set yv [expr {$lower + 1.74}]
     rect via2 0.61 $yv 0.89 [expr {$yv + 0.28}]
 
-    # Ports
+    # Label the ports
     set ::port(ring_bank,vss) [list m3 0 0 $width 1.0]
     dict for {net span} $lines {
         set ::port(ring_bank,$net) [list m3 0 [lindex $span 0] $width [lindex $span 1]]
@@ -113,14 +118,17 @@ proc draw_ring_bank {} {
 proc draw_phase_buffer {} {
     load phase_buffer -force
     units microns
+
+    # Match the bank's pitch
     set width 11.1
     set height 7.54
 
-    # Rails
+    # Draw the supply rails
     rect m3 0 0 $width 1.0
     rect m3 0 [expr {$height - 1.0}] $width $height
 
-    # Two inverters side by side, nfets below and pfets above
+    # Place two inverters side by side, nfets below and pfets above.
+    # Four fingers each keep both columns and the output line inside the bank's pitch.
     set bar {3.1 3.4}
     set columns {1.0 5.59}
     set ties {}
@@ -129,13 +137,13 @@ proc draw_phase_buffer {} {
         set n [mos mn$stage sky130_fd_pr__nfet_01v8 0.75 0.15 4 $x 0.3]
         set p [mos mp$stage sky130_fd_pr__pfet_01v8 1.5 0.15 4 $x 3.55]
 
-        # Gates joined on metal 1 between the rows
+        # Join the gates on metal 1 between the rows
         set tie [gate $n]
         gate $p
         rect m1 [lindex $tie 0] 2.2 [lindex $tie 1] 4.5
         lappend ties $tie
 
-        # Sources and guard rings to their rails
+        # Take the sources and guard rings to their rails
         foreach dev [list $n $p] side {bottom top} {
             set yr [lindex [tie $dev $side] 0]
             set y0 [expr {$yr - 0.05}]
@@ -147,31 +155,31 @@ proc draw_phase_buffer {} {
             rect via2 [expr {$centre - 0.14}] [expr {$y0 + 0.02}] [expr {$centre + 0.14}] [expr {$y0 + 0.3}]
         }
 
-        # Drains meet on one metal 2 bar between the rows
+        # Join the drains on a metal 2 bar between the rows
         strap $n 1 {*}$bar
         lappend drains [strap $p 1 {*}$bar]
     }
 
-    # One well under both pfets
+    # Draw one well under both pfets, because their own wells would stand 1 um apart against the 1.27 um rule
     rect nwell [lindex $columns 0] 3.55 [expr {[lindex $columns 1] + [dict get $p width]}] \
         [expr {3.55 + [dict get $p height]}]
 
-    # Input up from the bottom edge to the first gates
+    # Bring the input up from the bottom edge to the first gates
     lassign [lindex $ties 0] x0 x1
     rect m2 0.6 0 0.9 1.9
     rect m2 0.6 1.6 [expr {$x1 + 0.03}] 1.9
     rect via1 [expr {$x0 + 0.01}] 1.62 [expr {$x1 - 0.01}] 1.88
 
-    # First stage drains across to the second gates
+    # Take the first stage's drains across to the second gates
     lassign [lindex $ties 1] x0 x1
     rect m2 [lindex $drains 0 0] [lindex $bar 0] [expr {$x1 + 0.03}] [lindex $bar 1]
     rect via1 [expr {$x0 + 0.01}] [expr {[lindex $bar 0] + 0.02}] [expr {$x1 - 0.01}] [expr {[lindex $bar 1] - 0.02}]
 
-    # Output up the right side to the top edge
+    # Run the output up the right side to the top edge
     rect m2 [lindex $drains 1 0] [lindex $bar 0] 9.8 [lindex $bar 1]
     rect m2 9.5 [lindex $bar 0] 9.8 $height
 
-    # Ports
+    # Label the ports
     set ::port(phase_buffer,vss) [list m3 0 0 $width 1.0]
     set ::port(phase_buffer,vdd) [list m3 0 [expr {$height - 1.0}] $width $height]
     set ::port(phase_buffer,in) [list m2 0.6 0 0.9 1.9]
