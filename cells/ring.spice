@@ -6,7 +6,7 @@
 * The sequencer waits 400 us after the bias starts before it counts the ring.
 xrf1 nbias nbf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ about 2 MOhm, half of the filter resistance
 xrf2 nbf1 nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm with xrf1
-xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, pole near 2 kHz with 4 MOhm
+xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF, pole near 2 kHz with 4 MOhm, in 16 tiles since the kit draws a MIM at most 30 um a side
 
 * control voltage to current
 * The V-to-I runs at eight times the current of one unit, and the references at 32 and 16 units,
