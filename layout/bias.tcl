@@ -62,7 +62,7 @@ proc draw_ring_bias {} {
     rect m3 0 137.0 $width $height
 
     # Bias filter resistors, two snakes of ten segments
-    set snake {w 0.35 l 30.765 nx 10 snake 1 guard 1}
+    set snake {w 0.35 l 30.675 nx 10 snake 1 guard 1}
     bias_passive xrf1 sky130_fd_pr__res_xhigh_po_0p35 1.0 3.5 $snake
     bias_passive xrf2 sky130_fd_pr__res_xhigh_po_0p35 11.5 3.5 $snake
     foreach x {1.83 9.30 12.33 19.80} {
@@ -73,6 +73,13 @@ proc draw_ring_bias {} {
     # V-to-I degeneration, eight resistors side by side
     bias_passive xrdeg sky130_fd_pr__res_high_po_0p35 22.0 3.5 {w 0.35 l 43 nx 8 guard 1}
     rect m1 22.8 4.33 29.02 6.49
+
+    # Tie the three resistor guard rings to the vss head of xrdeg
+    foreach {x0 x1} {1.9 9.6 12.4 20.1 22.4 29.4} {
+        rect mcon $x0 3.68 $x1 3.85
+    }
+    rect m1 1.6 3.62 29.46 3.91
+    rect m1 22.8 3.62 29.02 4.33
     rect m1 22.8 49.33 29.02 51.49
 
     # Lower n-channel row
@@ -137,6 +144,9 @@ proc draw_ring_bias {} {
     bias_band $mnd bottom
     bias_band $mnp bottom
     bias_band $moff bottom
+    tie $mvi bottom
+    rect m1 73.6 3.95 75.3 4.18
+    bias_via via1 73.75 4.065
     foreach dev $mmir side {top bottom top bottom} {
         bias_band $dev $side
     }
@@ -147,7 +157,7 @@ proc draw_ring_bias {} {
         bias_band $dev $side
     }
 
-    # vss: bars onto the lower rail, trunk on the right, xmoff down the middle
+    # vss bars, trunk and rail
     rect m2 31.7 1.6 73.9 2.0
     foreach x {35.0 50.0 65.0} {
         bias_via via2 $x 1.8
@@ -162,7 +172,7 @@ proc draw_ring_bias {} {
     rect m2 28.63 0.6 28.97 5.4
     bias_via via2 28.8 1.0
 
-    # sum: bars joined on the left, diode gate of xmps down to its bar
+    # Join the sum bars on the left
     rect m2 30.3 31.2 30.56 60.15
     foreach bar {31.2 38.8} {
         rect m2 30.3 $bar 36.3 [expr {$bar + 0.4}]
@@ -192,7 +202,7 @@ proc draw_ring_bias {} {
     rect m2 2.0 137.45 2.3 138.6
     bias_via via2 2.15 138.4
 
-    # ng: drain bars of xmpn down the right edge, then along a metal 3 line to xmnd
+    # Take ng down the right edge and along metal 3 to xmnd
     rect m2 105.5 92.36 109.8 92.76
     rect m2 105.5 135.2 109.8 135.6
     rect m2 109.4 7.9 109.8 135.6
@@ -208,7 +218,7 @@ proc draw_ring_bias {} {
     bias_via via1 59.38 6.7
     rect m2 59.25 6.7 59.51 8.3
 
-    # pg: xmpd diode and xmnp drain on a metal 3 line at the right edge
+    # Join pg of xmpd and xmnp on metal 3
     rect m2 66.04 47.3 106.3 47.7
     bias_via via1 66.18 49.1
     rect m2 66.05 47.3 66.31 49.1
@@ -217,7 +227,7 @@ proc draw_ring_bias {} {
     bias_via via2 106.1 9.2
     bias_via via2 66.0 9.2
 
-    # src: degeneration heads along a metal 3 line to the source bar of xmvi
+    # Run src from the degeneration heads to xmvi
     bias_via via1 23.05 50.4
     rect m2 22.9 3.0 23.2 50.4
     rect m3 22.75 2.95 97.0 3.45
@@ -225,13 +235,13 @@ proc draw_ring_bias {} {
     bias_via via2 80.0 3.2
     bias_via via2 90.0 3.2
 
-    # vctrl: metal 3 line from the left edge to the gate of xmvi
+    # Bring vctrl from the left edge to xmvi
     rect m3 0 19.8 75.1 20.4
     bias_via via2 74.9 20.1
     rect m2 74.71 19.91 75.56 20.29
     bias_via via1 75.38 20.1
 
-    # nbias: stub on the left edge to the head of xrf1
+    # Bring nbias from the left edge to xrf1
     bias_via via1 2.0 4.8
     rect m2 1.85 4.8 2.15 6.0
     bias_via via2 2.0 6.0
@@ -241,7 +251,7 @@ proc draw_ring_bias {} {
     set ymim 29.8
     bias_passive xcf sky130_fd_pr__cap_mim_m3_1 1.0 $ymim {w 25 l 25 nx 4 ny 4 wmin 1 lmin 1}
 
-    # nbf: top plates to a metal 4 bar below the array, then to xrf2 and the gate line
+    # Join the top plates below the array and take nbf to xrf2 and the gate line
     rect m4 13.4 27.8 98.2 28.8
     foreach x {13.7 41.76 69.82 97.88} {
         rect m4 [expr {$x - 0.26}] 27.8 [expr {$x + 0.26}] [expr {$ymim + 1.2}]
@@ -255,7 +265,7 @@ proc draw_ring_bias {} {
     rect m1 20.05 28.15 31.52 28.45
     rect m1 31.24 24.9 31.52 50.6
 
-    # vss: bottom plates joined across the columns, then down a metal 3 tab to the trunk
+    # Join the bottom plates and take them down a tab to the vss trunk
     foreach x {27.86 55.92 83.98} {
         rect m3 [expr {$x - 0.1}] [expr {$ymim + 0.6}] [expr {$x + 1.3}] [expr {$ymim + 1.6}]
     }
