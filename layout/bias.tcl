@@ -205,8 +205,8 @@ proc draw_ring_bias {} {
     # Take ng down the right edge and along metal 3 to xmnd
     rect m2 105.5 92.36 109.8 92.76
     rect m2 105.5 135.2 109.8 135.6
-    rect m2 109.4 7.9 109.8 135.6
-    rect m3 31.2 7.85 $width 8.35
+    rect m2 109.4 3.9 109.8 135.6
+    rect m3 31.2 7.85 109.8 8.35
     bias_via via2 109.6 8.1
     foreach x {40.0 50.0} {
         bias_via via2 $x 8.1
@@ -223,7 +223,7 @@ proc draw_ring_bias {} {
     bias_via via1 66.18 49.1
     rect m2 66.05 47.3 66.31 49.1
     rect m2 105.9 8.95 106.3 47.7
-    rect m3 60.0 8.95 $width 9.45
+    rect m3 60.0 8.95 106.3 9.45
     bias_via via2 106.1 9.2
     bias_via via2 66.0 9.2
 
@@ -272,18 +272,24 @@ proc draw_ring_bias {} {
     rect m3 102.8 27.4 103.6 [expr {$ymim + 1.0}]
     bias_via via2 103.1 27.7
 
+    # Port stubs on the right edge, 23.9 um apart like the stage's starve lines
+    rect m3 109.4 3.9 $width 4.7
+    bias_via via2 109.6 4.3
+    rect m3 105.7 27.8 $width 28.6
+    bias_via via2 106.1 28.2
+
     # Ports
     pin vss m3 56.0 1.25
     pin vdd m3 56.0 138.25
     pin nbias m3 0.5 6.0
     pin vctrl m3 0.5 20.1
-    pin ng m3 112.5 8.1
-    pin pg m3 112.5 9.2
+    pin ng m3 112.5 4.3
+    pin pg m3 112.5 28.2
     set ::port(ring_bias,vss) [list m3 0 0 $width 2.5]
     set ::port(ring_bias,vdd) [list m3 0 137.0 $width $height]
     set ::port(ring_bias,nbias) {m3 0 5.7 2.2 6.3}
     set ::port(ring_bias,vctrl) {m3 0 19.8 75.1 20.4}
-    set ::port(ring_bias,ng) [list m3 31.2 7.85 $width 8.35]
-    set ::port(ring_bias,pg) [list m3 60.0 8.95 $width 9.45]
+    set ::port(ring_bias,ng) [list m3 109.4 3.9 $width 4.7]
+    set ::port(ring_bias,pg) [list m3 105.7 27.8 $width 28.6]
     set ::size(ring_bias) [list $width $height]
 }
