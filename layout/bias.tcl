@@ -54,7 +54,7 @@ proc draw_ring_bias {} {
     load ring_bias -force
     units microns
     box 0 0 0 0
-    set width 113.0
+    set width 114.0
     set height 139.5
 
     # Supply rails
@@ -248,12 +248,14 @@ proc draw_ring_bias {} {
     rect m3 0 5.7 2.2 6.3
 
     # Filter capacitor, 16 tiles over the output mirror
+    # The plates keep 1.66 um from the side edges, so a neighbour's metal 3 at the edge clears capm.11.
+    set xmim 1.5
     set ymim 29.8
-    bias_passive xcf sky130_fd_pr__cap_mim_m3_1 1.0 $ymim {w 25 l 25 nx 4 ny 4 wmin 1 lmin 1}
+    bias_passive xcf sky130_fd_pr__cap_mim_m3_1 $xmim $ymim {w 25 l 25 nx 4 ny 4 wmin 1 lmin 1}
 
     # Join the top plates below the array and take nbf to xrf2 and the gate line
-    rect m4 13.4 27.8 98.2 28.8
-    foreach x {13.7 41.76 69.82 97.88} {
+    rect m4 [expr {$xmim + 12.4}] 27.8 [expr {$xmim + 97.2}] 28.8
+    foreach x [lmap offset {12.7 40.76 68.82 96.88} {expr {$xmim + $offset}}] {
         rect m4 [expr {$x - 0.26}] 27.8 [expr {$x + 0.26}] [expr {$ymim + 1.2}]
     }
     bias_via via3 20.05 28.3
@@ -266,7 +268,7 @@ proc draw_ring_bias {} {
     rect m1 31.24 24.9 31.52 50.6
 
     # Join the bottom plates and take them down a tab to the vss trunk
-    foreach x {27.86 55.92 83.98} {
+    foreach x [lmap offset {26.86 54.92 82.98} {expr {$xmim + $offset}}] {
         rect m3 [expr {$x - 0.1}] [expr {$ymim + 0.6}] [expr {$x + 1.3}] [expr {$ymim + 1.6}]
     }
     rect m3 102.8 27.4 103.6 [expr {$ymim + 1.0}]
