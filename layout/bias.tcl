@@ -33,6 +33,37 @@ proc bias_band {dev side} {
     }
 }
 
+# Take the source (even) or drain (odd) strips to a metal 2 bar
+# Each strip meets metal 2 only at the end that faces its bar, which keeps the
+# opposite strips of a wide device from coupling along their whole length.
+proc bias_strap {dev parity ybar0 ybar1} {
+    set y0 [dict get $dev y0]
+    set y1 [dict get $dev y1]
+    set length [expr {min(0.5, $y1 - $y0 - 0.1)}]
+    if {$ybar1 < $y0} {
+        set v0 [expr {$y0 + 0.05}]
+        set v1 [expr {$v0 + $length}]
+        set m0 $ybar0
+        set m1 [expr {$v1 + 0.03}]
+    } else {
+        set v1 [expr {$y1 - 0.05}]
+        set v0 [expr {$v1 - $length}]
+        set m0 [expr {$v0 - 0.03}]
+        set m1 $ybar1
+    }
+    set strips [dict get $dev strips]
+    set first {}
+    for {set k $parity} {$k < [llength $strips]} {incr k 2} {
+        set xs [expr {[lindex $strips $k] - 0.015}]
+        rect m1 $xs $y0 [expr {$xs + 0.26}] $y1
+        rect via1 $xs $v0 [expr {$xs + 0.26}] $v1
+        rect m2 $xs $m0 [expr {$xs + 0.26}] $m1
+        if {$first eq {}} {set first $xs}
+        set last [expr {$xs + 0.26}]
+    }
+    rect m2 $first $ybar0 $last $ybar1
+}
+
 # Place a kit resistor or capacitor with its lower-left corner at x y
 proc bias_passive {name type x y params} {
     set params [dict merge [sky130::${type}_defaults] $params]
@@ -111,33 +142,33 @@ proc draw_ring_bias {} {
     }
 
     # Sources and drains of the lower row
-    strap $mnd 0 1.6 2.0
-    strap $mnd 1 7.9 8.3
-    strap $mnp 0 1.6 2.0
-    strap $mnp 1 9.0 9.4
-    strap $mvi 0 3.0 3.4
-    strap $mvi 1 31.2 31.6
-    strap $moff 0 23.4 23.8
-    strap $moff 1 31.2 31.6
+    bias_strap $mnd 0 1.6 2.0
+    bias_strap $mnd 1 7.9 8.3
+    bias_strap $mnp 0 1.6 2.0
+    bias_strap $mnp 1 9.0 9.4
+    bias_strap $mvi 0 3.0 3.4
+    bias_strap $mvi 1 31.2 31.6
+    bias_strap $moff 0 23.4 23.8
+    bias_strap $moff 1 31.2 31.6
     foreach dev $mmir parity {1 0 1 0} bar {31.2 35.0 38.8 42.6} {
-        strap $dev $parity $bar [expr {$bar + 0.4}]
+        bias_strap $dev $parity $bar [expr {$bar + 0.4}]
     }
     foreach dev $mmir parity {0 1 0 1} bar {35.0 38.8 42.6 46.4} {
-        strap $dev $parity $bar [expr {$bar + 0.4}]
+        bias_strap $dev $parity $bar [expr {$bar + 0.4}]
     }
 
     # Sources and drains of the upper rows
     foreach dev [list $minj $mps] {
-        strap $dev 1 46.4 46.8
-        strap $dev 0 70.9 71.3
+        bias_strap $dev 1 46.4 46.8
+        bias_strap $dev 0 70.9 71.3
     }
-    strap $mpd 1 47.3 47.7
-    strap $mpd 0 70.9 71.3
+    bias_strap $mpd 1 47.3 47.7
+    bias_strap $mpd 0 70.9 71.3
     foreach dev $mpn parity {0 1 0} bar {70.9 92.36 113.84} {
-        strap $dev $parity $bar [expr {$bar + 0.4}]
+        bias_strap $dev $parity $bar [expr {$bar + 0.4}]
     }
     foreach dev $mpn parity {1 0 1} bar {92.36 113.84 135.2} {
-        strap $dev $parity $bar [expr {$bar + 0.4}]
+        bias_strap $dev $parity $bar [expr {$bar + 0.4}]
     }
 
     # Guard ring ties on the source side
