@@ -96,22 +96,24 @@ proc draw_ring_bias {} {
     set snake {w 0.35 l 30.675 nx 10 snake 1 guard 1}
     bias_passive xrf1 sky130_fd_pr__res_xhigh_po_0p35 1.0 3.5 $snake
     bias_passive xrf2 sky130_fd_pr__res_xhigh_po_0p35 11.5 3.5 $snake
+
+    # Contact both heads of each snake and join xrf1 to xrf2
     foreach x {1.83 9.30 12.33 19.80} {
         bias_head $x 4.33
     }
     rect m1 9.33 4.37 12.65 4.8
 
-    # V-to-I degeneration, eight resistors side by side
+    # V-to-I degeneration, eight resistors side by side, vss heads below and src heads above
     bias_passive xrdeg sky130_fd_pr__res_high_po_0p35 22.0 3.5 {w 0.35 l 43 nx 8 guard 1}
     rect m1 22.8 4.33 29.02 6.49
+    rect m1 22.8 49.33 29.02 51.49
 
-    # Tie the three resistor guard rings to the vss head of xrdeg
+    # Tie the three resistor guard rings to the vss heads of xrdeg
     foreach {x0 x1} {1.9 9.6 12.4 20.1 22.4 29.4} {
         rect mcon $x0 3.68 $x1 3.85
     }
     rect m1 1.6 3.62 29.46 3.91
     rect m1 22.8 3.62 29.02 4.33
-    rect m1 22.8 49.33 29.02 51.49
 
     # Lower n-channel row
     set mnd [mos xmnd sky130_fd_pr__nfet_01v8 1.66 0.5 32 31.0 3.8]
@@ -171,16 +173,20 @@ proc draw_ring_bias {} {
         bias_strap $dev $parity $bar [expr {$bar + 0.4}]
     }
 
-    # Guard ring ties on the source side
+    # Tie the n-channel rings to vss on the source side
     bias_band $mnd bottom
     bias_band $mnp bottom
     bias_band $moff bottom
-    tie $mvi bottom
-    rect m1 73.6 3.95 75.3 4.18
-    bias_via via1 73.75 4.065
     foreach dev $mmir side {top bottom top bottom} {
         bias_band $dev $side
     }
+
+    # Tie the ring of xmvi, whose source is src, to the vss line on its left
+    tie $mvi bottom
+    rect m1 73.6 3.95 75.3 4.18
+    bias_via via1 73.75 4.065
+
+    # Tie the p-channel rings to vdd
     foreach dev [list $minj $mps $mpd] {
         bias_band $dev top
     }
@@ -223,7 +229,7 @@ proc draw_ring_bias {} {
     rect m1 1.05 59.85 30.43 60.15
     bias_via via1 30.43 60.0
 
-    # vdd: source bars to the upper rail on the left
+    # Take the vdd bars up the left side to the rail
     rect m2 2.0 70.9 5.0 71.3
     rect m2 2.0 113.84 5.0 114.24
     rect m1 2.0 70.9 2.3 137.6
@@ -296,6 +302,8 @@ proc draw_ring_bias {} {
     bias_via via1 20.0 5.4
     bias_via via1 20.05 28.3
     rect m1 20.05 28.15 31.52 28.45
+
+    # One gate line for xmoff, xmmir and xminj
     rect m1 31.24 24.9 31.52 50.6
 
     # Join the bottom plates and take them down a tab to the vss trunk
