@@ -51,6 +51,16 @@ The wiring comes from Magic's extraction of the drawn layout (capacitance only).
 
 Magic adds 55 fF between the plates of every MIM tile beside the device itself (0.88 pF for the 16 tiles). With the rest of the nbf wiring, 1.09 pF sits in parallel with the filter capacitor and lowers its pole by about 5 %. The sum node also carries the gates of `xmpn` (about 4300 µm² of gate), so its wiring is a small share of its load.
 
+## Bias point of the drawn devices
+
+The layout splits the wide devices into other finger widths than the schematic's units, which moves them to other model bins. An operating point in ngspice of the scratch schematic against the extracted netlist, with nbias from a 10 µA diode of the bias cell's size and vctrl at 0.5, 0.9 and 1.3 V, shows how little this moves the bias:
+
+| Corner | Supply current | ng | pg |
+|---|---|---|---|
+| tt, 1.8 V, 25 °C | −0.3 to −0.4 % | −1.1 mV | +0.7 mV |
+| ss, 1.71 V, 125 °C | −0.5 to −0.6 % | −2.2 mV | +1.2 mV |
+| ff, 1.89 V, −40 °C | −0.1 to −0.2 % | −0.4 mV | +0.3 mV |
+
 ## Filter capacitor in the schematic
 
 The kit draws a MIM of at most 30 µm a side, so `xcf` is written as `w=25 l=25 m=16`. In ngspice at tt, an AC run at 1 kHz gives 20.26 pF for the tiles against 20.07 pF for one 100 µm plate, 1.0 % more from the added perimeter.
