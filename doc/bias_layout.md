@@ -57,9 +57,9 @@ The layout splits the wide devices into other finger widths than the schematic's
 
 | Corner | Supply current | ng | pg |
 |---|---|---|---|
-| tt, 1.8 V, 25 °C | −0.3 to −0.4 % | −1.1 mV | +0.7 mV |
-| ss, 1.71 V, 125 °C | −0.5 to −0.6 % | −2.2 mV | +1.2 mV |
-| ff, 1.89 V, −40 °C | −0.1 to −0.2 % | −0.4 mV | +0.3 mV |
+| tt, 1.8 V, 25 °C | −0.3 to −0.4 % | −1.1 mV | +0.6 to +0.7 mV |
+| ss, 1.71 V, 125 °C | −0.5 to −0.6 % | −2.0 to −2.2 mV | +0.9 to +1.2 mV |
+| ff, 1.89 V, −40 °C | −0.1 to −0.2 % | −0.3 to −0.4 mV | +0.2 to +0.3 mV |
 
 ## Filter capacitor in the schematic
 
