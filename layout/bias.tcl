@@ -288,7 +288,7 @@ proc draw_ring_bias {} {
     # The plates keep 1.66 um from the side edges, so a neighbour's metal 3 at the edge clears capm.11.
     set xmim 1.5
     set ymim 29.8
-    bias_passive xcf sky130_fd_pr__cap_mim_m3_1 $xmim $ymim {w 25 l 25 nx 4 ny 4 wmin 1 lmin 1}
+    bias_passive xcf sky130_fd_pr__cap_mim_m3_1 $xmim $ymim {w 25 l 25 nx 4 ny 4}
 
     # Join the top plates below the array and take nbf to xrf2 and the gate line
     rect m4 [expr {$xmim + 12.4}] 27.8 [expr {$xmim + 97.2}] 28.8
