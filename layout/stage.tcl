@@ -1,5 +1,29 @@
 # Ring stage layout
 
+# Contact each strip of one parity at its end nearest a metal 2 bar
+proc stub {dev parity ybar0 ybar1} {
+    set y0 [dict get $dev y0]
+    set y1 [dict get $dev y1]
+    set strips [dict get $dev strips]
+    set first {}
+    for {set k $parity} {$k < [llength $strips]} {incr k 2} {
+        set xs [expr {[lindex $strips $k] - 0.015}]
+        set xe [expr {$xs + 0.26}]
+        if {$ybar0 > $y1} {
+            rect m1 $xs [expr {$y1 - 0.33}] $xe $y1
+            rect via1 $xs [expr {$y1 - 0.3}] $xe [expr {$y1 - 0.04}]
+            rect m2 $xs [expr {$y1 - 0.33}] $xe $ybar1
+        } else {
+            rect m1 $xs $y0 $xe [expr {$y0 + 0.33}]
+            rect via1 $xs [expr {$y0 + 0.04}] $xe [expr {$y0 + 0.3}]
+            rect m2 $xs $ybar0 $xe [expr {$y0 + 0.33}]
+        }
+        if {$first eq {}} {set first $xs}
+    }
+    rect m2 $first $ybar0 $xe $ybar1
+    return [list $first $xe]
+}
+
 # One ring stage: half a on the left, half b its mirror image on the right
 proc draw_ring_stage {} {
     load ring_stage -force
@@ -37,7 +61,7 @@ proc draw_ring_stage {} {
     # starving source: sources up to vdd, drains down to hpa
     set ytop [expr {$ysp + [dict get $ps height]}]
     set vddbar [list [expr {$ytop - 0.45}] [expr {$ytop + 0.55}]]
-    lassign [strap $ps 0 {*}$vddbar] x0 x1
+    lassign [stub $ps 0 {*}$vddbar] x0 x1
     lassign [tie $ps top] t0 t1
     rect m1 [expr {$xa + 0.35}] $t0 [expr {$x1 - 0.03}] [expr {$t1 + 0.12}]
     for {set x [expr {$x0 + 0.1}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
@@ -45,21 +69,21 @@ proc draw_ring_stage {} {
         rect via2 $x [expr {$ytop + 0.05}] [expr {$x + 0.28}] [expr {$ytop + 0.33}]
     }
     set hpabar {16.6 17.4}
-    strap $ps 1 {*}$hpabar
+    stub $ps 1 {*}$hpabar
 
     # pfet switch: sources up to hpa, drains down to the output bar
-    strap $pw 0 {*}$hpabar
-    strap $pw 1 {*}$outbar
+    stub $pw 0 {*}$hpabar
+    stub $pw 1 {*}$outbar
 
     # nfet switch: drains up to the output bar, sources down to hna
     set hnabar {5.9 6.6}
-    strap $nw 1 {*}$outbar
-    strap $nw 0 {*}$hnabar
+    stub $nw 1 {*}$outbar
+    stub $nw 0 {*}$hnabar
 
     # starving sink: drains up to hna, sources down to vss
-    strap $ns 1 {*}$hnabar
+    stub $ns 1 {*}$hnabar
     set vssbar [list [expr {$yns - 0.4}] [expr {$yns + 0.45}]]
-    lassign [strap $ns 0 {*}$vssbar] x0 x1
+    lassign [stub $ns 0 {*}$vssbar] x0 x1
     lassign [tie $ns bottom] t0 t1
     rect m1 [expr {$xa + 0.35}] [expr {$t0 - 0.12}] [expr {$x1 - 0.03}] $t1
     for {set x [expr {$x0 + 0.1}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
@@ -76,8 +100,8 @@ proc draw_ring_stage {} {
     # latch sources tied to their rings, drains to the output bar
     rect li [expr {$xlatch + 0.18}] [expr {$ysw + 1.4}] [expr {$xlatch + 0.92}] [expr {$ysw + 1.8}]
     rect li [expr {$xlatch + 0.18}] [expr {$yln + 1.15}] [expr {$xlatch + 0.92}] [expr {$yln + 1.45}]
-    strap $pl 1 {*}$outbar
-    strap $nl 1 {*}$outbar
+    stub $pl 1 {*}$outbar
+    stub $nl 1 {*}$outbar
     rect m2 [expr {$xa + 1.185}] [lindex $outbar 0] [expr {$trunk + 0.3}] [lindex $outbar 1]
 
     # latch gates joined across the output gap
@@ -143,7 +167,7 @@ proc draw_ring_stage {} {
     foreach {name shape} $ports {
         lassign $shape layer x0 y0 x1 y1
         pin $name $layer [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
-        set ::port(ring_stage,$name) $shape
+        set ::port(ring_stage,$name) [list $layer {*}[lmap v [lrange $shape 1 end] {format %.3f $v}]]
     }
     set ::size(ring_stage) [list $width $height]
 }
