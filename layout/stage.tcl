@@ -45,7 +45,7 @@ proc draw_ring_stage {} {
     set trunk [expr {$xa + 7.45}]
     set lineup 12.4
     set linedown 10.55
-    set outbar {11.3 11.9}
+    set outbar {11.45 11.77}
 
     # half a devices, starving source at the top and starving sink at the bottom
     set ps [mos xmpsa $pfet 9.175 0.5 8 $xa $ysp]
