@@ -1,7 +1,7 @@
 # Ring stage layout
 
 # Contact each strip of one parity at its end nearest a metal 2 bar
-proc stub {dev parity ybar0 ybar1} {
+proc stage_stub {dev parity ybar0 ybar1} {
     set y0 [dict get $dev y0]
     set y1 [dict get $dev y1]
     set strips [dict get $dev strips]
@@ -60,30 +60,30 @@ proc draw_ring_stage {} {
 
     # starving source: sources up to vdd, drains down to hpa
     set ytop [expr {$ysp + [dict get $ps height]}]
-    set vddbar [list [expr {$ytop - 0.45}] [expr {$ytop + 0.55}]]
-    lassign [stub $ps 0 {*}$vddbar] x0 x1
+    set vddbar [list [expr {$ytop - 1.0}] [expr {$ytop - 0.03}]]
+    lassign [stage_stub $ps 0 {*}$vddbar] x0 x1
     lassign [tie $ps top] t0 t1
     rect m1 [expr {$xa + 0.35}] $t0 [expr {$x1 - 0.03}] [expr {$t1 + 0.12}]
     for {set x [expr {$x0 + 0.1}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
         rect via1 $x [expr {$t0 + 0.03}] [expr {$x + 0.26}] [expr {$t0 + 0.29}]
-        rect via2 $x [expr {$ytop + 0.05}] [expr {$x + 0.28}] [expr {$ytop + 0.33}]
+        rect via2 $x [expr {$ytop - 0.85}] [expr {$x + 0.28}] [expr {$ytop - 0.57}]
     }
     set hpabar {16.6 17.4}
-    stub $ps 1 {*}$hpabar
+    stage_stub $ps 1 {*}$hpabar
 
     # pfet switch: sources up to hpa, drains down to the output bar
-    stub $pw 0 {*}$hpabar
-    stub $pw 1 {*}$outbar
+    stage_stub $pw 0 {*}$hpabar
+    stage_stub $pw 1 {*}$outbar
 
     # nfet switch: drains up to the output bar, sources down to hna
     set hnabar {5.9 6.6}
-    stub $nw 1 {*}$outbar
-    stub $nw 0 {*}$hnabar
+    stage_stub $nw 1 {*}$outbar
+    stage_stub $nw 0 {*}$hnabar
 
     # starving sink: drains up to hna, sources down to vss
-    stub $ns 1 {*}$hnabar
+    stage_stub $ns 1 {*}$hnabar
     set vssbar [list [expr {$yns - 0.4}] [expr {$yns + 0.45}]]
-    lassign [stub $ns 0 {*}$vssbar] x0 x1
+    lassign [stage_stub $ns 0 {*}$vssbar] x0 x1
     lassign [tie $ns bottom] t0 t1
     rect m1 [expr {$xa + 0.35}] [expr {$t0 - 0.12}] [expr {$x1 - 0.03}] $t1
     for {set x [expr {$x0 + 0.1}]} {$x < $x1 - 0.3} {set x [expr {$x + 0.6}]} {
@@ -100,8 +100,8 @@ proc draw_ring_stage {} {
     # latch sources tied to their rings, drains to the output bar
     rect li [expr {$xlatch + 0.18}] [expr {$ysw + 1.4}] [expr {$xlatch + 0.92}] [expr {$ysw + 1.8}]
     rect li [expr {$xlatch + 0.18}] [expr {$yln + 1.15}] [expr {$xlatch + 0.92}] [expr {$yln + 1.45}]
-    stub $pl 1 {*}$outbar
-    stub $nl 1 {*}$outbar
+    stage_stub $pl 1 {*}$outbar
+    stage_stub $nl 1 {*}$outbar
     rect m2 [expr {$xa + 1.185}] [lindex $outbar 0] [expr {$trunk + 0.3}] [lindex $outbar 1]
 
     # latch gates joined across the output gap
@@ -149,14 +149,14 @@ proc draw_ring_stage {} {
     rect nwell $xa $ysw [expr {$width - $xa}] [expr {$ytop + 0.005}]
 
     # rails and bias lines across the cell
-    rect m3 0 [expr {$height - 1.2}] $width $height
+    rect m3 0 [expr {$height - 1.6}] $width $height
     rect m3 0 [lindex $pline 0] $width [lindex $pline 1]
     rect m3 0 [lindex $nline 0] $width [lindex $nline 1]
     rect m3 0 0 $width 1.2
 
     # ports
     set ports [list \
-        vdd [list m3 0 [expr {$height - 1.2}] $width $height] \
+        vdd [list m3 0 [expr {$height - 1.6}] $width $height] \
         vss [list m3 0 0 $width 1.2] \
         pstarve [list m3 0 [lindex $pline 0] $width [lindex $pline 1]] \
         nstarve [list m3 0 [lindex $nline 0] $width [lindex $nline 1]] \
