@@ -24,14 +24,15 @@ proc stage_stub {dev parity ybar0 ybar1} {
     return [list $first $xe]
 }
 
-# One ring stage: half a on the left, half b its mirror image on the right
+# Draw one ring stage, half a on the left and half b its mirror image on the right
 proc draw_ring_stage {} {
     load ring_stage -force
     units microns
     set pfet sky130_fd_pr__pfet_01v8
     set nfet sky130_fd_pr__nfet_01v8
 
-    # floorplan in um
+    # Set the floorplan in um
+    # The nwell stays 0.75 um inside both sides, so abutted stages keep the 1.27 um well spacing.
     set width 17.8
     set height 29.1
     set half [expr {$width / 2.0}]
@@ -46,8 +47,12 @@ proc draw_ring_stage {} {
     set lineup 12.4
     set linedown 10.55
     set outbar {11.45 11.77}
+    set hpabar {16.6 17.4}
+    set hnabar {5.9 6.6}
+    set pline {25.9 26.7}
+    set nline {2.0 2.8}
 
-    # half a devices, starving source at the top and starving sink at the bottom
+    # Place half a, starving source at the top and starving sink at the bottom
     set ps [mos xmpsa $pfet 9.175 0.5 8 $xa $ysp]
     set pw [mos xmpwa $pfet 2.5 0.15 8 $xa $ysw]
     set nw [mos xmnwa $nfet 2.5 0.15 4 $xa $ysn]
@@ -58,7 +63,8 @@ proc draw_ring_stage {} {
         gate $dev
     }
 
-    # starving source: sources up to vdd, drains down to hpa
+    # Take the starving source to vdd and hpa
+    # The vdd bar stays 0.15 um below the port stubs, where the top cell widens them to 0.4 um.
     set ytop [expr {$ysp + [dict get $ps height]}]
     set vddbar [list [expr {$ytop - 1.0}] [expr {$ytop - 0.03}]]
     lassign [stage_stub $ps 0 {*}$vddbar] x0 x1
@@ -68,19 +74,17 @@ proc draw_ring_stage {} {
         rect via1 $x [expr {$t0 + 0.03}] [expr {$x + 0.26}] [expr {$t0 + 0.29}]
         rect via2 $x [expr {$ytop - 0.85}] [expr {$x + 0.28}] [expr {$ytop - 0.57}]
     }
-    set hpabar {16.6 17.4}
     stage_stub $ps 1 {*}$hpabar
 
-    # pfet switch: sources up to hpa, drains down to the output bar
+    # Take the pfet switch to hpa and the output bar
     stage_stub $pw 0 {*}$hpabar
     stage_stub $pw 1 {*}$outbar
 
-    # nfet switch: drains up to the output bar, sources down to hna
-    set hnabar {5.9 6.6}
+    # Take the nfet switch to the output bar and hna
     stage_stub $nw 1 {*}$outbar
     stage_stub $nw 0 {*}$hnabar
 
-    # starving sink: drains up to hna, sources down to vss
+    # Take the starving sink to hna and vss
     stage_stub $ns 1 {*}$hnabar
     set vssbar [list [expr {$yns - 0.4}] [expr {$yns + 0.45}]]
     lassign [stage_stub $ns 0 {*}$vssbar] x0 x1
@@ -91,25 +95,23 @@ proc draw_ring_stage {} {
         rect via2 $x [expr {$yns - 0.33}] [expr {$x + 0.28}] [expr {$yns - 0.05}]
     }
 
-    # guard rings of each row joined by local interconnect
+    # Join the guard rings of each row by local interconnect
     rect li [expr {$xa + 0.18}] [expr {$ysw + 4.34}] [expr {$xa + 5.33}] [expr {$ysp + 0.35}]
     rect li [expr {$xa + 5.16}] [expr {$ysw + 1.4}] [expr {$xlatch + 0.35}] [expr {$ysw + 1.8}]
     rect li [expr {$xa + 0.18}] [expr {$yns + 5.4}] [expr {$xa + 3.41}] [expr {$ysn + 0.35}]
     rect li [expr {$xa + 3.24}] [expr {$yln + 0.9}] [expr {$xlatch + 0.35}] [expr {$yln + 1.3}]
 
-    # latch sources tied to their rings, drains to the output bar
+    # Tie the latch sources to their rings and the drains to the output bar
     rect li [expr {$xlatch + 0.18}] [expr {$ysw + 1.4}] [expr {$xlatch + 0.92}] [expr {$ysw + 1.8}]
     rect li [expr {$xlatch + 0.18}] [expr {$yln + 1.15}] [expr {$xlatch + 0.92}] [expr {$yln + 1.45}]
     stage_stub $pl 1 {*}$outbar
     stage_stub $nl 1 {*}$outbar
     rect m2 [expr {$xa + 1.185}] [lindex $outbar 0] [expr {$trunk + 0.3}] [lindex $outbar 1]
 
-    # latch gates joined across the output gap
+    # Join the latch gates across the output gap
     rect m1 [expr {$xlatch + 0.24}] [expr {$yln + 1.5}] [expr {$xlatch + 0.52}] [expr {$ysw + 1.1}]
 
-    # starving gates up to their metal 3 lines
-    set pline {25.9 26.7}
-    set nline {2.0 2.8}
+    # Lift the starving gates to their metal 3 lines
     foreach {dev line} [list $ps $pline $ns $nline] {
         set x [expr {[dict get $dev x] + 0.24}]
         set y [expr {[lindex $line 0] + 0.1}]
@@ -118,7 +120,7 @@ proc draw_ring_stage {} {
         rect via2 $x [expr {$y + 0.32}] [expr {$x + 0.28}] [expr {$y + 0.6}]
     }
 
-    # input trunk down to both switch gates
+    # Run the input trunk down to both switch gates
     set yin [expr {$ysn + 1.8}]
     rect m2 0.5 [expr {$yin - 0.05}] 0.8 $height
     foreach y [list $yin [expr {$ysw + 2.1}]] {
@@ -126,10 +128,12 @@ proc draw_ring_stage {} {
         rect via1 0.52 $y 0.78 [expr {$y + 0.26}]
     }
 
-    # output trunk up to the top edge
+    # Run the output trunk up to the top edge
     rect m2 $trunk [expr {$linedown - 0.05}] [expr {$trunk + 0.3}] $height
 
-    # half b as the mirror image of half a
+    # Mirror half a into half b
+    # The copy is moved clear of half a before the flip, because flipping a copy that lies on its
+    # original erases the original's paint.
     box 0um 0um ${half}um ${height}um
     select area
     copy right ${width}um
@@ -138,23 +142,23 @@ proc draw_ring_stage {} {
     move right [expr {2.0 * $width - $bx0 - $bx1}]um
     select clear
 
-    # cross-coupling, each latch gate to the opposite output
+    # Cross-couple each latch gate to the opposite output
     set mirror [expr {$width - $trunk - 0.3}]
     rect m1 [expr {$xlatch + 0.24}] $lineup [expr {$mirror + 0.3}] [expr {$lineup + 0.32}]
     rect via1 [expr {$mirror + 0.02}] [expr {$lineup + 0.03}] [expr {$mirror + 0.28}] [expr {$lineup + 0.29}]
     rect m1 $trunk $linedown [expr {$width - $xlatch - 0.24}] [expr {$linedown + 0.32}]
     rect via1 [expr {$trunk + 0.02}] [expr {$linedown + 0.03}] [expr {$trunk + 0.28}] [expr {$linedown + 0.29}]
 
-    # one nwell over both pfet rows
+    # Cover both pfet rows with one nwell
     rect nwell $xa $ysw [expr {$width - $xa}] [expr {$ytop + 0.005}]
 
-    # rails and bias lines across the cell
+    # Draw the rails and bias lines across the cell
     rect m3 0 [expr {$height - 1.6}] $width $height
     rect m3 0 [lindex $pline 0] $width [lindex $pline 1]
     rect m3 0 [lindex $nline 0] $width [lindex $nline 1]
     rect m3 0 0 $width 1.2
 
-    # ports
+    # Label the ports
     set ports [list \
         vdd [list m3 0 [expr {$height - 1.6}] $width $height] \
         vss [list m3 0 0 $width 1.2] \
