@@ -11,6 +11,7 @@ import ringsim
 
 SECANT_STEPS = 3
 TOLERANCE_HZ = 0.5e6
+REACH_HZ = 2e6
 GUESS_GAIN = 250e6
 STEPS_PER_PERIOD = 200
 SETTLE = 6e-9
@@ -99,6 +100,12 @@ def main():
     vctrl, frequency = secant(frequency_at, mid, table[band], ringsim.TARGET_HZ, SECANT_STEPS)
     if not np.isfinite(frequency):
         print("ring: no oscillation near 750 MHz", flush=True)
+        return 1
+
+    # A secant that leaves the supply or stops short means no band reaches 750 MHz
+    if not 0 <= vctrl <= vdd or abs(frequency - ringsim.TARGET_HZ) > REACH_HZ:
+        print("ring: band %d gives %.2f MHz at %.4f V, so no band reaches 750 MHz with vctrl inside the supply"
+              % (band, frequency / 1e6, vctrl), flush=True)
         return 1
 
     # Run long at 750 MHz

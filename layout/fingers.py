@@ -38,8 +38,6 @@ def group_key(nets, model, params):
             raise ValueError("transistor %s with %d nets" % (model, len(nets)))
         drain, gate, source, body = nets
         terminals = (tuple(sorted((drain, source))), gate, body)
-    elif "res" in model:
-        terminals = (tuple(sorted(nets[:2])),) + tuple(nets[2:])
     else:
         terminals = tuple(nets)
     sizes = tuple(sorted((k, v) for k, v in params.items() if k not in SIZE_WORDS + ("m", "mult", "mf")))
@@ -51,7 +49,8 @@ def join(text):
     lines = logical_lines(text)
     groups, order, kept = {}, [], []
     for index, line in enumerate(lines):
-        if line[:1] in "Xx" and "sky130_fd_pr__" in line:
+        # The kit's resistors are behavioural and ngspice does not multiply them by m, so each stays apart
+        if line[:1] in "Xx" and "sky130_fd_pr__" in line and "__res_" not in line:
             name, nets, model, params = parse_device(line)
             if int(float(params.get("m", "1"))) != 1:
                 raise ValueError("device %s already multiplied" % name)

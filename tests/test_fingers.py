@@ -48,3 +48,11 @@ def test_short_device_line_fails():
 def test_transistor_with_three_nets_fails():
     with pytest.raises(ValueError):
         fingers.join("X0 d g s sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+def test_parallel_resistors_stay_apart():
+    text = ("X0 src vss vss sky130_fd_pr__res_high_po_0p35 l=43\n"
+            "X1 vss src vss sky130_fd_pr__res_high_po_0p35 l=43\n")
+    joined, before, after = fingers.join(text)
+    assert (before, after) == (0, 0)
+    assert len(devices(joined)) == 2
