@@ -68,7 +68,7 @@ class NoiseError(RuntimeError):
 # Netlist reading
 
 def subcircuits(text):
-    """{name: (ports, instance lines)} of every .subckt in a netlist, continuation lines joined."""
+    """{name: (ports, element lines)} of every .subckt in a netlist, continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
@@ -85,7 +85,7 @@ def subcircuits(text):
             cells[current] = ([w for w in words[2:] if "=" not in w], [])
         elif head == ".ends":
             current = None
-        elif current is not None and head.startswith("x"):
+        elif current is not None and not head.startswith("."):
             cells[current][1].append(words)
     return cells
 
@@ -97,19 +97,30 @@ def instance_ports(words):
 
 
 def ring_structure(netlist_path):
-    """Stage instances, starving nets, phase nodes and bias path nets of the ring cell."""
+    """Stage instances, starving nets, phase nodes and bias path nets of the ring cell.
+
+    The schematic's ring instantiates its stage, bank and buffer cells. An
+    extracted ring is one flat cell, read by flat_structure.
+    """
     with open(netlist_path) as handle:
         cells = subcircuits(handle.read())
-    for name in (RING_CELL, STAGE_CELL, BUFFER_CELL):
+    if RING_CELL not in cells:
+        raise NoiseError("netlist %s has no subcircuit %s" % (netlist_path, RING_CELL))
+    ring_lines = cells[RING_CELL][1]
+    if not any(instance_ports(words)[1] in cells for words in ring_lines if words[0].lower().startswith("x")):
+        return flat_structure(*cells[RING_CELL])
+    for name in (STAGE_CELL, BUFFER_CELL):
         if name not in cells:
             raise NoiseError("netlist %s has no subcircuit %s" % (netlist_path, name))
-    ring_ports, ring_lines = cells[RING_CELL]
+    ring_ports = cells[RING_CELL][0]
     stage_ports = cells[STAGE_CELL][0]
 
     # Stage instances and the nets on their starving gates
     stages, starve_nets, path_nets = [], set(), set()
     phase_of, stage_only = {}, set()
     for words in ring_lines:
+        if not words[0].lower().startswith("x"):
+            continue
         instance, cell, nets = instance_ports(words)
         if cell in STAGE_ONLY_CELLS:
             stage_only.add(instance)
@@ -135,7 +146,217 @@ def ring_structure(netlist_path):
         if match:
             phases[node] = int(match.group(1))
     return {"stages": stages, "stage_ports": stage_ports, "starve": sorted(starve_nets), "path": path,
-            "phase_index": phases, "ring_ports": ring_ports, "stage_only_instances": stage_only}
+            "phase_index": phases, "ring_ports": ring_ports, "stage_only_instances": stage_only,
+            "form": "hierarchical", "stage_cell": STAGE_CELL, "stage_lines": None, "path_devices": None}
+
+
+# Flat (extracted) ring
+
+FLAT_STAGE_CELL = "noise_stage"
+FLAT_STAGE_PORTS = ["vdd", "vss", "pstarve", "nstarve", "ina", "inb", "outa", "outb"]
+OWN_NET = re.compile(r"[a-z][a-z0-9]*")
+INSTANCE_NET = re.compile(r"(x[a-z0-9]+)_([a-z][a-z0-9]*)")
+
+
+class Element:
+    """One element of a flat cell: its ends (drain and source of a MOSFET) and gate."""
+
+    def __init__(self, words):
+        plain = [w.lower() for w in words if "=" not in w]
+        self.words = words
+        self.name = plain[0]
+        self.model = plain[-1] if self.name.startswith("x") else None
+        nets = plain[1:-1]
+        if self.model and "fet" in self.model:
+            if len(nets) != 4:
+                raise NoiseError("MOSFET %s has %d nets, not 4" % (self.name, len(nets)))
+            self.ends, self.gate = (nets[0], nets[2]), nets[1]
+        else:
+            if len(nets) < 2:
+                raise NoiseError("element %s has fewer than two nets" % self.name)
+            self.ends, self.gate = tuple(nets[:2]), None
+        self.nets = [n for n in self.ends + (self.gate,) if n is not None]
+        params = {w.split("=")[0].lower(): w.split("=", 1)[1] for w in words if "=" in w}
+        self.size = (self.model, params.get("w"), params.get("l"), params.get("m", "1"))
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def flat_structure(ring_ports, lines):
+    """The structure of ring_structure, found from the net names of a flat ring.
+
+    A net inside a schematic instance is named INSTANCE_NET. A device belongs to
+    the instance whose nets it touches: a stage (no gate on its own nets, two
+    outputs), a bank (gates on band bits, one node) or a buffer (a gate on its
+    own net, one phase output). A device on no instance net belongs to the
+    stage whose output its drain or source lies on, or else to the bias path.
+    """
+    ring_ports = [p.lower() for p in ring_ports]
+    supplies = set(SUPPLY_NETS)
+    devices, wires = [], []
+    for words in lines:
+        head = words[0].lower()
+        if head.startswith("x"):
+            devices.append(Element(words))
+        elif head.startswith("c"):
+            wires.append(Element(words))
+        else:
+            raise NoiseError("flat ring holds %s, which is neither a kit device nor a capacitor" % words[0])
+    if not devices:
+        raise NoiseError("flat ring holds no device")
+
+    # Every net carries a schematic name
+    def instance_of(net):
+        match = INSTANCE_NET.fullmatch(net)
+        return match.group(1) if match else None
+    for device in devices + wires:
+        for net in device.nets:
+            if net not in ring_ports and not OWN_NET.fullmatch(net) and not INSTANCE_NET.fullmatch(net):
+                raise NoiseError("%s lies on %s, which has no schematic name" % (device.name, net))
+
+    # Devices of each instance
+    members = {}
+    for device in devices:
+        owners = {instance_of(net) for net in device.nets} - {None}
+        if len(owners) > 1:
+            raise NoiseError("%s lies on nets of %s" % (device.name, " and ".join(sorted(owners))))
+        if owners:
+            members.setdefault(owners.pop(), []).append(device)
+
+    # Kind of each instance
+    stages, banks, buffers = {}, {}, {}
+    for instance, group in members.items():
+        gates = {d.gate for d in group if d.gate}
+        outside = {n for d in group for n in d.ends if instance_of(n) != instance} - supplies
+        own_gates = {g for g in gates if instance_of(g) == instance}
+        if own_gates and len(outside) == 1 and outside <= set(ring_ports):
+            inputs = gates - own_gates
+            if len(inputs) != 1:
+                raise NoiseError("buffer %s has inputs %s" % (instance, sorted(inputs)))
+            buffers[instance] = (inputs.pop(), outside.pop())
+        elif gates and gates <= set(ring_ports) and len(outside) == 1:
+            banks[instance] = outside.pop()
+        elif not own_gates and len(outside) == 2 and not outside & set(ring_ports) \
+                and not gates & set(ring_ports):
+            stages[instance] = sorted(outside)
+        else:
+            raise NoiseError("instance %s is neither a stage, a bank nor a buffer" % instance)
+    if not stages:
+        raise NoiseError("flat ring holds no stage")
+
+    # Latches on the stage outputs, and the bias path
+    owner_of_node = {}
+    for instance, outputs in stages.items():
+        for node in outputs:
+            if node in owner_of_node:
+                raise NoiseError("%s is an output of %s and %s" % (node, owner_of_node[node], instance))
+            owner_of_node[node] = instance
+    path_devices = []
+    for device in devices:
+        if any(instance_of(net) for net in device.nets):
+            continue
+        owners = {owner_of_node[n] for n in device.ends if n in owner_of_node}
+        if len(owners) > 1:
+            raise NoiseError("%s joins the outputs of %s" % (device.name, " and ".join(sorted(owners))))
+        if owners:
+            members[owners.pop()].append(device)
+        else:
+            path_devices.append(device)
+
+    # Phase order from the buffers
+    phases = {}
+    for instance, (node, out) in buffers.items():
+        match = re.fullmatch(r"p(\d+)", out)
+        if node not in owner_of_node or not match:
+            raise NoiseError("buffer %s joins %s to %s, not a stage output to a phase" % (instance, node, out))
+        phases[node] = int(match.group(1))
+    if sorted(phases.values()) != list(range(len(owner_of_node))):
+        raise NoiseError("phase buffers give phases %s for %d stage outputs"
+                         % (sorted(phases.values()), len(owner_of_node)))
+    for instance, node in banks.items():
+        if node not in owner_of_node:
+            raise NoiseError("bank %s sits on %s, which no stage drives" % (instance, node))
+
+    # Starving gates, pmos and nmos
+    starve = {}
+    for instance in stages:
+        for device in members[instance]:
+            if device.gate and device.gate not in owner_of_node:
+                kind = "pstarve" if "pfet" in device.model else "nstarve"
+                starve.setdefault(kind, set()).add(device.gate)
+    if sorted(starve) != sorted(STARVE_PORTS) or any(len(nets) != 1 for nets in starve.values()):
+        raise NoiseError("stages have starving gates %s, not one pmos and one nmos net"
+                         % {kind: sorted(nets) for kind, nets in starve.items()})
+    starve = {kind: nets.pop() for kind, nets in starve.items()}
+
+    # Equal stages, banks and buffers, so a missing device shows
+    for kind in (stages, banks, buffers):
+        sizes = {instance: sorted(d.size for d in members[instance]) for instance in kind}
+        first = min(kind, key=natural) if kind else None
+        for instance in kind:
+            if sizes[instance] != sizes[first]:
+                raise NoiseError("%s holds %d devices unlike those of %s (%d)"
+                                 % (instance, len(sizes[instance]), first, len(sizes[first])))
+
+    # Port binding of each stage, outputs in phase order and each input from its switches
+    bound = []
+    for instance in sorted(stages, key=lambda name: min(phases[n] for n in stages[name])):
+        outputs = sorted(stages[instance], key=lambda node: phases[node])
+        binding = {"vdd": "vdd", "vss": "vss", **starve}
+        for port, node in zip(("outa", "outb"), outputs):
+            inputs = {d.gate for d in members[instance] if d.gate and node in d.ends
+                      and any(instance_of(n) == instance for n in d.ends)}
+            if len(inputs) != 1 or not inputs <= set(owner_of_node):
+                raise NoiseError("%s drives %s from inputs %s" % (instance, node, sorted(inputs)))
+            binding[port], binding["in" + port[-1]] = node, inputs.pop()
+        bound.append((instance, binding))
+
+    # Bias path nets: as for the schematic, without supplies, controls or band bits
+    controls = {"vctrl"} | {p for p in ring_ports if re.fullmatch(r"[br]\d+", p)}
+    controls |= {out for _, out in buffers.values()}
+    path_nets = {n for d in path_devices for n in d.nets} | set(starve.values())
+    path = sorted(path_nets - supplies - controls)
+
+    # Stage of the fixture, carved out with its own nets
+    instance, binding = bound[0]
+    carved = carve_stage(instance, binding, members[instance], wires)
+    return {"stages": bound, "stage_ports": FLAT_STAGE_PORTS, "starve": sorted(starve.values()), "path": path,
+            "phase_index": phases, "ring_ports": ring_ports, "stage_only_instances": set(members),
+            "form": "flat", "stage_cell": FLAT_STAGE_CELL, "stage_lines": carved,
+            "path_devices": {d.name for d in path_devices}}
+
+
+def carve_stage(instance, binding, devices, wires):
+    """Lines of a subcircuit FLAT_STAGE_CELL holding one stage's devices and the capacitors on its nets."""
+    local = {net: port for port, net in binding.items()}
+    prefix = instance + "_"
+
+    def rename(net, ground):
+        if net in local:
+            return local[net]
+        if net in SUPPLY_NETS:
+            return "vss"
+        if net.startswith(prefix):
+            return net[len(prefix):]
+        if ground:
+            return "vss"
+        raise NoiseError("stage device on %s, outside %s and its ports" % (net, instance))
+
+    lines = [".subckt %s %s" % (FLAT_STAGE_CELL, " ".join(FLAT_STAGE_PORTS))]
+    for device in devices:
+        plain = [w for w in device.words if "=" not in w]
+        nets = [rename(n.lower(), ground=False) for n in plain[1:-1]]
+        lines.append(" ".join([plain[0]] + nets + [plain[-1]] + [w for w in device.words if "=" in w]))
+
+    # Capacitors from the stage's nets to foreign nets go to ground, which the fixture holds still
+    for wire in wires:
+        if any(n.startswith(prefix) or (n in local and local[n].startswith("out")) for n in wire.ends):
+            ends = [rename(n, ground=True) for n in wire.ends]
+            if ends[0] != ends[1]:
+                lines.append(" ".join([wire.words[0]] + ends + wire.words[3:]))
+    return lines + [".ends %s" % FLAT_STAGE_CELL]
 
 
 def bind_bench(structure, lines):
@@ -161,10 +382,12 @@ def run(env, name, lines):
     ringsim.run_ngspice(deck, os.path.join(env["dir"], name + ".log"))
 
 
-def deck_head(title, env, std_cells=False, options=None):
+def deck_head(title, env, std_cells=False, options=None, extra=None):
     lines = ["* " + title, ".include %s" % env["header"], ".include %s" % env["netlist"]]
     if std_cells:
         lines.append(".include %s" % env["std_cells"])
+    if extra:
+        lines.append(".include %s" % extra)
     return lines + [".temp %g" % env["temp"], ".param vdd=%g" % env["vdd"], options or ringsim.OPTIONS, ""]
 
 
@@ -377,10 +600,10 @@ def bias_samples(t, quiet_probes, probes, quiet_p0, vdd):
     return phases, values
 
 
-def fixture_deck(env, stage_ports, binding, phases, values, outputs):
+def fixture_deck(env, stage_ports, binding, phases, values, outputs, cell=STAGE_CELL, include=None):
     """One stage held at each bias point, its output currents read through noiseless probes."""
     vdd = env["vdd"]
-    lines = deck_head("stage noise at the cycle's bias points", env)
+    lines = deck_head("stage noise at the cycle's bias points", env, extra=include)
     nets = []
     for port in stage_ports:
         net = binding[port]
@@ -402,7 +625,7 @@ def fixture_deck(env, stage_ports, binding, phases, values, outputs):
         else:
             lines.append("vh_%s %s 0 dc %g" % (port, net, level))
     lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1meg noisy=0",
-              "xfix %s %s" % (" ".join(nets), STAGE_CELL), "", ".control", "set num_threads=1", "set filetype=ascii"]
+              "xfix %s %s" % (" ".join(nets), cell), "", ".control", "set num_threads=1", "set filetype=ascii"]
     for j in range(len(phases)):
         for port, net in zip(stage_ports, nets):
             if net not in ("fvdd", "0"):
@@ -471,7 +694,15 @@ def stage_noise(env, op, structure, period):
     phases, values = bias_samples(t, quiet[10:], probes, quiet[0], vdd)
     outputs = [p for p in STAGE_OUTPUTS if p in stage_ports]
     print("stages: %s noise at %d bias points of the cycle" % (instance, BIAS_POINTS), flush=True)
-    run(env, "fixture", fixture_deck(env, stage_ports, binding, phases, values, outputs))
+    include = None
+    if structure["stage_lines"]:
+        # The flat ring has no stage cell, so the fixture holds stage 0's devices carved out of it
+        include = os.path.join(env["dir"], FLAT_STAGE_CELL + ".spice")
+        with open(include, "w") as handle:
+            handle.write("* stage %s carved out of the flat ring\n" % instance)
+            handle.write("\n".join(structure["stage_lines"]) + "\n")
+    run(env, "fixture", fixture_deck(env, stage_ports, binding, phases, values, outputs,
+                                     structure["stage_cell"], include))
 
     # Refer each device's noise into each output through the ISF of that node
     f_hz, flicker_rate, white_rate, by_device = None, 0.0, 0.0, {}
@@ -605,6 +836,8 @@ def in_path(instance, structure):
         return True
     if parts[0] != RING_INSTANCE or len(parts) < 2:
         return False
+    if structure["path_devices"] is not None:
+        return parts[1] in structure["path_devices"]
     return parts[1] not in structure["stage_only_instances"]
 
 
@@ -751,6 +984,8 @@ def estimate(env, op, loop=None, plot_path=None):
     cpu_start, wall_start = cpu_seconds(), time.time()
     structure = ring_structure(env["netlist"])
     bind_bench(structure, ringsim.bench_lines(env["vdd"], op["band"], op["vctrl"]))
+    print("ring: %s netlist, %d stages, fixture of %s" % (structure["form"], len(structure["stages"]),
+                                                          structure["stages"][0][0]), flush=True)
     period = 1.0 / ringsim.TARGET_HZ
 
     # Sources

@@ -37,6 +37,59 @@ def test_missing_cell_fails(tmp_path):
         noise.ring_structure(str(path))
 
 
+def test_flat_ring_structure_reads_stages_gates_path_and_phases():
+    structure = noise.ring_structure(os.path.join(CASES, "noise_ring_flat.spice"))
+    stages = dict(structure["stages"])
+    assert [name for name, _ in structure["stages"]] == ["xs0", "xs1", "xs2"]
+    assert stages["xs0"] == {"vdd": "vdd", "vss": "vss", "pstarve": "pg", "nstarve": "ng",
+                             "outa": "t0", "ina": "t2", "outb": "c0", "inb": "c2"}
+
+    # The inverting stage pairs each output with its own input
+    assert (stages["xs2"]["outa"], stages["xs2"]["ina"], stages["xs2"]["outb"], stages["xs2"]["inb"]) \
+        == ("t2", "c1", "c2", "t1")
+    assert structure["starve"] == ["ng", "pg"]
+    assert structure["path"] == ["nbias", "ng", "pg", "src", "sum"]
+    assert structure["phase_index"] == {"t0": 0, "c1": 1, "t2": 2, "c0": 3, "t1": 4, "c2": 5}
+    assert structure["path_devices"] == {"x0", "x1", "x2", "x3", "x4", "x5"}
+
+
+def test_flat_stage_is_carved_with_its_latches_and_wires():
+    lines = noise.ring_structure(os.path.join(CASES, "noise_ring_flat.spice"))["stage_lines"]
+    print("\n".join(lines))
+    assert lines[0] == ".subckt noise_stage vdd vss pstarve nstarve ina inb outa outb"
+    assert lines[-1] == ".ends noise_stage"
+    devices = sorted(line for line in lines if line.startswith("X"))
+    assert len(devices) == 10
+    assert "X48 outa ina hpa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1" in devices
+    assert "X42 hnb nstarve vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=1" in devices
+    assert "X40 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=1" in devices
+    assert [line for line in lines if line.startswith("Cw")] == ["Cw0 outa vss 12f", "Cw1 hpa vss 2f",
+                                                                 "Cw2 hna vss 0.1f"]
+
+
+def test_flat_path_devices_are_told_from_stage_devices():
+    structure = noise.ring_structure(os.path.join(CASES, "noise_ring_flat.spice"))
+    assert noise.in_path("xring.x3", structure)
+    assert not noise.in_path("xring.x41", structure)
+    assert not noise.in_path("xring.x49", structure)
+    assert noise.in_path("xbias.xm1", structure)
+
+
+@pytest.mark.parametrize("name", ["noise_ring_flat_missing.spice", "noise_ring_flat_unnamed.spice"])
+def test_flat_ring_with_a_missing_device_or_unnamed_net_fails(name):
+    with pytest.raises(noise.NoiseError) as error:
+        noise.ring_structure(os.path.join(CASES, name))
+    print(error.value)
+
+
+def test_flat_ring_with_a_resistor_element_fails(tmp_path):
+    path = tmp_path / "ring.spice"
+    text = open(os.path.join(CASES, "noise_ring_flat.spice")).read()
+    path.write_text(text.replace("Cw3 pg vss 10f", "R0 pg pg_1 12"))
+    with pytest.raises(noise.NoiseError):
+        noise.ring_structure(str(path))
+
+
 def test_read_raw_and_device_spectra():
     vectors = noise.read_raw(os.path.join(CASES, "noise_plot.raw"))
     assert list(vectors["frequency"]) == [1e3, 1e6]

@@ -44,6 +44,8 @@ The sources are taken as uncorrelated, so their powers add.
 
 One transient places 30 kicks of 1 fC (about 1 % of a node's swing charge) on the ten stage nodes, one kick every two periods, at phases spread over each node's own cycle. A second run without kicks, with the same breakpoints, is the reference. The shift of every buffered phase edge after each kick, divided by the charge, gives the impulse sensitivity function in seconds per coulomb. The ten nodes are alike by construction, so every kick is one sample of the same function at the node's own phase. The node names are read from the ring netlist: the stages are the `ring_stage` instances and a node's phase is the phase buffer it drives.
 
+An extracted ring is one flat cell whose inner nets are named after their schematic instance (`xs0_hpa`, `xkt0_s0`, `xp0_mid`), so the bench reads the same structure from the nets. A stage holds every device whose drain or source lies on its own nets or on its two outputs, a device whose drain or source lies on a path net (`sum`, `src`, `nbf`, `nbf1`, `ng`, `pg`) belongs to the bias path, so the starving devices stay in the stages, and a node's phase comes from the buffer that joins it to a `p` output through its `mid` net. Stage 0's devices and the capacitors on its nets are carved into a cell of their own for the fixture, with any capacitor to a net outside the stage taken to ground. The bench fails on a net without a schematic name, an element other than a kit device or a capacitor, or stages, banks or buffers that differ from one another, which is how a missing device shows.
+
 The stage devices' noise is cyclostationary. A copy of one stage is held at 32 points of the quiet run's cycle (every port at its simulated voltage), and `.noise` gives the current noise into each output at each point. The switch and its starving device sit in series in that copy, so the starving device's noise reaches the output only while its switch conducts. White noise enters through the mean square of the ISF times the density at each point. Flicker is slow against the cycle, so each device's flicker enters through the square of the mean of the ISF weighted by that device's flicker amplitude at each point. The devices are independent, so a pull-up and a pull-down device that conduct on opposite edges never cancel. The bench prints the flicker corner and the jitter of each stage device summed over the five stages.
 
 ### Bias and V-to-I path
