@@ -29,7 +29,9 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | mux | `muxstart` | `start_count_errors` (0) | 0 | 0 | 0 | 0 |
 | div30 | `divfast` | `div_errors` (0) | 0 | 0 | 0 | 0 |
 
-The cp row was rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V; the other cells of the table come from the first pump and the blocks as they were then, and the ring and the mux sweep have not been run at the crossings.
+The cp row was rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V; the bias, pfd, lpf and div30 cells come from the first pump and the blocks as they were then, and the ring and the mux sweep have not been run at the crossings.
+
+The mux rows were rerun on the present mux, with the select device of each 2:1 NAND2 next to ground and the small select pull-up, at commit 155345a (schematic, one `signoff sim` run a crossing, four side by side). In every crossing the three invalid codes and the complementary start each gave 2 fb edges in the start window, one step for each request and no count error.
 
 | Bench | CPU time a run (min) |
 |---|---|
@@ -37,7 +39,7 @@ The cp row was rerun after the pump's mirror resize (see the pump page). Before 
 | `cpdc` | 0.2 to 0.4 |
 | `calsettle` | 0.5 |
 | `divfast` | 0.4 to 0.5 |
-| `muxstart` | 2.9 to 3.1 |
+| `muxstart` | 3.2 to 3.7 |
 | `pump` | 2.2 to 3.3 |
 
 Every figure holds its row. The first pump missed the match at `ss_rc_low` (3.293 %), where the up current at trim code 31 fell from 103.7 µA to 101.0 µA as vctrl rose to 1.2 V with 1.71 V and 125 °C. The resized mirrors give 2.54 % there, the closest of the four crossings to its limit, so a wider up cascode is the next step if that margin is needed.
