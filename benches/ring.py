@@ -1,6 +1,7 @@
 """Ring phase bench"""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -15,6 +16,7 @@ REACH_HZ = 2e6
 GUESS_GAIN = 250e6
 STEPS_PER_PERIOD = 200
 SETTLE = 6e-9
+BIAS_SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bias.spice")
 NODES = ["t%d" % k for k in range(5)] + ["c%d" % k for k in range(5)]
 PERIODS = 8
 
@@ -45,6 +47,11 @@ def capacitance(word):
     return float(text)
 
 
+def reached(vctrl, frequency, vdd, target=ringsim.TARGET_HZ):
+    """True when the secant ended within REACH_HZ of the target with vctrl inside the supply."""
+    return bool(0 <= vctrl <= vdd and np.isfinite(frequency) and abs(frequency - target) <= REACH_HZ)
+
+
 def node_wiring(netlist_path, nodes=NODES):
     """Wiring capacitance on each ring node in the ring subcircuit, coupling to any net included."""
     with open(netlist_path) as handle:
@@ -71,16 +78,35 @@ def node_wiring(netlist_path, nodes=NODES):
     return wiring
 
 
+def with_bias(netlist, run_dir):
+    """The netlist, with the bias cell's schematic added where the ring is judged alone."""
+    with open(netlist) as handle:
+        text = handle.read()
+    if re.search(r"^\s*\.subckt\s+bias\s", text, re.IGNORECASE | re.MULTILINE):
+        return netlist
+    with open(BIAS_SCHEMATIC) as handle:
+        bias = handle.read()
+    path = os.path.join(run_dir, "cells_with_bias.spice")
+    with open(path, "w") as handle:
+        handle.write(text + "\n" + bias + "\n")
+    print("ring: bias cell from %s as the bench's nbias source" % os.path.relpath(BIAS_SCHEMATIC), flush=True)
+    return path
+
+
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    run_dir = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
 
     # Wiring on the ten nodes
     wiring = node_wiring(netlist)
     print("ring: node wiring (fF) %s" % " ".join("%s %.2f" % (n, c * 1e15) for n, c in wiring.items()), flush=True)
+    if "--wiring" in sys.argv[1:]:
+        print("node_wire_spread_ff = %.3f" % (1e15 * (max(wiring.values()) - min(wiring.values()))))
+        return 0
+    header = os.environ["SIGNOFF_HEADER"]
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    netlist = with_bias(netlist, run_dir)
 
     # Pick the band
     band, table = ringsim.pick_band(header, netlist, run_dir, temp, vdd)
@@ -103,7 +129,7 @@ def main():
         return 1
 
     # A secant that leaves the supply or stops short means no band reaches 750 MHz
-    if not 0 <= vctrl <= vdd or abs(frequency - ringsim.TARGET_HZ) > REACH_HZ:
+    if not reached(vctrl, frequency, vdd):
         print("ring: band %d gives %.2f MHz at %.4f V, so no band reaches 750 MHz with vctrl inside the supply"
               % (band, frequency / 1e6, vctrl), flush=True)
         return 1
@@ -140,7 +166,6 @@ def main():
     print("ring_power_mw = %.3f" % (1e3 * power))
     print("vctrl_v = %.4f" % vctrl)
     print("band = %d" % band)
-    print("node_wire_spread_ff = %.3f" % (1e15 * (max(wiring.values()) - min(wiring.values()))))
     return 0
 
 

@@ -258,3 +258,24 @@ def test_node_wiring_without_ring_fails(tmp_path):
     path.write_text(".subckt bias a b\nC1 a b 5f\n.ends bias\n")
     with pytest.raises(ValueError):
         ring.node_wiring(str(path))
+
+
+def test_reach_needs_the_target_inside_the_supply():
+    assert ring.reached(0.82, 750.4e6, 1.8)
+    assert not ring.reached(0.82, 747.0e6, 1.8)
+    assert not ring.reached(50326.7, 750.0e6, 1.8)
+    assert not ring.reached(-0.1, 750.0e6, 1.8)
+    assert not ring.reached(0.82, float("nan"), 1.8)
+
+
+def test_bias_added_only_where_missing(tmp_path):
+    alone = tmp_path / "ring_only.spice"
+    alone.write_text(".subckt ring vdd vss\n.ends ring\n")
+    path = ring.with_bias(str(alone), str(tmp_path))
+    assert path != str(alone)
+    text = open(path).read()
+    assert ".subckt ring" in text and ".subckt bias" in text
+
+    both = tmp_path / "both.spice"
+    both.write_text(".subckt bias a b\n.ends bias\n.subckt ring vdd vss\n.ends ring\n")
+    assert ring.with_bias(str(both), str(tmp_path)) == str(both)
