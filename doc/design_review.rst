@@ -7,6 +7,8 @@ A second reading of the plan later added three cases (R1 to R3 below). Nothing w
 
 The first transistor loop was then read block by block with its netlists, benches and waveforms and a few short simulations, which gave DR16 to DR30, and the changes to the plan were read once more, which gave DR31 to DR35. The statuses below come from the last whole sign-off run unless they name another run.
 
+The ring has since been drawn. Extracted, it runs at about half its schematic's speed and no band reaches 750 MHz inside the control window at any corner (DR17), so the benches that need the ring at 750 MHz stop and their rows are open. A status that cites the whole run of a0ae80b therefore describes the schematic ring with its estimated wire loads, the last design on which the loop was measured.
+
 Findings
 --------
 
@@ -43,7 +45,7 @@ Findings
      - Serious
      - Pair sigma at most 2.6 ps (stage 2.0 ps, buffer 1.3 ps) and a nominal error of at most 1.5 ps.
      - Ring bench with 20 mismatch samples; a 200-sample run in ``make sweep``.
-     - Row ``phase_spacing`` met over 20 samples at tt (worst 6.92 ps in the whole run of a0ae80b). The nominal error is within the 1.5 ps budget at tt and ff but reaches 1.84 ps at ss (2.07 ps at ss and −40 °C). The 200-sample run of ``make sweep`` is not built.
+     - On the schematic ring, row ``phase_spacing`` was met over 20 samples at tt (worst 6.92 ps in the whole run of a0ae80b), with a nominal error within the 1.5 ps budget at tt and ff and 1.84 ps at ss. On the extracted ring the row is open: 17 of 20 samples reach no 750 MHz point, the three that do give up to 11.39 ps, and the nominal error at ff is 5.86 ps, over the budget (ring bench, extracted, this stop's run). The 200-sample run of ``make sweep`` is not built.
    * - DR5
      - The longest kit delay cell is 0.35 to 0.43 ns at ff while up or dn stays high for the SSC phase error plus the reset pulse, so 8 to 24 % of cycles read as failed and loss of lock was raised on a locked loop.
      - Serious
@@ -121,7 +123,7 @@ Findings
      - Serious
      - One law for offset and V-to-I, a coarse range ahead of the bank, ring wire loads from a floorplan sketch, and the hold budget of DR32.
      - Every oscillator row at every corner and both temperature ends, with ``hold_margin_v`` of at least 30 mV (row ``band_hold_margin``).
-     - Partly fixed. The ring nodes carry 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) are met at every corner and both ends (vco bench, schematic, whole run of a0ae80b). Least gain 136.4 MHz/V at ss, largest 547.4 MHz/V at ff and the band step of 7.22 % at ss stay pending, each with three attempts in the failure notes. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
+     - Not fixed for the drawn ring. Extracted, every ring node carries 59 fF of wiring against the sketch's 12 fF (equal within 0.36 fF over the ten nodes), the ring runs at about half its schematic's speed, and no band reaches 750 MHz inside the window at any corner: band cover −248.5 MHz at ss and 125 °C, −151.3 MHz at tt and 125 °C, −33.4 MHz at ff and −40 °C (vco bench, extracted, this stop's run). Scaling the starving devices and the bank on the extracted netlist showed that no single bank covers ff and ss together and that 750 MHz at tt costs about 13 mW (``doc/failures/ring_extracted_speed.md``), so the coarse range of the fix is now needed. Before the ring was drawn: the ring nodes carried 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) are met at every corner and both ends (vco bench, schematic, whole run of a0ae80b). Least gain 136.4 MHz/V at ss, largest 547.4 MHz/V at ff and the band step of 7.22 % at ss stay pending, each with three attempts in the failure notes. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
    * - DR18
      - At fixed vctrl the ring moves by −261 to −381 MHz/V with vdd, so 1 mV of supply ripple at 25 MHz gives a −42 dBc spur.
      - Serious

@@ -17,36 +17,46 @@ isospan is a spread-spectrum clock generator for a SATA 1.5 Gb/s transceiver on 
 ```
 
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, pump, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads, except the ring, which is drawn. `layout/ring.tcl` draws the ring and its phase buffers in Magic from the kit's device generators, and every bench that lists the ring simulates its extracted netlist. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, ring layout, pump, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+
+![Ring layout](doc/plots/layout_ring.png)
+
+The drawn ring above is 235.2 × 140.0 µm, 32,928 µm² by the sign-off report of `make ring` (`make ring-plot` redraws it). It passes Magic's and the kit's KLayout DRC with no error and matches its schematic in LVS. See `doc/layout.md`.
 
 ## Results
 
-The figures below come from the last whole `signoff run` of `signoff/isospan.toml`, made by `.ci/run` on a clean clone of commit a0ae80b (the present design; later commits change only documents and the pending list), on the schematic netlists (no layout is drawn yet). The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs, and "run" says which bench made it and whether it comes from the model or the schematic. Rows marked open stand in `signoff/pending` with their reason.
+The drawn ring does not reach 750 MHz. Extracted, every ring node carries 59 fF of wiring where the schematic estimated 12 fF, so the ring runs at about half its schematic's speed: band 0 gives at most 634 MHz at the top of the control window at tt, and no band reaches 750 MHz inside the window at any corner (`doc/failures/ring_extracted_speed.md`). Every bench that needs the ring at 750 MHz therefore stops, and its rows stand in `signoff/pending`. The ring must be sized again for its drawn loads, with a coarse range ahead of the bank, before the loop's figures can be measured on it.
 
-| Row of the specification | Limit | Worst | Where | Run | Status |
-|---|---|---|---|---|---|
-| One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | 27.4 MHz | ss, 125 °C | vco bench, schematic | met |
-| Adjacent bands overlap (least overlap) | ≥ 0 MHz | 96.9 MHz | ss, 125 °C | vco bench, schematic | met |
-| Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | 0.152 V | ff, 125 °C | vco bench, schematic | met |
-| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | 6.92 ps | tt, sample 11 | ring bench, schematic | met |
-| Adjacent-phase spacing error, nominal | ≤ 12 ps | 1.84 ps | ss | ring bench, schematic | met (2.07 ps at ss and −40 °C in the own row at both ends) |
-| Reference spur, SSC off | ≤ −35 dBc (stretch −40) | −86.9 dBc | ss | pump bench, schematic | met |
-| Bandwidth after trim | 0.7 to 1.4 MHz | 0.951 to 1.001 MHz | ff, tt | model bench, model | met |
-| Peaking after trim | ≤ 1.5 dB | 0.77 dB | ff | model bench, model | met |
-| Spread depth | 4600 to 5000 ppm | 4899 to 4904 ppm | ff, tt | model bench, model | met |
-| Spread period | 32.67 to 33.33 µs | 32.971 to 33.004 µs | ff, ss | model bench, model | met |
-| SSC deterministic jitter, nominal phases | ≤ 35 ps (stretch 25) | 28.6 ps | ff | model bench, model | met, stretch missed |
-| SSC deterministic jitter, worst of 20 mismatch samples | ≤ 35 ps | 29.1 ps | tt, sample 3 | model bench, model | met |
-| Integrated jitter 10 kHz to 12.5 MHz, SSC off | ≤ 15 ps | 13.1 ps | tt | model bench, model estimate | met |
-| Lock from preset codes with a 5 ns phase error, at tt | ≤ 10 µs | 0.44 µs | tt | loop bench, settling run | met |
-| Lock at every corner | ≤ 10 µs | 0.44 µs | tt, ss, ff | loop bench, settling run | met |
-| Power of the locked loop, 30 fF on each phase | ≤ 30 mW | 13.24 mW | tt | loop bench, transistor run | met |
-| Model against transistors on the phase step | ≤ 20 % | 5.11 % | ss | loop bench, model against both runs | met |
-| Logic bench failures | 0 | 0 | | logic bench, RTL in Icarus | met |
-| Unknown outputs after reset | 0 | 0 | | logic bench, RTL in Icarus | met |
-| Flow slack and violations | see the specification | not run | | flow | open, not built yet |
+The column "extracted ring" comes from the whole `signoff run` of `signoff/isospan.toml` of this stop, with the ring extracted from its layout (capacitance only) and every other block on its schematic. The column "schematic ring" is the last whole run before the ring was drawn, the `.ci/run` of commit a0ae80b, with the ring's estimated wire loads. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs. "Not measured" means the bench stopped before the figure, and a value printed before it stopped is given where there is one.
 
-The loop bench gave:
+| Row of the specification | Limit | Extracted ring | Schematic ring (a0ae80b) | Status |
+|---|---|---|---|---|
+| One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | −248.5 MHz at ss, 125 °C (vco bench) | 27.4 MHz | open |
+| Adjacent bands overlap (least overlap) | ≥ 0 MHz | not measured (77.3 MHz printed at ss, 125 °C) | 96.9 MHz | open |
+| Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | not measured (−1.721 V printed at ss, 125 °C) | 0.152 V | open |
+| Adjacent-phase spacing error, 20 mismatch samples | ≤ 12 ps | not measured in 17 samples; 11.39 ps in the 3 that reach 750 MHz (ring bench) | 6.92 ps | open |
+| Adjacent-phase spacing error, nominal | ≤ 12 ps | 5.86 ps at ff; not measured at tt and ss (ring bench) | 1.84 ps | open |
+| Reference spur, SSC off | ≤ −35 dBc (stretch −40) | not measured (pump bench) | −86.9 dBc | open |
+| Bandwidth after trim | 0.7 to 1.4 MHz | not measured (model bench) | 0.951 to 1.001 MHz | open |
+| Peaking after trim | ≤ 1.5 dB | not measured (model bench) | 0.77 dB | open |
+| Spread depth | 4600 to 5000 ppm | not measured (model bench) | 4899 to 4904 ppm | open |
+| Spread period | 32.67 to 33.33 µs | not measured (model bench) | 32.971 to 33.004 µs | open |
+| SSC deterministic jitter, nominal phases | ≤ 35 ps (stretch 25) | not measured (model bench) | 28.6 ps | open |
+| SSC deterministic jitter, worst of 20 mismatch samples | ≤ 35 ps | not measured (model bench; the ring runs at 456 to 549 MHz at the committed operating point) | 29.1 ps | open |
+| Integrated jitter 10 kHz to 12.5 MHz, SSC off | ≤ 15 ps | not measured (model bench) | 13.1 ps | open |
+| Lock from preset codes with a 5 ns phase error, at tt | ≤ 10 µs | not measured (loop bench) | 0.44 µs | open |
+| Lock at every corner | ≤ 10 µs | not measured (loop bench) | 0.44 µs | open |
+| Power of the locked loop, 30 fF on each phase | ≤ 30 mW | not measured (loop bench) | 13.24 mW | open |
+| Model against transistors on the phase step | ≤ 20 % | not measured (loop bench) | 5.11 % | open |
+| Logic bench failures | 0 | 0 (RTL in Icarus) | 0 | met |
+| Unknown outputs after reset | 0 | 0 (RTL in Icarus) | 0 | met |
+| Flow slack and violations | see the specification | not built | not built | open |
+
+The ring configuration (`signoff/ring.toml`) judges the drawn ring alone: DRC and LVS pass, the ten nodes carry equal wire within 0.36 fF (own row, 1 fF), the planted layout fault (a swapped phase tap) is caught by LVS, and its locked row, the phase spacing over 20 mismatch samples, is open for the same reason as above.
+
+The blocks without the ring keep their figures: every row of the bias, pump DC match, pump spur with mismatch, filter calibration, mux start, mux sweep and divider is met at every corner and both temperature ends in the extracted run, with the same values as on the schematic (for example a pump match within 2.20 %, a spur of −94.8 dBc in the worst of 20 mismatch samples and a mux step error of 1.51 to 2.14 ps). The PFD reset rows are open only because the pump bench, which measures them, needs the ring's gain at 750 MHz first. Of the three planted faults of the loop, the pump trim bit and the lock detector are still caught (by the pump match and the logic bench), and the filter fault waits for the peaking row.
+
+Measured on the schematic ring (run of a0ae80b), the loop bench gave the figures below. They are kept as the last evidence of the loop and do not hold for the drawn ring.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -56,15 +66,11 @@ The loop bench gave:
 | `power_mw` | 13.24 | 11.47 | 15.04 | transistor run |
 | `model_error_pct` | 4.86 | 5.11 | 4.73 | model against both runs |
 
-The settling run now stops once the co-simulated lock watch has seen lock hold for 80 reference cycles, and the lock rule then reads the run as before. At ff it no longer stalls, since the ring's p0 stays in the digital domain of the deck (see `doc/failures/loop_settle_timestep.md`). The bench runs its settling path, its transistor path and its model fit side by side as three ngspice processes, each on one thread, and the model fit takes the chosen band's curve from the bench's own search.
-
-`make loop CORNER=tt` ran the whole transistor loop for 5 µs from preset codes (band 2, trim code 7) on the ring of commit d4cc30a, the ring before this round's doubled reference branches, whose DC gate voltages and so stage currents are the same by design while the search at tt now keeps band 3. It locked by the rule 0.44 µs after the first reference edge and ended at 748.181 MHz, 25 ppm from the 748.200 MHz that the logic's own k (0.7200 over the last 2 µs) gives. The main run took 104.6 CPU minutes (20.9 CPU minutes a simulated µs), and the whole target 115 CPU minutes. The model, fitted in the same run and started from the same state, differed from it by 7.16 % of the step at most over the 5 µs.
-
-The project's own rows add block figures. Every row of the bias, pump, PFD, mux start, mux sweep, divider and ring blocks is met at every corner and both temperature ends, among them a PFD reset pulse of 216.3 to 348.5 ps for both the narrower and the wider pulse, pump up and down currents within 2.20 % (2.04 % in the worst of 20 mismatch samples), a reference spur of −94.8 dBc in the worst of 20 mismatch samples, a mux step error of 1.51 to 2.14 ps against 4 ps, the oscillator's drift within 1.72 %, a hold margin of 0.152 V against the 30 mV the hold budget asks, and a ring power of 11.97 mW at tt against 12 mW, which leaves almost no margin since the references were doubled for the jitter. These own rows are missed and open, each with its attempts in `doc/failures/`: least band gain 136.4 MHz/V at ss and 125 °C (limit 200), largest 547.4 MHz/V at ff and −40 °C (450), band step 7.22 % at ss and −40 °C (5), supply pushing +142.8 MHz/V at ss and −185.9 MHz/V at tt, both at −40 °C (±50), and the bandwidth with the trim kept at the other temperature end, 0.654 MHz at ff (0.7 to 1.4). The three planted faults (a pump trim bit at half weight, the filter's C1 a third of its size, a lock detector that loses lock after three failed cycles) were each caught, by the pump match (23.9 %), the peaking (2.05 dB at ff) and the logic bench.
+`make loop CORNER=tt` ran the whole transistor loop for 5 µs from preset codes on the schematic ring of commit d4cc30a. It locked by the rule 0.44 µs after the first reference edge and ended 25 ppm from the frequency that the logic's own k gives, in 104.6 CPU minutes for the main run.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The tuning curves above are the vco bench's plot at tt for the present ring (schematic, `make tuning`), with 125 °C solid and the chosen band at −40 °C dashed. The grey band is 720 to 780 MHz.
+The tuning curves above are the vco bench's plot at tt for the schematic ring (`make tuning` before the ring was drawn), with 125 °C solid and the chosen band at −40 °C dashed. The grey band is 720 to 780 MHz.
 
 ![Transistor loop at tt over 5 µs](doc/plots/lock_tt.png)
 
@@ -72,11 +78,11 @@ The lock transient above is the `make loop CORNER=tt` run described above (schem
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The phase noise above is the noise bench's estimate at tt for the present ring (`make noise`, 13.1 ps), from simulated sensitivities and device noise; the model bench's own estimate in the whole run gave 13.07 ps. ngspice's devices are silent in transient, so this is an estimate and never the jitter of a noiseless run. In the model bench's estimate the bias and V-to-I path sets 12.5 ps, mostly through the flicker of the nmos reference `xmnd` (8.1 ps), the summing diode `xmps` and `xmnp` (4.9 ps each), while the ring stages give 3.6 ps.
+The phase noise above is the noise bench's estimate at tt for the schematic ring (`make noise`, 13.1 ps), from simulated sensitivities and device noise. In the model bench's estimate the bias and V-to-I path sets 12.5 ps, mostly through the flicker of the nmos reference `xmnd` (8.1 ps), while the ring stages give 3.6 ps.
 
 ## Getting started
 
-You need the machine's tools on the PATH: `signoff`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Verilator and Yosys (for the logic's lint test), Python 3.11 with the packages of `requirements.txt`, and the SKY130 kit under `$PDK_ROOT`. Set up the Python packages once:
+You need the machine's tools on the PATH: `signoff`, ngspice 45 with XSPICE and d_cosim, Magic and Netgen (for the ring's layout), Icarus Verilog 13, Verilator and Yosys (for the logic's lint test), Python 3.11 with the packages of `requirements.txt`, and the SKY130 kit under `$PDK_ROOT`. Set up the Python packages once:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -87,6 +93,8 @@ The make targets are:
 | Target | What it does |
 |---|---|
 | `make check` | unit tests, `signoff run` on every configuration in `signoff/`, and the list of open items; this is the test command that CI runs |
+| `make ring` | draws the ring in Magic into `build/ring/ring.gds`, extracts it (capacitance only), joins its fingers for simulation and runs its DRC, LVS and extraction checks; `make check` runs it first |
+| `make ring-plot` | `doc/plots/layout_ring.png` from the GDS, with the area of the last sign-off run of the ring |
 | `make loop CORNER=tt` | the whole transistor loop from preset codes with a 5 ns phase error, about 5 µs and two CPU hours, with its lock time, the model comparison and `doc/plots/lock_CORNER.png` |
 | `make model CORNER=ss` | fits the model at the corner, writes `model/corners/CORNER.json` and compares the model with the loop bench's transistor cycles where they exist |
 | `make logic` | the cocotb bench of the whole logic with the model closing the loops, and the Icarus reset test |
@@ -123,11 +131,12 @@ The last whole `.ci/run` (clean clone of commit a0ae80b, empty HOME, 8 cores) en
 | Folder | Contents |
 |---|---|
 | `cells/` | one analog block a file, and `isospan.spice`, which joins them for the loop decks |
+| `layout/` | the ring's Magic script, the finger join of its extracted netlist and the layout plot |
 | `benches/` | ngspice decks and bench scripts, and `measure.py`, the measurement code they share |
 | `rtl/` | the logic, one module a file |
 | `model/` | the edge-by-edge model, the shared trim rule, the linear loop and the noise combination, and `corners/`, the fitted parameters that `make model` writes |
 | `tests/` | pytest and cocotb tests of the measurement code, the benches, the model and the logic; `tests/cases/` holds the inputs they use and `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`isospan.toml` for the whole design, `ring.toml` for the drawn ring alone), the locked limits and the pending list |
 | `doc/` | block pages, the review table, failure notes, sweep records and plots |
 
-The OpenROAD flow of the logic, the ring layout, the datasheet, most of the long runs of `make sweep` and the layout fault are not built yet. Each stands in `signoff/pending`.
+The OpenROAD flow of the logic, the datasheet and most of the long runs of `make sweep` are not built yet, and the ring must be sized again for its drawn loads. Each stands in `signoff/pending`.

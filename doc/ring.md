@@ -43,17 +43,17 @@ At a fixed starving current the ring runs about 1.5 times faster at ff than at s
 
 ## Floorplan and wire loads
 
-The ring is to be drawn as a folded row: stages xs0, xs2, xs4 in the upper row and xs1, xs3 in the lower, so every stage drives the next across one row and one half pitch, and the closing wire from xs4 to xs0 is no longer than the others. Each node's band bank sits under the wire at the receiving stage and its phase buffer at the wire's end. Every ring node then runs about 50 µm of metal 2 with its branches, estimated at 12 fF, the same for all ten nodes. The nets between each starving device and its switch stay inside the stage and carry 2 fF. The starving gates ng and pg run as spines along both rows (10 fF each), and sum, nbf and src stay beside the path devices.
+The ring is drawn (see the ring layout page), and the estimated wire loads below have been taken out of the cells, since every bench now simulates the extracted ring. They were planned for a folded row: stages xs0, xs2, xs4 in the upper row and xs1, xs3 in the lower, with each node's band bank under the wire at the receiving stage and about 50 µm of metal 2 a node.
 
-| Net | Wire load | Where |
+| Net | Estimate | Extracted |
 |---|---|---|
-| t0 to t4, c0 to c4 | 12 fF each | `cwa`, `cwb` in `ring_stage` |
-| hpa, hpb, hna, hnb | 2 fF each | `ring_stage` |
-| ng, pg | 10 fF each | `ring` |
-| sum | 10 fF | `ring` |
-| nbf, src | 3 fF, 2 fF | `ring` |
+| t0 to t4, c0 to c4 | 12 fF each | 58.7 to 59.1 fF |
+| hpa, hpb, hna, hnb | 2 fF each | about 17 fF (hp) and 6 fF (hn) in the stage alone |
+| ng, pg | 10 fF each | 759 fF, 61 fF |
+| sum | 10 fF | 974 fF |
+| nbf, src | 3 fF, 2 fF | 1138 fF (1091 fF across the filter capacitor), 79 fF |
 
-The wire load slows the fast bands more than the slow ones, so every stage's starving source and sink is 1.1 times as wide as eight of its reference units, which brings band 7 back to where it ran without the wire.
+The first layout is one stage row under ten full-width node tracks, with the banks and buffers above, which makes the wire of the ten nodes equal but long. Its stage strips and trunks alone give about 21 fF a node, the bank and buffer about 10 fF, and the tracks and stubs the rest. With that load the ring runs at about half its schematic's speed, and no band reaches 750 MHz inside the control window (see the failure note on the drawn ring's speed). The stage's starving source and sink are 1.1 times as wide as eight of their reference units, a margin that was sized for the 12 fF estimate.
 
 ## Simulation
 
@@ -62,6 +62,8 @@ The wire load slows the fast bands more than the slow ones, so every stage's sta
 The vco bench fails, naming the sweep, band and control voltage, when any point of any sweep it makes has no finite frequency, so every figure it prints comes from bands that oscillate over the whole window. It also prints `pushing_mhz_per_v`, the slope of the chosen band's frequency with vdd at its 750 MHz control voltage. At tt the slope is taken over each half of the supply range (1.71 to 1.8 V and 1.8 to 1.89 V) and the larger is kept with its sign. At ss and ff, which run at a supply end, it is taken over the whole range.
 
 ## Results
+
+The tables below are from the schematic ring with its estimated wire loads, before the ring was drawn. On the extracted ring the vco bench prints band cover margins of −248.5 MHz at ss and 125 °C, −136.4 and −151.3 MHz at tt, and −33.4 and −25.9 MHz at ff, band steps of 3.1 to 4.7 % and a least gain of 100.1 MHz/V at ss, and stops where no band reaches 750 MHz (this stop's whole run, vco bench, extracted).
 
 Schematic runs of the vco bench (`signoff sim signoff/isospan.toml vco --corner C`, which runs both temperature ends) with the bias cell, at each corner's supply:
 
