@@ -71,8 +71,8 @@ proc strap {dev parity ybar0 ybar1} {
     return [list $first $last]
 }
 
-# Tie the guard ring to metal 1 along its lower or upper side
-proc tie {dev side} {
+# Tie the guard ring to metal 1 along its lower or upper side, from an inset on the left
+proc tie {dev side {contacts 0.35} {metal 0.18}} {
     set x [dict get $dev x]
     set y [dict get $dev y]
     set right [expr {$x + [dict get $dev width] - 0.18}]
@@ -81,8 +81,8 @@ proc tie {dev side} {
     } else {
         set yr [expr {$y + [dict get $dev height] - 0.35}]
     }
-    rect mcon [expr {$x + 0.35}] $yr [expr {$right - 0.17}] [expr {$yr + 0.17}]
-    rect m1 [expr {$x + 0.18}] [expr {$yr - 0.03}] $right [expr {$yr + 0.2}]
+    rect mcon [expr {$x + $contacts}] $yr [expr {$right - 0.17}] [expr {$yr + 0.17}]
+    rect m1 [expr {$x + $metal}] [expr {$yr - 0.03}] $right [expr {$yr + 0.2}]
     return [list [expr {$yr - 0.03}] [expr {$yr + 0.2}]]
 }
 
@@ -474,16 +474,7 @@ proc bias_via {layer x y} {
 # Tie the guard ring along one side to the source strips
 # The metal starts right of the gate tie, so a gate line may pass the ring on the left.
 proc bias_band {dev side} {
-    set x [dict get $dev x]
-    set y [dict get $dev y]
-    set right [expr {$x + [dict get $dev width] - 0.18}]
-    if {$side eq "bottom"} {
-        set yr [expr {$y + 0.18}]
-    } else {
-        set yr [expr {$y + [dict get $dev height] - 0.35}]
-    }
-    rect mcon [expr {$x + 0.9}] $yr [expr {$right - 0.17}] [expr {$yr + 0.17}]
-    rect m1 [expr {$x + 0.85}] [expr {$yr - 0.03}] $right [expr {$yr + 0.2}]
+    set yr [expr {[lindex [tie $dev $side 0.9 0.85] 0] + 0.03}]
     set strips [dict get $dev strips]
     for {set k 0} {$k < [llength $strips]} {incr k 2} {
         set xs [expr {[lindex $strips $k] - 0.015}]
