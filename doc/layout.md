@@ -19,7 +19,7 @@ Every stub that joins a node to its track crosses the whole track bundle, whatev
 | phase_buffer | 11.1 × 7.54 | two inverters side by side under one n-well |
 | ring_bias | 114 × 139.5 | the resistors in a column on the left, the nfets on the vss rail, the pfets above them, and the 20 pF filter capacitor in 16 tiles of 25 µm over the pfets |
 
-The wide devices are drawn as fingers: the starving source as 8 × 9.175 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 3.65 µm, xmpn as three rows of 80 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block.
+The wide devices are drawn as fingers: the starving source as 8 × 9.175 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 3.65 µm, xmpn as three rows of 80 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, and the ring has no supply decoupling capacitor yet; both are left for the next layout round.
 
 ## Simulated netlist
 
