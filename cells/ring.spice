@@ -9,7 +9,7 @@ xrf2 nbf1 nbf vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm wi
 xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF, pole near 2 kHz with 4 MOhm, in 16 tiles since the kit draws a MIM at most 30 um a side
 
 * control voltage to current
-* The V-to-I runs at eight times the current of one unit, and the references at 32 and 16 units,
+* The V-to-I runs at eight times the current of one unit, and the references at 24 and 12 units,
 * because the references' flicker reaches every stage at once and falls with their gate area.
 * Every array gives mult equal to m, so the kit draws its mismatch as for that many units.
 xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=8 mult=8 $ wide and low threshold, so it still conducts at 0.5 V, eight units
@@ -29,10 +29,10 @@ xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.955 l=1 ad=0.277 as=0.277 
 
 * summing diode and mirrors
 xmps sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=8 mult=8 $ low threshold leaves the V-to-I drain headroom at 1.71 V
-xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 m=32 mult=32 $ 13.4:1 into the nmos reference
-xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=32 mult=32 $ 32 units, each about an eighth of a sink, so it carries about 3.6 times each sink's current
-xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=16 mult=16 $ half of xmnd into the pmos diode
-xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=16 mult=16 $ sixteen units, each about an eighth of a source
+xmpn ng sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=1 ad=38.86 as=38.86 pd=268.6 ps=268.6 m=24 mult=24 $ 10:1 into the nmos reference, 24 units since the reference current is most of the ring's power
+xmnd ng ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=24 mult=24 $ 24 units, each a fifteenth of a sink, so it carries about 1.6 times each sink's current
+xmnp pg ng vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.5 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 m=12 mult=12 $ half of xmnd into the pmos diode
+xmpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8.33 l=0.5 ad=2.416 as=2.416 pd=17.24 ps=17.24 m=12 mult=12 $ twelve units, each a fifteenth of a source
 
 * five stages
 xs0 vdd vss pg ng t4 c4 t0 c0 ring_stage

@@ -123,32 +123,37 @@ proc draw_ring_stage {} {
     set pfet sky130_fd_pr__pfet_01v8
     set nfet sky130_fd_pr__nfet_01v8
 
+    # Size the starving fingers at 1.736 times their first width, for the extracted node wire
+    set source 15.93
+    set sink 6.34
+
     # Set the floorplan in um
     # The nwell stays 0.75 um inside both sides, so abutted stages keep the 1.27 um well spacing.
+    # The rows stack from the sink up, so wider starving fingers make the stage taller, not wider.
     set width 17.8
-    set height 29.1
     set half [expr {$width / 2.0}]
     set xa 0.75
     set yns 0.55
-    set ysn 6.34
-    set ysw 12.38
-    set ysp 17.11
+    set ysn [expr {$yns + $sink + 2.14}]
+    set ysw [expr {$ysn + 6.04}]
+    set ysp [expr {$ysw + 4.73}]
+    set height [expr {$ysp + $source + 2.815}]
     set xlatch [expr {$xa + 5.73}]
     set yln [expr {$ysn + 2.0}]
     set trunk [expr {$xa + 7.45}]
-    set lineup 12.4
-    set linedown 10.55
-    set outbar {11.45 11.77}
-    set hpabar {16.6 17.4}
-    set hnabar {5.9 6.6}
-    set pline {25.9 26.7}
+    set lineup [expr {$ysw + 0.02}]
+    set linedown [expr {$ysn + 4.21}]
+    set outbar [list [expr {$ysn + 5.11}] [expr {$ysn + 5.43}]]
+    set hpabar [list [expr {$ysp - 0.51}] [expr {$ysp + 0.29}]]
+    set hnabar [list [expr {$ysn - 0.44}] [expr {$ysn + 0.26}]]
+    set pline [list [expr {$height - 3.2}] [expr {$height - 2.4}]]
     set nline {2.0 2.8}
 
     # Place half a, starving source at the top and starving sink at the bottom
-    set ps [mos xmpsa $pfet 9.175 0.5 8 $xa $ysp]
+    set ps [mos xmpsa $pfet $source 0.5 8 $xa $ysp]
     set pw [mos xmpwa $pfet 2.5 0.15 8 $xa $ysw]
     set nw [mos xmnwa $nfet 2.5 0.15 4 $xa $ysn]
-    set ns [mos xmnsa $nfet 3.65 0.5 4 $xa $yns]
+    set ns [mos xmnsa $nfet $sink 0.5 4 $xa $yns]
     set pl [mos xmpla $pfet 1 0.3 1 $xlatch $ysw]
     set nl [mos xmnla $nfet 0.5 0.3 1 $xlatch $yln]
     foreach dev [list $ps $pw $nw $ns $pl $nl] {
@@ -190,7 +195,7 @@ proc draw_ring_stage {} {
     # Join the guard rings of each row by local interconnect
     rect li [expr {$xa + 0.18}] [expr {$ysw + 4.34}] [expr {$xa + 5.33}] [expr {$ysp + 0.35}]
     rect li [expr {$xa + 5.16}] [expr {$ysw + 1.4}] [expr {$xlatch + 0.35}] [expr {$ysw + 1.8}]
-    rect li [expr {$xa + 0.18}] [expr {$yns + 5.4}] [expr {$xa + 3.41}] [expr {$ysn + 0.35}]
+    rect li [expr {$xa + 0.18}] [expr {$yns + [dict get $ns height] - 0.35}] [expr {$xa + 3.41}] [expr {$ysn + 0.35}]
     rect li [expr {$xa + 3.24}] [expr {$yln + 0.9}] [expr {$xlatch + 0.35}] [expr {$yln + 1.3}]
 
     # Tie the latch sources to their rings and the drains to the output bar
@@ -566,8 +571,8 @@ proc draw_ring_bias {} {
     rect m1 22.8 3.62 29.02 4.33
 
     # Lower n-channel row
-    set mnd [mos xmnd sky130_fd_pr__nfet_01v8 1.66 0.5 32 31.0 3.8]
-    set mnp [mos xmnp sky130_fd_pr__nfet_01v8 1.66 0.5 16 59.0 3.8]
+    set mnd [mos xmnd sky130_fd_pr__nfet_01v8 1.66 0.5 24 31.0 3.8]
+    set mnp [mos xmnp sky130_fd_pr__nfet_01v8 1.66 0.5 12 59.0 3.8]
     set mvi [mos xmvi sky130_fd_pr__nfet_01v8_lvt 25 1 16 75.0 3.8]
     set moff [mos xmoff sky130_fd_pr__nfet_01v8_lvt 4.63 4 8 31.0 24.17]
 
@@ -580,12 +585,12 @@ proc draw_ring_bias {} {
     # Upper p-channel row
     set minj [mos xminj sky130_fd_pr__pfet_01v8_lvt 0.955 1 6 31.0 48.2]
     set mps [mos xmps sky130_fd_pr__pfet_01v8_lvt 20 1 16 42.0 48.2]
-    set mpd [mos xmpd sky130_fd_pr__pfet_01v8 8.33 0.5 16 65.8 48.2]
+    set mpd [mos xmpd sky130_fd_pr__pfet_01v8 8.33 0.5 12 65.8 48.2]
 
-    # Output mirror in three rows of 80 fingers
+    # Output mirror in three rows of 60 fingers
     set mpn {}
     foreach y {71.8 93.27 114.74} index {1 2 3} {
-        lappend mpn [mos xmpn$index sky130_fd_pr__pfet_01v8_lvt 17.87 1 80 3.0 $y]
+        lappend mpn [mos xmpn$index sky130_fd_pr__pfet_01v8_lvt 17.87 1 60 3.0 $y]
     }
 
     # Gates
@@ -690,18 +695,20 @@ proc draw_ring_bias {} {
     bias_via via2 2.15 138.4
 
     # Take ng down the right edge and along metal 3 to xmnd
-    rect m2 105.5 92.36 109.8 92.76
-    rect m2 105.5 135.2 109.8 135.6
+    set drain [expr {[lindex [dict get [lindex $mpn 0] strips] end-1] - 0.015}]
+    rect m2 $drain 92.36 109.8 92.76
+    rect m2 $drain 135.2 109.8 135.6
     rect m2 109.4 3.9 109.8 135.6
     rect m3 31.2 7.85 109.8 8.35
     bias_via via2 109.6 8.1
-    foreach x {40.0 50.0} {
+    foreach x {38.0 46.0} {
         bias_via via2 $x 8.1
     }
     rect m2 31.24 7.9 32.8 8.3
     bias_via via1 31.38 6.7
     rect m2 31.25 6.7 31.51 8.3
-    rect m2 56.0 7.9 59.52 8.3
+    set drain [expr {[lindex [dict get $mnd strips] end-1] - 0.015}]
+    rect m2 $drain 7.9 59.52 8.3
     bias_via via1 59.38 6.7
     rect m2 59.25 6.7 59.51 8.3
 
