@@ -4,26 +4,26 @@ The ring and its ten phase buffers are the one drawn block. `layout/ring.tcl` dr
 
 ![Ring layout](plots/layout_ring.png)
 
-The block is 235.2 × 140.0 µm, and the sign-off report gives its area as 32,928 µm² (run of `make ring` on the layout of this page). `make ring-plot` redraws the picture from the GDS.
+The block is 235.2 × 140.0 µm, and the sign-off report gives its area as 32,928 µm² (run of `make ring` on the layout of this page, with the starving devices 1.736 times their first width and the references at 24 and 12 units). The bias section's size is set by the 16 tiles of its filter capacitor, so the block kept its outline when the stage grew and the output mirror shrank. `make ring-plot` redraws the picture from the GDS.
 
 ## Floorplan
 
 The bias section fills the left of the block, and the five stages abut in one row to its right, with their starving lines level with the bias outputs. Ten node tracks on metal 3 run above the stage row in phase order (p0 to p9), with a vss shield on each side. The ten bank cells sit in one row above the tracks, one column a phase, and each phase buffer sits directly above its bank and takes the bank's node line into its input by abutment. The supply rails of every row meet two metal 4 straps at the right edge.
 
-Every stub that joins a node to its track crosses the whole track bundle, whatever track it lands on: the stage outputs and inputs on metal 2 from below, the bank nodes on metal 4 from above. Every node therefore carries the same wire, three stubs of one length and one full-width track. Equal wire was the aim, and it holds: the ten nodes carry 58.7 to 59.1 fF of wiring, a spread of 0.36 fF against the own limit of 1 fF (bench `wiring` of the ring configuration).
+Every stub that joins a node to its track crosses the whole track bundle, whatever track it lands on: the stage outputs and inputs on metal 2 from below, the bank nodes on metal 4 from above. Every node therefore carries the same wire, three stubs of one length and one full-width track. Equal wire was the aim, and it holds: the ten nodes carry 60.34 to 60.78 fF of wiring, a spread of 0.437 fF against the limit of 1 fF (bench `wiring` of the ring configuration on this layout).
 
 | Cell | Size (µm) | Contents |
 |---|---|---|
-| ring_stage | 17.8 × 29.1 | half a in the left column and half b its mirror image in the right; from the top, the starving source, the pfet switch, the output bar, the nfet switch and the starving sink; each latch device beside the switch of its half |
+| ring_stage | 17.8 × 38.545 | half a in the left column and half b its mirror image in the right; from the top, the starving source, the pfet switch, the output bar, the nfet switch and the starving sink; each latch device beside the switch of its half |
 | ring_bank | 11.1 × 10.16 | the three switches under the band lines on metal 3, the three MIMs on their side in two rows above, the node on a metal 2 line that runs the whole height |
 | phase_buffer | 11.1 × 7.54 | two inverters side by side under one n-well |
 | ring_bias | 114 × 139.5 | the resistors in a column on the left, the nfets on the vss rail, the pfets above them, and the 20 pF filter capacitor in 16 tiles of 25 µm over the pfets |
 
-The wide devices are drawn as fingers: the starving source as 8 × 9.175 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 3.65 µm, xmpn as three rows of 80 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, and the ring has no supply decoupling capacitor yet; both are left for the next layout round.
+The wide devices are drawn as fingers: the starving source as 8 × 15.93 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 6.34 µm, xmpn as three rows of 60 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. The references xmnd, xmnp and xmpd are drawn as one finger a unit (24, 12 and 12). The stage's rows stack from the sink up, so wider starving fingers make the stage taller while its width, and with it the length of the node tracks, stays the same. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, and the ring has no supply decoupling capacitor yet; both are left for the next layout round.
 
 ## Simulated netlist
 
-Magic extracts each finger as its own transistor, 958 in all. `layout/fingers.py` joins the equal fingers of each device into one instance with m and mult equal to their count (170 instances), and keeps every capacitor of the extraction. The kit's resistors are behavioural, and ngspice does not multiply them by m, so each resistor stays apart. Without that exception the eight degeneration resistors became one of eight times their value, and the ring lost almost all of its tuning (433 to 484 MHz over the whole supply at tt). Signoff simulates this joined netlist (`extracted` in both configurations) after checking that it matches the schematic and holds at least half of Magic's capacitance. The finger widths differ from the schematic's single devices and so fall in other model bins, which moves the bias little: operating points of the bias section, drawn against schematic, differ by 0.6 % or less in supply current and 2.2 mV or less on ng and pg at tt, ss and ff (scratch runs of the bias cell alone, nbias from a 10 µA diode).
+Magic extracts each finger as its own transistor, 882 in all. `layout/fingers.py` joins the equal fingers of each device into one instance with m and mult equal to their count (170 instances), and keeps every capacitor of the extraction. The kit's resistors are behavioural, and ngspice does not multiply them by m, so each resistor stays apart. Without that exception the eight degeneration resistors became one of eight times their value, and the ring lost almost all of its tuning (433 to 484 MHz over the whole supply at tt). Signoff simulates this joined netlist (`extracted` in both configurations) after checking that it matches the schematic and holds at least half of Magic's capacitance. The finger widths differ from the schematic's single devices and so fall in other model bins, which moves the bias little: operating points of the bias section, drawn against schematic, differ by 0.6 % or less in supply current and 2.2 mV or less on ng and pg at tt, ss and ff (scratch runs of the bias cell alone on the first layout, whose references had the same finger sizes, nbias from a 10 µA diode).
 
 ## Checks
 
@@ -32,23 +32,23 @@ Magic extracts each finger as its own transistor, 958 in all. `layout/fingers.py
 | Magic DRC | 0 errors |
 | KLayout DRC (kit deck) | no violation |
 | LVS (Magic and Netgen) | 180 devices and 17 ports match |
-| Wiring | 4840 fF in all |
-| Node wiring spread | 0.36 fF (limit 1 fF) |
+| Wiring | 4533 fF in all |
+| Node wiring spread | 0.437 fF (limit 1 fF) |
 | Layout fault `ring_swapped_tap` | caught by LVS |
 
 The fault swaps the nodes of the last two bank and buffer columns, a swapped phase tap, so p8 is drawn on c4 and p9 on t3. The layout is judged alone by `signoff/ring.toml`, whose locked row holds the phase spacing of the extracted ring over 20 mismatch samples.
 
 ## Wiring against the estimates
 
-The schematic carried 12 fF of estimated wire on each ring node, and the extracted ring carries 59 fF. A node's wiring splits as follows (t0, from the joined netlist):
+The schematic carried 12 fF of estimated wire on each ring node, and the extracted ring carries about 60.7 fF. A node's wiring splits as follows (t0, from the joined netlist of `make ring` on this layout):
 
 | Part | fF |
 |---|---|
-| to vss (tracks, stubs, shields and the stage's own metal) | 19.8 |
-| to other ring nodes (neighbouring tracks, the latch partner, the next stage's input) | 19.5 |
+| to vss (tracks, stubs, shields and the stage's own metal) | 19.9 |
+| to other ring nodes (neighbouring tracks, the latch partner, the next stage's input) | 20.1 |
 | to the stage's inner nets (hpa, hna) | 7.2 |
-| to vdd | 6.5 |
+| to vdd | 7.0 |
 | to the bank's switch nodes | 3.6 |
-| to pg, the band lines and the buffer | 2.5 |
+| to pg, the band lines and the buffer | 2.9 |
 
-The stage alone gives about 21 fF (12.5 on its output, 8.4 on the next stage's input), and the bank and buffer about 10 fF. A track pitch of 2 µm in place of 1 µm took the node from 59.0 to 55.8 fF only, so the tracks' coupling is a small share. The bias nets carry far more than their estimates (sum 974 fF, ng 759 fF, nbf 1138 fF, of which 1091 fF sit across the filter capacitor), which moves no DC figure and lowers the filter pole by about 5 %.
+In the first layout the stage alone gave about 21 fF (12.5 on its output, 8.4 on the next stage's input), and the bank and buffer about 10 fF. The taller stage of the wider starving devices lengthens the input and output trunks, which pass the starving source, and adds about 1.7 fF to every node (60.34 to 60.78 fF against 58.7 to 59.1 fF), mostly to vdd, pg and the neighbouring nodes. A track pitch of 2 µm in place of 1 µm took the node from 59.0 to 55.8 fF only, so the tracks' coupling is a small share. The bias nets carry far more than their estimates (sum 785 fF, ng 654 fF, nbf 1134 fF, of which 1092 fF sit across the filter capacitor, counting every capacitor on the net), which moves no DC figure and lowers the filter pole by about 5 %. The smaller output mirror took about a fifth off sum and ng.

@@ -62,7 +62,7 @@ Slow noise at the reference buffer's input moves its trip point, so it moves the
 
 ## Results
 
-Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on four versions of the ring in `cells/`. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The fourth is the ring now in `cells/`: the third with both references at twice their current and density (xmnd and xmpn at 32 units, xmnp and xmpd at 16) and the offset mirror `xmmir` built from 62 narrow units at L = 4. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
+Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on four versions of the ring in `cells/`. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The fourth, called the present ring below, is the third with both references at twice their current and density (xmnd and xmpn at 32 units, xmnp and xmpd at 16) and the offset mirror `xmmir` built from 62 narrow units at L = 4. It was the ring in `cells/` until the drawn ring was resized, and the resized ring (references at 24 and 12 units, starving devices 1.736 times as wide) has not been estimated yet. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
 
 | Figure | First loop | Filtered nbias | Whole units | Present ring | Unit |
 |---|---|---|---|---|---|

@@ -29,9 +29,9 @@ The starving current is summed in a pfet_01v8_lvt diode (`sum`) from four parts:
 
 The V-to-I carries no offset current, so it stays in weak inversion and conducts from 0.5 V at every corner. The nbias voltage moves by less than 20 mV across corners and temperature, so the long low-threshold device gives an offset whose temperature coefficient is small and slightly negative. The share of the plain mirror sets the overall temperature coefficient. With one share the chosen band falls with temperature at tt and ss and rises at ff, so the share is set to split the two, which leaves a drift of 1.72 % at tt, 1.36 % at ss and 1.69 % at ff from −40 to 125 °C. The mirror is built from narrow units (W = 0.5) at L = 4 to cut its flicker. A wide device at L = 4 has a lower threshold than the old L = 1 mirror, so its current spreads less over process and the offset came out high at ss and low at ff. The narrow units spread about as much as the old mirror, and with 62 of them and xmoff narrowed to 4.63 the offset stays within about 1.5 % of the old one at every corner and temperature end. The injection device takes out current as vdd rises. It was first sized to cancel the ring's rise with vdd where the ring is limited by its switches, but above 1.8 V the starved ring slows with vdd on its own, so eight units overcorrected (down to −354 MHz/V at tt and −40 °C) and six are used. They are 0.5 % narrower than first drawn, because the long mirror has a lower drain conductance and took about 1.5 µA/V of rise with vdd out of the sum. Because the fast corner also runs at the high supply, the device narrows the spread between ss and ff.
 
-The sum (about 200 µA at tt and 0.85 V) is mirrored 13.4:1 into an nmos reference (`ng`) of 32 units, each an eighth of a stage's starving sink, so with the sinks 1.1 times eight units wide a sink carries 0.275 of the reference current. Sixteen of those units (xmnp) copy half the reference into the pmos reference (`pg`) of sixteen units, each an eighth of a starving source before the same factor of 1.1. All of the starving devices and their references use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
+The sum (about 200 µA at tt and 0.85 V) is mirrored 10:1 into an nmos reference (`ng`) of 24 units. A stage's starving sink is 15.3 of those units wide, so it carries 0.64 of the reference current. Twelve units (xmnp) copy half the reference into the pmos reference (`pg`) of twelve units, and a starving source is 15.3 of its units wide. The starving devices were first 1.1 times eight units wide, a margin sized for the schematic's 12 fF of wire on each node, and are now 1.736 times that width for the 60 fF of the drawn ring (see the failure note on the drawn ring's speed). All of the starving devices and their references use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
 
-Every device of the path is built from units of one size. The V-to-I and offsets run at eight times the current of the ring the path was first sized for, and the references at 32 times (xmnd) and 16 times (xmnp, xmpd). The flicker noise of a reference reaches every stage at once, so its share of the jitter falls only with its own gate area, while the stages' own devices average over ten sinks and sources. Scaling by whole units keeps every ratio and every DC node voltage of the path as it was, so on its own the first scaling by eight moved the 750 MHz point at tt by only 17 mV, at a cost of about 3.4 mW at tt. Doubling the references again at the same density left the vco figures at tt within about 1 %, and the ring takes 11.97 mW at tt with it (see below). The wider xmpn moves the pole at `sum`, which sets how vctrl reaches the stages, from 42 to 21 MHz at tt (AC run of the bias cell and ring at 0.85 V), still about 20 times the loop bandwidth. Lengthening the references and the starving devices instead changes the stages' edges, which is described in the failure notes. Every array of the path carries mult equal to its m, so that the kit draws its mismatch as for that many separate units (without mult an m = 32 array varies like one unit).
+Every device of the path is built from units of one size. The V-to-I and offsets run at eight times the current of the ring the path was first sized for, and the references at 24 times (xmnd) and 12 times (xmnp, xmpd). The flicker noise of a reference reaches every stage at once, so its share of the jitter falls only with its own gate area, while the stages' own devices average over ten sinks and sources. Scaling by whole units keeps every ratio and every DC node voltage of the path as it was, so on its own the first scaling by eight moved the 750 MHz point at tt by only 17 mV, at a cost of about 3.4 mW at tt. Doubling the references again at the same density left the vco figures at tt within about 1 %, and the schematic ring took 11.97 mW at tt with it (see below). The wider xmpn moved the pole at `sum`, which sets how vctrl reaches the stages, from 42 to 21 MHz at tt (AC run of the bias cell and ring at 0.85 V), still about 20 times the loop bandwidth. For the drawn ring, whose starving devices are wider, the references were cut back to three quarters of that (24 and 12 units) at the same density, because their current is most of the ring's power and their size does not set the frequency (halving them moved it by 1 MHz or less, runs 4 and 21 of the sizing study on the extracted ring). This raises their flicker noise by about 1.2 dB, and the jitter estimate below has not been made again with it. Lengthening the references and the starving devices instead changes the stages' edges, which is described in the failure notes. Every array of the path carries mult equal to its m, so that the kit draws its mismatch as for that many separate units (without mult an m = 24 array varies like one unit).
 
 The three offset devices take their gates from nbf, which follows nbias through 4 MΩ of res_xhigh_po and 20 pF of MIM, a pole near 2 kHz. The ring moves by about 4 GHz/V with nbias, so the flicker noise of the bias cell's reference device would otherwise set the ring's phase noise. The filter leaves every DC figure of the ring as it was. Its time constant is about 86 µs, so 400 µs after the bias starts nbf still lies about 0.7 % (5.5 mV) below its final value, which at about 3.2 GHz/V moves the ring by some 17 MHz, a third of a band step. The sequencer therefore waits 16,000 reference cycles (640 µs, 7.4 time constants, about 0.5 mV and 1.5 MHz) before its first count.
 
@@ -47,13 +47,15 @@ The ring is drawn (see the ring layout page), and the estimated wire loads below
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| t0 to t4, c0 to c4 | 12 fF each | 58.7 to 59.1 fF |
-| hpa, hpb, hna, hnb | 2 fF each | about 17 fF (hp) and 6 fF (hn) in the stage alone |
-| ng, pg | 10 fF each | 759 fF, 61 fF |
-| sum | 10 fF | 974 fF |
-| nbf, src | 3 fF, 2 fF | 1138 fF (1091 fF across the filter capacitor), 79 fF |
+| t0 to t4, c0 to c4 | 12 fF each | 60.3 to 60.8 fF |
+| hpa, hpb, hna, hnb | 2 fF each | 24.3 fF (hp), 6.9 fF (hn) |
+| ng, pg | 10 fF each | 654 fF, 243 fF |
+| sum | 10 fF | 785 fF |
+| nbf, src | 3 fF, 2 fF | 1134 fF (1092 fF across the filter capacitor), 78 fF |
 
-The first layout is one stage row under ten full-width node tracks, with the banks and buffers above, which makes the wire of the ten nodes equal but long. Its stage strips and trunks alone give about 21 fF a node, the bank and buffer about 10 fF, and the tracks and stubs the rest. With that load the ring runs at about half its schematic's speed, and no band reaches 750 MHz inside the control window (see the failure note on the drawn ring's speed). The stage's starving source and sink are 1.1 times as wide as eight of their reference units, a margin that was sized for the 12 fF estimate.
+The extracted column counts every capacitor on the net in the joined netlist of `make ring` on the present layout.
+
+The first layout is one stage row under ten full-width node tracks, with the banks and buffers above, which makes the wire of the ten nodes equal but long. Its stage strips and trunks alone gave about 21 fF a node, the bank and buffer about 10 fF, and the tracks and stubs the rest. With that load and the first starving width the ring ran at about half its schematic's speed, and no band reached 750 MHz inside the control window (see the failure note on the drawn ring's speed). The starving source and sink are now 1.736 times as wide, which makes the stage taller and adds about 1.7 fF to every node.
 
 ## Simulation
 
@@ -63,7 +65,22 @@ The vco bench fails, naming the sweep, band and control voltage, when any point 
 
 ## Results
 
-The tables below are from the schematic ring with its estimated wire loads, before the ring was drawn. On the extracted ring the vco bench prints band cover margins of −248.5 MHz at ss and 125 °C, −136.4 and −151.3 MHz at tt, and −33.4 and −25.9 MHz at ff, band steps of 3.1 to 4.7 % and a least gain of 100.1 MHz/V at ss, and stops where no band reaches 750 MHz (this stop's whole run, vco bench, extracted).
+The first table is from the extracted ring of the present layout, with the starving devices 1.736 times their first width and the references at 24 and 12 units. It comes from `signoff sim signoff/isospan.toml vco --corner C --samples 0 -j 2` at tt, ss and ff, each of which runs both temperature ends, with the bias cell's schematic and the corner's resistors and capacitors.
+
+| Corner, temperature | Band | cover_margin_mhz | overlap_mhz | hold_margin_v | kvco_mhz_per_v | kvco min to max | drift_pct | band_step_pct | pushing_mhz_per_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 5 | 51.9 | 149.0 | 0.078 | 261.0 | 182 to 324 | 1.96 | 3.89 | +346.2 |
+| tt, 125 °C | 4 | 33.6 | 105.4 | 0.121 | 198.5 | 134 to 257 | 2.17 | 3.69 | +278.0 |
+| ss, −40 °C | 0 | 17.9 | 82.3 | 0.067 | 177.9 | 106 to 207 | 1.88 | 4.83 | +374.9 |
+| ss, 125 °C | 0 | −4.9 | 71.8 | 0.078 | 138.1 | 95 to 192 | 1.91 | 4.54 | +298.9 |
+| ff, −40 °C | 7 | −4.0 | 229.6 | −0.259 | 383.2 | 281 to 455 | 1.31 | 3.23 | −61.8 |
+| ff, 125 °C | 7 | −74.6 | 125.8 | −0.255 | none | 159 to 291 | 1.29 | 3.03 | none |
+
+At ff and 125 °C the slowest band runs at 795 MHz at 0.5 V, so no band reaches 750 MHz there, the bench prints no gain or pushing and exits with a failure, and the hold margin at ff and −40 °C fails for the same reason. `slope_to_chord` lies within 0.870 to 1.119. Band 0 at ss and 125 °C reaches 775.1 MHz at 1.2 V and band 7 at ff and −40 °C falls to 724.0 MHz at 0.5 V, so the ring can lock at 750 MHz at the three sign-off corners and misses the 720 to 780 MHz cover by 4 to 5 MHz at both. The pushing of the extracted ring is positive at tt and ss, where the schematic's was negative, and far outside its row.
+
+The ring bench of the ring configuration (`signoff sim signoff/ring.toml ring --corner tt --samples 0`) on the same layout keeps band 5 at 0.893 V, and gives 750.3 MHz, a spacing error of 4.36 ps, a duty of 0.502 and 11.54 mW for the ring at tt.
+
+The remaining tables are from the schematic ring with its estimated wire loads, before the ring was drawn.
 
 Schematic runs of the vco bench (`signoff sim signoff/isospan.toml vco --corner C`, which runs both temperature ends) with the bias cell, at each corner's supply:
 

@@ -8,7 +8,7 @@ This study looked for a sizing direction by netlist edits on the extracted ring 
 
 ## How it was measured
 
-Every figure comes from the extracted ring (fingers joined into m-multiplied instances, wiring as coupling capacitors) with the edits listed, run in the ring sweep deck of `benches/ringsim.py`. The deck holds the bias cell, vctrl through 100 Ω, the band bits through 1 kΩ and 30 fF on every phase. Each sweep runs bands 0, 3 and 7 at 0.5, 0.85 and 1.2 V (12 ns transients at a 20 ps step), and the other bands are interpolated with 1/f linear in the band code, since the bank adds capacitance linearly. Against the eight measured bands of runs 23 and 24, that interpolation is within 0.4 %. Runs 16, 23, 24 and 27 to 30 measured all eight bands.
+Every figure comes from the extracted ring (fingers joined into m-multiplied instances, wiring as coupling capacitors) with the edits listed, run in the ring sweep deck of `benches/ringsim.py`. The deck holds the bias cell, vctrl through 100 Ω, the band bits through 1 kΩ and 30 fF on every phase. Every corner carried its resistor and capacitor corner (high at ss, low at ff), which a later rerun of run 5 confirmed to within 3 MHz. Each sweep runs bands 0, 3 and 7 at 0.5, 0.85 and 1.2 V (12 ns transients at a 20 ps step), and the other bands are interpolated with 1/f linear in the band code, since the bank adds capacitance linearly. Against the eight measured bands of runs 23 and 24, that interpolation is within 0.4 %. Runs 16, 23, 24 and 27 to 30 measured all eight bands.
 
 The cover margin is the larger margin over the bands of the lesser of f(1.2 V) − 780 MHz and 720 MHz − f(0.5 V). A positive margin means that the band covers the whole 720 to 780 MHz. The band step is the largest step between adjacent bands at 0.85 V over the five corners. The power is the ring supply (stages, buffers, V-to-I and starving references, not the bias cell) in a 20 ns run at a 5 ps step at tt. The run uses the band that the search keeps at the mid tap and the vctrl that gives 750 MHz on it. The reference share is the same run with every starving device's gate held at its rail.
 
