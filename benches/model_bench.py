@@ -340,17 +340,22 @@ def report(params):
     print("bandwidth_mhz = %.4f" % (fitted["bandwidth_hz"] / 1e6))
     print("peaking_db = %.4f" % fitted["peaking_db"])
 
-    # Trim kept, gain of the other temperature end
-    other = runs.other_end(params)
-    print("model: at %g C the gain is %.1f MHz/V with the trim kept" % (
-        params.other_temp, other["kvco_hz_per_v"] / 1e6), flush=True)
-    print("bandwidth_other_end_mhz = %.4f" % (other["bandwidth_hz"] / 1e6))
-
     # Spread at full default depth
     print("model: spread run, 10 us to settle and two profile periods", flush=True)
     spread = runs.spread_figures(params)
     for name in ("spread_ppm", "spread_period_us", "ssc_dj_ps"):
         print("%s = %.4f" % (name, spread[name]))
+
+    # Trim kept, gain of the other temperature end
+    # A band that misses 750 MHz there leaves only this figure unprinted, so its row fails alone.
+    try:
+        other = runs.other_end(params)
+    except ValueError as error:
+        print("model: bandwidth_other_end_mhz not measured: %s" % error, flush=True)
+        return failures
+    print("model: at %g C the gain is %.1f MHz/V with the trim kept" % (
+        params.other_temp, other["kvco_hz_per_v"] / 1e6), flush=True)
+    print("bandwidth_other_end_mhz = %.4f" % (other["bandwidth_hz"] / 1e6))
     return failures
 
 

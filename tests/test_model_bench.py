@@ -236,3 +236,20 @@ def test_fit_from_a_garbled_search_fails(fake_runs):
         bench.fit(env, search={band: 750e6 for band in range(7)}, bands=[3], jobs=1)
     with pytest.raises(ValueError):
         bench.fit(env, search={band: float("nan") for band in range(8)}, bands=[3], jobs=1)
+
+
+def test_report_keeps_the_other_figures_when_the_other_end_misses_750_mhz(fake_runs, monkeypatch, capsys):
+    env, _ = fake_runs
+
+    def curves(header, netlist, run_dir, temp, vdd, codes, vctrl, tag="curves"):
+        shift = 400e6 if temp == 125.0 else 0.0
+        return {code: band_curve(code, vctrl) + shift for code in codes}
+
+    monkeypatch.setattr(bench.ringsim, "curves", curves)
+    params = bench.fit(env)
+    assert bench.report(params) == []
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "bandwidth_mhz = " in printed and "ssc_dj_ps = " in printed
+    assert "bandwidth_other_end_mhz = " not in printed
+    assert "bandwidth_other_end_mhz not measured" in printed
