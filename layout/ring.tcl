@@ -268,19 +268,22 @@ proc draw_ring_stage {} {
     set ::size(ring_stage) [list $width $height]
 }
 
-# Place a kit MIM capacitor of 1 um width with its plate's lower-left corner at x y (um)
-proc mim {name l angle x y} {
+# Place a kit MIM capacitor, 1 um wide unless given, with its plate's lower-left corner at x y (um)
+proc mim {name l angle x y {w 1}} {
     set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w 1 l $l wmin 1 lmin 1]]
+        [list w $w l $l wmin 1 lmin 1]]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
     select cell $name
 
     # The bottom plate's via3 row lies 1.24 um to one side of the plate.
-    # At 90 degrees it is below the plate, at 270 above.
-    rotate $angle
+    # At 0 degrees it is on the right, at 90 below, at 180 on the left and at 270 above.
+    if {$angle != 0} {
+        rotate $angle
+    }
+    set left [expr {$angle == 180 ? 1.66 : 0.2}]
     set below [expr {$angle == 90 ? 1.66 : 0.2}]
-    move to [expr {$x - 0.2}]um [expr {$y - $below}]um
+    move to [expr {$x - $left}]um [expr {$y - $below}]um
     select clear
 }
 
@@ -826,6 +829,52 @@ proc jog {x ya0 ya1 yb0 yb1} {
     rect via3 [expr {$x + 0.1}] [expr {$yb0 + 0.05}] [expr {$x + 0.7}] [expr {$yb1 - 0.05}]
 }
 
+# Supply decoupling over the starving sources, one plate in each half stage
+# Magic counts fringe from a metal 2 trunk to metal 3 up to 8 um away, so each plate keeps 1.5 um clear of
+# its half's input and output trunks and stays 4.5 um tall, which adds about 0.25 fF to each node. The
+# plate keeps 1.34 um below the pstarve line (capm.11), with its bottom plate's contact row on the output side.
+proc draw_ring_decap {xs ys yshield} {
+    lassign $::size(ring_stage) stagew stageh
+    set clearance 1.5
+    set plate 4.5
+
+    # Set the plate from the stage's ports
+    lassign $::port(ring_stage,ina) layer ina0 y0 ina1 y1
+    lassign $::port(ring_stage,outa) layer outa0 y0 outa1 y1
+    lassign $::port(ring_stage,outb) layer outb0 y0 outb1 y1
+    lassign $::port(ring_stage,inb) layer inb0 y0 inb1 y1
+    set width [expr {min($outa0 - $ina1, $inb0 - $outb1) - 2.0 * $clearance - 1.86}]
+    set top [expr {[lindex $::port(ring_stage,pstarve) 2] - 1.34}]
+    set bottom [expr {$top - $plate}]
+    lassign $::port(ring_stage,vdd) layer x0 vdd0 x1 vdd1
+
+    # Place half a with its contact row on the right and half b mirrored
+    for {set i 0} {$i < 5} {incr i} {
+        set x [expr {$xs + $i * $stagew}]
+        set y [expr {$ys + $bottom}]
+        set plates [list \
+            a 0 [expr {$x + $outa0 - $clearance - 1.66 - $width}] [expr {$x + $outa0 - $clearance - 0.5}] \
+            b 180 [expr {$x + $outb1 + $clearance + 1.66}] [expr {$x + $outb1 + $clearance + 0.02}]]
+        foreach {half angle left row} $plates {
+            mim xcd$i$half $plate $angle $left $y $width
+
+            # Take the top plate up across the pstarve line to the vdd rail
+            set centre [expr {$left + $width / 2.0}]
+            rect m4 [expr {$centre - 0.5}] [expr {$ys + $top - 0.5}] [expr {$centre + 0.5}] [expr {$ys + $vdd1 - 0.1}]
+            rect via3 [expr {$centre - 0.4}] [expr {$ys + $vdd0 + 0.2}] [expr {$centre + 0.4}] [expr {$ys + $vdd1 - 0.2}]
+
+            # Run the contact row up across the rails to a tab hanging from the vss shield
+            # The tab reaches down to the stage's edge, so the metal 4 stays well below the node tracks.
+            set middle [expr {$row + 0.24}]
+            set edge [expr {$ys + $stageh}]
+            rect m4 $row [expr {$ys + $top}] [expr {$row + 0.48}] [expr {$edge + 0.9}]
+            rect m4 [expr {$middle - 0.4}] [expr {$edge + 0.3}] [expr {$middle + 0.4}] [expr {$edge + 0.9}]
+            rect via3 [expr {$middle - 0.3}] [expr {$edge + 0.4}] [expr {$middle + 0.3}] [expr {$edge + 0.8}]
+            rect m3 [expr {$middle - 0.5}] [expr {$edge + 0.3}] [expr {$middle + 0.5}] [expr {$yshield + 0.4}]
+        }
+    }
+}
+
 # Ring top cell
 proc draw_ring {} {
     draw_ring_stage
@@ -876,6 +925,9 @@ proc draw_ring {} {
             drop [at ring_stage $port $x $ys] $ybundle $ytop $track($node) [expr {$track($node) + 0.4}]
         }
     }
+
+    # decoupling over the stage row, its bottom plates tied to the lower shield
+    draw_ring_decap $xs $ys [lindex $shields 0]
 
     # banks and buffers above the tracks, one column a phase
     set ybank [expr {$ybundle + 12 * $pitch + 1.5}]
