@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring and its ten phase buffers are the one drawn block. `layout/ring.tcl` draws it in Magic from the kit's device generators (the sky130 PCells of Magic's kit Tcl): one procedure places a transistor with its guard ring, three more join its gates, its source and drain strips and its ring, and one procedure a cell draws the stage, the bank, the buffer, the bias section and the top cell. `make ring` draws the block into `build/ring/ring.gds`, extracts it (capacitance only), joins the fingers of each device for simulation and runs the drawn checks. Every bench that lists the ring then simulates the extracted ring.
+The ring and its ten phase buffers are the one drawn block. `layout/ring.tcl` draws it in Magic from the kit's device generators (the sky130 PCells of Magic's kit Tcl): one procedure places a transistor with its guard ring, three more join its gates, its source and drain strips and its ring, and one procedure a cell draws the stage, the bank, the buffer, the bias section and the top cell, which calls one more for the decoupling over the stage row. `make ring` draws the block into `build/ring/ring.gds`, extracts it (capacitance only), joins the fingers of each device for simulation and runs the drawn checks. Every bench that lists the ring then simulates the extracted ring.
 
 ![Ring layout](plots/layout_ring.png)
 
@@ -10,7 +10,9 @@ The block is 235.2 × 140.0 µm, and the sign-off report gives its area as 32,92
 
 The bias section fills the left of the block, and the five stages abut in one row to its right, with their starving lines level with the bias outputs. Ten node tracks on metal 3 run above the stage row in phase order (p0 to p9), with a vss shield on each side. The ten bank cells sit in one row above the tracks, one column a phase, and each phase buffer sits directly above its bank and takes the bank's node line into its input by abutment. The supply rails of every row meet two metal 4 straps at the right edge.
 
-Every stub that joins a node to its track crosses the whole track bundle, whatever track it lands on: the stage outputs and inputs on metal 2 from below, the bank nodes on metal 4 from above. Every node therefore carries the same wire, three stubs of one length and one full-width track. Equal wire was the aim, and it holds: the ten nodes carry 58.7 to 59.1 fF of wiring, a spread of 0.36 fF against the own limit of 1 fF (bench `wiring` of the ring configuration).
+Every stub that joins a node to its track crosses the whole track bundle, whatever track it lands on: the stage outputs and inputs on metal 2 from below, the bank nodes on metal 4 from above. Every node therefore carries the same wire, three stubs of one length and one full-width track. Equal wire was the aim, and it holds: the ten nodes carry 58.9 to 59.3 fF of wiring, a spread of 0.37 fF against the own limit of 1 fF (bench `wiring` of the ring configuration).
+
+The supply decoupling sits over the starving sources, one MIM plate of 2.54 × 4.5 µm in each half stage, ten in all (`xcd` in `cells/ring.spice`, 0.25 pF between vdd and vss at tt by the kit's model). Each plate lies 1.34 µm below the pstarve line and 1.5 µm clear of its half's input and output trunks. Its top plate rises on metal 4 across the pstarve line onto the vdd rail, and its bottom plate's contact row runs up across both rails to a tab of the lower vss shield, just above the stage. The stage's own vss rail is not used because a stub down to it crosses the switches and the output bar. The limit on the wiring each node gains from the decoupling (see Checks), not the space, sets the plates' size. Magic counts the fringe from a metal 2 trunk to metal 3 up to 8 µm away, so a larger plate between the trunks loads both of them (`doc/failures/ring_decap_node_wiring.md`). The plates and their stubs also add 12 fF to pg (198 to 210 fF in the joined netlist), mostly to vss, which is small beside the gate capacitance of the starving sources.
 
 | Cell | Size (µm) | Contents |
 |---|---|---|
@@ -18,12 +20,13 @@ Every stub that joins a node to its track crosses the whole track bundle, whatev
 | ring_bank | 11.1 × 10.16 | the three switches under the band lines on metal 3, the three MIMs on their side in two rows above, the node on a metal 2 line that runs the whole height |
 | phase_buffer | 11.1 × 7.54 | two inverters side by side under one n-well |
 | ring_bias | 114 × 139.5 | the resistors in a column on the left, the nfets on the vss rail, the pfets above them, and the 20 pF filter capacitor in 16 tiles of 25 µm over the pfets |
+| ring | 235.2 × 140.0 | the bias section, the stage row with a decoupling plate over each half stage's starving source, the node tracks, the bank and buffer rows and the supply straps |
 
-The wide devices are drawn as fingers: the starving source as 8 × 9.175 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 3.65 µm, xmpn as three rows of 80 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, and the ring has no supply decoupling capacitor yet; both are left for the next layout round.
+The wide devices are drawn as fingers: the starving source as 8 × 9.175 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 3.65 µm, xmpn as three rows of 80 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs, the decoupling stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, which is left for the next layout round.
 
 ## Simulated netlist
 
-Magic extracts each finger as its own transistor, 958 in all. `layout/fingers.py` joins the equal fingers of each device into one instance with m and mult equal to their count (170 instances), and keeps every capacitor of the extraction. The kit's resistors are behavioural, and ngspice does not multiply them by m, so each resistor stays apart. Without that exception the eight degeneration resistors became one of eight times their value, and the ring lost almost all of its tuning (433 to 484 MHz over the whole supply at tt). Signoff simulates this joined netlist (`extracted` in both configurations) after checking that it matches the schematic and holds at least half of Magic's capacitance. The finger widths differ from the schematic's single devices and so fall in other model bins, which moves the bias little: operating points of the bias section, drawn against schematic, differ by 0.6 % or less in supply current and 2.2 mV or less on ng and pg at tt, ss and ff (scratch runs of the bias cell alone, nbias from a 10 µA diode).
+Magic extracts each finger and each MIM plate as its own device, 968 in all. `layout/fingers.py` joins the equal fingers of each device into one instance with m and mult equal to their count (171 instances), and keeps every capacitor of the extraction. The kit's resistors are behavioural, and ngspice does not multiply them by m, so each resistor stays apart. Without that exception the eight degeneration resistors became one of eight times their value, and the ring lost almost all of its tuning (433 to 484 MHz over the whole supply at tt). Signoff simulates this joined netlist (`extracted` in both configurations) after checking that it matches the schematic and holds at least half of Magic's capacitance. The finger widths differ from the schematic's single devices and so fall in other model bins, which moves the bias little: operating points of the bias section, drawn against schematic, differ by 0.6 % or less in supply current and 2.2 mV or less on ng and pg at tt, ss and ff (scratch runs of the bias cell alone, nbias from a 10 µA diode).
 
 ## Checks
 
@@ -31,9 +34,10 @@ Magic extracts each finger as its own transistor, 958 in all. `layout/fingers.py
 |---|---|
 | Magic DRC | 0 errors |
 | KLayout DRC (kit deck) | no violation |
-| LVS (Magic and Netgen) | 180 devices and 17 ports match |
-| Wiring | 4840 fF in all |
-| Node wiring spread | 0.36 fF (limit 1 fF) |
+| LVS (Magic and Netgen) | 181 devices and 17 ports match |
+| Wiring | 4881 fF in all |
+| Node wiring spread | 0.37 fF (limit 1 fF) |
+| Node wiring added by the decoupling | 0.21 to 0.26 fF against the layout without it (limit 0.3 fF) |
 | Layout fault `ring_swapped_tap` | caught by LVS |
 
 The fault swaps the nodes of the last two bank and buffer columns, a swapped phase tap, so p8 is drawn on c4 and p9 on t3. The layout is judged alone by `signoff/ring.toml`, whose locked row holds the phase spacing of the extracted ring over 20 mismatch samples.
@@ -44,10 +48,10 @@ The schematic carried 12 fF of estimated wire on each ring node, and the extract
 
 | Part | fF |
 |---|---|
-| to vss (tracks, stubs, shields and the stage's own metal) | 19.8 |
+| to vss (tracks, stubs, shields, the stage's own metal and the decoupling plates) | 20.0 |
 | to other ring nodes (neighbouring tracks, the latch partner, the next stage's input) | 19.5 |
 | to the stage's inner nets (hpa, hna) | 7.2 |
-| to vdd | 6.5 |
+| to vdd | 6.6 |
 | to the bank's switch nodes | 3.6 |
 | to pg, the band lines and the buffer | 2.5 |
 
