@@ -41,9 +41,10 @@ xs2 vdd vss pg ng t1 c1 t2 c2 ring_stage
 xs3 vdd vss pg ng t2 c2 t3 c3 ring_stage
 xs4 vdd vss pg ng t3 c3 t4 c4 ring_stage
 
-* supply decoupling over the stage row
+* supply decoupling over and beside the stage row
 * The first terminal is the top plate (metal 4), so the bottom plate's metal 3 is held at vss.
 xcd vdd vss sky130_fd_pr__cap_mim_m3_1 w=2.54 l=4.5 m=10 mult=10 $ one plate over each half stage's starving source, kept 1.5 um clear of the node trunks so that no node gains more than 0.3 fF, 0.25 pF in all
+xcr vdd vss sky130_fd_pr__cap_mim_m3_1 w=20.34 l=24.66 m=1 mult=1 $ fills the space right of the stage row between its rails, kept 2.7 um from the last stage's inb trunk so that c3 gains 0.24 fF, 1.02 pF
 
 * band bank on every node
 xkt0 t0 vss b0 b1 b2 ring_bank

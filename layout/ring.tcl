@@ -875,6 +875,41 @@ proc draw_ring_decap {xs ys yshield} {
     }
 }
 
+# Supply decoupling right of the stage row, between the stage's rails where they run out to the straps
+# The plate keeps 2.7 um from the last stage's inb trunk (c3), because Magic counts the trunk's fringe to
+# metal 3 up to 8 um away. At 2.7 um c3 gains 0.24 fF, which leaves room under 0.3 fF for a taller stage.
+# The kit draws a plate at most 30 um a side, so a stage taller than about 34.5 um gets a stack.
+proc draw_side_decap {xrow xvss inb vss vdd} {
+    set clearance 2.7
+    set gap 0.84
+    lassign $inb layer x0 y0 trunk y1
+    lassign $vss layer x0 vss0 x1 vss1
+    lassign $vdd layer x0 vdd0 x1 vdd1
+
+    # Set the plates 1.34 um from the vdd rail and the line ends (capm.11), and from the trunk and strap
+    # Each bottom plate's contact row lies under the vss strap. Its metal 3 starts just above the via3 of
+    # the rail's pad at the strap, since Magic flags a contact that another cell's paint partly overlaps.
+    set left [expr {max($xrow + 1.34, $trunk + $clearance)}]
+    set right [expr {$xvss - 0.46}]
+    set bottom [expr {$vss1 + 0.3}]
+    set top [expr {$vdd0 - 1.34}]
+    set width [expr {floor(100.0 * ($right - $left)) / 100.0}]
+    set left [expr {$right - $width}]
+    set count [expr {int(ceil(($top - $bottom) / 30.0))}]
+    set plate [expr {floor(100.0 * ($top - $bottom - ($count - 1) * $gap) / $count) / 100.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        mim xcr$k $plate 0 $left [expr {$bottom + $k * ($plate + $gap)}] $width
+    }
+    set top [expr {$bottom + $count * $plate + ($count - 1) * $gap}]
+    puts "ring: decoupling right of the stage row, $count plate(s) of [format %.2f $width] x [format %.2f $plate] um"
+
+    # Join the bottom plates down to the vss rail and the top plates up onto the vdd rail
+    # The metal 3 stops short of the contact rows and the rail's via3 under the strap.
+    rect m3 [expr {$left - 0.2}] [expr {$vss1 - 0.1}] [expr {$right + 0.5}] [expr {$top + 0.2}]
+    rect m4 [expr {$left + 0.195}] [expr {$bottom + 0.195}] [expr {$right - 0.195}] [expr {$vdd1 - 0.1}]
+    rect via3 [expr {$left + 0.4}] [expr {$vdd0 + 0.2}] [expr {$right - 0.4}] [expr {$vdd1 - 0.2}]
+}
+
 # Ring top cell
 proc draw_ring {} {
     draw_ring_stage
@@ -974,6 +1009,10 @@ proc draw_ring {} {
     }
     pin vss m4 [expr {$xvss + 0.6}] 0.5
     pin vdd m4 [expr {$xvdd + 0.6}] 0.5
+
+    # decoupling right of the stage row, on the stage's rails and the vss strap
+    set xlast [expr {$xs + 4 * $stagew}]
+    draw_side_decap [expr {$xlast + $stagew}] $xvss [at ring_stage inb $xlast $ys] [lindex $rails 1] [lindex $rails 3]
 
     # bias to the stage row across the gap
     foreach {from to x} {pg pstarve 1.0 ng nstarve 2.4} {
