@@ -1,6 +1,6 @@
 # Ring layout
 
-The ring and its ten phase buffers are the one drawn block. `layout/ring.tcl` draws it in Magic from the kit's device generators (the sky130 PCells of Magic's kit Tcl): one procedure places a transistor with its guard ring, three more join its gates, its source and drain strips and its ring, and one procedure a cell draws the stage, the bank, the buffer, the bias section and the top cell, which calls one more for the decoupling over the stage row. `make ring` draws the block into `build/ring/ring.gds`, extracts it (capacitance only), joins the fingers of each device for simulation and runs the drawn checks. Every bench that lists the ring then simulates the extracted ring.
+The ring and its ten phase buffers are the one drawn block. `layout/ring.tcl` draws it in Magic from the kit's device generators (the sky130 PCells of Magic's kit Tcl): one procedure places a transistor with its guard ring, three more join its gates, its source and drain strips and its ring, and one procedure a cell draws the stage, the bank, the buffer, the bias section and the top cell, which calls two more for the decoupling over the stage row and beside it. `make ring` draws the block into `build/ring/ring.gds`, extracts it (capacitance only), joins the fingers of each device for simulation and runs the drawn checks. Every bench that lists the ring then simulates the extracted ring.
 
 ![Ring layout](plots/layout_ring.png)
 
@@ -10,9 +10,20 @@ The block is 235.2 × 140.0 µm, and the sign-off report gives its area as 32,92
 
 The bias section fills the left of the block, and the five stages abut in one row to its right, with their starving lines level with the bias outputs. Ten node tracks on metal 3 run above the stage row in phase order (p0 to p9), with a vss shield on each side. The ten bank cells sit in one row above the tracks, one column a phase, and each phase buffer sits directly above its bank and takes the bank's node line into its input by abutment. The supply rails of every row meet two metal 4 straps at the right edge.
 
-Every stub that joins a node to its track crosses the whole track bundle, whatever track it lands on: the stage outputs and inputs on metal 2 from below, the bank nodes on metal 4 from above. Every node therefore carries the same wire, three stubs of one length and one full-width track. Equal wire was the aim, and it holds: the ten nodes carry 58.9 to 59.3 fF of wiring, a spread of 0.37 fF against the own limit of 1 fF (bench `wiring` of the ring configuration).
+Every stub that joins a node to its track crosses the whole track bundle, whatever track it lands on: the stage outputs and inputs on metal 2 from below, the bank nodes on metal 4 from above. Every node therefore carries the same wire, three stubs of one length and one full-width track. Equal wire was the aim, and it holds: the ten nodes carry 59.0 to 59.3 fF of wiring, a spread of 0.29 fF against the own limit of 1 fF (bench `wiring` of the ring configuration).
 
-The supply decoupling sits over the starving sources, one MIM plate of 2.54 × 4.5 µm in each half stage, ten in all (`xcd` in `cells/ring.spice`, 0.25 pF between vdd and vss at tt by the kit's model). Each plate lies 1.34 µm below the pstarve line and 1.5 µm clear of its half's input and output trunks. Its top plate rises on metal 4 across the pstarve line onto the vdd rail, and its bottom plate's contact row runs up across both rails to a tab of the lower vss shield, just above the stage. The stage's own vss rail is not used because a stub down to it crosses the switches and the output bar. The limit on the wiring each node gains from the decoupling (see Checks), not the space, sets the plates' size. Magic counts the fringe from a metal 2 trunk to metal 3 up to 8 µm away, so a larger plate between the trunks loads both of them (`doc/failures/ring_decap_node_wiring.md`). The plates and their stubs also add 12 fF to pg (198 to 210 fF in the joined netlist), mostly to vss, which is small beside the gate capacitance of the starving sources.
+The supply decoupling is 1.27 pF between vdd and vss at tt (ngspice operating point of the schematic, `cells/ring.spice`, with the kit's model, in a scratch deck), or 1.28 pF by the kit's area and perimeter figures of 2 fF/µm² and 0.19 fF/µm. Most of it is one plate beside the stage row, and the rest is ten small plates over the stages.
+
+| Plates | Size (µm) | Place | At tt (pF) |
+|---|---|---|---|
+| `xcr`, one | 20.34 × 24.66 | right of the stage row, between the stage rails | 1.02 |
+| `xcd`, ten | 2.54 × 4.5 | over each half stage's starving source | 0.25 |
+
+The plate beside the stage row fills the space between the end of the last stage and the vss strap, below the node tracks. It keeps 1.34 µm from the vdd rail and from the ends of the starving lines (capm.11). Its bottom plate meets the stage's vss rail where the rail runs out to the strap, with its contact row under the vss strap, and its top plate rises on metal 4 onto the vdd rail. It keeps 2.7 µm from the last stage's inb trunk, which adds 0.24 fF to c3 and less than 0.04 fF to every other node. `layout/ring.tcl` takes the plate's size from the stage's ports and prints it, and the `xcr` line of `cells/ring.spice` must carry the same size, or `make ring` stops where the extraction is compared with the schematic. A stage taller than about 34.5 µm gets a stack of plates, since the kit draws a plate at most 30 µm a side. The extracted wiring adds another 49 fF between vdd and vss.
+
+The small plates sit over the starving sources, one MIM plate of 2.54 × 4.5 µm in each half stage, ten in all. Each plate lies 1.34 µm below the pstarve line and 1.5 µm clear of its half's input and output trunks. Its top plate rises on metal 4 across the pstarve line onto the vdd rail, and its bottom plate's contact row runs up across both rails to a tab of the lower vss shield, just above the stage. The stage's own vss rail is not used because a stub down to it crosses the switches and the output bar. The limit on the wiring each node gains from the decoupling (see Checks), not the space, sets the plates' size. Magic counts the fringe from a metal 2 trunk to metal 3 up to 8 µm away, so a larger plate between the trunks loads both of them (`doc/failures/ring_decap_node_wiring.md`). The plates and their stubs also add 12 fF to pg (198 to 210 fF in the joined netlist), mostly to vss, which is small beside the gate capacitance of the starving sources.
+
+The bank row sets the block's width, so no strip is free beside it. The area over the bias cell's lower nfets, below the filter tiles, is still free. A plate there needs its vdd from the far rail of the bias cell and is left to that cell's own procedure.
 
 | Cell | Size (µm) | Contents |
 |---|---|---|
@@ -20,13 +31,13 @@ The supply decoupling sits over the starving sources, one MIM plate of 2.54 × 4
 | ring_bank | 11.1 × 10.16 | the three switches under the band lines on metal 3, the three MIMs on their side in two rows above, the node on a metal 2 line that runs the whole height |
 | phase_buffer | 11.1 × 7.54 | two inverters side by side under one n-well |
 | ring_bias | 114 × 139.5 | the resistors in a column on the left, the nfets on the vss rail, the pfets above them, and the 20 pF filter capacitor in 16 tiles of 25 µm over the pfets |
-| ring | 235.2 × 140.0 | the bias section, the stage row with a decoupling plate over each half stage's starving source, the node tracks, the bank and buffer rows and the supply straps |
+| ring | 235.2 × 140.0 | the bias section, the stage row with a decoupling plate over each half stage's starving source and one beside the row, the node tracks, the bank and buffer rows and the supply straps |
 
 The wide devices are drawn as fingers: the starving source as 8 × 9.175 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 3.65 µm, xmpn as three rows of 80 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs, the decoupling stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, which is left for the next layout round.
 
 ## Simulated netlist
 
-Magic extracts each finger and each MIM plate as its own device, 968 in all. `layout/fingers.py` joins the equal fingers of each device into one instance with m and mult equal to their count (171 instances), and keeps every capacitor of the extraction. The kit's resistors are behavioural, and ngspice does not multiply them by m, so each resistor stays apart. Without that exception the eight degeneration resistors became one of eight times their value, and the ring lost almost all of its tuning (433 to 484 MHz over the whole supply at tt). Signoff simulates this joined netlist (`extracted` in both configurations) after checking that it matches the schematic and holds at least half of Magic's capacitance. The finger widths differ from the schematic's single devices and so fall in other model bins, which moves the bias little: operating points of the bias section, drawn against schematic, differ by 0.6 % or less in supply current and 2.2 mV or less on ng and pg at tt, ss and ff (scratch runs of the bias cell alone, nbias from a 10 µA diode).
+Magic extracts each finger and each MIM plate as its own device, 969 in all. `layout/fingers.py` joins the equal fingers of each device into one instance with m and mult equal to their count (172 instances), and keeps every capacitor of the extraction. The kit's resistors are behavioural, and ngspice does not multiply them by m, so each resistor stays apart. Without that exception the eight degeneration resistors became one of eight times their value, and the ring lost almost all of its tuning (433 to 484 MHz over the whole supply at tt). Signoff simulates this joined netlist (`extracted` in both configurations) after checking that it matches the schematic and holds at least half of Magic's capacitance. The finger widths differ from the schematic's single devices and so fall in other model bins, which moves the bias little: operating points of the bias section, drawn against schematic, differ by 0.6 % or less in supply current and 2.2 mV or less on ng and pg at tt, ss and ff (scratch runs of the bias cell alone, nbias from a 10 µA diode).
 
 ## Checks
 
@@ -34,10 +45,11 @@ Magic extracts each finger and each MIM plate as its own device, 968 in all. `la
 |---|---|
 | Magic DRC | 0 errors |
 | KLayout DRC (kit deck) | no violation |
-| LVS (Magic and Netgen) | 181 devices and 17 ports match |
-| Wiring | 4881 fF in all |
-| Node wiring spread | 0.37 fF (limit 1 fF) |
-| Node wiring added by the decoupling | 0.21 to 0.26 fF against the layout without it (limit 0.3 fF) |
+| LVS (Magic and Netgen) | 182 devices and 17 ports match |
+| Wiring | 4931 fF in all |
+| Node wiring spread | 0.29 fF (limit 1 fF) |
+| Node wiring added by the small plates | 0.21 to 0.26 fF against the layout without decoupling (limit 0.3 fF) |
+| Node wiring added by the plate beside the stage row | 0.24 fF on c3, 0.04 fF or less on the others, against the layout with the small plates only (limit 0.3 fF) |
 | Layout fault `ring_swapped_tap` | caught by LVS |
 
 The fault swaps the nodes of the last two bank and buffer columns, a swapped phase tap, so p8 is drawn on c4 and p9 on t3. The layout is judged alone by `signoff/ring.toml`, whose locked row holds the phase spacing of the extracted ring over 20 mismatch samples.

@@ -47,7 +47,7 @@ The ring is drawn (see the ring layout page), and the estimated wire loads below
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| t0 to t4, c0 to c4 | 12 fF each | 58.9 to 59.3 fF |
+| t0 to t4, c0 to c4 | 12 fF each | 59.0 to 59.3 fF |
 | hpa, hpb, hna, hnb | 2 fF each | about 17 fF (hp) and 6 fF (hn) in the stage alone |
 | ng, pg | 10 fF each | 759 fF, 61 fF |
 | sum | 10 fF | 974 fF |

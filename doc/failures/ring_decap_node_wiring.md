@@ -27,3 +27,18 @@ Each row is a layout variant, drawn by `make ring-gds`, extracted by `signoff ex
 ## Fix
 
 Attempt 9 is drawn. The vss connection goes up across the vdd rail to a tab of the lower vss shield, just above the stage, rather than down across the switches, and the plates are as large as the 0.3 fF allows, 2.54 × 4.5 µm. The ten plates give 0.25 pF at tt, far less than the area over the stages would hold. A larger decoupling needs a place away from the trunks, such as the empty area right of the stage row, or the region over the starving sinks, which has no trunk but would need its vdd connection across the switches.
+
+## The plate beside the stage row
+
+The same fringe limits the plate that fills the space right of the stage row. The last stage's inb trunk (c3) runs on metal 2 0.5 µm inside the row's edge, along the plate's whole height. With the plate at the capm.11 distance from the row's edge, c3 gained 0.36 fF over the layout with the small plates only, above the 0.3 fF allowed. Each row below is the plate at one distance from that trunk, drawn, extracted and joined as above and compared with the layout with the small plates only. The plate is 24.66 µm tall in every row.
+
+| Attempt | Clearance to the trunk (µm) | Width (µm) | Gain on c3 (fF) | Largest gain elsewhere (fF) |
+|---|---|---|---|---|
+| 10 | 1.84 | 21.19 | 0.36 | 0.05 |
+| 11 | 2.3 | 20.73 | 0.28 | 0.04 |
+| 12 | 2.7 | 20.34 | 0.24 | 0.04 |
+| 13 | 3.1 | 19.93 | 0.20 | 0.03 |
+
+Attempt 12 is drawn. Attempt 11 meets the limit too, but a taller stage lengthens both the trunk and the plate, and attempt 12 leaves about a fifth of the limit for that. Against the layout without any decoupling, c3 now carries 0.45 fF more and the other nodes 0.22 to 0.29 fF more. Because c3 was the lightest node, the spread fell from 0.37 to 0.29 fF.
+
+The first drawing of this plate also had two Magic DRC errors ("this layer can't abut or partially overlap between subcells"). The top cell's metal 3 covered the plate's contact row, and the plate's metal 3 covered the via3 of the vss rail's pad at the strap. The joining metal 3 now stops short of the contact row, and the plate starts 0.3 µm above the rail, so its metal 3 meets the pad just above that via3.
