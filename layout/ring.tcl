@@ -273,19 +273,22 @@ proc draw_ring_stage {} {
     set ::size(ring_stage) [list $width $height]
 }
 
-# Place a kit MIM capacitor of 1 um width with its plate's lower-left corner at x y (um)
-proc mim {name l angle x y} {
+# Place a kit MIM capacitor, 1 um wide unless given, with its plate's lower-left corner at x y (um)
+proc mim {name l angle x y {w 1}} {
     set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w 1 l $l wmin 1 lmin 1]]
+        [list w $w l $l wmin 1 lmin 1]]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
     select cell $name
 
     # The bottom plate's via3 row lies 1.24 um to one side of the plate.
-    # At 90 degrees it is below the plate, at 270 above.
-    rotate $angle
+    # At 0 degrees it is on the right, at 90 below, at 180 on the left and at 270 above.
+    if {$angle != 0} {
+        rotate $angle
+    }
+    set left [expr {$angle == 180 ? 1.66 : 0.2}]
     set below [expr {$angle == 90 ? 1.66 : 0.2}]
-    move to [expr {$x - 0.2}]um [expr {$y - $below}]um
+    move to [expr {$x - $left}]um [expr {$y - $below}]um
     select clear
 }
 
@@ -833,6 +836,87 @@ proc jog {x ya0 ya1 yb0 yb1} {
     rect via3 [expr {$x + 0.1}] [expr {$yb0 + 0.05}] [expr {$x + 0.7}] [expr {$yb1 - 0.05}]
 }
 
+# Supply decoupling over the starving sources, one plate in each half stage
+# Magic counts fringe from a metal 2 trunk to metal 3 up to 8 um away, so each plate keeps 1.5 um clear of
+# its half's input and output trunks and stays 4.5 um tall, which adds about 0.25 fF to each node. The
+# plate keeps 1.34 um below the pstarve line (capm.11), with its bottom plate's contact row on the output side.
+proc draw_ring_decap {xs ys yshield} {
+    lassign $::size(ring_stage) stagew stageh
+    set clearance 1.5
+    set plate 4.5
+
+    # Set the plate from the stage's ports
+    lassign $::port(ring_stage,ina) layer ina0 y0 ina1 y1
+    lassign $::port(ring_stage,outa) layer outa0 y0 outa1 y1
+    lassign $::port(ring_stage,outb) layer outb0 y0 outb1 y1
+    lassign $::port(ring_stage,inb) layer inb0 y0 inb1 y1
+    set width [expr {min($outa0 - $ina1, $inb0 - $outb1) - 2.0 * $clearance - 1.86}]
+    set top [expr {[lindex $::port(ring_stage,pstarve) 2] - 1.34}]
+    set bottom [expr {$top - $plate}]
+    lassign $::port(ring_stage,vdd) layer x0 vdd0 x1 vdd1
+
+    # Place half a with its contact row on the right and half b mirrored
+    for {set i 0} {$i < 5} {incr i} {
+        set x [expr {$xs + $i * $stagew}]
+        set y [expr {$ys + $bottom}]
+        set plates [list \
+            a 0 [expr {$x + $outa0 - $clearance - 1.66 - $width}] [expr {$x + $outa0 - $clearance - 0.5}] \
+            b 180 [expr {$x + $outb1 + $clearance + 1.66}] [expr {$x + $outb1 + $clearance + 0.02}]]
+        foreach {half angle left row} $plates {
+            mim xcd$i$half $plate $angle $left $y $width
+
+            # Take the top plate up across the pstarve line to the vdd rail
+            set centre [expr {$left + $width / 2.0}]
+            rect m4 [expr {$centre - 0.5}] [expr {$ys + $top - 0.5}] [expr {$centre + 0.5}] [expr {$ys + $vdd1 - 0.1}]
+            rect via3 [expr {$centre - 0.4}] [expr {$ys + $vdd0 + 0.2}] [expr {$centre + 0.4}] [expr {$ys + $vdd1 - 0.2}]
+
+            # Run the contact row up across the rails to a tab hanging from the vss shield
+            # The tab reaches down to the stage's edge, so the metal 4 stays well below the node tracks.
+            set middle [expr {$row + 0.24}]
+            set edge [expr {$ys + $stageh}]
+            rect m4 $row [expr {$ys + $top}] [expr {$row + 0.48}] [expr {$edge + 0.9}]
+            rect m4 [expr {$middle - 0.4}] [expr {$edge + 0.3}] [expr {$middle + 0.4}] [expr {$edge + 0.9}]
+            rect via3 [expr {$middle - 0.3}] [expr {$edge + 0.4}] [expr {$middle + 0.3}] [expr {$edge + 0.8}]
+            rect m3 [expr {$middle - 0.5}] [expr {$edge + 0.3}] [expr {$middle + 0.5}] [expr {$yshield + 0.4}]
+        }
+    }
+}
+
+# Supply decoupling right of the stage row, between the stage's rails where they run out to the straps
+# The plate keeps 2.7 um from the last stage's inb trunk (c3), because Magic counts the trunk's fringe to
+# metal 3 up to 8 um away. At 2.7 um c3 gains 0.24 fF, which leaves room under 0.3 fF for a taller stage.
+# The kit draws a plate at most 30 um a side, so a stage taller than about 34.5 um gets a stack.
+proc draw_side_decap {xrow xvss inb vss vdd} {
+    set clearance 2.7
+    set gap 0.84
+    lassign $inb layer x0 y0 trunk y1
+    lassign $vss layer x0 vss0 x1 vss1
+    lassign $vdd layer x0 vdd0 x1 vdd1
+
+    # Set the plates 1.34 um from the vdd rail and the line ends (capm.11), and from the trunk and strap
+    # Each bottom plate's contact row lies under the vss strap. Its metal 3 starts just above the via3 of
+    # the rail's pad at the strap, since Magic flags a contact that another cell's paint partly overlaps.
+    set left [expr {max($xrow + 1.34, $trunk + $clearance)}]
+    set right [expr {$xvss - 0.46}]
+    set bottom [expr {$vss1 + 0.3}]
+    set top [expr {$vdd0 - 1.34}]
+    set width [expr {floor(100.0 * ($right - $left)) / 100.0}]
+    set left [expr {$right - $width}]
+    set count [expr {int(ceil(($top - $bottom) / 30.0))}]
+    set plate [expr {floor(100.0 * ($top - $bottom - ($count - 1) * $gap) / $count) / 100.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        mim xcr$k $plate 0 $left [expr {$bottom + $k * ($plate + $gap)}] $width
+    }
+    set top [expr {$bottom + $count * $plate + ($count - 1) * $gap}]
+    puts "ring: decoupling right of the stage row, $count plate(s) of [format %.2f $width] x [format %.2f $plate] um"
+
+    # Join the bottom plates down to the vss rail and the top plates up onto the vdd rail
+    # The metal 3 stops short of the contact rows and the rail's via3 under the strap.
+    rect m3 [expr {$left - 0.2}] [expr {$vss1 - 0.1}] [expr {$right + 0.5}] [expr {$top + 0.2}]
+    rect m4 [expr {$left + 0.195}] [expr {$bottom + 0.195}] [expr {$right - 0.195}] [expr {$vdd1 - 0.1}]
+    rect via3 [expr {$left + 0.4}] [expr {$vdd0 + 0.2}] [expr {$right - 0.4}] [expr {$vdd1 - 0.2}]
+}
+
 # Ring top cell
 proc draw_ring {} {
     draw_ring_stage
@@ -884,6 +968,9 @@ proc draw_ring {} {
         }
     }
 
+    # decoupling over the stage row, its bottom plates tied to the lower shield
+    draw_ring_decap $xs $ys [lindex $shields 0]
+
     # banks and buffers above the tracks, one column a phase
     set ybank [expr {$ybundle + 12 * $pitch + 1.5}]
     set ybuffer [expr {$ybank + $bankh}]
@@ -929,6 +1016,10 @@ proc draw_ring {} {
     }
     pin vss m4 [expr {$xvss + 0.6}] 0.5
     pin vdd m4 [expr {$xvdd + 0.6}] 0.5
+
+    # decoupling right of the stage row, on the stage's rails and the vss strap
+    set xlast [expr {$xs + 4 * $stagew}]
+    draw_side_decap [expr {$xlast + $stagew}] $xvss [at ring_stage inb $xlast $ys] [lindex $rails 1] [lindex $rails 3]
 
     # bias to the stage row across the gap
     foreach {from to x} {pg pstarve 1.0 ng nstarve 2.4} {

@@ -47,9 +47,9 @@ The ring is drawn (see the ring layout page), and the estimated wire loads below
 
 | Net | Estimate | Extracted |
 |---|---|---|
-| t0 to t4, c0 to c4 | 12 fF each | 60.3 to 60.8 fF |
+| t0 to t4, c0 to c4 | 12 fF each | 60.6 to 61.0 fF |
 | hpa, hpb, hna, hnb | 2 fF each | 24.3 fF (hp), 6.9 fF (hn) |
-| ng, pg | 10 fF each | 654 fF, 243 fF |
+| ng, pg | 10 fF each | 654 fF, 256 fF |
 | sum | 10 fF | 785 fF |
 | nbf, src | 3 fF, 2 fF | 1134 fF (1092 fF across the filter capacitor), 78 fF |
 
