@@ -13,18 +13,18 @@ xcf nbf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 $ 20 pF, pole near 2 kHz w
 * because the references' flicker reaches every stage at once and falls with their gate area.
 * Every array gives mult equal to m, so the kit draws its mismatch as for that many units.
 xmvi sum vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=8 mult=8 $ wide and low threshold, so it still conducts at 0.5 V, eight units
-xrdeg1 src vss vss sky130_fd_pr__res_high_po_0p35 l=43 $ eight of about 40 kOhm in parallel, one for each xmvi unit, set the gain
-xrdeg2 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
-xrdeg3 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
-xrdeg4 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
-xrdeg5 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
-xrdeg6 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
-xrdeg7 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
-xrdeg8 src vss vss sky130_fd_pr__res_high_po_0p35 l=43
+xrdeg1 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4 $ eight of about 32 kOhm in parallel, one for each xmvi unit, set the gain, shortened from 43 so that each band spans the window's cover at ss on the drawn ring
+xrdeg2 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
+xrdeg3 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
+xrdeg4 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
+xrdeg5 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
+xrdeg6 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
+xrdeg7 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
+xrdeg8 src vss vss sky130_fd_pr__res_high_po_0p35 l=34.4
 
 * offset and supply currents, from the filtered bias
-xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.63 l=4 ad=1.343 as=1.343 pd=9.84 ps=9.84 m=8 mult=8 $ offset from nbias, the long low-threshold device falls slightly with temperature, narrowed to 0.93 since the long mirror carries a larger share
-xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=62 mult=62 $ plain mirror of nbias, rises with temperature, its share splits the drift between tt and ss (falling) and ff (rising), narrow long units for the corner spread of an L = 1 mirror with far less flicker
+xmoff sum nbf vss vss sky130_fd_pr__nfet_01v8_lvt w=4.47 l=4 ad=1.296 as=1.296 pd=9.52 ps=9.52 m=8 mult=8 $ offset from nbias, the long low-threshold device falls slightly with temperature, narrowed to 0.93 since the long mirror carries a larger share, and 3.5 % narrower with xmmir to bring band 7 under 720 MHz at 0.5 V at ff on the drawn ring
+xmmir sum nbf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=60 mult=60 $ plain mirror of nbias, rises with temperature, its share splits the drift between tt and ss (falling) and ff (rising), narrow long units for the corner spread of an L = 1 mirror with far less flicker
 xminj sum nbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.955 l=1 ad=0.277 as=0.277 pd=2.49 ps=2.49 m=6 mult=6 $ takes current out of the sum as vdd rises, six units, since eight overcorrected the pushing at tt and ff, slightly narrow for the long mirror's lower drain conductance
 
 * summing diode and mirrors

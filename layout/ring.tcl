@@ -562,9 +562,10 @@ proc draw_ring_bias {} {
     rect m1 9.33 4.37 12.65 4.8
 
     # V-to-I degeneration, eight resistors side by side, vss heads below and src heads above
-    bias_passive xrdeg sky130_fd_pr__res_high_po_0p35 22.0 3.5 {w 0.35 l 43 nx 8 guard 1}
+    set degl 34.4
+    bias_passive xrdeg sky130_fd_pr__res_high_po_0p35 22.0 3.5 [list w 0.35 l $degl nx 8 guard 1]
     rect m1 22.8 4.33 29.02 6.49
-    rect m1 22.8 49.33 29.02 51.49
+    rect m1 22.8 [expr {$degl + 6.33}] 29.02 [expr {$degl + 8.49}]
 
     # Tie the three resistor guard rings to the vss heads of xrdeg
     foreach {x0 x1} {1.9 9.6 12.4 20.1 22.4 29.4} {
@@ -577,11 +578,11 @@ proc draw_ring_bias {} {
     set mnd [mos xmnd sky130_fd_pr__nfet_01v8 1.66 0.5 24 31.0 3.8]
     set mnp [mos xmnp sky130_fd_pr__nfet_01v8 1.66 0.5 12 59.0 3.8]
     set mvi [mos xmvi sky130_fd_pr__nfet_01v8_lvt 25 1 16 75.0 3.8]
-    set moff [mos xmoff sky130_fd_pr__nfet_01v8_lvt 4.63 4 8 31.0 24.17]
+    set moff [mos xmoff sky130_fd_pr__nfet_01v8_lvt 4.47 4 8 31.0 24.17]
 
     # Mirror of nbias in four rows of narrow long units
     set mmir {}
-    foreach nf {16 16 16 14} y {32.0 35.8 39.6 43.4} index {1 2 3 4} {
+    foreach nf {16 16 16 12} y {32.0 35.8 39.6 43.4} index {1 2 3 4} {
         lappend mmir [mos xmmir$index sky130_fd_pr__nfet_01v8 0.5 4 $nf 31.0 $y]
     }
 
@@ -725,8 +726,8 @@ proc draw_ring_bias {} {
     bias_via via2 66.0 9.2
 
     # Run src from the degeneration heads to xmvi
-    bias_via via1 23.05 50.4
-    rect m2 22.9 3.0 23.2 50.4
+    bias_via via1 23.05 [expr {$degl + 7.4}]
+    rect m2 22.9 3.0 23.2 [expr {$degl + 7.4}]
     rect m3 22.75 2.95 97.0 3.45
     bias_via via2 23.05 3.2
     bias_via via2 80.0 3.2
