@@ -28,13 +28,14 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | mux | `muxstart` | `dead_starts` (0) | 0 | 0 | 0 | 0 |
 | mux | `muxstart` | `start_count_errors` (0) | 0 | 0 | 0 | 0 |
 | div30 | `divfast` | `div_errors` (0) | 0 | 0 | 0 | 0 |
-| ring | `ring` | reaches 750 MHz inside the supply | no (572.3 MHz on band 0) | yes, band 0 at 1.436 V | no (645.9 MHz on band 0) | no (723.0 MHz on band 0 at 1.77 V) |
-| ring | `ring` | `spacing_error_ps` (≤ 12) | not measured | 5.355 | not measured | not measured |
-| ring | `ring` | `ring_power_mw` (≤ 12) | not measured | 16.54 | not measured | not measured |
+| ring | `ring` | band and vctrl at 750 MHz | band 0 at 0.860 V | band 7 at 0.448 V | band 3 at 0.788 V | band 3 at 0.915 V |
+| ring | `ring` | `spacing_error_ps` (≤ 12) | 3.896 | 4.133 | 3.806 | 4.505 |
+| ring | `ring` | `duty` (≤ 0.55) | 0.491 | 0.506 | 0.503 | 0.506 |
+| ring | `ring` | `ring_power_mw` (≤ 12) | 9.65 | 11.12 | 11.71 | 11.19 |
 
 The cp row was rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V; the bias, pfd, lpf and div30 cells come from the first pump and the blocks as they were then, and the mux sweep has not been run at the crossings.
 
-The ring rows come from the extracted ring (`make ring`, fingers joined) and the layout of the ring page, one `signoff sim` run a crossing with the `ring` bench, four side by side. The drawn ring is too slow for the band plan (see the ring layout page and the failure note on its speed), so only `ff_hot_low` reaches 750 MHz, at 1.436 V, outside the control window, and the bench stops at the other three. Those are misses of the ring, listed in `signoff/pending`.
+The ring rows come from the extracted ring (`make ring`, fingers joined) of the resized ring with its decoupling and the V-to-I of 34.4 µm degeneration, one `signoff sim` run of the `ring` bench over the four crossings side by side (1.3 minutes wall, 2.8 CPU minutes). Every row holds at every crossing. At `ff_hot_low` the ring reaches 750 MHz only at 0.448 V, below the control window's 0.5 V, the same shortfall as ff at 125 °C in the vco bench, which is listed in `signoff/pending`; the first drawn ring, before it was resized, reached 750 MHz only there (band 0 at 1.436 V) and stopped at the other three.
 
 The mux rows were rerun on the present mux, with the select device of each 2:1 NAND2 next to ground and the small select pull-up, at commit 155345a (schematic, one `signoff sim` run a crossing, four side by side). In every crossing the three invalid codes and the complementary start each gave 2 fb edges in the start window, one step for each request and no count error.
 
@@ -46,8 +47,8 @@ The mux rows were rerun on the present mux, with the select device of each 2:1 N
 | `divfast` | 0.4 to 0.5 |
 | `muxstart` | 3.2 to 3.7 |
 | `pump` | 2.2 to 3.3 |
-| `ring` (extracted) | 1.35 at ff in the ring configuration; the crossing runs were not timed |
+| `ring` (extracted) | 2.8 for the four crossings together |
 
-Every figure of the bias, pump, filter, mux and divider holds its row, and the ring misses at three of the four crossings. The first pump missed the match at `ss_rc_low` (3.293 %), where the up current at trim code 31 fell from 103.7 µA to 101.0 µA as vctrl rose to 1.2 V with 1.71 V and 125 °C. The resized mirrors give 2.54 % there, the closest of the four crossings to its limit, so a wider up cascode is the next step if that margin is needed.
+Every figure of the bias, pump, filter, mux, divider and ring holds its row at the four crossings, and the ring reaches 750 MHz at each, at `ff_hot_low` below the control window. The first pump missed the match at `ss_rc_low` (3.293 %), where the up current at trim code 31 fell from 103.7 µA to 101.0 µA as vctrl rose to 1.2 V with 1.71 V and 125 °C. The resized mirrors give 2.54 % there, the closest of the four crossings to its limit, so a wider up cascode is the next step if that margin is needed.
 
 `muxsweep` was left out because `muxstart` is the mux's shortest bench.

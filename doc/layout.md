@@ -33,7 +33,7 @@ The bank row sets the block's width, so no strip is free beside it. The area ove
 | ring_bias | 114 × 139.5 | the resistors in a column on the left, the nfets on the vss rail, the pfets above them, and the 20 pF filter capacitor in 16 tiles of 25 µm over the pfets |
 | ring | 235.2 × 140.0 | the bias section, the stage row with a decoupling plate over each half stage's starving source and one beside the row, the node tracks, the bank and buffer rows and the supply straps |
 
-The wide devices are drawn as fingers: the starving source as 8 × 15.93 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 6.34 µm, xmpn as three rows of 60 fingers of 17.87 µm and xmmir as 62 fingers of 0.5 µm that keep its unit width. The references xmnd, xmnp and xmpd are drawn as one finger a unit (24, 12 and 12). The stage's rows stack from the sink up, so wider starving fingers make the stage taller while its width, and with it the length of the node tracks, stays the same. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs, the decoupling stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, which is left for the next layout round.
+The wide devices are drawn as fingers: the starving source as 8 × 15.93 µm, the pfet switch as 8 × 2.5 µm, the nfet switch as 4 × 2.5 µm, the starving sink as 4 × 6.34 µm, xmpn as three rows of 60 fingers of 17.87 µm and xmmir as 60 fingers of 0.5 µm that keep its unit width. The references xmnd, xmnp and xmpd are drawn as one finger a unit (24, 12 and 12). The stage's rows stack from the sink up, so wider starving fingers make the stage taller while its width, and with it the length of the node tracks, stays the same. Every source and drain strip meets metal 2 only at the end that faces its bar, which took the stage output from 16.3 to 12.7 fF in the stage alone. The two filter resistors are snakes of ten segments each. Metal 1 and 2 wire the devices, metal 3 carries the rails, the starving lines, the band lines and the node tracks, and metal 4 the MIM top plates, the bank stubs, the decoupling stubs and the supply straps. Unrelated metal 3 keeps 1.34 µm from every MIM (capm.11), which sets the height of the bank. Every guard ring is tied to its supply inside the block. The filter capacitor sits over the bias pfets, but the band MIMs sit beside their switches rather than over them, which is left for the next layout round.
 
 ## Simulated netlist
 
