@@ -80,7 +80,7 @@ def tap(vdd, level):
 
 def control_grid(vdd):
     """Control voltages for the tuning curve, the trim's taps among them."""
-    levels = [0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
+    levels = [0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
     return [tap(vdd, level) for level in levels]
 
 

@@ -46,7 +46,8 @@ def test_band_trim_takes_the_chord_not_the_local_slope():
     grid = loop.control_grid(1.8)
     curve = [750e6 + 300e6 * (v - 0.85) - 200e6 * (v - 0.85) ** 2 for v in grid]
     chosen = loop.band_trim(0, grid, curve, 1.8)
-    chord = (curve[5] - curve[1]) / (grid[5] - grid[1])
+    low, high = grid.index(loop.tap(1.8, 0.70)), grid.index(loop.tap(1.8, 1.00))
+    chord = (curve[high] - curve[low]) / (grid[high] - grid[low])
     assert chosen["kvco_hz_per_v"] == pytest.approx(chord)
 
 
@@ -58,9 +59,10 @@ def test_band_trim_fails_outside_reach_or_target():
     with pytest.raises(ValueError):
         loop.band_trim(0, grid, curve, 1.8)
     grid, curve = linear_curve(1.8, 250e6)
+    low = grid.index(loop.tap(1.8, 0.70))
     with pytest.raises(ValueError):
-        loop.band_trim(0, grid[2:], curve[2:], 1.8)
-    curve[1] = float("nan")
+        loop.band_trim(0, grid[low + 1:], curve[low + 1:], 1.8)
+    curve[low] = float("nan")
     with pytest.raises(ValueError):
         loop.band_trim(0, grid, curve, 1.8)
 
