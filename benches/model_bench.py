@@ -25,6 +25,7 @@ import measure  # noqa: E402
 import model_mux  # noqa: E402
 import phase_select  # noqa: E402
 import pump  # noqa: E402
+import ring  # noqa: E402
 import ringsim  # noqa: E402
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
@@ -42,6 +43,9 @@ SLOTS = threading.BoundedSemaphore(JOBS)
 
 # Largest frequency shift that mismatch alone explains
 MISMATCH_SHIFT = 0.05
+
+# Secant steps that bring a mismatch sample back to 750 MHz
+RELOCK_STEPS = 5
 
 
 def limited(function):
@@ -307,6 +311,28 @@ def mux_part(env):
     return (delays, record), float(np.max(np.abs(delays - np.roll(delays, 1))))
 
 
+def relock(env, band, lock_v):
+    """vctrl at which a mismatch sample runs at 750 MHz on the corner's band, found from the corner's lock point."""
+    count = [0]
+
+    def frequency_at(v):
+        count[0] += 1
+        f = ringsim.sweep(env["header"], env["netlist"], env["dir"], env["temp"], env["vdd"], [(band, v)],
+                          tag="relock%d" % count[0], step=ring.SECANT_STEP)[0]
+        print("model: relock step %d, %.4f V gives %.2f MHz" % (count[0], v, f / 1e6), flush=True)
+        return f
+
+    # Step vctrl as the loop would, since mismatch moves the ring off 750 MHz at the corner's point
+    f0 = frequency_at(lock_v)
+    if abs(f0 - ringsim.TARGET_HZ) <= ring.TOLERANCE_HZ:
+        return lock_v
+    v, f = ring.secant(frequency_at, lock_v, f0, ringsim.TARGET_HZ, RELOCK_STEPS)
+    if not ring.reached(v, f, env["vdd"]):
+        raise ValueError("the sample gives %.2f MHz at band %d and %.4f V after %d secant steps, so it does not "
+                         "reach 750 MHz" % (f / 1e6, band, v, count[0]))
+    return v
+
+
 def mismatch_parts(env, band, lock_v, runs_record):
     """Phase spacing errors, the mux path delays and the largest step error, the parts that mismatch moves."""
     spacing, record = phase_part(env, band, lock_v)
@@ -442,7 +468,7 @@ def sample_run(env, start):
     params = LoopParams.from_json(base)
     print("model: corner parameters from model/corners/%s.json" % env["corner"], flush=True)
     record = dict(params.runs)
-    lock_v = params.lock_vctrl()
+    lock_v = relock(env, params.band, params.lock_vctrl())
     spacing, mux_delay, mux_error = mismatch_parts(env, params.band, lock_v, record)
     params = dataclasses.replace(params, spacing_error=[float(x) for x in spacing], mux_step_error=mux_error,
                                  mux_delay=[float(x) for x in mux_delay], runs=record)

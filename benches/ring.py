@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 import measure
 import ringsim
 
-SECANT_STEPS = 3
+SECANT_STEPS = 5
 TOLERANCE_HZ = 0.5e6
 REACH_HZ = 2e6
 GUESS_GAIN = 250e6
@@ -130,8 +130,8 @@ def main():
 
     # A secant that leaves the supply or stops short means no band reaches 750 MHz
     if not reached(vctrl, frequency, vdd):
-        print("ring: band %d gives %.2f MHz at %.4f V, so no band reaches 750 MHz with vctrl inside the supply"
-              % (band, frequency / 1e6, vctrl), flush=True)
+        print("ring: band %d gives %.2f MHz at %.4f V after %d secant steps, so 750 MHz is not reached with "
+              "vctrl inside the supply" % (band, frequency / 1e6, vctrl, count[0]), flush=True)
         return 1
 
     # Run long at 750 MHz

@@ -253,3 +253,28 @@ def test_report_keeps_the_other_figures_when_the_other_end_misses_750_mhz(fake_r
     assert "bandwidth_mhz = " in printed and "ssc_dj_ps = " in printed
     assert "bandwidth_other_end_mhz = " not in printed
     assert "bandwidth_other_end_mhz not measured" in printed
+
+
+def test_relock_brings_a_sample_back_to_750_mhz(monkeypatch, tmp_path):
+    calls = []
+
+    def sweep(header, netlist, run_dir, temp, vdd, points, tag="sweep", tstop=12e-9, step=20e-12):
+        (band, v), = points
+        calls.append(v)
+        return [712e6 + 420e6 * (v - 0.85)]
+
+    monkeypatch.setattr(bench.ringsim, "sweep", sweep)
+    env = {"header": "h", "netlist": "n", "dir": str(tmp_path), "temp": 25.0, "vdd": 1.8}
+    v = bench.relock(env, 5, 0.85)
+    print("relock steps at %s V" % calls)
+    assert v == pytest.approx(0.85 + 38e6 / 420e6, abs=2e-3)
+    assert calls[0] == 0.85
+
+
+def test_relock_keeps_a_sample_on_target_and_fails_a_dead_one(monkeypatch, tmp_path):
+    env = {"header": "h", "netlist": "n", "dir": str(tmp_path), "temp": 25.0, "vdd": 1.8}
+    monkeypatch.setattr(bench.ringsim, "sweep", lambda *args, **kwargs: [750.1e6])
+    assert bench.relock(env, 5, 0.85) == 0.85
+    monkeypatch.setattr(bench.ringsim, "sweep", lambda *args, **kwargs: [500e6])
+    with pytest.raises(ValueError):
+        bench.relock(env, 5, 0.85)
