@@ -33,7 +33,7 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | ring | `ring` | `duty` (≤ 0.55) | 0.491 | 0.506 | 0.503 | 0.506 |
 | ring | `ring` | `ring_power_mw` (≤ 12) | 9.65 | 11.12 | 11.71 | 11.19 |
 
-The bias, cp, pfd and lpf rows were run again on the present blocks with the resized drawn ring, one `signoff sim` run of the four benches over the four crossings (17.6 minutes wall on a loaded machine). The bias, cp and lpf figures came out as before, within the last digit. The pump bench, which measures the PFD rows, needs the ring at 750 MHz inside its tuning grid, and at `ff_hot_low` band 7 stays above 755 MHz, so the bench stops there, the same shortfall as at ff and 125 °C (listed in `signoff/pending`). At `ss_rc_low` the gain at lock is 123.7 MHz/V and the trim takes its last code (31). The cp row was also rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V. The div30 row comes from the blocks as they were at the first crossing runs, and the mux sweep, which is not the mux's shortest bench, has not been run at the crossings.
+The bias, cp, pfd and lpf rows were run again on the present blocks with the resized drawn ring, one `signoff sim` run of the four benches over the four crossings (17.6 minutes wall on a loaded machine). The bias, cp and lpf figures came out as before, within the last digit. The pump bench, which measures the PFD rows, needs the ring at 750 MHz inside its tuning grid, and at `ff_hot_low` band 7 stays above 755 MHz, so the bench stops there, the same shortfall as at ff and 125 °C (listed in `signoff/pending`). At `ss_rc_low` the gain at lock is 123.7 MHz/V and the trim takes its last code (31). The cp row was also rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V. The div30 cell has not changed since its crossing run, and the mux sweep, which is not the mux's shortest bench, has not been run at the crossings.
 
 The ring rows come from the extracted ring (`make ring`, fingers joined) of the resized ring with its decoupling and the V-to-I of 34.4 µm degeneration, one `signoff sim` run of the `ring` bench over the four crossings side by side (1.3 minutes wall, 2.8 CPU minutes). Every row holds at every crossing. At `ff_hot_low` the ring reaches 750 MHz only at 0.448 V, below the control window's 0.5 V, the same shortfall as ff at 125 °C in the vco bench, which is listed in `signoff/pending`; the first drawn ring, before it was resized, reached 750 MHz only there (band 0 at 1.436 V) and stopped at the other three.
 
