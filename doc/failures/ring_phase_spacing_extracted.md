@@ -66,7 +66,7 @@ The link changes of o_taper3 and o_taper1 come from a least-squares fit of the t
 | tt | 3.94 | 1.50 | 1.83 | 5, 5, 4 | 0.849 / 0.890 / 0.807 | 749.5 / 738.4 / 761.7 |
 | ff | 4.50 | 2.05 | 1.91 | 7, 7, 7 | 0.592 / 0.615 / 0.616 | 889.1 / 875.9 / 875.4 |
 
-Over the 20 mismatch samples at tt (`--samples 20`), o_taper1 gives 4.62 to 11.28 ps, the worst at sample 9, against 5.58 to 12.04 ps for the drawn ring. Sample 2, the drawn ring's worst, falls from 12.04 to 10.74 ps. The row would pass by 0.72 ps only, so the devices' mismatch remains the larger share of the error.
+Over the 20 mismatch samples at tt (`--samples 20`), o_taper1 gives 4.62 to 11.28 ps, the worst at sample 9, against 5.58 to 12.04 ps for the drawn ring. Sample 2, the drawn ring's worst, falls from 12.04 to 10.74 ps. o_partial gives 4.95 to 11.51 ps over the same samples, again the worst at sample 9. The row would pass by 0.72 and 0.49 ps only, so the devices' mismatch remains the larger share of the error.
 
 ## Recommendation
 
