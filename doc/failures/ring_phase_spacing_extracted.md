@@ -30,7 +30,7 @@ With every coupling acting as a capacitor to vss the error falls to 0.89 ps, whi
 
 ## Fix
 
-Not found yet. The next layout round must give every node the same coupling, not only the same capacitance: a vss shield between every pair of tracks and stubs that cross only shields, or a track order in which no two neighbours switch together, with the speed that this costs taken back from the phase buffers' first inverter (half its width gave about 5 % at every corner in the sizing study of the drawn ring's range). The row `phase_spacing` stands in `signoff/pending` with 12.04 ps until then.
+Not drawn yet. The track topology study below finds the cause in the stage's own wiring, which couples each stage's c input to its t output but not its t input to its c output, and in the two ends of the bundle. Its netlist edits point to the drawn track order with the neighbour coupling graded towards both ends of the bundle by vss strips along part of each gap, which brings the nominal error at tt from 3.94 to 1.5 to 1.8 ps for about 1.5 % of speed. The next layout round should draw that, fitted again on its own extraction, and take the speed back from the phase buffers' first inverter. The row `phase_spacing` stands in `signoff/pending` with 12.04 ps until then.
 
 ## Track topology study
 
