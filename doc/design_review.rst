@@ -7,7 +7,7 @@ A second reading of the plan later added three cases (R1 to R3 below). Nothing w
 
 The first transistor loop was then read block by block with its netlists, benches and waveforms and a few short simulations, which gave DR16 to DR30, and the changes to the plan were read once more, which gave DR31 to DR35. The statuses below come from the last whole sign-off run unless they name another run.
 
-The ring has since been drawn. Extracted, it runs at about half its schematic's speed and no band reaches 750 MHz inside the control window at any corner (DR17), so the benches that need the ring at 750 MHz stop and their rows are open. A status that cites the whole run of a0ae80b therefore describes the schematic ring with its estimated wire loads, the last design on which the loop was measured.
+The ring has since been drawn. Extracted, it first ran at about half its schematic's speed. It was resized for its drawn load (DR17) and now reaches 750 MHz at every sign-off corner, and the whole loop locks on transistors at tt, ss and ff with the ring extracted. A status that names "this stop's run" comes from the whole ``signoff run`` of this stop on the drawn ring; one that cites the whole run of a0ae80b describes the schematic ring with its estimated wire loads.
 
 Findings
 --------
@@ -27,7 +27,7 @@ Findings
      - Serious
      - The pump's unit current is vref across a res_high_po matched to the filter R, and vref and the calibration taps come from one vdd ladder, so R, bias and supply cancel in Kvco × Icp × R. The trim has 5 bits in 2.5 µA steps.
      - Model bench at ss and ff with Icp from the pump bench at the chosen code; logic case of the trim at 450 MHz/V and 1.71 V.
-     - ``pump.icp_ua`` is measured at every corner. The model bench gives a bandwidth of 0.951 to 1.001 MHz after trim at tt, ss and ff in the whole run of a0ae80b (row ``bandwidth`` met), and the logic case of the trim at 450 MHz/V and 1.71 V gives the rule's code.
+     - ``pump.icp_ua`` is measured at every corner. The model bench gives a bandwidth of 0.932 to 1.079 MHz after trim at tt, ss and ff on the drawn ring in this stop's run (row ``bandwidth`` met; 0.951 to 1.001 MHz on the schematic ring), and the logic case of the trim at 450 MHz/V and 1.71 V gives the rule's code.
    * - DR2
      - The bias gave three taps but the pump had one vcal input, so the gain trim forced the mid tap twice and measured zero gain. The ladder's source impedance made the settling time constant about 13 µs.
      - Serious
@@ -39,13 +39,13 @@ Findings
      - Serious
      - Bands at most 7 % apart, local gain 200 to 450 MHz/V over the window, drift at most 4 %, and the row ``band_hold`` on ``vco.hold_margin_v``.
      - ``vco.hold_margin_v`` at every corner and both temperature ends; a model run in ``make sweep`` that calibrates at 125 °C and ramps to −40 °C with SSC on.
-     - Row ``band_hold`` met at every corner and both temperature ends (least 0.152 V at ff and 125 °C in the whole run of a0ae80b). The drift (at most 1.72 %) now meets the fix's 4 %, while the band step reaches 7.22 % at ss and the least gain 136.4 MHz/V (see DR17). The temperature ramp of ``make sweep`` is not built.
+     - On the drawn ring (this stop's run) row ``band_hold`` is met at tt and ss (least 0.036 V at tt and 125 °C) and missed at ff (−0.193 V), where the band kept at −40 °C cannot reach 750 MHz at 125 °C (see DR17). The drift (at most 1.66 %) and the band step (at most 4.82 %) meet the fix, while the least gain is 102 MHz/V at ss. On the schematic ring the row was met everywhere (least 0.152 V, whole run of a0ae80b). The temperature ramp of ``make sweep`` is not built.
    * - DR4
      - Each spacing holds a stage delay and two buffer delays, and the row takes the largest of 200 values. The planned sigmas failed 12 ps with 16 to 21 % probability.
      - Serious
      - Pair sigma at most 2.6 ps (stage 2.0 ps, buffer 1.3 ps) and a nominal error of at most 1.5 ps.
      - Ring bench with 20 mismatch samples; a 200-sample run in ``make sweep``.
-     - On the schematic ring, row ``phase_spacing`` was met over 20 samples at tt (worst 6.92 ps in the whole run of a0ae80b), with a nominal error within the 1.5 ps budget at tt and ff and 1.84 ps at ss. On the extracted ring the row is open: 17 of 20 samples reach no 750 MHz point, the three that do give up to 11.39 ps, and the nominal error at ff is 5.86 ps, over the budget (ring bench, extracted, this stop's run). The 200-sample run of ``make sweep`` is not built.
+     - On the schematic ring, row ``phase_spacing`` was met over 20 samples at tt (worst 6.92 ps in the whole run of a0ae80b), with a nominal error within the 1.5 ps budget at tt and ff and 1.84 ps at ss. On the drawn ring the row misses by 0.04 ps: 12.04 ps in sample 2 of 20 at tt, the others 5.58 to 11.55 ps, and the nominal error is 3.94 ps at tt and 4.50 ps at ff, over the 1.5 ps budget (ring bench, extracted, this stop's run). The nodes carry equal wire but unequal coupling (``doc/failures/ring_phase_spacing_extracted.md``). The 200-sample run of ``make sweep`` is not built.
    * - DR5
      - The longest kit delay cell is 0.35 to 0.43 ns at ff while up or dn stays high for the SSC phase error plus the reset pulse, so 8 to 24 % of cycles read as failed and loss of lock was raised on a locked loop.
      - Serious
@@ -69,7 +69,7 @@ Findings
      - Serious
      - The loop bench runs only the block simulations it needs, the transistor run is about 6 µs, the bench sets ``minutes = 60``, and the two-run substitute of the specification is the fallback.
      - A whole timed ``signoff run``, with each bench's CPU time recorded in the README.
-     - The loop bench runs the specification's two runs at every corner, its three runs side by side (20.3 to 24.8 CPU minutes and at most 19.3 wall minutes a corner in the whole run of a0ae80b), and each bench's time from that run is in the README.
+     - The loop bench runs the specification's two runs at every corner, its three runs side by side (on the drawn ring 7.2 to 10.0 CPU minutes for the transistor run of a corner in this stop's run), and each bench's time from the last whole run is in the README.
    * - DR9
      - After SSC is turned off the first MASH accumulator keeps its residue, so ±1 step pairs go on.
      - Minor
@@ -99,7 +99,7 @@ Findings
      - Minor
      - A budget of 150 to 500 ps at every corner, with own latches.
      - ``pump.reset_min_ps`` and ``pump.reset_max_ps`` at every corner and both temperature ends.
-     - Rows ``pfd_reset_min`` and ``pfd_reset_max`` met at every corner and both temperature ends (216.3 to 348.5 ps in the whole run of a0ae80b).
+     - Rows ``pfd_reset_min`` and ``pfd_reset_max`` met at five of six runs on the drawn ring (215.5 to 348.5 ps, this stop's run) and not measured at ff and 125 °C, where the pump bench finds no band at 750 MHz; met everywhere on the schematic ring (216.3 to 348.5 ps, whole run of a0ae80b).
    * - DR14
      - The mux window left out duty cycle and the NOR delay.
      - Minor
@@ -117,13 +117,13 @@ Findings
      - Serious
      - Filter the offsets' nbias near 2 kHz, size the path's devices for flicker, and judge the path by its closed-loop integral.
      - Model bench ``jitter_ps`` at tt by source, with the path's ∂f/∂V simulated and its ``.noise`` taken (bench ``noise``).
-     - Fixed. The estimate of the first ring gave 204.5 ps, the 2 kHz filter on the offsets brought it to 63.7 ps, a path built from eight whole units at eight times the current to 19.2 ps, and reference branches at twice their current with a long offset mirror to 13.07 ps (model bench at tt in the whole run of a0ae80b, schematic; 13.13 ps from ``make noise``). Row ``jitter`` met. The ring then takes 11.97 mW at tt against its 12 mW row.
+     - Fixed. The estimate of the first ring gave 204.5 ps, the 2 kHz filter on the offsets brought it to 63.7 ps, a path built from eight whole units at eight times the current to 19.2 ps, and reference branches at twice their current with a long offset mirror to 13.07 ps (model bench at tt in the whole run of a0ae80b, schematic; 13.13 ps from ``make noise``). On the drawn ring, with the references at three quarters of their units and the steeper V-to-I, the model bench's estimate at tt is 10.9 ps (this stop's run), and the ring takes 11.56 mW at tt against its 12 mW row. Row ``jitter`` met.
    * - DR17
      - The band plan has no margin for corners or for layout: ``band_hold`` met by 1.7 mV at ss and 125 °C, least gain 130 MHz/V, largest 594.5 MHz/V, drift 5.09 %, band step 8.2 %.
      - Serious
      - One law for offset and V-to-I, a coarse range ahead of the bank, ring wire loads from a floorplan sketch, and the hold budget of DR32.
      - Every oscillator row at every corner and both temperature ends, with ``hold_margin_v`` of at least 30 mV (row ``band_hold_margin``).
-     - Not fixed for the drawn ring. Extracted, every ring node carries 59 fF of wiring against the sketch's 12 fF (equal within 0.36 fF over the ten nodes), the ring runs at about half its schematic's speed, and no band reaches 750 MHz inside the window at any corner: band cover −248.5 MHz at ss and 125 °C, −151.3 MHz at tt and 125 °C, −33.4 MHz at ff and −40 °C (vco bench, extracted, this stop's run). Scaling the starving devices and the bank on the extracted netlist showed that no single bank covers ff and ss together and that 750 MHz at tt costs about 13 mW (``doc/failures/ring_extracted_speed.md``), so the coarse range of the fix is now needed. Before the ring was drawn: the ring nodes carried 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) are met at every corner and both ends (vco bench, schematic, whole run of a0ae80b). Least gain 136.4 MHz/V at ss, largest 547.4 MHz/V at ff and the band step of 7.22 % at ss stay pending, each with three attempts in the failure notes. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
+     - Partly fixed for the drawn ring. Extracted, every ring node carries 61 fF of wiring against the sketch's 12 fF (equal within 0.35 fF over the ten nodes), and the first drawing reached 750 MHz at no corner. The starving devices are now 1.736 times as wide, the references at three quarters of their units, and the V-to-I steeper with a smaller offset, so that one band covers 720 to 780 MHz at tt, at ss at both ends and at ff at −40 °C (least +8.8 MHz at ss and 125 °C), with the band step at most 4.82 %, the drift at most 1.66 % and 11.56 mW at tt (vco and ring benches, extracted, this stop's run). At ff and 125 °C band 7 runs at 789 MHz at 0.5 V and the cover misses by 69.1 MHz, and the gain rows and pushing stay missed, so the coarse range of the fix is still needed (``doc/failures/ring_extracted_speed.md``, ``ring_drawn_range.md``). Before the ring was drawn: the ring nodes carried 12 fF of wire load from a folded floorplan sketch, the offset mirror's share splits the drift between the corners, and ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) are met at every corner and both ends (vco bench, schematic, whole run of a0ae80b). Least gain 136.4 MHz/V at ss, largest 547.4 MHz/V at ff and the band step of 7.22 % at ss stay pending, each with three attempts in the failure notes. Two rings with range bits were tried on side branches: one lost ``band_hold``, the other ``vco_gain_lock``, so neither was taken.
    * - DR18
      - At fixed vctrl the ring moves by −261 to −381 MHz/V with vdd, so 1 mV of supply ripple at 25 MHz gives a −42 dBc spur.
      - Serious
@@ -135,13 +135,13 @@ Findings
      - Serious
      - The specification's two runs at every corner: a settling run with a fitted behavioural ring, mux and divider, and ten transistor cycles started in lock. ``make loop`` keeps the whole run.
      - Loop bench at tt, ss and ff; ``make loop`` at tt, recorded.
-     - Rows ``lock_typical``, ``lock`` (0.44 µs at tt, ss and ff) and ``power`` (13.24 mW at tt) met in the whole run of a0ae80b. The settling run's stall at ff came from the breakpoints of the p0 bridge, and p0 now stays digital in that deck. ``make loop`` at tt locked at 0.44 µs over a 5 µs run on the ring of d4cc30a, before its doubled reference branches, in 104.6 CPU minutes, with the model 7.16 % off; it has not been repeated on the present ring.
+     - Rows ``lock_typical``, ``lock`` (0.44 µs at tt, 0.52 µs at ss, 0.36 µs at ff) and ``power`` (12.86 mW at tt) met on the drawn ring in this stop's run (0.44 µs and 13.24 mW on the schematic ring, whole run of a0ae80b). The settling run's stall at ff came from the breakpoints of the p0 bridge, and p0 now stays digital in that deck. ``make loop`` at tt locked at 0.44 µs over a 5 µs run on the ring of d4cc30a, before its doubled reference branches, in 104.6 CPU minutes, with the model 7.16 % off; it has not been repeated on the present ring.
    * - DR20
      - Up pulses of 120 ps and dn pulses of 300 ps pass a row that judges only the wider pulse.
      - Serious
      - The narrower and the wider pulse as two figures.
      - Pump bench rows ``pfd_reset_min`` and ``pfd_reset_max``, with unit tests in both orders.
-     - Met (216.3 to 348.5 ps in the whole run of a0ae80b).
+     - Met at five of six runs on the drawn ring (215.5 to 348.5 ps, this stop's run); not measured at ff and 125 °C, where the pump bench finds no band at 750 MHz.
    * - DR21
      - A non-finite sweep point is dropped, taken as 0 or read as 0 µs.
      - Serious
@@ -165,13 +165,13 @@ Findings
      - Serious
      - A gain that changes less with temperature, or a re-trim.
      - Model bench ``bandwidth_other_end_mhz``, held to 0.7 to 1.4 MHz by an own row.
-     - Missed at ff (0.654 MHz in the whole run of a0ae80b), pending. Band 7 at ff falls from 418.2 to 297.2 MHz/V over temperature; tt (0.838 MHz) and ss (1.102 MHz) are met.
+     - Pending. On the drawn ring tt (0.703 MHz) and ss (1.14 MHz) are met and ff is not measured, because the ring cannot reach 750 MHz at ff and 125 °C (this stop's run). On the schematic ring ff gave 0.654 MHz (whole run of a0ae80b).
    * - DR25
      - The benches used different trim rules and the real tap voltages, so the supply did not cancel.
      - Serious
      - One rule on counts at the nominal tap spacing (count step × (8 + code) closest to 6144), used by the benches, the model and the logic.
      - Unit test of the rule; the logic bench compares the RTL's code with it.
-     - The rule's tests pass, and every cold start of the logic bench gives the rule's band and code.
+     - The rule's tests pass, and the cold starts of the logic bench at tt and ss give the rule's band and code. At ff on the drawn ring band 7 runs 18.5 % above 750 MHz at the mid tap, outside the band search's 6 % window, so the cold start ends in cal_fail (row ``logic_bench``, pending until the coarse range; this stop's run).
    * - DR26
      - The sign-off run cost about 350 core-minutes, 205 of them in the mux start and sweep benches.
      - Serious
@@ -219,7 +219,7 @@ Findings
      - Serious
      - ``model_error_pct`` is the larger of the comparisons with the settling run over its whole length and with the ten transistor cycles, with the fitted crossover and zero printed.
      - Loop bench ``model_error_pct`` at tt, ss and ff.
-     - Row ``model_agreement`` met at tt (4.86 %), ss (5.11 %) and ff (4.73 %) in the whole run of a0ae80b. The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
+     - Row ``model_agreement`` met on the drawn ring at tt (4.39 %), ss (7.34 %) and ff (5.31 %) in this stop's run (4.86, 5.11 and 4.73 % on the schematic ring, whole run of a0ae80b). The comparison's own test gives 16.6 to 18.3 % for a pump current 30 % low.
    * - DR34
      - The MASH's mean over the last 2 µs differs from 0.72 by up to one step, so the lock rule could reject a locked loop.
      - Serious

@@ -67,20 +67,20 @@ The vco bench fails, naming the sweep, band and control voltage, when any point 
 
 ## Results
 
-The first table is from the extracted ring of the present layout, with the starving devices 1.736 times their first width and the references at 24 and 12 units. It comes from `signoff sim signoff/isospan.toml vco --corner C --samples 0 -j 2` at tt, ss and ff, each of which runs both temperature ends, with the bias cell's schematic and the corner's resistors and capacitors.
+The first table is from the extracted ring of the present layout: the starving devices 1.736 times their first width, the references at 24 and 12 units, the degeneration at 34.4 µm, the offsets 3.5 % smaller and the supply decoupling. It comes from the vco bench in the whole `signoff run` of `signoff/isospan.toml` of this stop, which runs both temperature ends at tt, ss and ff with the bias cell's schematic and the corner's resistors and capacitors.
 
 | Corner, temperature | Band | cover_margin_mhz | overlap_mhz | hold_margin_v | kvco_mhz_per_v | kvco min to max | drift_pct | band_step_pct | pushing_mhz_per_v |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, −40 °C | 5 | 51.9 | 149.0 | 0.078 | 261.0 | 182 to 324 | 1.96 | 3.89 | +346.2 |
-| tt, 125 °C | 4 | 33.6 | 105.4 | 0.121 | 198.5 | 134 to 257 | 2.17 | 3.69 | +278.0 |
-| ss, −40 °C | 0 | 17.9 | 82.3 | 0.067 | 177.9 | 106 to 207 | 1.88 | 4.83 | +374.9 |
-| ss, 125 °C | 0 | −4.9 | 71.8 | 0.078 | 138.1 | 95 to 192 | 1.91 | 4.54 | +298.9 |
-| ff, −40 °C | 7 | −4.0 | 229.6 | −0.259 | 383.2 | 281 to 455 | 1.31 | 3.23 | −61.8 |
-| ff, 125 °C | 7 | −74.6 | 125.8 | −0.255 | none | 159 to 291 | 1.29 | 3.03 | none |
+| tt, −40 °C | 5 | 71.3 | 182.1 | 0.150 | 317.9 | 203 to 403 | 1.63 | 3.89 | +348.9 |
+| tt, 125 °C | 5 | 38.7 | 126.9 | 0.036 | 214.5 | 144 to 319 | 1.66 | 3.67 | +319.7 |
+| ss, −40 °C | 0 | 30.3 | 102.5 | 0.143 | 216.8 | 116 to 260 | 1.34 | 4.82 | +378.7 |
+| ss, 125 °C | 0 | 8.8 | 87.1 | 0.167 | 167.2 | 102 to 240 | 1.36 | 4.52 | +301.8 |
+| ff, −40 °C | 7 | 14.6 | 278.6 | −0.193 | 480.2 | 313 to 566 | 0.99 | 3.21 | −61.6 |
+| ff, 125 °C | 7 | −69.1 | 151.6 | −0.190 | none | 174 to 360 | 0.98 | 3.01 | none |
 
-At ff and 125 °C the slowest band runs at 795 MHz at 0.5 V, so no band reaches 750 MHz there, the bench prints no gain or pushing and exits with a failure, and the hold margin at ff and −40 °C fails for the same reason. `slope_to_chord` lies within 0.870 to 1.119. Band 0 at ss and 125 °C reaches 775.1 MHz at 1.2 V and band 7 at ff and −40 °C falls to 724.0 MHz at 0.5 V, so the ring can lock at 750 MHz at the three sign-off corners and misses the 720 to 780 MHz cover by 4 to 5 MHz at both. The pushing of the extracted ring is positive at tt and ss, where the schematic's was negative, and far outside its row.
+At ff and 125 °C the slowest band runs at 789 MHz at 0.5 V, because the low-threshold V-to-I conducts at the bottom of the window there, so no band reaches 750 MHz and the bench prints no gain or pushing. The hold margin at ff and −40 °C fails for the same reason. `slope_to_chord` lies within 0.842 to 1.154. The search keeps band 7 at ff at 889 MHz at the mid tap, 18.5 % above 750 MHz, which the logic's band search rejects (see the logic page and `signoff/pending`).
 
-The ring bench of the ring configuration (`signoff sim signoff/ring.toml ring --corner tt --samples 0`) on the same layout keeps band 5 at 0.893 V, and gives 750.3 MHz, a spacing error of 4.36 ps, a duty of 0.502 and 11.54 mW for the ring at tt.
+The ring bench in the same run keeps band 5 at 0.849 V at tt (3.94 ps, duty 0.502, 11.56 mW), band 0 at 0.927 V at ss (3.59 ps, 10.05 mW) and band 7 at 0.592 V at ff (4.50 ps, 11.80 mW). Over 20 mismatch samples at tt the spacing error is 5.58 to 12.04 ps, one sample over the 12 ps row (see the failure note on the drawn ring's phase spacing).
 
 The remaining tables are from the schematic ring with its estimated wire loads, before the ring was drawn.
 
