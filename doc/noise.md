@@ -44,7 +44,7 @@ The sources are taken as uncorrelated, so their powers add.
 
 One transient places 30 kicks of 1 fC (about 1 % of a node's swing charge) on the ten stage nodes, one kick every two periods, at phases spread over each node's own cycle. A second run without kicks, with the same breakpoints, is the reference. The shift of every buffered phase edge after each kick, divided by the charge, gives the impulse sensitivity function in seconds per coulomb. The ten nodes are alike by construction, so every kick is one sample of the same function at the node's own phase. The node names are read from the ring netlist: the stages are the `ring_stage` instances and a node's phase is the phase buffer it drives.
 
-An extracted ring is one flat cell whose inner nets are named after their schematic instance (`xs0_hpa`, `xkt0_s0`, `xp0_mid`), so the bench reads the same structure from the nets. A stage holds every device whose drain or source lies on its own nets or on its two outputs, a device whose drain or source lies on a path net (`sum`, `src`, `nbf`, `nbf1`, `ng`, `pg`) belongs to the bias path, so the starving devices stay in the stages, and a node's phase comes from the buffer that joins it to a `p` output through its `mid` net. Stage 0's devices and the capacitors on its nets are carved into a cell of their own for the fixture, with any capacitor to a net outside the stage taken to ground. The bench fails on a net without a schematic name, an element other than a kit device or a capacitor, or stages, banks or buffers that differ from one another, which is how a missing device shows.
+An extracted ring is one flat cell whose inner nets are named after their schematic instance (`xs0_hpa`, `xkt0_s0`, `xp0_mid`), so the bench reads the same structure from the nets. A stage holds every device whose drain or source lies on its own nets or on its two outputs, a device whose drain or source lies on a path net (`sum`, `src`, `nbf`, `ng`, `pg`, and the net between the two filter resistors, which LVS merges in series and so leaves without a schematic name) belongs to the bias path, so the starving devices stay in the stages, and a node's phase comes from the buffer that joins it to a `p` output through its `mid` net. Stage 0's devices and the capacitors on its nets are carved into a cell of their own for the fixture, with any capacitor to a net outside the stage taken to ground. The bench fails on a net without a schematic name, an element other than a kit device or a capacitor, or stages, banks or buffers that differ from one another, which is how a missing device shows.
 
 The stage devices' noise is cyclostationary. A copy of one stage is held at 32 points of the quiet run's cycle (every port at its simulated voltage), and `.noise` gives the current noise into each output at each point. The switch and its starving device sit in series in that copy, so the starving device's noise reaches the output only while its switch conducts. White noise enters through the mean square of the ISF times the density at each point. Flicker is slow against the cycle, so each device's flicker enters through the square of the mean of the ISF weighted by that device's flicker amplitude at each point. The devices are independent, so a pull-up and a pull-down device that conduct on opposite edges never cancel. The bench prints the flicker corner and the jitter of each stage device summed over the five stages.
 
@@ -62,25 +62,25 @@ Slow noise at the reference buffer's input moves its trip point, so it moves the
 
 ## Results
 
-Every figure below is a model estimate from the schematic at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on four versions of the ring in `cells/`. The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The fourth, called the present ring below, is the third with both references at twice their current and density (xmnd and xmpn at 32 units, xmnp and xmpd at 16) and the offset mirror `xmmir` built from 62 narrow units at L = 4. It was the ring in `cells/` until the drawn ring was resized, and the resized ring (references at 24 and 12 units, starving devices 1.736 times as wide) has not been estimated yet. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
+Every figure below is a model estimate at tt, made by `make noise` (bench `noise`, `signoff sim` at tt) or, for the second ring, by the same estimate inside the model bench at tt, on four versions of the schematic ring in `cells/`, and for the drawn ring by `make noise CORNER=tt` on the extracted ring of the present layout (the references at three quarters of their units, the steeper V-to-I). The first is the ring of the first loop, whose offset mirrors the beta multiplier's nbias directly. The second takes its offsets from nbias through a 4 MΩ and 20 pF filter near 2 kHz. The third is the second with every device of the bias and V-to-I path built from eight whole units at eight times the current (sixteen in the nmos reference), with its wire loads from the floorplan sketch of the ring page. The fourth, called the schematic ring below, is the third with both references at twice their current and density (xmnd and xmpn at 32 units, xmnp and xmpd at 16) and the offset mirror `xmmir` built from 62 narrow units at L = 4. It was the ring in `cells/` until the drawn ring was resized. The drawn ring (references at 24 and 12 units, starving devices 1.736 times as wide, degeneration of 34.4 µm, extracted) gives 10.35 ps at band 5 and 0.852 V (281 MHz/V, trim code 10). Its bias path falls from 12.52 to 9.81 ps although the smaller references raise their own flicker by about 1.2 dB; the sensitivities of the two rings have not been compared node by node. The first column was made before each stage device's flicker was averaged over the cycle on its own, which moves the stage figure by about 2 %.
 
-| Figure | First loop | Filtered nbias | Whole units | Present ring | Unit |
-|---|---|---|---|---|---|
-| `jitter_ps` | 204.5 | 63.7 | 19.17 | 13.13 | ps |
-| `jitter_stages_ps` | 3.89 | 4.38 | 3.81 | 3.65 | ps |
-| `jitter_bias_ps` | 204.4 | 63.4 | 18.72 | 12.52 | ps |
-| `jitter_pump_ps` | 0.94 | 0.94 | 0.80 | 0.82 | ps |
-| `jitter_filter_ps` | 1.41 | 1.41 | 1.41 | 1.31 | ps |
-| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | 0.02 | ps |
-| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −80.0 | −90.4 | −93.5 | dBc/Hz |
-| `l_1mhz_stages_dbc` | −103.7 | −102.9 | −104.2 | −104.7 | dBc/Hz |
-| `stage_flicker_corner_mhz` | 1.6 | 2.0 | 2.5 | 2.5 | MHz |
-| `path_gain_misfit_pct` | 4.7 | 2.1 | 1.8 | 1.2 | % |
-| `noise_cpu_s` | 138 | 159 | 176 | 161 | s |
+| Figure | First loop | Filtered nbias | Whole units | Schematic ring | Drawn ring | Unit |
+|---|---|---|---|---|---|---|
+| `jitter_ps` | 204.5 | 63.7 | 19.17 | 13.13 | 10.35 | ps |
+| `jitter_stages_ps` | 3.89 | 4.38 | 3.81 | 3.65 | 3.00 | ps |
+| `jitter_bias_ps` | 204.4 | 63.4 | 18.72 | 12.52 | 9.81 | ps |
+| `jitter_pump_ps` | 0.94 | 0.94 | 0.80 | 0.82 | 0.80 | ps |
+| `jitter_filter_ps` | 1.41 | 1.41 | 1.41 | 1.31 | 1.17 | ps |
+| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | 0.02 | 0.02 | ps |
+| `l_1mhz_dbc` (free-running, every source in the frequency path) | −69.8 | −80.0 | −90.4 | −93.5 | −95.6 | dBc/Hz |
+| `l_1mhz_stages_dbc` | −103.7 | −102.9 | −104.2 | −104.7 | −106.5 | dBc/Hz |
+| `stage_flicker_corner_mhz` | 1.6 | 2.0 | 2.5 | 2.5 | 4.0 | MHz |
+| `path_gain_misfit_pct` | 4.7 | 2.1 | 1.8 | 1.2 | 0.9 | % |
+| `noise_cpu_s` | 138 | 159 | 176 | 161 | 81 | s |
 
 In the first ring the beta multiplier's reference device (`xbias.xm1`) puts 114 nV/√Hz on nbias at 1 MHz, mostly flicker, and nbias moves the ring by about 3.2 to 4.0 GHz/V, so the bias path alone gives about 204 ps. The 2 kHz filter cuts that device to 2.6 ps. What is left is the flicker of the path's own mirrors. In the third ring these were the nmos reference `xmnd` (12.1 ps), the offset mirror `xmmir` (8.6 ps), `xmnp` (7.9 ps), the summing diode `xmps` (5.3 ps) and the offset device `xmoff` (4.4 ps). In the present ring they are `xmnd` (8.0 ps), `xmnp` (5.2 ps), `xmps` (4.9 ps), `xmoff` (3.9 ps) and `xmmir` (3.6 ps), and the estimate meets the 15 ps row. The stages give 3.7 ps, led by the nmos starving sinks (`xmnsa`, `xmnsb`, 1.9 ps each over the five stages).
 
-The present ring's estimate is made at band 3 and 0.90 V (314 MHz/V, pump trim code 8), which the search keeps at tt. The variant just before the last trim of the offsets (64 mirror units, xmoff at W = 4.53) kept band 2 at 0.81 V and gave 14.2 ps, so the figure depends by about 1 ps on the band the search keeps.
+The schematic ring's estimate is made at band 3 and 0.90 V (314 MHz/V, pump trim code 8), which the search keeps at tt. The variant just before the last trim of the offsets (64 mirror units, xmoff at W = 4.53) kept band 2 at 0.81 V and gave 14.2 ps, so the figure depends by about 1 ps on the band the search keeps.
 
 Two rings with three range bits were also estimated on a side branch (38.7, 28.9 and 26.0 ps), but they lost the band hold at ss and −40 °C and were not taken.
 
