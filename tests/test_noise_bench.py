@@ -82,24 +82,25 @@ def test_flat_ring_with_a_missing_device_or_unnamed_net_fails(name):
     print(error.value)
 
 
-def test_flat_ring_accepts_an_unnamed_net_between_series_resistors(tmp_path):
+def split_degeneration(tmp_path, second):
+    """The flat ring with its degeneration resistor split at an unnamed net, second element given."""
     path = tmp_path / "ring.spice"
     text = open(os.path.join(CASES, "noise_ring_flat.spice")).read()
     path.write_text(text.replace("X4 src vss vss sky130_fd_pr__res_high_po_0p35 l=43 m=1",
-                                 "X4 src net_9_3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 m=1\n"
-                                 "X90 net_9_3 vss vss sky130_fd_pr__res_high_po_0p35 l=21.5 m=1"))
-    structure = noise.ring_structure(str(path))
+                                 "X4 src net_9_3 vss sky130_fd_pr__res_high_po_0p35 l=21.5 m=1\n" + second))
+    return str(path)
+
+
+def test_flat_ring_accepts_an_unnamed_net_between_series_resistors(tmp_path):
+    path = split_degeneration(tmp_path, "X90 net_9_3 vss vss sky130_fd_pr__res_high_po_0p35 l=21.5 m=1")
+    structure = noise.ring_structure(path)
     assert {"x4", "x90"} <= structure["path_devices"]
 
 
 def test_flat_ring_with_an_unnamed_net_on_a_transistor_fails(tmp_path):
-    path = tmp_path / "ring.spice"
-    text = open(os.path.join(CASES, "noise_ring_flat.spice")).read()
-    path.write_text(text.replace("X4 src vss vss sky130_fd_pr__res_high_po_0p35 l=43 m=1",
-                                 "X4 src net_9_3 vss sky130_fd_pr__res_high_po_0p35 l=43 m=1\n"
-                                 "X90 net_9_3 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1"))
+    path = split_degeneration(tmp_path, "X90 net_9_3 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=1")
     with pytest.raises(noise.NoiseError):
-        noise.ring_structure(str(path))
+        noise.ring_structure(path)
 
 
 def test_flat_ring_with_a_resistor_element_fails(tmp_path):
