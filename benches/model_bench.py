@@ -313,23 +313,13 @@ def mux_part(env):
 
 def relock(env, band, lock_v):
     """vctrl at which a mismatch sample runs at 750 MHz on the corner's band, found from the corner's lock point."""
-    count = [0]
-
-    def frequency_at(v):
-        count[0] += 1
-        f = ringsim.sweep(env["header"], env["netlist"], env["dir"], env["temp"], env["vdd"], [(band, v)],
-                          tag="relock%d" % count[0], step=ring.SECANT_STEP)[0]
-        print("model: relock step %d, %.4f V gives %.2f MHz" % (count[0], v, f / 1e6), flush=True)
-        return f
 
     # Step vctrl as the loop would, since mismatch moves the ring off 750 MHz at the corner's point
-    f0 = frequency_at(lock_v)
-    if abs(f0 - ringsim.TARGET_HZ) <= ring.TOLERANCE_HZ:
-        return lock_v
-    v, f = ring.secant(frequency_at, lock_v, f0, ringsim.TARGET_HZ, RELOCK_STEPS)
+    v, f, steps = ring.search_vctrl(env["header"], env["netlist"], env["dir"], env["temp"], env["vdd"], band,
+                                    lock_v, None, RELOCK_STEPS, tag="relock", label="model")
     if not ring.reached(v, f, env["vdd"]):
         raise ValueError("the sample gives %.2f MHz at band %d and %.4f V after %d secant steps, so it does not "
-                         "reach 750 MHz" % (f / 1e6, band, v, count[0]))
+                         "reach 750 MHz" % (f / 1e6, band, v, steps))
     return v
 
 

@@ -211,13 +211,11 @@ def flat_structure(ring_ports, lines):
     def instance_of(net):
         match = INSTANCE_NET.fullmatch(net)
         return match.group(1) if match else None
+
     # Note that LVS merges resistors in series, so the net between them keeps no schematic name.
-    between_resistors = set()
-    for device in devices:
-        between_resistors.update(device.nets)
-    for device in devices:
-        if not (device.model and "res_" in device.model):
-            between_resistors.difference_update(device.nets)
+    resistors = [device for device in devices if device.model and "res_" in device.model]
+    between_resistors = set().union(*(d.nets for d in resistors)) - set().union(
+        *(d.nets for d in devices if d not in resistors))
     for device in devices + wires:
         for net in device.nets:
             if net not in ring_ports and not OWN_NET.fullmatch(net) and not INSTANCE_NET.fullmatch(net) \

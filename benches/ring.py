@@ -36,6 +36,28 @@ def secant(frequency_at, v0, f0, target, steps):
     return v1, f1
 
 
+def search_vctrl(header, netlist, run_dir, temp, vdd, band, v0, f0, steps, tag="secant", label="ring"):
+    """vctrl for 750 MHz on one band by the secant from (v0, f0), each point printed; f0 None runs v0 first.
+
+    Returns vctrl, its frequency and the number of runs.
+    """
+    count = [0]
+
+    def frequency_at(v):
+        count[0] += 1
+        f = ringsim.sweep(header, netlist, run_dir, temp, vdd, [(band, v)], tag="%s%d" % (tag, count[0]),
+                          step=SECANT_STEP)[0]
+        print("%s: %s step %d, %.4f V gives %.2f MHz" % (label, tag, count[0], v, f / 1e6), flush=True)
+        return f
+
+    if f0 is None:
+        f0 = frequency_at(v0)
+        if abs(f0 - ringsim.TARGET_HZ) < TOLERANCE_HZ:
+            return v0, f0, count[0]
+    vctrl, frequency = secant(frequency_at, v0, f0, ringsim.TARGET_HZ, steps)
+    return vctrl, frequency, count[0]
+
+
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -114,16 +136,8 @@ def main():
     print("ring: search keeps band %d (%.1f MHz at %.3f V)" % (band, table[band] / 1e6, mid), flush=True)
 
     # Find 750 MHz
-    count = [0]
-
-    def frequency_at(v):
-        count[0] += 1
-        f = ringsim.sweep(header, netlist, run_dir, temp, vdd, [(band, v)], tag="secant%d" % count[0],
-                          step=SECANT_STEP)[0]
-        print("ring: secant step %d, %.4f V gives %.2f MHz" % (count[0], v, f / 1e6), flush=True)
-        return f
-
-    vctrl, frequency = secant(frequency_at, mid, table[band], ringsim.TARGET_HZ, SECANT_STEPS)
+    vctrl, frequency, steps = search_vctrl(header, netlist, run_dir, temp, vdd, band, mid, table[band],
+                                           SECANT_STEPS)
     if not np.isfinite(frequency):
         print("ring: no oscillation near 750 MHz", flush=True)
         return 1
@@ -131,7 +145,7 @@ def main():
     # A secant that leaves the supply or stops short means no band reaches 750 MHz
     if not reached(vctrl, frequency, vdd):
         print("ring: band %d gives %.2f MHz at %.4f V after %d secant steps, so 750 MHz is not reached with "
-              "vctrl inside the supply" % (band, frequency / 1e6, vctrl, count[0]), flush=True)
+              "vctrl inside the supply" % (band, frequency / 1e6, vctrl, steps), flush=True)
         return 1
 
     # Run long at 750 MHz

@@ -885,7 +885,7 @@ proc draw_ring_decap {xs ys yshield} {
 
 # Supply decoupling right of the stage row, between the stage's rails where they run out to the straps
 # The plate keeps 2.7 um from the last stage's inb trunk (c3), because Magic counts the trunk's fringe to
-# metal 3 up to 8 um away. At 2.7 um c3 gains 0.24 fF, which leaves room under 0.3 fF for a taller stage.
+# metal 3 up to 8 um away. At 2.7 um c3 gains about 0.25 fF.
 # The kit draws a plate at most 30 um a side, so a stage taller than about 34.5 um gets a stack.
 proc draw_side_decap {xrow xvss inb vss vdd} {
     set clearance 2.7
