@@ -27,7 +27,7 @@ The drawn ring above is 235.2 × 140.0 µm, 32,928 µm² by the sign-off report 
 
 The drawn ring reaches 750 MHz at every sign-off corner. Extracted, each ring node carries 61 fF of wiring where the schematic estimated 12 fF, so the starving devices are 1.736 times their first width, the references are at three quarters of their units, and the V-to-I is steeper with a smaller offset (`doc/failures/ring_extracted_speed.md`, seven attempts). One band covers 720 to 780 MHz inside the control window at tt, at ss at both temperature ends and at ff at −40 °C, and the whole loop locks on transistors at tt, ss and ff. At ff and 125 °C band 7 still runs at 789 MHz at 0.5 V, and that shortfall, the gain and pushing rows, and a calibration fault at ff stand in `signoff/pending` until the coarse range of the next round.
 
-The column "extracted ring" comes from the whole `signoff run` of `signoff/isospan.toml` in the `.ci/run` of commit 5fdf0b7, with the ring extracted from its layout (capacitance only) and every other block on its schematic. The column "schematic ring" is the last whole run before the ring was drawn, the `.ci/run` of commit a0ae80b, with the ring's estimated wire loads. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs.
+The column "extracted ring" comes from the whole `signoff run` of `signoff/isospan.toml` in the `.ci/run` of commit 633dd68, with the ring extracted from its layout (capacitance only) and every other block on its schematic. The column "schematic ring" is the last whole run before the ring was drawn, the `.ci/run` of commit a0ae80b, with the ring's estimated wire loads. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks. "Worst" is the worst value over those runs.
 
 | Row of the specification | Limit | Extracted ring, worst | Schematic ring (a0ae80b) | Status |
 |---|---|---|---|---|
@@ -109,23 +109,23 @@ The make targets are:
 
 The project needs `signoff`, the sign-off command of this machine. It runs the benches of `signoff/isospan.toml` at the typical, slow and fast corners, at both temperature ends where a row asks and with fixed-seed mismatch where a row has samples, and compares every figure with the specification's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of figures not yet met and parts not yet built, which `make check` prints.
 
-The last whole `.ci/run` (clean clone of commit 5fdf0b7, empty HOME, 8 cores) ended with exit 0 after 29.3 minutes, both configurations SIGNOFF OPEN: about 2 minutes of set-up, unit tests (501 passed) and `make ring`, 21.4 minutes of the specification check of `signoff/isospan.toml`, 4.1 minutes of its three faults and about 2 minutes for `signoff/ring.toml`. The check is bound by the sum of its runs, about 165 run-minutes on 8 workers, of which the model bench with its 20 mismatch samples takes 42 and the loop bench 29. A 2-core machine would need about an hour and a half. The times below are wall times of single runs under that load, taken from each run's log.
+The last whole `.ci/run` (clean clone of commit 633dd68, empty HOME, 8 cores) ended with exit 0 after 31.2 minutes, both configurations SIGNOFF OPEN: about 3 minutes of set-up, unit tests (501 passed) and `make ring`, 22.9 minutes of the specification check of `signoff/isospan.toml`, 3.8 minutes of its three faults and about 2 minutes for `signoff/ring.toml`. The check is bound by the sum of its runs, about 175 run-minutes on 8 workers, of which the model bench with its 20 mismatch samples takes 41 and the loop bench 36. A 2-core machine would need about an hour and a half. The times below are wall times of single runs under that load, taken from each run's log.
 
 | Bench | Blocks | Figures | Longest run, and runs |
 |---|---|---|---|
 | vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v, slope_to_chord, drift_pct, band_step_pct, pushing_mhz_per_v | 1.8 min, 6 runs |
 | ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 0.9 min, 29 runs; 0.7 min, 20 runs in the ring configuration |
-| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 2.5 min, 9 runs |
-| pumpspur | bias, pfd, cp, lpf | ref_spur_dbc over mismatch samples | 0.9 min, 20 runs |
-| calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 0.5 min, 7 runs |
-| cpdc | bias, cp | match_pct and the pump currents | 0.3 min, 26 runs |
-| biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 0.2 min, 6 runs |
-| muxstart | mux, div30 | dead_starts, start_count_errors | 1.8 min, 6 runs |
+| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 2.1 min, 9 runs |
+| pumpspur | bias, pfd, cp, lpf | ref_spur_dbc over mismatch samples | 1.6 min, 20 runs |
+| calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 0.6 min, 7 runs |
+| cpdc | bias, cp | match_pct and the pump currents | 0.5 min, 26 runs |
+| biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 0.4 min, 6 runs |
+| muxstart | mux, div30 | dead_starts, start_count_errors | 1.9 min, 6 runs |
 | muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps, step_error_ps, period_movement_ps | 2.7 min, 6 runs |
-| divfast | div30 | div_errors | 0.2 min, 6 runs |
-| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 3.1 min, 23 runs |
-| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 10.6 min, 3 runs |
-| logic | RTL, model | failures, reset_unknowns | 2.5 min, 1 run |
+| divfast | div30 | div_errors | 0.3 min, 6 runs |
+| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 2.9 min, 23 runs |
+| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 13.5 min, 3 runs |
+| logic | RTL, model | failures, reset_unknowns | 3.4 min, 1 run |
 | behav | behavioural loop, lpf | lock_us, final_freq_mhz | under 0.2 min, 3 runs |
 | wiring | ring | node_wire_spread_ff, in the ring configuration | under 0.1 min, 1 run a corner |
 | noise, loop_full, divfast_margin | | read by no row, run by `make noise`, `make loop` and `make sweep` | not in the sign-off run |
