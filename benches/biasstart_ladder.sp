@@ -11,7 +11,8 @@ vddb vddb 0 {vdd}
 vsl sel_lo 0 0
 vsh sel_hi 0 0
 itest vcal 0 0
-xbias vddb 0 sel_lo sel_hi nbias pbias vref vcal bias
+xbias vddb 0 vtop sel_lo sel_hi nbias pbias vref vcal bias
+xreg vddb 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
 
 .control
 set num_threads=1

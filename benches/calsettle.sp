@@ -36,7 +36,8 @@ xit3 it3 0 0 vddl vddl t3 sky130_fd_sc_hd__inv_1
 xit4 it4 0 0 vddl vddl t4 sky130_fd_sc_hd__inv_1
 
 * bias, pump and filter, each on its own supply
-xbias vddb 0 sel_lo sel_hi nbias pbias vref vcal bias
+xbias vddb 0 vtop sel_lo sel_hi nbias pbias vref vcal bias
+xreg vddb 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
 xcp vddp 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp
 xlpf vctrl 0 lpf
 

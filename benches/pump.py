@@ -223,7 +223,8 @@ def run_file(title, env, deck, code, std_cells=False, **params):
 
 def bias_and_trim(code, vdd):
     lines = ["vsup vdd 0 {vdd}",
-             "xbias vdd 0 0 0 nbias pbias vref vcal bias"]
+             "xbias vdd 0 vtop 0 0 nbias pbias vref vcal bias",
+             "xreg vdd 0 nbias vring vtop ring_reg"]
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0.0
         lines.append("vt%d t%d 0 dc %g" % (bit, bit, level))

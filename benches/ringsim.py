@@ -46,13 +46,14 @@ def start_ic(instance, vdd):
     return ".ic " + " ".join(parts)
 
 
-def bench_lines(vdd, code, vctrl, bias_ports="0 0 nbias pbias vref vcal"):
+def bench_lines(vdd, code, vctrl, bias_ports="vtop 0 0 nbias pbias vref vcal"):
     """Supply, bias, control, band code and loaded ring (instance xring)."""
     bits = [(code >> k) & 1 for k in range(3)]
     lines = [
         "vsup vdd 0 {vdd}",
         "vsbias vddb 0 {vdd}",
         "xbias vddb 0 %s bias" % bias_ports,
+        "xreg vddb 0 nbias vring vtop ring_reg",
         "vvc vcs 0 dc %g" % vctrl,
         "rvc vcs vctrl 100",
     ]

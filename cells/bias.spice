@@ -1,5 +1,5 @@
 * Bias and calibration ladder
-.subckt bias vdd vss sel_lo sel_hi nbias pbias vref vcal
+.subckt bias vdd vss vtop sel_lo sel_hi nbias pbias vref vcal
 
 * Beta multiplier, K = 4
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference device mirrored by the ring and pump, 10 uA
@@ -20,9 +20,11 @@ xm7 pbias sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xcp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
-* Ladder, 36 equal units of 360 Ohm from vss to vdd
-* 13 kOhm in all keeps every tap below 4 kOhm at ss for 0.26 mW at tt
-* vref at unit 11, taps at units 14, 17 and 20 (0.70, 0.85 and 1.00 V at 1.8 V)
+* Ladder, 24 equal units of 360 Ohm from vss to vtop
+* vtop is the regulator's 1.2 V, which follows neither vdd nor temperature, so the taps and vref
+* hold where the trim put them at both supply ends. 8.6 kOhm in all keeps every tap below 2 kOhm
+* and takes 140 uA from vtop.
+* vref at unit 11, taps at units 14, 17 and 20 (0.55, 0.70, 0.85 and 1.00 V at 1.2 V)
 xrl1 vss lad1 vss sky130_fd_pr__res_high_po_2p85 l=1.90 $ unit, wide for matching
 xrl2 lad1 lad2 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl3 lad2 lad3 vss sky130_fd_pr__res_high_po_2p85 l=1.90
@@ -46,19 +48,7 @@ xrl20 lad19 tap_hi vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl21 tap_hi lad21 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl22 lad21 lad22 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl23 lad22 lad23 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl24 lad23 lad24 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl25 lad24 lad25 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl26 lad25 lad26 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl27 lad26 lad27 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl28 lad27 lad28 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl29 lad28 lad29 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl30 lad29 lad30 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl31 lad30 lad31 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl32 lad31 lad32 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl33 lad32 lad33 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl34 lad33 lad34 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl35 lad34 lad35 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl36 lad35 vdd vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl24 lad23 vtop vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, filters vref
 
 * Select decoder

@@ -15,9 +15,14 @@ VDD = 1.8
 
 # A stand-in ring for the deck tests: p0 follows vctrl through a divider, so it never toggles
 DEAD_RING = """* dead ring
-.subckt bias vdd vss sel_lo sel_hi nbias pbias vref vcal
+.subckt bias vdd vss vtop sel_lo sel_hi nbias pbias vref vcal
 rb vdd nbias 100k
 .ends bias
+.subckt ring_reg vdd vss nbias vring vtop
+rr vdd vring 100
+rt vdd vtop 100k
+rtl vtop vss 200k
+.ends ring_reg
 .subckt ring vdd vss nbias vctrl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 r0 vctrl p0 1k
 r1 p0 vss 1k
