@@ -26,6 +26,7 @@ STAGE_OUTPUTS = ("outa", "outb")
 SUPPLY_NETS = ("vdd", "vss", "0")
 RING_INSTANCE = "xring"
 BIAS_INSTANCE = "xbias"
+REGULATOR_INSTANCE = "xreg"
 
 # Loop as planned, used where the caller gives no measured filter
 FILTER = {"r_ohm": 11e3, "c1_f": 240e-12, "c2_f": 8e-12}
@@ -55,6 +56,16 @@ STEP_V = 5e-3
 PROBE_CURRENT = 10e-9
 FREQUENCY_SETTLE = 4e-9
 FREQUENCY_SPAN = 12e-9
+
+# Ring supply steps, each way from the operating point
+SUPPLY_STEP = 10e-3
+SUPPLY_SOURCE = "vsup"
+
+# Regulator deck, and the ring's capacitors from its supply port to ground that load it
+REGULATOR_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "noise_reg.sp")
+DECOUPLING_CELL = "ring_supply_decoupling"
+LOAD_PASSES = 2
+LOAD_TOLERANCE = 0.01
 
 # Converge the path's operating points and noise tighter than the ring benches, since a 5 mV
 # step on a bias filter of megohms must not drown in the operating point's own tolerance.
@@ -891,6 +902,153 @@ def bias_path_noise(env, op, structure, period):
     return f_hz, rate, devices, nodes, f0, misfit
 
 
+# Ring supply and regulator
+
+def supply_step_lines(env, op, period):
+    """Run file of the ring bench deck at the operating point, with the ring's supply port stepped each way."""
+    vdd = env["vdd"]
+    step = period / FREQUENCY_STEPS_PER_PERIOD
+    stop = FREQUENCY_SETTLE + FREQUENCY_SPAN
+    lines = ringsim.run_file(env["header"], env["netlist"], env["temp"], vdd, op["band"], op["vctrl"],
+                             "ring supply steps at band %d and %.4f V" % (op["band"], op["vctrl"]))
+    probes = " ".join("v(%s)" % p for p in ringsim.PHASES) + " i(%s)" % SUPPLY_SOURCE
+    lines += [".control", "set num_threads=1", "set wr_singlescale"]
+    for name, supply in supply_points(vdd):
+        lines += ["alter %s dc = %.6g" % (SUPPLY_SOURCE, supply), "tran %g %g 0 %g" % (step, stop, step),
+                  "wrdata %s %s" % (os.path.join(env["dir"], "supply_%s.txt" % name), probes), "destroy all"]
+    return lines + ["quit", ".endc", ".end"]
+
+
+def supply_points(vdd):
+    return [("nominal", vdd), ("up", vdd + SUPPLY_STEP), ("down", vdd - SUPPLY_STEP)]
+
+
+def supply_slope(f_up, f_down, step):
+    """Frequency slope against the ring's supply in Hz/V, from runs a step above and a step below."""
+    if not (np.isfinite(f_up) and np.isfinite(f_down) and np.isfinite(step)):
+        raise NoiseError("supply step frequencies %r and %r over %r V are not finite" % (f_up, f_down, step))
+    if not (step > 0 and f_up > 0 and f_down > 0):
+        raise NoiseError("supply step of %r V with frequencies %r and %r Hz" % (step, f_up, f_down))
+    return (f_up - f_down) / (2 * step)
+
+
+def supply_current(t, p0, current, vdd, settle):
+    """Mean current that the ring draws from its supply over the whole p0 periods after settle, in A.
+
+    current is the supply source's branch current as ngspice gives it,
+    negative while the source delivers.
+    """
+    t = np.asarray(t, dtype=float)
+    late = t >= settle
+    rises = measure.crossings(t[late], np.asarray(p0, dtype=float)[late], vdd / 2, "rise")
+    if len(rises) < 3:
+        raise NoiseError("%d rising p0 edges after %.3g s, 3 needed for a supply current" % (len(rises), settle))
+    return measure.supply_power(t, current, vdd, rises[0], rises[-1], spice_sign=True) / vdd
+
+
+def ring_supply(env, op, period):
+    """Frequency slope of the ring against its supply port, and its mean supply current, at the operating point."""
+    run(env, "supply_steps", supply_step_lines(env, op, period))
+    frequencies, currents = {}, {}
+    for name, supply in supply_points(env["vdd"]):
+        t, waves = measure.read_wrdata(os.path.join(env["dir"], "supply_%s.txt" % name), len(ringsim.PHASES) + 1)
+        frequencies[name] = run_frequency(t, waves[:-1], supply, FREQUENCY_SETTLE)
+        currents[name] = supply_current(t, waves[0], waves[-1], supply, FREQUENCY_SETTLE)
+    slope = supply_slope(frequencies["up"], frequencies["down"], SUPPLY_STEP)
+    print("ring supply: %.3f MHz at %.3f V, %.3f MHz %.0f mV above, %.3f MHz %.0f mV below"
+          % (frequencies["nominal"] / 1e6, env["vdd"], frequencies["up"] / 1e6, SUPPLY_STEP * 1e3,
+             frequencies["down"] / 1e6, SUPPLY_STEP * 1e3), flush=True)
+    print("ring supply: df/dV = %.1f MHz/V from the pair (%.1f above, %.1f below the operating point)"
+          % (slope / 1e6, (frequencies["up"] - frequencies["nominal"]) / SUPPLY_STEP / 1e6,
+             (frequencies["nominal"] - frequencies["down"]) / SUPPLY_STEP / 1e6), flush=True)
+    print("ring supply: %.3f mA mean from the supply at the operating point" % (currents["nominal"] * 1e3),
+          flush=True)
+    return slope, currents["nominal"]
+
+
+def supply_decoupling(netlist_path):
+    """Lines of a cell DECOUPLING_CELL holding the ring cell's capacitors from its vdd port to its vss port."""
+    with open(netlist_path) as handle:
+        cells = subcircuits(handle.read())
+    if RING_CELL not in cells:
+        raise NoiseError("netlist %s has no subcircuit %s" % (netlist_path, RING_CELL))
+    ports, lines = cells[RING_CELL]
+    if not {"vdd", "vss"} <= {port.lower() for port in ports}:
+        raise NoiseError("ring cell has ports %s, without vdd and vss" % " ".join(ports))
+    kept = []
+    for words in lines:
+        head = words[0].lower()
+        if head.startswith("c"):
+            nets = words[1:3]
+        elif head.startswith("x") and "cap" in instance_ports(words)[1].lower():
+            nets = instance_ports(words)[2]
+        else:
+            continue
+        if sorted(net.lower() for net in nets) == ["vdd", "vss"]:
+            kept.append(" ".join(words))
+    return [".subckt %s vdd vss" % DECOUPLING_CELL] + kept + [".ends %s" % DECOUPLING_CELL]
+
+
+def regulator_lines(env, current, decoupling):
+    """Run file of the regulator noise deck, its stand-in resistor set to carry current at vring."""
+    vdd = env["vdd"]
+    lines = ["* regulator output noise, the ring standing in as %.4g mA" % (current * 1e3),
+             ".include %s" % env["header"], ".include %s" % env["netlist"], ".temp %g" % env["temp"],
+             ".param vdd=%g rring=%.6g" % (vdd, vdd / current)] + decoupling
+    lines += [".include %s" % REGULATOR_DECK, "", ".control", "set num_threads=1", "set filetype=ascii"]
+
+    # Set the stand-in from vring, which moves a little with its own load
+    for _ in range(LOAD_PASSES):
+        lines += ["op", "let load = v(vring) / %.6e" % current, "alter rring = load"]
+    lines += ["op", "let current = v(vring) / @rring[resistance]",
+              "wrdata %s v(vring) current" % os.path.join(env["dir"], "regulator_op.txt"), "destroy all",
+              "noise v(vring) vnin %s 1" % NOISE_SWEEP, "setplot noise1",
+              "write %s" % os.path.join(env["dir"], "regulator.raw"), "quit", ".endc", ".end"]
+    return lines
+
+
+def regulator_devices(vectors):
+    """Spectrum of vring and {device: density} of the bias cell's and the regulator's devices.
+
+    Every device's share must add up to the spectrum, so a device outside
+    those cells, or one that ngspice leaves out, fails.
+    """
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise NoiseError("regulator noise plot holds no onoise_spectrum or frequency")
+    density = vectors["onoise_spectrum"] ** 2
+    if not np.all(density > 0):
+        raise NoiseError("the spectrum of vring holds a zero")
+    total, _ = device_spectra(vectors)
+    devices = {name: s for name, s in total.items()
+               if name.split(".")[0] in (BIAS_INSTANCE, REGULATOR_INSTANCE) and np.any(s > 0)}
+    outside = sorted(name for name, s in total.items() if name not in devices and np.any(s > 0))
+    if outside:
+        raise NoiseError("devices outside the bias cell and the regulator add noise to vring: %s"
+                         % ", ".join(outside))
+    if not devices:
+        raise NoiseError("no device of the bias cell or the regulator adds noise to vring")
+    error = np.max(np.abs(sum(devices.values()) - density) / density)
+    if error > LOAD_TOLERANCE:
+        raise NoiseError("the devices' noise misses the spectrum of vring by %.1f %%" % (error * 100))
+    return vectors["frequency"], density, devices
+
+
+def regulator_noise(env, current, decoupling):
+    """Noise density of vring (V^2/Hz) and each device's share, the ring standing in as a resistor."""
+    print("regulator: vring loaded by %.3f mA and %d capacitors of the ring's supply decoupling"
+          % (current * 1e3, len(decoupling) - 2), flush=True)
+    run(env, "regulator", regulator_lines(env, current, decoupling))
+    vring, drawn = operating_values(os.path.join(env["dir"], "regulator_op.txt"), 2)
+    if not abs(drawn / current - 1) < LOAD_TOLERANCE:
+        raise NoiseError("the stand-in draws %.4g mA, not the ring's %.4g mA" % (drawn * 1e3, current * 1e3))
+    print("regulator: vring at %.4f V, stand-in of %.1f Ohm" % (vring, vring / drawn), flush=True)
+    f_hz, density, devices = regulator_devices(read_raw(os.path.join(env["dir"], "regulator.raw")))
+    for at in (1e4, 1e5, 1e6, 1e7):
+        print("regulator: vring %.3g nV/rtHz at %g Hz" % (np.sqrt(np.interp(at, f_hz, density)) * 1e9, at),
+              flush=True)
+    return f_hz, density, devices
+
+
 # Pump, filter and reference
 
 def pump_noise_deck(env, op):
@@ -997,12 +1155,17 @@ def estimate(env, op, loop=None, plot_path=None):
     # Sources
     f_path, path_rate, devices, nodes, f0, misfit = bias_path_noise(env, op, structure, period)
     period = 1.0 / f0
+    supply_gain, supply_current_a = ring_supply(env, op, period)
+    f_reg, vring_density, reg_devices = regulator_noise(env, supply_current_a,
+                                                        supply_decoupling(env["netlist"]))
     f_stage, stage_rate, corner, stage_devices = stage_noise(env, op, structure, period)
     f_pump, pump_v = pump_noise(env, op, loop)
     f_filter, filter_v = filter_noise(env, op)
     f_ref, ref_phase = reference_noise(env)
+    regulator = phase_noise.Source("regulator", phase_noise.FREQUENCY, f_reg, supply_gain ** 2 * vring_density)
     sources = [phase_noise.Source("stages", phase_noise.FREQUENCY, f_stage, stage_rate),
                phase_noise.Source("bias", phase_noise.FREQUENCY, f_path, path_rate),
+               regulator,
                phase_noise.Source("pump", phase_noise.CONTROL, f_pump, pump_v),
                phase_noise.Source("filter", phase_noise.CONTROL, f_filter, filter_v),
                phase_noise.Source("reference", phase_noise.REFERENCE, f_ref, ref_phase)]
@@ -1011,13 +1174,18 @@ def estimate(env, op, loop=None, plot_path=None):
     open_loop = phase_noise.plan_loop(op["kvco"], op["icp"], loop["r_ohm"], loop["c1_f"], loop["c2_f"], DIVIDE)
     total, parts, f_grid, spectra = phase_noise.jitter(sources, open_loop, op["kvco"], DIVIDE)
     oscillator = phase_noise.Source("oscillator", phase_noise.FREQUENCY, f_stage,
-                                    stage_rate + np.interp(f_stage, f_path, path_rate))
+                                    stage_rate + np.interp(f_stage, f_path, path_rate)
+                                    + np.interp(f_stage, f_reg, regulator.psd))
     figures = {"jitter_ps": total * 1e12}
     for name, value in parts.items():
         figures["jitter_%s_ps" % name] = value * 1e12
     figures["l_1mhz_dbc"] = float(phase_noise.free_running_dbc(oscillator, 1e6, op["kvco"])[0])
     figures["l_1mhz_stages_dbc"] = float(phase_noise.free_running_dbc(sources[0], 1e6, op["kvco"])[0])
     figures["l_1mhz_bias_dbc"] = float(phase_noise.free_running_dbc(sources[1], 1e6, op["kvco"])[0])
+    figures["l_1mhz_regulator_dbc"] = float(phase_noise.free_running_dbc(regulator, 1e6, op["kvco"])[0])
+    figures["ring_supply_mhz_per_v"] = supply_gain / 1e6
+    figures["ring_supply_ma"] = supply_current_a * 1e3
+    figures["vring_noise_1mhz_nv"] = float(np.sqrt(np.interp(1e6, f_reg, vring_density)) * 1e9)
     figures["stage_flicker_corner_mhz"] = corner / 1e6
     figures["path_gain_misfit_pct"] = misfit * 100
 
@@ -1036,6 +1204,17 @@ def estimate(env, op, loop=None, plot_path=None):
     for name in sorted(by_device, key=lambda name: -by_device[name])[:8]:
         print("bias path: device %-16s %8.2f ps, %.3g Hz/rtHz at 100 kHz"
               % (name, by_device[name] * 1e12, np.sqrt(np.interp(1e5, f_path, devices[name]))), flush=True)
+
+    # Largest devices of the regulator and its bias, each in the closed loop
+    by_device = {name: phase_noise.jitter([phase_noise.Source(name, phase_noise.FREQUENCY, f_reg,
+                                                              supply_gain ** 2 * density)],
+                                          open_loop, op["kvco"], DIVIDE)[0]
+                 for name, density in reg_devices.items()}
+    for name in sorted(by_device, key=lambda name: -by_device[name])[:8]:
+        share = np.interp(1e6, f_reg, reg_devices[name]) / np.interp(1e6, f_reg, vring_density)
+        print("regulator: device %-20s %8.2f ps, %.3g nV/rtHz at 1 MHz (%.0f %% of the power)"
+              % (name, by_device[name] * 1e12, np.sqrt(np.interp(1e6, f_reg, reg_devices[name])) * 1e9,
+                 share * 100), flush=True)
 
     # Largest devices of one stage, each in the closed loop and summed over the stages
     by_device = {name: phase_noise.jitter([phase_noise.Source(name, phase_noise.FREQUENCY, f_stage, density)],
