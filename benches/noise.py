@@ -57,8 +57,11 @@ PROBE_CURRENT = 10e-9
 FREQUENCY_SETTLE = 4e-9
 FREQUENCY_SPAN = 12e-9
 
-# Ring supply steps, each way from the operating point
-SUPPLY_STEP = 10e-3
+# Ring supply steps, each way from the operating point. Step 100 times a period, since at 50 the
+# frequency of one run moves by up to 0.3 MHz with the step size, against 0.05 MHz at 100, and a
+# 20 mV step moves it by only 2.5 to 3.5 MHz.
+SUPPLY_STEP = 20e-3
+SUPPLY_STEPS_PER_PERIOD = 100
 SUPPLY_SOURCE = "vsup"
 
 # Regulator deck, and the ring's capacitors from its supply port to ground that load it
@@ -907,7 +910,7 @@ def bias_path_noise(env, op, structure, period):
 def supply_step_lines(env, op, period):
     """Run file of the ring bench deck at the operating point, with the ring's supply port stepped each way."""
     vdd = env["vdd"]
-    step = period / FREQUENCY_STEPS_PER_PERIOD
+    step = period / SUPPLY_STEPS_PER_PERIOD
     stop = FREQUENCY_SETTLE + FREQUENCY_SPAN
     lines = ringsim.run_file(env["header"], env["netlist"], env["temp"], vdd, op["band"], op["vctrl"],
                              "ring supply steps at band %d and %.4f V" % (op["band"], op["vctrl"]))

@@ -32,7 +32,7 @@ def test_supply_steps_go_up_then_down_around_the_operating_point():
     lines = noise.supply_step_lines(ENV, {"band": 5, "vctrl": 0.85}, 1 / 750e6)
     alters = [line for line in lines if line.startswith("alter vsup")]
     writes = [line.split()[1] for line in lines if line.startswith("wrdata")]
-    assert alters == ["alter vsup dc = 1.8", "alter vsup dc = 1.81", "alter vsup dc = 1.79"]
+    assert alters == ["alter vsup dc = 1.8", "alter vsup dc = 1.82", "alter vsup dc = 1.78"]
     assert [os.path.basename(path) for path in writes] == ["supply_nominal.txt", "supply_up.txt", "supply_down.txt"]
     assert all(line.split()[-1] == "i(vsup)" for line in lines if line.startswith("wrdata"))
     assert "set num_threads=1" in lines
