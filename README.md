@@ -113,7 +113,7 @@ The lock transient above is the `make loop CORNER=tt` run on the schematic ring 
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The phase noise above is the noise bench's estimate at tt for the extracted ring (`make noise CORNER=tt` at commit f4beab3, on the present layout, 10.35 ps), from simulated sensitivities and device noise. The bias and V-to-I path sets 9.8 ps, mostly through the flicker of the nmos reference `xmnd` (6.8 ps), `xmnp` (3.9 ps) and the summing diode `xmps` (3.6 ps), while the ring stages give 3.0 ps. The model bench's own estimate at tt, which the jitter row reads, is 10.78 ps in the run of cc071c9.
+The phase noise above is the noise bench's estimate at tt for the extracted ring (`make noise CORNER=tt` at commit 59f74aa, on the present layout, 10.92 ps), from simulated sensitivities and device noise. The bias and V-to-I path sets 10.21 ps, the ring stages give 3.13 ps, and the ring's regulated supply gives 1.79 ps through the ring's slope of 154.8 MHz/V against its supply (see the noise page). The model bench's own estimate at tt, which the jitter row reads, is 10.78 ps in the run of cc071c9.
 
 ## Getting started
 

@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the integrated jitter of isospan is a model estimate. It is built from simulated sensitivities and device noise, and every figure it prints says so. The jitter of a noiseless transient is never reported as random jitter.
 
-The estimate splits the noise into five sources, simulates each at the loop's operating point, and combines them in the continuous-time loop of `model/linear.py`. The result is the rms jitter from 10 kHz to 12.5 MHz with SSC off, in all and by source, which the specification holds to 15 ps at typical.
+The estimate splits the noise into six sources, simulates each at the loop's operating point, and combines them in the continuous-time loop of `model/linear.py`. The result is the rms jitter from 10 kHz to 12.5 MHz with SSC off, in all and by source, which the specification holds to 15 ps at typical.
 
 ## Running it
 
@@ -26,7 +26,7 @@ figures = noise.estimate(env, op, loop={"r_ohm": r, "c1_f": c1, "c2_f": c2}, plo
 | `icp` | A | Pump current at that code and vctrl |
 | `reset_s` | s | PFD reset pulse, which sets the pump's on time in lock |
 
-The estimate takes about 3 CPU minutes at tt and runs one ngspice process at a time.
+The estimate takes about 80 CPU seconds at tt on the extracted ring and runs one ngspice process at a time. The regulator's runs add about 12 of those seconds, almost all in the three transients of the ring's supply steps.
 
 ## Sources
 
@@ -34,6 +34,7 @@ The estimate takes about 3 CPU minutes at tt and runs one ngspice process at a t
 |---|---|---|
 | `stages` | Impulse sensitivity function of the stage nodes from charge kicks, and the stage devices' noise at 32 bias points of the cycle | VCO frequency noise, high-passed by 1/(1 + G) |
 | `bias` | `.noise` of the bias and V-to-I path at the ring's operating point, read at a weighted sum of the starving gate voltages | VCO frequency noise, high-passed by 1/(1 + G) |
+| `regulator` | `.noise` of vring from the bias cell and the regulator, with the ring's supply current and decoupling as its load, times the ring's measured frequency slope against its supply | VCO frequency noise, high-passed by 1/(1 + G) |
 | `pump` | `.noise` of the pump output current at the trim code with both sources on, weighted by the reset pulse's duty | Open-circuit noise at vctrl through the filter impedance, then as the VCO |
 | `filter` | `.noise` of the filter cell alone at vctrl | Open-circuit noise at vctrl, then as the VCO |
 | `reference` | `.noise` of the kit buffer (`sky130_fd_sc_hd__buf_2`) at its trip point, loaded by the PFD and fed through 50 Ω | Reference phase noise, low-passed by N G/(1 + G) |
@@ -53,6 +54,16 @@ The stage devices' noise is cyclostationary. A copy of one stage is held at 32 p
 Only the starving gates (the nets on the stages' `pstarve` and `nstarve` ports) set the frequency. Each net of the path gets a small DC current step worth 5 mV at its node, and a short transient measures the frequency with the step. The gains of the starving gates, each with the others held, are fitted to all steps at once. The bench prints the largest misfit of that fit, which checks that only the gates set the frequency.
 
 `.noise` then reads the sum of the gate gains times the gate voltages, which is the frequency noise in Hz/√Hz. Every device's noise is referred once to that sum, so a reference that feeds both the pmos and the nmos mirrors counts as correlated, and an upstream device is not counted again at every node of a chain. The bench also prints each node's own sensitivity, its noise at 1 MHz and the jitter it would give if counted alone. The sum of those would count the upstream devices several times over, so it is shown only for diagnosis.
+
+### Regulator
+
+The regulator `ring_reg` holds vring, from which the ring's stages, reference diodes and phase buffers are to run. Its noise moves the ring's frequency through the ring's supply, so the bench measures two things at the operating point and multiplies them.
+
+The first is the ring's frequency slope against its supply port. Three short transients of the ring bench deck (`benches/ring.sp`) run at the band and vctrl of the operating point, with the ring's supply at the corner's value and 20 mV above and below it, while the bias cell and the regulator stay on their own supply. The slope is the frequency difference of the pair over 40 mV, so the supply's curvature drops out. These runs take 100 time steps a period, twice the ring bench's, because at 50 the frequency of a single run moves by up to 0.3 MHz with the step size. The run at the corner's supply also gives the ring's mean supply current over its whole periods.
+
+The second is the noise of vring. An oscillating ring has no `.noise` operating point, so the deck `benches/noise_reg.sp` holds the bias cell and the regulator with a stand-in for the ring. The stand-in is a noiseless resistor that carries the ring's measured supply current at vring, set from vring in two operating-point passes, and the ring's own capacitors from its supply port to ground, which the bench copies from the ring cell of the netlist. Every device of the bias cell and the regulator counts, flicker included, and the bench fails if their shares do not add up to the spectrum of vring within 1 %. A run file sets the supply, the resistor and the capacitors and holds the analysis, so you can rerun the deck by hand.
+
+The frequency noise is the square of the slope times the spectrum of vring. The bench prints the eight largest devices, each with its noise at 1 MHz, its share of the power there and the jitter it would give alone.
 
 ### Pump, filter and reference
 
@@ -84,6 +95,42 @@ The schematic ring's estimate is made at band 3 and 0.90 V (314 MHz/V, pump trim
 
 Two rings with three range bits were also estimated on a side branch (38.7, 28.9 and 26.0 ps), but they lost the band hold at ss and −40 °C and were not taken.
 
+### Regulator counted
+
+The figures below are model estimates at tt on the extracted ring of the present layout, at band 5 and 0.852 V (281 MHz/V, trim code 10). The second column is from `make noise` (bench `noise`, `signoff sim signoff/isospan.toml noise --corner tt`) at commit 59f74aa, which counts the regulator. The first is from the same `signoff sim` command at commit 278cb4c, just before. The ring still runs from vdd in the IP, so the slope and the current are those of today's ring at 1.8 V, and vring is loaded as if that ring ran from it. The bias path's 10.21 ps differs from the 9.81 ps of the drawn ring above, which was made at commit f4beab3 before the bias cell and the regulator changed, and the two have not been compared device by device.
+
+| Figure | Before the regulator (278cb4c) | Regulator counted (59f74aa) | Unit |
+|---|---|---|---|
+| `jitter_ps` | 10.77 | 10.92 | ps |
+| `jitter_stages_ps` | 3.13 | 3.13 | ps |
+| `jitter_bias_ps` | 10.21 | 10.21 | ps |
+| `jitter_regulator_ps` | not counted | 1.79 | ps |
+| `jitter_pump_ps` | 0.80 | 0.80 | ps |
+| `jitter_filter_ps` | 1.17 | 1.17 | ps |
+| `jitter_reference_ps` | 0.02 | 0.02 | ps |
+| `l_1mhz_dbc` (free-running, every source in the frequency path) | −95.62 | −95.45 | dBc/Hz |
+| `l_1mhz_regulator_dbc` | not counted | −109.6 | dBc/Hz |
+| `ring_supply_mhz_per_v` (slope against the ring's supply) | not measured | 154.8 | MHz/V |
+| `ring_supply_ma` (mean supply current) | not measured | 6.434 | mA |
+| `vring_noise_1mhz_nv` | not measured | 30.37 | nV/√Hz |
+| `noise_cpu_s` | 65 | 77 | s |
+
+The regulator adds 0.15 ps to the total, which stays inside the 15 ps row. The budget of the isospan architecture (section Budgets) gives the regulator at most 4 ps of the jitter, and its 1.79 ps meets that. The ring's frequency is 746.82, 750.52 and 753.01 MHz at 1.78, 1.80 and 1.82 V, so the slope falls steeply with the supply here (185 MHz/V over the lower step, 124 over the upper one). With the stand-in of 231.8 Ω, vring sits at 1.491 V and carries 366 nV/√Hz at 10 kHz, 36.6 at 100 kHz, 30.4 at 1 MHz and 15.0 at 10 MHz.
+
+| Device of the 59f74aa run | Part | Noise on vring at 1 MHz | Share of the power at 1 MHz | Jitter alone |
+|---|---|---|---|---|
+| `xreg.xloop.xar.xi1` | vring amplifier, input device | 15.2 nV/√Hz | 25 % | 0.86 ps |
+| `xreg.xloop.xar.xi2` | vring amplifier, input device | 15.1 nV/√Hz | 25 % | 0.85 ps |
+| `xreg.xloop.xrd1` | vring divider, upper resistor | 12.5 nV/√Hz | 17 % | 0.70 ps |
+| `xreg.xloop.xrd2` | vring divider, lower resistor | 11.9 nV/√Hz | 15 % | 0.67 ps |
+| `xreg.xloop.xar.xl2` | vring amplifier, mirror load | 8.1 nV/√Hz | 7 % | 0.47 ps |
+| `xreg.xloop.xar.xl1` | vring amplifier, mirror load | 7.9 nV/√Hz | 7 % | 0.45 ps |
+| `xbias.xm1` | bias cell, reference device | 5.0 nV/√Hz | 3 % | 0.53 ps |
+
+The input pair of the vring amplifier sets the regulator's share, and the divider comes next. The reference device of the bias cell gives more than half of the noise on vring below about 50 kHz, through the regulator's 3 kHz filter, but the loop takes most of that out. The share grows in proportion to the slope, so a ring that moves by 350 MHz/V on vring would give about 4.0 ps. If the ring on vring turns out that steep, a wider and better-fed input pair and a divider of lower resistance would lower the share.
+
 ## Limits of the estimate
 
 The estimate is linear and continuous-time. It does not see the PFD's sampling or the pump's dead zone, and SSC is off. The stage part takes the five stages as alike and the buffers as noiseless. The stage copy holds its internal nodes at their DC solution at each bias point, not at their transient voltages. The filter and pump figures use the filter's planned R, C1 and C2 unless the caller gives the corner's values. The kit's resistors carry thermal noise only, so a resistor's flicker is not counted.
+
+The regulator's stand-in is a resistor at the ring's mean current, so it does not see the ring's current pulses at each edge, and its current is that of today's ring at the corner's supply, not at 1.5 V. The ring's slope against its supply is a DC slope, used at every offset. Today's ring has one supply port, which the steps move as a whole, but the ring of the architecture keeps its V-to-I and first mirror on vdd, so once it has a vring port of its own the steps must move that port alone. The regulator's own supply is noiseless, so its rejection of supply noise is not in the estimate. The bias cell's devices reach the ring both through the bias path and through vring, and the two sources are added as uncorrelated. The reference device `xbias.xm1` gives 1.53 ps through the bias path and 0.53 ps through vring, so if the two were fully correlated with one sign the total would rise by about 0.07 ps.
