@@ -13,10 +13,18 @@ xloop vdd vss nbias vring vring vtop ring_reg_loop
 * sense, so that it measures the loop gain of the devices below as they are.
 .subckt ring_reg_loop vdd vss nbias vring sense vtop
 
+* Follower of nbias
+* The filter charges from this follower, so its charging current never disturbs the bias while the
+* bias starts. Its long pair and mirror keep their drain conductance, and so its offset's change
+* with vdd, under 1 mV.
+xab vdd vss nbias nbias rcopy rcopy ring_reg_amp tail=1 pair_l=4 load_l=4
+xcb rcopy vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 $ 0.25 pF, the follower's dominant pole ahead of its mirror's
+
 * Reference filter
-* The pole near 2 kHz removes the bias's flicker, and the gates below draw no current through it.
-* vring settles within about 400 us of the bias, inside the sequencer's 640 us bias wait.
-xrf1 nbias rf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ about 2 MOhm, half of the filter resistance
+* The pole near 3 kHz removes the flicker of the bias and the copy, and the gates below draw no
+* current through it. vring settles within about 400 us of the bias, inside the sequencer's 640 us
+* bias wait.
+xrf1 rcopy rf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ about 2 MOhm, half of the filter resistance
 xrf2 rf1 ref vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ second half, 4 MOhm with xrf1
 xcf ref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=10 mult=10 $ 12.5 pF, pole near 3 kHz with 4 MOhm, in ten tiles
 
@@ -39,6 +47,7 @@ xrd1 sense fb vss sky130_fd_pr__res_high_po_1p41 l=42 $ with xrd2, 0.524 of vrin
 xrd2 fb vss vss sky130_fd_pr__res_high_po_1p41 l=46.5 $ 20 kOhm in all keeps the divider's own noise near 9 nV/rtHz at fb
 
 * Estimated wire loads
+cw_rcopy rcopy vss 3f
 cw_rf1 rf1 vss 2f
 cw_ref ref vss 6f
 cw_ftop ftop vss 3f
@@ -51,12 +60,12 @@ cw_gtop gtop vss 4f
 * out rises with inp. The inputs sit near 0.79 V, so the pair has a low threshold to leave its
 * tail in saturation, and the pmos mirror keeps out a fixed drive below vdd, so the pass
 * device's gate follows the supply.
-.subckt ring_reg_amp vdd vss nbias inp inn out
-xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units of the bias's reference device, 40 uA
-xi1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ 40 um2 a side for low flicker, near weak inversion for gm
-xi2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ matched to xi1
-xl1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ low threshold mirror load, leaves the pair its drain headroom at 1.71 V, long for gain
-xl2 out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ matched to xl1
+.subckt ring_reg_amp vdd vss nbias inp inn out tail=4 pair_l=2 load_l=2
+xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={tail} mult={tail} $ units of the bias's reference device, four (40 uA) in the loops and one in the follower
+xi1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l={pair_l} ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ 40 um2 a side for low flicker, near weak inversion for gm
+xi2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l={pair_l} ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ matched to xi1
+xl1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l={load_l} ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ low threshold mirror load, leaves the pair its drain headroom at 1.71 V, long for gain
+xl2 out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l={load_l} ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ matched to xl1
 cw_tail tail vss 3f
 cw_mir mir vss 3f
 cw_out out vss 3f
