@@ -17,6 +17,7 @@ STOP = 20e-6
 MAX_STEP = 2e-9
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "biasstart.sp")
 LADDER_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "biasstart_ladder.sp")
+# Nominal taps with vtop at 1.2 V
 TAPS = {"low": 0.70, "mid": 0.85, "high": 1.00}
 
 
@@ -53,7 +54,7 @@ def read_echoes(path):
     values = {}
     for line in open(path):
         parts = line.split()
-        if len(parts) == 2 and parts[0].startswith("vcal_"):
+        if len(parts) == 2 and parts[0].startswith(("vcal_", "vtop_")):
             values[parts[0]] = float(parts[1])
     return values
 
@@ -105,14 +106,15 @@ def main():
     worst_resistance, worst_tap = 0.0, 0.0
     for name in TAPS:
         try:
-            unloaded, loaded = echoes[f"vcal_{name}_0"], echoes[f"vcal_{name}_1"]
+            unloaded, loaded, vtop = echoes[f"vcal_{name}_0"], echoes[f"vcal_{name}_1"], echoes[f"vtop_{name}_0"]
         except KeyError:
-            print(f"no vcal reading for the {name} tap")
+            print(f"no vcal or vtop reading for the {name} tap")
             return 1
         resistance = (unloaded - loaded) / 1e-6
-        tap_error = unloaded - vdd * TAPS[name] / 1.8
-        print(f"{name} tap: {unloaded:.6f} V, {tap_error * 1e3:+.3f} mV from vdd x {TAPS[name]:.2f} / 1.8, "
-              f"{resistance / 1e3:.3f} kOhm with the selector")
+        tap_error = unloaded - TAPS[name]
+        print(f"{name} tap: {unloaded:.6f} V with vtop at {vtop:.6f} V, "
+              f"{tap_error * 1e3:+.3f} mV from {TAPS[name]:.2f} V, "
+              f"{resistance / 1e3:.3f} kOhm with the selector and the vtop buffer")
         if not (np.isfinite(resistance) and resistance > 0):
             print(f"{name} tap does not load")
             return 1

@@ -1,8 +1,8 @@
 * calibration tap ladder bench
 
 * The run file sets vdd. Each selection of the taps is read unloaded and
-* with 1 uA pulled from vcal, which gives the source resistance of the tap
-* and its selector.
+* with 1 uA pulled from vcal, which gives the source resistance of the tap,
+* its selector and the regulator's vtop buffer.
 
 .csparam vdd={vdd}
 
@@ -23,6 +23,7 @@ alter vsh dc = 0
 alter itest dc = 0
 op
 echo vcal_low_0 $&v(vcal)
+echo vtop_low_0 $&v(vtop)
 alter itest dc = 1e-06
 op
 echo vcal_low_1 $&v(vcal)
@@ -33,6 +34,7 @@ alter vsh dc = 0
 alter itest dc = 0
 op
 echo vcal_mid_0 $&v(vcal)
+echo vtop_mid_0 $&v(vtop)
 alter itest dc = 1e-06
 op
 echo vcal_mid_1 $&v(vcal)
@@ -43,6 +45,7 @@ alter vsh dc = $&vdd
 alter itest dc = 0
 op
 echo vcal_high_0 $&v(vcal)
+echo vtop_high_0 $&v(vtop)
 alter itest dc = 1e-06
 op
 echo vcal_high_1 $&v(vcal)
