@@ -10,11 +10,15 @@ from calsettle import run_deck  # noqa: E402
 from measure import read_wrdata  # noqa: E402
 
 RAMP = 1e-6
-STOP = 20e-6
 
-# Steps of at most 2 ns. Against 1 ns at tt the start and zero-exit times
-# moved by 0.9 ns at most, within the step.
-MAX_STEP = 2e-9
+# The regulator's reference filter charges from nbias for tens of
+# microseconds, so each start runs 100 us and is timed against the settled
+# current of an operating point. With steps of at most 5 ns against 2 ns, the
+# start and zero-exit times at tt moved by 2 ns at most. With the filter fed
+# from a copy of nbias, where the start takes about 1 us at ss, they moved by
+# 30 ns at most.
+STOP = 100e-6
+MAX_STEP = 5e-9
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "biasstart.sp")
 LADDER_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "biasstart_ladder.sp")
 # Nominal taps with vtop at 1.2 V
@@ -54,23 +58,26 @@ def read_echoes(path):
     values = {}
     for line in open(path):
         parts = line.split()
-        if len(parts) == 2 and parts[0].startswith(("vcal_", "vtop_")):
+        if len(parts) == 2 and parts[0].startswith(("vcal_", "vtop_", "bias_core")):
             values[parts[0]] = float(parts[1])
     return values
 
 
-def settle_time(time, wave, fraction):
+def settle_time(time, wave, fraction, final=None):
     # First time after which the wave stays within fraction of its final value
-    # A wave still moving in the last tenth of the run has not settled.
+    # The final value is the wave's last point unless given. A wave still
+    # moving in the last tenth of the run has not settled.
     wave = np.asarray(wave, float)
     if not np.all(np.isfinite(wave)):
         raise ValueError("wave holds a non-finite point")
-    final = wave[-1]
-    if final == 0:
-        raise ValueError("final value is zero")
+    final = wave[-1] if final is None else float(final)
+    if not np.isfinite(final) or final == 0:
+        raise ValueError("final value is zero or not finite")
     outside = np.nonzero(np.abs(wave - final) > fraction * abs(final))[0]
     if outside.size == 0:
         return float(time[0])
+    if outside[-1] == wave.size - 1:
+        raise ValueError("wave ends outside the band")
     settled = float(time[outside[-1] + 1])
     if settled > time[0] + 0.9 * (time[-1] - time[0]):
         raise ValueError("wave never settles")
@@ -83,26 +90,18 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    results = {}
-    for mode in ("ramp", "zero"):
-        # Remove the last mode's data, since both modes write start.dat
-        if os.path.exists(os.path.join(run_dir, "start.dat")):
-            os.remove(os.path.join(run_dir, "start.dat"))
-        if not run_deck(run_dir, f"biasstart_{mode}", deck_text(header, netlist, vdd, mode)):
-            return 1
-        time, (n_current, p_current, core) = read_wrdata(os.path.join(run_dir, "start.dat"), 3)
-        n_final, p_final, core_final = float(n_current[-1]), float(p_current[-1]), float(core[-1])
-        print(f"{mode}: core {core_final * 1e6:.3f} uA, nfet mirror {n_final * 1e6:.3f} uA, "
-              f"pfet mirror {p_final * 1e6:.3f} uA")
-        if not min(n_final, p_final, core_final) >= 1e-6:
-            print(f"{mode}: the bias stayed in its zero-current state")
-            return 1
-        results[mode] = (settle_time(time, core, 0.02), core_final, n_final, p_final)
-
-    # Read the ladder taps and their source resistance
+    # Read the settled reference current, the ladder taps and their source resistance
     if not run_deck(run_dir, "biasstart_ladder", ladder_deck(header, netlist, vdd)):
         return 1
     echoes = read_echoes(os.path.join(run_dir, "biasstart_ladder.log"))
+    if "bias_core" not in echoes:
+        print("no settled reference current in the ladder run")
+        return 1
+    settled = echoes["bias_core"]
+    if not settled >= 1e-6:
+        print(f"settled reference current of {settled} A is below 1 uA")
+        return 1
+    print(f"settled reference current {settled * 1e6:.4f} uA at the operating point")
     worst_resistance, worst_tap = 0.0, 0.0
     for name in TAPS:
         try:
@@ -123,6 +122,24 @@ def main():
             return 1
         worst_resistance = max(worst_resistance, resistance)
         worst_tap = max(worst_tap, abs(tap_error))
+
+    # Time each start against the settled current, since the regulator's reference filter
+    # draws on nbias for tens of microseconds after the supply ramp
+    results = {}
+    for mode in ("ramp", "zero"):
+        # Remove the last mode's data, since both modes write start.dat
+        if os.path.exists(os.path.join(run_dir, "start.dat")):
+            os.remove(os.path.join(run_dir, "start.dat"))
+        if not run_deck(run_dir, f"biasstart_{mode}", deck_text(header, netlist, vdd, mode)):
+            return 1
+        time, (n_current, p_current, core) = read_wrdata(os.path.join(run_dir, "start.dat"), 3)
+        n_final, p_final, core_final = float(n_current[-1]), float(p_current[-1]), float(core[-1])
+        print(f"{mode}: core {core_final * 1e6:.3f} uA, nfet mirror {n_final * 1e6:.3f} uA, "
+              f"pfet mirror {p_final * 1e6:.3f} uA")
+        if not min(n_final, p_final, core_final) >= 1e-6:
+            print(f"{mode}: the bias stayed in its zero-current state")
+            return 1
+        results[mode] = (settle_time(time, core, 0.02, settled), core_final, n_final, p_final)
 
     ramp_start, core_final, n_final, p_final = results["ramp"]
     print(f"vcal_rth_kohm = {worst_resistance / 1e3:.4f}")

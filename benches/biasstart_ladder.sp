@@ -2,7 +2,8 @@
 
 * The run file sets vdd. Each selection of the taps is read unloaded and
 * with 1 uA pulled from vcal, which gives the source resistance of the tap,
-* its selector and the regulator's vtop buffer.
+* its selector and the regulator's vtop buffer. The first operating point
+* also gives the reference device's settled current.
 
 .csparam vdd={vdd}
 
@@ -24,6 +25,8 @@ alter itest dc = 0
 op
 echo vcal_low_0 $&v(vcal)
 echo vtop_low_0 $&v(vtop)
+let core = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+echo bias_core $&core
 alter itest dc = 1e-06
 op
 echo vcal_low_1 $&v(vcal)

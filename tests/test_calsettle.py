@@ -197,6 +197,22 @@ def test_settle_time_fails_on_a_non_finite_point(position):
             biasstart.settle_time(t, broken, 0.02)
 
 
+def test_settle_time_against_a_given_final_value():
+    print("timing a start with a slow tail against its settled value")
+    t = np.linspace(0, 200 * US, 20001)
+    fast = 1 - np.exp(-np.maximum(t - 1 * US, 0) / (0.5 * US))
+    tail = 0.05 * np.exp(-t / (50 * US))
+    current = 10e-6 * (fast - tail)
+    expected = 50 * US * np.log(0.05 / 0.02)
+    assert biasstart.settle_time(t, current, 0.02, 10e-6) == pytest.approx(expected, abs=0.1 * US)
+    assert biasstart.settle_time(t, current, 0.02) < expected
+    with pytest.raises(ValueError):
+        biasstart.settle_time(t[:2001], current[:2001], 0.02, 10e-6)
+    for final in (0.0, np.nan, np.inf):
+        with pytest.raises(ValueError):
+            biasstart.settle_time(t, current, 0.02, final)
+
+
 def test_settle_time_of_a_start_up():
     t = np.linspace(0, 20 * US, 2001)
     current = 10e-6 * (1 - np.exp(-np.maximum(t - 1 * US, 0) / (0.5 * US)))
@@ -303,4 +319,6 @@ def test_biasstart_ladder_reads_each_tap_unloaded_and_loaded():
         for current in (0, 1):
             assert deck.count("echo vcal_%s_%d $&v(vcal)" % (name, current)) == 1
         assert deck.count("echo vtop_%s_0 $&v(vtop)" % name) == 1
+    assert deck.count("echo bias_core $&core") == 1
+    assert deck.index("echo bias_core") < deck.index("alter itest dc = 1e-06")
     assert deck.count("op\n") == 2 * len(biasstart.TAPS)
