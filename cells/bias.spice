@@ -21,9 +21,9 @@ xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xcp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
 * Ladder, 24 equal units of 360 Ohm from vss to vtop
-* vtop is the regulator's 1.2 V, which follows neither vdd nor temperature, so the taps and vref
-* hold where the trim put them at both supply ends. 8.6 kOhm in all keeps every tap below 2 kOhm
-* and takes 140 uA from vtop.
+* vtop is the regulator's 1.2 V, which does not follow vdd, so the taps and vref hold where the
+* trim put them at both supply ends. It lies within 1.19 to 1.23 V over the corners and
+* temperature ends. 8.6 kOhm in all keeps every tap at or below 2.1 kOhm and takes 140 uA from vtop.
 * vref at unit 11, taps at units 14, 17 and 20 (0.55, 0.70, 0.85 and 1.00 V at 1.2 V)
 xrl1 vss lad1 vss sky130_fd_pr__res_high_po_2p85 l=1.90 $ unit, wide for matching
 xrl2 lad1 lad2 vss sky130_fd_pr__res_high_po_2p85 l=1.90

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners pair slow transistors with a hot die and fast transistors with a cold one, and they move the resistors and capacitors with the transistors. The specification's ranges allow other pairings, so the shortest bench of each block was run once at four crossings, outside CI. The runs are on the schematic netlists, except the ring's, which is extracted. The crossings were not run again for the whole sign-off run of commit cc071c9, and the benches (plain decks, shorter runs) and the filter's C2 (from 6 to 8 pF) have since been changed without rerunning them, so each table below names the commit of its runs.
+The sign-off corners pair slow transistors with a hot die and fast transistors with a cold one, and they move the resistors and capacitors with the transistors. The specification's ranges allow other pairings, so the shortest bench of each block was run once at four crossings, outside CI. The runs are on the schematic netlists, except the ring's, which is extracted. The crossings were not run again for the whole sign-off run of commit cc071c9, and the benches (plain decks, shorter runs), the filter's C2 (from 6 to 8 pF) and the bias ladder, which now hangs from the ring regulator's vtop, have since been changed without rerunning them, so each table below names the commit of its runs.
 
 | Crossing | Process | Supply (V) | Temperature (°C) | res and cap |
 |---|---|---|---|---|
