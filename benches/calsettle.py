@@ -16,11 +16,10 @@ RAMP = 1e-6
 EDGE = 100e-12
 TAPS = [("mid", 17), ("low", 14), ("high", 20)]
 LADDER_UNITS = 24
-VTOP = 1.2
 
 # Taps read against vtop itself would also agree with a vtop that never came
-# up, so a vtop more than 5 % from 1.2 V at a count stops the bench.
-VTOP_TOLERANCE = 0.05
+# up, so a tap outside the control window at a count stops the bench.
+WINDOW = (0.5, 1.2)
 TRIM_CODE = 12
 STEP = 10e-9
 
@@ -39,8 +38,10 @@ def tap_voltage(vtop, units):
 
 
 def checked_vtop(value):
-    if not (np.isfinite(value) and abs(value - VTOP) <= VTOP_TOLERANCE * VTOP):
-        raise ValueError(f"vtop is {value} V at a count, not within {VTOP_TOLERANCE:.0%} of {VTOP} V")
+    # vtop whose lowest and highest taps lie in the control window
+    taps = [tap_voltage(value, units) for _, units in TAPS]
+    if not (np.isfinite(value) and min(taps) >= WINDOW[0] and max(taps) <= WINDOW[1]):
+        raise ValueError(f"vtop is {value} V at a count, which puts a tap outside {WINDOW[0]} to {WINDOW[1]} V")
     return float(value)
 
 

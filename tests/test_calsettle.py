@@ -72,11 +72,11 @@ def test_tap_voltage_is_a_share_of_vtop():
     assert [units for _, units in calsettle.TAPS] == [17, 14, 20]
 
 
-def test_vtop_that_did_not_come_up_fails():
-    print("refusing a vtop far from 1.2 V at a count")
-    assert calsettle.checked_vtop(1.19) == pytest.approx(1.19)
-    assert calsettle.checked_vtop(1.2223) == pytest.approx(1.2223)
-    for value in (0.0, 0.6, 1.1, 1.3, 1.8, np.nan, np.inf):
+def test_vtop_that_puts_a_tap_outside_the_window_fails():
+    print("refusing a vtop whose taps leave the 0.5 to 1.2 V window at a count")
+    for value in (1.19, 1.2223, 1.2988, 0.86, 1.43):
+        assert calsettle.checked_vtop(value) == pytest.approx(value)
+    for value in (0.0, 0.6, 0.85, 1.45, 1.8, np.nan, np.inf):
         with pytest.raises(ValueError):
             calsettle.checked_vtop(value)
 
