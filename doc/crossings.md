@@ -52,3 +52,21 @@ The mux rows were rerun on the mux of commit 155345a, with the select device of 
 In those runs every figure of the bias, pump, filter, mux, divider and ring that was measured holds its row at the four crossings, and the ring reaches 750 MHz at each, at `ff_hot_low` below the control window. The first pump missed the match at `ss_rc_low` (3.293 %), where the up current at trim code 31 fell from 103.7 µA to 101.0 µA as vctrl rose to 1.2 V with 1.71 V and 125 °C. The resized mirrors give 2.54 % there, the closest of the four crossings to its limit, so a wider up cascode is the next step if that margin is needed.
 
 `muxsweep` was left out because `muxstart` is the mux's shortest bench.
+
+### Ladder on vtop
+
+The bias, cp, pfd and lpf benches were run again with the bias ladder on the ring regulator's vtop, on the benches and cells of commit 9925b81, one `signoff sim` run of each bench over the crossings with `-j 2` from the scratch configuration above. The column "vdd" gives the same run on commit 037bd8a, the ladder on vdd, where it differs from the table above. The pump bench was not run at `ff_hot_low`, where it stops as before.
+
+| Bench | Figure (row limit) | `ss_cold` | `ff_hot_low` | `ss_rc_low` | `ff_rc_high` |
+|---|---|---|---|---|---|
+| `biasstart` | `start_us` (≤ 5) | 73.82 (vdd 1.003) | 26.66 (vdd 1.067) | 27.91 (vdd 1.121) | 67.79 (vdd 0.867) |
+| `biasstart` | `zero_exit_us` (≤ 2) | 72.98 | 25.93 | 27.14 | 67.03 |
+| `biasstart` | `vcal_rth_kohm` (≤ 5) | 2.605 | 2.114 | 2.240 | 2.449 |
+| `biasstart` | vtop (V) | 1.206 | 1.213 | 1.299 | 1.142 |
+| `cpdc` | `match_pct` (≤ 3) | 1.20 | 2.33 | 3.61 | 0.31 |
+| `cpdc` | Icp at code 31 (µA) | 88.97 (vdd 84.11) | 108.47 (vdd 101.70) | 118.09 (vdd 103.51) | 83.13 (vdd 91.73) |
+| `calsettle` | `cal_error_mv` (≤ 1) | 0.025 | 0.001 | 0.001 | 0.008 |
+| `pump` | `reset_min_ps`, `reset_max_ps` (150 to 500) | 335.6, 341.2 | not run | 344.5, 348.5 | 203.9, 206.5 (vdd 216.6, 219.8) |
+| `pump` | `ref_spur_dbc` (≤ −35) | −97.29 | not run | −89.22 (vdd −90.04) | −99.68 (vdd −99.60) |
+
+vtop is a gain of nbias, and nbias rises with the bias current when the resistors are low, so vtop lies 8.2 % above 1.2 V at `ss_rc_low` and 4.8 % below it at `ff_rc_high`. vref and the taps follow it. The pump current at a code then rises by 14 % at `ss_rc_low` against the ladder on vdd, the up source runs short of headroom at vctrl 1.2 V, and the match misses with 3.61 % (`doc/failures/cp_match_vtop_rc_low.md`). The calibration error holds, and so does the trim's Kvco × Icp × R, since the taps follow vtop as well. The start rows miss at every crossing for the reason given in `doc/failures/bias_start_regulator_filter.md`. The reset pulses at `ff_rc_high` came out 13 ps narrower than with the ladder on vdd, inside their row, and the cause was not traced.

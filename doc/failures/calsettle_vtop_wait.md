@@ -12,7 +12,7 @@ The regulator also ran from the bias cell's supply, so the bias power held the r
 
 ## Fix
 
-The deck now holds the mid tap through the sequencer's bias wait of 640 µs (`BIAS_CYCLES`) and one 32 µs hold, and only then steps to the low tap and, 32 µs later, to the high tap, as the sequencer does. Each count reads vctrl against `vtop × units / 24` at the same instant, and the bench stops when vtop lies more than 5 % from 1.2 V at a count, so a regulator that never came up can't pass. The run of 737 µs takes steps of at most 200 ns. Against 50 ns the calibration error moved by 0.02 µV and the fitted time constant by 1.5 % at most, at tt and −40 °C and at ss and 125 °C. The data file is written with twelve digits, since nine could not tell apart the steps at a select edge near 700 µs.
+The deck now holds the mid tap through the sequencer's bias wait of 640 µs (`BIAS_CYCLES`) and one 32 µs hold, and only then steps to the low tap and, 32 µs later, to the high tap, as the sequencer does. Each count reads vctrl against `vtop × units / 24` at the same instant, and the bench stops when vtop puts the low or high tap outside the control window of 0.5 to 1.2 V at a count, so a regulator that never came up can't pass. The run of 737 µs takes steps of at most 200 ns. Against 50 ns the calibration error moved by 0.02 µV and the fitted time constant by 1.5 % at most, at tt and −40 °C and at ss and 125 °C. The data file is written with twelve digits, since nine could not tell apart the steps at a select edge near 700 µs.
 
 The regulator now runs from a supply of its own, and the ladder's current reaches the bias cell through a zero-volt source. The bias power is the bias supply's power plus vdd times that current, which is what the regulator's pass device draws for the ladder. The regulator's quiescent current is left to the `reg` bench.
 
@@ -22,4 +22,4 @@ The regulator now runs from a supply of its own, and the ladder's current reache
 | ss | 0.2067, 0.3322 | 0.0251, 0.0311 | 0.2280 | 0.2367 |
 | ff | 0.0014, 0.0056 | 0.0001, 0.0009 | 0.3674 | 0.3508 |
 
-"Before" is the ladder on vdd at commit 037bd8a, whose figures equal those of the whole run of cc071c9. "After" is commit 8eea9c0, each with `signoff sim signoff/isospan.toml calsettle --corner C --samples 0`. The bias power is that of the nominal temperature at each corner. The largest error before was the mid tap read 32 µs after the supply ramp. It now has the bias wait to settle, and the low and high steps settle a little faster, since the 24-unit ladder's taps are 1.2 to 2.1 kΩ against 3.1 to 3.2 kΩ before.
+"Before" is the ladder on vdd at commit 037bd8a, whose figures equal those of the whole run of cc071c9. "After" is commit 9925b81 (the same figures as 8eea9c0), each with `signoff sim signoff/isospan.toml calsettle --corner C --samples 0`. The bias power is that of the nominal temperature at each corner. The largest error before was the mid tap read 32 µs after the supply ramp. It now has the bias wait to settle, and the low and high steps settle a little faster, since the 24-unit ladder's taps are 1.2 to 2.1 kΩ against 3.1 to 3.2 kΩ before.
