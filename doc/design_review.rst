@@ -335,7 +335,7 @@ Findings
      - Minor
      - The ladder hangs from the regulator's reference (``vtop``), and the bandwidth is also judged trimmed at one supply end and run at the other.
      - The model bench's bandwidth at the other supply end.
-     - Open, in ``signoff/pending`` as ``ring_regulator``. The ladder hangs from vtop, 24 units of 360 Ω with vref and the taps at 0.55, 0.70, 0.85 and 1.00 V at 1.2 V, and the calibration, pump and tap resistance rows are met with it. The rows ``bias_start`` and ``bias_zero_exit`` are missed, because the regulator's reference filter charges from nbias for tens of microseconds (``doc/failures/bias_start_regulator_filter.md``). The tap and band-search voltages of the benches other than the calibration and bias benches still scale with vdd, and no bench judges the bandwidth trimmed at one supply end and run at the other.
+     - Open, in ``signoff/pending`` as ``ring_regulator``. The ladder hangs from vtop, 24 units of 360 Ω with vref and the taps at 0.55, 0.70, 0.85 and 1.00 V at 1.2 V, and the calibration, pump and tap resistance rows are met with it. The rows ``bias_start`` and ``bias_zero_exit`` are missed, because the regulator's reference filter charges from nbias for tens of microseconds (``doc/failures/bias_start_regulator_filter.md``). vtop follows nbias over the resistor corner, 1.30 V at the ``ss_rc_low`` crossing, where the pump match reads 3.61 % (``doc/failures/cp_match_vtop_rc_low.md``). The tap and band-search voltages of the benches other than the calibration and bias benches still scale with vdd, and no bench judges the bandwidth trimmed at one supply end and run at the other.
    * - DR53
      - From a supply ramp with no initial condition, the extracted ring latched into a static state, because ``xminj`` takes the V-to-I's current while the bias filter charges.
      - Serious

@@ -10,4 +10,4 @@ vtop is a gain of nbias, and nbias is the gate voltage of the beta multiplier, w
 
 ## Fix
 
-Not made. Either vtop must come from a reference that does not follow the bias current over the resistor corner, which is the regulator's, or the up cascode must be widened for headroom, which the crossings page already names as the next step for the match's margin. At the sign-off corners, which pair the resistors with the transistors, vtop lies within 1.186 to 1.222 V and the match within 2.22 %, so row `pump_match` is met there.
+Not made. Either vtop must come from a reference that does not follow the bias current over the resistor corner, which is the regulator's, or the up cascode must be widened for headroom, which the crossings page already names as the next step for the match's margin. At the sign-off corners, which pair the resistors with the transistors, vtop lies within 1.192 to 1.222 V and the match within 2.22 %, so row `pump_match` is met there.
