@@ -8,7 +8,7 @@ When the bias ladder moved from vdd to the regulator's vtop, `signoff sim signof
 
 The bench ramps its supplies from zero and read vctrl 32 µs after the ramp, then stepped to the low and high taps at 32 µs and 64 µs. The ladder on vdd came up with the supply, but vtop follows the regulator's reference filter and needs about 400 µs. At 32 µs the taps were still far below their values, and the bench compared vctrl with taps scaled from vdd.
 
-The regulator also ran from the bias cell's supply, so the bias power held the regulator's own quiescent current of about 94 µA on top of the ladder's current.
+The regulator also ran from the bias cell's supply, so the bias power held the regulator's own current on top of the ladder's, 0.17 mW more at tt and 25 °C than the bench now reads, and that was taken while vtop and vring were still coming up.
 
 ## Fix
 
