@@ -200,7 +200,7 @@ def main():
     print(f"bias power: {core_power * 1e3:.4f} mW from the bias supply, "
           f"{ladder_power * 1e3:.4f} mW for the ladder through the pass device")
 
-    print(f"cal_error_mv = {cal_error(samples, targets) * 1e3:.4f}")
+    print(f"cal_error_mv = {cal_error(samples, targets) * 1e3:.6f}")
     print(f"settle_tau_us = {max(taus) * 1e6:.4f}")
     print(f"bias_power_mw = {bias_power * 1e3:.4f}")
     print(f"cp_power_mw = {cp_power * 1e3:.4f}")

@@ -56,7 +56,7 @@ The figures come from the schematic netlists with `signoff sim signoff/isospan.t
 | `cpdc --corner ff`, −40 and 125 °C | Icp at code 12 | 59.55 and 55.86 µA | 62.76 and 57.62 µA | |
 | `calsettle --corner tt` at 25, −40 and 125 °C | calibration error | 0.0017, 0.0014 and 0.0038 mV | 0.034, 0.026 and 0.057 mV | 1 mV |
 | `calsettle --corner ss` at −40 and 125 °C | calibration error | 0.025 and 0.031 mV | 0.207 and 0.332 mV | 1 mV |
-| `calsettle --corner ff` at −40 and 125 °C | calibration error | 0.0001 and 0.0009 mV | 0.0014 and 0.0056 mV | 1 mV |
+| `calsettle --corner ff` at −40 and 125 °C | calibration error | 0.00006 and 0.0009 mV | 0.0014 and 0.0056 mV | 1 mV |
 | `pump --corner tt` at 25, −40 and 125 °C | reference spur | −98.7, −102.6 and −91.4 dBc | −98.5, −100.8 and −91.5 dBc | −35 dBc |
 | `pump --corner tt` at 25, −40 and 125 °C | reset pulses, narrower and wider | 261.0 to 286.3 ps | 261.0 to 286.3 ps | 150 to 500 ps |
 | `pump --corner tt` at 25 °C | Icp at the chosen code 10, match | 44.84 µA, 0.63 % | 45.05 µA, 0.63 % | |
