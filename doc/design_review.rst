@@ -35,7 +35,7 @@ Findings
      - Serious
      - A 3:1 selector in the bias cell under sel_lo and sel_hi, a ladder Thévenin resistance of at most 5 kΩ, and a 32 µs wait before each count.
      - Bench ``calsettle`` (bias, cp and lpf stepping mid, low and high, vctrl within 1 mV of each tap when the count starts); logic-bench check of the select sequence.
-     - Row ``cal_settle`` met at every corner and both temperature ends, with the taps changed after the sequencer's 640 µs bias wait as vtop comes up (at most 0.0311 mV, at ss and 125 °C, ``signoff sim signoff/isospan.toml calsettle --corner ss --samples 0`` on 8eea9c0; 0.332 mV in the whole run of cc071c9 with the ladder on vdd). The cold starts of the logic and coldstart benches check the tap sequence mid, low, high with every count at least 32 µs after its tap change.
+     - Row ``cal_settle`` met at every corner and both temperature ends, with the taps changed after the sequencer's 640 µs bias wait as vtop comes up (at most 0.0311 mV, at ss and 125 °C, ``signoff sim signoff/isospan.toml calsettle --corner ss --samples 0`` on c86a549; 0.332 mV in the whole run of cc071c9 with the ladder on vdd). The cold starts of the logic and coldstart benches check the tap sequence mid, low, high with every count at least 32 µs after its tap change.
    * - DR3
      - With bands 10 % apart, a gain down to 150 MHz/V and 6 % drift, a band chosen at 125 °C needed vctrl below the 0.5 V window edge at −40 °C.
      - Serious

@@ -43,7 +43,7 @@ A cleared trim bit parks both the source and the cascode gate of its units at th
 
 ## Results
 
-The figures come from the schematic netlists with `signoff sim signoff/isospan.toml BENCH --corner C`, with `--samples 0` except where samples are named, and the pump bench's with the extracted ring. The calsettle figures come from commit 9925b81, the others from runs between 278cb4c and 9925b81, over which the cpdc, pump and pumpspur benches and their cells did not change. The bias ladder hangs from the ring regulator's vtop there. The last column gives the same figure with the ladder on vdd, from the whole run of cc071c9 (the pumpspur row without mismatch from a run of commit 037bd8a, whose figures equal those of cc071c9). The match is the largest difference of up and down current over their mean, over vctrl 0.5 to 1.2 V at codes 0, 12 and 31 (`benches/cpdc.py`).
+The figures come from the schematic netlists with `signoff sim signoff/isospan.toml BENCH --corner C`, with `--samples 0` except where samples are named, and the pump bench's with the extracted ring. The calsettle figures come from commit c86a549, the others from runs between 278cb4c and c86a549, over which the cpdc, pump and pumpspur benches and their cells did not change. The bias ladder hangs from the ring regulator's vtop there. The last column gives the same figure with the ladder on vdd, from the whole run of cc071c9 (the pumpspur row without mismatch from a run of commit 037bd8a, whose figures equal those of cc071c9). The match is the largest difference of up and down current over their mean, over vctrl 0.5 to 1.2 V at codes 0, 12 and 31 (`benches/cpdc.py`).
 
 | Run | Figure | Value | Ladder on vdd | Limit |
 |---|---|---|---|---|

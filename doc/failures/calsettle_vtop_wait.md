@@ -22,4 +22,4 @@ The regulator now runs from a supply of its own, and the ladder's current reache
 | ss | 0.2067, 0.3322 | 0.0251, 0.0311 | 0.2280 | 0.2367 |
 | ff | 0.0014, 0.0056 | 0.00006, 0.0009 | 0.3674 | 0.3508 |
 
-"Before" is the ladder on vdd at commit 037bd8a, whose figures equal those of the whole run of cc071c9. "After" is commit 9925b81 (the same figures as 8eea9c0), each with `signoff sim signoff/isospan.toml calsettle --corner C --samples 0`. The bias power is that of the nominal temperature at each corner. The largest error before was the mid tap read 32 µs after the supply ramp. It now has the bias wait to settle, and the low and high steps settle a little faster, since the 24-unit ladder's taps are 1.2 to 2.1 kΩ against 3.1 to 3.2 kΩ before.
+"Before" is the ladder on vdd at commit 037bd8a, whose figures equal those of the whole run of cc071c9. "After" is commit c86a549 (the same figures as 8eea9c0, printed to more digits), each with `signoff sim signoff/isospan.toml calsettle --corner C --samples 0`. The bias power is that of the nominal temperature at each corner. The largest error before was the mid tap read 32 µs after the supply ramp. It now has the bias wait to settle, and the low and high steps settle a little faster, since the 24-unit ladder's taps are 1.2 to 2.1 kΩ against 3.1 to 3.2 kΩ before.
