@@ -72,15 +72,13 @@ class SimulationError(RuntimeError):
 
 # Presets
 
-def tap(vdd, level):
-    """Ladder tap of the calibration divider, level given at 1.8 V."""
-    return vdd * level / 1.8
+# Calibration taps, which hang from the regulator's vtop and so hold their values at every supply
+TAPS = {"low": 0.70, "mid": 0.85, "high": 1.00}
 
 
-def control_grid(vdd):
+def control_grid():
     """Control voltages for the tuning curve, the trim's taps among them."""
-    levels = [0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
-    return [tap(vdd, level) for level in levels]
+    return [0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
 
 
 def bits(code, width):
@@ -90,12 +88,12 @@ def bits(code, width):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def band_trim(band, vctrl, frequency, vdd):
+def band_trim(band, vctrl, frequency):
     """Trim code of the shared rule and the ring's own vctrl for TARGET_HZ on one band."""
     vctrl = np.asarray(vctrl, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
     index = {round(v, 9): n for n, v in enumerate(vctrl)}
-    low, high = tap(vdd, 0.70), tap(vdd, 1.00)
+    low, high = TAPS["low"], TAPS["high"]
     if round(low, 9) not in index or round(high, 9) not in index:
         raise ValueError("the curve does not hold the trim taps")
     f_low, f_high = frequency[index[round(low, 9)]], frequency[index[round(high, 9)]]
@@ -489,19 +487,19 @@ def arguments():
 def ring_presets(env):
     """Band by the search rule, the band's curve, and the trim code of the shared rule."""
     vdd = env["vdd"]
-    print("ring: searching bands at %.4f V" % tap(vdd, 0.85), flush=True)
+    print("ring: searching bands at %.4f V" % TAPS["mid"], flush=True)
     try:
         band, table = ringsim.pick_band(env["header"], env["netlist"], env["dir"], env["temp"], vdd)
         for code in sorted(table):
             print("ring: band %d at the mid tap %.1f MHz" % (code, table[code] / 1e6), flush=True)
-        grid = control_grid(vdd)
+        grid = control_grid()
         curve = ringsim.curves(env["header"], env["netlist"], env["dir"], env["temp"], vdd,
                                [band], grid)[band]
     except (ringsim.SimulationError, ValueError) as error:
         raise SimulationError("ring runs: %s" % error) from None
     for v, f in zip(grid, curve):
         print("ring: band %d at %.4f V %.1f MHz" % (band, v, f / 1e6), flush=True)
-    chosen = band_trim(band, grid, curve, vdd)
+    chosen = band_trim(band, grid, curve)
     chosen["grid"] = list(grid)
     chosen["curve"] = [float(f) for f in curve]
     chosen["search"] = {int(code): float(table[code]) for code in table}

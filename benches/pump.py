@@ -322,7 +322,7 @@ def measure_ring(env):
         # Sweep the grid points around 750 MHz, widening by one point while the span is missed.
         # Only the segments holding 745 and 755 MHz set the gain, so the other grid points are not run.
         swept = {}
-        indices = gain_points(RING_GRID, ringsim.mid_tap(vdd), table[band])
+        indices = gain_points(RING_GRID, ringsim.MID_TAP, table[band])
         while True:
             for i in indices:
                 t, (p0,) = session.run(band, RING_GRID[i], RING_STOP, ringsim.SWEEP_STEP, ["v(p0)"], "curve.txt")

@@ -110,7 +110,7 @@ def search_vctrl(header, netlist, run_dir, temp, vdd, band, v0, f0, steps, tag="
 
 def search_band(session, label="ring"):
     """Band of the search rule by bisection over runs at the mid tap, close decisions run again for 12 ns."""
-    mid = ringsim.mid_tap(session.vdd)
+    mid = ringsim.MID_TAP
 
     def frequency_at(code, stop):
         t, (p0,) = session.run(code, mid, stop, ringsim.SWEEP_STEP, ["v(p0)"], "search%d.txt" % code)
@@ -221,7 +221,7 @@ def main():
 
         # Pick the band
         band, table = search_band(session)
-        mid = ringsim.mid_tap(vdd)
+        mid = ringsim.MID_TAP
         print("ring: search keeps band %d (%.1f MHz at %.3f V)" % (band, table[band] / 1e6, mid), flush=True)
 
         # Find 750 MHz, each secant point a run of the ten phases

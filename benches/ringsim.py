@@ -36,8 +36,9 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def mid_tap(vdd):
-    return vdd * 0.85 / 1.8
+# Search tap of the calibration ladder, which hangs from the regulator's vtop and so holds its
+# value at every supply
+MID_TAP = 0.85
 
 
 def start_ic(instance, vdd):
@@ -303,7 +304,7 @@ def bracket_band(frequency_at, codes=CODES, target=TARGET_HZ, refine=None, margi
 
 def pick_band(header, netlist, run_dir, temp, vdd, tag="search", tstop=12e-9):
     """Run every band at the mid tap and return (band, {code: frequency})."""
-    points = [(code, mid_tap(vdd)) for code in CODES]
+    points = [(code, MID_TAP) for code in CODES]
     frequencies = sweep(header, netlist, run_dir, temp, vdd, points, tag, tstop=tstop)
     table = dict(zip(CODES, frequencies))
     return search_band(table), table

@@ -138,10 +138,9 @@ def test_bracket_band_runs_every_band_on_a_dead_or_unordered_band():
     assert sorted(table) == list(range(8)) and band == 6
 
 
-def test_mid_tap_follows_vdd():
-    print("checking the mid tap scales with vdd")
-    assert ringsim.mid_tap(1.8) == pytest.approx(0.85)
-    assert ringsim.mid_tap(1.71) == pytest.approx(0.8075)
+def test_mid_tap_holds_at_every_supply():
+    print("checking the search tap is the ladder's 0.85 V")
+    assert ringsim.MID_TAP == pytest.approx(0.85)
 
 
 # Solving a curve
@@ -221,9 +220,9 @@ def test_hold_margin_negative_outside():
 
 def test_grid_holds_mid_tap():
     print("checking the sweep grid holds the mid tap and the window edges")
-    points = vco.grid(1.71)
+    points = vco.grid()
     assert points[0] == pytest.approx(0.5) and points[-1] == pytest.approx(1.2)
-    assert np.any(np.isclose(points, 0.8075))
+    assert np.any(np.isclose(points, 0.85))
     assert np.all(np.diff(points) > 0)
 
 

@@ -4,7 +4,7 @@ The loop bench closes the isospan loop at one corner and judges lock, the step c
 
 ## Presets
 
-Every run starts from the band and trim code that the logic would reach. The bench measures the ring alone at the eight bands on the mid tap, keeps the band by the search rule, measures that band on the control grid, and takes the trim code from the frequencies at the 0.70 V and 1.00 V taps (scaled by vdd/1.8) with the shared rule in `model/trim.py`.
+Every run starts from the band and trim code that the logic would reach. The bench measures the ring alone at the eight bands on the mid tap, keeps the band by the search rule, measures that band on the control grid, and takes the trim code from the frequencies at the 0.70 V and 1.00 V taps with the shared rule in `model/trim.py`.
 
 The ring inside the loop runs slower than the ring alone, because the mux loads its phases and the deck's supply differs. The lock voltage is therefore measured in the loop deck itself. One 45 ns run holds the reference and rstb low, starts the filter at the ring's own lock voltage, and reads the frequency of p0 from 20 to 45 ns. The lock voltage for 25 MHz × (30 − 0.072) lies on the ring's local gain through that point, taken from the parabola through the three points of the band's curve nearest to it. The run works in `preset/` of the run folder, because the logic writes its k log into the folder that ngspice runs in.
 
