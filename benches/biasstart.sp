@@ -21,7 +21,7 @@ xreg vddb 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
 vddm vddm 0 {vdd}
 xln nd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmn vddm nd 0
-xlp pd pbias vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp pd pbias vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vmp pd 0 0
 
 .save i(vmn) i(vmp) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]

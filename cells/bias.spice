@@ -2,11 +2,24 @@
 .subckt bias vdd vss vtop sel_lo sel_hi nbias pbias vref vcal
 
 * Beta multiplier, K = 4
+* Cascodes hold the drains of xm2, xm3 and xm4 still when vdd moves, so the bias current moves by
+* well under 1 % from 1.71 to 1.89 V where the plain core moved by 4 %, which nbias, the ring's
+* offset and the regulator's reference would carry into the ring's supply pushing.
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference device mirrored by the ring and pump, 10 uA
-xm2 pbias nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units of xm1 give K = 4
-xm3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xm4
-xm4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference device for pfet mirrors, 10 uA
+xm2 n2 nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units of xm1 give K = 4
+xm2c pbias vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds xm2's drain near 0.2 to 0.34 V
+xm3 p3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xm4, low threshold for the cascode's room at 1.71 V, long for matching
+xm3c nbias vcp p3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, gives xm3 the drain of xm4
+xm4 p4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference device for pfet mirrors, 10 uA
+xm4c pbias vcp p4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, wide-swing, xm4's gate taken below it
 xrs ns vss vss sky130_fd_pr__res_high_po_1p41 l=37.6 $ sets 10 uA at tt
+
+* Cascode gates
+* vcp comes from a resistor, so it is there before the bias starts and the kick below reaches nbias.
+xmcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, about 1 V below vdd at 1 uA, leaves xm3 and xm4 0.2 V
+xrcp vcp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=93 $ about 600 kOhm, 1 uA
+xmcn1 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the bias current, so vcn follows the bias and not vdd
+xmcn2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, 1.05 to 1.27 V
 
 * Start-up
 * Leaving the zero state needs only vdd above one threshold: with nbias at vss, xm6 is off, xm5 lifts
@@ -84,6 +97,11 @@ xthp vcal en_hi_b tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=
 
 * Estimated wire loads
 cw_ns ns vss 3f
+cw_n2 n2 vss 2f
+cw_p3 p3 vss 2f
+cw_p4 p4 vss 2f
+cw_vcp vcp vss 2f
+cw_vcn vcn vss 2f
 cw_sx sx vss 2f
 cw_slb slb vss 2f
 cw_shb shb vss 2f
