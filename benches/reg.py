@@ -52,9 +52,19 @@ TONES = [1, 2, 3, 5, 8]
 TONE_AMPLITUDE = 2e-3
 TONE_SETTLE = 300e-9
 
-# Headroom: 260 ns at 1.71 V, then down to 1.40 V over 800 ns, 0.39 mV/ns
-RAMP_LOW = 1.40
-RAMP_TIME = 800e-9
+# Headroom: a DC sweep with a resistor drawing the ring's current predicts
+# where vring falls 1 % low, and settled ring runs 5 mV either side of it,
+# stepped out by 10 mV until they bracket the fall, give the figure.
+HEADROOM_SWEEP = (1.71, 1.40, 0.005)
+HEADROOM_SPAN = 5e-3
+HEADROOM_STEP = 10e-3
+HEADROOM_RUNS = 5
+
+# Near the fall the loop is slow to recover from the ring's start, and vring
+# still rises by some hundred microvolts between the last two spans. A run
+# that still rises reads vring low and so the headroom short, which errs on
+# the safe side, so headroom runs may rise by up to HEADROOM_RISE.
+HEADROOM_RISE = 1e-3
 
 # Start-up runs
 START_RAMPS = [1e-6, 100e-6]
@@ -486,22 +496,82 @@ def phase_margin(session, band, vctrl, vdd, label):
     return crossover(tones, gains)
 
 
-def headroom(session, band, vctrl):
-    """1.71 V minus the supply at which vring's period means fall 1 % below their value at 1.71 V."""
-    supply = [(0, SUPPLY_LOW), (SETTLE, SUPPLY_LOW), (SETTLE + RAMP_TIME, RAMP_LOW)]
-    t, values = session.run(band, vctrl, SETTLE + RAMP_TIME, VECTORS, "headroom.txt", supply)
-    p0, vring, vdd = values[0], values[1], values[2]
-    edges = measure.crossings(t, p0, VRING_TARGET / 2, "rise")
-    held = edges[edges <= SETTLE]
-    reference, drift = settled_mean(t, vring, held, MEAN_PERIODS)
-    print("reg: vring %.4f V at 1.71 V before the ramp (drift %.1f uV)" % (reference, 1e6 * drift), flush=True)
-    if abs(drift) > SETTLED_V:
-        raise BenchFailure("vring has not settled before the headroom ramp")
-    ramp = edges[edges >= SETTLE]
-    middle, means = period_means(t, vring, ramp)
-    level = falling_supply(np.interp(middle, t, vdd), means, 0.99 * reference)
-    if not np.isfinite(level):
-        raise BenchFailure("vring stays within 1 %% down to %.2f V" % RAMP_LOW)
+def resistor_knee(header, netlist, run_dir, temp, rload, limit):
+    """Supply at which vring falls below limit in a DC sweep with rload in place of the ring."""
+    deck = os.path.join(run_dir, "headroom_sweep.sp")
+    data = os.path.join(run_dir, "headroom_sweep.txt")
+    high, low, step = HEADROOM_SWEEP
+    lines = ["* reg headroom sweep",
+             ".include %s" % header,
+             ".include %s" % netlist,
+             ".temp %g" % temp,
+             ".param vdd=%g tramp=1e-6 rload=%g" % (high, rload),
+             ".include %s" % START_DECK,
+             ".control", "set num_threads=1", "set wr_singlescale",
+             "dc vsup %g %g %g" % (high, low, -step),
+             "wrdata %s v(vring)" % data,
+             "quit", ".endc", ".end", ""]
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines))
+    ringsim.run_ngspice(deck, os.path.join(run_dir, "headroom_sweep.log"))
+    supply, (vring,) = read_sweep(data)
+    os.remove(data)
+    return falling_supply(supply, vring, limit)
+
+
+def read_sweep(path):
+    """A DC sweep of one vector from wrdata: the swept supply and the vector."""
+    if not os.path.isfile(path):
+        raise ValueError("no sweep file at %s" % path)
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError("%s: unparsed line" % path) from None
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise ValueError("%s is not a sweep of one vector" % path)
+    return data[:, 0], data[:, 1:].T
+
+
+def headroom(session, band, vctrl, top, header, netlist, run_dir, temp):
+    """1.71 V less the supply at which vring, settled, lies 1 % below its value at 1.71 V.
+
+    top is the settled run at 1.71 V. Settled runs at fixed supplies
+    bracket the fall, and the figure interpolates linearly between them.
+    """
+    limit = 0.99 * top.vring_mean
+    guess = resistor_knee(header, netlist, run_dir, temp, top.vring_mean / top.ring_current, limit)
+    if not np.isfinite(guess):
+        raise BenchFailure("vring stays within 1 %% down to %.2f V in the resistor sweep" % HEADROOM_SWEEP[1])
+    print("reg: vring %.5f V at 1.71 V, the resistor sweep puts 1 %% low at %.4f V" % (top.vring_mean, guess),
+          flush=True)
+
+    def at(supply):
+        point = ring_point(session, band, vctrl, SETTLE + 2 * MEAN_PERIODS / TARGET_HZ, MEAN_PERIODS,
+                           "headroom_%.4f" % supply, supply)
+        if not point.running or not -SETTLED_V <= point.drift <= HEADROOM_RISE:
+            raise BenchFailure("no settled ring at %.4f V of supply (drift %.1f uV)" % (supply, 1e6 * point.drift))
+        print("reg: headroom run at %.4f V, vring %.5f V (drift %.1f uV)" % (supply, point.vring_mean,
+                                                                            1e6 * point.drift), flush=True)
+        return point.vring_mean
+
+    high, low = guess + HEADROOM_SPAN, guess - HEADROOM_SPAN
+    at_high, at_low = at(high), at(low)
+    runs = 2
+    while not at_high >= limit > at_low:
+        if runs >= HEADROOM_RUNS:
+            raise BenchFailure("%d settled runs did not bracket vring's 1 %% fall" % runs)
+        runs += 1
+        if at_low >= limit:
+            high, at_high = low, at_low
+            low -= HEADROOM_STEP
+            at_low = at(low)
+        else:
+            low, at_low = high, at_high
+            high = min(high + HEADROOM_STEP, SUPPLY_LOW)
+            at_high = at(high)
+    level = falling_supply(np.array([high, low]), np.array([at_high, at_low]), limit)
     print("reg: vring 1 %% low at %.4f V of supply" % level, flush=True)
     return SUPPLY_LOW - level
 
@@ -594,7 +664,12 @@ def main():
 
             # Headroom at the heaviest ring, slow corner only
             if process == "ss":
-                report([("headroom_mv", 1e3 * headroom(session, *heavy))])
+                if heavy == (band, vctrl):
+                    top = settled[SUPPLY_LOW]
+                else:
+                    top = settled_point(session, heavy[0], heavy[1], SUPPLY_LOW, "headroom_1.71")
+                report([("headroom_mv", 1e3 * headroom(session, heavy[0], heavy[1], top, header, netlist, run_dir,
+                                                       temp))])
 
     # Start-up with a resistor drawing the ring's current at the operating point
     if not here.ring_current > 0:

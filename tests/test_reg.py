@@ -69,7 +69,7 @@ def first_order(frequency, unity=5e6, pole=40e6):
     return 2 * np.pi * unity / s / (1 + s / (2 * np.pi * pole))
 
 
-def tone_run(gain_at, tones, amplitude=2e-3, stop=660.1e-9, step=50e-12):
+def tone_run(gain_at, tones, stop, amplitude=2e-3, step=50e-12):
     """sense and vring of an injection run whose loop gain is gain_at(f) at each tone."""
     t = np.arange(0, stop, step)
     sense = np.zeros_like(t)
@@ -86,8 +86,9 @@ def tone_run(gain_at, tones, amplitude=2e-3, stop=660.1e-9, step=50e-12):
 def test_loop_gain_and_margin_of_a_known_loop():
     print("loop gain: integrator at 5 MHz with a 40 MHz pole reads back its crossover and about 83 degrees")
     tones = [k * reg.TONE_BASE for k in reg.TONES]
-    t, vring, sense = tone_run(first_order, tones)
-    gains = reg.loop_gains(t, vring, sense, tones, 260e-9, 660e-9)
+    stop = reg.TONE_SETTLE + 1 / reg.TONE_BASE
+    t, vring, sense = tone_run(first_order, tones, stop + 1e-10)
+    gains = reg.loop_gains(t, vring, sense, tones, reg.TONE_SETTLE, stop)
     assert np.allclose(gains, first_order(np.array(tones)), rtol=2e-3, atol=1e-4)
     frequency, margin = reg.crossover(tones, gains)
     exact = 180 - 90 - np.degrees(np.arctan(frequency / 40e6))
@@ -145,6 +146,20 @@ def test_falling_supply_never_low_and_garbled():
         reg.falling_supply(supply[::-1], np.full(3, 1.5), 1.485)
     with pytest.raises(ValueError):
         reg.falling_supply(supply, np.array([1.5, np.nan, 1.5]), 1.485)
+
+
+def test_read_sweep_and_a_garbled_one(tmp_path):
+    print("sweep file: two columns read back, a word in place of a number fails")
+    good = tmp_path / "good.txt"
+    good.write_text("1.71 1.49\n1.70 1.489\n")
+    supply, (vring,) = reg.read_sweep(str(good))
+    assert list(supply) == [1.71, 1.70] and list(vring) == [1.49, 1.489]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1.71 1.49\n1.70 nan(x)\n")
+    with pytest.raises(ValueError):
+        reg.read_sweep(str(bad))
+    with pytest.raises(ValueError):
+        reg.read_sweep(str(tmp_path / "missing.txt"))
 
 
 # Start-up
