@@ -3,8 +3,10 @@
 * The run file sets the supply's waveform (vstart held until tflat, then a
 * ramp to vend that ends at tramp), the band bits bit0 to bit2, vctrl, and
 * the injected tones' amplitude tone and frequencies f1 to f5 (tone=0 for
-* every run but the loop gain's). Its .control block holds the analyses.
-* The start-up run, with a resistor in place of the ring, is reg_start.sp.
+* every run but the loop gain's). Its .control block holds the analyses,
+* for example "tran 20p 464n 0 20p" and "wrdata reg.txt v(p0) v(vring)" for
+* one settled point. The start-up run, with a resistor in place of the ring,
+* is reg_start.sp.
 
 .option method=trap
 
@@ -19,7 +21,8 @@ vmtop vtop biastop 0
 * regulator with its loop opened at sense for voltage injection
 * With tone=0 the five sources are shorts and the block is ring_reg itself.
 * The divider's input at sense is 20 kOhm, far above vring's output impedance,
-* so -v(vring)/v(sense) at each tone is the loop gain.
+* so -v(vring)/v(sense) at each tone is the loop gain (Middlebrook's voltage
+* injection). reg.py reads each tone by a DFT over whole periods of them all.
 xreg vddreg 0 nbias vring sense vtop ring_reg_loop
 vinj1 sense s1 dc 0 sin(0 {tone} {f1})
 vinj2 s1 s2 dc 0 sin(0 {tone} {f2})

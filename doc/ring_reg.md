@@ -1,0 +1,95 @@
+# Ring supply regulator
+
+`ring_reg` (`cells/ring_reg.spice`) makes two supplies from vdd. vring, at 1.5 V, is meant to carry the ring's stages, reference diodes and phase buffers, so that the ring's frequency no longer follows vdd. vtop, at 1.2 V, carries the bias cell's ladder, so that the calibration taps, vref and the pump current follow the same reference as the ring. Both are gains of one reference, the bias cell's nbias, through a slow filter. In this release the ring in `cells/` still runs from vdd, and only the reg bench puts today's drawn ring on vring, as the regulator's load.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| nbias | input | gate of the bias cell's reference device, about 0.787 V, a gate load only through the 4 MΩ filter and the amplifiers' tails |
+| vring | output | 1.5 V for the ring, up to about 7 mA |
+| vtop | output | 1.2 V for the bias ladder, about 140 µA |
+
+`ring_reg_loop` is the same circuit with the vring loop's sense input brought out (ports `vdd vss nbias vring sense vtop`). `ring_reg` ties sense to vring. Only a bench uses `ring_reg_loop`, to open the loop for its loop gain.
+
+## Design
+
+### Reference and filter
+
+nbias comes from the bias cell's beta multiplier, which holds it within about 1 % of 0.787 V over the corners and from −40 to 125 °C. It passes through two res_xhigh_po strips of about 2 MΩ each and 12.5 pF of MIM in ten tiles to the node `ref`, a pole near 3 kHz that removes the bias's flicker noise. Only gates hang on `ref`, so the filter drops no DC voltage. The filter also sets the start-up, since vring follows `ref` with a time constant of about 50 µs.
+
+### vring loop
+
+| Device | Size | Why |
+|---|---|---|
+| xpass | pfet_01v8_lvt, 100 units of W = 10, L = 0.35 (1000 µm) | carries the ring's current with the gate drive the amplifier leaves at 1.71 V |
+| xcc | 4 pF MIM from the gate to vring | Miller capacitor, splits the gate's pole from vring's, about 2.4 to 5 MHz of crossover |
+| xco | 10 pF MIM on vring | holds the ring's charge between the loop's corrections |
+| xrd1, xrd2 | res_high_po_1p41, L = 42 and 46.5, 20 kΩ in all | put 0.524 of vring on `fb`, and keep their own noise near 9 nV/√Hz there |
+| xpu | pfet_01v8, W = 0.42, L = 10, gate at vss | holds the pass device off while the amplifier has no input, under 0.5 µA |
+
+The error amplifier (`ring_reg_amp`) is a low-threshold nmos pair (two units of W = 20, L = 1 a side, near weak inversion for its transconductance and with 40 µm² a side for low flicker) on a 40 µA tail of four copies of the bias cell's reference device, with a low-threshold pmos mirror load (two units of W = 16, L = 2 a side). The pair sits at about 0.79 V, so its low threshold leaves the tail in saturation, and the mirror keeps the output a fixed drive below vdd, so the pass device's gate follows the supply.
+
+### vtop loop
+
+The vtop loop is the same amplifier with a pass device of four units of W = 8, L = 0.5 (pfet_01v8_lvt), a 2 pF Miller capacitor, 2 pF on vtop that holds it while a tap change loads the ladder, and res_high_po_0p35 strips of L = 46 and 88 (about 120 kΩ, 10 µA) that put 0.655 of vtop on its sense node.
+
+## The reg bench
+
+The bench (`benches/reg.sp`, `benches/reg_start.sp` and `benches/reg.py`) measures the schematic regulator with today's drawn ring, extracted with its fingers joined (`make ring`), on vring as its load. You run it with `signoff sim signoff/isospan.toml reg --corner tt -j 2`, and each run leaves its run files (`reg_run.sp` with the commands in `reg_run.cmd`, and `start_1us.sp`, `start_100us.sp`) in its folder under `build/signoff/isospan.sim.reg/spec/reg/`, so you can rerun any point by hand.
+
+### Circuit
+
+One supply source feeds the regulator and the bias cell, with zero-volt sources that measure the regulator's supply current and the currents it passes out on vring and vtop. The bias cell's ladder hangs from vtop as in the IP. The regulator is `ring_reg_loop` with five sine sources in series between vring and sense, all at zero except in the loop-gain runs, so in every other run the block is `ring_reg` itself. The ring sits on vring with 30 fF on each phase, vctrl through 100 Ω, and the band bits from the logic's supply through 1 kΩ. An `.ic` line seeds a travelling edge on the ring's nodes, since the noiseless transient would otherwise sit at the ring's metastable point. Each run starts from its own DC operating point, with the ring at rest, so vring dips by about 30 mV when the ring starts and the bench waits for it to settle.
+
+The start-up deck has the same supply, bias cell and regulator (`ring_reg`), and a resistor in place of the ring that draws the ring's mean current at its operating point, measured in the same bench run. The resistor is a stand-in for the ring's current only, because the start-up run lasts 720 µs and the oscillating ring can't be simulated that long. The start with the ring itself is not covered here.
+
+### Operating point
+
+The bench finds the band whose frequency at the mid tap (0.85 V) lies closest to 750 MHz, by the ring bench's bisection over 60 ns runs, and runs any decision within 15 MHz again settled. It then finds the vctrl from 0.5 to 1.2 V that gives 750 MHz in that band by the secant on 60 ns runs, and corrects it on settled runs (400 ns) at the corner's supply, or keeps the end of the window nearest 750 MHz. It prints the band, vctrl and frequency.
+
+### Figures
+
+| Figure | Row | How it is measured |
+|---|---|---|
+| `rejection_db` | `reg_rejection_db`, at least 20 dB | Two settled runs at the operating point, at 1.71 and 1.89 V, each from its own DC operating point, so that the reference filter holds nbias's value at that supply. vring is averaged over the last 24 whole ring periods, and the 24 before must agree within 60 µV. The figure is 20 log10(0.18 V / change of vring). |
+| `ring_pushing_mhz_per_v` | `reg_ring_pushing_mhz_per_v`, −50 to 50 MHz/V | (f(1.89) − f(1.71)) / 0.18 V from the same two runs, the frequency over the last 24 periods. |
+| `power_mw` | `reg_power_mw`, at most 0.5 mW at tt | vdd times the regulator's supply current less the currents on vring and vtop, over the last 24 periods of the settled run at the corner's supply. |
+| `phase_margin_deg` | `reg_phase_margin_deg`, at least 45 degrees | Voltage injection at sense (Middlebrook): tones of 2 mV at 1.5, 3, 4.5, 7.5 and 12 MHz in one run, and the loop gain −v(vring)/v(sense) read at each by a single-bin DFT over 667 ns after 300 ns of settling. The divider's 20 kΩ input lies far above vring's output impedance, which the method needs. The crossover is found by interpolating log \|T\| and the phase linearly in log f between the two tones around it, and a run whose tones do not bracket exactly one crossover fails. The ring runs at its lightest and its heaviest current of the window's four corners (bands 0 and 7 at 0.5 and 1.2 V), and the smaller margin is the figure. Both are printed. |
+| `headroom_mv` | `reg_headroom_mv`, at least 50 mV at ss at both temperature ends | The ring at its heaviest point of the four. A DC sweep of the start-up deck from 1.71 to 1.40 V, its resistor drawing the ring's current at 1.71 V, predicts the supply at which vring falls 1 % below its settled value at 1.71 V. Settled ring runs 5 mV either side of that supply, stepped out by 10 mV until they bracket the fall, give the figure, 1.71 V less the supply found by linear interpolation between them. Each run starts from its own DC operating point, so the reference filter sits at nbias's value at that supply, the slow limit of a falling supply. A run may still rise by up to 1 mV between its last two spans near the fall, which reads the headroom short. |
+| `start_us` | `reg_start_us`, at most 640 µs | Resistor load, vdd ramped from 0 V in 1 µs and in 100 µs, 720 µs each. The final value is vring's mean over the last 20 µs, and the 20 µs before must agree within 0.1 %. The figure is the longer of the two times from the start of the ramp until vring stays within 1 % of its final value. A run whose vring ends more than 5 % from 1.5 V has not started, and counts as 720 µs. |
+
+When the first search run finds vring more than 5 % from 1.5 V, the loop does not regulate. The bench then prints that, measures no figure of the ring, and runs only the start-up with the ring's current from that run, so a broken regulator costs some 10 CPU seconds a corner. The planted fault `tests/faults/reg_amp_inputs_swapped.patch`, which swaps the inputs of the vring loop's amplifier, is caught this way by `reg_start_us`.
+
+## Results
+
+The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load. The tt and ff rows come from `signoff sim signoff/isospan.toml reg -j 2` at commit 986394a, and the ss rows from `signoff sim signoff/isospan.toml reg --corner ss -j 2` at commit 3811919, which changed only the headroom, a figure that the bench measures at ss alone. The CPU time is the simulator's, as the bench prints it.
+
+| Corner | Operating point | vring (V) | Rejection (dB) | Pushing (MHz/V) | Phase margin, lightest and heaviest (degrees) | Headroom (mV) | Start, 1 µs and 100 µs ramp (µs) | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 °C | band 0 at 1.2 V, 719.9 MHz | 1.4913 | 28.51 | +52.84 | 83.2 at 5.05 MHz, 84.7 at 4.58 MHz | not run | 272.2, 328.7 | 0.2751 | 406 |
+| ss, 1.71 V, 125 °C | band 0 at 1.2 V, 635.8 MHz | 1.4861 | 26.58 | +46.29 | 86.6 at 2.96 MHz, 88.4 at 2.42 MHz | 141.2 | 349.7, 402.2 | 0.2399 | 467 |
+| ss, 1.71 V, −40 °C | band 0 at 1.2 V, 586.5 MHz | 1.5057 | 33.63 | +34.51 | 86.2 at 3.43 MHz, 87.3 at 3.08 MHz | 165.3 | 350.2, 414.5 | 0.2093 | 469 |
+| ff, 1.89 V, −40 °C | band 2 at 0.93 V, 750.3 MHz | 1.4936 | 30.22 | +58.24 | 82.3 at 6.74 MHz, 83.2 at 6.35 MHz | not run | 205.0, 263.7 | 0.3200 | 516 |
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| `reg_rejection_db` | at least 20 dB | 26.58 dB | ss, 125 °C |
+| `reg_headroom_mv` | at least 50 mV | 141.2 mV | ss, 125 °C |
+| `reg_phase_margin_deg` | at least 45 degrees | 82.3 degrees | ff, lightest ring |
+| `reg_start_us` | at most 640 µs | 414.5 µs | ss, −40 °C, 100 µs ramp |
+| `reg_ring_pushing_mhz_per_v` | −50 to 50 MHz/V | +58.24 MHz/V, missed | ff, and +52.84 at tt |
+| `reg_power_mw` | at most 0.5 mW at tt | 0.2751 mW | tt |
+
+At every corner the lightest ring of the window's four corners was band 7 at 0.5 V (3.58 to 5.01 mA) and the heaviest band 0 at 1.2 V (5.09 to 6.87 mA). Today's ring on vring reaches 750 MHz only at ff, so at tt and ss the operating point is the top of the window, and the pushing there is that of band 0 at 1.2 V (see the failure note on the ring's speed on vring). The pushing misses the row at tt and ff, because the bias cell's nbias, the regulator's reference, moves by 3.5 to 4.3 mV from 1.71 to 1.89 V, which accounts for most of vring's change (see the failure note on the ring's pushing through the regulator). The same movement sets the DC rejection, which would otherwise lie far above its row.
+
+The 100 µs ramp sets the start-up at every corner. vring follows the 50 µs reference filter, so it comes within 1 % some 160 to 310 µs after the ramp ends, within the sequencer's 640 µs bias wait.
+
+### Crossings
+
+The reg bench was also run at the four crossings of the corner crossings page, from a scratch configuration outside the repository (see that page for the results and the command).
+
+### What was not run
+
+The bench covers the schematic regulator only, with no layout of it. The start with the oscillating ring, rather than the resistor, belongs to the start-up bench, which is not built yet. Mismatch samples of the regulator were not run.
