@@ -72,8 +72,10 @@ START_STOP = 720e-6
 START_TOLERANCE = 0.01
 FINAL_SPAN = 20e-6
 
-# A vring further than this from 1.5 V means the loop does not regulate
-REGULATION = 0.05
+# The loop regulates while its sense node fb lies within this share of ref.
+# vring's own value follows ref, which moves with the resistor corner, so it
+# is printed and not judged here.
+REGULATION = 0.02
 
 
 class BenchFailure(RuntimeError):
@@ -82,7 +84,8 @@ class BenchFailure(RuntimeError):
 
 class OutOfRegulation(RuntimeError):
     def __init__(self, point, band):
-        super().__init__("vring %.4f V in band %d at the mid tap" % (point.vring_mean, band))
+        super().__init__("fb lies %.2f %% from ref with vring at %.4f V in band %d at the mid tap"
+                         % (100 * point.error, point.vring_mean, band))
         self.point, self.band = point, band
 
 
@@ -247,6 +250,17 @@ def regulator_power(t, supply_current, ring_current, top_current, vdd, start, st
     return measure.supply_power(t, kept, vdd, start, stop)
 
 
+def loop_error(fb, ref):
+    """Mean of fb over mean of ref, less one: the loop's error as a share of its reference."""
+    fb = np.asarray(fb, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    if fb.ndim != 1 or fb.shape != ref.shape or len(fb) == 0:
+        raise ValueError("fb and ref must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(fb)) and np.all(np.isfinite(ref))) or not np.mean(ref) > 0:
+        raise ValueError("fb and ref must be finite, and ref positive")
+    return float(np.mean(fb) / np.mean(ref) - 1)
+
+
 def lightest_heaviest(currents):
     """Points of the smallest and the largest current from {point: current}."""
     if len(currents) < 2:
@@ -344,14 +358,14 @@ class Session:
         self.commands.close()
 
 
-VECTORS = ["v(p0)", "v(vring)", "v(vdd)", "i(vmreg)", "i(vmring)", "i(vmtop)"]
+VECTORS = ["v(p0)", "v(vring)", "v(vdd)", "i(vmreg)", "i(vmring)", "i(vmtop)", "v(xreg.fb)", "v(xreg.ref)"]
 
 
 class Point:
     """A settled ring run: frequency, vring and currents over the last whole periods."""
 
     def __init__(self, t, values, periods):
-        p0, self.vring, self.vdd, supply, ring, top = values
+        p0, self.vring, self.vdd, supply, ring, top, fb, ref = values
         self.t = t
         level = VRING_TARGET / 2
         self.edges = measure.crossings(t, p0, level, "rise")
@@ -363,6 +377,7 @@ class Point:
             last = t >= t[-1] - 5e-9
             self.vring_mean, self.drift = float(np.mean(self.vring[last])), 0.0
             self.ring_current = float(np.mean(ring[last]))
+            self.error = loop_error(fb[last], ref[last])
             self.power = np.nan
             return
         edges = self.edges[-periods - 1:]
@@ -373,10 +388,12 @@ class Point:
             self.vring_mean, self.drift = float(np.mean(period_means(t, self.vring, edges)[1])), np.nan
         _, currents = period_means(t, ring, edges)
         self.ring_current = float(np.mean(currents))
+        span = (t >= edges[0]) & (t <= edges[-1])
+        self.error = loop_error(fb[span], ref[span])
         self.power = regulator_power(t, supply, ring, top, self.vdd, edges[0], edges[-1])
 
     def regulated(self):
-        return abs(self.vring_mean - VRING_TARGET) <= REGULATION * VRING_TARGET
+        return abs(self.error) <= REGULATION
 
 
 def flat(vdd):
@@ -390,8 +407,8 @@ def ring_point(session, band, vctrl, stop, periods, tag, vdd):
 
 def out_of_regulation(point, where):
     if not point.regulated():
-        raise BenchFailure("vring is %.4f V %s, more than %g %% from %.2f V, so the loop does not regulate"
-                           % (point.vring_mean, where, 100 * REGULATION, VRING_TARGET))
+        raise BenchFailure("fb lies %.2f %% from ref %s, more than %g %%, so the loop does not regulate"
+                           % (100 * point.error, where, 100 * REGULATION))
 
 
 def settled_point(session, band, vctrl, supply, tag):
@@ -591,19 +608,21 @@ def start_runs(header, netlist, run_dir, temp, vdd, rload):
                  ".include %s" % START_DECK,
                  ".control", "set num_threads=1", "set wr_singlescale",
                  "tran 50n %g 0 200n" % START_STOP,
-                 "wrdata %s v(vring)" % data,
+                 "wrdata %s v(vring) v(xreg.xloop.fb) v(xreg.xloop.ref)" % data,
                  "quit", ".endc", ".end", ""]
         with open(deck, "w") as handle:
             handle.write("\n".join(lines))
         ringsim.run_ngspice(deck, os.path.join(run_dir, "%s.log" % tag))
-        t, (vring,) = measure.read_wrdata(data, 1)
+        t, (vring, fb, ref) = measure.read_wrdata(data, 3)
         os.remove(data)
         times[ramp], final = settle_time(t, vring, 0.0, START_TOLERANCE, FINAL_SPAN)
 
-        # A vring that ends out of regulation has not started within the run
-        if abs(final - VRING_TARGET) > REGULATION * VRING_TARGET:
-            print("reg: %g us ramp, vring ends at %.4f V, out of regulation, so the start takes longer than the "
-                  "%g us run" % (ramp * 1e6, final, START_STOP * 1e6), flush=True)
+        # A loop that ends out of regulation has not started within the run
+        last = t >= t[-1] - FINAL_SPAN
+        error = loop_error(fb[last], ref[last])
+        if abs(error) > REGULATION:
+            print("reg: %g us ramp, vring ends at %.4f V with fb %.2f %% from ref, out of regulation, so the start "
+                  "takes longer than the %g us run" % (ramp * 1e6, final, 100 * error, START_STOP * 1e6), flush=True)
             times[ramp] = START_STOP
             continue
         print("reg: %g us ramp, vring within 1 %% of %.4f V after %.1f us" % (ramp * 1e6, final, times[ramp] * 1e6),
@@ -631,8 +650,8 @@ def main():
         try:
             band, vctrl, here = operating_point(session, vdd)
         except OutOfRegulation as broken:
-            print("reg: %s, more than %g %% from %.2f V, so the loop does not regulate; the ring's figures are "
-                  "not measured" % (broken, 100 * REGULATION, VRING_TARGET), flush=True)
+            print("reg: %s, more than %g %%, so the loop does not regulate; the ring's figures are not measured"
+                  % (broken, 100 * REGULATION), flush=True)
             here = broken.point
             band = None
 

@@ -192,6 +192,17 @@ def test_regulator_power_keeps_its_own_current():
         reg.regulator_power(t, np.full(11, 6.0e-3), np.full(11, 6.0e-3), np.full(11, 0.14e-3), 1.8, 0, 1e-9)
 
 
+def test_loop_error_known_answer_and_sign():
+    print("loop error: fb 2 % above ref reads +0.02, 2 % below reads -0.02")
+    ref = np.full(5, 0.787)
+    assert reg.loop_error(1.02 * ref, ref) == pytest.approx(0.02)
+    assert reg.loop_error(0.98 * ref, ref) == pytest.approx(-0.02)
+    with pytest.raises(ValueError):
+        reg.loop_error(ref[:3], ref)
+    with pytest.raises(ValueError):
+        reg.loop_error(ref, np.zeros(5))
+
+
 def test_lightest_heaviest_in_both_orders():
     print("load points: the smallest and largest current are picked whichever comes first")
     assert reg.lightest_heaviest({"a": 4e-3, "b": 6e-3}) == ("a", "b")
