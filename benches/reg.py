@@ -615,16 +615,17 @@ def start_runs(header, netlist, run_dir, temp, vdd, rload):
         ringsim.run_ngspice(deck, os.path.join(run_dir, "%s.log" % tag))
         t, (vring, fb, ref) = measure.read_wrdata(data, 3)
         os.remove(data)
-        times[ramp], final = settle_time(t, vring, 0.0, START_TOLERANCE, FINAL_SPAN)
 
         # A loop that ends out of regulation has not started within the run
         last = t >= t[-1] - FINAL_SPAN
         error = loop_error(fb[last], ref[last])
         if abs(error) > REGULATION:
             print("reg: %g us ramp, vring ends at %.4f V with fb %.2f %% from ref, out of regulation, so the start "
-                  "takes longer than the %g us run" % (ramp * 1e6, final, 100 * error, START_STOP * 1e6), flush=True)
+                  "takes longer than the %g us run" % (ramp * 1e6, np.mean(vring[last]), 100 * error,
+                                                       START_STOP * 1e6), flush=True)
             times[ramp] = START_STOP
             continue
+        times[ramp], final = settle_time(t, vring, 0.0, START_TOLERANCE, FINAL_SPAN)
         print("reg: %g us ramp, vring within 1 %% of %.4f V after %.1f us" % (ramp * 1e6, final, times[ramp] * 1e6),
               flush=True)
     return max(times.values())
