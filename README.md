@@ -17,7 +17,7 @@ isospan is a spread-spectrum clock generator for a SATA 1.5 Gb/s transceiver on 
 ```
 
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads, except the ring, which is drawn. `layout/ring.tcl` draws the ring and its phase buffers in Magic from the kit's device generators, and every bench that lists the ring simulates its extracted netlist. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, ring layout, pump, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `cells/`, with junction areas and estimated wire loads, except the ring, which is drawn. `layout/ring.tcl` draws the ring and its phase buffers in Magic from the kit's device generators, and every bench that lists the ring simulates its extracted netlist. The logic is synthesisable SystemVerilog in `rtl/`: a sequencer that waits for the bias, searches the band and trims the pump by counting `tick` against the reference, a lock detector, a register block, the spread profile, the MASH modulator and the step controller. The edge-by-edge loop model in `model/` takes its parameters from block simulations at each corner, and it closes the loops of the logic's cocotb bench. The block pages are in `doc/` (ring, ring layout, ring regulator, pump, phase selection, step logic, logic, model, noise, loop bench), the review of the plan and the test covering each finding are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ![Ring layout](doc/plots/layout_ring.png)
 

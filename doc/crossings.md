@@ -32,6 +32,14 @@ Each figure is compared with the limit of the project's own row that reads it. T
 | ring | `ring` | `spacing_error_ps` (≤ 12) | 3.896 | 4.133 | 3.806 | 4.505 |
 | ring | `ring` | `duty` (≤ 0.55) | 0.491 | 0.506 | 0.503 | 0.506 |
 | ring | `ring` | `ring_power_mw` (≤ 12) | 9.65 | 11.12 | 11.71 | 11.19 |
+| ring_reg | `reg` | operating point of the ring on vring | band 0 at 1.2 V, 586.5 MHz | band 5 at 0.896 V, 750.4 MHz | band 0 at 0.811 V, 749.9 MHz | band 0 at 1.2 V, 678.0 MHz |
+| ring_reg | `reg` | vring at the operating point (V) | 1.5057 | 1.5135 | 1.6143 | 1.4270 |
+| ring_reg | `reg` | `rejection_db` (≥ 20) | 33.63 | 21.87 | 18.79 | 35.88 |
+| ring_reg | `reg` | `ring_pushing_mhz_per_v` (−50 to 50) | +34.51 | +78.21 | +105.20 | +35.55 |
+| ring_reg | `reg` | `phase_margin_deg` (≥ 45) | 86.16 | 88.99 | not measured | 84.67 |
+| ring_reg | `reg` | `headroom_mv` (≥ 50) | 165.28 | not run | not measured | not run |
+| ring_reg | `reg` | `start_us` (≤ 640) | 414.50 | 258.10 | not measured | 407.36 |
+| ring_reg | `reg` | `power_mw` (≤ 0.5 at tt) | 0.2093 | 0.3408 | 0.3658 | 0.2215 |
 
 The bias, cp, pfd and lpf rows were run again at commit b594b39 on the blocks of that commit with the resized drawn ring, one `signoff sim` run of the four benches over the four crossings (17.6 minutes wall on a loaded machine). The bias, cp and lpf figures came out as before, within the last digit. The pump bench, which measures the PFD rows, needs the ring at 750 MHz inside its tuning grid, and at `ff_hot_low` band 7 stays above 755 MHz, so the bench stops there, the same shortfall as at ff and 125 °C (listed in `signoff/pending`). At `ss_rc_low` the gain at lock is 123.7 MHz/V and the trim takes its last code (31). The cp row was also rerun after the pump's mirror resize (see the pump page). Before it, `ss_rc_low` read 3.293 %, a miss, with the up source short of headroom at vctrl 1.2 V. The div30 cell has not changed since its crossing run at commit 517110c, and the mux sweep, which is not the mux's shortest bench, has not been run at the crossings.
 
@@ -48,7 +56,16 @@ The mux rows were rerun on the mux of commit 155345a, with the select device of 
 | `muxstart` | 3.2 to 3.7 |
 | `pump` | 2.2 to 3.3 |
 | `ring` (extracted) | 2.8 for the four crossings together |
+| `reg` (extracted ring) | 7.7 at `ss_cold`, 9.1 at `ff_hot_low`, about 4.8 at `ss_rc_low` (stopped), 5.6 at `ff_rc_high` |
 
 In those runs every figure of the bias, pump, filter, mux, divider and ring that was measured holds its row at the four crossings, and the ring reaches 750 MHz at each, at `ff_hot_low` below the control window. The first pump missed the match at `ss_rc_low` (3.293 %), where the up current at trim code 31 fell from 103.7 µA to 101.0 µA as vctrl rose to 1.2 V with 1.71 V and 125 °C. The resized mirrors give 2.54 % there, the closest of the four crossings to its limit, so a wider up cascode is the next step if that margin is needed.
 
 `muxsweep` was left out because `muxstart` is the mux's shortest bench.
+
+## Regulator
+
+The regulator rows come from the schematic regulator and bias cell with the extracted ring (`make ring`, fingers joined) on vring as their load. `ss_cold` and `ff_hot_low` were run at commit 3811919, and `ff_rc_high` and `ss_rc_low` at commit b972ccd, each pair in one `signoff sim CONFIG reg -j 1` run from a scratch configuration of two crossings (16.9 and 10.5 minutes of wall time). The bench's figures are the same at both commits wherever the loop regulates, since b972ccd changed only the test that stops the bench when it does not. The CPU times above are those that the bench prints for its simulator, and the one at `ss_rc_low` is the rest of its pair's 625.5 CPU seconds.
+
+`ss_cold` is the sign-off corner ss at −40 °C, and its figures equal those of that corner. The headroom row is run at ss only, so the ff crossings have none.
+
+vring follows the bias cell's nbias, which follows the resistor corner where the resistors move against the transistors. At `ss_rc_low` vring sits at 1.614 V, 7.6 % high, and at `ff_rc_high` at 1.427 V, 4.9 % low, where today's ring reaches only 678 MHz on it. No row judges vring's value. At `ss_rc_low` the rejection misses its 20 dB (18.79 dB), the pushing reaches +105.2 MHz/V, and the loop gain is 0.752 at the lowest tone, 1.5 MHz, so no tone pair brackets the crossover and the run fails there without a phase margin, headroom or start-up figure. At `ff_hot_low` the rejection (21.87 dB) lies closest to its row among the runs that meet it, and the pushing (+78.2 MHz/V) misses, as at the sign-off corners tt and ff. The first bench stopped at `ss_rc_low` and `ff_rc_high`, where it took a vring more than 5 % from 1.5 V for a loop that does not regulate (see the failure note on vring and the resistor corner).

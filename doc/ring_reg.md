@@ -58,13 +58,13 @@ The bench finds the band whose frequency at the mid tap (0.85 V) lies closest to
 | `power_mw` | `reg_power_mw`, at most 0.5 mW at tt | vdd times the regulator's supply current less the currents on vring and vtop, over the last 24 periods of the settled run at the corner's supply. |
 | `phase_margin_deg` | `reg_phase_margin_deg`, at least 45 degrees | Voltage injection at sense (Middlebrook): tones of 2 mV at 1.5, 3, 4.5, 7.5 and 12 MHz in one run, and the loop gain −v(vring)/v(sense) read at each by a single-bin DFT over 667 ns after 300 ns of settling. The divider's 20 kΩ input lies far above vring's output impedance, which the method needs. The crossover is found by interpolating log \|T\| and the phase linearly in log f between the two tones around it, and a run whose tones do not bracket exactly one crossover fails. The ring runs at its lightest and its heaviest current of the window's four corners (bands 0 and 7 at 0.5 and 1.2 V), and the smaller margin is the figure. Both are printed. |
 | `headroom_mv` | `reg_headroom_mv`, at least 50 mV at ss at both temperature ends | The ring at its heaviest point of the four. A DC sweep of the start-up deck from 1.71 to 1.40 V, its resistor drawing the ring's current at 1.71 V, predicts the supply at which vring falls 1 % below its settled value at 1.71 V. Settled ring runs 5 mV either side of that supply, stepped out by 10 mV until they bracket the fall, give the figure, 1.71 V less the supply found by linear interpolation between them. Each run starts from its own DC operating point, so the reference filter sits at nbias's value at that supply, the slow limit of a falling supply. A run may still rise by up to 1 mV between its last two spans near the fall, which reads the headroom short. |
-| `start_us` | `reg_start_us`, at most 640 µs | Resistor load, vdd ramped from 0 V in 1 µs and in 100 µs, 720 µs each. The final value is vring's mean over the last 20 µs, and the 20 µs before must agree within 0.1 %. The figure is the longer of the two times from the start of the ramp until vring stays within 1 % of its final value. A run whose vring ends more than 5 % from 1.5 V has not started, and counts as 720 µs. |
+| `start_us` | `reg_start_us`, at most 640 µs | Resistor load, vdd ramped from 0 V in 1 µs and in 100 µs, 720 µs each. The final value is vring's mean over the last 20 µs, and the 20 µs before must agree within 0.1 %. The figure is the longer of the two times from the start of the ramp until vring stays within 1 % of its final value. A run whose loop ends with its sense node `fb` more than 2 % from `ref` has not started, and counts as 720 µs. |
 
-When the first search run finds vring more than 5 % from 1.5 V, the loop does not regulate. The bench then prints that, measures no figure of the ring, and runs only the start-up with the ring's current from that run, so a broken regulator costs some 10 CPU seconds a corner. The planted fault `tests/faults/reg_amp_inputs_swapped.patch`, which swaps the inputs of the vring loop's amplifier, is caught this way by `reg_start_us`.
+When the first search run finds `fb` more than 2 % from `ref`, the loop does not regulate. The bench then prints that, measures no figure of the ring, and runs only the start-up with the ring's current from that run, so a broken regulator costs some 10 CPU seconds a corner. The planted fault `tests/faults/reg_amp_inputs_swapped.patch`, which swaps the inputs of the vring loop's amplifier, is caught this way by `reg_start_us`, which reads 720 µs. vring's own value follows `ref`, and so nbias, which moves with the resistor corner, so the bench prints vring and no row judges it (see the crossings below).
 
 ## Results
 
-The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load. The tt and ff rows come from `signoff sim signoff/isospan.toml reg -j 2` at commit 986394a, and the ss rows from `signoff sim signoff/isospan.toml reg --corner ss -j 2` at commit 3811919, which changed only the headroom, a figure that the bench measures at ss alone. The CPU time is the simulator's, as the bench prints it.
+The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load. The tt and ff rows come from `signoff sim signoff/isospan.toml reg -j 2` at commit 986394a, and the ss rows from `signoff sim signoff/isospan.toml reg --corner ss -j 2` at commit 3811919, which changed only the headroom, a figure that the bench measures at ss alone. Commit b972ccd then changed only the test that stops the bench when the loop does not regulate, which none of these runs met. The CPU time is the simulator's, as the bench prints it.
 
 | Corner | Operating point | vring (V) | Rejection (dB) | Pushing (MHz/V) | Phase margin, lightest and heaviest (degrees) | Headroom (mV) | Start, 1 µs and 100 µs ramp (µs) | Power (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The 100 µs ramp sets the start-up at every corner. vring follows the 50 µs ref
 
 ### Crossings
 
-The reg bench was also run at the four crossings of the corner crossings page, from a scratch configuration outside the repository (see that page for the results and the command).
+The reg bench was also run at the four crossings of the corner crossings page, from a scratch configuration outside the repository, at commits 3811919 and b972ccd. That page gives the figures, commands and CPU times. Where the resistors move against the transistors, nbias and so vring move with them, to 1.614 V at ss_rc_low and 1.427 V at ff_rc_high, and no row judges vring's value. At ss_rc_low the rejection misses (18.79 dB), the pushing reaches +105.2 MHz/V, and the crossover lies below the lowest tone (a loop gain of 0.752 at 1.5 MHz), so the run fails without a phase margin, headroom or start-up figure. At ff_hot_low the pushing also misses (+78.2 MHz/V).
 
 ### What was not run
 
