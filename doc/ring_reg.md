@@ -17,14 +17,14 @@
 
 ### Reference and filter
 
-nbias comes from the bias cell's beta multiplier, which holds it within about 1 % of 0.787 V over the corners and from −40 to 125 °C. It passes through two res_xhigh_po strips of about 2 MΩ each and 12.5 pF of MIM in ten tiles to the node `ref`, a pole near 3 kHz that removes the bias's flicker noise. Only gates hang on `ref`, so the filter drops no DC voltage. The filter also sets the start-up, since vring follows `ref` with a time constant of about 50 µs.
+nbias comes from the bias cell's beta multiplier, which holds it within about 1 % of 0.787 V over the sign-off corners, where the resistors move with the transistors, and from −40 to 125 °C. Where the resistors move against the transistors, nbias and vring move by several percent (see the crossings below). It passes through two res_xhigh_po strips of about 2 MΩ each and 12.5 pF of MIM in ten tiles to the node `ref`, a pole near 3 kHz that removes the bias's flicker noise. Only gates hang on `ref`, so the filter drops no DC voltage. The filter also sets the start-up, since vring follows `ref` with a time constant of about 50 µs.
 
 ### vring loop
 
 | Device | Size | Why |
 |---|---|---|
 | xpass | pfet_01v8_lvt, 100 units of W = 10, L = 0.35 (1000 µm) | carries the ring's current with the gate drive the amplifier leaves at 1.71 V |
-| xcc | 4 pF MIM from the gate to vring | Miller capacitor, splits the gate's pole from vring's, about 2.4 to 5 MHz of crossover |
+| xcc | 4 pF MIM from the gate to vring | Miller capacitor, splits the gate's pole from vring's, 2.4 to 6.7 MHz of crossover over the sign-off corners |
 | xco | 10 pF MIM on vring | holds the ring's charge between the loop's corrections |
 | xrd1, xrd2 | res_high_po_1p41, L = 42 and 46.5, 20 kΩ in all | put 0.524 of vring on `fb`, and keep their own noise near 9 nV/√Hz there |
 | xpu | pfet_01v8, W = 0.42, L = 10, gate at vss | holds the pass device off while the amplifier has no input, under 0.5 µA |
@@ -64,14 +64,14 @@ When the first search run finds `fb` more than 2 % from `ref`, the loop does not
 
 ## Results
 
-The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load. The tt and ff rows come from `signoff sim signoff/isospan.toml reg -j 2` at commit 986394a, and the ss rows from `signoff sim signoff/isospan.toml reg --corner ss -j 2` at commit 3811919, which changed only the headroom, a figure that the bench measures at ss alone. Commit b972ccd then changed only the test that stops the bench when the loop does not regulate, which none of these runs met. The CPU time is the simulator's, as the bench prints it.
+The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load. They come from one run of `signoff sim signoff/isospan.toml reg -j 2` at commit 9fdc10b (23 minutes of wall time, two runs side by side, with ss at 125 °C run twice as signoff asks, both alike). The earlier runs of commits 986394a (tt, ff) and 3811919 (ss) gave the same figures. The CPU time is the simulator's, as the bench prints it.
 
 | Corner | Operating point | vring (V) | Rejection (dB) | Pushing (MHz/V) | Phase margin, lightest and heaviest (degrees) | Headroom (mV) | Start, 1 µs and 100 µs ramp (µs) | Power (mW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 °C | band 0 at 1.2 V, 719.9 MHz | 1.4913 | 28.51 | +52.84 | 83.2 at 5.05 MHz, 84.7 at 4.58 MHz | not run | 272.2, 328.7 | 0.2751 | 406 |
-| ss, 1.71 V, 125 °C | band 0 at 1.2 V, 635.8 MHz | 1.4861 | 26.58 | +46.29 | 86.6 at 2.96 MHz, 88.4 at 2.42 MHz | 141.2 | 349.7, 402.2 | 0.2399 | 467 |
-| ss, 1.71 V, −40 °C | band 0 at 1.2 V, 586.5 MHz | 1.5057 | 33.63 | +34.51 | 86.2 at 3.43 MHz, 87.3 at 3.08 MHz | 165.3 | 350.2, 414.5 | 0.2093 | 469 |
-| ff, 1.89 V, −40 °C | band 2 at 0.93 V, 750.3 MHz | 1.4936 | 30.22 | +58.24 | 82.3 at 6.74 MHz, 83.2 at 6.35 MHz | not run | 205.0, 263.7 | 0.3200 | 516 |
+| tt, 1.8 V, 25 °C | band 0 at 1.2 V, 719.9 MHz | 1.4913 | 28.51 | +52.84 | 83.2 at 5.05 MHz, 84.7 at 4.58 MHz | not run | 272.2, 328.7 | 0.2751 | 393 |
+| ss, 1.71 V, 125 °C | band 0 at 1.2 V, 635.8 MHz | 1.4861 | 26.58 | +46.29 | 86.6 at 2.96 MHz, 88.4 at 2.42 MHz | 141.2 | 349.7, 402.2 | 0.2399 | 463 |
+| ss, 1.71 V, −40 °C | band 0 at 1.2 V, 586.5 MHz | 1.5057 | 33.63 | +34.51 | 86.2 at 3.43 MHz, 87.3 at 3.08 MHz | 165.3 | 350.2, 414.5 | 0.2093 | 466 |
+| ff, 1.89 V, −40 °C | band 2 at 0.93 V, 750.3 MHz | 1.4936 | 30.22 | +58.24 | 82.3 at 6.74 MHz, 83.2 at 6.35 MHz | not run | 205.0, 263.7 | 0.3200 | 510 |
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The reg bench was aimed at about 5 CPU minutes a corner. Its whole runs took 406 CPU seconds at tt and 516 at ff (commit 986394a), and 467 at ss and 125 °C and 469 at ss and −40 °C (commit 3811919), as the bench prints them for its simulator.
+The reg bench was aimed at about 5 CPU minutes a corner. In the run of commit 9fdc10b it took 393 CPU seconds at tt, 463 at ss and 125 °C, 466 at ss and −40 °C and 510 at ff, as the bench prints them for its simulator, and 545 at the crossing ff_hot_low, where the band search ran two decisions settled.
 
 ## Cause
 
