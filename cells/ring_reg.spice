@@ -1,9 +1,10 @@
 * Ring supply regulator
 * vring carries the ring's stages, reference diodes and phase buffers at 1.5 V, and vtop carries
 * the bias ladder at 1.2 V. Both are gains of one reference, the bias's nbias through a filter.
-* The beta multiplier holds nbias within about 1 % of 0.787 V over the corners and from -40 to
-* 125 C, and it moves by at most 6 mV from 1.71 to 1.89 V, so vring keeps the ring's drift to
-* its own and the taps, vref and the pump current stay where the trim put them.
+* The cascoded beta multiplier holds nbias within about 1.5 % of 0.79 V over the sign-off corners
+* and from -40 to 125 C, and within 3.5 mV from 1.71 to 1.89 V, so vring adds no drift of its own
+* and the taps, vref and the pump current stay where the trim put them. Where the resistors move
+* against the transistors, nbias and vring move by up to about 8 %.
 .subckt ring_reg vdd vss nbias vring vtop
 xloop vdd vss nbias vring vring vtop ring_reg_loop
 .ends ring_reg
@@ -21,7 +22,7 @@ xab vdd vss nbias nbias rcopy rcopy ring_reg_amp tail=1 pair_l=4 load_l=4
 xcb rcopy vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 $ 0.25 pF, the follower's dominant pole ahead of its mirror's
 
 * Reference filter
-* The pole near 3 kHz removes the flicker of the bias and the copy, and the gates below draw no
+* The pole near 3 kHz removes the flicker of the bias and the follower, and the gates below draw no
 * current through it. vring settles within about 400 us of the bias, inside the sequencer's 640 us
 * bias wait.
 xrf1 rcopy rf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=310 $ about 2 MOhm, half of the filter resistance
@@ -41,7 +42,7 @@ xrt2 ftop vss vss sky130_fd_pr__res_high_po_0p35 l=88 $ about 120 kOhm in all, 1
 xar vdd vss nbias fb ref gate ring_reg_amp
 xpass vring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100 $ 1000 um of low threshold, carries the ring's largest current at 1.66 V, 50 mV below the supply's low end
 xpu gate vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xpass off while the amplifier has no input, under 0.5 uA
-xcc gate vring sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4 mult=4 $ 4 pF Miller capacitor, about 10 MHz of loop bandwidth at every load
+xcc gate vring sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4 mult=4 $ 4 pF Miller capacitor, crossover 2 to 7 MHz over the ring's load, far below the output pole
 xco vring vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=10 mult=10 $ 10 pF, the ring's charge between the loop's corrections
 xrd1 sense fb vss sky130_fd_pr__res_high_po_1p41 l=42 $ with xrd2, 0.524 of vring on fb
 xrd2 fb vss vss sky130_fd_pr__res_high_po_1p41 l=46.5 $ 20 kOhm in all keeps the divider's own noise near 9 nV/rtHz at fb
