@@ -63,7 +63,7 @@ cw_gtop gtop vss 4f
 * device's gate follows the supply.
 .subckt ring_reg_amp vdd vss nbias inp inn out tail=4 pair_l=2 load_l=2
 xt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={tail} mult={tail} $ units of the bias's reference device, four (40 uA) in the loops and one in the follower
-xi1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l={pair_l} ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ 40 um2 a side for low flicker, near weak inversion for gm
+xi1 mir inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l={pair_l} ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ wide and long for low flicker, near weak inversion for gm
 xi2 out inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l={pair_l} ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2 mult=2 $ matched to xi1
 xl1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l={load_l} ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ low threshold mirror load, leaves the pair its drain headroom at 1.71 V, long for gain
 xl2 out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l={load_l} ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 mult=2 $ matched to xl1

@@ -7,7 +7,7 @@
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| nbias | input | gate of the bias cell's reference device, about 0.787 V, a gate load only through the 4 MΩ filter and the amplifiers' tails |
+| nbias | input | gate of the bias cell's reference device, about 0.79 V, a gate load only (the follower's input and the amplifiers' tails) |
 | vring | output | 1.5 V for the ring, up to about 7 mA |
 | vtop | output | 1.2 V for the bias ladder, about 140 µA |
 
@@ -17,7 +17,11 @@
 
 ### Reference and filter
 
-nbias comes from the bias cell's beta multiplier, which holds it within about 1 % of 0.787 V over the sign-off corners, where the resistors move with the transistors, and from −40 to 125 °C. Where the resistors move against the transistors, nbias and vring move by several percent (see the crossings below). It passes through two res_xhigh_po strips of about 2 MΩ each and 12.5 pF of MIM in ten tiles to the node `ref`, a pole near 3 kHz that removes the bias's flicker noise. Only gates hang on `ref`, so the filter drops no DC voltage. The filter also sets the start-up, since vring follows `ref` with a time constant of about 50 µs.
+nbias comes from the bias cell's beta multiplier. Its cascodes hold nbias within 3.5 mV from 1.71 to 1.89 V at every sign-off corner and temperature end (0.01 to 0.9 mV except at ff and 125 °C), and within about 1.5 % of 0.79 V over the sign-off corners, where the resistors move with the transistors, and from −40 to 125 °C. Where the resistors move against the transistors, nbias and vring move by several percent (see the crossings below). The plain beta multiplier that the bias cell had before moved nbias by 3 to 6 mV over the supply range, which set the DC rejection near 21 to 29 dB and gave a ring pushing of +58 MHz/V through the regulator (see the failure note on the ring's pushing through the regulator).
+
+A follower (`xab`, the amplifier below with a one-unit tail and L = 4 in its pair and mirror, 0.25 pF on its output) copies nbias to `rcopy`, and the filter charges from that copy. The bias cell therefore starts as fast as it did without the regulator, since the filter's charging current no longer comes out of nbias (see the failure note on the bias start and the regulator's filter). The follower's offset, about 2 to 4 mV, moves by under 1 mV over the supply range.
+
+The filter is two res_xhigh_po strips of about 2 MΩ each and 12.5 pF of MIM in ten tiles to the node `ref`, a pole near 3 kHz that removes the flicker noise of the bias and the follower. Only gates hang on `ref`, so the filter drops no DC voltage. The filter also sets the start-up, since vring follows `ref` with a time constant of about 50 µs.
 
 ### vring loop
 
@@ -29,7 +33,7 @@ nbias comes from the bias cell's beta multiplier, which holds it within about 1 
 | xrd1, xrd2 | res_high_po_1p41, L = 42 and 46.5, 20 kΩ in all | put 0.524 of vring on `fb`, and keep their own noise near 9 nV/√Hz there |
 | xpu | pfet_01v8, W = 0.42, L = 10, gate at vss | holds the pass device off while the amplifier has no input, under 0.5 µA |
 
-The error amplifier (`ring_reg_amp`) is a low-threshold nmos pair (two units of W = 20, L = 1 a side, near weak inversion for its transconductance and with 40 µm² a side for low flicker) on a 40 µA tail of four copies of the bias cell's reference device, with a low-threshold pmos mirror load (two units of W = 16, L = 2 a side). The pair sits at about 0.79 V, so its low threshold leaves the tail in saturation, and the mirror keeps the output a fixed drive below vdd, so the pass device's gate follows the supply.
+The error amplifier (`ring_reg_amp`) is a low-threshold nmos pair (two units of W = 20, L = 2 a side, near weak inversion for its transconductance and with 80 µm² of gate a side for low flicker) on a 40 µA tail of four copies of the bias cell's reference device, with a low-threshold pmos mirror load (two units of W = 16, L = 2 a side). The pair sits at about 0.79 V, so its low threshold leaves the tail in saturation, and the mirror keeps the output a fixed drive below vdd, so the pass device's gate follows the supply.
 
 ### vtop loop
 

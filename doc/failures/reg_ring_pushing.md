@@ -10,4 +10,4 @@ The regulator's reference moves with vdd. DC operating points of the regulator w
 
 ## Fix
 
-Not made, since the bias cell and the regulator are outside the bench. A reference that moves by about 1 mV or less from 1.71 to 1.89 V would bring vring's change near 2 mV and the pushing well inside the row at every corner. Two ways are open. The bias cell's beta multiplier can be cascoded so that nbias follows vdd less, or the bias core can run from a supply that the regulator already holds, which needs its own start-up check, because a trial with the core on vring settled at the zero-current state in a DC operating point. The ring drawn for vring, due next, also changes the ring's share.
+The bias cell's beta multiplier is cascoded (low-threshold pmos mirrors with wide-swing cascodes, and an nmos cascode on the K = 4 device), so nbias moves by 0.01 to 0.9 mV from 1.71 to 1.89 V at the sign-off corners and their temperature ends, and by 3.5 mV at ff and 125 °C, on the scratch deck's DC operating points. The bias current at 1.8 V moved by −2.4 to +2.5 % at those corners, and by +3.6 % at ff and 125 °C. The reg bench then gave +6.10 MHz/V at tt and +3.31 MHz/V at ff, with 45.4 and 51.9 dB of rejection (`signoff sim signoff/isospan.toml reg --corner tt,ff -j 2` on the cells of commit 1e4c9a0 with the bench of commit d773bc1).
