@@ -438,10 +438,16 @@ def operating_point(session, vdd):
             point = settled_point(session, band, MID_TAP, vdd, "search%d_settled" % band)
         else:
             point = ring_point(session, band, MID_TAP, SEARCH_STOP, SEARCH_PERIODS, "search%d" % band, vdd)
+
+            # Judge regulation on a settled run, since vring dips when the ring starts
             if first[0] and not point.regulated():
-                raise OutOfRegulation(point, band)
+                confirm = ring_point(session, band, MID_TAP, SETTLE + 2 * MEAN_PERIODS / TARGET_HZ, MEAN_PERIODS,
+                                     "search%d_regulation" % band, vdd)
+                if not confirm.regulated():
+                    raise OutOfRegulation(confirm, band)
+                print("reg: fb lay %.2f %% from ref 60 ns after the ring started, %.2f %% once settled"
+                      % (100 * point.error, 100 * confirm.error), flush=True)
             first[0] = False
-            out_of_regulation(point, "in band %d at the mid tap" % band)
         print("reg: band %d at the mid tap %.2f MHz, vring %.4f V%s" % (band, point.frequency / 1e6,
                                                                          point.vring_mean,
                                                                          ", settled" if settled else ""), flush=True)

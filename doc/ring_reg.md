@@ -64,7 +64,7 @@ The bench finds the band whose frequency at the mid tap (0.85 V) lies closest to
 | `headroom_mv` | `reg_headroom_mv`, at least 50 mV at ss at both temperature ends | The ring at its heaviest point of the four. A DC sweep of the start-up deck from 1.71 to 1.40 V, its resistor drawing the ring's current at 1.71 V, predicts the supply at which vring falls 1 % below its settled value at 1.71 V. Settled ring runs 5 mV either side of that supply, stepped out by 10 mV until they bracket the fall, give the figure, 1.71 V less the supply found by linear interpolation between them. Each run starts from its own DC operating point, so the reference filter sits at nbias's value at that supply, the slow limit of a falling supply. A run may still rise by up to 1 mV between its last two spans near the fall, which reads the headroom short. |
 | `start_us` | `reg_start_us`, at most 640 µs | Resistor load, vdd ramped from 0 V in 1 µs and in 100 µs, 720 µs each. The final value is vring's mean over the last 20 µs, and the 20 µs before must agree within 0.1 %. The figure is the longer of the two times from the start of the ramp until vring stays within 1 % of its final value. A run whose loop ends with its sense node `fb` more than 2 % from `ref` has not started, and counts as 720 µs. |
 
-When the first search run finds `fb` more than 2 % from `ref`, the loop does not regulate. The bench then prints that, measures no figure of the ring, and runs only the start-up with the ring's current from that run, so a broken regulator costs some 10 CPU seconds a corner. The planted fault `tests/faults/reg_amp_inputs_swapped.patch`, which swaps the inputs of the vring loop's amplifier, is caught this way by `reg_start_us`, which reads 720 µs. vring's own value follows `ref`, and so nbias, which moves with the resistor corner, so the bench prints vring and no row judges it (see the crossings below).
+When the first search run finds `fb` more than 2 % from `ref`, a settled run at the same point decides, since vring dips by a few percent for some tens of nanoseconds when the ring starts. If `fb` still lies more than 2 % from `ref` there, the loop does not regulate. The bench then prints that, measures no figure of the ring, and runs only the start-up with the ring's current from that run, so a broken regulator costs some 10 CPU seconds a corner. The planted fault `tests/faults/reg_amp_inputs_swapped.patch`, which swaps the inputs of the vring loop's amplifier, is caught this way by `reg_start_us`, which reads 720 µs. vring's own value follows `ref`, and so nbias, which moves with the resistor corner, so the bench prints vring and no row judges it (see the crossings below).
 
 ## Results
 
