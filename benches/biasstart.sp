@@ -14,14 +14,13 @@
 vddb vddb 0 pwl(0 {v0} {ramp} {vdd})
 vsl sel_lo 0 0
 vsh sel_hi 0 0
-xbias vddb 0 vtop sel_lo sel_hi nbias pbias vref vcal bias
-xreg vddb 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
+xbias vddb 0 sel_lo sel_hi nbias pbias vref vcal bias
 
 * mirror loads of the bias sizes, read through zero-volt sources
 vddm vddm 0 {vdd}
 xln nd nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmn vddm nd 0
-xlp pd pbias vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlp pd pbias vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmp pd 0 0
 
 .save i(vmn) i(vmp) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]

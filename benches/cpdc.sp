@@ -10,8 +10,7 @@
 vdd vdd 0 {vdd}
 vsl sel_lo 0 0
 vsh sel_hi 0 0
-xbias vdd 0 vtop sel_lo sel_hi nbias pbias vref vcal bias
-xreg vdd 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
+xbias vdd 0 sel_lo sel_hi nbias pbias vref vcal bias
 
 * pump into the swept output
 xcp vdd 0 vref up upb dn dnb t0 t1 t2 t3 t4 cal vcal vctrl cp

@@ -51,7 +51,7 @@ def fit(env):
     the band does not reach it, at the mid tap.
     """
     vdd, temp = env["vdd"], env["temp"]
-    vctrl = model_bench.grid()
+    vctrl = model_bench.grid(vdd)
     mid = vctrl[model_bench.MID]
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         # Search run beside the filter
@@ -63,7 +63,7 @@ def fit(env):
         curve = model_bench.curve_part(env, [kept], known={kept: search_hz[kept]}, name="kept")[kept]
         table = [None] * 8
         table[kept] = curve
-        band, code, cal_fail = search_and_trim(vctrl, table, search_hz)
+        band, code, cal_fail = search_and_trim(vctrl, table, vdd, search_hz)
         print("logic fit: the rule keeps band %d, code %d%s" % (band, code, ", cal_fail" if cal_fail else ""),
               flush=True)
 

@@ -72,13 +72,15 @@ class SimulationError(RuntimeError):
 
 # Presets
 
-# Calibration taps, which hang from the regulator's vtop and so hold their values at every supply
-TAPS = {"low": 0.70, "mid": 0.85, "high": 1.00}
+def tap(vdd, level):
+    """Ladder tap of the calibration divider, level given at 1.8 V."""
+    return vdd * level / 1.8
 
 
-def control_grid():
+def control_grid(vdd):
     """Control voltages for the tuning curve, the trim's taps among them."""
-    return [0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
+    levels = [0.50, 0.60, 0.70, 0.775, 0.85, 0.925, 1.00, 1.10]
+    return [tap(vdd, level) for level in levels]
 
 
 def bits(code, width):
@@ -88,12 +90,12 @@ def bits(code, width):
     return [(code >> k) & 1 for k in range(width)]
 
 
-def band_trim(band, vctrl, frequency):
+def band_trim(band, vctrl, frequency, vdd):
     """Trim code of the shared rule and the ring's own vctrl for TARGET_HZ on one band."""
     vctrl = np.asarray(vctrl, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
     index = {round(v, 9): n for n, v in enumerate(vctrl)}
-    low, high = TAPS["low"], TAPS["high"]
+    low, high = tap(vdd, 0.70), tap(vdd, 1.00)
     if round(low, 9) not in index or round(high, 9) not in index:
         raise ValueError("the curve does not hold the trim taps")
     f_low, f_high = frequency[index[round(low, 9)]], frequency[index[round(high, 9)]]
@@ -487,19 +489,19 @@ def arguments():
 def ring_presets(env):
     """Band by the search rule, the band's curve, and the trim code of the shared rule."""
     vdd = env["vdd"]
-    print("ring: searching bands at %.4f V" % TAPS["mid"], flush=True)
+    print("ring: searching bands at %.4f V" % tap(vdd, 0.85), flush=True)
     try:
         band, table = ringsim.pick_band(env["header"], env["netlist"], env["dir"], env["temp"], vdd)
         for code in sorted(table):
             print("ring: band %d at the mid tap %.1f MHz" % (code, table[code] / 1e6), flush=True)
-        grid = control_grid()
+        grid = control_grid(vdd)
         curve = ringsim.curves(env["header"], env["netlist"], env["dir"], env["temp"], vdd,
                                [band], grid)[band]
     except (ringsim.SimulationError, ValueError) as error:
         raise SimulationError("ring runs: %s" % error) from None
     for v, f in zip(grid, curve):
         print("ring: band %d at %.4f V %.1f MHz" % (band, v, f / 1e6), flush=True)
-    chosen = band_trim(band, grid, curve)
+    chosen = band_trim(band, grid, curve, vdd)
     chosen["grid"] = list(grid)
     chosen["curve"] = [float(f) for f in curve]
     chosen["search"] = {int(code): float(table[code]) for code in table}

@@ -51,9 +51,9 @@ SLOTS = threading.BoundedSemaphore(JOBS)
 MISMATCH_SHIFT = 0.05
 
 
-def grid():
+def grid(vdd):
     """Control voltages of the band curves, the three calibration taps among them."""
-    low, mid, high = (TAPS[name] for name in ("low", "mid", "high"))
+    low, mid, high = (round(TAPS[name] * vdd, 6) for name in ("low", "mid", "high"))
     return np.array([0.5, 0.6, low, mid, high, 1.1, 1.2])
 
 
@@ -130,7 +130,7 @@ def ring_points(env, name, points, temp=None):
 
 def search_part(env, search=None):
     """Frequency of every band at the mid tap, and the band that the shared rule keeps."""
-    mid = grid()[MID]
+    mid = grid(env["vdd"])[MID]
     if search is None:
         print("model: band search, 8 bands at the mid tap %.4f V" % mid, flush=True)
         frequencies = ring_points(env, "search", [(band, mid) for band in range(8)])
@@ -147,7 +147,7 @@ def search_part(env, search=None):
 
 def curve_part(env, bands, known=None, temp=None, name="curve"):
     """Curves of the bands over the control grid; known maps a band to its mid-tap frequency already run."""
-    vctrl = grid()
+    vctrl = grid(env["vdd"])
     known = known or {}
     points = [(band, v) for band in bands for n, v in enumerate(vctrl) if not (n == MID and band in known)]
     print("model: ring, band %s over %d points at %g C" % (
@@ -295,7 +295,7 @@ def fit(env, search=None, bands=(), jobs=JOBS, on_loop=None, other_end=True):
     vdd, temp = env["vdd"], env["temp"]
     other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - temp))
     other_end = other_end and search is None
-    vctrl = grid()
+    vctrl = grid(vdd)
     runs_record = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(jobs, 1) + 1) as pool:
         slots = threading.BoundedSemaphore(max(jobs, 1))
@@ -320,11 +320,11 @@ def fit(env, search=None, bands=(), jobs=JOBS, on_loop=None, other_end=True):
         with slots, SLOTS:
             curves = curve_part(env, swept, known)
         table = [curves.get(band) for band in range(8)]
-        band, code, fail = search_and_trim(vctrl, table, mid_frequencies)
+        band, code, fail = search_and_trim(vctrl, table, vdd, mid_frequencies)
 
         # Stop only where the trim can't set a code; the coldstart bench judges the logic's cal_fail
-        if trim.trim_code_from_frequencies(np.interp(TAPS["low"], vctrl, table[band]),
-                                           np.interp(TAPS["high"], vctrl, table[band]))[1]:
+        if trim.trim_code_from_frequencies(np.interp(vdd * 0.70 / 1.8, vctrl, table[band]),
+                                           np.interp(vdd * 1.00 / 1.8, vctrl, table[band]))[1]:
             raise ValueError("the trim rule sets cal_fail on band %d" % band)
         if fail:
             print("model: the logic's calibration ends in cal_fail on band %d, whose loop the model "

@@ -12,8 +12,7 @@
 * Supplies, bias on its own source
 vsup vdd 0 {vdd}
 vsbias vddb 0 {vdd}
-xbias vddb 0 vtop 0 0 nbias pbias vref vcal bias
-xreg vddb 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
+xbias vddb 0 0 0 nbias pbias vref vcal bias
 
 * Control voltage through the pump's output resistance
 vvc vcs 0 dc 0.85

@@ -503,7 +503,7 @@ def operating_point(env):
     curve = ringsim.curves(env["header"], env["netlist"], ring_dir, env["temp"], vdd,
                            [band], pump.RING_GRID)[band]
     kvco, lock_v = pump.ring_gain(pump.RING_GRID, curve)
-    taps = [np.interp(v, pump.RING_GRID, curve) for v in (0.70, 1.00)]
+    taps = [np.interp(v * vdd / 1.8, pump.RING_GRID, curve) for v in (0.70, 1.00)]
     code, cal_fail = trim.trim_code_from_frequencies(*taps)
     if cal_fail:
         raise NoiseError("the trim sets cal_fail at this corner, so the loop has no operating point")

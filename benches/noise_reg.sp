@@ -7,8 +7,9 @@
 .option method=trap reltol=1e-4 vntol=1e-8 abstol=1e-14
 
 * bias cell and regulator on one supply
+* vtop carries no load until the bias ladder hangs from it.
 vsbias vddb 0 {vdd}
-xbias vddb 0 vtop 0 0 nbias pbias vref vcal bias
+xbias vddb 0 0 0 nbias pbias vref vcal bias
 xreg vddb 0 nbias vring vtop ring_reg
 
 * Stand in for the ring with a resistor that carries its average supply

@@ -223,8 +223,7 @@ def run_file(title, env, deck, code, std_cells=False, **params):
 
 def bias_and_trim(code, vdd):
     lines = ["vsup vdd 0 {vdd}",
-             "xbias vdd 0 vtop 0 0 nbias pbias vref vcal bias",
-             "xreg vdd 0 nbias vring vtop ring_reg"]
+             "xbias vdd 0 0 0 nbias pbias vref vcal bias"]
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0.0
         lines.append("vt%d t%d 0 dc %g" % (bit, bit, level))
@@ -322,7 +321,7 @@ def measure_ring(env):
         # Sweep the grid points around 750 MHz, widening by one point while the span is missed.
         # Only the segments holding 745 and 755 MHz set the gain, so the other grid points are not run.
         swept = {}
-        indices = gain_points(RING_GRID, ringsim.MID_TAP, table[band])
+        indices = gain_points(RING_GRID, ringsim.mid_tap(vdd), table[band])
         while True:
             for i in indices:
                 t, (p0,) = session.run(band, RING_GRID[i], RING_STOP, ringsim.SWEEP_STEP, ["v(p0)"], "curve.txt")

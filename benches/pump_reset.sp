@@ -9,8 +9,7 @@
 
 * supply, bias and trim code
 vsup vdd 0 {vdd}
-xbias vdd 0 vtop 0 0 nbias pbias vref vcal bias
-xreg vdd 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
+xbias vdd 0 0 0 nbias pbias vref vcal bias
 vt0 t0 0 dc {trim0 * vdd}
 vt1 t1 0 dc {trim1 * vdd}
 vt2 t2 0 dc {trim2 * vdd}

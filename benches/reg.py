@@ -46,7 +46,7 @@ LOAD_PERIODS = 8
 
 # Tones for the loop gain, all whole multiples of 1.5 MHz, so one 667 ns
 # window holds whole periods of each. The crossover lies from about 2.4 MHz
-# (ss, 125 C, heaviest ring) to 5 MHz (tt, lightest ring).
+# (ss, 125 C, heaviest ring) to 6.7 MHz (ff, lightest ring).
 TONE_BASE = 1.5e6
 TONES = [1, 2, 3, 5, 8]
 TONE_AMPLITUDE = 2e-3

@@ -14,8 +14,8 @@
 vsup vdd 0 pwl(0 {vstart} {tflat} {vstart} {tramp} {vend})
 vmreg vdd vddreg 0
 
-* bias cell on vdd, its ladder on vtop
-xbias vdd 0 biastop 0 0 nbias pbias vref vcal bias
+* bias cell on vdd, its ladder on vdd; vtop carries no load but its probe
+xbias vdd 0 0 0 nbias pbias vref vcal bias
 vmtop vtop biastop 0
 
 * regulator with its loop opened at sense for voltage injection

@@ -15,7 +15,6 @@ TOLERANCE_HZ = 0.5e6
 REACH_HZ = 2e6
 GUESS_GAIN = 250e6
 BIAS_SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "bias.spice")
-REG_SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "ring_reg.spice")
 NODES = ["t%d" % k for k in range(5)] + ["c%d" % k for k in range(5)]
 
 # Points of search_vctrl take 200 steps a period, finer than the 20 ps step of the sweeps
@@ -110,7 +109,7 @@ def search_vctrl(header, netlist, run_dir, temp, vdd, band, v0, f0, steps, tag="
 
 def search_band(session, label="ring"):
     """Band of the search rule by bisection over runs at the mid tap, close decisions run again for 12 ns."""
-    mid = ringsim.MID_TAP
+    mid = ringsim.mid_tap(session.vdd)
 
     def frequency_at(code, stop):
         t, (p0,) = session.run(code, mid, stop, ringsim.SWEEP_STEP, ["v(p0)"], "search%d.txt" % code)
@@ -165,20 +164,17 @@ def node_wiring(netlist_path, nodes=NODES):
 
 
 def with_bias(netlist, run_dir):
-    """The netlist, with the bias and regulator schematics added where the ring is judged alone."""
+    """The netlist, with the bias cell's schematic added where the ring is judged alone."""
     with open(netlist) as handle:
         text = handle.read()
     if re.search(r"^\s*\.subckt\s+bias\s", text, re.IGNORECASE | re.MULTILINE):
         return netlist
-    parts = [text]
-    for schematic in (BIAS_SCHEMATIC, REG_SCHEMATIC):
-        with open(schematic) as handle:
-            parts.append(handle.read())
+    with open(BIAS_SCHEMATIC) as handle:
+        bias = handle.read()
     path = os.path.join(run_dir, "cells_with_bias.spice")
     with open(path, "w") as handle:
-        handle.write("\n".join(parts) + "\n")
-    print("ring: bias and regulator cells from %s and %s as the bench's nbias source"
-          % (os.path.relpath(BIAS_SCHEMATIC), os.path.relpath(REG_SCHEMATIC)), flush=True)
+        handle.write(text + "\n" + bias + "\n")
+    print("ring: bias cell from %s as the bench's nbias source" % os.path.relpath(BIAS_SCHEMATIC), flush=True)
     return path
 
 
@@ -221,7 +217,7 @@ def main():
 
         # Pick the band
         band, table = search_band(session)
-        mid = ringsim.MID_TAP
+        mid = ringsim.mid_tap(vdd)
         print("ring: search keeps band %d (%.1f MHz at %.3f V)" % (band, table[band] / 1e6, mid), flush=True)
 
         # Find 750 MHz, each secant point a run of the ten phases

@@ -8,8 +8,7 @@
 * ring supply and the bias cell on its own supply
 vsup vdd 0 {vdd}
 vsbias vddb 0 {vdd}
-xbias vddb 0 vtop 0 0 nbias pbias vref vcal bias
-xreg vddb 0 nbias vring vtop ring_reg $ vtop for the ladder, vring unloaded
+xbias vddb 0 0 0 nbias pbias vref vcal bias
 
 * control voltage through 100 ohm
 vvc vcs 0 dc {vctrl}

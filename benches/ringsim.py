@@ -36,9 +36,8 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-# Search tap of the calibration ladder, which hangs from the regulator's vtop and so holds its
-# value at every supply
-MID_TAP = 0.85
+def mid_tap(vdd):
+    return vdd * 0.85 / 1.8
 
 
 def start_ic(instance, vdd):
@@ -47,14 +46,13 @@ def start_ic(instance, vdd):
     return ".ic " + " ".join(parts)
 
 
-def bench_lines(vdd, code, vctrl, bias_ports="vtop 0 0 nbias pbias vref vcal"):
+def bench_lines(vdd, code, vctrl, bias_ports="0 0 nbias pbias vref vcal"):
     """Supply, bias, control, band code and loaded ring (instance xring)."""
     bits = [(code >> k) & 1 for k in range(3)]
     lines = [
         "vsup vdd 0 {vdd}",
         "vsbias vddb 0 {vdd}",
         "xbias vddb 0 %s bias" % bias_ports,
-        "xreg vddb 0 nbias vring vtop ring_reg",
         "vvc vcs 0 dc %g" % vctrl,
         "rvc vcs vctrl 100",
     ]
@@ -304,7 +302,7 @@ def bracket_band(frequency_at, codes=CODES, target=TARGET_HZ, refine=None, margi
 
 def pick_band(header, netlist, run_dir, temp, vdd, tag="search", tstop=12e-9):
     """Run every band at the mid tap and return (band, {code: frequency})."""
-    points = [(code, MID_TAP) for code in CODES]
+    points = [(code, mid_tap(vdd)) for code in CODES]
     frequencies = sweep(header, netlist, run_dir, temp, vdd, points, tag, tstop=tstop)
     table = dict(zip(CODES, frequencies))
     return search_band(table), table

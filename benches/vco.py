@@ -24,9 +24,9 @@ STOP = 8.5e-9
 SETTLE = 3.5e-9
 
 
-def grid():
+def grid(vdd):
     """Points 0.1 V apart across the window, with the mid tap, which the search reads, in place of 0.8 and 0.9 V."""
-    points = [0.5, 0.6, 0.7, ringsim.MID_TAP, 1.0, 1.1, 1.2]
+    points = [0.5, 0.6, 0.7, round(ringsim.mid_tap(vdd), 6), 1.0, 1.1, 1.2]
     return np.array(points)
 
 
@@ -117,8 +117,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     other = other_end(temp)
-    vctrl = grid()
-    mid = ringsim.MID_TAP
+    vctrl = grid(vdd)
+    mid = ringsim.mid_tap(vdd)
     codes = list(ringsim.CODES)
 
     # Sweep every band at the bench's temperature

@@ -1,25 +1,12 @@
 * Bias and calibration ladder
-.subckt bias vdd vss vtop sel_lo sel_hi nbias pbias vref vcal
+.subckt bias vdd vss sel_lo sel_hi nbias pbias vref vcal
 
 * Beta multiplier, K = 4
-* Cascodes hold the drains of xm2, xm3 and xm4 still when vdd moves, so the bias current moves by
-* well under 1 % from 1.71 to 1.89 V where the plain core moved by 4 %, which nbias, the ring's
-* offset and the regulator's reference would carry into the ring's supply pushing.
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference device mirrored by the ring and pump, 10 uA
-xm2 n2 nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units of xm1 give K = 4
-xm2c pbias vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds xm2's drain near 0.2 to 0.34 V
-xm3 p3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with xm4, low threshold for the cascode's room at 1.71 V, long for matching
-xm3c nbias vcp p3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, gives xm3 the drain of xm4
-xm4 p4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference device for pfet mirrors, 10 uA
-xm4c pbias vcp p4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, wide-swing, xm4's gate taken below it
+xm2 pbias nbias ns vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ four units of xm1 give K = 4
+xm3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with xm4
+xm4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference device for pfet mirrors, 10 uA
 xrs ns vss vss sky130_fd_pr__res_high_po_1p41 l=37.6 $ sets 10 uA at tt
-
-* Cascode gates
-* vcp comes from a resistor, so it is there before the bias starts and the kick below reaches nbias.
-xmcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, about 1 V below vdd at 1 uA, leaves xm3 and xm4 0.2 V
-xrcp vcp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=93 $ about 600 kOhm, 1 uA
-xmcn1 vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the bias current, so vcn follows the bias and not vdd
-xmcn2 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, 1.05 to 1.27 V
 
 * Start-up
 * Leaving the zero state needs only vdd above one threshold: with nbias at vss, xm6 is off, xm5 lifts
@@ -33,11 +20,9 @@ xm7 pbias sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xcp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
-* Ladder, 24 equal units of 360 Ohm from vss to vtop
-* vtop is the regulator's 1.2 V, which does not follow vdd, so the taps and vref hold where the
-* trim put them at both supply ends. It lies within 1.19 to 1.23 V over the corners and
-* temperature ends. 8.6 kOhm in all keeps every tap at or below 2.1 kOhm and takes 140 uA from vtop.
-* vref at unit 11, taps at units 14, 17 and 20 (0.55, 0.70, 0.85 and 1.00 V at 1.2 V)
+* Ladder, 36 equal units of 360 Ohm from vss to vdd
+* 13 kOhm in all keeps every tap below 4 kOhm at ss for 0.26 mW at tt
+* vref at unit 11, taps at units 14, 17 and 20 (0.70, 0.85 and 1.00 V at 1.8 V)
 xrl1 vss lad1 vss sky130_fd_pr__res_high_po_2p85 l=1.90 $ unit, wide for matching
 xrl2 lad1 lad2 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl3 lad2 lad3 vss sky130_fd_pr__res_high_po_2p85 l=1.90
@@ -61,7 +46,19 @@ xrl20 lad19 tap_hi vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl21 tap_hi lad21 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl22 lad21 lad22 vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xrl23 lad22 lad23 vss sky130_fd_pr__res_high_po_2p85 l=1.90
-xrl24 lad23 vtop vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl24 lad23 lad24 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl25 lad24 lad25 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl26 lad25 lad26 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl27 lad26 lad27 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl28 lad27 lad28 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl29 lad28 lad29 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl30 lad29 lad30 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl31 lad30 lad31 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl32 lad31 lad32 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl33 lad32 lad33 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl34 lad33 lad34 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl35 lad34 lad35 vss sky130_fd_pr__res_high_po_2p85 l=1.90
+xrl36 lad35 vdd vss sky130_fd_pr__res_high_po_2p85 l=1.90
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, filters vref
 
 * Select decoder
@@ -97,11 +94,6 @@ xthp vcal en_hi_b tap_hi vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=
 
 * Estimated wire loads
 cw_ns ns vss 3f
-cw_n2 n2 vss 2f
-cw_p3 p3 vss 2f
-cw_p4 p4 vss 2f
-cw_vcp vcp vss 2f
-cw_vcn vcn vss 2f
 cw_sx sx vss 2f
 cw_slb slb vss 2f
 cw_shb shb vss 2f

@@ -2,10 +2,8 @@
 .subckt isospan vdd vss ref rstb b0 b1 b2 t0 t1 t2 t3 t4 cal sel_lo sel_hi
 + se0 se1 se2 so0 so1 so2 odd_req p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 tick strobe fb vctrl
 
-* Bias, calibration ladder and ring supply
-* vring carries no load until the ring runs from it.
-xbias vdd vss vtop sel_lo sel_hi nbias pbias vref vcal bias
-xreg vdd vss nbias vring vtop ring_reg
+* Bias and calibration ladder
+xbias vdd vss sel_lo sel_hi nbias pbias vref vcal bias
 
 * Detector, pump and filter
 xpfd vdd vss ref fb up upb dn dnb pfd

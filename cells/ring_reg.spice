@@ -1,10 +1,11 @@
 * Ring supply regulator
 * vring carries the ring's stages, reference diodes and phase buffers at 1.5 V, and vtop carries
 * the bias ladder at 1.2 V. Both are gains of one reference, the bias's nbias through a filter.
-* The cascoded beta multiplier holds nbias within about 1.5 % of 0.79 V over the sign-off corners
-* and from -40 to 125 C, and within 3.5 mV from 1.71 to 1.89 V, so vring adds no drift of its own
-* and the taps, vref and the pump current stay where the trim put them. Where the resistors move
-* against the transistors, nbias and vring move by up to about 8 %.
+* The beta multiplier holds nbias within about 1 % of 0.787 V over the sign-off corners and from
+* -40 to 125 C, so vring adds no drift of its own and vtop would hold the taps, vref and the pump
+* current where the trim put them. nbias moves by 3 to 6 mV from 1.71 to 1.89 V, which sets vring's
+* DC rejection. Where the resistors move against the transistors, nbias and vring move by up to
+* about 8 %.
 .subckt ring_reg vdd vss nbias vring vtop
 xloop vdd vss nbias vring vring vtop ring_reg_loop
 .ends ring_reg

@@ -27,7 +27,7 @@ Findings
    * - DR1
      - At ss the pump trim corrects the oscillator gain only, so the loop gain rises by 1.41 and the bandwidth reaches 1.5 MHz. At ff it falls to 0.63 MHz. A 5 µA trim step leaves ±9 %.
      - Serious
-     - The pump's unit current is vref across a res_high_po matched to the filter R, and vref and the calibration taps come from one ladder, which now hangs from the regulator's vtop (DR52), so R, bias and the ladder's top cancel in Kvco × Icp × R. The trim has 5 bits in 2.5 µA steps.
+     - The pump's unit current is vref across a res_high_po matched to the filter R, and vref and the calibration taps come from one vdd ladder, so R, bias and supply cancel in Kvco × Icp × R. The trim has 5 bits in 2.5 µA steps.
      - Model bench at ss and ff with Icp from the pump bench at the chosen code; logic case of the trim at 450 MHz/V and 1.71 V.
      - ``pump.icp_ua`` is measured at every corner. The model bench gives a bandwidth of 0.916 to 1.129 MHz after trim at tt, ss and ff on the drawn ring (row ``bandwidth`` met; 0.951 to 1.001 MHz on the schematic ring, whole run of a0ae80b), and the logic case of the trim at 450 MHz/V and 1.71 V gives the rule's code.
    * - DR2
@@ -35,7 +35,7 @@ Findings
      - Serious
      - A 3:1 selector in the bias cell under sel_lo and sel_hi, a ladder Thévenin resistance of at most 5 kΩ, and a 32 µs wait before each count.
      - Bench ``calsettle`` (bias, cp and lpf stepping mid, low and high, vctrl within 1 mV of each tap when the count starts); logic-bench check of the select sequence.
-     - Row ``cal_settle`` met at every corner and both temperature ends, with the taps changed after the sequencer's 640 µs bias wait as vtop comes up (at most 0.0311 mV, at ss and 125 °C, ``signoff sim signoff/isospan.toml calsettle --corner ss --samples 0`` on c86a549; 0.332 mV in the whole run of cc071c9 with the ladder on vdd). The cold starts of the logic and coldstart benches check the tap sequence mid, low, high with every count at least 32 µs after its tap change.
+     - Row ``cal_settle`` met at every corner and both temperature ends (at most 0.332 mV, at ss and 125 °C). The cold starts of the logic and coldstart benches check the tap sequence mid, low, high with every count at least 32 µs after its tap change.
    * - DR3
      - With bands 10 % apart, a gain down to 150 MHz/V and 6 % drift, a band chosen at 125 °C needed vctrl below the 0.5 V window edge at −40 °C.
      - Serious
@@ -335,7 +335,7 @@ Findings
      - Minor
      - The ladder hangs from the regulator's reference (``vtop``), and the bandwidth is also judged trimmed at one supply end and run at the other.
      - The model bench's bandwidth at the other supply end.
-     - Open, in ``signoff/pending`` as ``ring_regulator``. The ladder hangs from vtop, 24 units of 360 Ω with vref and the taps at 0.55, 0.70, 0.85 and 1.00 V at 1.2 V, and the calibration, pump and tap resistance rows are met with it. The rows ``bias_start`` and ``bias_zero_exit`` are missed, because the regulator's reference filter charges from nbias for tens of microseconds (``doc/failures/bias_start_regulator_filter.md``). vtop follows nbias over the resistor corner, 1.30 V at the ``ss_rc_low`` crossing, where the pump match reads 3.61 % (``doc/failures/cp_match_vtop_rc_low.md``). The tap and band-search voltages of the benches other than the calibration and bias benches still scale with vdd, and no bench judges the bandwidth trimmed at one supply end and run at the other.
+     - Open, in ``signoff/pending`` as ``ring_regulator``. The ladder still hangs from vdd, and no bench judges the bandwidth trimmed at one supply end and run at the other.
    * - DR53
      - From a supply ramp with no initial condition, the extracted ring latched into a static state, because ``xminj`` takes the V-to-I's current while the bias filter charges.
      - Serious

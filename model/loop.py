@@ -7,8 +7,7 @@ import numpy as np
 from . import rules, trim
 from .params import Law
 
-# Calibration taps in volts, which hang from the regulator's vtop and so hold at every supply
-TAPS = {"low": 0.70, "mid": 0.85, "high": 1.00}
+TAPS = {"low": 0.70 / 1.8, "mid": 0.85 / 1.8, "high": 1.00 / 1.8}
 TICK_EDGES = 10
 
 Event = collections.namedtuple("Event", "kind time fb up_width down_width phase_error")
@@ -133,7 +132,7 @@ class LoopModel:
             return nominal * (1 + self.hold), 0.0
         law = self.params.law(self.band, self.other_end)
         if self.gain is not None:
-            mid = TAPS["mid"]
+            mid = TAPS["mid"] * self.params.vdd
             return law(mid)[0] + self.gain * (v - mid), self.gain
         return law(v)
 
@@ -169,7 +168,7 @@ class LoopModel:
         """Filter state after dt and the integral of vctrl over it."""
         c1, c2 = self.params.c1_f, self.params.c2_f
         if self.cal is not None:
-            vcal = TAPS[self.cal]
+            vcal = TAPS[self.cal] * self.params.vdd
             rates, vectors, inverse = self._cal_system()
             x0 = np.array([self.vctrl, self.vc1]) - vcal
             x = vectors @ (np.exp(rates * dt) * (inverse @ x0))
@@ -323,7 +322,7 @@ def search_from_mid(mid_frequencies):
     return trim.search_band([trim.tick_count(f, trim.SEARCH_CYCLES) for f in mid_frequencies])
 
 
-def search_and_trim(vctrl, table, mid_frequencies=None):
+def search_and_trim(vctrl, table, vdd, mid_frequencies=None):
     """Band, trim code and cal_fail that the shared rule gives from the band curves.
 
     mid_frequencies, when given, holds each band's frequency at the mid tap
@@ -333,7 +332,7 @@ def search_and_trim(vctrl, table, mid_frequencies=None):
     (band, code, cal_fail); the code is the trim rule's wherever the kept
     band's curve is known.
     """
-    mid, low, high = (TAPS[name] for name in ("mid", "low", "high"))
+    mid, low, high = (TAPS[name] * vdd for name in ("mid", "low", "high"))
     if mid_frequencies is None:
         if any(curve is None for curve in table):
             raise ValueError("the search needs every band's curve or the mid-tap frequencies")
@@ -352,4 +351,4 @@ def search_and_trim(vctrl, table, mid_frequencies=None):
 
 def code_for(params):
     """Band, trim code and cal_fail of the shared rule on the fitted curves."""
-    return search_and_trim(params.vctrl, params.frequency)
+    return search_and_trim(params.vctrl, params.frequency, params.vdd)

@@ -112,6 +112,7 @@ FIT_VARIABLE = "LOGIC_FIT"
 
 REF_PERIOD_PS = 40000
 NOMINAL_HZ = 750e6
+VDD_NOMINAL = 1.8
 TAPS = {"mid": 0.85, "low": 0.70, "high": 1.00}
 PUMP_UNIT = 2.5e-6
 FILTER_R = 11e3
@@ -193,8 +194,8 @@ class Oscillator:
         return trim.tick_count(frequency, cycles) if np.isfinite(frequency) else 0
 
     def tap(self, name):
-        """Calibration tap voltage, which hangs from vtop and holds at every supply."""
-        return TAPS[name]
+        """Calibration tap voltage, which follows vdd."""
+        return TAPS[name] * self.vdd / VDD_NOMINAL
 
     def frequency(self, band, vctrl):
         if self.held_hz is not None:
@@ -211,8 +212,8 @@ class Oscillator:
         return Law(self.fitted.vctrl, self.fitted.frequency[band])(vctrl)[0]
 
     def pump_current(self, code):
-        """Pump current of a trim code, whose unit follows vref, which hangs from vtop."""
-        return (8 + code) * PUMP_UNIT
+        """Pump current of a trim code, whose unit follows vref and so vdd."""
+        return (8 + code) * PUMP_UNIT * self.vdd / VDD_NOMINAL
 
     def tick_period_ps(self, band, vctrl):
         return 10e12 / self.frequency(band, vctrl)

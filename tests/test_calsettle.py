@@ -1,7 +1,6 @@
 """Calibration, pump-current and bias start-up measurement tests"""
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -64,38 +63,9 @@ def test_cal_error_takes_worst_in_either_order():
         calsettle.cal_error([0.85, np.nan, 1.0], targets)
 
 
-def test_tap_voltage_is_a_share_of_vtop():
-    print("taps of the 24-unit ladder on vtop")
-    assert calsettle.tap_voltage(1.2, 17) == pytest.approx(0.85)
-    assert calsettle.tap_voltage(1.2, 14) == pytest.approx(0.70)
-    assert calsettle.tap_voltage(1.19, 20) == pytest.approx(1.19 * 20 / 24)
-    assert [units for _, units in calsettle.TAPS] == [17, 14, 20]
-
-
-def test_vtop_that_puts_a_tap_outside_the_window_fails():
-    print("refusing a vtop whose taps leave the 0.5 to 1.2 V window at a count")
-    for value in (1.19, 1.2223, 1.2988, 0.86, 1.43):
-        assert calsettle.checked_vtop(value) == pytest.approx(value)
-    for value in (0.0, 0.6, 0.85, 1.45, 1.8, np.nan, np.inf):
-        with pytest.raises(ValueError):
-            calsettle.checked_vtop(value)
-
-
-def test_mean_power_over_the_window():
-    print("mean supply power over the last part of a run, good and broken")
-    t = np.linspace(0, 10 * US, 101)
-    power = np.where(t < 6 * US, 1e-3, 2e-4)
-    assert calsettle.mean_power(t, power, 6 * US) == pytest.approx(2e-4)
-    assert calsettle.mean_power(t, power[::-1], 6 * US) == pytest.approx(1e-3)
-    with pytest.raises(ValueError):
-        calsettle.mean_power(t, power, 10.5 * US)
-    with pytest.raises(ValueError):
-        calsettle.mean_power(t, -power, 6 * US)
-    for token in (np.nan, np.inf):
-        broken = power.copy()
-        broken[-1] = token
-        with pytest.raises(ValueError):
-            calsettle.mean_power(t, broken, 6 * US)
+def test_tap_voltage_scales_with_supply():
+    assert calsettle.tap_voltage(1.71, 0.85) == pytest.approx(0.8075)
+    assert calsettle.tap_voltage(1.89, 0.70) == pytest.approx(0.735)
 
 
 def test_value_at_outside_run_fails():
@@ -197,22 +167,6 @@ def test_settle_time_fails_on_a_non_finite_point(position):
             biasstart.settle_time(t, broken, 0.02)
 
 
-def test_settle_time_against_a_given_final_value():
-    print("timing a start with a slow tail against its settled value")
-    t = np.linspace(0, 200 * US, 20001)
-    fast = 1 - np.exp(-np.maximum(t - 1 * US, 0) / (0.5 * US))
-    tail = 0.05 * np.exp(-t / (50 * US))
-    current = 10e-6 * (fast - tail)
-    expected = 50 * US * np.log(0.05 / 0.02)
-    assert biasstart.settle_time(t, current, 0.02, 10e-6) == pytest.approx(expected, abs=0.1 * US)
-    assert biasstart.settle_time(t, current, 0.02) < expected
-    with pytest.raises(ValueError):
-        biasstart.settle_time(t[:2001], current[:2001], 0.02, 10e-6)
-    for final in (0.0, np.nan, np.inf):
-        with pytest.raises(ValueError):
-            biasstart.settle_time(t, current, 0.02, final)
-
-
 def test_settle_time_of_a_start_up():
     t = np.linspace(0, 20 * US, 2001)
     current = 10e-6 * (1 - np.exp(-np.maximum(t - 1 * US, 0) / (0.5 * US)))
@@ -270,33 +224,10 @@ def test_calsettle_run_file_sets_the_bench():
     text = calsettle.deck_text("h.spice", "n.spice", "s.spice", 1.8)
     words = dict(word.split("=") for line in text.splitlines() if line.startswith(".param ")
                  for word in line.split()[1:])
-    assert float(words["hold"]) == calsettle.HOLD and float(words["wait"]) == calsettle.WAIT
-    assert calsettle.WAIT >= 640 * US
-    assert float(words["stop"]) == pytest.approx(calsettle.WAIT + 3 * calsettle.HOLD + 1e-6)
+    assert float(words["hold"]) == calsettle.HOLD and float(words["stop"]) == pytest.approx(3 * calsettle.HOLD + 1e-6)
     assert [int(words["trim%d" % bit]) for bit in range(5)] == [0, 0, 1, 1, 0]
     assert float(words["max_step"]) == calsettle.MAX_STEP
     assert text.strip().endswith(".end") and ".include %s" % calsettle.DECK in text
-
-
-def test_calsettle_deck_changes_taps_after_the_bias_wait():
-    print("checking that the calsettle deck holds the mid tap through the bias wait")
-    deck = open(calsettle.DECK).read()
-    selects = [line for line in deck.splitlines() if line.startswith(("vnsl ", "vnsh "))]
-    assert len(selects) == 2
-    for line in selects:
-        times = re.findall(r"\{[^}]*\}|\S+", line.split("pwl(")[1].rstrip(")"))[0::2]
-        assert times[0] == "0" and len(times) >= 3
-        assert all(time.startswith("{wait + ") for time in times[1:])
-
-
-def test_calsettle_deck_counts_the_ladder_from_vdd():
-    print("checking that the bias power takes the ladder's current at vdd and leaves out the regulator")
-    deck = open(calsettle.DECK).read()
-    assert "xbias vddb 0 vtopb " in deck and "vtopm vtop vtopb 0" in deck
-    assert "xreg vddr 0 nbias vring vtop ring_reg" in deck
-    assert "let pbias_w = -i(vddb) * v(vddb)" in deck
-    assert "let pladder_w = i(vtopm) * v(vddr)" in deck
-    assert "wrdata calsettle.dat v(vctrl) v(vcal) v(vtop) pbias_w pladder_w pcp_w" in deck
 
 
 def test_biasstart_run_files_set_each_start():
@@ -318,7 +249,4 @@ def test_biasstart_ladder_reads_each_tap_unloaded_and_loaded():
     for name in biasstart.TAPS:
         for current in (0, 1):
             assert deck.count("echo vcal_%s_%d $&v(vcal)" % (name, current)) == 1
-        assert deck.count("echo vtop_%s_0 $&v(vtop)" % name) == 1
-    assert deck.count("echo bias_core $&core") == 1
-    assert deck.index("echo bias_core") < deck.index("alter itest dc = 1e-06")
     assert deck.count("op\n") == 2 * len(biasstart.TAPS)

@@ -12,6 +12,7 @@ from model.loop import search_and_trim, search_counts  # noqa: E402
 
 # Search counts whose closest band is 3, 20 counts above 768
 SEARCH = [900, 850, 820, 788, 730, 700, 660, 620]
+VDD = 1.8
 VCTRL = [0.5, 0.6, 0.7, 0.85, 1.0, 1.1, 1.2]
 
 
@@ -80,13 +81,13 @@ def test_search_and_trim_judges_the_taps(mid_hz, fail):
     table = [None] * 8
     table[3] = straight(mid_hz)
     mid = [mid_hz * 1.09 ** (3 - band) for band in range(8)]
-    assert search_and_trim(VCTRL, table, mid) == (3, trim.trim_code_from_frequencies(
+    assert search_and_trim(VCTRL, table, VDD, mid) == (3, trim.trim_code_from_frequencies(
         mid_hz - 30e6, mid_hz + 30e6)[0], fail)
 
 
 def test_search_and_trim_fails_a_band_outside_six_percent():
     mid = [889e6 * 1.03 ** (7 - band) for band in range(8)]
     table = [None] * 7 + [straight(889e6, 480e6)]
-    band, _, fail = search_and_trim(VCTRL, table, mid)
+    band, _, fail = search_and_trim(VCTRL, table, VDD, mid)
     assert band == 7 and fail
-    assert search_and_trim(VCTRL, [None] * 8, mid) == (7, 0, True)
+    assert search_and_trim(VCTRL, [None] * 8, VDD, mid) == (7, 0, True)

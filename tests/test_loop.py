@@ -18,53 +18,53 @@ import loop_settle
 CASES = os.path.join(HERE, "cases")
 
 
-def linear_curve(gain, centre_hz=750e6):
-    grid = loop.control_grid()
-    return grid, [centre_hz + gain * (v - loop.TAPS["mid"]) for v in grid]
+def linear_curve(vdd, gain, centre_hz=750e6):
+    grid = loop.control_grid(vdd)
+    return grid, [centre_hz + gain * (v - loop.tap(vdd, 0.85)) for v in grid]
 
 
 # Band, trim and presets
 
 @pytest.mark.parametrize("gain, code", [(200e6, 17), (250e6, 12), (450e6, 3)])
 def test_band_trim_known_gains(gain, code):
-    grid, curve = linear_curve(gain)
-    chosen = loop.band_trim(3, grid, curve)
+    grid, curve = linear_curve(1.8, gain)
+    chosen = loop.band_trim(3, grid, curve, 1.8)
     print("gain %.0f MHz/V gives code %d" % (gain / 1e6, chosen["trim_code"]))
     assert chosen["trim_code"] == code
     assert chosen["kvco_hz_per_v"] == pytest.approx(gain)
     assert chosen["ring_vctrl"] == pytest.approx(0.85 - 1.8e6 / gain, abs=1e-6)
 
 
-def test_band_trim_reads_the_fixed_taps():
-    grid, curve = linear_curve(250e6)
-    chosen = loop.band_trim(3, grid, curve)
-    assert chosen["trim_code"] == 12
-    assert chosen["ring_vctrl"] == pytest.approx(0.85 - 1.8e6 / 250e6, abs=1e-6)
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+def test_band_trim_follows_supply(vdd):
+    grid, curve = linear_curve(vdd, 250e6)
+    chosen = loop.band_trim(3, grid, curve, vdd)
+    assert chosen["ring_vctrl"] == pytest.approx(loop.tap(vdd, 0.85) - 1.8e6 / 250e6, abs=1e-6)
 
 
 def test_band_trim_takes_the_chord_not_the_local_slope():
-    grid = loop.control_grid()
+    grid = loop.control_grid(1.8)
     curve = [750e6 + 300e6 * (v - 0.85) - 200e6 * (v - 0.85) ** 2 for v in grid]
-    chosen = loop.band_trim(0, grid, curve)
-    low, high = grid.index(loop.TAPS["low"]), grid.index(loop.TAPS["high"])
+    chosen = loop.band_trim(0, grid, curve, 1.8)
+    low, high = grid.index(loop.tap(1.8, 0.70)), grid.index(loop.tap(1.8, 1.00))
     chord = (curve[high] - curve[low]) / (grid[high] - grid[low])
     assert chosen["kvco_hz_per_v"] == pytest.approx(chord)
 
 
 def test_band_trim_fails_outside_reach_or_target():
-    grid, curve = linear_curve(700e6)
+    grid, curve = linear_curve(1.8, 700e6)
     with pytest.raises(ValueError):
-        loop.band_trim(0, grid, curve)
-    grid, curve = linear_curve(250e6, centre_hz=900e6)
+        loop.band_trim(0, grid, curve, 1.8)
+    grid, curve = linear_curve(1.8, 250e6, centre_hz=900e6)
     with pytest.raises(ValueError):
-        loop.band_trim(0, grid, curve)
-    grid, curve = linear_curve(250e6)
-    low = grid.index(loop.TAPS["low"])
+        loop.band_trim(0, grid, curve, 1.8)
+    grid, curve = linear_curve(1.8, 250e6)
+    low = grid.index(loop.tap(1.8, 0.70))
     with pytest.raises(ValueError):
-        loop.band_trim(0, grid[low + 1:], curve[low + 1:])
+        loop.band_trim(0, grid[low + 1:], curve[low + 1:], 1.8)
     curve[low] = float("nan")
     with pytest.raises(ValueError):
-        loop.band_trim(0, grid, curve)
+        loop.band_trim(0, grid, curve, 1.8)
 
 
 def test_lock_voltage_known_answer():

@@ -164,15 +164,15 @@ def test_mux_delay_moves_the_stepped_period(plan):
 def test_search_reads_the_mid_tap_frequencies(plan):
     mid = [np.interp(0.85, plan.vctrl, curve) for curve in plan.frequency]
     kept_only = [None] * 3 + [plan.frequency[3]] + [None] * 4
-    assert search_and_trim(plan.vctrl, kept_only, mid) == code_for(plan)
+    assert search_and_trim(plan.vctrl, kept_only, plan.vdd, mid) == code_for(plan)
 
     # Lift every band by 3.5 %, so that band 4 comes closest and its curve is missing
     lifted = [f * 1.035 for f in mid]
     with pytest.raises(ValueError):
-        search_and_trim(plan.vctrl, kept_only, lifted)
-    assert search_and_trim(plan.vctrl, plan.frequency, lifted)[0] == 4
+        search_and_trim(plan.vctrl, kept_only, plan.vdd, lifted)
+    assert search_and_trim(plan.vctrl, plan.frequency, plan.vdd, lifted)[0] == 4
     with pytest.raises(ValueError):
-        search_and_trim(plan.vctrl, kept_only)
+        search_and_trim(plan.vctrl, kept_only, plan.vdd)
 
 
 def test_partial_table_holds_the_kept_band_only(tmp_path, plan):

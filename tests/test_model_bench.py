@@ -219,12 +219,13 @@ def test_fit_searches_at_the_mid_tap_then_sweeps_the_kept_band_and_the_other_end
     assert len(started) == 1 and started[0].icp_up == 40e-6 and started[0].reset_down == 260e-12
 
 
-def test_grid_holds_the_three_taps():
-    points = bench.grid()
-    assert np.all(np.diff(points) > 0)
-    for tap in (0.70, 0.85, 1.00):
-        assert np.min(np.abs(points - tap)) < 1e-6
-    assert points[bench.MID] == pytest.approx(0.85)
+def test_grid_holds_the_three_taps_at_every_supply():
+    for vdd in (1.71, 1.8, 1.89):
+        points = bench.grid(vdd)
+        assert np.all(np.diff(points) > 0)
+        for fraction in (0.70, 0.85, 1.00):
+            assert np.min(np.abs(points - fraction * vdd / 1.8)) < 1e-6
+        assert points[bench.MID] == pytest.approx(0.85 * vdd / 1.8)
 
 
 def test_sample_fit_leaves_out_the_other_end(fake_runs):
@@ -240,7 +241,7 @@ def test_fit_from_a_search_sweeps_the_kept_band_only(fake_runs):
     params = bench.fit(env, search=search, bands=[3], jobs=1)
     print("ring runs %s" % calls)
     (name, temp, points), = calls
-    assert name == "curve" and temp == 25.0 and points == [(3, v) for v in bench.grid()]
+    assert name == "curve" and temp == 25.0 and points == [(3, v) for v in bench.grid(1.8)]
     assert params.band == 3 and params.other_frequency is None
     assert [band for band in range(8) if params.frequency[band] is not None] == [3]
 

@@ -15,14 +15,9 @@ VDD = 1.8
 
 # A stand-in ring for the deck tests: p0 follows vctrl through a divider, so it never toggles
 DEAD_RING = """* dead ring
-.subckt bias vdd vss vtop sel_lo sel_hi nbias pbias vref vcal
+.subckt bias vdd vss sel_lo sel_hi nbias pbias vref vcal
 rb vdd nbias 100k
 .ends bias
-.subckt ring_reg vdd vss nbias vring vtop
-rr vdd vring 100
-rt vdd vtop 100k
-rtl vtop vss 200k
-.ends ring_reg
 .subckt ring vdd vss nbias vctrl b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
 r0 vctrl p0 1k
 r1 p0 vss 1k
@@ -138,9 +133,10 @@ def test_bracket_band_runs_every_band_on_a_dead_or_unordered_band():
     assert sorted(table) == list(range(8)) and band == 6
 
 
-def test_mid_tap_holds_at_every_supply():
-    print("checking the search tap is the ladder's 0.85 V")
-    assert ringsim.MID_TAP == pytest.approx(0.85)
+def test_mid_tap_follows_vdd():
+    print("checking the mid tap scales with vdd")
+    assert ringsim.mid_tap(1.8) == pytest.approx(0.85)
+    assert ringsim.mid_tap(1.71) == pytest.approx(0.8075)
 
 
 # Solving a curve
@@ -220,9 +216,9 @@ def test_hold_margin_negative_outside():
 
 def test_grid_holds_mid_tap():
     print("checking the sweep grid holds the mid tap and the window edges")
-    points = vco.grid()
+    points = vco.grid(1.71)
     assert points[0] == pytest.approx(0.5) and points[-1] == pytest.approx(1.2)
-    assert np.any(np.isclose(points, 0.85))
+    assert np.any(np.isclose(points, 0.8075))
     assert np.all(np.diff(points) > 0)
 
 

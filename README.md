@@ -13,7 +13,7 @@ isospan is a spread-spectrum clock generator for a SATA 1.5 Gb/s transceiver on 
             └───┬───┘              │ mux │◄── se, so, odd_req
            tick,strobe             └─────┘          ▲
                 └────────► logic: mash2, step_ctrl ─┘
-   bias: beta multiplier, vtop ladder with vref and the calibration taps onto vcal
+   bias: beta multiplier, vdd ladder with vref and the calibration taps onto vcal
 ```
 
 

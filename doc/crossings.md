@@ -64,6 +64,8 @@ In those runs every figure of the bias, pump, filter, mux, divider and ring that
 
 ### Ladder on vtop
 
+These runs are of the bias ladder on the regulator's vtop, which was not kept in this round (see the note on the ladder on vtop and the loop's correction count). The bias, cp, pfd and lpf figures of the design as it stands are those of the table above.
+
 The bias, cp, pfd and lpf benches were run again with the bias ladder on the ring regulator's vtop, on the benches and cells of commit 9925b81, one `signoff sim` run of each bench over the crossings with `-j 2` from the scratch configuration above. The column "vdd" gives the same run on commit 037bd8a, the ladder on vdd, where it differs from the table above. The pump bench was not run at `ff_hot_low`, where it stops as before.
 
 | Bench | Figure (row limit) | `ss_cold` | `ff_hot_low` | `ss_rc_low` | `ff_rc_high` |

@@ -54,7 +54,7 @@ The sequencer's wait counter is as wide as its longest wait needs (`$clog2`), so
 
 ## Start-up sequence
 
-The sequencer runs on ref. It holds `cal` high with the mid tap selected from reset until the loop is closed. Every count starts at least 32 µs after the tap last changed, because vcal reaches C1 through the ladder and R with a time constant of up to 4.3 µs (the calsettle bench at ss and 125 °C).
+The sequencer runs on ref. It holds `cal` high with the mid tap selected from reset until the loop is closed. Every count starts at least 32 µs after the tap last changed, because vcal reaches C1 through the ladder and R with a time constant of up to 4 µs.
 
 | State | Code | Tap | What it does | Reference cycles |
 |---|---|---|---|---|

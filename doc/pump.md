@@ -2,14 +2,14 @@
 
 The pump (`cells/cp.spice`) is a current-steering charge pump with cascoded sources. Each source runs all the time and a pair of switches steers it either into vctrl or into a dummy node, which a follower holds at the vctrl voltage. The pump current is (8 + code) × 2.5 µA, from 20 µA at code 0 to 97.5 µA at code 31, with 50 µA at the design centre (code 12).
 
-The unit current is vref across a res_high_po matched to the filter resistor. A two-stage regulator forces vref (0.55 V) across Rref, which is ten 5.5 kΩ segments of the filter's 1.41 µm res_high_po, so Rref is 55 kΩ and carries 10 µA. vref is unit 11 of the bias cell's ladder of 24 units, which hangs from the 1.2 V vtop of the ring regulator (`cells/ring_reg.spice`), so the pump current does not follow vdd. Because vref and the calibration taps come from that one ladder, R, the bias current and vtop cancel in Kvco × Icp × R. The follower's drain current sets the pmos master (xmpm, four units), which the up sources copy. A second pmos copy (xmpx, eight units, 20 µA) feeds the nmos master (xmnm, eight units), which the down sources copy.
+The unit current is vref across a res_high_po matched to the filter resistor. A two-stage regulator forces vref (0.55 V at 1.8 V) across Rref, which is ten 5.5 kΩ segments of the filter's 1.41 µm res_high_po, so Rref is 55 kΩ and carries 10 µA. Because vref and the calibration taps come from one vdd ladder, R, the bias current and the supply cancel in Kvco × Icp × R. The follower's drain current sets the pmos master (xmpm, four units), which the up sources copy. A second pmos copy (xmpx, eight units, 20 µA) feeds the nmos master (xmnm, eight units), which the down sources copy.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| vref | input | 0.55 V from the bias ladder on vtop |
+| vref | input | 0.55 V at 1.8 V from the bias ladder |
 | up, upb | input | PFD up output and its complement |
 | dn, dnb | input | PFD down output and its complement |
 | t0 to t4 | input | trim code, t0 the LSB |
@@ -43,35 +43,30 @@ A cleared trim bit parks both the source and the cascode gate of its units at th
 
 ## Results
 
-The figures come from the schematic netlists with `signoff sim signoff/isospan.toml BENCH --corner C`, with `--samples 0` except where samples are named, and the pump bench's with the extracted ring. The calsettle figures come from commit c86a549, the others from runs between 278cb4c and c86a549, over which the cpdc, pump and pumpspur benches and their cells did not change. The bias ladder hangs from the ring regulator's vtop there. The last column gives the same figure with the ladder on vdd, from the whole run of cc071c9 (the pumpspur row without mismatch from a run of commit 037bd8a, whose figures equal those of cc071c9). The match is the largest difference of up and down current over their mean, over vctrl 0.5 to 1.2 V at codes 0, 12 and 31 (`benches/cpdc.py`).
+The figures come from the schematic netlists with `signoff sim`, the pump bench's with the extracted ring. The calsettle and pump rows and the pumpspur row of 20 samples come from commit 7556926, with C2 of 8 pF. The pumpspur row without mismatch comes from an earlier bench and was not run again. The match is the largest difference of up and down current over their mean, over vctrl 0.5 to 1.2 V at codes 0, 12 and 31 (`benches/cpdc.py`).
 
-| Run | Figure | Value | Ladder on vdd | Limit |
-|---|---|---|---|---|
-| `cpdc --corner tt`, −40 and 125 °C | match | 0.65 % and 0.50 % | 0.65 % and 0.50 % | 3 % |
-| `cpdc --corner ss`, −40 and 125 °C | match | 1.20 % and 1.28 % | 1.09 % and 1.15 % | 3 % |
-| `cpdc --corner ff`, −40 and 125 °C | match | 0.45 % and 2.22 % | 0.48 % and 2.20 % | 3 % |
-| `cpdc --corner tt --samples 20` | worst match of 20 samples | 2.02 % (sample 1), none above 3 % | 2.04 % (sample 8) | 3 % |
-| `cpdc --corner tt --samples 20` | Icp at code 12 over the samples | 46.4 to 51.6 µA | 49.1 to 51.4 µA | |
-| `cpdc --corner ss`, −40 and 125 °C | Icp at code 12 | 45.66 and 41.58 µA | 43.16 and 39.76 µA | |
-| `cpdc --corner ff`, −40 and 125 °C | Icp at code 12 | 59.55 and 55.86 µA | 62.76 and 57.62 µA | |
-| `calsettle --corner tt` at 25, −40 and 125 °C | calibration error | 0.0017, 0.0014 and 0.0038 mV | 0.034, 0.026 and 0.057 mV | 1 mV |
-| `calsettle --corner ss` at −40 and 125 °C | calibration error | 0.025 and 0.031 mV | 0.207 and 0.332 mV | 1 mV |
-| `calsettle --corner ff` at −40 and 125 °C | calibration error | 0.00006 and 0.0009 mV | 0.0014 and 0.0056 mV | 1 mV |
-| `pump --corner tt` at 25, −40 and 125 °C | reference spur | −98.7, −102.6 and −91.4 dBc | −98.5, −100.8 and −91.5 dBc | −35 dBc |
-| `pump --corner tt` at 25, −40 and 125 °C | reset pulses, narrower and wider | 261.0 to 286.3 ps | 261.0 to 286.3 ps | 150 to 500 ps |
-| `pump --corner tt` at 25 °C | Icp at the chosen code 10, match | 44.84 µA, 0.63 % | 45.05 µA, 0.63 % | |
-| `pump --corner ss` at 125 and −40 °C | reference spur | −89.5 and −97.3 dBc | −89.7 and −97.9 dBc | −35 dBc |
-| `pump --corner ss` at 125 and −40 °C | reset pulses, narrower and wider | 335.6 to 348.5 ps | 335.6 to 348.5 ps | 150 to 500 ps |
-| `pump --corner ss` at 125 and −40 °C | Icp at the chosen codes 22 and 15 | 62.32 and 52.51 µA | 59.61 and 49.62 µA | |
-| `pump --corner ff` at −40 °C | reference spur | −87.7 dBc | −88.3 dBc | −35 dBc |
-| `pump --corner ff` at −40 °C | reset pulses, narrower and wider | 215.9 to 219.7 ps | 215.7 to 219.5 ps | 150 to 500 ps |
-| `pump --corner ff` at −40 °C | Icp at the chosen code 2 | 29.78 µA | 31.40 µA | |
-| `pumpspur --corner tt --samples 0` | reference spur without mismatch | −101.61 dBc | −101.54 dBc | −35 dBc |
-| `pumpspur --corner tt --samples 20` | worst reference spur of 20 samples | −97.98 dBc (sample 7) | −97.20 dBc (sample 20) | −35 dBc |
+| Run | Figure | Value | Limit |
+|---|---|---|---|
+| `cpdc --corner tt`, −40 and 125 °C | match | 0.65 % and 0.50 % | 3 % |
+| `cpdc --corner ss`, −40 and 125 °C | match | 1.09 % and 1.15 % | 3 % |
+| `cpdc --corner ff`, −40 and 125 °C | match | 0.48 % and 2.20 % | 3 % |
+| `cpdc --corner tt --samples 20` | worst match of 20 samples | 2.04 % (sample 8), none above 3 % | 3 % |
+| `cpdc --corner tt --samples 20` | Icp at code 12 over the samples | 49.1 to 51.4 µA | |
+| `cpdc`, crossing `ss_rc_low` | match | 2.54 % | 3 % |
+| `calsettle --corner tt` at 25, −40 and 125 °C | calibration error | 0.026 to 0.057 mV | 1 mV |
+| `calsettle --corner ss` at −40 and 125 °C | calibration error | 0.207 and 0.332 mV | 1 mV |
+| `calsettle --corner ff` at −40 and 125 °C | calibration error | 0.0014 and 0.0056 mV | 1 mV |
+| `pump --corner tt` at 25, −40 and 125 °C | reference spur | −98.5, −100.8 and −91.5 dBc | −35 dBc |
+| `pump --corner tt` at 25, −40 and 125 °C | reset pulses, narrower and wider | 261.0 to 286.3 ps | 150 to 500 ps |
+| `pump --corner tt` at 25 °C | Icp at the chosen code 10, match | 45.05 µA, 0.63 % | |
+| `pump --corner ss` at 125 and −40 °C | reference spur | −89.7 and −97.9 dBc | −35 dBc |
+| `pump --corner ss` at 125 and −40 °C | reset pulses, narrower and wider | 335.6 to 348.5 ps | 150 to 500 ps |
+| `pump --corner ff` at −40 °C | reference spur | −88.3 dBc | −35 dBc |
+| `pump --corner ff` at −40 °C | reset pulses, narrower and wider | 215.7 to 219.5 ps | 150 to 500 ps |
+| `pumpspur --corner tt --samples 0`, with C1 held but no start hold | reference spur without mismatch | −100.4 dBc | −35 dBc |
+| `pumpspur --corner tt --samples 20 -j 2` | worst reference spur of 20 samples | −97.2 dBc (sample 20) | −35 dBc |
 
-vref no longer follows vdd, so the pump current at a code rises by about 5 % at ss (1.71 V) and falls by about 5 % at ff (1.89 V) against the ladder on vdd, since vref is now 0.55 V × vtop / 1.2 V where it was 0.55 V × vdd / 1.8 V. The trim codes the pump bench chooses are unchanged, and so are the reset pulses within 0.2 ps. The larger current at ss takes some of the up source's headroom at the top of the window, which raises the match there by about 0.1 %. Over the 20 samples the pump current spreads further than before, because vref is now a share of vtop, which the regulator makes as a gain of nbias, so the bias cell's own mismatch on nbias reaches the pump current. In sample 3, the lowest at 46.4 µA, an operating point of the bias cell and regulator alone with the sample's seed gives nbias at 0.763 V, 24 mV below its nominal value, and vtop at 1.159 V. The calibration taps are shares of the same vtop, so the trim takes that error out of Kvco × Icp. The calibration error now reads the mid tap after the sequencer's bias wait, where the ladder on vdd read it 32 µs after the supply ramp, and the shorter ladder's taps settle faster (`doc/failures/calsettle_vtop_wait.md`).
-
-With the ladder on vdd, C2 of 8 pF moved the calibration error by at most 2 µV. A copy with the 6 pF filter read 0.205 and 0.330 mV at ss and 0.0014 and 0.0056 mV at ff.
+C2 of 8 pF moves the calibration error by at most 2 µV. A copy with the 6 pF filter read 0.205 and 0.330 mV at ss and 0.0014 and 0.0056 mV at ff.
 
 The planted fault `cp_trim_bit4_weight` (bit 4 of the up trim with eight units in place of sixteen) gives a match of 23.5 % in `cpdc --corner tt`, run on a patched copy.
 

@@ -1,6 +1,6 @@
 # Ring supply regulator
 
-`ring_reg` (`cells/ring_reg.spice`) makes two supplies from vdd. vring, at 1.5 V, is meant to carry the ring's stages, reference diodes and phase buffers, so that the ring's frequency no longer follows vdd. vtop, at 1.2 V, carries the bias cell's ladder, so that the calibration taps, vref and the pump current follow the same reference as the ring. Both are gains of one reference, the bias cell's nbias, through a slow filter. In this release the ring in `cells/` still runs from vdd, and only the reg bench puts today's drawn ring on vring, as the regulator's load.
+`ring_reg` (`cells/ring_reg.spice`) makes two supplies from vdd. vring, at 1.5 V, is meant to carry the ring's stages, reference diodes and phase buffers, so that the ring's frequency no longer follows vdd. vtop, at 1.2 V, is meant to carry the bias cell's ladder, so that the calibration taps, vref and the pump current follow the same reference as the ring. Both are gains of one reference, the bias cell's nbias, through a slow filter. In this release the ring in `cells/` still runs from vdd and the ladder still hangs from vdd, the IP does not hold the regulator yet, and only the reg bench puts today's drawn ring on vring, as the regulator's load. The ladder on vtop was built and run, and not kept in this round (see the failure note on the ladder on vtop and the loop's correction count).
 
 ## Ports
 
@@ -9,7 +9,7 @@
 | vdd, vss | supply | 1.71 to 1.89 V |
 | nbias | input | gate of the bias cell's reference device, about 0.79 V, a gate load only (the follower's input and the amplifiers' tails) |
 | vring | output | 1.5 V for the ring, up to about 7 mA |
-| vtop | output | 1.2 V for the bias ladder, about 140 µA |
+| vtop | output | 1.2 V for the bias ladder, about 140 µA once the ladder hangs from it; unloaded in this release but for its own 10 µA divider |
 
 `ring_reg_loop` is the same circuit with the vring loop's sense input brought out (ports `vdd vss nbias vring sense vtop`). `ring_reg` ties sense to vring. Only a bench uses `ring_reg_loop`, to open the loop for its loop gain.
 
@@ -17,7 +17,7 @@
 
 ### Reference and filter
 
-nbias comes from the bias cell's beta multiplier. Its cascodes hold nbias within 3.5 mV from 1.71 to 1.89 V at every sign-off corner and temperature end (0.01 to 0.9 mV except at ff and 125 °C), and within about 1.5 % of 0.79 V over the sign-off corners, where the resistors move with the transistors, and from −40 to 125 °C. Where the resistors move against the transistors, nbias and vring move by several percent (see the crossings below). The plain beta multiplier that the bias cell had before moved nbias by 3 to 6 mV over the supply range, which set the DC rejection near 21 to 29 dB and gave a ring pushing of +58 MHz/V through the regulator (see the failure note on the ring's pushing through the regulator).
+nbias comes from the bias cell's beta multiplier, which holds it within about 1 % of 0.787 V over the sign-off corners, where the resistors move with the transistors, and from −40 to 125 °C. It moves by 3 to 6 mV from 1.71 to 1.89 V, through the drain conductance of the core's devices, and that sets vring's DC rejection. Where the resistors move against the transistors, nbias and vring move by several percent (see the crossings below). A cascoded core that held nbias within 1 mV was tried and not kept, because it changed nbias's swing over temperature, which today's ring's offset is tuned to (see the failure note on the ring's pushing through the regulator).
 
 A follower (`xab`, the amplifier below with a one-unit tail and L = 4 in its pair and mirror, 0.25 pF on its output) copies nbias to `rcopy`, and the filter charges from that copy. The bias cell therefore starts as fast as it did without the regulator, since the filter's charging current no longer comes out of nbias (see the failure note on the bias start and the regulator's filter). The follower's offset, about 2 to 4 mV, moves by under 1 mV over the supply range.
 
@@ -45,7 +45,7 @@ The bench (`benches/reg.sp`, `benches/reg_start.sp` and `benches/reg.py`) measur
 
 ### Circuit
 
-One supply source feeds the regulator and the bias cell, with zero-volt sources that measure the regulator's supply current and the currents it passes out on vring and vtop. The bias cell's ladder hangs from vtop as in the IP. The regulator is `ring_reg_loop` with five sine sources in series between vring and sense, all at zero except in the loop-gain runs, so in every other run the block is `ring_reg` itself. The ring sits on vring with 30 fF on each phase, vctrl through 100 Ω, and the band bits from the logic's supply through 1 kΩ. An `.ic` line seeds a travelling edge on the ring's nodes, since the noiseless transient would otherwise sit at the ring's metastable point. Each run starts from its own DC operating point, with the ring at rest, so vring dips by about 30 mV when the ring starts and the bench waits for it to settle.
+One supply source feeds the regulator and the bias cell, with zero-volt sources that measure the regulator's supply current and the currents it passes out on vring and vtop. The bias cell's ladder hangs from vdd as in the IP of this release, so vtop carries only its probe. The regulator is `ring_reg_loop` with five sine sources in series between vring and sense, all at zero except in the loop-gain runs, so in every other run the block is `ring_reg` itself. The ring sits on vring with 30 fF on each phase, vctrl through 100 Ω, and the band bits from the logic's supply through 1 kΩ. An `.ic` line seeds a travelling edge on the ring's nodes, since the noiseless transient would otherwise sit at the ring's metastable point. Each run starts from its own DC operating point, with the ring at rest, so vring dips by about 30 mV when the ring starts and the bench waits for it to settle.
 
 The start-up deck has the same supply, bias cell and regulator (`ring_reg`), and a resistor in place of the ring that draws the ring's mean current at its operating point, measured in the same bench run. The resistor is a stand-in for the ring's current only, because the start-up run lasts 720 µs and the oscillating ring can't be simulated that long. The start with the ring itself is not covered here.
 

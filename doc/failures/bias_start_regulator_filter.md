@@ -23,3 +23,5 @@ The bench now runs each start for 100 µs in steps of at most 5 ns and times it 
 The cell itself is not the cause, so the design fix belongs in the regulator, which must draw its filter's charge from a copy of nbias rather than from nbias. A copy made inside the regulator from four units of the reference device on nbias, a pfet mirror of four units and a diode of four units of the reference device, with the filter fed from that diode, was run once on a scratch copy of the netlist and not kept. With the bench above it gave `start_us` of 1.01 to 1.25 µs and `zero_exit_us` of 0.17 to 0.32 µs at tt, ss and ff at −40 and 125 °C, and vtop lay 3 to 7 mV lower than with the regulator as drawn. That copy draws about 80 µA from vdd. The ring's own bias filter (4 MΩ and 20 pF) hangs on nbias in the same way, but this bench does not hold the ring.
 
 The regulator now charges its filter from a follower of nbias (`xab`, the regulator's amplifier with a one-unit tail and L = 4 in its pair and mirror), which takes no current from nbias. A mirror copy of four units, made of an nfet on nbias, a pfet mirror and an nfet diode, was tried first and not kept, because its drain conductance added about 1.5 mV to the reference's change from 1.71 to 1.89 V at ff and 125 °C, where the follower adds under 1 mV. With the follower the bench gave `start_us` of 1.06 to 1.35 µs and `zero_exit_us` of 0.20 to 0.44 µs at tt, ss and ff at both temperature ends, and with the cascoded bias core that followed, 1.00 to 1.36 µs and 0.43 to 0.64 µs (`signoff sim signoff/isospan.toml biasstart --corner tt,ss,ff --samples 0 -j 3` on commit ba90dca and on the cells of commit 1e4c9a0).
+
+The ladder on vtop was not kept in this round, and the bias start bench holds the bias cell alone again. The follower stays in the regulator, so the regulator's filter will not load nbias when the ladder returns to vtop.

@@ -23,3 +23,5 @@ The regulator now runs from a supply of its own, and the ladder's current reache
 | ff | 0.0014, 0.0056 | 0.00006, 0.0009 | 0.3674 | 0.3508 |
 
 "Before" is the ladder on vdd at commit 037bd8a, whose figures equal those of the whole run of cc071c9. "After" is commit c86a549 (the same figures as 8eea9c0, printed to more digits), each with `signoff sim signoff/isospan.toml calsettle --corner C --samples 0`. The bias power is that of the nominal temperature at each corner. The largest error before was the mid tap read 32 µs after the supply ramp. It now has the bias wait to settle, and the low and high steps settle a little faster, since the 24-unit ladder's taps are 1.2 to 2.1 kΩ against 3.1 to 3.2 kΩ before.
+
+The ladder on vtop was not kept in this round (see the note on the ladder on vtop and the loop's correction count), so the calibration bench runs with the ladder on vdd again.

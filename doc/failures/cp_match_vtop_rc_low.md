@@ -11,3 +11,5 @@ vtop is a gain of nbias, and nbias is the gate voltage of the beta multiplier, w
 ## Fix
 
 Not made. Either vtop must come from a reference that does not follow the bias current over the resistor corner, which is the regulator's, or the up cascode must be widened for headroom, which the crossings page already names as the next step for the match's margin. At the sign-off corners, which pair the resistors with the transistors, vtop lies within 1.192 to 1.222 V and the match within 2.22 %, so row `pump_match` is met there.
+
+The ladder on vtop was not kept in this round (see the note on the ladder on vtop and the loop's correction count), so the pump runs from the ladder on vdd again and this crossing reads as before.

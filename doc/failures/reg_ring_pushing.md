@@ -10,4 +10,4 @@ The regulator's reference moves with vdd. DC operating points of the regulator w
 
 ## Fix
 
-The bias cell's beta multiplier is cascoded (low-threshold pmos mirrors with wide-swing cascodes, and an nmos cascode on the K = 4 device), so nbias moves by 0.01 to 0.9 mV from 1.71 to 1.89 V at the sign-off corners and their temperature ends, and by 3.5 mV at ff and 125 °C, on the scratch deck's DC operating points. The bias current at 1.8 V moved by −2.4 to +2.5 % at those corners, and by +3.6 % at ff and 125 °C. The reg bench then gave +6.10 MHz/V at tt and +3.31 MHz/V at ff, with 45.4 and 51.9 dB of rejection (`signoff sim signoff/isospan.toml reg --corner tt,ff -j 2` on the cells of commit 1e4c9a0 with the bench of commit d773bc1).
+Not made in this round. The bias cell's beta multiplier was cascoded (low-threshold pmos mirrors with wide-swing cascodes, and an nmos cascode on the K = 4 device, commit 1e4c9a0), so nbias moved by 0.01 to 0.9 mV from 1.71 to 1.89 V at the sign-off corners and their temperature ends, and by 3.5 mV at ff and 125 °C. The reg bench then gave +6.10 MHz/V at tt and +3.31 MHz/V at ff, with 45.4 and 51.9 dB of rejection (`signoff sim signoff/isospan.toml reg --corner tt,ff -j 2` on the cells of commit 1e4c9a0). That core was not kept, because the same change gave nbias a swing of 23.1 mV from −40 to 125 °C at ff where the plain core gives 16.0 mV, and today's ring, whose offset is tuned to the plain core, then drifted by 4.42 % at ff against the 3 % row (whole `signoff run` of commit 7472ed2). An nmos cascode alone kept the plain core's swing within 0.4 mV but left nbias 3.5 to 5 mV low at every corner, and shortening the core's resistor to restore it raised the swing again (scratch DC points). The row stays in `signoff/pending` until the ring redrawn for vring takes its offset from a source that does not follow vdd.
