@@ -1,7 +1,6 @@
 """Ring regulator bench"""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -273,7 +272,7 @@ def lightest_heaviest(currents):
 
 # Simulation
 
-class Session:
+class Session(ringsim.PipeSession):
     """One ngspice process in pipe mode on the reg deck, running points one after another.
 
     The commands go to <tag>.cmd beside the run file <tag>.sp and the output
@@ -281,8 +280,6 @@ class Session:
     """
 
     def __init__(self, header, netlist, run_dir, temp, vdd, tag="reg_run"):
-        self.run_dir, self.tag, self.count = run_dir, tag, 0
-        deck = os.path.join(run_dir, "%s.sp" % tag)
         lines = ["* reg bench session",
                  ".include %s" % header,
                  ".include %s" % netlist,
@@ -291,71 +288,16 @@ class Session:
                  ".param tone=0 " + " ".join("f%d=%g" % (n + 1, k * TONE_BASE) for n, k in enumerate(TONES)),
                  ".include %s" % DECK,
                  ".end", ""]
-        with open(deck, "w") as handle:
-            handle.write("\n".join(lines))
-        self.log_path = os.path.join(run_dir, "%s.log" % tag)
-        self.log = open(self.log_path, "w")
-        self.commands = open(os.path.join(run_dir, "%s.cmd" % tag), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, cwd=run_dir,
-                                        env=dict(os.environ, OMP_NUM_THREADS="1"))
-        self.send(["set num_threads=1", "set wr_singlescale"])
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *failure):
-        self.close()
-
-    def send(self, commands):
-        """Send commands and wait for them, raising SimulationError on any failure."""
-        self.count += 1
-        marker = "@@done%d" % self.count
-        for command in commands + ["echo %s" % marker]:
-            self.commands.write(command + "\n")
-            self.process.stdin.write(command + "\n")
-        self.commands.flush()
-        self.process.stdin.flush()
-        text = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            text.append(line)
-        else:
-            self.log.flush()
-            raise ringsim.SimulationError("ngspice stopped before the end of its commands, see %s" % self.log_path)
-        self.log.flush()
-        ringsim.check_log("".join(text), self.log_path)
+        super().__init__(run_dir, tag, lines)
 
     def run(self, band, vctrl, stop, vectors, data, supply, tone=0.0):
         """One transient at band and vctrl with the supply's PWL points, returning (t, [vectors])."""
-        path = os.path.join(self.run_dir, data)
         points = " ".join("%g" % x for point in supply for x in point)
         commands = ["alter vsel%d dc = %d" % (k, (band >> k) & 1) for k in range(3)]
         commands += ["alter vvc dc = %g" % vctrl,
                      "alter @vsup[pwl] = [ %s ]" % points]
         commands += ["alter @vinj%d[sin] = [ 0 %g %g ]" % (n + 1, tone, k * TONE_BASE) for n, k in enumerate(TONES)]
-        commands += ["tran %g %g 0 %g" % (STEP, stop, STEP),
-                     "wrdata %s %s" % (path, " ".join(vectors)),
-                     "destroy all"]
-        self.send(commands)
-        t, values = measure.read_wrdata(path, len(vectors))
-        os.remove(path)
-        return t, values
-
-    def close(self):
-        if self.process.poll() is None:
-            self.commands.write("quit\n")
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except BrokenPipeError:
-                pass
-            self.log.write(self.process.stdout.read())
-            self.process.wait()
-        self.log.close()
-        self.commands.close()
+        return self.transient(commands, stop, STEP, vectors, data)
 
 
 VECTORS = ["v(p0)", "v(vring)", "v(vdd)", "i(vmreg)", "i(vmring)", "i(vmtop)", "v(xreg.fb)", "v(xreg.ref)"]

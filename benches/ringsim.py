@@ -107,19 +107,19 @@ def run_ngspice(deck, log):
     check_log(open(log).read(), log)
 
 
-class Session:
-    """One ngspice process in pipe mode on the ring bench, running points one after another.
+class PipeSession:
+    """One ngspice process in pipe mode on a run file, taking commands one batch after another.
 
     The commands sent go to <tag>.cmd beside the run file <tag>.sp, and all
     output to <tag>.log, so any point can be rerun by hand.
     """
 
-    def __init__(self, header, netlist, run_dir, temp, vdd, tag="session"):
+    def __init__(self, run_dir, tag, lines):
         os.makedirs(run_dir, exist_ok=True)
-        self.vdd, self.run_dir, self.tag, self.count = vdd, run_dir, tag, 0
+        self.run_dir, self.tag, self.count = run_dir, tag, 0
         deck = os.path.join(run_dir, "%s.sp" % tag)
         with open(deck, "w") as handle:
-            handle.write("\n".join(run_file(header, netlist, temp, vdd, 0, WINDOW[0], "ring session") + [".end", ""]))
+            handle.write("\n".join(lines))
         self.log_path = os.path.join(run_dir, "%s.log" % tag)
         self.log = open(self.log_path, "w")
         self.commands = open(os.path.join(run_dir, "%s.cmd" % tag), "w")
@@ -155,15 +155,12 @@ class Session:
         self.log.flush()
         check_log("".join(text), self.log_path)
 
-    def run(self, code, vctrl, tstop, step, vectors, data):
-        """One transient at band code and vctrl, returning (t, [vectors]) read back from data."""
+    def transient(self, commands, tstop, step, vectors, data):
+        """Send commands, then one transient, and return (t, [vectors]) read back from data."""
         path = os.path.join(self.run_dir, data)
-        commands = ["alter vb%d dc = %g" % (k, ((code >> k) & 1) * self.vdd) for k in range(3)]
-        commands += ["alter vvc dc = %g" % vctrl,
-                     "tran %g %g 0 %g" % (step, tstop, step),
-                     "wrdata %s %s" % (path, " ".join(vectors)),
-                     "destroy all"]
-        self.send(commands)
+        self.send(commands + ["tran %g %g 0 %g" % (step, tstop, step),
+                              "wrdata %s %s" % (path, " ".join(vectors)),
+                              "destroy all"])
         t, values = measure.read_wrdata(path, len(vectors))
         os.remove(path)
         return t, values
@@ -180,6 +177,20 @@ class Session:
             self.process.wait()
         self.log.close()
         self.commands.close()
+
+
+class Session(PipeSession):
+    """The ring bench in one ngspice process, running points one after another."""
+
+    def __init__(self, header, netlist, run_dir, temp, vdd, tag="session"):
+        self.vdd = vdd
+        super().__init__(run_dir, tag, run_file(header, netlist, temp, vdd, 0, WINDOW[0], "ring session") + [".end", ""])
+
+    def run(self, code, vctrl, tstop, step, vectors, data):
+        """One transient at band code and vctrl, returning (t, [vectors]) read back from data."""
+        commands = ["alter vb%d dc = %g" % (k, ((code >> k) & 1) * self.vdd) for k in range(3)]
+        commands += ["alter vvc dc = %g" % vctrl]
+        return self.transient(commands, tstop, step, vectors, data)
 
 
 def check_log(text, log):
