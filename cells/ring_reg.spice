@@ -36,8 +36,8 @@ xpt vtop gtop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 xput gtop vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xpt off while the amplifier has no input, under 0.5 uA
 xct gtop vtop sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 mult=2 $ 2 pF Miller capacitor, splits the gate and output poles
 xcto vtop vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2 mult=2 $ 2 pF, holds vtop while a tap change loads the ladder
-xrt1 vtop ftop vss sky130_fd_pr__res_high_po_0p35 l=46 $ with xrt2, 0.655 of vtop on ftop
-xrt2 ftop vss vss sky130_fd_pr__res_high_po_0p35 l=88 $ about 120 kOhm in all, 10 uA
+xrt1 vtop ftop vss sky130_fd_pr__res_high_po_1p41 l=30.5 $ with xrt2, 0.655 of vtop on ftop
+xrt2 ftop vss vss sky130_fd_pr__res_high_po_1p41 l=58 $ 20 kOhm in all, 60 uA, the least load that keeps the vtop loop stable without the ladder
 
 * vring regulator
 xar vdd vss nbias fb ref gate ring_reg_amp

@@ -9,7 +9,7 @@
 | vdd, vss | supply | 1.71 to 1.89 V |
 | nbias | input | gate of the bias cell's reference device, about 0.79 V, a gate load only (the follower's input and the amplifiers' tails) |
 | vring | output | 1.5 V for the ring, up to about 7 mA |
-| vtop | output | 1.2 V for the bias ladder, about 140 µA once the ladder hangs from it; unloaded in this release but for its own 10 µA divider |
+| vtop | output | 1.2 V for the bias ladder, about 140 µA once the ladder hangs from it; unloaded in this release but for its own 60 µA divider |
 
 `ring_reg_loop` is the same circuit with the vring loop's sense input brought out (ports `vdd vss nbias vring sense vtop`). `ring_reg` ties sense to vring. Only a bench uses `ring_reg_loop`, to open the loop for its loop gain.
 
@@ -37,7 +37,7 @@ The error amplifier (`ring_reg_amp`) is a low-threshold nmos pair (two units of 
 
 ### vtop loop
 
-The vtop loop is the same amplifier with a pass device of four units of W = 8, L = 0.5 (pfet_01v8_lvt), a 2 pF Miller capacitor, 2 pF on vtop that holds it while a tap change loads the ladder, and res_high_po_0p35 strips of L = 46 and 88 (about 120 kΩ, 10 µA) that put 0.655 of vtop on its sense node.
+The vtop loop is the same amplifier with a pass device of four units of W = 8, L = 0.5 (pfet_01v8_lvt), a 2 pF Miller capacitor, 2 pF on vtop that holds it while a tap change loads the ladder, and res_high_po_1p41 strips of L = 30.5 and 58 (20 kΩ, 60 µA) that put 0.655 of vtop on its sense node. That divider is also the loop's least load: with a 10 µA divider and no ladder, the pass device's output pole fell below the crossover and vtop oscillated between 0.9 and 1.55 V (see the failure note on the unloaded vtop loop).
 
 ## The reg bench
 
