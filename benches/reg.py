@@ -71,6 +71,10 @@ START_STOP = 720e-6
 START_TOLERANCE = 0.01
 FINAL_SPAN = 20e-6
 
+# Start-up load where vring does not regulate and the ring draws nothing: the drawn
+# ring's current at its operating point at tt, 6.0 mA in the bench's own runs
+STAND_IN_CURRENT = 6e-3
+
 # The loop regulates while its sense node fb lies within this share of ref.
 # vring's own value follows ref, which moves with the resistor corner, so it
 # is printed and not judged here.
@@ -640,11 +644,16 @@ def main():
                                                        temp))])
 
     # Start-up with a resistor drawing the ring's current at the operating point
-    if not here.ring_current > 0:
+    if here.ring_current > 0:
+        rload = here.vring_mean / here.ring_current
+        print("reg: start-up load %.1f ohm, the ring's %.3f mA at %.4f V" % (rload, 1e3 * here.ring_current,
+                                                                             here.vring_mean), flush=True)
+    elif band is None:
+        rload = VRING_TARGET / STAND_IN_CURRENT
+        print("reg: the ring draws no current from a vring out of regulation, so the start-up load is %.1f ohm, "
+              "%.1f mA at %.2f V" % (rload, 1e3 * STAND_IN_CURRENT, VRING_TARGET), flush=True)
+    else:
         raise BenchFailure("the ring draws %g A from vring, no load for the start-up" % here.ring_current)
-    rload = here.vring_mean / here.ring_current
-    print("reg: start-up load %.1f ohm, the ring's %.3f mA at %.4f V" % (rload, 1e3 * here.ring_current,
-                                                                         here.vring_mean), flush=True)
     report([("start_us", 1e6 * start_runs(header, netlist, run_dir, temp, vdd, rload))])
     print("reg: %.1f CPU s in the simulator" % ringsim.child_cpu(), flush=True)
     return 0
