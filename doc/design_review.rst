@@ -9,7 +9,7 @@ The first transistor loop was then read block by block with its netlists, benche
 
 A third reading took the drawn ring, the logic's flow and the model's fits, and gave DR36 to DR53. Its findings on the drawn ring (DR36 to DR39, DR48, DR49, DR52 and DR53) set the plan for the next round of the oscillator, a regulated ring supply and a ring redrawn compactly with a coarse range, and stay open in ``signoff/pending`` until that round. The others are built.
 
-Unless a status names another run, it comes from the whole ``signoff run signoff/isospan.toml`` of commit cc071c9, with the ring extracted from its layout (capacitance only) and every other block on its schematic. A status that cites the whole run of a0ae80b describes the schematic ring with its estimated wire loads, before the ring was drawn.
+Unless a status names another run, it comes from the whole ``signoff run signoff/isospan.toml`` of commit cc071c9, whose figures the whole ``.ci/run`` of commit 49477e9 repeats for every row that both judge, with the ring extracted from its layout (capacitance only) and every other block on its schematic. A status that cites the whole run of a0ae80b describes the schematic ring with its estimated wire loads, before the ring was drawn.
 
 Findings
 --------
@@ -245,7 +245,7 @@ Findings
      - Serious
      - A regulated ring supply (``ring_reg``) from a reference that does not follow vdd, with at least 20 dB of DC rejection, and the hold searched at both supply ends.
      - The regulator's bench, the vco bench's pushing at the IP's vdd, and ``hold_margin_v`` over every combination of search and run ends.
-     - Open, in ``signoff/pending`` as ``ring_regulator``, with ``vco_pushing``, ``band_hold`` and ``band_hold_margin``. The regulator is not built. The ring on vdd gives a pushing of +378.6 MHz/V at ss and −40 °C and a hold margin of −0.1945 V at ff and −40 °C (vco bench, extracted).
+     - Partly met. The regulator ``ring_reg`` is built and judged by its own reg bench with today's drawn ring on vring as its load (the whole ``.ci/run`` of commit 49477e9): DC rejection 24.99 dB or more (row ``reg_rejection_db``), phase margin 81.3° or more at the ring's lightest and heaviest current, start within 420.5 µs and 0.379 mW at tt, all met at tt, ss and ff. The ring's pushing through the regulator misses, +63.46 MHz/V at tt, +53.95 at ss and 125 °C and +71.92 at ff (``reg_ring_pushing_mhz_per_v`` in ``signoff/pending``), because today's ring takes its offset from nbias, which the bias core moves by 3 to 6 mV over the supply range. A cascoded core met it (+6.10 and +3.31 MHz/V) and was not kept, since it broke ``vco_drift`` at ff (4.42 %). The ring still runs from vdd in the IP (``ring_on_reg``), so ``vco_pushing``, ``band_hold`` and ``band_hold_margin`` stay open, and the hold search at both supply ends comes with the ring on vring.
    * - DR38
      - Strips fitted to the extraction grade the coupling of the node bundle. They left 1.83 to 2.65 ps of nominal error and 11.51 ps in the worst of 20 samples, and they move about 1 ps per fF, so every layout change would need them fitted again.
      - Serious
@@ -311,7 +311,7 @@ Findings
      - Serious
      - The V-to-I and its first mirror run from vdd with a cascoded output into the mirrors on the ring supply, and the regulator, the V-to-I's saturation, the cover and the phase swing are checked at ss and −40 °C at 1.71 V.
      - The regulator's bench and the vco bench at ss at both temperature ends.
-     - Open, in ``signoff/pending`` as ``ring_regulator``. The regulator and the V-to-I on vdd with its cascoded output are not built. The present V-to-I runs from vdd with the ring.
+     - Partly met. The regulator's headroom with today's ring at its largest current is 132.9 mV at ss and 125 °C and 159.6 mV at ss and −40 °C (row ``reg_headroom_mv``, the whole ``.ci/run`` of commit 49477e9). The V-to-I on vdd with its cascoded output into the mirrors on vring, and the vco bench's saturation, cover and phase swing checks at ss and −40 °C at 1.71 V, belong to the ring redrawn for vring (``ring_on_reg``).
    * - DR49
      - Eight binary bands reach only 1 + 3a above band 3. A count of 861 stepped the range to a band 0 at 724.4 MHz, 4 mV of hold margin, and at the low MIM corner ended in ``cal_fail``.
      - Serious
@@ -329,19 +329,19 @@ Findings
      - Serious
      - At most 200 run-minutes in all and no run over 15 minutes, each run simulating only what its figures need.
      - The timed ``.ci/run``.
-     - Met. The whole ``.ci/run`` of ae6fff0 adds up to 97.6 run-minutes with eight runs side by side (specification check 89.2, faults 5.6, ring configuration 2.8), and its longest run, the flow bench's, took 6.8 minutes. It took 17.4 minutes of wall time on 8 cores and 103.2 CPU minutes, so about 52 minutes on 2 cores; the run of cc071c9 on a machine shared with other work took 24.1 minutes and 139.8 run-minutes with the same figures. The flow's run took 562 CPU seconds on 2 threads, with the detailed router computing its own pin access, over the 8 CPU minutes aimed at (``doc/failures/flow_run_time.md``).
+     - Met. The whole ``.ci/run`` of 49477e9 adds up to 135.7 run-minutes with eight runs side by side (specification check 124.9, faults 8.2, ring configuration 2.6), and its longest run, the reg bench's at ss and 125 °C, took 8.6 minutes. It took 24.0 minutes of wall time on 8 cores and 141.0 CPU minutes, so about 71 minutes on 2 cores. The reg bench's runs (6.5 to 8.6 minutes) and the flow's (601 CPU seconds on 2 threads) lie over the per-bench aims of the plan and are listed in ``signoff/pending`` (``reg_run_time``, ``flow_run_time``).
    * - DR52
      - With the ladder on vdd and the ring on a regulated supply, a trim at 1.71 V run at 1.89 V raises the pump current by 10.5 % and the bandwidth by about 10 %.
      - Minor
      - The ladder hangs from the regulator's reference (``vtop``), and the bandwidth is also judged trimmed at one supply end and run at the other.
      - The model bench's bandwidth at the other supply end.
-     - Open, in ``signoff/pending`` as ``ring_regulator``. The ladder still hangs from vdd, and no bench judges the bandwidth trimmed at one supply end and run at the other.
+     - Open, in ``signoff/pending`` as ``ladder_on_vtop``. The ladder on the regulator's vtop was built and run, 24 units of 360 Ω with vref and the taps at 0.55, 0.70, 0.85 and 1.00 V at 1.2 V and the benches' taps held at those values, and the bias, calibration, pump and tap resistance rows held at every corner. With vref no longer following vdd the pump current at ff fell by 4.8 %, and the loop bench's correction count at ff then read 1, the phase error crossing zero in the tenth cycle at 0.120 ns, above the count's floor (``doc/failures/ladder_on_vtop_loop_correction.md``). The ladder stays on vdd until the ring redrawn for vring, whose loop is fitted again, and no bench judges the bandwidth trimmed at one supply end and run at the other yet.
    * - DR53
      - From a supply ramp with no initial condition, the extracted ring latched into a static state, because ``xminj`` takes the V-to-I's current while the bias filter charges.
      - Serious
      - The ring starts by itself at every point of its bias's start-up.
      - A start-up bench from a supply ramp with the filtered bias started at 0, 25, 50, 75 and 100 % of its final value, at every corner and both temperature ends.
-     - Open, in ``signoff/pending`` as ``ring_startup``. The start-up bench is not built, and the benches start the ring from an initial condition.
+     - Open, in ``signoff/pending`` as ``ring_startup``. The start-up bench is not built, and the benches start the ring from an initial condition. The regulator charges its own reference filter from a follower of nbias, so it does not slow the bias's start (``doc/failures/bias_start_regulator_filter.md``); the ring's filter still hangs on nbias.
    * - R1
      - The lock detector samples up and dn after the delayed reference edge only. With fb leading ref by more than that delay, dn has already been reset, so the cycle reads clean. A VCO held 0.9 % fast laps the reference every 112 cycles, so about 100 clean cycles in a row assert lock.
      - Serious

@@ -68,27 +68,29 @@ When the first search run finds `fb` more than 2 % from `ref`, a settled run at 
 
 ## Results
 
-The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load. They come from one run of `signoff sim signoff/isospan.toml reg -j 2` at commit 9fdc10b (23 minutes of wall time, two runs side by side, with ss at 125 °C run twice as signoff asks, both alike). The earlier runs of commits 986394a (tt, ff) and 3811919 (ss) gave the same figures. The CPU time is the simulator's, as the bench prints it.
+The figures below are from the schematic regulator and bias cell with today's ring, drawn and extracted with its fingers joined (`make ring`), as vring's load, and with the bias ladder on vdd, so vtop carries only its own divider. They come from the reg bench in the whole `.ci/run` of commit 49477e9, whose figures equal those of the run of 0e8f0aa before it. The CPU time is the simulator's, as the bench prints it.
 
-| Corner | Operating point | vring (V) | Rejection (dB) | Pushing (MHz/V) | Phase margin, lightest and heaviest (degrees) | Headroom (mV) | Start, 1 µs and 100 µs ramp (µs) | Power (mW) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 °C | band 0 at 1.2 V, 719.9 MHz | 1.4913 | 28.51 | +52.84 | 83.2 at 5.05 MHz, 84.7 at 4.58 MHz | not run | 272.2, 328.7 | 0.2751 | 393 |
-| ss, 1.71 V, 125 °C | band 0 at 1.2 V, 635.8 MHz | 1.4861 | 26.58 | +46.29 | 86.6 at 2.96 MHz, 88.4 at 2.42 MHz | 141.2 | 349.7, 402.2 | 0.2399 | 463 |
-| ss, 1.71 V, −40 °C | band 0 at 1.2 V, 586.5 MHz | 1.5057 | 33.63 | +34.51 | 86.2 at 3.43 MHz, 87.3 at 3.08 MHz | 165.3 | 350.2, 414.5 | 0.2093 | 466 |
-| ff, 1.89 V, −40 °C | band 2 at 0.93 V, 750.3 MHz | 1.4936 | 30.22 | +58.24 | 82.3 at 6.74 MHz, 83.2 at 6.35 MHz | not run | 205.0, 263.7 | 0.3200 | 510 |
+| Corner | Operating point | vring (V) | Rejection (dB) | Pushing (MHz/V) | Phase margin, lightest and heaviest (degrees) | Headroom (mV) | Start, longer ramp (µs) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 °C | band 0 at 1.2 V, 724.5 MHz | 1.4953 | 26.57 | +63.46 | 82.8 at 4.36 MHz, 84.1 at 3.94 MHz | not run | 333.8 | 0.3793 |
+| ss, 1.71 V, 125 °C | band 0 at 1.2 V, 639.3 MHz | 1.4902 | 24.99 | +53.95 | 86.3 at 2.51 MHz, 86.9 at 2.02 MHz | 132.9 | 406.3 | 0.3241 |
+| ss, 1.71 V, −40 °C | band 0 at 1.2 V, 588.6 MHz | 1.5073 | 29.95 | +48.54 | 85.6 at 3.10 MHz, 86.6 at 2.77 MHz | 159.6 | 420.5 | 0.2959 |
+| ff, 1.89 V, −40 °C | band 2 at 0.867 V, 750.1 MHz | 1.4985 | 27.81 | +71.92 | 81.3 at 5.96 MHz, 82.3 at 5.61 MHz | not run | 268.3 | 0.4487 |
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| `reg_rejection_db` | at least 20 dB | 26.58 dB | ss, 125 °C |
-| `reg_headroom_mv` | at least 50 mV | 141.2 mV | ss, 125 °C |
-| `reg_phase_margin_deg` | at least 45 degrees | 82.3 degrees | ff, lightest ring |
-| `reg_start_us` | at most 640 µs | 414.5 µs | ss, −40 °C, 100 µs ramp |
-| `reg_ring_pushing_mhz_per_v` | −50 to 50 MHz/V | +58.24 MHz/V, missed | ff, and +52.84 at tt |
-| `reg_power_mw` | at most 0.5 mW at tt | 0.2751 mW | tt |
+| `reg_rejection_db` | at least 20 dB | 24.99 dB | ss, 125 °C |
+| `reg_headroom_mv` | at least 50 mV | 132.9 mV | ss, 125 °C |
+| `reg_phase_margin_deg` | at least 45 degrees | 81.3 degrees | ff, lightest ring |
+| `reg_start_us` | at most 640 µs | 420.5 µs | ss, −40 °C, 100 µs ramp |
+| `reg_ring_pushing_mhz_per_v` | −50 to 50 MHz/V | +71.92 MHz/V, missed | ff, and +63.46 at tt, +53.95 at ss and 125 °C |
+| `reg_power_mw` | at most 0.5 mW at tt | 0.3793 mW | tt |
 
-At every corner the lightest ring of the window's four corners was band 7 at 0.5 V (3.58 to 5.01 mA) and the heaviest band 0 at 1.2 V (5.09 to 6.87 mA). Today's ring on vring reaches 750 MHz only at ff, so at tt and ss the operating point is the top of the window, and the pushing there is that of band 0 at 1.2 V (see the failure note on the ring's speed on vring). The pushing misses the row at tt and ff, because the bias cell's nbias, the regulator's reference, moves by 3.5 to 4.3 mV from 1.71 to 1.89 V, which accounts for most of vring's change (see the failure note on the ring's pushing through the regulator). The same movement sets the DC rejection, which would otherwise lie far above its row.
+At every corner the lightest ring of the window's four corners was band 7 at 0.5 V (3.59 to 5.03 mA) and the heaviest band 0 at 1.2 V (5.09 to 6.90 mA). Today's ring on vring reaches 750 MHz only at ff, so at tt and ss the operating point is the top of the window, and the pushing there is that of band 0 at 1.2 V (see the failure note on the ring's speed on vring). The pushing misses its row at tt, ss and 125 °C, and ff, and stands in `signoff/pending`. Today's ring takes its offset current from nbias, which the bias cell's beta multiplier moves by 3 to 6 mV from 1.71 to 1.89 V, and the same movement, through the follower, sets the DC rejection (see the failure note on the ring's pushing through the regulator). The planted fault, the vring amplifier's inputs swapped, is caught by `reg_start_us` at every corner (720 µs, vring left at 0.23 or 1.77 V).
 
-The 100 µs ramp sets the start-up at every corner. vring follows the 50 µs reference filter, so it comes within 1 % some 160 to 310 µs after the ramp ends, within the sequencer's 640 µs bias wait.
+The 100 µs ramp sets the start-up at every corner. vring follows the reference filter's time constant of about 50 µs, so it comes within 1 % some 170 to 320 µs after the ramp ends, within the sequencer's 640 µs bias wait.
+
+### Noise
 
 ### Crossings
 
