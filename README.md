@@ -119,7 +119,7 @@ The lock transient above is the `make loop CORNER=tt` run on the schematic ring 
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
-The phase noise above is the noise bench's estimate at tt for the extracted ring (`make noise CORNER=tt` at commit 59f74aa, on the present layout, 10.92 ps), from simulated sensitivities and device noise. The bias and V-to-I path sets 10.21 ps, the ring stages give 3.13 ps, and the ring's regulated supply gives 1.79 ps through the ring's slope of 154.8 MHz/V against its supply (see the noise page). The model bench's own estimate at tt, which the jitter row reads, is 10.78 ps in the run of cc071c9.
+The phase noise above is the noise bench's estimate at tt for the extracted ring (`make noise CORNER=tt` at commit 30151ea, on the present layout, 10.90 ps), from simulated sensitivities and device noise. The bias and V-to-I path sets 10.18 ps, the ring stages give 3.12 ps, and the ring's regulated supply gives 1.88 ps through the ring's slope of 154.8 MHz/V against its supply (see the noise page). The model bench's own estimate at tt, which the jitter row reads, is 10.94 ps in the `.ci/run` of 49477e9.
 
 ## Getting started
 

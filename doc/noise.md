@@ -97,37 +97,37 @@ Two rings with three range bits were also estimated on a side branch (38.7, 28.9
 
 ### Regulator counted
 
-The figures below are model estimates at tt on the extracted ring of the present layout, at band 5 and 0.852 V (281 MHz/V, trim code 10). The second column is from `make noise` (bench `noise`, `signoff sim signoff/isospan.toml noise --corner tt`) at commit 59f74aa, which counts the regulator. The first is from the same `signoff sim` command at commit 278cb4c, just before. The ring still runs from vdd in the IP, so the slope and the current are those of today's ring at 1.8 V, and vring is loaded as if that ring ran from it. The bias path's 10.21 ps differs from the 9.81 ps of the drawn ring above, which was made at commit f4beab3 before the bias cell and the regulator changed, and the two have not been compared device by device.
+The figures below are model estimates at tt on the extracted ring of the present layout, at band 5 and 0.852 V (281 MHz/V, trim code 10), each from `make noise` (bench `noise`, `signoff sim signoff/isospan.toml noise --corner tt`). The first column is commit 278cb4c, just before the regulator was counted, and the second commit 59f74aa, the first regulator with the ladder on its vtop. The third is commit 30151ea, the regulator as it stands: its filter charged from a follower of nbias, its amplifiers' pair at L = 2, a 60 µA vtop divider, and the ladder back on vdd. The ring still runs from vdd in the IP, so the slope and the current are those of today's ring at 1.8 V, and vring is loaded as if that ring ran from it. The bias path's 10.2 ps differs from the 9.81 ps of the drawn ring above, which was made at commit f4beab3 before the bias cell and the regulator changed, and the two have not been compared device by device.
 
-| Figure | Before the regulator (278cb4c) | Regulator counted (59f74aa) | Unit |
-|---|---|---|---|
-| `jitter_ps` | 10.77 | 10.92 | ps |
-| `jitter_stages_ps` | 3.13 | 3.13 | ps |
-| `jitter_bias_ps` | 10.21 | 10.21 | ps |
-| `jitter_regulator_ps` | not counted | 1.79 | ps |
-| `jitter_pump_ps` | 0.80 | 0.80 | ps |
-| `jitter_filter_ps` | 1.17 | 1.17 | ps |
-| `jitter_reference_ps` | 0.02 | 0.02 | ps |
-| `l_1mhz_dbc` (free-running, every source in the frequency path) | −95.62 | −95.45 | dBc/Hz |
-| `l_1mhz_regulator_dbc` | not counted | −109.6 | dBc/Hz |
-| `ring_supply_mhz_per_v` (slope against the ring's supply) | not measured | 154.8 | MHz/V |
-| `ring_supply_ma` (mean supply current) | not measured | 6.434 | mA |
-| `vring_noise_1mhz_nv` | not measured | 30.37 | nV/√Hz |
-| `noise_cpu_s` | 65 | 77 | s |
-
-The regulator adds 0.15 ps to the total, which stays inside the 15 ps row. The budget of the isospan architecture (section Budgets) gives the regulator at most 4 ps of the jitter, and its 1.79 ps meets that. The ring's frequency is 746.82, 750.52 and 753.01 MHz at 1.78, 1.80 and 1.82 V, so the slope falls steeply with the supply here (185 MHz/V over the lower step, 124 over the upper one). With the stand-in of 231.8 Ω, vring sits at 1.491 V and carries 366 nV/√Hz at 10 kHz, 36.6 at 100 kHz, 30.4 at 1 MHz and 15.0 at 10 MHz.
-
-| Device of the 59f74aa run | Part | Noise on vring at 1 MHz | Share of the power at 1 MHz | Jitter alone |
+| Figure | Before the regulator (278cb4c) | First regulator (59f74aa) | Regulator as it stands (30151ea) | Unit |
 |---|---|---|---|---|
-| `xreg.xloop.xar.xi1` | vring amplifier, input device | 15.2 nV/√Hz | 25 % | 0.86 ps |
-| `xreg.xloop.xar.xi2` | vring amplifier, input device | 15.1 nV/√Hz | 25 % | 0.85 ps |
-| `xreg.xloop.xrd1` | vring divider, upper resistor | 12.5 nV/√Hz | 17 % | 0.70 ps |
-| `xreg.xloop.xrd2` | vring divider, lower resistor | 11.9 nV/√Hz | 15 % | 0.67 ps |
-| `xreg.xloop.xar.xl2` | vring amplifier, mirror load | 8.1 nV/√Hz | 7 % | 0.47 ps |
-| `xreg.xloop.xar.xl1` | vring amplifier, mirror load | 7.9 nV/√Hz | 7 % | 0.45 ps |
-| `xbias.xm1` | bias cell, reference device | 5.0 nV/√Hz | 3 % | 0.53 ps |
+| `jitter_ps` | 10.77 | 10.92 | 10.90 | ps |
+| `jitter_stages_ps` | 3.13 | 3.13 | 3.12 | ps |
+| `jitter_bias_ps` | 10.21 | 10.21 | 10.18 | ps |
+| `jitter_regulator_ps` | not counted | 1.79 | 1.88 | ps |
+| `jitter_pump_ps` | 0.80 | 0.80 | 0.80 | ps |
+| `jitter_filter_ps` | 1.17 | 1.17 | 1.17 | ps |
+| `jitter_reference_ps` | 0.02 | 0.02 | 0.02 | ps |
+| `l_1mhz_dbc` (free-running, every source in the frequency path) | −95.62 | −95.45 | −95.43 | dBc/Hz |
+| `l_1mhz_regulator_dbc` | not counted | −109.6 | −109.0 | dBc/Hz |
+| `ring_supply_mhz_per_v` (slope against the ring's supply) | not measured | 154.8 | 154.8 | MHz/V |
+| `ring_supply_ma` (mean supply current) | not measured | 6.434 | 6.434 | mA |
+| vring's noise at 1 MHz | not measured | 30.4 | 32.5 | nV/√Hz |
+| `noise_cpu_s` | 65 | 77 | 63 | s |
 
-The input pair of the vring amplifier sets the regulator's share, and the divider comes next. The reference device of the bias cell gives more than half of the noise on vring below about 50 kHz, through the regulator's 3 kHz filter, but the loop takes most of that out. The share grows in proportion to the slope, so a ring that moves by 350 MHz/V on vring would give about 4.0 ps. If the ring on vring turns out that steep, a wider and better-fed input pair and a divider of lower resistance would lower the share.
+The regulator adds about 0.13 ps to the total, which stays inside the 15 ps row. The budget of the isospan architecture (section Budgets) gives the regulator at most 4 ps of the jitter, and its 1.88 ps meets that. The ring's frequency is 746.82, 750.52 and 753.01 MHz at 1.78, 1.80 and 1.82 V, so the slope falls steeply with the supply here (185 MHz/V over the lower step, 124 over the upper one). With the stand-in of 232.4 Ω, vring sits at 1.495 V and carries 359 nV/√Hz at 10 kHz, 36.9 at 100 kHz, 32.5 at 1 MHz and 14.6 at 10 MHz.
+
+| Device of the 30151ea run | Part | Noise on vring at 1 MHz | Share of the power at 1 MHz | Jitter alone |
+|---|---|---|---|---|
+| `xreg.xloop.xar.xi2` | vring amplifier, input device | 17.0 nV/√Hz | 27 % | 0.95 ps |
+| `xreg.xloop.xar.xi1` | vring amplifier, input device | 16.9 nV/√Hz | 27 % | 0.95 ps |
+| `xreg.xloop.xrd1` | vring divider, upper resistor | 12.4 nV/√Hz | 15 % | 0.69 ps |
+| `xreg.xloop.xrd2` | vring divider, lower resistor | 11.8 nV/√Hz | 13 % | 0.66 ps |
+| `xreg.xloop.xar.xl2` | vring amplifier, mirror load | 9.4 nV/√Hz | 8 % | 0.53 ps |
+| `xreg.xloop.xar.xl1` | vring amplifier, mirror load | 9.2 nV/√Hz | 8 % | 0.52 ps |
+| `xbias.xm1` | bias cell, reference device | 3.3 nV/√Hz | 1 % | 0.43 ps |
+
+The input pair of the vring amplifier sets the regulator's share, and the divider comes next. The longer pair (L = 2 against 1) lowers its flicker but also its transconductance, which left its share a little higher than in the first regulator. The reference device of the bias cell gives most of the noise on vring below about 50 kHz, through the regulator's 3 kHz filter, but the loop takes most of that out. The share grows in proportion to the slope, so a ring that moves by 350 MHz/V on vring would give about 4.2 ps. If the ring on vring turns out that steep, a wider and better-fed input pair and a divider of lower resistance would lower the share.
 
 ## Limits of the estimate
 

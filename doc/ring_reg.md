@@ -92,6 +92,8 @@ The 100 µs ramp sets the start-up at every corner. vring follows the reference 
 
 ### Noise
 
+The noise bench counts the regulator as a source of the jitter estimate (see the noise page). At tt on the extracted ring, `make noise` at commit 30151ea gives 1.88 ps of the 10.90 ps total, inside the 4 ps that the plan gives the regulator. vring carries 32.5 nV/√Hz at 1 MHz, most of it from the vring amplifier's input pair and the feedback divider, and the ring moves by 154.8 MHz/V against its supply. These are model estimates with a resistor standing in for the ring's mean current on vring.
+
 ### Crossings
 
 The reg bench was also run at the four crossings of the corner crossings page, from a scratch configuration outside the repository, at commits 3811919 and b972ccd. That page gives the figures, commands and CPU times. Where the resistors move against the transistors, nbias and so vring move with them, to 1.614 V at ss_rc_low and 1.427 V at ff_rc_high, and no row judges vring's value. At ss_rc_low the rejection misses (18.79 dB), the pushing reaches +105.2 MHz/V, and the crossover lies below the lowest tone (a loop gain of 0.752 at 1.5 MHz), so the run fails without a phase margin, headroom or start-up figure. At ff_hot_low the pushing also misses (+78.2 MHz/V).
