@@ -84,8 +84,17 @@ vtop is a gain of nbias, and nbias rises with the bias current when the resistor
 
 ### Regulator
 
-The regulator rows come from the schematic regulator and bias cell with the extracted ring (`make ring`, fingers joined) on vring as their load. `ss_cold` and `ff_hot_low` were run at commit 3811919, and `ff_rc_high` and `ss_rc_low` at commit b972ccd, each pair in one `signoff sim CONFIG reg -j 1` run from a scratch configuration of two crossings (16.9 and 10.5 minutes of wall time). The bench's figures are the same at both commits wherever the loop regulates, since b972ccd changed only the test that stops the bench when it does not. The CPU times above are those that the bench prints for its simulator, and the one at `ss_rc_low` is the rest of its pair's 625.5 CPU seconds.
+The regulator rows come from the schematic regulator and bias cell, the bias ladder on vdd, with the extracted ring (`make ring`, fingers joined) on vring as their load, on the cells and bench of commit 49477e9, one `signoff sim CONFIG reg -j 4` run of the four crossings side by side from the scratch configuration above (11.9 minutes of wall time). The CPU time is the simulator's, as the bench prints it. No headroom is printed at the ff crossings, since that row is run at ss only.
 
-`ss_cold` is the sign-off corner ss at −40 °C, and its figures equal those of that corner. The headroom row is run at ss only, so the ff crossings have none.
+| Figure (row limit) | `ss_cold` | `ff_hot_low` | `ss_rc_low` | `ff_rc_high` |
+|---|---|---|---|---|
+| vring (V, no row) | 1.5073 | 1.5188 | 1.6172 | 1.4329 |
+| Operating point | band 0 at 1.2 V, 588.6 MHz | band 5 at 0.850 V, 750.5 MHz | band 0 at 0.790 V, 750.0 MHz | band 0 at 1.2 V, 687.5 MHz |
+| `rejection_db` (≥ 20) | 29.95 | 20.89 | 18.30, missed | 31.46 |
+| `ring_pushing_mhz_per_v` (±50) | +48.54 | +85.00, missed | +109.5, missed | +52.29, missed |
+| `phase_margin_deg` (≥ 45) | 85.6 | 89.4 | not measured | 83.8 |
+| `headroom_mv` (≥ 50) | 159.6 | | not measured | |
+| `start_us` (≤ 640) | 420.5 | 257.2 | not measured | 413.1 |
+| CPU (s) | 455 | 493 | | 377 |
 
-vring follows the bias cell's nbias, which follows the resistor corner where the resistors move against the transistors. At `ss_rc_low` vring sits at 1.614 V, 7.6 % high, and at `ff_rc_high` at 1.427 V, 4.9 % low, where today's ring reaches only 678 MHz on it. No row judges vring's value. At `ss_rc_low` the rejection misses its 20 dB (18.79 dB), the pushing reaches +105.2 MHz/V, and the loop gain is 0.752 at the lowest tone, 1.5 MHz, so no tone pair brackets the crossover and the run fails there without a phase margin, headroom or start-up figure. At `ff_hot_low` the rejection (21.87 dB) lies closest to its row among the runs that meet it, and the pushing (+78.2 MHz/V) misses, as at the sign-off corners tt and ff. The first bench stopped at `ss_rc_low` and `ff_rc_high`, where it took a vring more than 5 % from 1.5 V for a loop that does not regulate (see the failure note on vring and the resistor corner).
+`ss_cold` is the sign-off corner ss at −40 °C, and its figures equal those of that corner in the `.ci/run` of 49477e9. vring follows the bias cell's nbias, which follows the resistor corner where the resistors move against the transistors, so it sits 7.8 % high at `ss_rc_low` and 4.5 % low at `ff_rc_high`, where today's ring reaches only 687 MHz on it. At `ss_rc_low` the loop gain is 0.589 at the lowest tone, 1.5 MHz, so no tone pair brackets the crossover and the run fails after its rejection and pushing figures, without a phase margin, headroom or start-up figure. The rejection misses there (18.30 dB) and lies 0.89 dB above its row at `ff_hot_low`, where nbias moves most with the supply. The pushing misses at three crossings, as it does at the sign-off corners tt, ss at 125 °C and ff, for the reason given on the regulator page. Each miss stands in `signoff/pending` under `corner_crossings`. The earlier runs of the first regulator, with the bias ladder on vtop, are described in the failure notes on the regulator.

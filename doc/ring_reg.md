@@ -96,7 +96,7 @@ The noise bench counts the regulator as a source of the jitter estimate (see the
 
 ### Crossings
 
-The reg bench was also run at the four crossings of the corner crossings page, from a scratch configuration outside the repository, at commits 3811919 and b972ccd. That page gives the figures, commands and CPU times. Where the resistors move against the transistors, nbias and so vring move with them, to 1.614 V at ss_rc_low and 1.427 V at ff_rc_high, and no row judges vring's value. At ss_rc_low the rejection misses (18.79 dB), the pushing reaches +105.2 MHz/V, and the crossover lies below the lowest tone (a loop gain of 0.752 at 1.5 MHz), so the run fails without a phase margin, headroom or start-up figure. At ff_hot_low the pushing also misses (+78.2 MHz/V).
+The reg bench was also run at the four crossings of the corner crossings page, on the cells and bench of commit 49477e9, from a scratch configuration outside the repository. That page gives the figures, command and CPU times. Where the resistors move against the transistors, nbias and so vring move with them, to 1.617 V at ss_rc_low and 1.433 V at ff_rc_high, and no row judges vring's value. At ss_rc_low the rejection misses (18.30 dB), the pushing reaches +109.5 MHz/V, and the crossover lies below the lowest tone (a loop gain of 0.589 at 1.5 MHz), so the run fails without a phase margin, headroom or start-up figure. The pushing also misses at ff_hot_low (+85.0 MHz/V) and ff_rc_high (+52.3 MHz/V), and the rejection at ff_hot_low lies 0.89 dB above its row.
 
 ### What was not run
 
