@@ -73,7 +73,7 @@ Extracted, each ring node carries about 61 fF of wiring where the schematic esti
 
 The last sixteen rows are the project's own, the last six from the reg bench, which runs today's drawn ring on the regulator's vring as its load (see the ring regulator page). The rows of the bias, pump DC match, pump spur with mismatch, filter calibration, mux start, mux sweep and divider are met at every corner and both temperature ends, for example a pump match within 2.20 % (2.04 % in the worst of 20 samples), a spur of −97.20 dBc in the worst of 20 samples, a calibration error of at most 0.332 mV, a least mux pulse of 0.365 T and a mux step error of 1.57 to 2.20 ps. The PFD reset rows are not measured at ff and 125 °C because the pump bench finds no band at 750 MHz there. The planted faults on the lock detector, the pump's trim bit and the filter are caught by the logic bench, the pump match and the peaking row.
 
-The ring configuration (`signoff/ring.toml`) judges the drawn ring alone. In its `signoff run` in the `.ci/run` of commit cc071c9, where its 20 samples and the node wiring took 3.8 run-minutes, LVS and DRC pass, the ten nodes carry equal wire within 0.349 fF against the own limit of 1 fF, and the planted layout fault, a swapped phase tap, is caught by LVS. Its locked row, the phase spacing over 20 mismatch samples, misses in sample 2 (12.064 ps), since the nodes carry equal wire but unequal coupling (`doc/failures/ring_phase_spacing_extracted.md`).
+The ring configuration (`signoff/ring.toml`) judges the drawn ring alone. In its `signoff run` in the `.ci/run` of commit 49477e9, where its 20 samples and the node wiring took 2.6 run-minutes, LVS and DRC pass, the ten nodes carry equal wire within 0.349 fF against the own limit of 1 fF, and the planted layout fault, a swapped phase tap, is caught by LVS. Its locked row, the phase spacing over 20 mismatch samples, misses in sample 2 (12.064 ps), since the nodes carry equal wire but unequal coupling (`doc/failures/ring_phase_spacing_extracted.md`).
 
 The loop bench's runs (every block on transistors, the ring extracted) gave:
 
