@@ -125,7 +125,7 @@ Findings
      - Serious
      - One law for offset and V-to-I, a coarse range ahead of the bank, ring wire loads from a floorplan sketch, and the hold budget of DR32.
      - Every oscillator row at every corner and both temperature ends, with ``hold_margin_v`` of at least 30 mV (row ``band_hold_margin``).
-     - Partly fixed. Extracted, every ring node carries about 61 fF of wiring against the sketch's 12 fF (equal within 0.35 fF over the ten nodes), and the first drawing reached 750 MHz at no corner. The starving devices are now 1.736 times as wide, the references at three quarters of their units, and the V-to-I steeper with a smaller offset. One band covers 720 to 780 MHz at tt, at ss at both ends and at ff at −40 °C (least +8.88 MHz at ss and 125 °C), with the band step at most 4.81 %, the drift at most 1.64 % and the ring at 11.57 mW at tt (vco and ring benches, extracted). At ff and 125 °C band 7 stays above 789 MHz at 0.5 V and the cover misses by 69.27 MHz, and the gain rows (101.8 to 565.5 MHz/V), the linearity and the pushing stay missed, so the coarse range of the fix is still needed (``doc/failures/ring_extracted_speed.md``, ``ring_drawn_range.md``). DR36 plans it. On the schematic ring, with 12 fF of wire load from a floorplan sketch, ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) were met at every corner and both ends, while the least gain of 136.4 MHz/V, the largest of 547.4 MHz/V and the band step of 7.22 % were missed (vco bench, whole run of a0ae80b). Two rings with range bits were tried on side branches before the ring was drawn. One lost ``band_hold`` and the other ``vco_gain_lock``, so neither was taken.
+     - Partly fixed. Extracted, every ring node carries about 61 fF of wiring against the sketch's 12 fF (equal within 0.35 fF over the ten nodes), and the first drawing reached 750 MHz at no corner. The starving devices are now 1.736 times as wide, the references at three quarters of their units, and the V-to-I steeper with a smaller offset. One band covers 720 to 780 MHz at tt, at ss at both ends and at ff at −40 °C, each at its corner's supply (least +8.88 MHz at ss and 125 °C), with the band step at most 4.81 %, the drift at most 1.64 % and the ring at 11.57 mW at tt (vco and ring benches, extracted). At ff, −40 °C and 1.71 V no band covers it. At ff and 125 °C band 7 stays above 789 MHz at 0.5 V and the cover misses by 69.27 MHz, and the gain rows (101.8 to 565.5 MHz/V), the linearity and the pushing stay missed, so the coarse range of the fix is still needed (``doc/failures/ring_extracted_speed.md``, ``ring_drawn_range.md``). DR36 plans it. On the schematic ring, with 12 fF of wire load from a floorplan sketch, ``band_hold_margin`` (least 0.152 V) and ``vco_drift`` (at most 1.72 %) were met at every corner and both ends, while the least gain of 136.4 MHz/V, the largest of 547.4 MHz/V and the band step of 7.22 % were missed (vco bench, whole run of a0ae80b). Two rings with range bits were tried on side branches before the ring was drawn. One lost ``band_hold`` and the other ``vco_gain_lock``, so neither was taken.
    * - DR18
      - At fixed vctrl the ring moves by −261 to −381 MHz/V with vdd, so 1 mV of supply ripple at 25 MHz gives a −42 dBc spur.
      - Serious
@@ -167,7 +167,7 @@ Findings
      - Serious
      - A gain that changes less with temperature, or a re-trim.
      - Model bench ``bandwidth_other_end_mhz``, held to 0.7 to 1.4 MHz by an own row.
-     - Open. On the drawn ring tt (0.752 MHz) and ss (1.198 MHz) are met, and ff is not measured, because the ring cannot reach 750 MHz at ff and 125 °C. On the schematic ring ff gave 0.654 MHz (whole run of a0ae80b).
+     - Open. On the drawn ring ss, trimmed at 125 °C and run at −40 °C, gives 1.176 MHz, and ff is not measured, because the ring cannot reach 750 MHz at ff and 125 °C. The bench's tt figure, 0.781 MHz, is trimmed at 25 °C and run at 125 °C; at tt a trim made at either temperature end and run at the other leaves the bandwidth outside 0.7 to 1.4 MHz (below it at 125 °C, above it at −40 °C). On the schematic ring ff gave 0.654 MHz (whole run of a0ae80b).
    * - DR25
      - The benches used different trim rules and the real tap voltages, so the supply did not cancel.
      - Serious

@@ -27,11 +27,11 @@ The drawn ring above is 235.2 × 140.0 µm, 32,928 µm² by the sign-off report 
 
 The figures below come from the whole `signoff run signoff/isospan.toml` in the `.ci/run` of commit 49477e9, with the ring extracted from its layout (capacitance only) and every other block on its schematic. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks, and "worst" is the worst value over those runs. The run ended SIGNOFF OPEN, with 50 of 64 rows met and the four planted faults caught. Every figure of a row that the run of cc071c9 also judged equals that run's, except the jitter estimate, which now counts the ring's regulated supply. The column of the schematic ring is the last whole run before the ring was drawn, the `.ci/run` of commit a0ae80b, with the ring's estimated wire loads, and it is given only where the comparison shows what the layout changed.
 
-Extracted, each ring node carries about 61 fF of wiring where the schematic estimated 12 fF. The ring was resized for it (`doc/failures/ring_extracted_speed.md`), and one band now covers 720 to 780 MHz inside the control window at every corner and temperature end except ff at 125 °C, where band 7 stays above 789 MHz at 0.5 V. That shortfall, the gain, linearity and pushing rows, the phase spacing in one mismatch sample and the cold start at ff stand in `signoff/pending` until the next round of the oscillator, a ring redrawn compactly with a coarse range and run from its regulated supply (design review DR36 to DR53).
+Extracted, each ring node carries about 61 fF of wiring where the schematic estimated 12 fF. The ring was resized for it (`doc/failures/ring_extracted_speed.md`), and one band now covers 720 to 780 MHz inside the control window at every corner and temperature end, each at its corner's supply, except ff at 125 °C, where band 7 stays above 789 MHz at 0.5 V. At ff, −40 °C and 1.71 V, the low supply end, no band covers it inside the window either. These shortfalls, the gain, linearity and pushing rows, the phase spacing in one mismatch sample and the cold start at ff stand in `signoff/pending` until the next round of the oscillator, a ring redrawn compactly with a coarse range and run from its regulated supply (design review DR36 to DR53).
 
 | Row | Limit | Worst, extracted ring | Schematic ring (a0ae80b) | Status |
 |---|---|---|---|---|
-| One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | −69.27 MHz at ff, 125 °C (+8.88 MHz or more in the other five runs) | 27.4 MHz | open |
+| One band covers 720 to 780 MHz in the window (margin) | ≥ 0 MHz | −69.27 MHz at ff, 125 °C (+8.88 MHz or more in the other five runs, each at its corner's supply); at ff, −40 °C and 1.71 V no band covers it | 27.4 MHz | open |
 | Adjacent bands overlap (least overlap) | ≥ 0 MHz | 86.98 MHz at ss, 125 °C | | met |
 | Band holds 746.4 to 750 MHz at the other temperature end and both supply ends (margin) | ≥ 0 V | −0.1945 V at ff, −40 °C (0.036 V or more at tt and ss) | 0.152 V | open |
 | Adjacent-phase spacing error, 20 mismatch samples at tt | ≤ 12 ps | 12.064 ps in sample 2 (the others 5.60 to 11.54 ps) | 6.92 ps | open |
@@ -63,7 +63,7 @@ Extracted, each ring node carries about 61 fF of wiring where the schematic esti
 | Step between adjacent bands | ≤ 5 % | 4.81 % at ss, −40 °C | 7.22 % | met |
 | Ring power, 30 fF on each phase, at tt | ≤ 12 mW | 11.57 mW | | met |
 | PFD reset pulses, narrower and wider | 150 to 500 ps | 215.7 to 348.5 ps, not measured at ff, 125 °C | | open |
-| Bandwidth trimmed at one temperature end, run at the other | 0.7 to 1.4 MHz | 0.781 MHz at tt, 1.176 at ss, not measured at ff | 0.654 MHz at ff | open |
+| Bandwidth trimmed at one temperature end, run at the other | 0.7 to 1.4 MHz | 1.176 MHz at ss (trimmed at 125 °C, run at −40 °C), not measured at ff; 0.781 MHz at tt is trimmed at 25 °C and run at 125 °C, and at tt a trim made at either temperature end and run at the other leaves the bandwidth outside 0.7 to 1.4 MHz (below it at 125 °C, above it at −40 °C) | 0.654 MHz at ff | open |
 | Ring regulator, DC rejection from vdd to vring over 1.71 to 1.89 V | ≥ 20 dB | 24.99 dB at ss | | met |
 | Ring regulator, headroom at 1.71 V with the ring's largest current, ss | ≥ 50 mV | 132.9 mV at 125 °C (159.6 at −40 °C) | | met |
 | Ring regulator, phase margin at the ring's lightest and heaviest current | ≥ 45° | 81.3° at ff | | met |

@@ -88,7 +88,7 @@ The `model` bench (`benches/model_bench.py`) fits the model in its own run and t
 
 A corner run makes the band search (every band at the mid tap), the kept band over the rest of the grid, then the pump, the PFD reset and the ten phases at the lock voltage of that band, and the kept band at the other temperature end. The filter and the mux run beside them. A mismatch sample makes the same runs with its own mismatch, from its own band search, but leaves out the other temperature end, since its only row reads `ssc_dj_ps`. No run reads `model/corners/`. The mux run takes its schedule from a clk_div rise 0.70 ns into the period, as at tt, and releases rstb half a period ahead of it, so the true first rise lies within half a period of the schedule and the select changes reach the mux within 0.5 ± 0.67 ns of their tick. The run fails where the first rise lies further out.
 
-Bandwidth and peaking come from the linear loop with the fitted parameters, at the lock point of the kept band. The bench checks them against the event model with a small reference phase modulation at the peak and at the −3 dB bandwidth, and fails when the two differ by more than 0.5 dB. Spread depth is the frequency averaged over ten reference cycles, SSC on at full default depth, over 20 profile periods after 10 µs of settling. `ssc_dj_ps` is the peak-to-peak time error of the output against the ideal spread clock, sampled at every tick edge, after a second-order Butterworth high-pass at 2.1 MHz, over the same 20 periods. The modulator's sequence does not repeat from one period to the next, so fewer periods read low. `bandwidth_other_end_mhz` keeps the trim made at the corner's temperature and takes the gain of the kept band at the other temperature end. Mismatch in the bias moves the ring by a few percent, so a sample's search may keep another band than the corner's, and its spacing errors are scaled to 750 MHz where its ring runs more than 1 % off.
+Bandwidth and peaking come from the linear loop with the fitted parameters, at the lock point of the kept band. The bench checks them against the event model with a small reference phase modulation at the peak and at the −3 dB bandwidth, and fails when the two differ by more than 0.5 dB. Spread depth is the frequency averaged over ten reference cycles, SSC on at full default depth, over 20 profile periods after 10 µs of settling. `ssc_dj_ps` is the peak-to-peak time error of the output against the ideal spread clock, sampled at every tick edge, after a second-order Butterworth high-pass at 2.1 MHz, over the same 20 periods. The modulator's sequence does not repeat from one period to the next, so fewer periods read low. `bandwidth_other_end_mhz` keeps the trim made at the corner's temperature and takes the gain of the kept band at the temperature end farthest from it: trimmed at 125 °C and run at −40 °C at ss, trimmed at −40 °C and run at 125 °C at ff, and at tt trimmed at 25 °C and run at 125 °C. At tt no temperature end is trimmed, so the tt figure does not judge the row's condition; a trim made there at either end and run at the other leaves the bandwidth outside 0.7 to 1.4 MHz (below it at 125 °C, above it at −40 °C). Mismatch in the bias moves the ring by a few percent, so a sample's search may keep another band than the corner's, and its spacing errors are scaled to 750 MHz where its ring runs more than 1 % off.
 
 The bench runs at most two simulators at a time, the noise estimate's process among them at tt, and writes its parameters only after every check has passed. The loop bench calls the same fit, `fit(env, search=..., bands=..., jobs=...)`, with the band search of its own search run, which then stands in for the bench's search and leaves out the other temperature end.
 

@@ -29,7 +29,7 @@ The starving current is summed in a pfet_01v8_lvt diode (`sum`) from four parts:
 
 The V-to-I carries no offset current, so it stays in weak inversion and conducts from 0.5 V at every corner. The nbias voltage moves by less than 20 mV across corners and temperature, so the long low-threshold device gives an offset whose temperature coefficient is small and slightly negative. The share of the plain mirror sets the overall temperature coefficient. With one share the chosen band falls with temperature at tt and ss and rises at ff, so the share is set to split the two, which leaves a drift of 1.72 % at tt, 1.36 % at ss and 1.69 % at ff from −40 to 125 °C. The mirror is built from narrow units (W = 0.5) at L = 4 to cut its flicker. A wide device at L = 4 has a lower threshold than the old L = 1 mirror, so its current spreads less over process and the offset came out high at ss and low at ff. The narrow units spread about as much as the old mirror, and with 62 of them and xmoff narrowed to 4.63 the offset stays within about 1.5 % of the old one at every corner and temperature end. The injection device takes out current as vdd rises. It was first sized to cancel the ring's rise with vdd where the ring is limited by its switches, but above 1.8 V the starved ring slows with vdd on its own, so eight units overcorrected (down to −354 MHz/V at tt and −40 °C) and six are used. They are 0.5 % narrower than first drawn, because the long mirror has a lower drain conductance and took about 1.5 µA/V of rise with vdd out of the sum. Because the fast corner also runs at the high supply, the device narrows the spread between ss and ff.
 
-For the drawn ring the degeneration resistors were shortened from 43 to 34.4 µm and both offset devices made about 3.5 % smaller (xmoff from 4.63 to 4.47 µm, xmmir from 62 to 60 units). The steeper V-to-I lifts band 0 at ss at the top of the window, and the smaller offset lowers band 7 at ff at the bottom, so that one band covers 720 to 780 MHz at both sign-off corners (see the failure note on the drawn ring's speed). The currents in the table and the drift figures above were measured before that change.
+For the drawn ring the degeneration resistors were shortened from 43 to 34.4 µm and both offset devices made about 3.5 % smaller (xmoff from 4.63 to 4.47 µm, xmmir from 62 to 60 units). The steeper V-to-I lifts band 0 at ss at the top of the window, and the smaller offset lowers band 7 at ff at the bottom, so that one band covers 720 to 780 MHz at ss at both temperature ends and at ff at −40 °C and 1.89 V, though not at ff and 125 °C nor at ff, −40 °C and 1.71 V (see the failure note on the drawn ring's speed). The currents in the table and the drift figures above were measured before that change.
 
 The sum (about 200 µA at tt and 0.85 V) is mirrored 10:1 into an nmos reference (`ng`) of 24 units. A stage's starving sink is 15.3 of those units wide, so it carries 0.64 of the reference current. Twelve units (xmnp) copy half the reference into the pmos reference (`pg`) of twelve units, and a starving source is 15.3 of its units wide. The starving devices were first 1.1 times eight units wide, a margin sized for the schematic's 12 fF of wire on each node, and are now 1.736 times that width for the 60 fF of the drawn ring (see the failure note on the drawn ring's speed). All of the starving devices and their references use L = 0.5, more than three times the minimum, because the current mismatch of the starving devices dominated the phase spacing spread at L = 0.3.
 
