@@ -9,7 +9,7 @@ The first transistor loop was then read block by block with its netlists, benche
 
 A third reading took the drawn ring, the logic's flow and the model's fits, and gave DR36 to DR53. Its findings on the drawn ring (DR36 to DR39, DR48, DR49, DR52 and DR53) set the plan for the next round of the oscillator, a regulated ring supply and a ring redrawn compactly with a coarse range, and stay open in ``signoff/pending`` until that round. The others are built.
 
-Unless a status names another run, it comes from the whole ``signoff run signoff/isospan.toml`` of commit cc071c9, whose figures the whole ``.ci/run`` of commit 49477e9 repeats for every row that both judge, with the ring extracted from its layout (capacitance only) and every other block on its schematic. A status that cites the whole run of a0ae80b describes the schematic ring with its estimated wire loads, before the ring was drawn.
+Unless a status names another run, it comes from the whole ``signoff run signoff/isospan.toml`` of commit cc071c9, whose figures the whole ``.ci/run`` of commits 49477e9 and ad552c5 repeat for every row that both judge, with the ring extracted from its layout (capacitance only) and every other block on its schematic. A status that cites the whole run of a0ae80b describes the schematic ring with its estimated wire loads, before the ring was drawn.
 
 Findings
 --------
@@ -329,7 +329,7 @@ Findings
      - Serious
      - At most 200 run-minutes in all and no run over 15 minutes, each run simulating only what its figures need.
      - The timed ``.ci/run``.
-     - Met. The whole ``.ci/run`` of 49477e9 adds up to 135.7 run-minutes with eight runs side by side (specification check 124.9, faults 8.2, ring configuration 2.6), and its longest run, the reg bench's at ss and 125 °C, took 8.6 minutes. It took 24.0 minutes of wall time on 8 cores and 141.0 CPU minutes, so about 71 minutes on 2 cores. The reg bench's runs (6.5 to 8.6 minutes) and the flow's (601 CPU seconds on 2 threads) lie over the per-bench aims of the plan and are listed in ``signoff/pending`` (``reg_run_time``, ``flow_run_time``).
+     - Met. The whole ``.ci/run`` of ad552c5 adds up to 151.3 run-minutes with eight runs side by side (specification check 138.2, faults 10.1, ring configuration 3.0), and its longest run, the reg bench's at ss and 125 °C, took 9.7 minutes. It took 27.1 minutes of wall time on 8 cores; its CPU time was not measured. The ``.ci/run`` of 49477e9 took 141.0 CPU minutes for 135.7 run-minutes, which scales to about 157 CPU minutes, about 79 minutes on 2 cores (an estimate). The reg bench's runs (7.4 to 9.7 minutes) and the flow's (607 CPU seconds on 2 threads) lie over the per-bench aims of the plan and are listed in ``signoff/pending`` (``reg_run_time``, ``flow_run_time``).
    * - DR52
      - With the ladder on vdd and the ring on a regulated supply, a trim at 1.71 V run at 1.89 V raises the pump current by 10.5 % and the bandwidth by about 10 %.
      - Minor

@@ -25,7 +25,7 @@ The drawn ring above is 235.2 × 140.0 µm, 32,928 µm² by the sign-off report 
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/isospan.toml` in the `.ci/run` of commit 49477e9, with the ring extracted from its layout (capacitance only) and every other block on its schematic. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks, and "worst" is the worst value over those runs. The run ended SIGNOFF OPEN, with 50 of 64 rows met and the four planted faults caught. Every figure of a row that the run of cc071c9 also judged equals that run's, except the jitter estimate, which now counts the ring's regulated supply. The column of the schematic ring is the last whole run before the ring was drawn, the `.ci/run` of commit a0ae80b, with the ring's estimated wire loads, and it is given only where the comparison shows what the layout changed.
+The figures below come from the whole `signoff run signoff/isospan.toml` in the `.ci/run` of commit ad552c5, with the ring extracted from its layout (capacitance only) and every other block on its schematic. The corners are tt, ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), each also at −40 and 125 °C where the row asks, and "worst" is the worst value over those runs. The run ended SIGNOFF OPEN, with 50 of 64 rows met and the four planted faults caught. Every figure of a row that the run of cc071c9 also judged equals that run's, except the jitter estimate, which now counts the ring's regulated supply. The column of the schematic ring is the last whole run before the ring was drawn, the `.ci/run` of commit a0ae80b, with the ring's estimated wire loads, and it is given only where the comparison shows what the layout changed.
 
 Extracted, each ring node carries about 61 fF of wiring where the schematic estimated 12 fF. The ring was resized for it (`doc/failures/ring_extracted_speed.md`), and one band now covers 720 to 780 MHz inside the control window at every corner and temperature end, each at its corner's supply, except ff at 125 °C, where band 7 stays above 789 MHz at 0.5 V. At ff, −40 °C and 1.71 V, the low supply end, no band covers it inside the window either. These shortfalls, the gain, linearity and pushing rows, the phase spacing in one mismatch sample and the cold start at ff stand in `signoff/pending` until the next round of the oscillator, a ring redrawn compactly with a coarse range and run from its regulated supply (design review DR36 to DR53).
 
@@ -67,13 +67,13 @@ Extracted, each ring node carries about 61 fF of wiring where the schematic esti
 | Ring regulator, DC rejection from vdd to vring over 1.71 to 1.89 V | ≥ 20 dB | 24.99 dB at ss | | met |
 | Ring regulator, headroom at 1.71 V with the ring's largest current, ss | ≥ 50 mV | 132.9 mV at 125 °C (159.6 at −40 °C) | | met |
 | Ring regulator, phase margin at the ring's lightest and heaviest current | ≥ 45° | 81.3° at ff | | met |
-| Ring regulator, start-up to 1 % after a 1 µs or 100 µs supply ramp | ≤ 640 µs | 420.5 µs at ss, −40 °C | | met |
+| Ring regulator, start-up to 1 % after a 1 µs or 100 µs supply ramp | ≤ 640 µs | 406.3 µs at ss, 125 °C (420.5 µs in the ss, −40 °C run that the headroom row adds) | | met |
 | Today's ring's pushing through the regulator | ±50 MHz/V | +71.92 at ff, +63.46 at tt, +53.95 at ss, 125 °C | | open |
 | Ring regulator's own power, at tt | ≤ 0.5 mW | 0.379 mW | | met |
 
 The last sixteen rows are the project's own, the last six from the reg bench, which runs today's drawn ring on the regulator's vring as its load (see the ring regulator page). The rows of the bias, pump DC match, pump spur with mismatch, filter calibration, mux start, mux sweep and divider are met at every corner and both temperature ends, for example a pump match within 2.20 % (2.04 % in the worst of 20 samples), a spur of −97.20 dBc in the worst of 20 samples, a calibration error of at most 0.332 mV, a least mux pulse of 0.365 T and a mux step error of 1.57 to 2.20 ps. The PFD reset rows are not measured at ff and 125 °C because the pump bench finds no band at 750 MHz there. The planted faults on the lock detector, the pump's trim bit and the filter are caught by the logic bench, the pump match and the peaking row.
 
-The ring configuration (`signoff/ring.toml`) judges the drawn ring alone. In its `signoff run` in the `.ci/run` of commit 49477e9, where its 20 samples and the node wiring took 2.6 run-minutes, LVS and DRC pass, the ten nodes carry equal wire within 0.349 fF against the own limit of 1 fF, and the planted layout fault, a swapped phase tap, is caught by LVS. Its locked row, the phase spacing over 20 mismatch samples, misses in sample 2 (12.064 ps), since the nodes carry equal wire but unequal coupling (`doc/failures/ring_phase_spacing_extracted.md`).
+The ring configuration (`signoff/ring.toml`) judges the drawn ring alone. In its `signoff run` in the `.ci/run` of commit ad552c5, where its 20 samples and the node wiring took 3.0 run-minutes, LVS and DRC pass, the ten nodes carry equal wire within 0.349 fF against the own limit of 1 fF, and the planted layout fault, a swapped phase tap, is caught by LVS. Its locked row, the phase spacing over 20 mismatch samples, misses in sample 2 (12.064 ps), since the nodes carry equal wire but unequal coupling (`doc/failures/ring_phase_spacing_extracted.md`).
 
 The loop bench's runs (every block on transistors, the ring extracted) gave:
 
@@ -85,7 +85,7 @@ The loop bench's runs (every block on transistors, the ring extracted) gave:
 | `count_errors`, `correction_sign_errors` | 0, 0 | 0, 0 | 0, 0 | ten transistor cycles |
 | `power_mw` | 12.88 | 11.28 | 13.21 | ten transistor cycles |
 | `model_error_pct` | 5.15 | 4.28 | 5.01 | model against both runs |
-| CPU minutes | 7.4 | 6.9 | 8.6 | the whole bench |
+| CPU minutes | 5.1 | 4.5 | 5.7 | the whole bench, as it prints them |
 
 `make loop CORNER=tt` has not been run on the drawn ring. Its last run, on the schematic ring of commit d4cc30a, locked by the rule 0.44 µs after the first reference edge in 104.6 CPU minutes (plot below).
 
@@ -150,32 +150,32 @@ The make targets are:
 
 The project needs `signoff`, the sign-off command of this machine. It runs the benches of `signoff/isospan.toml` at the typical, slow and fast corners, at both temperature ends where a row asks and with fixed-seed mismatch where a row has samples, and compares every figure with the specification's locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of figures not yet met and parts not yet built, which `make check` prints.
 
-The last whole `.ci/run` ran on a clean clone of commit 49477e9 with an empty HOME on this 8-core machine, with nothing else running. It exited 0 in 24.0 minutes of wall time and 141.0 CPU minutes, with both configurations SIGNOFF OPEN, and everything that failed in it stands in `signoff/pending`. Its 661 unit tests passed, and `make ring` passed its DRC, LVS and extraction. In `signoff/isospan.toml` the specification check met 50 of 64 rows in 1160 s and the four planted faults were caught in 126 s. In `signoff/ring.toml` the specification check met 2 of 3 rows and the planted fault was caught. After that run only the README, the review table, the regulator and crossing pages, the noise page and its plot, and the pending list's texts changed.
+The last whole `.ci/run` ran on a clean clone of commit ad552c5 with an empty HOME on this 8-core machine, with nothing else running. It exited 0 in 27.1 minutes of wall time, with both configurations SIGNOFF OPEN, and everything that failed in it stands in `signoff/pending`. Its CPU time was not measured. Its 661 unit tests passed, and `make ring` passed its DRC, LVS and extraction. In `signoff/isospan.toml` the specification check met 50 of 64 rows in 1292 s and the four planted faults were caught in 151 s. In `signoff/ring.toml` the specification check met 2 of 3 rows in 35 s and the planted fault was caught in 11 s. Its sources differ from those of the `.ci/run` of 49477e9 only in documents, the pending list's texts and the noise plot, and the figures of the tables above, read from its logs, equal that run's; its specification check took 11 % longer (1292 s against 1160 s).
 
-The specification check's runs add up to 124.9 run-minutes (the bench sums below, each rounded), the faults' reruns to 8.2 and the ring configuration's 20 samples and wiring to 2.6, so 135.7 run-minutes in all. The longest run, the reg bench's at ss and 125 °C, took 8.6 minutes. That is within the sign-off's budget of 200 run-minutes with no run over 15 minutes, and 141.0 CPU minutes come to about 71 minutes on a 2-core machine. signoff runs the reg bench at ss twice, once for the corner and once for the headroom row's 125 °C end, which are the same conditions. The times below are wall times of single runs with eight running side by side, summed for each bench from its runs' command files.
+The specification check's runs add up to 138.2 run-minutes (the bench sums below, each rounded), the faults' reruns to 10.1 and the ring configuration's 20 samples and wiring to 3.0, so 151.3 run-minutes in all. The longest run, the reg bench's at ss and 125 °C, took 9.7 minutes. That is within the sign-off's budget of 200 run-minutes with no run over 15 minutes. In the `.ci/run` of 49477e9, which measured both, 135.7 run-minutes came with 141.0 CPU minutes; at that ratio this run's 151.3 run-minutes are about 157 CPU minutes, about 79 minutes on a 2-core machine (an estimate, not a run there). signoff runs the reg bench at ss twice, once for the corner and once for the headroom row's 125 °C end, which are the same conditions. The times below are wall times of single runs with eight running side by side, summed for each bench from its runs' command files.
 
 | Bench | Blocks | Figures | Runs | Run-minutes | Longest run (min) |
 |---|---|---|---|---|---|
-| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v, slope_to_chord, drift_pct, band_step_pct, pushing_mhz_per_v | 6 | 5.9 | 1.1 |
-| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 29 | 4.0 | 0.3 |
-| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 9 | 6.1 | 0.9 |
-| pumpspur | bias, pfd, cp, lpf | ref_spur_dbc over mismatch samples | 20 | 5.4 | 0.4 |
-| calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 7 | 0.5 | 0.1 |
-| cpdc | bias, cp | match_pct and the pump currents | 26 | 4.0 | 0.2 |
-| biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 6 | 0.5 | 0.1 |
-| muxstart | mux, div30 | dead_starts, start_count_errors | 6 | 2.5 | 0.6 |
-| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps, step_error_ps, period_movement_ps | 6 | 6.8 | 1.2 |
+| vco | bias, ring | cover_margin_mhz, overlap_mhz, hold_margin_v, kvco_mhz_per_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v, slope_to_chord, drift_pct, band_step_pct, pushing_mhz_per_v | 6 | 6.2 | 1.2 |
+| ring | bias, ring | spacing_error_ps, duty, ring_power_mw | 29 | 4.3 | 0.4 |
+| pump | bias, pfd, cp, lpf, ring | ref_spur_dbc, reset_min_ps, reset_max_ps, icp_ua | 9 | 6.7 | 1.1 |
+| pumpspur | bias, pfd, cp, lpf | ref_spur_dbc over mismatch samples | 20 | 5.3 | 0.3 |
+| calsettle | bias, cp, lpf | cal_error_mv, settle_tau_us, bias_power_mw | 7 | 0.6 | 0.1 |
+| cpdc | bias, cp | match_pct and the pump currents | 26 | 3.8 | 0.2 |
+| biasstart | bias | start_us, zero_exit_us, vcal_rth_kohm | 6 | 0.6 | 0.1 |
+| muxstart | mux, div30 | dead_starts, start_count_errors | 6 | 2.7 | 0.6 |
+| muxsweep | mux, div30 | pulse_min_t, edges_per_fb_min, edges_per_fb_max, step_faults, retime_slack_ps, step_error_ps, period_movement_ps | 6 | 7.6 | 1.3 |
 | divfast | div30 | div_errors | 6 | 1.1 | 0.2 |
-| reg | bias, ring_reg, ring | rejection_db, headroom_mv, phase_margin_deg, start_us, ring_pushing_mhz_per_v, power_mw | 5 | 39.8 | 8.6 |
-| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 23 | 22.9 | 2.8 |
-| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 3 | 13.2 | 5.0 |
-| logic | RTL, model fitted on bias, pfd, cp, lpf and ring | failures, reset_unknowns | 1 | 3.0 | 3.0 |
+| reg | bias, ring_reg, ring | rejection_db, headroom_mv, phase_margin_deg, start_us, ring_pushing_mhz_per_v, power_mw | 5 | 44.9 | 9.7 |
+| model | every block | bandwidth_mhz, peaking_db, spread_ppm, spread_period_us, ssc_dj_ps, jitter_ps and its parts, bandwidth_other_end_mhz | 23 | 27.6 | 2.9 |
+| loop | every block, step logic | lock_us, count_errors, correction_sign_errors, power_mw, model_error_pct | 3 | 14.6 | 5.5 |
+| logic | RTL, model fitted on bias, pfd, cp, lpf and ring | failures, reset_unknowns | 1 | 2.8 | 2.8 |
 | coldstart | RTL, model fitted on bias, pfd, cp, lpf and ring | cold_start_failures | 3 | 1.5 | 0.5 |
-| flow | RTL through OpenROAD | setup_slack_ns, hold_slack_ns, violations | 1 | 7.4 | 7.4 |
+| flow | RTL through OpenROAD | setup_slack_ns, hold_slack_ns, violations | 1 | 7.5 | 7.5 |
 | behav | behavioural loop, lpf | lock_us, final_freq_mhz | 3 | 0.3 | 0.1 |
-| total | | | 160 | 124.9 | 8.6 |
+| total | | | 160 | 138.2 | 9.7 |
 
-The flow's run took 601 CPU seconds and 442 s of wall time on 2 threads in that run, with its detailed router computing its own pin access. That is more than the 8 CPU minutes aimed at for a run that shares a 2-core machine, where it would take about 10 minutes against the 15-minute limit (`doc/failures/flow_run_time.md`, listed in `signoff/pending`). The benches `noise`, `loop_full` and `divfast_margin` are read by no row and run only from `make noise`, `make loop` and `make sweep`. The ring configuration's benches (the ring bench over 20 mismatch samples and the node wiring) run in `signoff run signoff/ring.toml`. The reg bench's runs took 6.5 to 8.6 minutes, over the 5 minutes the plan allows a block bench (`doc/failures/reg_run_time.md`, listed in `signoff/pending`).
+The flow's run took 607 CPU seconds and 451 s of wall time on 2 threads in that run, with its detailed router computing its own pin access. That is more than the 8 CPU minutes aimed at for a run that shares a 2-core machine, where it would take about 10 minutes against the 15-minute limit (`doc/failures/flow_run_time.md`, listed in `signoff/pending`). The benches `noise`, `loop_full` and `divfast_margin` are read by no row and run only from `make noise`, `make loop` and `make sweep`. The ring configuration's benches (the ring bench over 20 mismatch samples and the node wiring) run in `signoff run signoff/ring.toml`. The reg bench's runs took 7.4 to 9.7 minutes, over the 5 minutes the plan allows a block bench (`doc/failures/reg_run_time.md`, listed in `signoff/pending`).
 
 ## Repository
 
